@@ -1,0 +1,42 @@
+// ----------------------------------------------------------------------------
+// settle_top.sv  logic and behavioural divider for the settling run
+// ----------------------------------------------------------------------------
+`timescale 1ps/1ps
+
+`include "preset.svh"
+
+`ifndef DIVIDER_DELAY_PS
+`define DIVIDER_DELAY_PS 80
+`endif
+`ifndef DIVIDER_START
+`define DIVIDER_START 0
+`endif
+
+// in:  ref, early, ring tap, injection pulse (bit 0 first)
+// out: the logic's 30 bits as in weldclk_cosim, then div_out at bit 30
+module weldclk_settle (
+    input  logic [3:0]  in,
+    output logic [30:0] out
+);
+
+    logic        div_out;
+    logic [29:0] control;
+
+    weldclk_cosim logic_side (
+        .in  ({div_out, in[1], in[0]}),
+        .out (control)
+    );
+
+    divider_model #(
+        .CLK_TO_OUT_PS (`DIVIDER_DELAY_PS),
+        .START_COUNT   (`DIVIDER_START)
+    ) divider (
+        .clk     (in[2]),
+        .load    (in[3]),
+        .ratio   (control[27:23]),
+        .div_out (div_out)
+    );
+
+    assign out = {div_out, control};
+
+endmodule
