@@ -1,0 +1,179 @@
+weldclk fine DAC transfer and monotonicity
+* ----------------------------------------------------------------------------
+* dac.sp  fine DAC steps from the bias at trim 4
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+* models, kit cells, weldclk_bias and weldclk_dac come from the signoff header
+
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+vsupply  vdd   0  dc {vdd}
+
+ven      en_in  0  dc {vdd}
+vt0      t0_in  0  dc 0
+vt1      t1_in  0  dc 0
+vt2      t2_in  0  dc {vdd}
+vd0      d0_in  0  dc 0
+vd1      d1_in  0  dc 0
+vd2      d2_in  0  dc 0
+vd3      d3_in  0  dc 0
+vd4      d4_in  0  dc 0
+vd5      d5_in  0  dc 0
+vs0      s0_in  0  dc 0
+vs1      s1_in  0  dc 0
+vs2      s2_in  0  dc 0
+
+xbuf_en  en_in  0 0 vdd vdd  en  sky130_fd_sc_hd__buf_2
+xbuf_t0  t0_in  0 0 vdd vdd  t0  sky130_fd_sc_hd__buf_2
+xbuf_t1  t1_in  0 0 vdd vdd  t1  sky130_fd_sc_hd__buf_2
+xbuf_t2  t2_in  0 0 vdd vdd  t2  sky130_fd_sc_hd__buf_2
+xbuf_d0  d0_in  0 0 vdd vdd  d0  sky130_fd_sc_hd__buf_2
+xbuf_d1  d1_in  0 0 vdd vdd  d1  sky130_fd_sc_hd__buf_2
+xbuf_d2  d2_in  0 0 vdd vdd  d2  sky130_fd_sc_hd__buf_2
+xbuf_d3  d3_in  0 0 vdd vdd  d3  sky130_fd_sc_hd__buf_2
+xbuf_d4  d4_in  0 0 vdd vdd  d4  sky130_fd_sc_hd__buf_2
+xbuf_d5  d5_in  0 0 vdd vdd  d5  sky130_fd_sc_hd__buf_2
+xbuf_s0  s0_in  0 0 vdd vdd  s0  sky130_fd_sc_hd__buf_2
+xbuf_s1  s1_in  0 0 vdd vdd  s1  sky130_fd_sc_hd__buf_2
+xbuf_s2  s2_in  0 0 vdd vdd  s2  sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+vbias    vdd       vdd_bias  0
+vdac     vdd       vdd_dac   0
+xbias    vdd_bias  0  en t0 t1 t2  ring ib_dac pulse                  weldclk_bias
+xdac     vdd_dac   0  ib_dac  d0 d1 d2 d3 d4 d5  s0 s1 s2  idac        weldclk_dac
+
+* ----------------------------------------------------------------------------
+* Load
+* ----------------------------------------------------------------------------
+* ring mirror inputs as in weldclk_ring, pulse generator diode
+vidac     idac_d  idac     0
+vring     ring_d  ring     0
+xlidac    idac_h  idac_d   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+xlidac_c  idac_d  idac_d   idac_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xlring    ring_h  ring_d   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
+xlring_c  ring_d  ring_d   ring_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xlpulse   pulse   pulse    0       0    sky130_fd_pr__nfet_01v8      w=2   l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.control
+* vectors made before the first analysis live in the const plot, so they
+* survive the destroy that follows each operating point
+let full = vector(512)
+let fine = vector(64)
+let code = 0
+let vsup = 0
+let supply = 0
+let p_uw = 0
+
+op
+let vsup = v(vdd)
+
+* every 9-bit code, d5..d0 then s2..s0
+while code < 512
+  let rest = code
+  let bit = rest - 2 * floor(rest / 2)
+  let w0 = bit * vsup
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let w1 = bit * vsup
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let w2 = bit * vsup
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let v0 = bit * vsup
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let v1 = bit * vsup
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let v2 = bit * vsup
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let v3 = bit * vsup
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let v4 = bit * vsup
+  let rest = floor(rest / 2)
+  let v5 = rest * vsup
+  alter vs0 dc = $&w0
+  alter vs1 dc = $&w1
+  alter vs2 dc = $&w2
+  alter vd0 dc = $&v0
+  alter vd1 dc = $&v1
+  alter vd2 dc = $&v2
+  alter vd3 dc = $&v3
+  alter vd4 dc = $&v4
+  alter vd5 dc = $&v5
+  op
+  let full[code] = i(vidac)
+  * bias and DAC supplies plus both ring mirror inputs
+  if code eq 511
+    let supply = i(vbias) + i(vdac) + i(vring) + i(vidac)
+    let p_uw = vsup * supply * 1e6
+  end
+  destroy all
+  let code = code + 1
+end
+
+* fine codes are the ones with s2..s0 low
+let code = 0
+while code < 64
+  let fine[code] = full[8 * code]
+  let code = code + 1
+end
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+let lsb = (fine[63] - fine[0]) / 63
+let step_min = fine[1] - fine[0]
+let code = 1
+while code < 63
+  let step = fine[code + 1] - fine[code]
+  if step < step_min
+    let step_min = step
+  end
+  let code = code + 1
+end
+let min_step_lsb = step_min / lsb
+
+let mean_step = (full[511] - full[0]) / 511
+let step_max = full[1] - full[0]
+let step_min = step_max
+let code = 1
+while code < 511
+  let step = full[code + 1] - full[code]
+  if step > step_max
+    let step_max = step
+  end
+  if step < step_min
+    let step_min = step
+  end
+  let code = code + 1
+end
+let max_step_codes = step_max / mean_step
+let min_step_codes = step_min / mean_step
+
+let idac_full_ua = full[511] * 1e6
+let idac_zero_ua = full[0] * 1e6
+let lsb_na       = lsb * 1e9
+echo "min_step_lsb = $&min_step_lsb"
+echo "max_step_codes = $&max_step_codes"
+echo "min_step_codes = $&min_step_codes"
+echo "idac_full_ua = $&idac_full_ua"
+echo "idac_zero_ua = $&idac_zero_ua"
+echo "lsb_na = $&lsb_na"
+echo "power_uw = $&p_uw"
+.endc
+
+.end

@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# test_ringbench.py  known-answer tests of the ring bench arithmetic
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from weldclk import ringbench
+
+STEP = 1.12
+FINE = 1.25
+
+
+def plan_table(first=350.0, step=STEP, fine=FINE):
+    lowest = [first * step ** band for band in range(8)]
+    highest = [low * fine for low in lowest]
+    return lowest, highest
+
+
+# ----------------------------------------------------------------------------
+# Measure parsing
+# ----------------------------------------------------------------------------
+
+def test_read_measure_known_value():
+    text = "No. of Data Rows : 3008\ntfirst              =  1.112520e-08\ntlast = 3.048395e-08\n"
+    assert ringbench.read_measure(text, "tfirst") == pytest.approx(1.11252e-08)
+    assert ringbench.read_measure(text, "tlast") == pytest.approx(3.048395e-08)
+
+
+def test_read_measure_missing_line_raises():
+    with pytest.raises(ValueError, match="no measure"):
+        ringbench.read_measure("No. of Data Rows : 3008\nNote: Simulation executed\n", "tfirst")
+
+
+def test_read_measure_failed_raises():
+    text = "tfirst = 1.1e-08\n meas tran tlast when v(tapp)=0.9 rise=14 failed!\n"
+    with pytest.raises(ValueError, match="failed"):
+        ringbench.read_measure(text, "tlast")
+
+
+def test_read_measure_garbled_raises():
+    with pytest.raises(ValueError):
+        ringbench.read_measure("tfirst = 1.1e-0x8\n", "tfirst")
+    with pytest.raises(ValueError):
+        ringbench.read_measure("tfirst = nan\n", "tfirst")
+
+
+def test_simulation_errors_keep_real_errors_only():
+    text = "Error: measure  tlast  when(WHEN) : out of interval\nError: &tlast: no such variable.\n"
+    assert ringbench._simulation_errors(text) == []
+    assert ringbench._simulation_errors(text + "Error: unknown subckt: xring\n")
+
+
+# ----------------------------------------------------------------------------
+# Frequency from edges
+# ----------------------------------------------------------------------------
+
+def test_frequency_from_edges_known_answer():
+    # eight periods of 1.25 ns are 800 MHz, not 400 or 1600
+    assert ringbench.frequency_from_edges(10e-9, 20e-9, 8) == pytest.approx(800.0)
+
+
+def test_frequency_from_edges_swapped_raises():
+    with pytest.raises(ValueError, match="order"):
+        ringbench.frequency_from_edges(20e-9, 10e-9, 8)
+
+
+# ----------------------------------------------------------------------------
+# Trim choice and search
+# ----------------------------------------------------------------------------
+
+def test_choose_trim_nearest_on_log_scale():
+    # 520 is 8.5 % below 566 and 610 is 7.5 % above, so trim 5 wins
+    assert ringbench.choose_trim({4: 520.0, 5: 610.0}) == 5
+    assert ringbench.choose_trim({4: 530.0, 5: 640.0}) == 4
+
+
+def test_choose_trim_ignores_dictionary_order():
+    assert ringbench.choose_trim({5: 610.0, 4: 520.0}) == 5
+    assert ringbench.choose_trim({5: 640.0, 4: 530.0}) == 4
+
+
+def test_choose_trim_rejects_falling_or_bad_frequency():
+    with pytest.raises(ValueError, match="does not rise"):
+        ringbench.choose_trim({4: 610.0, 5: 520.0})
+    with pytest.raises(ValueError):
+        ringbench.choose_trim({4: float("nan")})
+    with pytest.raises(ValueError):
+        ringbench.choose_trim({})
+    with pytest.raises(ValueError):
+        ringbench.choose_trim({8: 600.0})
+
+
+def test_next_trim_walks_towards_target():
+    assert ringbench.next_trim({}) == 4
+    assert ringbench.next_trim({4: 450.0}) == 5
+    assert ringbench.next_trim({4: 700.0}) == 3
+    assert ringbench.next_trim({4: 450.0, 5: 530.0}) == 6
+    assert ringbench.next_trim({4: 530.0, 5: 620.0}) is None
+
+
+def test_next_trim_stops_at_the_ends():
+    assert ringbench.next_trim({trim: 100.0 + trim for trim in range(8)}) is None
+    assert ringbench.next_trim({0: 900.0}) is None
+
+
+def test_search_finds_the_nearest_trim():
+    centres = {trim: 566.0 * 1.17 ** (trim - 2.4) for trim in range(8)}
+    measured = {}
+    trim = ringbench.next_trim(measured)
+    while trim is not None:
+        measured[trim] = centres[trim]
+        trim = ringbench.next_trim(measured)
+    assert ringbench.choose_trim(measured) == 2
+    assert len(measured) <= 4
+
+
+# ----------------------------------------------------------------------------
+# Overlap and code step
+# ----------------------------------------------------------------------------
+
+def test_overlap_of_the_plan():
+    lowest, highest = plan_table()
+    assert ringbench.overlap_min_pct(lowest, highest) == pytest.approx(100 * (FINE / STEP - 1))
+
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    lowest, highest = plan_table()
+    narrow = list(highest)
+    narrow[2] = lowest[3] * 1.03
+    assert ringbench.overlap_min_pct(lowest, narrow) == pytest.approx(3.0)
+    narrow = list(highest)
+    narrow[5] = lowest[6] * 1.03
+    narrow[1] = lowest[2] * 1.08
+    assert ringbench.overlap_min_pct(lowest, narrow) == pytest.approx(3.0)
+
+
+def test_overlap_is_negative_for_a_gap():
+    lowest, highest = plan_table(fine=1.05)
+    assert ringbench.overlap_min_pct(lowest, highest) == pytest.approx(100 * (1.05 / STEP - 1))
+    assert ringbench.overlap_min_pct(lowest, highest) < 0
+
+
+def test_lsb_of_the_plan():
+    lowest, highest = plan_table()
+    # 1.25 over 511 codes is 0.0437 % a code
+    assert ringbench.lsb_max_pct(lowest, highest) == pytest.approx(100 * (FINE ** (1 / 511) - 1))
+    assert ringbench.lsb_max_pct(lowest, highest) == pytest.approx(0.04368, rel=1e-3)
+
+
+def test_lsb_picks_the_widest_band_in_either_order():
+    lowest, highest = plan_table()
+    wide = list(highest)
+    wide[0] = lowest[0] * 1.5
+    assert ringbench.lsb_max_pct(lowest, wide) == pytest.approx(100 * (1.5 ** (1 / 511) - 1))
+    wide = list(highest)
+    wide[7] = lowest[7] * 1.5
+    wide[3] = lowest[3] * 1.4
+    assert ringbench.lsb_max_pct(lowest, wide) == pytest.approx(100 * (1.5 ** (1 / 511) - 1))
+
+
+def test_band_table_rejects_bad_input():
+    lowest, highest = plan_table()
+    with pytest.raises(ValueError):
+        ringbench.overlap_min_pct(lowest[:7], highest)
+    with pytest.raises(ValueError):
+        ringbench.lsb_max_pct(highest, lowest)
+    broken = list(lowest)
+    broken[4] = math.nan
+    with pytest.raises(ValueError):
+        ringbench.overlap_min_pct(broken, highest)
+
+
+# ----------------------------------------------------------------------------
+# Control bits
+# ----------------------------------------------------------------------------
+
+def test_band_bits_are_a_thermometer():
+    assert ringbench.band_bits(0) == [1] * 7
+    assert ringbench.band_bits(7) == [0] * 7
+    assert ringbench.band_bits(4) == [0, 0, 0, 0, 1, 1, 1]
+
+
+def test_code_bits_split_fine_and_sub_lsb():
+    fine, sub = ringbench.code_bits(126)
+    # 126 = 0b001111110: d5..d0 = 001111, s2..s0 = 110
+    assert fine == [1, 1, 1, 1, 0, 0]
+    assert sub == [0, 1, 1]
+    with pytest.raises(ValueError):
+        ringbench.code_bits(512)

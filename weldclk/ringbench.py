@@ -1,0 +1,367 @@
+# ----------------------------------------------------------------------------
+# ringbench.py  ring oscillator frequency plan at one corner
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TRIMS = range(8)
+BANDS = range(8)
+CODE_MAX = 511
+CENTRE_BAND = 4
+CENTRE_CODE = 126
+CENTRE_TARGET_MHZ = 566.0
+DIVIDER_RATIO = 16
+
+SETTLE_CYCLES = 6
+MEASURE_CYCLES = 8
+STEPS_PER_CYCLE = 55
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Time step and stop time of a run come from a guess of its frequency. The
+# first run guesses high, later ones scale the nearest result by the plan's steps.
+FIRST_GUESS_MHZ = 800.0
+TRIM_STEP = 1.17
+BAND_STEP = 1.12
+FINE_RANGE = 1.25
+
+
+# ----------------------------------------------------------------------------
+# Pure parts
+# ----------------------------------------------------------------------------
+
+def read_measure(text, name):
+    """Value of one ngspice measure, which must be present and must not have failed."""
+    if re.search(rf"(?im)^\s*(meas\w*\s+\w+\s+)?{re.escape(name)}\b.*\bfailed", text):
+        raise ValueError(f"measure {name} failed")
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise ValueError(f"no measure {name} in the ngspice output")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ValueError(f"measure {name} is not a number: {found[-1]!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"measure {name} is not finite: {found[-1]!r}")
+    return value
+
+
+def frequency_from_edges(first, last, cycles):
+    """Mean frequency in MHz from two rising edges that are `cycles` periods apart."""
+    if cycles < 1:
+        raise ValueError("at least one cycle is needed")
+    if not last > first:
+        raise ValueError(f"edges out of order: {first} then {last}")
+    return cycles / (last - first) / 1e6
+
+
+def choose_trim(centres, target=CENTRE_TARGET_MHZ):
+    """Trim whose centre frequency lies nearest the target, on a log scale."""
+    checked = _checked_centres(centres)
+    return min(checked, key=lambda trim: (abs(math.log(checked[trim] / target)), trim))
+
+
+def next_trim(centres, target=CENTRE_TARGET_MHZ, start=4):
+    """Next trim to measure in the search, or None once the nearest one is known."""
+    if not centres:
+        return start
+    checked = _checked_centres(centres)
+    below = [trim for trim in checked if checked[trim] <= target]
+    above = [trim for trim in checked if checked[trim] >= target]
+    if below and above and min(above) - max(below) <= 1:
+        return None
+    if not above:
+        return None if max(checked) == max(TRIMS) else max(checked) + 1
+    if not below:
+        return None if min(checked) == min(TRIMS) else min(checked) - 1
+    raise ValueError(f"trims measured with a gap around the target: {sorted(checked)}")
+
+
+def _checked_centres(centres):
+    if not centres:
+        raise ValueError("no trim has been measured")
+    checked = {}
+    for trim, value in centres.items():
+        if trim not in TRIMS:
+            raise ValueError(f"no trim {trim}")
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"trim {trim} has no valid frequency: {value!r}")
+        checked[trim] = float(value)
+    order = sorted(checked)
+    for low, high in zip(order, order[1:]):
+        if not checked[high] > checked[low]:
+            raise ValueError(f"frequency does not rise from trim {low} to trim {high}")
+    return checked
+
+
+def _band_table(lowest, highest):
+    if len(lowest) != len(BANDS) or len(highest) != len(BANDS):
+        raise ValueError(f"need {len(BANDS)} bands at both codes")
+    for band, (low, high) in enumerate(zip(lowest, highest)):
+        if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+            raise ValueError(f"band {band}: code {CODE_MAX} must run faster than code 0")
+    return list(lowest), list(highest)
+
+
+def overlap_min_pct(lowest, highest):
+    """Least overlap of adjacent bands, 100 (fmax(k) / fmin(k+1) - 1), from code 0 and code 511."""
+    lowest, highest = _band_table(lowest, highest)
+    return min(100 * (highest[band] / lowest[band + 1] - 1) for band in BANDS[:-1])
+
+
+def lsb_max_pct(lowest, highest):
+    """Largest frequency step of one code in any band, in % of frequency.
+
+    This is the mean step of each band, taken from its two end codes, so a
+    band whose tuning curve bends has single steps above this figure.
+    """
+    lowest, highest = _band_table(lowest, highest)
+    return max(100 * ((high / low) ** (1 / CODE_MAX) - 1) for low, high in zip(lowest, highest))
+
+
+def bits(value, width):
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} does not fit in {width} bits")
+    return [(value >> position) & 1 for position in range(width)]
+
+
+def band_bits(band):
+    """Thermometer code b0..b6: capacitor i is in for every band up to i."""
+    if band not in BANDS:
+        raise ValueError(f"no band {band}")
+    return [1 if position >= band else 0 for position in range(len(BANDS) - 1)]
+
+
+def code_bits(code):
+    """DAC bits d0..d5 and s0..s2 of the 9-bit code {d5..d0, s2..s0}."""
+    every = bits(code, 9)
+    return every[3:], every[:3]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def _level(bit):
+    return "one" if bit else "zero"
+
+
+def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz):
+    """One transient of the ring with the real bias, DAC, buffer and divider."""
+    fine, sub = code_bits(code)
+    band_nets = " ".join(_level(bit) for bit in band_bits(band))
+    trim_nets = " ".join(_level(bit) for bit in bits(trim, 3))
+    fine_nets = " ".join(_level(bit) for bit in fine)
+    sub_nets = " ".join(_level(bit) for bit in sub)
+    ratio_nets = " ".join(_level(bit) for bit in bits(DIVIDER_RATIO, 5))
+    step = 1 / (guess_mhz * 1e6 * 1.15 * STEPS_PER_CYCLE)
+    stop = 1e-9 + (SETTLE_CYCLES + MEASURE_CYCLES + 4) / (guess_mhz * 1e6 * 0.7)
+    last = SETTLE_CYCLES + MEASURE_CYCLES
+    return f"""* weldclk ring bench, trim {trim} band {band} code {code}
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include "{header}"
+.include "{netlist}"
+.include "{kit_cells}"
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param tstep = {step:.4g}
+.param tstop = {stop:.4g}
+
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+Vsupply  vdd      0  {{vdd}}
+Vring    vring    0  {{vdd}}
+Vhigh    high_in  0  {{vdd}}
+Vlow     low_in   0  0
+Xhigh  high_in  0  0  vdd  vdd  one   sky130_fd_sc_hd__buf_2
+Xlow   low_in   0  0  vdd  vdd  zero  sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+Xbias  vdd  0  one  {trim_nets}  ib_ring  ib_dac  ib_pulse  weldclk_bias
+Xdac   vdd  0  ib_dac  {fine_nets}  {sub_nets}  idac  weldclk_dac
+Xring  vring  0  ib_ring  idac  {band_nets}  zero  one  outp  outn  tapp  tapn  weldclk_ring
+
+* ----------------------------------------------------------------------------
+* Load
+* ----------------------------------------------------------------------------
+* The clock tree is four clkbuf_16 inputs at 7.4 fF and 150 fF of wire. It is
+* lumped here because the cells' 160 devices doubled the run time.
+Xbuffer   vdd       0         outp  outn  clk_out  weldclk_buffer
+Ctree     clk_out   0         180f
+Xdivider  vdd       0         tapp  tapn  zero  {ratio_nets}  div_out  weldclk_divider
+Xdetect   div_out   0         0     vdd   vdd   detect  sky130_fd_sc_hd__inv_1
+XMpulse   ib_pulse  ib_pulse  0     0     sky130_fd_pr__nfet_01v8  w=2  l=2  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.options method=trap klu
+.ic v(xring.p1)=0 v(xring.n1)={{vdd}}
+.tran {{tstep}} {{tstop}} 0 {{tstep}}
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+.control
+run
+let vmid = @vsupply[dc] / 2
+meas tran tfirst when v(tapp)=$&vmid rise={SETTLE_CYCLES}
+meas tran tlast when v(tapp)=$&vmid rise={last}
+meas tran ring_supply avg i(vring) from=$&tfirst to=$&tlast
+let supply_v = @vring[dc]
+print supply_v
+echo "step_s = {step:.6g}"
+.endc
+.end
+"""
+
+
+def _simulation_errors(text):
+    """ngspice errors, less those that follow from a measure that found too few edges."""
+    errors = re.findall(r"(?im)^\s*(?:error\b.*|fatal\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$", text)
+    follow_on = re.compile(r"(?i)error:\s*(measure\s|&\w+: no such variable|rhs .* invalid)")
+    return [line for line in errors if not follow_on.search(line)]
+
+
+def kit_cell_text(netlist_text, names, library):
+    """Kit cells that the deck uses and the netlist does not define, taken from the kit."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
+    wanted = {name.lower() for name in names} - defined
+    used = set(re.findall(r"(?i)\b(sky130_fd_sc_hd__\w+)", netlist_text))
+    wanted |= {name.lower() for name in used} - defined
+    parts = {}
+    for block in re.split(r"(?im)^(?=\.subckt\s)", library.read_text()):
+        match = re.match(r"(?i)\.subckt\s+(\S+)", block)
+        if match and match[1].lower() in wanted:
+            parts[match[1].lower()] = block[: re.search(r"(?im)^\.ends.*$", block).end()]
+    missing = wanted - set(parts)
+    if missing:
+        raise RuntimeError(f"kit cells not found in {library}: {sorted(missing)}")
+    return "\n".join(parts[name] for name in sorted(parts)) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+class Bench:
+    """Runs of the ring at one corner, in one folder, with one header and netlist."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.results = {}
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+        cells = kit_cell_text(self.netlist.read_text(), ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"], library)
+        self.kit_cells = self.folder / "ring_kit_cells.spice"
+        self.kit_cells.write_text(cells)
+
+    def guess(self, trim, band, code):
+        if not self.results:
+            return FIRST_GUESS_MHZ
+
+        def distance(key):
+            return (abs(key[0] - trim), abs(key[1] - band), abs(key[2] - code))
+
+        near = min(self.results, key=distance)
+        scale = TRIM_STEP ** (trim - near[0]) * BAND_STEP ** (band - near[1]) * FINE_RANGE ** ((code - near[2]) / CODE_MAX)
+        return self.results[near][0] * scale
+
+    def frequency_mhz(self, trim, band, code):
+        """Frequency of tapp in MHz, with the ring's own power in mW kept in self.results."""
+        if (trim, band, code) in self.results:
+            return self.results[trim, band, code][0]
+        guess = self.guess(trim, band, code)
+        name = f"ring_t{trim}_b{band}_c{code}"
+        for attempt in range(3):
+            deck = self.folder / f"{name}.sp"
+            deck.write_text(deck_text(self.header, self.netlist, self.kit_cells, trim, band, code, guess))
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+            text = done.stdout + done.stderr
+            (self.folder / f"{name}.log").write_text(text)
+            if done.returncode != 0 or _simulation_errors(text):
+                raise RuntimeError(f"ngspice failed on {deck}; see {name}.log")
+
+            # Too few edges means the guess was high. The run is repeated at half the guess.
+            try:
+                first = read_measure(text, "tfirst")
+                last = read_measure(text, "tlast")
+            except ValueError:
+                guess /= 2
+                continue
+            step = read_measure(text, "step_s")
+            frequency = frequency_from_edges(first, last, MEASURE_CYCLES)
+            power = -read_measure(text, "ring_supply") * read_measure(text, "supply_v") * 1e3
+            if 1 / (frequency * 1e6) / step >= 50:
+                self.results[trim, band, code] = (frequency, power)
+                return frequency
+            guess = frequency
+        raise RuntimeError(f"trim {trim} band {band} code {code}: no clean measure after {attempt + 1} runs; see {name}.log")
+
+    def choose_trim(self):
+        """Search the trims at band 4, code 126, and return the chosen trim with every centre measured."""
+        centres = {}
+        trim = next_trim(centres)
+        while trim is not None:
+            centres[trim] = self.frequency_mhz(trim, CENTRE_BAND, CENTRE_CODE)
+            trim = next_trim(centres)
+        return choose_trim(centres), centres
+
+    def band_table(self, trim):
+        lowest = [self.frequency_mhz(trim, band, 0) for band in BANDS]
+        highest = [self.frequency_mhz(trim, band, CODE_MAX) for band in BANDS]
+        return lowest, highest
+
+
+def frequency_mhz(folder, trim, band, code, header=None, netlist=None):
+    """One run of the ring at the corner that signoff's header describes."""
+    bench = Bench(folder, header or os.environ["SIGNOFF_HEADER"], netlist or os.environ["SIGNOFF_NETLIST"])
+    return bench.frequency_mhz(trim, band, code)
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main():
+    bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    trim, centres = bench.choose_trim()
+    lowest, highest = bench.band_table(trim)
+
+    print(f"fmin_mhz = {lowest[0]:.2f}")
+    print(f"fmax_mhz = {highest[-1]:.2f}")
+    print(f"overlap_min_pct = {overlap_min_pct(lowest, highest):.2f}")
+    print(f"lsb_max_pct = {lsb_max_pct(lowest, highest):.4f}")
+    print(f"trim_chosen = {trim}")
+    print(f"centre_mhz = {centres[trim]:.2f}")
+    for measured in sorted(centres):
+        print(f"trim_{measured}_centre_mhz = {centres[measured]:.2f}")
+    for band in BANDS:
+        print(f"band_{band}_code_0_mhz = {lowest[band]:.2f}")
+        print(f"band_{band}_code_{CODE_MAX}_mhz = {highest[band]:.2f}")
+    near = min(bench.results.values(), key=lambda result: abs(result[0] - 800))
+    print(f"ring_power_mw = {near[1]:.3f}")
+    print(f"ring_power_at_mhz = {near[0]:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"ring bench: {error}", file=sys.stderr)
+        sys.exit(1)
