@@ -45,7 +45,7 @@ loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 loop-full:
-	$(PYTHON) -m weldclk.loopfull --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) loopfull --corner tt
 
 ring:
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)

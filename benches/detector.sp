@@ -1,0 +1,93 @@
+* weldclk_detector timing offset and clock-to-output delay
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+* Models, kit cells and weldclk_detector come from signoff.
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param lead       = 0      $ d source edge minus clk source edge
+.param clk_first  = 1n     $ d low here, clears early
+.param clk_test   = 5n
+.param edge       = 100p
+
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+Vdd   vdd          0  {vdd}
+Vmid  supply_half  0  {vdd/2}
+
+Vclk  clk_src  0  pwl(0 0  {clk_first} 0  {clk_first+edge} {vdd}  3n {vdd}  {3n+edge} 0
++                    {clk_test} 0  {clk_test+edge} {vdd})
+Vd    d_src    0  pwl(0 0  {clk_test+lead} 0  {clk_test+lead+edge} {vdd})
+
+* same cell on both pins, about 50 ps edges at the detector
+Xclkdrv  clk_src  0  0  vdd  vdd  clk  sky130_fd_sc_hd__clkbuf_2
+Xddrv    d_src    0  0  vdd  vdd  d    sky130_fd_sc_hd__clkbuf_2
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+Xdut  vdd  0  clk  d  early  weldclk_detector
+
+* ----------------------------------------------------------------------------
+* Load
+* ----------------------------------------------------------------------------
+Xflop  vdd  early  0  0  vdd  vdd  flop_q  sky130_fd_sc_hd__dfxtp_1
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.options method=trap
+
+.tran 1p 7.2n
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+.control
+
+* clock to output, d 200 ps ahead
+alterparam lead = -200p
+reset
+run
+meas tran early_before find v(early) at=4n
+meas tran clk_rise   when v(clk)=v(supply_half)   rise=2
+meas tran early_rise when v(early)=v(supply_half) rise=1 td=4n
+let clk_to_q = (early_rise - clk_rise) * 1e12
+if early_before < 0.2
+  echo "clk_to_q_ps = $&clk_to_q"
+end
+
+* bisection on the lead of d
+* The bounds are shell variables because every run starts a new plot.
+set lead_low  = -300e-12
+set lead_high = 300e-12
+repeat 12
+  let lead_next = ($lead_low + $lead_high) / 2
+  set lead_mid = "$&lead_next"
+  alterparam lead = $lead_mid
+  reset
+  run
+  meas tran early_end find v(early) at=7n
+  if early_end > 0.9
+    set lead_low = "$lead_mid"
+  else
+    set lead_high = "$lead_mid"
+  end
+end
+
+* boundary referred to the pins
+meas tran clk_pin when v(clk)=v(supply_half) rise=2
+meas tran d_pin   when v(d)=v(supply_half)   rise=1
+let pin_skew = d_pin - clk_pin - $lead_mid
+let offset = -(($lead_low + $lead_high) / 2 + pin_skew) * 1e12
+let bracketed = ($lead_low gt -299e-12) and ($lead_high lt 299e-12)
+if bracketed
+  echo "offset_ps = $&offset"
+end
+.endc
+
+.end

@@ -1,0 +1,767 @@
+# ----------------------------------------------------------------------------
+# loopbench.py  settling run and transistor run of the closed loop
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from weldclk import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+F_REF           = 50e6
+RATIO           = 16
+F_OUT           = F_REF * RATIO
+T_REF           = 1.0 / F_REF
+T_OUT           = 1.0 / F_OUT
+REF_DELAY       = 2e-9
+REF_EDGE        = 50e-12
+
+PULSE_SELECT    = 1
+BAND_STEP       = 1.12
+FINE_RANGE      = 1.25
+TRACK_SHIFT     = 1
+BIAS_WAIT       = 24
+START_CYCLES    = 10
+
+# ----------------------------------------------------------------------------
+# Run lengths, all counts
+# ----------------------------------------------------------------------------
+
+SETTLE_CYCLES   = 130
+SETTLE_WINDOW   = 32
+SETTLE_STEP     = 10e-12
+SETTLE_SPAN     = 4
+START_ERROR     = 200e-12
+DIVIDER_SLIP    = 5
+
+TRANSISTOR_CYCLES = 16
+STEP_AFTER      = 8
+PHASE_STEP      = 100e-12
+FIXED_CYCLES    = 6
+STEPS_PER_CYCLE = 200
+SKIP_CYCLES     = 3
+FREE_RUN        = 50e-9
+FREE_SKIP       = 35e-9
+PHASE_RUN       = 9e-9
+FIT_STEPS       = 100
+FIT_STEP_AFTER  = 6
+FIT_CYCLES      = 10
+FLIP_TRIES      = 4
+
+CONTROL_BITS = ("en", "t0", "t1", "t2", "b0", "b1", "b2", "b3", "b4", "b5", "b6",
+                "d0", "d1", "d2", "d3", "d4", "d5", "s0", "s1", "s2",
+                "inj_en", "pw0", "pw1", "r0", "r1", "r2", "r3", "r4")
+
+# the logic's output vector, most significant first, as d_cosim lists it
+LOGIC_OUTPUTS = ("lol", "lock", "r4", "r3", "r2", "r1", "r0", "pw1", "pw0", "inj_en",
+                 "s2", "s1", "s0", "d5", "d4", "d3", "d2", "d1", "d0",
+                 "b6", "b5", "b4", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "en")
+
+WAVES = ("v(ref)", "v(tapp)", "v(inj)", "v(det_clk)", "v(div_out)", "v(early)", "v(clk_out)", "i(vdd)")
+
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class BenchError(RuntimeError):
+    """A run that failed or a figure that could not be measured."""
+
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Codes:
+    trim: int
+    band: int
+    code: int
+
+    def bits(self, inj_en=1):
+        fine, sub = self.code >> 3, self.code & 7
+        values = {"en": 1, "inj_en": inj_en, "pw0": PULSE_SELECT & 1, "pw1": PULSE_SELECT >> 1}
+        values.update({f"t{i}": (self.trim >> i) & 1 for i in range(3)})
+        values.update({f"b{i}": int(i >= self.band) for i in range(7)})
+        values.update({f"d{i}": (fine >> i) & 1 for i in range(6)})
+        values.update({f"s{i}": (sub >> i) & 1 for i in range(3)})
+        values.update({f"r{i}": (RATIO >> i) & 1 for i in range(5)})
+        return values
+
+    def with_code(self, code):
+        return Codes(self.trim, self.band, int(min(511, max(0, round(code)))))
+
+
+@dataclass
+class Environment:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+    kit_cells: Path
+    runs: list = field(default_factory=list)
+    pulse_offset: float = None
+
+    @classmethod
+    def from_signoff(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+        if not kit.is_file():
+            raise BenchError(f"kit standard cells not found: {kit}")
+        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                   Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "tt"),
+                   float(os.environ["SIGNOFF_VDD"]), kit)
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def deck_head(env, title, extra=()):
+    lines = [title,
+             f".include {env.header}",
+             f".include {env.netlist}",
+             f".include {env.kit_cells}"]
+    lines += [f".include {path}" for path in extra]
+    lines += ["",
+              "* The IP's own supply, and the bench's drivers and loads apart",
+              "Vdd   vdd   0  {vdd}",
+              "Vdrv  vdrv  0  {vdd}"]
+    return lines
+
+
+def reference_source(env, edges):
+    points = ["0 0"]
+    for start in edges:
+        for time, level in ((start, 0), (start + REF_EDGE, env.vdd), (start + T_REF / 2, env.vdd),
+                            (start + T_REF / 2 + REF_EDGE, 0)):
+            points.append(f"{time:.7e} {level}")
+    return ["Vref_src  ref_src  0  PWL(" + " ".join(points) + ")",
+            "Xref_buf  ref_src  0  0  vdrv  vdrv  ref  sky130_fd_sc_hd__clkbuf_4"]
+
+
+def static_controls(values):
+    """Each control bit through a kit inverter, as the logic's output cells drive it."""
+    lines = []
+    for name in CONTROL_BITS:
+        level = "0" if values[name] else "{vdd}"
+        lines.append(f"Vc_{name}  c_{name}  0  {level}")
+        lines.append(f"Xc_{name}  c_{name}  0  0  vdrv  vdrv  {name}  sky130_fd_sc_hd__inv_1")
+    return lines
+
+
+def core_blocks(ring="weldclk_ring", ring_params="", bias_ring="ib_ring", dac_out="idac"):
+    return [
+        f"Xbias   vdd 0 en t0 t1 t2 {bias_ring} ib_dac ib_pulse  weldclk_bias",
+        f"Xdac    vdd 0 ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 {dac_out}  weldclk_dac",
+        f"Xring   vdd 0 ib_ring idac b0 b1 b2 b3 b4 b5 b6 inj injb outp outn tapp tapn  {ring} {ring_params}",
+        "Xpulse  vdd 0 ref ib_pulse inj_en pw0 pw1 inj injb det_clk  weldclk_pulse",
+        "Xdet    vdd 0 det_clk div_out early  weldclk_detector",
+    ]
+
+
+def loads(tree=True):
+    """The logic's input cells on early and div_out, the output buffer and the clock tree."""
+    lines = ["Xearly_in  early 0 0 vdrv vdrv early_q  sky130_fd_sc_hd__inv_1",
+             "Xdiv_in    div_out 0 0 vdrv vdrv div_in  sky130_fd_sc_hd__buf_1",
+             "Xbuf       vdd 0 outp outn clk_out  weldclk_buffer"]
+    if tree:
+        lines += [f"Xtree{index}  clk_out 0 0 vdrv vdrv tree{index}  sky130_fd_sc_hd__clkbuf_16"
+                  for index in range(4)]
+    else:
+        # Input capacitance of the four clkbuf_16 stands in where clk_out is not measured.
+        lines += ["Ctree_in   clk_out 0 30f"]
+    return lines + ["Cw_tree    clk_out 0 150f"]
+
+
+def ring_start(env):
+    """Start the transistor ring off its metastable point: its first stage is set apart at the operating point."""
+    return [f".nodeset v(xring.p1)={env.vdd} v(xring.n1)=0"]
+
+
+def transient(stop, step, vectors):
+    return ["", ".options method=trap",
+            f".tran {step:.4e} {stop:.7e} 0 {step:.4e}",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            "run",
+            "wrdata wave.txt " + " ".join(vectors),
+            ".endc",
+            ".end"]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run_deck(env, name, lines, minutes=20):
+    folder = env.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    wave = folder / "wave.txt"
+    wave.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"run {name} passed its limit of {minutes} minutes") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if "error" in line.lower()]
+    if result.returncode != 0 or errors or not wave.is_file():
+        raise BenchError(f"run {name} failed: " + ("; ".join(errors[:3]) or f"exit {result.returncode}"))
+    env.runs.append(name)
+    return folder
+
+
+def ref_edges(cycles, step_after=None, step=0.0, delay=REF_DELAY):
+    edges = delay + T_REF * np.arange(cycles + 1)
+    if step_after is not None:
+        edges[step_after:] += step
+    return edges
+
+
+def transistor_run(env, name, codes, cycles, step_after=None, step=0.0, steps=STEPS_PER_CYCLE, tree=False):
+    """A run with fixed codes, its first pulse aimed at the ring's rising tapp edge."""
+    edges = ref_edges(cycles, step_after, step, aligned_delay(env, codes))
+    lines = deck_head(env, f"weldclk loop {name} on transistors")
+    lines += reference_source(env, edges)
+    lines += static_controls(codes.bits())
+    lines += core_blocks()
+    lines += ["Xdiv  vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider"]
+    lines += loads(tree)
+    lines += ring_start(env)
+    stop = edges[-1] + T_REF / 4
+    folder = run_deck(env, name, lines + transient(stop, T_OUT / steps, WAVES))
+    return Waves(folder / "wave.txt", env.vdd, step_after, step)
+
+
+def aligned_delay(env, codes):
+    """First reference edge that puts the first pulse's centre on a rising tapp edge.
+
+    Shorting a stage pulls either crossing of its outputs, so a ring started at a random
+    phase can hold at N - 1/2 with its falling edge at the null. The ring starts from the
+    same state in every run, so a short free run shows where its rising edges fall.
+    """
+    if env.pulse_offset is None:
+        env.pulse_offset = pulse_centre_offset(env)
+    edges = free_run(env, f"phase_{codes.trim}_{codes.band}_{codes.code}", codes, PHASE_RUN, 0.0)[2]
+    usable = edges[edges > REF_DELAY + env.pulse_offset]
+    if not usable.size:
+        raise BenchError("the ring gave no edge to aim the first pulse at")
+    return float(usable[0] - env.pulse_offset)
+
+
+def pulse_centre_offset(env):
+    """Delay from the reference edge to the centre of the injection pulse."""
+    lines = deck_head(env, "weldclk loop pulse timing")
+    lines += reference_source(env, ref_edges(1))
+    lines += static_controls(Codes(4, 4, 126).bits())
+    lines += core_blocks()[:4]
+    lines += ["Cload_taps  tapp 0 5f", "Cload_tapn  tapn 0 5f", "Cload_outp  outp 0 5f", "Cload_outn  outn 0 5f"]
+    folder = run_deck(env, "pulse_timing", lines + transient(REF_DELAY + 1.5e-9, 2e-12, ["v(ref)", "v(inj)"]))
+    time, wave = measure.read_wrdata(folder / "wave.txt", ["v(ref)", "v(inj)"])
+    ref = measure.crossings(time, wave["v(ref)"], env.vdd / 2, "rise")
+    rise = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "rise")
+    fall = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "fall")
+    if not (ref.size and rise.size and fall.size and fall[-1] > rise[0] > ref[0]):
+        raise BenchError("no injection pulse after the reference edge")
+    return float((rise[0] + fall[fall > rise[0]][0]) / 2 - ref[0])
+
+
+def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP):
+    """Frequency of the ring with the injection off, its starving current, and its rising tapp edges."""
+    lines = deck_head(env, f"weldclk loop {name} free-running ring")
+    lines += ["Vref_src  ref  0  0"]
+    lines += static_controls(codes.bits(inj_en=0))
+    lines += ["Vs_ring  ib_ring_bias  ib_ring  0",
+              "Vs_dac   idac_dac      idac     0"]
+    lines += core_blocks(bias_ring="ib_ring_bias", dac_out="idac_dac")[:4]
+    lines += ["Xdiv  vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider",
+              "Xdiv_in  div_out 0 0 vdrv vdrv div_in  sky130_fd_sc_hd__buf_1",
+              "Xbuf     vdd 0 outp outn clk_out  weldclk_buffer",
+              "Ctree    clk_out 0 180f"]
+    lines += ring_start(env)
+    vectors = ["v(tapp)", "i(vs_ring)", "i(vs_dac)"]
+    folder = run_deck(env, name, lines + transient(length, T_OUT / 50, vectors))
+    time, wave = measure.read_wrdata(folder / "wave.txt", vectors)
+    edges = measure.crossings(time, wave["v(tapp)"], env.vdd / 2, "rise")
+    late = edges[edges > skip]
+    if late.size < 4:
+        raise BenchError(f"run {name}: the ring gave {late.size} edges after {skip * 1e9:.0f} ns")
+    settled = time > skip
+    current = float(np.mean(wave["i(vs_ring)"][settled] + wave["i(vs_dac)"][settled]))
+    return measure.frequency(late), abs(current), edges
+
+
+class Waves:
+    """Edges and levels of one run with the injection on."""
+
+    def __init__(self, path, vdd, step_after=None, step=0.0):
+        self.time, self.v = measure.read_wrdata(path, WAVES)
+        self.vdd = vdd
+        half = vdd / 2
+        self.ref = measure.crossings(self.time, self.v["v(ref)"], half, "rise")
+        self.tapp = measure.crossings(self.time, self.v["v(tapp)"], half, "rise")
+        rise = measure.crossings(self.time, self.v["v(inj)"], half, "rise")
+        fall = measure.crossings(self.time, self.v["v(inj)"], half, "fall")
+        self.inj_rise, self.inj_fall = pair_pulses(rise, fall)
+        self.centre = (self.inj_rise + self.inj_fall) / 2
+        self.det_clk = measure.crossings(self.time, self.v["v(det_clk)"], half, "rise")
+        self.div_out = measure.crossings(self.time, self.v["v(div_out)"], half, "rise")
+        self.out = measure.crossings(self.time, self.v["v(clk_out)"], half, "rise")
+        self.step_after, self.step = step_after, step
+
+    def edges_per_period(self):
+        return np.diff(np.searchsorted(self.tapp, self.ref))
+
+    def natural(self):
+        """Natural edge less pulse centre, for every pulse after the start-up cycles."""
+        return measure.natural_edge_error(self.tapp, self.centre[SKIP_CYCLES:], RATIO)
+
+    def decisions(self):
+        """The detector's output 1 ns after the det_clk edge of each pulse, as natural() counts them."""
+        taken = []
+        for centre in self.centre[SKIP_CYCLES + 1:]:
+            later = self.det_clk[self.det_clk > centre - T_OUT / 2]
+            if not later.size:
+                break
+            taken.append(np.interp(later[0] + 1e-9, self.time, self.v["v(early)"]) > self.vdd / 2)
+        return np.array(taken)
+
+    def injected_edges(self):
+        """The ring edge nearest each pulse centre."""
+        index = np.clip(np.searchsorted(self.tapp, self.centre), 1, self.tapp.size - 1)
+        nearer = np.where(self.centre - self.tapp[index - 1] < self.tapp[index] - self.centre, index - 1, index)
+        return self.tapp[nearer]
+
+    def power(self, start, stop):
+        inside = (self.time >= start) & (self.time <= stop)
+        if np.count_nonzero(inside) < 10:
+            raise BenchError("too few points in the power window")
+        charge = np.trapezoid(self.v["i(vdd)"][inside], self.time[inside])
+        return -charge / (stop - start) * self.vdd
+
+
+def pair_pulses(rise, fall):
+    starts, ends = [], []
+    for start in rise:
+        later = fall[fall > start]
+        if later.size:
+            starts.append(start)
+            ends.append(later[0])
+    if len(starts) < 3:
+        raise BenchError(f"{len(starts)} injection pulses, fewer than three")
+    return np.array(starts), np.array(ends)
+
+
+# ----------------------------------------------------------------------------
+# Fit of the behavioural ring and divider at this corner
+# ----------------------------------------------------------------------------
+
+@dataclass
+class RingFit:
+    f0: float
+    kf: float
+    i0: float
+    beta: float
+    width: float
+    null: float
+    divider_delay: float
+
+    def strength(self):
+        return -math.log(1 - min(self.beta, 0.95)) / (4 * math.pi * self.width)
+
+    def params(self, th0):
+        return (f"fnom={F_OUT:.7e} f0={self.f0:.7e} kf={self.kf:.7e} i0={self.i0:.7e} "
+                f"g={self.strength():.7e} ttap={self.null:.7e} th0={th0:.6f}")
+
+
+def fit_gain(points, code):
+    """Frequency against starving current near the preset code, from the search's free runs."""
+    nearest = sorted(points, key=lambda point: abs(point[0] - code))[:3]
+    currents = [point[2] for point in nearest]
+    frequencies = [point[1] for point in nearest]
+    if len(set(currents)) < 2:
+        raise BenchError("the search left fewer than two currents to fit the ring's gain")
+    slope, intercept = np.polyfit(currents, frequencies, 1)
+    if slope <= 0:
+        raise BenchError("ring frequency does not rise with its current")
+    current = float(np.interp(code, *zip(*sorted((point[0], point[2]) for point in points))))
+    return intercept + slope * current, slope, current
+
+
+def fit_injection(env, codes):
+    """Injection strength from the decay after a reference step, and the null from the settled error."""
+    frequency, _, _ = free_run(env, "fit_free", codes)
+    waves = transistor_run(env, "fit_injected", codes, FIT_CYCLES, FIT_STEP_AFTER, PHASE_STEP, FIT_STEPS)
+    counts = waves.edges_per_period()[SKIP_CYCLES:-1]
+    if not np.all(counts == RATIO):
+        raise BenchError(f"run fit_injected: ring edges a period {counts.tolist()}, not {RATIO}")
+
+    # natural()[j] belongs to pulse SKIP_CYCLES + 1 + j; the step moves pulses FIT_STEP_AFTER on
+    natural = waves.natural()
+    first_after = FIT_STEP_AFTER - SKIP_CYCLES - 1
+    settled = natural[first_after - 1]
+    decay = settled - natural[first_after:first_after + 4]
+    if decay[0] < 0.5 * PHASE_STEP:
+        raise BenchError(f"the reference step moved the error by {decay[0] * 1e12:.1f} ps, not about "
+                         f"{PHASE_STEP * 1e12:.0f} ps")
+    ratios = decay[1:] / decay[:-1]
+    beta = 1 - float(np.median(ratios))
+    if not 0.05 < beta < 1.0:
+        raise BenchError(f"injection strength {beta:.3f} is outside any plausible range")
+    null = settled - (RATIO / frequency - T_REF) / beta
+    return beta, null, waves
+
+
+def drive_time(waves, vth):
+    """Time integral of the switch's normalised gate drive over one pulse."""
+    drive = np.clip((waves.v["v(inj)"] - vth) / (waves.vdd - vth), 0, 1)
+    start, stop = waves.ref[SKIP_CYCLES], waves.ref[SKIP_CYCLES + 2]
+    inside = (waves.time >= start) & (waves.time <= stop)
+    return np.trapezoid(drive[inside], waves.time[inside]) / 2
+
+
+def divider_delay(waves):
+    delays = []
+    for edge in waves.div_out[SKIP_CYCLES:]:
+        before = waves.tapp[waves.tapp <= edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise BenchError("no div_out edge to time the divider by")
+    return float(np.median(delays))
+
+
+def fit_models(env, codes, points):
+    f0, kf, i0 = fit_gain(points, codes.code)
+    beta, null, waves = fit_injection(env, codes)
+    return RingFit(f0, kf, i0, beta, drive_time(waves, 0.5), null, divider_delay(waves)), waves
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+
+def compile_logic(folder, codes, top, delay_ps=1):
+    (folder / "preset.svh").write_text(
+        f"`define PRESET_TRIM {codes.trim}\n`define PRESET_BAND {codes.band}\n"
+        f"`define PRESET_CODE {codes.code}\n`define RATIO {RATIO}\n`define PW {PULSE_SELECT}\n"
+        f"`define TRACK_SHIFT {TRACK_SHIFT}\n`define BIAS_WAIT_CYCLES {BIAS_WAIT}\n"
+        f"`define DIVIDER_DELAY_PS {delay_ps}\n`define DIVIDER_START {DIVIDER_SLIP}\n")
+    sources = [ROOT / "benches/loop/settle_top.sv", ROOT / "benches/loop/cosim_top.sv",
+               ROOT / "benches/loop/divider_model.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    built = subprocess.run(["iverilog", "-g2012", "-o", "logic.vvp", "-s", top, "-I", "."]
+                           + [str(path) for path in sources], cwd=folder, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError("iverilog failed on the loop's logic: " + built.stderr.strip()[:400])
+
+
+def bridges(env, inputs, outputs):
+    """The logic in Icarus between adc and dac bridges, and kit buffers on its control outputs."""
+    half = env.vdd / 2
+    lines = [
+        f".model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model to_analog dac_bridge(out_low=0 out_high={env.vdd} t_rise=30p t_fall=30p)",
+        '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=1e-12',
+        "Ain     [" + " ".join(inputs) + "] [" + " ".join(f"l_{name}" for name in inputs) + "] to_logic",
+        "Alogic  [" + " ".join(f"l_{name}" for name in inputs) + "] ["
+        + " ".join(f"l_{name}" for name in outputs + LOGIC_OUTPUTS) + "] logic",
+        "Aout    [" + " ".join(f"l_{name}" for name in outputs + CONTROL_BITS) + "] ["
+        + " ".join(outputs + tuple(f"a_{name}" for name in CONTROL_BITS)) + "] to_analog",
+    ]
+    return lines + [f"Xc_{name}  a_{name}  0  0  vdrv  vdrv  {name}  sky130_fd_sc_hd__buf_1"
+                    for name in CONTROL_BITS]
+
+
+def settle_run(env, codes, fit, centre_offset):
+    """The loop from preset codes with the behavioural ring and divider and the logic acting."""
+    folder = env.folder / "settle"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Aim the ring's phase so that its natural edge is START_ERROR late at the first pulse.
+    first = REF_DELAY + T_REF * (START_CYCLES + BIAS_WAIT) + centre_offset
+    th0 = -F_OUT * (first + START_ERROR) % 1.0
+    th0 = th0 - 1.0 if th0 > 0.5 else th0
+
+    # Bridges take about 16 ps, so the model's own delay is that much shorter.
+    compile_logic(folder, codes, "weldclk_settle", max(1, round(fit.divider_delay * 1e12) - 16))
+
+    edges = ref_edges(SETTLE_CYCLES)
+    lines = deck_head(env, "weldclk loop settling run with behavioural ring and divider",
+                      [ROOT / "benches/loop/ring_behav.spice"])
+    lines += reference_source(env, edges)
+    lines += core_blocks("weldclk_ring_behav", fit.params(th0))
+    # The behavioural ring's outputs are sources, so the buffer and clock tree are left out here.
+    lines += loads()[:2]
+    lines += bridges(env, ("inj", "tapp", "early", "ref"), ("div_out",))
+    lines += [f".ic v(xring.th)={th0:.6f}"]
+    stop = edges[-1] + T_REF / 4
+    run_deck(env, "settle", lines + transient(stop, SETTLE_STEP, WAVES[:6]), minutes=20)
+    return folder
+
+
+def full_run(env, codes, cycles):
+    """The whole loop on transistors from preset codes, with the logic acting."""
+    folder = env.folder / "full"
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_logic(folder, codes, "weldclk_cosim")
+    edges = ref_edges(cycles)
+    lines = deck_head(env, "weldclk whole loop on transistors")
+    lines += reference_source(env, edges)
+    lines += core_blocks()
+    lines += ["Xdiv  vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider"]
+    lines += loads(tree=True)
+    lines += bridges(env, ("div_out", "early", "ref"), ())
+    lines += ring_start(env)
+    stop = edges[-1] + T_REF / 4
+    run_deck(env, "full", lines + transient(stop, T_OUT / 50, WAVES), minutes=600)
+    return folder
+
+
+def read_trace(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"no trace from the logic: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 6:
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, not 6")
+        try:
+            rows.append([int(value) for value in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a row of whole numbers") from None
+    if len(rows) < SETTLE_WINDOW + 4:
+        raise BenchError(f"{path}: {len(rows)} cycles traced, fewer than {SETTLE_WINDOW + 4}")
+    return np.array(rows)
+
+
+# ----------------------------------------------------------------------------
+# Static error at the detector's flip
+# ----------------------------------------------------------------------------
+
+def fixed_code_point(env, codes, name, fit):
+    waves = transistor_run(env, name, codes, FIXED_CYCLES, steps=FIT_STEPS)
+    counts = waves.edges_per_period()[SKIP_CYCLES:-1]
+    if not np.all(counts == RATIO):
+        raise BenchError(f"run {name}: ring edges a period {counts.tolist()}, not {RATIO}")
+    error = float(np.mean(waves.natural())) - fit.null
+    early = float(np.mean(waves.decisions()))
+    return error, early
+
+
+def flip_error(env, codes, fit, settled_point):
+    """Natural-edge error at which early changes state, from fixed codes around the settled one."""
+    points = {codes.code: settled_point}
+    for step in (-1, 1):
+        points[codes.code + step] = fixed_code_point(env, codes.with_code(codes.code + step),
+                                                     f"fixed_{codes.code + step}", fit)
+    for _ in range(FLIP_TRIES):
+        ordered = sorted(points)
+        for low, high in zip(ordered, ordered[1:]):
+            (error_low, early_low), (error_high, early_high) = points[low], points[high]
+            if (early_low - 0.5) * (early_high - 0.5) < 0:
+                share = (early_low - 0.5) / (early_low - early_high)
+                return error_low + share * (error_high - error_low), points
+        # A higher code runs faster, so it reads early more often; widen towards the flip.
+        edge = ordered[-1] + 1 if points[ordered[-1]][1] < 0.5 else ordered[0] - 1
+        if not 0 <= edge <= 511:
+            break
+        points[edge] = fixed_code_point(env, codes.with_code(edge), f"fixed_{edge}", fit)
+    raise BenchError("early did not change state over codes " + ", ".join(str(code) for code in sorted(points)))
+
+
+# ----------------------------------------------------------------------------
+# Preset codes
+# ----------------------------------------------------------------------------
+
+def preset_codes(env, target):
+    """Trim, band and code for the target, as a stored calibration would hold them.
+
+    The trim is the first whose centre (band 4, code 126) reaches the target, or the last;
+    the trims' centres in between are interpolated from trims 4 and 7 and then checked.
+    """
+    measured = []
+
+    def frequency(codes):
+        value, current, _ = free_run(env, f"preset_{len(measured)}", codes)
+        measured.append((codes, value, current))
+        return value
+
+    centres = {4: frequency(Codes(4, 4, 126)), 7: frequency(Codes(7, 4, 126))}
+    step = (centres[7] / centres[4]) ** (1 / 3)
+    trim = next((trim for trim in range(8) if centres[4] * step ** (trim - 4) >= target), 7)
+    if trim not in centres:
+        centres[trim] = frequency(Codes(trim, 4, 126))
+    while trim > 0 and centres[trim] > target * BAND_STEP and trim - 1 not in centres:
+        centres[trim - 1] = frequency(Codes(trim - 1, 4, 126))
+        if centres[trim - 1] < target:
+            break
+        trim -= 1
+    centre = centres[trim]
+
+    # band and code from the plan's band step and fine range, then two secant steps
+    band = int(min(7, max(0, 4 + round(math.log(target / centre) / math.log(BAND_STEP)))))
+    guess = centre * BAND_STEP ** (band - 4)
+    code = 126 + (target / guess - 1) * 511 / (FINE_RANGE - 1)
+    points = []
+    for _ in range(3):
+        code = int(min(511, max(0, round(code))))
+        if any(code == point[0] for point in points):
+            break
+        points.append((code, frequency(Codes(trim, band, code))))
+        if len(points) == 1:
+            slope = guess * (FINE_RANGE - 1) / 511
+        else:
+            (code_a, f_a), (code_b, f_b) = points[-2], points[-1]
+            slope = (f_b - f_a) / (code_b - code_a) if code_b != code_a else slope
+        code = code + (target - points[-1][1]) / slope
+    final = [(codes.code, value, current) for codes, value, current in measured
+             if codes.trim == trim and codes.band == band]
+    return Codes(trim, band, int(min(511, max(0, round(code))))), final
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def show(name, value, digits, run):
+    print(f"{name} = {value:.{digits}f}   {run}")
+
+
+def settling(trace):
+    """Settled flag, settled code and dither from the logic's trace of the last cycles."""
+    last = trace[-SETTLE_WINDOW:]
+    span = int(last[:, 1].max() - last[:, 1].min())
+    misses = int(last[-1, 5] - last[0, 5])
+    held = bool(np.all(last[-8:, 4] == 1)) and bool(np.all(last[:, 2] == last[0, 2]))
+    settled = held and span <= SETTLE_SPAN and misses == 0
+    return settled, int(round(float(np.mean(last[:, 1])))), float(np.std(last[:, 1])), span, misses
+
+
+def step_response(waves):
+    """Movement of the injected edge after the reference phase step, against the old grid."""
+    injected = waves.injected_edges()
+    grid = waves.centre - np.where(np.arange(waves.centre.size) >= STEP_AFTER, PHASE_STEP, 0.0)
+    moved = injected - grid
+    before = float(np.mean(moved[SKIP_CYCLES:STEP_AFTER]))
+    return moved[STEP_AFTER:STEP_AFTER + 4] - before
+
+
+def main():
+    env = Environment.from_signoff()
+    codes, points = preset_codes(env, F_OUT)
+    show("preset_trim", codes.trim, 0, "search on the transistor ring")
+    show("preset_band", codes.band, 0, "search on the transistor ring")
+    show("preset_code", codes.code, 0, "search on the transistor ring")
+
+    # Fit
+    fit, fit_waves = fit_models(env, codes, points)
+    count = fit_waves.centre.size - 1 - SKIP_CYCLES
+    centre_offset = float(np.mean(fit_waves.centre[SKIP_CYCLES:SKIP_CYCLES + count]
+                                  - fit_waves.ref[SKIP_CYCLES:SKIP_CYCLES + count]))
+    show("ring_gain_mhz_per_ua", fit.kf * 1e-12, 4, "fit, free-running transistor ring")
+    show("injection_beta", fit.beta, 3, "fit, two fixed codes on transistors")
+    show("null_after_pulse_centre_ps", fit.null * 1e12, 1, "fit, two fixed codes on transistors")
+    show("divider_delay_ps", fit.divider_delay * 1e12, 1, "fit, transistor divider")
+
+    # Settling run
+    folder = settle_run(env, codes, fit, centre_offset)
+    settled, settled_code, dither, span, misses = settling(read_trace(folder / "ctrl_trace.txt"))
+    show("settled", settled, 0, "settling run")
+    show("settled_code", settled_code, 0, "settling run")
+    show("code_dither_rms", dither, 2, f"settling run, codes over the last {SETTLE_WINDOW} cycles")
+    show("code_span", span, 0, f"settling run, codes over the last {SETTLE_WINDOW} cycles")
+    show("missed_edges", misses, 0, f"settling run, last {SETTLE_WINDOW} cycles")
+
+    # Transistor run
+    final = codes.with_code(settled_code)
+    waves = transistor_run(env, "transistor", final, TRANSISTOR_CYCLES, STEP_AFTER, PHASE_STEP, tree=True)
+    counts = waves.edges_per_period()[SKIP_CYCLES:-1]
+    held = bool(np.all(counts == RATIO))
+    show("edges_per_period_min", int(counts.min()), 0, "transistor run")
+    show("edges_per_period_max", int(counts.max()), 0, "transistor run")
+    response = step_response(waves)
+    right_sign = bool(np.all(response > 0) and response[-1] > response[0])
+    show("step_response_first_ps", response[0] * 1e12, 1, "transistor run, 100 ps reference step")
+    show("step_response_fourth_ps", response[-1] * 1e12, 1, "transistor run, 100 ps reference step")
+
+    locked = settled and held and right_sign
+    show("locked", locked, 0, "settling and transistor runs")
+
+    window = (waves.ref[SKIP_CYCLES], waves.ref[STEP_AFTER])
+    spur_edges = waves.out[(waves.out > window[0]) & (waves.out < window[1])]
+    show("power_mw", waves.power(*window) * 1e3, 3, "transistor run")
+    show("spur_dbc", measure.spur_dbc(spur_edges, F_REF, F_OUT), 2, "transistor run, clk_out")
+    show("spur_half_dbc", measure.spur_half_dbc(spur_edges, F_REF, F_OUT), 2, "transistor run, clk_out")
+
+    # Static error at the detector's flip
+    before = slice(0, STEP_AFTER - 1 - SKIP_CYCLES)
+    settled_error = float(np.mean(waves.natural()[before])) - fit.null
+    settled_early = float(np.mean(waves.decisions()[before]))
+    show("static_error_settled_code_ps", settled_error * 1e12, 2, "transistor run at the settled code")
+    flip, points = flip_error(env, final, fit, (settled_error, settled_early))
+    for code in sorted(points):
+        error, early = points[code]
+        print(f"fixed code {code}: natural-edge error {error * 1e12:.1f} ps, early {early:.2f}")
+    show("static_error_ps", flip * 1e12, 2, "transistor runs at fixed codes, error where early changes state")
+    show("detector_skew_ps", flip * 1e12, 2, "transistor runs, det_clk against the injection null")
+
+
+def main_full():
+    """make loop-full: the whole loop on transistors from the settling run's start."""
+    import resource
+    import time
+
+    env = Environment.from_signoff()
+    started = time.time()
+    codes, _ = preset_codes(env, F_OUT)
+    show("preset_trim", codes.trim, 0, "search on the transistor ring")
+    show("preset_band", codes.band, 0, "search on the transistor ring")
+    show("preset_code", codes.code, 0, "search on the transistor ring")
+
+    folder = full_run(env, codes, SETTLE_CYCLES)
+    trace = read_trace(folder / "ctrl_trace.txt")
+    settled, settled_code, dither, span, misses = settling(trace)
+    lock_cycles = np.flatnonzero(trace[:, 4] == 1)
+    waves = Waves(folder / "wave.txt", env.vdd)
+    counts = waves.edges_per_period()[-SETTLE_WINDOW:-1]
+    show("settled", settled, 0, "whole loop on transistors")
+    show("settled_code", settled_code, 0, "whole loop on transistors")
+    show("code_dither_rms", dither, 2, f"whole loop, codes over the last {SETTLE_WINDOW} cycles")
+    show("code_span", span, 0, f"whole loop, codes over the last {SETTLE_WINDOW} cycles")
+    show("missed_edges", misses, 0, f"whole loop, last {SETTLE_WINDOW} cycles")
+    show("lock_cycle", lock_cycles[0] if lock_cycles.size else -1, 0, "whole loop, reference cycles from reset")
+    show("edges_per_period_min", counts.min(), 0, "whole loop, last cycles")
+    show("edges_per_period_max", counts.max(), 0, "whole loop, last cycles")
+    show("locked", settled and bool(np.all(counts == RATIO)), 0, "whole loop on transistors")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    show("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60, 1, "ngspice and Icarus, all runs of this bench")
+    show("wall_minutes", (time.time() - started) / 60, 1, "all runs of this bench")
+
+
+if __name__ == "__main__":
+    try:
+        main_full() if "--full" in sys.argv[1:] else main()
+    except (BenchError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
