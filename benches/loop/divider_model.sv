@@ -4,8 +4,9 @@
 `timescale 1ps/1ps
 
 module divider_model #(
-    parameter int CLK_TO_OUT_PS = 80,
-    parameter int START_COUNT   = 0
+    parameter int CLK_TO_OUT_PS    = 80,
+    parameter int RELOAD_AFTER_PS  = 400,
+    parameter int START_COUNT      = 0
 ) (
     input  logic       clk,
     input  logic       load,
@@ -16,20 +17,27 @@ module divider_model #(
     logic [4:0] count = START_COUNT;
     logic       armed = 1'b0;
     logic       out_now = 1'b0;
+    realtime    ready_at = 0.0;
+
+    initial div_out = 1'b0;
 
     // Load catch
-    // The pulse may hold no clock edge, so its rising edge arms the reload.
-    always @(posedge load) armed <= 1'b1;
+    // The reload is decided RELOAD_AFTER_PS after the pulse ends, clear of the
+    // injected edge, which comes after the pulse.
+    always @(negedge load) begin
+        armed    <= 1'b1;
+        ready_at <= $realtime + RELOAD_AFTER_PS;
+    end
 
     // Count and reload
-    // count holds the clock edges since the last terminal count or injected edge.
-    // The reload edge is the first edge after the pulse, one edge past the
-    // injected one, and it wins over a terminal count on the same edge.
+    // count holds the clock edges since the injected edge or the last terminal count.
+    // The reload edge is one edge past the injected one, and it wins over a terminal
+    // count on the same edge.
     always @(posedge clk) begin
-        if (armed && !load) begin
+        if (armed && $realtime >= ready_at) begin
             armed <= 1'b0;
             count <= 5'd1;
-            if (count + 5'd1 == ratio / 2) out_now <= 1'b0;
+            if (5'd1 == ratio / 2) out_now <= 1'b0;
         end else if (count + 5'd1 >= ratio) begin
             count   <= 5'd0;
             out_now <= 1'b1;

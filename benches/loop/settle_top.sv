@@ -11,6 +11,9 @@
 `ifndef DIVIDER_START
 `define DIVIDER_START 0
 `endif
+`ifndef DIVIDER_RELOAD_PS
+`define DIVIDER_RELOAD_PS 400
+`endif
 
 // in:  ref, early, ring tap, injection pulse (bit 0 first)
 // out: the logic's 30 bits as in weldclk_cosim, then div_out at bit 30
@@ -28,8 +31,9 @@ module weldclk_settle (
     );
 
     divider_model #(
-        .CLK_TO_OUT_PS (`DIVIDER_DELAY_PS),
-        .START_COUNT   (`DIVIDER_START)
+        .CLK_TO_OUT_PS   (`DIVIDER_DELAY_PS),
+        .RELOAD_AFTER_PS (`DIVIDER_RELOAD_PS),
+        .START_COUNT     (`DIVIDER_START)
     ) divider (
         .clk     (in[2]),
         .load    (in[3]),
