@@ -31,8 +31,8 @@ PULSE_SELECT    = 1
 BAND_STEP       = 1.12
 FINE_RANGE      = 1.25
 TRACK_SHIFT     = 1
-BIAS_WAIT       = 24
-START_CYCLES    = 10
+BIAS_WAIT       = 60
+START_CYCLES    = 9
 
 # ----------------------------------------------------------------------------
 # Run lengths, all counts
@@ -40,10 +40,12 @@ START_CYCLES    = 10
 
 SETTLE_CYCLES   = 130
 SETTLE_WINDOW   = 32
-SETTLE_STEP     = 10e-12
+SETTLE_STEP     = 20e-12
 SETTLE_SPAN     = 4
 START_ERROR     = 200e-12
 DIVIDER_SLIP    = 5
+# reload decision after the load pulse ends, from the divider bench at tt
+DIVIDER_RELOAD  = 400e-12
 
 TRANSISTOR_CYCLES = 16
 STEP_AFTER      = 8
@@ -69,8 +71,15 @@ LOGIC_OUTPUTS = ("lol", "lock", "r4", "r3", "r2", "r1", "r0", "pw1", "pw0", "inj
                  "b6", "b5", "b4", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "en")
 
 WAVES = ("v(ref)", "v(tapp)", "v(inj)", "v(det_clk)", "v(div_out)", "v(early)", "v(clk_out)", "i(vdd)")
+CORE_WAVES = ("v(ref)", "v(xcore.tapp)", "v(xcore.inj)", "v(xcore.det_clk)", "v(div_out)", "v(early)",
+              "v(clk_out)", "i(vdd)")
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# ngspice backs up after a rejected step, which Icarus cannot follow; its shim reports the
+# reversal and keeps its own time, so a logic event can land up to one rejected step late.
+# These lines are counted and printed, never taken as a failed run.
+COSIM_REVERSAL = "time reversal"
 
 
 class BenchError(RuntimeError):
@@ -173,6 +182,14 @@ def core_blocks(ring="weldclk_ring", ring_params="", bias_ring="ib_ring", dac_ou
     ]
 
 
+def core(env):
+    """The whole core as one instance, with the start of its ring."""
+    return [f".include {ROOT / 'spice/weldclk_core.spice'}",
+            "Xcore  vdd 0 ref " + " ".join(CONTROL_BITS[:20]) + " inj_en pw0 pw1 r0 r1 r2 r3 r4"
+            " early div_out clk_out  weldclk_core",
+            f".nodeset v(xcore.xring.p1)={env.vdd} v(xcore.xring.n1)=0"]
+
+
 def loads(tree=True):
     """The logic's input cells on early and div_out, the output buffer and the clock tree."""
     lines = ["Xearly_in  early 0 0 vdrv vdrv early_q  sky130_fd_sc_hd__inv_1",
@@ -209,7 +226,7 @@ def transient(stop, step, vectors):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_deck(env, name, lines, minutes=20):
+def run_deck(env, name, lines, minutes=20, tolerated=()):
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
@@ -223,7 +240,8 @@ def run_deck(env, name, lines, minutes=20):
         raise BenchError(f"run {name} passed its limit of {minutes} minutes") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if "error" in line.lower()]
+    errors = [line for line in log.splitlines()
+              if "error" in line.lower() and not any(text in line for text in tolerated)]
     if result.returncode != 0 or errors or not wave.is_file():
         raise BenchError(f"run {name} failed: " + ("; ".join(errors[:3]) or f"exit {result.returncode}"))
     env.runs.append(name)
@@ -243,13 +261,11 @@ def transistor_run(env, name, codes, cycles, step_after=None, step=0.0, steps=ST
     lines = deck_head(env, f"weldclk loop {name} on transistors")
     lines += reference_source(env, edges)
     lines += static_controls(codes.bits())
-    lines += core_blocks()
-    lines += ["Xdiv  vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider"]
-    lines += loads(tree)
-    lines += ring_start(env)
+    lines += core(env)
+    lines += loads(tree)[:2] + loads(tree)[3:]
     stop = edges[-1] + T_REF / 4
-    folder = run_deck(env, name, lines + transient(stop, T_OUT / steps, WAVES))
-    return Waves(folder / "wave.txt", env.vdd, step_after, step)
+    folder = run_deck(env, name, lines + transient(stop, T_OUT / steps, CORE_WAVES))
+    return Waves(folder / "wave.txt", env.vdd, step_after, step, CORE_WAVES)
 
 
 def aligned_delay(env, codes):
@@ -313,8 +329,9 @@ def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP):
 class Waves:
     """Edges and levels of one run with the injection on."""
 
-    def __init__(self, path, vdd, step_after=None, step=0.0):
-        self.time, self.v = measure.read_wrdata(path, WAVES)
+    def __init__(self, path, vdd, step_after=None, step=0.0, names=WAVES):
+        self.time, wave = measure.read_wrdata(path, names)
+        self.v = {plain: wave[name] for plain, name in zip(WAVES, names)}
         self.vdd = vdd
         half = vdd / 2
         self.ref = measure.crossings(self.time, self.v["v(ref)"], half, "rise")
@@ -388,9 +405,9 @@ class RingFit:
     def strength(self):
         return -math.log(1 - min(self.beta, 0.95)) / (4 * math.pi * self.width)
 
-    def params(self, th0):
+    def params(self, th0, release):
         return (f"fnom={F_OUT:.7e} f0={self.f0:.7e} kf={self.kf:.7e} i0={self.i0:.7e} "
-                f"g={self.strength():.7e} ttap={self.null:.7e} th0={th0:.6f}")
+                f"g={self.strength():.7e} ttap={self.null:.7e} th0={th0:.6f} trel={release:.7e}")
 
 
 def fit_gain(points, code):
@@ -465,7 +482,8 @@ def compile_logic(folder, codes, top, delay_ps=1):
         f"`define PRESET_TRIM {codes.trim}\n`define PRESET_BAND {codes.band}\n"
         f"`define PRESET_CODE {codes.code}\n`define RATIO {RATIO}\n`define PW {PULSE_SELECT}\n"
         f"`define TRACK_SHIFT {TRACK_SHIFT}\n`define BIAS_WAIT_CYCLES {BIAS_WAIT}\n"
-        f"`define DIVIDER_DELAY_PS {delay_ps}\n`define DIVIDER_START {DIVIDER_SLIP}\n")
+        f"`define DIVIDER_DELAY_PS {delay_ps}\n`define DIVIDER_START {DIVIDER_SLIP}\n"
+        f"`define DIVIDER_RELOAD_PS {round(DIVIDER_RELOAD * 1e12)}\n")
     sources = [ROOT / "benches/loop/settle_top.sv", ROOT / "benches/loop/cosim_top.sv",
                ROOT / "benches/loop/divider_model.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
     built = subprocess.run(["iverilog", "-g2012", "-o", "logic.vvp", "-s", top, "-I", "."]
@@ -496,8 +514,10 @@ def settle_run(env, codes, fit, centre_offset):
     folder = env.folder / "settle"
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Aim the ring's phase so that its natural edge is START_ERROR late at the first pulse.
+    # Hold the ring's phase until just before the first pulse, aimed so that its natural
+    # edge comes START_ERROR late there.
     first = REF_DELAY + T_REF * (START_CYCLES + BIAS_WAIT) + centre_offset
+    release = first - T_OUT
     th0 = -F_OUT * (first + START_ERROR) % 1.0
     th0 = th0 - 1.0 if th0 > 0.5 else th0
 
@@ -508,13 +528,14 @@ def settle_run(env, codes, fit, centre_offset):
     lines = deck_head(env, "weldclk loop settling run with behavioural ring and divider",
                       [ROOT / "benches/loop/ring_behav.spice"])
     lines += reference_source(env, edges)
-    lines += core_blocks("weldclk_ring_behav", fit.params(th0))
+    lines += core_blocks("weldclk_ring_behav", fit.params(th0, release))
     # The behavioural ring's outputs are sources, so the buffer and clock tree are left out here.
     lines += loads()[:2]
     lines += bridges(env, ("inj", "tapp", "early", "ref"), ("div_out",))
     lines += [f".ic v(xring.th)={th0:.6f}"]
     stop = edges[-1] + T_REF / 4
-    run_deck(env, "settle", lines + transient(stop, SETTLE_STEP, WAVES[:6]), minutes=20)
+    run_deck(env, "settle", lines + transient(stop, SETTLE_STEP, WAVES[:6] + ("v(xring.free)",)), minutes=20,
+             tolerated=(COSIM_REVERSAL,))
     return folder
 
 
@@ -526,13 +547,11 @@ def full_run(env, codes, cycles):
     edges = ref_edges(cycles)
     lines = deck_head(env, "weldclk whole loop on transistors")
     lines += reference_source(env, edges)
-    lines += core_blocks()
-    lines += ["Xdiv  vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider"]
-    lines += loads(tree=True)
+    lines += core(env)
+    lines += loads(tree=True)[:2] + loads(tree=True)[3:]
     lines += bridges(env, ("div_out", "early", "ref"), ())
-    lines += ring_start(env)
     stop = edges[-1] + T_REF / 4
-    run_deck(env, "full", lines + transient(stop, T_OUT / 50, WAVES), minutes=600)
+    run_deck(env, "full", lines + transient(stop, T_OUT / 50, CORE_WAVES), minutes=600, tolerated=(COSIM_REVERSAL,))
     return folder
 
 
@@ -743,7 +762,7 @@ def main_full():
     trace = read_trace(folder / "ctrl_trace.txt")
     settled, settled_code, dither, span, misses = settling(trace)
     lock_cycles = np.flatnonzero(trace[:, 4] == 1)
-    waves = Waves(folder / "wave.txt", env.vdd)
+    waves = Waves(folder / "wave.txt", env.vdd, names=CORE_WAVES)
     counts = waves.edges_per_period()[-SETTLE_WINDOW:-1]
     show("settled", settled, 0, "whole loop on transistors")
     show("settled_code", settled_code, 0, "whole loop on transistors")

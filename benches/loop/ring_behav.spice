@@ -5,21 +5,24 @@
 * The phase is kept as th, in cycles, relative to a carrier at fnom, so the
 * integrator node stays small and its tolerance stays in femtoseconds. Shorting
 * a stage pulls either crossing of its outputs, so the pull has two nulls a
-* cycle (sin 4 pi th) and the ring can also hold at N - 1/2.
+* cycle (sin 4 pi th) and the ring can also hold half a cycle off.
+* The phase is held at th0 until trel, so the run starts with a known phase
+* error whatever the bias does while it starts.
 
 .subckt weldclk_ring_behav vdd vss ib_ring idac b0 b1 b2 b3 b4 b5 b6 inj injb
 + outp outn tapp tapn
-+ fnom=800e6 f0=800e6 kf=0 i0=0 band0=4 rband=1.12 g=4e8 vth=0.5 ttap=0 th0=0
++ fnom=800e6 f0=800e6 kf=0 i0=0 band0=4 rband=1.12 g=4e8 vth=0.5 ttap=0 th0=0 trel=0
 
 * ----------------------------------------------------------------------------
 * Current inputs
 * ----------------------------------------------------------------------------
+* The ring's own mirror inputs, so the bias and DAC see the load they drive
 Vsense_ring  vdd  src_ring  0
 Vsense_dac   vdd  src_dac   0
-XMin_ring  ib_ring  ib_ring  src_ring  vdd  sky130_fd_pr__pfet_01v8  w=4  l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMin_dac   idac     idac     src_dac   vdd  sky130_fd_pr__pfet_01v8  w=4  l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMin_ring1  hir      ib_ring  src_ring  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMin_ring2  ib_ring  ib_ring  hir       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMin_dac1   hid      idac     src_dac   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMin_dac2   idac     idac     hid       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * ----------------------------------------------------------------------------
 * Gate loads of the injection switch and band switches
@@ -44,7 +47,7 @@ Bfree  free  vss  V = ({f0} + {kf}*(i(Vsense_ring)+i(Vsense_dac)-{i0}))
 +                     * pow({rband}, v(band)-{band0}) * 1e-9
 Bpull  pull  vss  V = max(0, min(1, (v(inj)-v(vss)-{vth})/(v(vdd)-v(vss)-{vth})))
 Cth    th    vss  1p
-Bth    vss   th   I = 1p*(v(free)*1e9 - {fnom}
+Bth    vss   th   I = 1p*(time < {trel} ? -1e10*(v(th) - {th0}) : v(free)*1e9 - {fnom}
 +                        - {g}*v(pull)*sin(4*pi*(v(th) + {fnom}*time)))
 
 * ----------------------------------------------------------------------------

@@ -160,6 +160,21 @@ The following have their ports and register fields but no function yet.
   restart of the cold start after loss of lock. Loss of lock is flagged only at a rail
   with no band left.
 
+These parts must keep to the rules below when they are built.
+
+- Loss of lock must not rest on the number of div_out edges. A ring held fast outside the
+  injection range (for example 836 MHz at N = 16 after the supply rises in hold mode) gives
+  16 or 17 ring edges a period, but the reload still leaves one div_out edge a period. Each
+  reload must latch whether exactly N ring edges passed since the previous one, and lock
+  and loss of lock must follow those mismatches.
+- One stored band offset cannot serve both directions, because the fine current is linear
+  (a hop up from 511 lands on about 237, a hop down from 0 on about 245). The calibration
+  must measure the landing code of every adjacent band pair, up from 511 and down from 0
+  separately, with counts over 2048 reference cycles.
+- Once locked, tracking must step by 1/8 code (track_shift 3), and the tracking bandwidth
+  must be measured at the amplitude of the supply ripple (2.55 codes), where a bang-bang
+  loop is fastest. The larger step serves acquisition only.
+
 ## 5 Implementation notes
 
 The paths from the falling-edge samples (early_sample, gray_sample) to the rising-edge
