@@ -120,15 +120,17 @@ foreach ratio 16 8 9 10 11 12 13 14 15
     let width = per / 2 - edge
     let tld = 2 * per
     let tstep = per / 25
-    let tstop = tld + (5 * $ratio + 6) * per
+    let tstop = tld + 1.5n + (5 * $ratio + 6) * per
     alter @vcp[pulse] = [ 0 $vsup 0 $&edge $&edge $&width $&per ]
     alter @vcn[pulse] = [ $vsup 0 0 $&edge $&edge $&width $&per ]
     alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p 1 ]
     tran $&tstep $&tstop
 
     * rising edges of div_out after the reload
+    * The window opens 1.5 ns later than the count alone needs, to cover the
+    * delay on load inside the divider.
     let per = 1 / $ftry
-    let tafter = 4 * per + 400p
+    let tafter = 4 * per + 1.5n
     let vout = v(div_out)
     let last = length(vout) - 1
     let prev = last - 1
@@ -197,74 +199,165 @@ let x = $fmax / 1e6
 echo "fmax_mhz = $&x"
 
 * ----------------------------------------------------------------------------
-* Reload at 800 MHz, N = 16
+* Reload alignment, N = 16
 * ----------------------------------------------------------------------------
-* Four load pulses 31.5 periods apart, so the pulse end falls a quarter
-* period after a clk edge and then a quarter period before one. In the second
-* case the old count's terminal edge falls on the reload edge and must not
-* appear.
+* Each case puts clk edge A at a set offset from the end of a load pulse and
+* sends a second pulse 31 periods later, so that the old count's terminal
+* edge falls on the second reload edge and must not appear. Both pulses must
+* be followed by a div_out edge 16 periods after their own edge A. The 1 GHz
+* offsets of 0, 100 and 250 ps stand for the ring's injected edge, which
+* comes after the pulse has ended. At 800 MHz edge A comes a quarter period
+* before and after the pulse end.
 alter @vr0[dc] = 0
 alter @vr1[dc] = 0
 alter @vr2[dc] = 0
 alter @vr3[dc] = 0
 alter @vr4[dc] = $vsup
-let per = 1.25n
-let edge = per / 5
-let width = per / 2 - edge
-let tld = 40.1 * per
-let gap = 31.5 * per
-let tstep = per / 25
-let tstop = tld + 3 * gap + 24 * per
-alter @vcp[pulse] = [ 0 $vsup 0 $&edge $&edge $&width $&per ]
-alter @vcn[pulse] = [ $vsup 0 0 $&edge $&edge $&width $&per ]
-alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p $&gap ]
-tran $&tstep $&tstop
+set periods = ( 1.25e-9    1.25e-9   1e-9  1e-9    1e-9    )
+set offsets = ( -312.5e-12 312.5e-12 0     100e-12 250e-12 )
+set reload = 1
+set index = 1
+while $index le 5
 
-let per = 1.25n
-let tld = 40.1 * per
-let vout = v(div_out)
-let last = length(vout) - 1
-let prev = last - 1
-let ups = (vout[1,$&last] gt $vmid) * (vout[0,$&prev] le $vmid)
-let tups = time[1,$&last]
+  * clk phase and load buffer delay at this frequency
+  let per = $periods[$index]
+  let edge = per / 5
+  let width = per / 2 - edge
+  let tld = 2 * per
+  let tstop = 4 * per
+  alter @vcp[pulse] = [ 0 $vsup 0 $&edge $&edge $&width $&per ]
+  alter @vcn[pulse] = [ $vsup 0 0 $&edge $&edge $&width $&per ]
+  alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p 1 ]
+  tran 10p $&tstop
+  let tfrom = per / 2
+  meas tran clkfirst when v(clk)=$vmid rise=1 td=$&tfrom
+  meas tran loadfall when v(load)=$vmid fall=1
+  let x = clkfirst - per
+  set phase = "$&x"
+  let x = loadfall - tld - 215p
+  set lag = "$&x"
+  destroy all
 
-* clock to output on a free-running terminal count
-let count = mean(ups * (tups gt 2 * per) * (tups lt tld)) * length(ups)
-set reload = 0
-let delay = 0
-if count ge 0.5
-  let tfrom = 2 * per
-  meas tran outrise when v(div_out)=$vmid rise=1 td=$&tfrom
-  let tfrom = outrise - per
-  meas tran clkrise when v(clk)=$vmid rise=1 td=$&tfrom
-  let delay = outrise - clkrise
-  let x = delay * 1e12
-  echo "clk_to_out_ps = $&x"
-  set reload = 1
-end
+  * two pulses, the first ending offset before edge A
+  let per = $periods[$index]
+  let offset = $offsets[$index]
+  let tedgea = $phase + 4 * per
+  let tld = tedgea - offset - 215p - $lag
+  let gap = 31 * per
+  let tstep = per / 25
+  let tstop = tedgea + 49 * per
+  alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p $&gap ]
+  tran $&tstep $&tstop
 
-* next edge after each pulse, from the last clk edge at or before its end
-set pulse = 1
-while $pulse le 4
-  let per = 1.25n
-  meas tran pulseend when v(load)=$vmid fall=$pulse
-  let tfrom = pulseend - per
-  meas tran injected when v(clk)=$vmid rise=1 td=$&tfrom
-  let tfrom = injected + per / 2
-  let count = mean(ups * (tups gt tfrom)) * length(ups)
-  if count ge 0.5
-    meas tran nextrise when v(div_out)=$vmid rise=1 td=$&tfrom
-    let cycles = (nextrise - injected - delay) / per
-    echo "pulse $pulse: next div_out edge $&cycles periods after the injected edge"
+  let per = $periods[$index]
+  let vout = v(div_out)
+  let last = length(vout) - 1
+  let prev = last - 1
+  let ups = (vout[1,$&last] gt $vmid) * (vout[0,$&prev] le $vmid)
+  let tups = time[1,$&last]
+  set pulse = 0
+  while $pulse le 1
+    let tedgea = $phase + (4 + 31 * $pulse) * per
+    let tfrom = tedgea + per / 2
+    let count = mean(ups * (tups gt tfrom)) * length(ups)
+    let cycles = 0
+    if count ge 0.5
+      meas tran nextrise when v(div_out)=$vmid rise=1 td=$&tfrom
+      let tfrom = nextrise - per
+      meas tran clkbefore when v(clk)=$vmid rise=1 td=$&tfrom
+      let cycles = (clkbefore - tedgea) / per
+      if $index + $pulse eq 1
+        let x = (nextrise - clkbefore) * 1e12
+        echo "clk_to_out_ps = $&x"
+      end
+    end
+    let x = $offsets[$index] * 1e12
+    echo "edge A $&x ps after the pulse end, pulse $pulse: div_out follows A by $&cycles periods"
     if abs(cycles - 16) ge 0.25
       set reload = 0
     end
-  else
-    set reload = 0
+    let x = $pulse + 1
+    set pulse = "$&x"
   end
-  let x = $pulse + 1
-  set pulse = "$&x"
+  destroy all
+
+  let x = $index + 1
+  set index = "$&x"
 end
+
+* ----------------------------------------------------------------------------
+* Reload decision point, N = 8 at 500 MHz
+* ----------------------------------------------------------------------------
+* clk edge A is moved between 0 and 1.92 ns after the end of one load pulse.
+* When the decision falls after A, A is the injected edge and div_out follows
+* it by 8 periods. Otherwise the edge before A is the injected one and div_out
+* follows A by 7. Nine halvings leave the decision point within 4 ps.
+alter @vr3[dc] = $vsup
+alter @vr4[dc] = 0
+let per = 2n
+let edge = per / 5
+let width = per / 2 - edge
+let tld = 2 * per
+let tstop = 4 * per
+alter @vcp[pulse] = [ 0 $vsup 0 $&edge $&edge $&width $&per ]
+alter @vcn[pulse] = [ $vsup 0 0 $&edge $&edge $&width $&per ]
+alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p 1 ]
+tran 10p $&tstop
+let tfrom = per / 2
+meas tran clkfirst when v(clk)=$vmid rise=1 td=$&tfrom
+meas tran loadfall when v(load)=$vmid fall=1
+let x = clkfirst - per
+set phase = "$&x"
+let x = loadfall - tld - 215p
+set lag = "$&x"
+destroy all
+
+set early = 0
+set late = 1.92e-9
+set halving = 1
+while $halving le 9
+  let per = 2n
+  let offset = ($early + $late) / 2
+  let tedgea = $phase + 4 * per
+  let tld = tedgea - offset - 215p - $lag
+  let tstop = tedgea + 10 * per
+  alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p 1 ]
+  tran 20p $&tstop
+
+  let per = 2n
+  let offset = ($early + $late) / 2
+  let tedgea = $phase + 4 * per
+  let tfrom = tedgea + per / 2
+  let vout = v(div_out)
+  let last = length(vout) - 1
+  let prev = last - 1
+  let ups = (vout[1,$&last] gt $vmid) * (vout[0,$&prev] le $vmid) * (time[1,$&last] gt tfrom)
+  let count = mean(ups) * length(ups)
+  let cycles = 0
+  if count ge 0.5
+    meas tran nextrise when v(div_out)=$vmid rise=1 td=$&tfrom
+    let tfrom = nextrise - per
+    meas tran clkbefore when v(clk)=$vmid rise=1 td=$&tfrom
+    let cycles = (clkbefore - tedgea) / per
+  end
+  if abs(cycles - 8) lt 0.25
+    set early = "$&offset"
+  else
+    if abs(cycles - 7) lt 0.25
+      set late = "$&offset"
+    else
+      let x = offset * 1e12
+      echo "edge A $&x ps after the pulse end: div_out follows A by $&cycles periods"
+      set reload = 0
+    end
+  end
+  destroy all
+
+  let x = $halving + 1
+  set halving = "$&x"
+end
+let x = ($early + $late) / 2 * 1e12
+echo "reload_after_pulse_ps = $&x"
 echo "reload_ok = $reload"
 .endc
 

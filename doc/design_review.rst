@@ -127,3 +127,67 @@ says that the part is not built yet (then the finding also stands in signoff/pen
      - minor
      - Budget at beta = 0.5.
      - Model row supply_jitter and the ripple bench: not built yet.
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan found the cases below. Each was checked by the shortest run
+that shows it where its part is built; the rest are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Shorting a stage pulls rising and falling crossings alike, so the ring can hold at
+       N - 1/2 cycles a period, or at N with its falling crossing at the null, and the
+       tracking loop's steps then cancel or drive it the wrong way.
+     - serious
+     - The divider's reload wins over a terminal count on the same edge, so a late N-th
+       edge leaves a period with no div_out edge. The logic counts such a miss, clears
+       lock and steps the code up by 8 codes. The behavioural ring has two nulls a cycle.
+       Transistor runs aim their first pulse at a rising tapp edge.
+     - Loop bench: fixed-code transistor runs held the falling crossing until aimed
+       (doc/failures.rst, 6.1); the settling run counts misses. The model is not built yet.
+   * - S2
+     - A ring held fast outside the injection range in hold mode still gives one div_out
+       edge a period, so a count of div_out edges never sees it.
+     - serious
+     - Lock and loss of lock must follow a per-reload check of exactly N ring edges.
+     - Not built yet (hold mode and loss of lock); rule in rtl/README.md, listed as
+       lol_fast_ring.
+   * - S3
+     - One stored band offset is up to 29 codes wrong in one direction, and a 128-cycle
+       count adds 16 more, so a hop lands beyond the injection's hold range.
+     - serious
+     - Calibration measures landing codes for every adjacent band pair, up and down
+       separately, over 2048 cycles.
+     - Not built yet (calibration); listed as band_hop_landing.
+   * - S4
+     - The transistor run's static error ignored where the real detector flips, so a
+       60 ps skew between det_clk and the divider could pass as 5 ps.
+     - serious
+     - static_error_ps is the natural-edge error at which `early` changes state, from
+       fixed-code transistor runs around the settled code.
+     - Loop bench (``static_error_ps``, ``detector_skew_ps``). The first such run found
+       det_clk 387 ps early against the real divider, fixed in the pulse generator
+       (doc/failures.rst, 4.6).
+   * - S5
+     - A bang-bang loop is fastest at small amplitude, so a bandwidth measured at 16 codes
+       hides 1.56 MHz at the ripple's 2.55 codes.
+     - serious
+     - Step by 1/8 code once locked; measure the bandwidth at 2.55 codes.
+     - Not built yet (the model); rule in rtl/README.md, listed as ftl_bandwidth_small.
+   * - S6
+     - The DAC row looks only at 6-bit steps, so a heavy MSB can leave a 5.8-code gap in
+       the 9-bit code and park the loop 57 ps off.
+     - serious
+     - The DAC bench reports the largest 9-bit step in every mismatch sample, held to a
+       project row of two codes.
+     - Project row dac_gap (dac bench, 20 samples). Its first run gave up to 2.36 codes,
+       so the row is open and listed.

@@ -160,17 +160,31 @@ Xtf    terminal_next  ck  terminalb  vdd  vss  weldclk_divider_tspc
 Xtq    terminalb  terminal  vdd  vss  weldclk_divider_inv
 
 * ----------------------------------------------------------------------------
+* Load delay
+* ----------------------------------------------------------------------------
+* The end of load is delayed by about 0.5 ns so that the reload decision
+* falls clear of the injected edge, which comes after the pulse has ended.
+* Only the falling edge is slowed, by a long pull-up and then a long
+* pull-down, so the shortest pulse still passes at full height.
+XMl1n  stretchb  load      vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  $ empties stretchb inside a 150 ps pulse at ss
+XMl1p  stretchb  load      vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.52  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ length sets the delay, centred between ss and ff
+XMl2p  stretch   stretchb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1
+XMl2n  stretch   stretchb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.52  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+Xl3    stretch   lateb     vdd  vss  weldclk_divider_inv
+Xl4    lateb     late      vdd  vss  weldclk_divider_inv
+
+* ----------------------------------------------------------------------------
 * Injection retiming
 * ----------------------------------------------------------------------------
-* pending is set by load and cleared by reload, so a pulse with no clock edge
-* inside it is still caught. armed rises when the pulse has ended.
+* pending is set by late and cleared by reload, so a pulse with no clock edge
+* inside it is still caught. armed rises when the delayed pulse has ended.
 Xps    reload    pendingb  pending   vdd  vss  weldclk_divider_nor2
-Xpr    load      pending   pendingb  vdd  vss  weldclk_divider_nor2
-Xarm   pendingb  load      armed     vdd  vss  weldclk_divider_nor2
+Xpr    late      pending   pendingb  vdd  vss  weldclk_divider_nor2
+Xarm   pendingb  late      armed     vdd  vss  weldclk_divider_nor2
 
 * The retiming flop and the output flop both sample armed through the same
-* gate in the same state, so that both resolve the same clock edge when the
-* pulse ends close to it.
+* gate in the same state, so that both resolve the same clock edge when armed
+* rises close to it.
 Xrn    vss  armed  vdd  reload_next  vdd  vss  weldclk_divider_oai21
 Xrf    reload_next  ck  reload  vdd  vss  weldclk_divider_tspc
 
@@ -192,11 +206,14 @@ XMop   div_out  divb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  a
 * ----------------------------------------------------------------------------
 * Wire load
 * ----------------------------------------------------------------------------
-cw_ck       ck       vss  4f  $ 40 um clock spine
-cw_preset   preset   vss  2f  $ 20 um
-cw_presetb  presetb  vss  2f  $ 20 um
-cw_armed    armed    vss  1f  $ 10 um
-cw_reload   reload   vss  2f  $ 20 um
-cw_div_out  div_out  vss  1f  $ 10 um to the block edge
+cw_ck        ck        vss  4f  $ 40 um clock spine
+cw_preset    preset    vss  2f  $ 20 um
+cw_presetb   presetb   vss  2f  $ 20 um
+cw_stretchb  stretchb  vss  1f  $ 10 um
+cw_stretch   stretch   vss  1f  $ 10 um
+cw_late      late      vss  1f  $ 10 um
+cw_armed     armed     vss  1f  $ 10 um
+cw_reload    reload    vss  2f  $ 20 um
+cw_div_out   div_out   vss  1f  $ 10 um to the block edge
 
 .ends weldclk_divider

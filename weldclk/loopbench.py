@@ -44,8 +44,8 @@ SETTLE_STEP     = 20e-12
 SETTLE_SPAN     = 4
 START_ERROR     = 200e-12
 DIVIDER_SLIP    = 5
-# reload decision after the load pulse ends, from the divider bench at tt
-DIVIDER_RELOAD  = 400e-12
+# reload decision after the load pulse ends, from the divider bench (reload_after_pulse_ps)
+DIVIDER_RELOAD  = {"tt": 561e-12, "ss": 744e-12, "ff": 422e-12}
 
 TRANSISTOR_CYCLES = 16
 STEP_AFTER      = 8
@@ -477,13 +477,13 @@ def fit_models(env, codes, points):
 # Settling run
 # ----------------------------------------------------------------------------
 
-def compile_logic(folder, codes, top, delay_ps=1):
+def compile_logic(folder, codes, top, delay_ps=1, corner="tt"):
     (folder / "preset.svh").write_text(
         f"`define PRESET_TRIM {codes.trim}\n`define PRESET_BAND {codes.band}\n"
         f"`define PRESET_CODE {codes.code}\n`define RATIO {RATIO}\n`define PW {PULSE_SELECT}\n"
         f"`define TRACK_SHIFT {TRACK_SHIFT}\n`define BIAS_WAIT_CYCLES {BIAS_WAIT}\n"
         f"`define DIVIDER_DELAY_PS {delay_ps}\n`define DIVIDER_START {DIVIDER_SLIP}\n"
-        f"`define DIVIDER_RELOAD_PS {round(DIVIDER_RELOAD * 1e12)}\n")
+        f"`define DIVIDER_RELOAD_PS {round(DIVIDER_RELOAD.get(corner, DIVIDER_RELOAD['tt']) * 1e12)}\n")
     sources = [ROOT / "benches/loop/settle_top.sv", ROOT / "benches/loop/cosim_top.sv",
                ROOT / "benches/loop/divider_model.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
     built = subprocess.run(["iverilog", "-g2012", "-o", "logic.vvp", "-s", top, "-I", "."]
@@ -522,7 +522,7 @@ def settle_run(env, codes, fit, centre_offset):
     th0 = th0 - 1.0 if th0 > 0.5 else th0
 
     # Bridges take about 16 ps, so the model's own delay is that much shorter.
-    compile_logic(folder, codes, "weldclk_settle", max(1, round(fit.divider_delay * 1e12) - 16))
+    compile_logic(folder, codes, "weldclk_settle", max(1, round(fit.divider_delay * 1e12) - 16), env.corner)
 
     edges = ref_edges(SETTLE_CYCLES)
     lines = deck_head(env, "weldclk loop settling run with behavioural ring and divider",
