@@ -31,14 +31,14 @@ PULSE_SELECT    = 1
 BAND_STEP       = 1.12
 FINE_RANGE      = 1.25
 TRACK_SHIFT     = 1
-BIAS_WAIT       = 60
+BIAS_WAIT       = 40
 START_CYCLES    = 9
 
 # ----------------------------------------------------------------------------
 # Run lengths, all counts
 # ----------------------------------------------------------------------------
 
-SETTLE_CYCLES   = 130
+SETTLE_CYCLES   = 110
 SETTLE_WINDOW   = 32
 SETTLE_STEP     = 20e-12
 SETTLE_SPAN     = 4
@@ -50,12 +50,13 @@ DIVIDER_RELOAD  = {"tt": 561e-12, "ss": 744e-12, "ff": 422e-12}
 TRANSISTOR_CYCLES = 16
 STEP_AFTER      = 8
 PHASE_STEP      = 100e-12
-FIXED_CYCLES    = 6
+FIXED_CYCLES    = 7
 STEPS_PER_CYCLE = 200
 SKIP_CYCLES     = 3
 FREE_RUN        = 50e-9
 FREE_SKIP       = 35e-9
-PHASE_RUN       = 9e-9
+PHASE_RUN       = 16e-9
+NULL_GUESS      = 180e-12
 FIT_STEPS       = 100
 FIT_STEP_AFTER  = 6
 FIT_CYCLES      = 10
@@ -120,6 +121,7 @@ class Environment:
     kit_cells: Path
     runs: list = field(default_factory=list)
     pulse_offset: float = None
+    null: float = NULL_GUESS
 
     @classmethod
     def from_signoff(cls):
@@ -269,7 +271,7 @@ def transistor_run(env, name, codes, cycles, step_after=None, step=0.0, steps=ST
 
 
 def aligned_delay(env, codes):
-    """First reference edge that puts the first pulse's centre on a rising tapp edge.
+    """First reference edge that puts the first pulse's null on a rising tapp edge.
 
     Shorting a stage pulls either crossing of its outputs, so a ring started at a random
     phase can hold at N - 1/2 with its falling edge at the null. The ring starts from the
@@ -277,11 +279,11 @@ def aligned_delay(env, codes):
     """
     if env.pulse_offset is None:
         env.pulse_offset = pulse_centre_offset(env)
-    edges = free_run(env, f"phase_{codes.trim}_{codes.band}_{codes.code}", codes, PHASE_RUN, 0.0)[2]
-    usable = edges[edges > REF_DELAY + env.pulse_offset]
+    edges = free_run(env, f"phase_{codes.trim}_{codes.band}_{codes.code}", codes, PHASE_RUN, 0.0, 2)[2]
+    usable = edges[edges > REF_DELAY + env.pulse_offset + env.null]
     if not usable.size:
         raise BenchError("the ring gave no edge to aim the first pulse at")
-    return float(usable[0] - env.pulse_offset)
+    return float(usable[0] - env.null - env.pulse_offset)
 
 
 def pulse_centre_offset(env):
@@ -301,7 +303,7 @@ def pulse_centre_offset(env):
     return float((rise[0] + fall[fall > rise[0]][0]) / 2 - ref[0])
 
 
-def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP):
+def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP, minimum=4):
     """Frequency of the ring with the injection off, its starving current, and its rising tapp edges."""
     lines = deck_head(env, f"weldclk loop {name} free-running ring")
     lines += ["Vref_src  ref  0  0"]
@@ -319,7 +321,7 @@ def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP):
     time, wave = measure.read_wrdata(folder / "wave.txt", vectors)
     edges = measure.crossings(time, wave["v(tapp)"], env.vdd / 2, "rise")
     late = edges[edges > skip]
-    if late.size < 4:
+    if late.size < minimum:
         raise BenchError(f"run {name}: the ring gave {late.size} edges after {skip * 1e9:.0f} ns")
     settled = time > skip
     current = float(np.mean(wave["i(vs_ring)"][settled] + wave["i(vs_dac)"][settled]))
@@ -347,6 +349,16 @@ class Waves:
 
     def edges_per_period(self):
         return np.diff(np.searchsorted(self.tapp, self.ref))
+
+    def natural_frequency(self, first, last):
+        """Mean frequency of the ring between pulses first and last, away from the pulses."""
+        periods = []
+        for start, stop in zip(self.centre[first:last], self.centre[first + 1:last + 1]):
+            edges = self.tapp[(self.tapp > start + 2 * T_OUT) & (self.tapp < stop - T_OUT)]
+            if edges.size < 3:
+                raise BenchError("too few free-running edges between pulses")
+            periods.append(np.mean(np.diff(edges)))
+        return 1.0 / float(np.mean(periods))
 
     def natural(self):
         """Natural edge less pulse centre, for every pulse after the start-up cycles."""
@@ -426,8 +438,9 @@ def fit_gain(points, code):
 
 def fit_injection(env, codes):
     """Injection strength from the decay after a reference step, and the null from the settled error."""
-    frequency, _, _ = free_run(env, "fit_free", codes)
+    _, current, _ = free_run(env, "fit_free", codes)
     waves = transistor_run(env, "fit_injected", codes, FIT_CYCLES, FIT_STEP_AFTER, PHASE_STEP, FIT_STEPS)
+    frequency = waves.natural_frequency(SKIP_CYCLES, FIT_STEP_AFTER - 1)
     counts = waves.edges_per_period()[SKIP_CYCLES:-1]
     if not np.all(counts == RATIO):
         raise BenchError(f"run fit_injected: ring edges a period {counts.tolist()}, not {RATIO}")
@@ -445,7 +458,7 @@ def fit_injection(env, codes):
     if not 0.05 < beta < 1.0:
         raise BenchError(f"injection strength {beta:.3f} is outside any plausible range")
     null = settled - (RATIO / frequency - T_REF) / beta
-    return beta, null, waves
+    return beta, null, waves, frequency, current
 
 
 def drive_time(waves, vth):
@@ -468,8 +481,9 @@ def divider_delay(waves):
 
 
 def fit_models(env, codes, points):
-    f0, kf, i0 = fit_gain(points, codes.code)
-    beta, null, waves = fit_injection(env, codes)
+    """The gain from the free runs; the frequency itself, with the injection running, from the fit run."""
+    _, kf, _ = fit_gain(points, codes.code)
+    beta, null, waves, f0, i0 = fit_injection(env, codes)
     return RingFit(f0, kf, i0, beta, drive_time(waves, 0.5), null, divider_delay(waves)), waves
 
 
@@ -695,6 +709,7 @@ def main():
 
     # Fit
     fit, fit_waves = fit_models(env, codes, points)
+    env.null = fit.null
     count = fit_waves.centre.size - 1 - SKIP_CYCLES
     centre_offset = float(np.mean(fit_waves.centre[SKIP_CYCLES:SKIP_CYCLES + count]
                                   - fit_waves.ref[SKIP_CYCLES:SKIP_CYCLES + count]))
