@@ -220,3 +220,35 @@ The first fit of the injection strength took the phase error just before a refer
 while the ring was still acquiring, so the step seemed to move the error by 20 to 60 ps
 instead of 100 ps. The fit run now steps the reference after six cycles and reads the
 settled error from the cycle before the step.
+
+6.4 Ring start too uncertain to aim at
+--------------------------------------
+
+With the first stage set apart by .nodeset, the ring started from near its metastable point
+and its first edge came anywhere from 2 to 7 ns, differently in decks that differ only in
+their loads, so a pulse aimed from one deck met the ring half a cycle off in the other and
+held its falling crossing. The first stage is now held apart by .ic at the operating
+point, which starts the ring at the same instant in every deck, and each transistor run
+aims its first pulse from the same deck run with the injection off.
+
+6.5 Injection so strong that the detector saw no error
+------------------------------------------------------
+
+With the first injection switch at w = 1 um, one pulse removed 0.94 to 0.97 of the phase
+error. The divider counts the corrected edge, which keeps only 3 to 6 % of the natural
+edge's error, so the detector's few picoseconds of offset stood for 50 to 100 ps of
+natural-edge error, and in the settling run the code walked 25 codes without the
+detector changing state. The switch is now at the minimum width of 0.42 um.
+
+7 Fine DAC in the loop
+======================
+
+7.1 Code changes kicked the ring by a cycle
+-------------------------------------------
+
+In the settling run each carry of the sub-LSB bits into the fine bits moved the ring's
+phase by 0.3 to 0.9 of a cycle, and the ring fell to the other crossing of the shorted
+stage. An off unit let its drains collapse to ground, and turning it on recharged them from
+idac, about 750 fC at tt. The units now run all the time and are steered between the
+output and a dump node held at the output's own voltage, which leaves 2.6 fC at tt
+(dac_glitch bench).

@@ -55,7 +55,8 @@ STEPS_PER_CYCLE = 200
 SKIP_CYCLES     = 3
 FREE_RUN        = 50e-9
 FREE_SKIP       = 35e-9
-PHASE_RUN       = 16e-9
+PHASE_RUN       = 66e-9
+AIM_AFTER       = 60e-9
 NULL_GUESS      = 180e-12
 FIT_STEPS       = 100
 FIT_STEP_AFTER  = 6
@@ -189,7 +190,7 @@ def core(env):
     return [f".include {ROOT / 'spice/weldclk_core.spice'}",
             "Xcore  vdd 0 ref " + " ".join(CONTROL_BITS[:20]) + " inj_en pw0 pw1 r0 r1 r2 r3 r4"
             " early div_out clk_out  weldclk_core",
-            f".nodeset v(xcore.xring.p1)={env.vdd} v(xcore.xring.n1)=0"]
+            f".ic v(xcore.xring.p1)={env.vdd} v(xcore.xring.n1)=0"]
 
 
 def loads(tree=True):
@@ -207,8 +208,12 @@ def loads(tree=True):
 
 
 def ring_start(env):
-    """Start the transistor ring off its metastable point: its first stage is set apart at the operating point."""
-    return [f".nodeset v(xring.p1)={env.vdd} v(xring.n1)=0"]
+    """Start the transistor ring off its metastable point: its first stage is held apart at the operating point.
+
+    A .nodeset start left the ring near its metastable point, and its first edge then came
+    anywhere from 2 to 7 ns, differently in decks that differ only in their loads.
+    """
+    return [f".ic v(xring.p1)={env.vdd} v(xring.n1)=0"]
 
 
 def transient(stop, step, vectors):
@@ -257,50 +262,58 @@ def ref_edges(cycles, step_after=None, step=0.0, delay=REF_DELAY):
     return edges
 
 
-def transistor_run(env, name, codes, cycles, step_after=None, step=0.0, steps=STEPS_PER_CYCLE, tree=False):
-    """A run with fixed codes, its first pulse aimed at the ring's rising tapp edge."""
-    edges = ref_edges(cycles, step_after, step, aligned_delay(env, codes))
+def transistor_deck(env, name, codes, edges, tree, inj_en=1):
     lines = deck_head(env, f"weldclk loop {name} on transistors")
     lines += reference_source(env, edges)
-    lines += static_controls(codes.bits())
+    lines += static_controls(codes.bits(inj_en))
     lines += core(env)
     lines += loads(tree)[:2] + loads(tree)[3:]
+    return lines
+
+
+def transistor_run(env, name, codes, cycles, step_after=None, step=0.0, steps=STEPS_PER_CYCLE, tree=False):
+    """A run with fixed codes, its first pulse aimed at the ring's rising tapp edge."""
+    edges = ref_edges(cycles, step_after, step, aligned_delay(env, codes, tree))
+    lines = transistor_deck(env, name, codes, edges, tree)
     stop = edges[-1] + T_REF / 4
     folder = run_deck(env, name, lines + transient(stop, T_OUT / steps, CORE_WAVES))
     return Waves(folder / "wave.txt", env.vdd, step_after, step, CORE_WAVES)
 
 
-def aligned_delay(env, codes):
+def aligned_delay(env, codes, tree):
     """First reference edge that puts the first pulse's null on a rising tapp edge.
 
-    Shorting a stage pulls either crossing of its outputs, so a ring started at a random
-    phase can hold at N - 1/2 with its falling edge at the null. The ring starts from the
-    same state in every run, so a short free run shows where its rising edges fall.
+    Shorting a stage pulls either crossing of its outputs, so a ring met at a random
+    phase can hold half a cycle off, with its falling edge at the null. The same deck with
+    the injection off shows where the ring's rising edges fall once it has started.
     """
     if env.pulse_offset is None:
         env.pulse_offset = pulse_centre_offset(env)
-    edges = free_run(env, f"phase_{codes.trim}_{codes.band}_{codes.code}", codes, PHASE_RUN, 0.0, 2)[2]
-    usable = edges[edges > REF_DELAY + env.pulse_offset + env.null]
+    name = f"phase_{codes.code}_{'tree' if tree else 'load'}"
+    lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree, inj_en=0)
+    folder = run_deck(env, name, lines + transient(PHASE_RUN, T_OUT / 50, ["v(xcore.tapp)"]))
+    time, wave = measure.read_wrdata(folder / "wave.txt", ["v(xcore.tapp)"])
+    edges = measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
+    usable = edges[edges > AIM_AFTER + env.pulse_offset + env.null]
     if not usable.size:
-        raise BenchError("the ring gave no edge to aim the first pulse at")
+        raise BenchError(f"run {name}: the ring gave no edge after {AIM_AFTER * 1e9:.0f} ns to aim at")
     return float(usable[0] - env.null - env.pulse_offset)
 
 
 def pulse_centre_offset(env):
-    """Delay from the reference edge to the centre of the injection pulse."""
+    """Delay from the start of the reference source's edge to the centre of the injection pulse."""
     lines = deck_head(env, "weldclk loop pulse timing")
     lines += reference_source(env, ref_edges(1))
     lines += static_controls(Codes(4, 4, 126).bits())
     lines += core_blocks()[:4]
     lines += ["Cload_taps  tapp 0 5f", "Cload_tapn  tapn 0 5f", "Cload_outp  outp 0 5f", "Cload_outn  outn 0 5f"]
-    folder = run_deck(env, "pulse_timing", lines + transient(REF_DELAY + 1.5e-9, 2e-12, ["v(ref)", "v(inj)"]))
-    time, wave = measure.read_wrdata(folder / "wave.txt", ["v(ref)", "v(inj)"])
-    ref = measure.crossings(time, wave["v(ref)"], env.vdd / 2, "rise")
+    folder = run_deck(env, "pulse_timing", lines + transient(REF_DELAY + 1.5e-9, 2e-12, ["v(inj)"]))
+    time, wave = measure.read_wrdata(folder / "wave.txt", ["v(inj)"])
     rise = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "rise")
     fall = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "fall")
-    if not (ref.size and rise.size and fall.size and fall[-1] > rise[0] > ref[0]):
+    if not (rise.size and fall.size and fall[-1] > rise[0] > REF_DELAY):
         raise BenchError("no injection pulse after the reference edge")
-    return float((rise[0] + fall[fall > rise[0]][0]) / 2 - ref[0])
+    return float((rise[0] + fall[fall > rise[0]][0]) / 2 - REF_DELAY)
 
 
 def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP, minimum=4):
