@@ -34,7 +34,35 @@ logic is SystemVerilog (rtl/).
 
 ## 2 Results
 
-RESULTS
+The figures below are from transistor schematics (no layout is drawn yet) at the typical
+corner (tt, 1.8 V, 27 C), N = 16 unless the row says otherwise. The loop figures come from
+one run of the loop bench outside CI on 2026-12-21 (`python3 -m weldclk.loopbench` with
+signoff's tt header and netlist; CI runs the same bench through `signoff run`), the block
+figures from the CI sign-off run of the same day. No figure here is from the model, which
+is not built yet.
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Closed loop locks (lock_typical) | 1 | loop bench: settling run and transistor run | schematic |
+| Injection strength beta | 0.62 | loop bench, fit on transistors | schematic |
+| Settled code and its dither | 211, 0.77 codes rms, span 2 | loop bench, settling run | schematic |
+| Edges per reference period | 16 in every period | loop bench, transistor run | schematic |
+| Response to a 100 ps reference step | 53.5 ps after one cycle, 102.9 ps after four | loop bench, transistor run | schematic |
+| Power at 800 MHz | 2.34 mW | loop bench, transistor run | schematic |
+| Reference spur | -47.0 dBc | loop bench, transistor run, clk_out | schematic |
+| Spur at half the reference offset | -44.4 dBc | loop bench, transistor run, clk_out | schematic |
+| Static error at the settled code | 1.9 ps | loop bench, transistor run | schematic |
+| Lowest frequency, band 0 code 0 | 305 to 359 MHz | ring bench, tt ss ff at -40, 27, 125 C | schematic |
+| Highest frequency, band 7 code 511 | 888 to 1026 MHz | ring bench, tt ss ff at -40, 27, 125 C | schematic |
+| Least band overlap | 8.1 % | ring bench, ss at 125 C | schematic |
+| Largest step of one 9-bit code | 0.053 to 0.067 % | ring bench | schematic |
+| Detector offset, sigma of 30 samples | 0.77 ps | detector bench | schematic |
+| Divider, highest input frequency | 1500 MHz at ss | divider bench | schematic |
+| Output duty cycle | 47.2 to 53.2 % | buffer bench, tt ss ff | schematic |
+| DAC smallest 6-bit step, 20 samples | 0.81 LSB | dac bench | schematic |
+| DAC largest 9-bit step, 20 samples | 2.91 codes (row dac_gap, open) | dac bench | schematic |
+
+Open items, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## 3 Running
 
