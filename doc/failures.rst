@@ -252,3 +252,13 @@ stage. An off unit let its drains collapse to ground, and turning it on recharge
 idac, about 750 fC at tt. The units now run all the time and are steered between the
 output and a dump node held at the output's own voltage, which leaves 2.6 fC at tt
 (dac_glitch bench).
+
+6.6 No operating point at ss with the ring held apart
+-----------------------------------------------------
+
+At ss (1.71 V, 125 C) the operating point with the ring's first stage held apart by .ic
+does not converge: gmin and source stepping fail, ngspice falls back to a transient
+operating point, and the first free run of the loop bench passes its 20-minute limit. A
+.nodeset start converges there but leaves the ring's start time uncertain (6.4). This is
+open: the loop bench does not run through at ss, and the rows it feeds are listed in
+signoff/pending.

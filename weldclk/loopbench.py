@@ -63,6 +63,10 @@ FIT_STEP_AFTER  = 6
 FIT_CYCLES      = 10
 FLIP_TRIES      = 4
 
+# limits of one ngspice run, by its kind
+FREE_MINUTES    = 10
+RUN_MINUTES     = 45
+
 CONTROL_BITS = ("en", "t0", "t1", "t2", "b0", "b1", "b2", "b3", "b4", "b5", "b6",
                 "d0", "d1", "d2", "d3", "d4", "d5", "s0", "s1", "s2",
                 "inj_en", "pw0", "pw1", "r0", "r1", "r2", "r3", "r4")
@@ -233,7 +237,7 @@ def transient(stop, step, vectors):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_deck(env, name, lines, minutes=20, tolerated=()):
+def run_deck(env, name, lines, minutes, tolerated=()):
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
@@ -276,7 +280,7 @@ def transistor_run(env, name, codes, cycles, step_after=None, step=0.0, steps=ST
     edges = ref_edges(cycles, step_after, step, aligned_delay(env, codes, tree))
     lines = transistor_deck(env, name, codes, edges, tree)
     stop = edges[-1] + T_REF / 4
-    folder = run_deck(env, name, lines + transient(stop, T_OUT / steps, CORE_WAVES))
+    folder = run_deck(env, name, lines + transient(stop, T_OUT / steps, CORE_WAVES), minutes=RUN_MINUTES)
     return Waves(folder / "wave.txt", env.vdd, step_after, step, CORE_WAVES)
 
 
@@ -291,7 +295,7 @@ def aligned_delay(env, codes, tree):
         env.pulse_offset = pulse_centre_offset(env)
     name = f"phase_{codes.code}_{'tree' if tree else 'load'}"
     lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree, inj_en=0)
-    folder = run_deck(env, name, lines + transient(PHASE_RUN, T_OUT / 50, ["v(xcore.tapp)"]))
+    folder = run_deck(env, name, lines + transient(PHASE_RUN, T_OUT / 50, ["v(xcore.tapp)"]), minutes=FREE_MINUTES)
     time, wave = measure.read_wrdata(folder / "wave.txt", ["v(xcore.tapp)"])
     edges = measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
     usable = edges[edges > AIM_AFTER + env.pulse_offset + env.null]
@@ -307,7 +311,8 @@ def pulse_centre_offset(env):
     lines += static_controls(Codes(4, 4, 126).bits())
     lines += core_blocks()[:4]
     lines += ["Cload_taps  tapp 0 5f", "Cload_tapn  tapn 0 5f", "Cload_outp  outp 0 5f", "Cload_outn  outn 0 5f"]
-    folder = run_deck(env, "pulse_timing", lines + transient(REF_DELAY + 1.5e-9, 2e-12, ["v(inj)"]))
+    folder = run_deck(env, "pulse_timing", lines + transient(REF_DELAY + 1.5e-9, 2e-12, ["v(inj)"]),
+                      minutes=FREE_MINUTES)
     time, wave = measure.read_wrdata(folder / "wave.txt", ["v(inj)"])
     rise = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "rise")
     fall = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "fall")
@@ -330,7 +335,7 @@ def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP, minimum=4):
               "Ctree    clk_out 0 180f"]
     lines += ring_start(env)
     vectors = ["v(tapp)", "i(vs_ring)", "i(vs_dac)"]
-    folder = run_deck(env, name, lines + transient(length, T_OUT / 50, vectors))
+    folder = run_deck(env, name, lines + transient(length, T_OUT / 50, vectors), minutes=FREE_MINUTES)
     time, wave = measure.read_wrdata(folder / "wave.txt", vectors)
     edges = measure.crossings(time, wave["v(tapp)"], env.vdd / 2, "rise")
     late = edges[edges > skip]
@@ -561,7 +566,7 @@ def settle_run(env, codes, fit, centre_offset):
     lines += bridges(env, ("inj", "tapp", "early", "ref"), ("div_out",))
     lines += [f".ic v(xring.th)={th0:.6f}"]
     stop = edges[-1] + T_REF / 4
-    run_deck(env, "settle", lines + transient(stop, SETTLE_STEP, WAVES[:6] + ("v(xring.free)",)), minutes=20,
+    run_deck(env, "settle", lines + transient(stop, SETTLE_STEP, WAVES[:6] + ("v(xring.free)",)), minutes=RUN_MINUTES,
              tolerated=(COSIM_REVERSAL,))
     return folder
 
@@ -766,7 +771,13 @@ def main():
     settled_error = float(np.mean(waves.natural()[before])) - fit.null
     settled_early = float(np.mean(waves.decisions()[before]))
     show("static_error_settled_code_ps", settled_error * 1e12, 2, "transistor run at the settled code")
-    flip, points = flip_error(env, final, fit, (settled_error, settled_early))
+    # A flip that the fixed-code runs cannot bracket leaves static_error_ps unmeasured, which
+    # fails its row, while the figures above still stand.
+    try:
+        flip, points = flip_error(env, final, fit, (settled_error, settled_early))
+    except (BenchError, ValueError) as error:
+        print(f"static_error_ps not measured: {error}")
+        return
     for code in sorted(points):
         error, early = points[code]
         print(f"fixed code {code}: natural-edge error {error * 1e12:.1f} ps, early {early:.2f}")
