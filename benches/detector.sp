@@ -61,7 +61,7 @@ if early_before < 0.2
   echo "clk_to_q_ps = $&clk_to_q"
 end
 
-* bisection on the lead of d
+* bisection on how far d leads clk
 * The bounds are shell variables because every run starts a new plot.
 set lead_low  = -300e-12
 set lead_high = 300e-12
