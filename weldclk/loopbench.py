@@ -732,8 +732,8 @@ def main():
     centre_offset = float(np.mean(fit_waves.centre[SKIP_CYCLES:SKIP_CYCLES + count]
                                   - fit_waves.ref[SKIP_CYCLES:SKIP_CYCLES + count]))
     show("ring_gain_mhz_per_ua", fit.kf * 1e-12, 4, "fit, free-running transistor ring")
-    show("injection_beta", fit.beta, 3, "fit, two fixed codes on transistors")
-    show("null_after_pulse_centre_ps", fit.null * 1e12, 1, "fit, two fixed codes on transistors")
+    show("injection_beta", fit.beta, 3, "fit, one transistor run with a 100 ps reference step")
+    show("null_after_pulse_centre_ps", fit.null * 1e12, 1, "fit, one transistor run with a 100 ps reference step")
     show("divider_delay_ps", fit.divider_delay * 1e12, 1, "fit, transistor divider")
 
     # Settling run
