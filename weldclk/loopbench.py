@@ -39,6 +39,7 @@ START_CYCLES    = 9
 # ----------------------------------------------------------------------------
 
 SETTLE_CYCLES   = 110
+FULL_CYCLES     = 160
 SETTLE_WINDOW   = 32
 SETTLE_STEP     = 20e-12
 SETTLE_SPAN     = 4
@@ -797,7 +798,7 @@ def main_full():
     show("preset_band", codes.band, 0, "search on the transistor ring")
     show("preset_code", codes.code, 0, "search on the transistor ring")
 
-    folder = full_run(env, codes, SETTLE_CYCLES)
+    folder = full_run(env, codes, FULL_CYCLES)
     trace = read_trace(folder / "ctrl_trace.txt")
     settled, settled_code, dither, span, misses = settling(trace)
     lock_cycles = np.flatnonzero(trace[:, 4] == 1)

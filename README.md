@@ -74,7 +74,7 @@ make loop     # loop bench at tt: settling run and transistor run
 make test     # lint, logic self-check, pytest, then signoff run signoff/weldclk.toml
 ```
 
-`make loop-full` runs the whole loop on transistors at tt outside CI (about an hour; its record is
+`make loop-full` runs the whole loop on transistors at tt outside CI (about 80 minutes; its record is
 doc/loop_full.rst), and
 `make bench BENCH=ring CORNER=ss` runs one bench at one corner.
 
