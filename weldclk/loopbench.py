@@ -3,31 +3,26 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from weldclk import measure
-
-ROOT = Path(__file__).resolve().parent.parent
+from weldclk.decks import (
+    COSIM_REVERSAL, CORE_WAVES, F_REF, PULSE_SELECT, RATIO, REF_DELAY, ROOT, RUN_MINUTES, SKIP_CYCLES, T_REF, WAVES,
+    BenchError, Codes, Environment, Waves, bridges, core, core_blocks, deck_head, free_run, loads, ref_edges,
+    reference_source, run_deck, transient, transistor_run)
 
 # ----------------------------------------------------------------------------
 # Operating point
 # ----------------------------------------------------------------------------
 
-F_REF           = 50e6
-RATIO           = 16
 F_OUT           = F_REF * RATIO
-T_REF           = 1.0 / F_REF
 T_OUT           = 1.0 / F_OUT
-REF_DELAY       = 2e-9
-REF_EDGE        = 50e-12
 
-PULSE_SELECT    = 1
 BAND_STEP       = 1.12
 FINE_RANGE      = 1.25
 TRACK_SHIFT     = 1
@@ -52,372 +47,10 @@ TRANSISTOR_CYCLES = 16
 STEP_AFTER      = 8
 PHASE_STEP      = 100e-12
 FIXED_CYCLES    = 7
-STEPS_PER_CYCLE = 200
-SKIP_CYCLES     = 3
-FREE_RUN        = 50e-9
-FREE_SKIP       = 35e-9
-PHASE_RUN       = 66e-9
-AIM_AFTER       = 60e-9
-NULL_GUESS      = 180e-12
 FIT_STEPS       = 100
 FIT_STEP_AFTER  = 6
 FIT_CYCLES      = 10
 FLIP_TRIES      = 4
-
-# limits of one ngspice run, by its kind
-FREE_MINUTES    = 10
-RUN_MINUTES     = 45
-
-CONTROL_BITS = ("en", "t0", "t1", "t2", "b0", "b1", "b2", "b3", "b4", "b5", "b6",
-                "d0", "d1", "d2", "d3", "d4", "d5", "s0", "s1", "s2",
-                "inj_en", "pw0", "pw1", "r0", "r1", "r2", "r3", "r4")
-
-# the logic's output vector, most significant first, as d_cosim lists it
-LOGIC_OUTPUTS = ("lol", "lock", "r4", "r3", "r2", "r1", "r0", "pw1", "pw0", "inj_en",
-                 "s2", "s1", "s0", "d5", "d4", "d3", "d2", "d1", "d0",
-                 "b6", "b5", "b4", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "en")
-
-WAVES = ("v(ref)", "v(tapp)", "v(inj)", "v(det_clk)", "v(div_out)", "v(early)", "v(clk_out)", "i(vdd)")
-CORE_WAVES = ("v(ref)", "v(xcore.tapp)", "v(xcore.inj)", "v(xcore.det_clk)", "v(div_out)", "v(early)",
-              "v(clk_out)", "i(vdd)")
-
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-# ngspice backs up after a rejected step, which Icarus cannot follow; its shim reports the
-# reversal and keeps its own time, so a logic event can land up to one rejected step late.
-# These lines are counted and printed, never taken as a failed run.
-COSIM_REVERSAL = "time reversal"
-
-
-class BenchError(RuntimeError):
-    """A run that failed or a figure that could not be measured."""
-
-
-# ----------------------------------------------------------------------------
-# Settings
-# ----------------------------------------------------------------------------
-
-@dataclass
-class Codes:
-    trim: int
-    band: int
-    code: int
-
-    def bits(self, inj_en=1):
-        fine, sub = self.code >> 3, self.code & 7
-        values = {"en": 1, "inj_en": inj_en, "pw0": PULSE_SELECT & 1, "pw1": PULSE_SELECT >> 1}
-        values.update({f"t{i}": (self.trim >> i) & 1 for i in range(3)})
-        values.update({f"b{i}": int(i >= self.band) for i in range(7)})
-        values.update({f"d{i}": (fine >> i) & 1 for i in range(6)})
-        values.update({f"s{i}": (sub >> i) & 1 for i in range(3)})
-        values.update({f"r{i}": (RATIO >> i) & 1 for i in range(5)})
-        return values
-
-    def with_code(self, code):
-        return Codes(self.trim, self.band, int(min(511, max(0, round(code)))))
-
-
-@dataclass
-class Environment:
-    header: Path
-    netlist: Path
-    folder: Path
-    corner: str
-    vdd: float
-    kit_cells: Path
-    runs: list = field(default_factory=list)
-    pulse_offset: float = None
-    null: float = NULL_GUESS
-
-    @classmethod
-    def from_signoff(cls):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(name)]
-        if missing:
-            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
-        if not kit.is_file():
-            raise BenchError(f"kit standard cells not found: {kit}")
-        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                   Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "tt"),
-                   float(os.environ["SIGNOFF_VDD"]), kit)
-
-
-# ----------------------------------------------------------------------------
-# Deck pieces
-# ----------------------------------------------------------------------------
-
-def deck_head(env, title, extra=()):
-    lines = [title,
-             f".include {env.header}",
-             f".include {env.netlist}",
-             f".include {env.kit_cells}"]
-    lines += [f".include {path}" for path in extra]
-    lines += ["",
-              "* The IP's own supply, and the bench's drivers and loads apart",
-              "Vdd   vdd   0  {vdd}",
-              "Vdrv  vdrv  0  {vdd}"]
-    return lines
-
-
-def reference_source(env, edges):
-    points = ["0 0"]
-    for start in edges:
-        for time, level in ((start, 0), (start + REF_EDGE, env.vdd), (start + T_REF / 2, env.vdd),
-                            (start + T_REF / 2 + REF_EDGE, 0)):
-            points.append(f"{time:.7e} {level}")
-    return ["Vref_src  ref_src  0  PWL(" + " ".join(points) + ")",
-            "Xref_buf  ref_src  0  0  vdrv  vdrv  ref  sky130_fd_sc_hd__clkbuf_4"]
-
-
-def static_controls(values):
-    """Each control bit through a kit inverter, as the logic's output cells drive it."""
-    lines = []
-    for name in CONTROL_BITS:
-        level = "0" if values[name] else "{vdd}"
-        lines.append(f"Vc_{name}  c_{name}  0  {level}")
-        lines.append(f"Xc_{name}  c_{name}  0  0  vdrv  vdrv  {name}  sky130_fd_sc_hd__inv_1")
-    return lines
-
-
-def core_blocks(ring="weldclk_ring", ring_params="", bias_ring="ib_ring", dac_out="idac"):
-    return [
-        f"Xbias   vdd 0 en t0 t1 t2 {bias_ring} ib_dac ib_pulse  weldclk_bias",
-        f"Xdac    vdd 0 ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 {dac_out}  weldclk_dac",
-        f"Xring   vdd 0 ib_ring idac b0 b1 b2 b3 b4 b5 b6 inj injb outp outn tapp tapn  {ring} {ring_params}",
-        "Xpulse  vdd 0 ref ib_pulse inj_en pw0 pw1 inj injb det_clk  weldclk_pulse",
-        "Xdet    vdd 0 det_clk div_out early  weldclk_detector",
-    ]
-
-
-def core(env):
-    """The whole core as one instance, with the start of its ring."""
-    return [f".include {ROOT / 'spice/weldclk_core.spice'}",
-            "Xcore  vdd 0 ref " + " ".join(CONTROL_BITS[:20]) + " inj_en pw0 pw1 r0 r1 r2 r3 r4"
-            " early div_out clk_out  weldclk_core",
-            f".ic v(xcore.xring.p1)={env.vdd} v(xcore.xring.n1)=0"]
-
-
-def loads(tree=True):
-    """The logic's input cells on early and div_out, the output buffer and the clock tree."""
-    lines = ["Xearly_in  early 0 0 vdrv vdrv early_q  sky130_fd_sc_hd__inv_1",
-             "Xdiv_in    div_out 0 0 vdrv vdrv div_in  sky130_fd_sc_hd__buf_1",
-             "Xbuf       vdd 0 outp outn clk_out  weldclk_buffer"]
-    if tree:
-        lines += [f"Xtree{index}  clk_out 0 0 vdrv vdrv tree{index}  sky130_fd_sc_hd__clkbuf_16"
-                  for index in range(4)]
-    else:
-        # Input capacitance of the four clkbuf_16 stands in where clk_out is not measured.
-        lines += ["Ctree_in   clk_out 0 30f"]
-    return lines + ["Cw_tree    clk_out 0 150f"]
-
-
-def ring_start(env):
-    """Start the transistor ring off its metastable point: its first stage is held apart at the operating point.
-
-    A .nodeset start left the ring near its metastable point, and its first edge then came
-    anywhere from 2 to 7 ns, differently in decks that differ only in their loads.
-    """
-    return [f".ic v(xring.p1)={env.vdd} v(xring.n1)=0"]
-
-
-def transient(stop, step, vectors):
-    return ["", ".options method=trap",
-            f".tran {step:.4e} {stop:.7e} 0 {step:.4e}",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
-            "run",
-            "wrdata wave.txt " + " ".join(vectors),
-            ".endc",
-            ".end"]
-
-
-# ----------------------------------------------------------------------------
-# Runs
-# ----------------------------------------------------------------------------
-
-def run_deck(env, name, lines, minutes, tolerated=()):
-    folder = env.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    wave = folder / "wave.txt"
-    wave.unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"run {name} passed its limit of {minutes} minutes") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if "error" in line.lower() and not any(text in line for text in tolerated)]
-    if result.returncode != 0 or errors or not wave.is_file():
-        raise BenchError(f"run {name} failed: " + ("; ".join(errors[:3]) or f"exit {result.returncode}"))
-    env.runs.append(name)
-    return folder
-
-
-def ref_edges(cycles, step_after=None, step=0.0, delay=REF_DELAY):
-    edges = delay + T_REF * np.arange(cycles + 1)
-    if step_after is not None:
-        edges[step_after:] += step
-    return edges
-
-
-def transistor_deck(env, name, codes, edges, tree, inj_en=1):
-    lines = deck_head(env, f"weldclk loop {name} on transistors")
-    lines += reference_source(env, edges)
-    lines += static_controls(codes.bits(inj_en))
-    lines += core(env)
-    lines += loads(tree)[:2] + loads(tree)[3:]
-    return lines
-
-
-def transistor_run(env, name, codes, cycles, step_after=None, step=0.0, steps=STEPS_PER_CYCLE, tree=False):
-    """A run with fixed codes, its first pulse aimed at the ring's rising tapp edge."""
-    edges = ref_edges(cycles, step_after, step, aligned_delay(env, codes, tree))
-    lines = transistor_deck(env, name, codes, edges, tree)
-    stop = edges[-1] + T_REF / 4
-    folder = run_deck(env, name, lines + transient(stop, T_OUT / steps, CORE_WAVES), minutes=RUN_MINUTES)
-    return Waves(folder / "wave.txt", env.vdd, step_after, step, CORE_WAVES)
-
-
-def aligned_delay(env, codes, tree):
-    """First reference edge that puts the first pulse's null on a rising tapp edge.
-
-    Shorting a stage pulls either crossing of its outputs, so a ring met at a random
-    phase can hold half a cycle off, with its falling edge at the null. The same deck with
-    the injection off shows where the ring's rising edges fall once it has started.
-    """
-    if env.pulse_offset is None:
-        env.pulse_offset = pulse_centre_offset(env)
-    name = f"phase_{codes.code}_{'tree' if tree else 'load'}"
-    lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree, inj_en=0)
-    folder = run_deck(env, name, lines + transient(PHASE_RUN, T_OUT / 50, ["v(xcore.tapp)"]), minutes=FREE_MINUTES)
-    time, wave = measure.read_wrdata(folder / "wave.txt", ["v(xcore.tapp)"])
-    edges = measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
-    usable = edges[edges > AIM_AFTER + env.pulse_offset + env.null]
-    if not usable.size:
-        raise BenchError(f"run {name}: the ring gave no edge after {AIM_AFTER * 1e9:.0f} ns to aim at")
-    return float(usable[0] - env.null - env.pulse_offset)
-
-
-def pulse_centre_offset(env):
-    """Delay from the start of the reference source's edge to the centre of the injection pulse."""
-    lines = deck_head(env, "weldclk loop pulse timing")
-    lines += reference_source(env, ref_edges(1))
-    lines += static_controls(Codes(4, 4, 126).bits())
-    lines += core_blocks()[:4]
-    lines += ["Cload_taps  tapp 0 5f", "Cload_tapn  tapn 0 5f", "Cload_outp  outp 0 5f", "Cload_outn  outn 0 5f"]
-    folder = run_deck(env, "pulse_timing", lines + transient(REF_DELAY + 1.5e-9, 2e-12, ["v(inj)"]),
-                      minutes=FREE_MINUTES)
-    time, wave = measure.read_wrdata(folder / "wave.txt", ["v(inj)"])
-    rise = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "rise")
-    fall = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "fall")
-    if not (rise.size and fall.size and fall[-1] > rise[0] > REF_DELAY):
-        raise BenchError("no injection pulse after the reference edge")
-    return float((rise[0] + fall[fall > rise[0]][0]) / 2 - REF_DELAY)
-
-
-def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP, minimum=4):
-    """Frequency of the ring with the injection off, its starving current, and its rising tapp edges."""
-    lines = deck_head(env, f"weldclk loop {name} free-running ring")
-    lines += ["Vref_src  ref  0  0"]
-    lines += static_controls(codes.bits(inj_en=0))
-    lines += ["Vs_ring  ib_ring_bias  ib_ring  0",
-              "Vs_dac   idac_dac      idac     0"]
-    lines += core_blocks(bias_ring="ib_ring_bias", dac_out="idac_dac")[:4]
-    lines += ["Xdiv  vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider",
-              "Xdiv_in  div_out 0 0 vdrv vdrv div_in  sky130_fd_sc_hd__buf_1",
-              "Xbuf     vdd 0 outp outn clk_out  weldclk_buffer",
-              "Ctree    clk_out 0 180f"]
-    lines += ring_start(env)
-    vectors = ["v(tapp)", "i(vs_ring)", "i(vs_dac)"]
-    folder = run_deck(env, name, lines + transient(length, T_OUT / 50, vectors), minutes=FREE_MINUTES)
-    time, wave = measure.read_wrdata(folder / "wave.txt", vectors)
-    edges = measure.crossings(time, wave["v(tapp)"], env.vdd / 2, "rise")
-    late = edges[edges > skip]
-    if late.size < minimum:
-        raise BenchError(f"run {name}: the ring gave {late.size} edges after {skip * 1e9:.0f} ns")
-    settled = time > skip
-    current = float(np.mean(wave["i(vs_ring)"][settled] + wave["i(vs_dac)"][settled]))
-    return measure.frequency(late), abs(current), edges
-
-
-class Waves:
-    """Edges and levels of one run with the injection on."""
-
-    def __init__(self, path, vdd, step_after=None, step=0.0, names=WAVES):
-        self.time, wave = measure.read_wrdata(path, names)
-        self.v = {plain: wave[name] for plain, name in zip(WAVES, names)}
-        self.vdd = vdd
-        half = vdd / 2
-        self.ref = measure.crossings(self.time, self.v["v(ref)"], half, "rise")
-        self.tapp = measure.crossings(self.time, self.v["v(tapp)"], half, "rise")
-        rise = measure.crossings(self.time, self.v["v(inj)"], half, "rise")
-        fall = measure.crossings(self.time, self.v["v(inj)"], half, "fall")
-        self.inj_rise, self.inj_fall = pair_pulses(rise, fall)
-        self.centre = (self.inj_rise + self.inj_fall) / 2
-        self.det_clk = measure.crossings(self.time, self.v["v(det_clk)"], half, "rise")
-        self.div_out = measure.crossings(self.time, self.v["v(div_out)"], half, "rise")
-        self.out = measure.crossings(self.time, self.v["v(clk_out)"], half, "rise")
-        self.step_after, self.step = step_after, step
-
-    def edges_per_period(self):
-        return np.diff(np.searchsorted(self.tapp, self.ref))
-
-    def natural_frequency(self, first, last):
-        """Mean frequency of the ring between pulses first and last, away from the pulses."""
-        periods = []
-        for start, stop in zip(self.centre[first:last], self.centre[first + 1:last + 1]):
-            edges = self.tapp[(self.tapp > start + 2 * T_OUT) & (self.tapp < stop - T_OUT)]
-            if edges.size < 3:
-                raise BenchError("too few free-running edges between pulses")
-            periods.append(np.mean(np.diff(edges)))
-        return 1.0 / float(np.mean(periods))
-
-    def natural(self):
-        """Natural edge less pulse centre, for every pulse after the start-up cycles."""
-        return measure.natural_edge_error(self.tapp, self.centre[SKIP_CYCLES:], RATIO)
-
-    def decisions(self):
-        """The detector's output 1 ns after the det_clk edge of each pulse, as natural() counts them."""
-        taken = []
-        for centre in self.centre[SKIP_CYCLES + 1:]:
-            later = self.det_clk[self.det_clk > centre - T_OUT / 2]
-            if not later.size:
-                break
-            taken.append(np.interp(later[0] + 1e-9, self.time, self.v["v(early)"]) > self.vdd / 2)
-        return np.array(taken)
-
-    def injected_edges(self):
-        """The ring edge nearest each pulse centre."""
-        index = np.clip(np.searchsorted(self.tapp, self.centre), 1, self.tapp.size - 1)
-        nearer = np.where(self.centre - self.tapp[index - 1] < self.tapp[index] - self.centre, index - 1, index)
-        return self.tapp[nearer]
-
-    def power(self, start, stop):
-        inside = (self.time >= start) & (self.time <= stop)
-        if np.count_nonzero(inside) < 10:
-            raise BenchError("too few points in the power window")
-        charge = np.trapezoid(self.v["i(vdd)"][inside], self.time[inside])
-        return -charge / (stop - start) * self.vdd
-
-
-def pair_pulses(rise, fall):
-    starts, ends = [], []
-    for start in rise:
-        later = fall[fall > start]
-        if later.size:
-            starts.append(start)
-            ends.append(later[0])
-    if len(starts) < 3:
-        raise BenchError(f"{len(starts)} injection pulses, fewer than three")
-    return np.array(starts), np.array(ends)
-
 
 # ----------------------------------------------------------------------------
 # Fit of the behavioural ring and divider at this corner
@@ -525,21 +158,6 @@ def compile_logic(folder, codes, top, delay_ps=1, corner="tt"):
         raise BenchError("iverilog failed on the loop's logic: " + built.stderr.strip()[:400])
 
 
-def bridges(env, inputs, outputs):
-    """The logic in Icarus between adc and dac bridges, and kit buffers on its control outputs."""
-    half = env.vdd / 2
-    lines = [
-        f".model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model to_analog dac_bridge(out_low=0 out_high={env.vdd} t_rise=30p t_fall=30p)",
-        '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=1e-12',
-        "Ain     [" + " ".join(inputs) + "] [" + " ".join(f"l_{name}" for name in inputs) + "] to_logic",
-        "Alogic  [" + " ".join(f"l_{name}" for name in inputs) + "] ["
-        + " ".join(f"l_{name}" for name in outputs + LOGIC_OUTPUTS) + "] logic",
-        "Aout    [" + " ".join(f"l_{name}" for name in outputs + CONTROL_BITS) + "] ["
-        + " ".join(outputs + tuple(f"a_{name}" for name in CONTROL_BITS)) + "] to_analog",
-    ]
-    return lines + [f"Xc_{name}  a_{name}  0  0  vdrv  vdrv  {name}  sky130_fd_sc_hd__buf_1"
-                    for name in CONTROL_BITS]
 
 
 def settle_run(env, codes, fit, centre_offset):
