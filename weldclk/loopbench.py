@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from weldclk import measure
+from weldclk.phasestep import phase_step
 from weldclk.decks import (
     COSIM_REVERSAL, CORE_WAVES, F_REF, PULSE_SELECT, RATIO, REF_DELAY, ROOT, RUN_MINUTES, SKIP_CYCLES, T_REF, WAVES,
     BenchError, Codes, Environment, Waves, bridges, core, core_blocks, deck_head, free_run, loads, ref_edges,
@@ -48,8 +49,6 @@ STEP_AFTER      = 8
 PHASE_STEP      = 100e-12
 FIXED_CYCLES    = 7
 FIT_STEPS       = 100
-FIT_STEP_AFTER  = 6
-FIT_CYCLES      = 10
 FLIP_TRIES      = 4
 
 # ----------------------------------------------------------------------------
@@ -88,31 +87,6 @@ def fit_gain(points, code):
     return intercept + slope * current, slope, current
 
 
-def fit_injection(env, codes):
-    """Injection strength from the decay after a reference step, and the null from the settled error."""
-    _, current, _ = free_run(env, "fit_free", codes)
-    waves = transistor_run(env, "fit_injected", codes, FIT_CYCLES, FIT_STEP_AFTER, PHASE_STEP, FIT_STEPS)
-    frequency = waves.natural_frequency(SKIP_CYCLES, FIT_STEP_AFTER - 1)
-    counts = waves.edges_per_period()[SKIP_CYCLES:-1]
-    if not np.all(counts == RATIO):
-        raise BenchError(f"run fit_injected: ring edges a period {counts.tolist()}, not {RATIO}")
-
-    # natural()[j] belongs to pulse SKIP_CYCLES + 1 + j; the step moves pulses FIT_STEP_AFTER on
-    natural = waves.natural()
-    first_after = FIT_STEP_AFTER - SKIP_CYCLES - 1
-    settled = natural[first_after - 1]
-    decay = settled - natural[first_after:first_after + 4]
-    if decay[0] < 0.5 * PHASE_STEP:
-        raise BenchError(f"the reference step moved the error by {decay[0] * 1e12:.1f} ps, not about "
-                         f"{PHASE_STEP * 1e12:.0f} ps")
-    ratios = decay[1:] / decay[:-1]
-    beta = 1 - float(np.median(ratios))
-    if not 0.05 < beta < 1.0:
-        raise BenchError(f"injection strength {beta:.3f} is outside any plausible range")
-    null = settled - (RATIO / frequency - T_REF) / beta
-    return beta, null, waves, frequency, current
-
-
 def drive_time(waves, vth):
     """Time integral of the switch's normalised gate drive over one pulse."""
     drive = np.clip((waves.v["v(inj)"] - vth) / (waves.vdd - vth), 0, 1)
@@ -135,7 +109,7 @@ def divider_delay(waves):
 def fit_models(env, codes, points):
     """The gain from the free runs; the frequency itself, with the injection running, from the fit run."""
     _, kf, _ = fit_gain(points, codes.code)
-    beta, null, waves, f0, i0 = fit_injection(env, codes)
+    beta, null, waves, f0, i0 = phase_step(env, codes)
     return RingFit(f0, kf, i0, beta, drive_time(waves, 0.5), null, divider_delay(waves)), waves
 
 
