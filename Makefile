@@ -3,13 +3,27 @@
 # ----------------------------------------------------------------------------
 
 SIGNOFF  ?= signoff
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 CONFIG   := signoff/weldclk.toml
 CORNER   ?= tt
+
+# Bench scripts run as python3 under signoff, so the environment leads the path.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all build lint reset pytest signoff test loop loop-full ring bench clean
 
 all: build
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --upgrade pip
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Build
@@ -29,10 +43,10 @@ reset:
 # Tests
 # ----------------------------------------------------------------------------
 
-pytest:
+pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/.installed
 	$(SIGNOFF) run $(CONFIG)
 
 test: build pytest signoff
@@ -41,16 +55,16 @@ test: build pytest signoff
 # Benches
 # ----------------------------------------------------------------------------
 
-loop:
+loop: $(VENV)/.installed
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-loop-full:
+loop-full: $(VENV)/.installed
 	$(SIGNOFF) sim $(CONFIG) loopfull --corner tt
 
-ring:
+ring: $(VENV)/.installed
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
 
-bench:
+bench: $(VENV)/.installed
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
