@@ -7,7 +7,7 @@ TOP       = weldclk_ctrl
 BUILD     = ../build/rtl
 TESTBENCH = ../tests/rtl/weldclk_ctrl_tb.sv
 
-.PHONY: build lint test clean
+.PHONY: build lint test cocotb clean
 
 build: $(BUILD)/weldclk_ctrl_tb.vvp
 
@@ -17,6 +17,9 @@ lint:
 
 test: $(BUILD)/weldclk_ctrl_tb.vvp
 	vvp -n $<
+
+cocotb:
+	$(MAKE) -C ../tests/cocotb
 
 $(BUILD)/weldclk_ctrl_tb.vvp: $(TESTBENCH) $(SOURCES)
 	mkdir -p $(BUILD)

@@ -42,29 +42,54 @@ module weldclk_ctrl #(
     // ------------------------------------------------------------------------
     // Constants
     // ------------------------------------------------------------------------
-    localparam logic [2:0]  STATE_IDLE          = 3'd0;
-    localparam logic [2:0]  STATE_SETTLE        = 3'd1;
-    localparam logic [2:0]  STATE_TRACK         = 3'd2;
-    localparam logic [2:0]  STATE_FAIL          = 3'd7;
+    localparam logic [2:0]  STATE_IDLE         = 3'd0;
+    localparam logic [2:0]  STATE_SETTLE       = 3'd1;
+    localparam logic [2:0]  STATE_TRACK        = 3'd2;
+    localparam logic [2:0]  STATE_TRIM         = 3'd3;
+    localparam logic [2:0]  STATE_BAND         = 3'd4;
+    localparam logic [2:0]  STATE_CODE         = 3'd5;
+    localparam logic [2:0]  STATE_OFFSET       = 3'd6;
+    localparam logic [2:0]  STATE_FAIL         = 3'd7;
 
-    localparam logic [4:0]  ADDR_CTRL           = 5'h00;
-    localparam logic [4:0]  ADDR_STATUS         = 5'h04;
-    localparam logic [4:0]  ADDR_CODES          = 5'h08;
-    localparam logic [4:0]  ADDR_LOCKCFG        = 5'h0C;
-    localparam logic [4:0]  ADDR_ID             = 5'h10;
+    localparam logic [4:0]  ADDR_CTRL          = 5'h00;
+    localparam logic [4:0]  ADDR_STATUS        = 5'h04;
+    localparam logic [4:0]  ADDR_CODES         = 5'h08;
+    localparam logic [4:0]  ADDR_LOCKCFG       = 5'h0C;
+    localparam logic [4:0]  ADDR_ID            = 5'h10;
 
-    localparam logic [31:0] ID_VALUE            = 32'h5743_4B01;
+    localparam logic [31:0] ID_VALUE           = 32'h5743_4B01;
 
-    localparam logic [4:0]  RATIO_MIN           = 5'd8;
-    localparam logic [4:0]  RATIO_MAX           = 5'd16;
+    localparam logic [4:0]  RATIO_MIN          = 5'd8;
+    localparam logic [4:0]  RATIO_MAX          = 5'd16;
+    localparam logic [4:0]  RATIO_LONG_OFFSET  = 5'd12;
 
-    localparam logic [8:0]  CODE_MAX            = 9'd511;
-    localparam logic [8:0]  BAND_OFFSET_NOMINAL = 9'd260;
-    localparam logic [12:0] MISS_STEP           = 13'd128;    // 8 codes in 9.4
-    localparam logic [6:0]  HOP_BLANK           = 7'd64;
-    localparam logic [4:0]  EARLY_RUN_MAX       = 5'd16;
+    localparam logic [8:0]  CODE_MAX           = 9'd511;
+    localparam logic [8:0]  LAND_UP_NOMINAL    = 9'd251;
+    localparam logic [8:0]  LAND_DOWN_NOMINAL  = 9'd260;
+    localparam logic [12:0] MISS_STEP          = 13'd128;    // 8 codes in 9.4
+    localparam logic [6:0]  HOP_BLANK          = 7'd64;
 
-    localparam int          WAIT_WIDTH          = $clog2(BIAS_WAIT_CYCLES + 1);
+    localparam logic [8:0]  LOCK_RUN           = 9'd16;
+    localparam logic [8:0]  HOLD_RUN           = 9'd16;
+    localparam logic [8:0]  RANGE_CODES        = 9'd40;
+    localparam logic [5:0]  HOLD_LAST_SAMPLE   = 6'd63;
+
+    localparam logic [2:0]  TRIM_SEARCH_BAND   = 3'd4;
+    localparam logic [8:0]  TRIM_SEARCH_CODE   = 9'd126;
+    localparam logic [12:0] WINDOW_COARSE      = 13'd128;
+    localparam logic [12:0] WINDOW_FINE        = 13'd256;
+    localparam logic [12:0] WINDOW_OFFSET      = 13'd2048;
+    localparam logic [12:0] WINDOW_OFFSET_LONG = 13'd4096;
+    localparam logic [3:0]  WINDOW_SETTLE      = 4'd8;
+    localparam logic [13:0] BAND_LIMIT         = 14'd135;    // 128 x sqrt(1.12)
+    localparam logic [13:0] VERIFY_LOW         = 14'd250;
+    localparam logic [13:0] VERIFY_HIGH        = 14'd262;
+
+    localparam logic [6:0]  COUNT_LAST         = 7'd127;
+    localparam logic [8:0]  COUNT_LOW          = 9'd127;
+    localparam logic [8:0]  COUNT_HIGH         = 9'd129;
+
+    localparam int          WAIT_WIDTH         = $clog2(BIAS_WAIT_CYCLES + 1);
     localparam logic [WAIT_WIDTH-1:0] WAIT_LAST = WAIT_WIDTH'(BIAS_WAIT_CYCLES - 1);
 
     // ------------------------------------------------------------------------
@@ -101,7 +126,6 @@ module weldclk_ctrl #(
     logic [2:0]  band;
     logic [8:0]  code;
     logic [12:0] accumulator;
-    logic [8:0]  band_offset;
 
     // ------------------------------------------------------------------------
     // APB decode
@@ -150,7 +174,7 @@ module weldclk_ctrl #(
     assign ratio_legal   = (write_ratio >= RATIO_MIN) && (write_ratio <= RATIO_MAX);
     assign ratio_refused = write_ctrl & ~ratio_legal;
     assign ratio_changed = write_ctrl & ratio_legal & (write_ratio != ctrl_ratio);
-    assign running       = (state == STATE_SETTLE) || (state == STATE_TRACK);
+    assign running       = (state != STATE_IDLE) && (state != STATE_FAIL);
 
     // A refused ratio also drops the start bit of the same write, so a start
     // never runs with a ratio that software did not intend.
@@ -201,8 +225,8 @@ module weldclk_ctrl #(
     // Divider edge counter (div_out domain)
     // ------------------------------------------------------------------------
     // rst_n is not synchronised to div_out. A release next to a div_out edge
-    // can upset the first count, which is harmless because tracking starts
-    // only after the bias wait.
+    // can upset the first count, which is harmless because every search and
+    // tracking start after the bias wait.
     logic [3:0] edge_gray;
     logic [3:0] edge_gray_next;
     logic [3:0] edge_binary;
@@ -253,100 +277,271 @@ module weldclk_ctrl #(
     assign miss  = (state == STATE_TRACK) && (edges == 4'd0);
 
     // ------------------------------------------------------------------------
+    // Count window
+    // ------------------------------------------------------------------------
+    // Every search trial counts div_out edges over window_length reference
+    // cycles after WINDOW_SETTLE cycles for the new setting to take.
+    logic        window_request;
+    logic [12:0] window_length;
+    logic [12:0] window_left;
+    logic [3:0]  window_settle;
+    logic [13:0] window_edges;
+    logic [14:0] window_sum;
+    logic [13:0] window_total;
+    logic        window_busy;
+    logic        window_done;
+
+    assign window_sum   = {1'b0, window_edges} + {11'd0, edges};
+    assign window_total = window_sum[14] ? 14'h3FFF : window_sum[13:0];
+    assign window_done  = window_busy && !window_request && (window_settle == 4'd0) &&
+                          (window_left == 13'd1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_busy   <= 1'b0;
+            window_settle <= 4'd0;
+            window_left   <= 13'd0;
+            window_edges  <= 14'd0;
+        end else if (window_request) begin
+            window_busy   <= 1'b1;
+            window_settle <= WINDOW_SETTLE;
+            window_left   <= window_length;
+            window_edges  <= 14'd0;
+        end else if (window_busy) begin
+            if (window_settle != 4'd0) begin
+                window_settle <= window_settle - 4'd1;
+            end else begin
+                window_edges <= window_total;
+                window_left  <= window_left - 13'd1;
+                if (window_left == 13'd1) window_busy <= 1'b0;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Binary code search
+    // ------------------------------------------------------------------------
+    // The code search and the landing searches of the band-offset calibration
+    // keep a trial bit when the count is at or below search_limit.
+    logic [3:0]  search_bit;
+    logic [8:0]  search_base;
+    logic [13:0] search_limit;
+    logic        search_keep;
+    logic [8:0]  search_result;
+    logic [3:0]  search_bit_next;
+    logic [8:0]  search_trial_next;
+    logic        search_last;
+
+    assign search_keep       = (window_total <= search_limit);
+    assign search_result     = search_keep ? code : search_base;
+    assign search_last       = (search_bit == 4'd0);
+    assign search_bit_next   = search_bit - 4'd1;
+    assign search_trial_next = search_result | (9'd1 << search_bit_next);
+
+    // ------------------------------------------------------------------------
+    // Band-offset tables
+    // ------------------------------------------------------------------------
+    // land_up[b] is the code in band b + 1 that matches code 511 of band b,
+    // and land_down[b] the code in band b that matches code 0 of band b + 1.
+    logic [8:0]  land_up   [7];
+    logic [8:0]  land_down [7];
+    logic [8:0]  land_up_now;
+    logic [8:0]  land_down_now;
+
+    assign land_up_now   = land_up[(band == 3'd7) ? 3'd6 : band];
+    assign land_down_now = land_down[(band == 3'd0) ? 3'd0 : band - 3'd1];
+
+    // ------------------------------------------------------------------------
     // Accumulator step and rails
     // ------------------------------------------------------------------------
+    logic        parked;
     logic [12:0] step;
     logic [13:0] sum_up;
     logic [13:0] sum_down;
+    logic [13:0] sum_hop_up;
+    logic [13:0] sum_hop_down;
     logic [12:0] up_saturated;
     logic [12:0] down_saturated;
     logic [12:0] stepped;
+    logic [12:0] hop_up_value;
+    logic [12:0] hop_down_value;
     logic [12:0] accumulator_next;
     logic [2:0]  band_next;
     logic [8:0]  code_next;
-    logic [9:0]  rounded;
     logic [6:0]  blank;
     logic        at_top;
     logic        at_bottom;
     logic        hop_up;
     logic        hop_down;
+    logic        hop;
     logic        rail_lost;
-    logic        rail;
 
-    assign step     = 13'd16 >> ctrl_track_shift;
-    assign sum_up   = {1'b0, accumulator} + {1'b0, (miss ? MISS_STEP : step)};
-    assign sum_down = {1'b0, accumulator} - {1'b0, step};
+    assign step         = 13'd16 >> ctrl_track_shift;
+    assign sum_up       = {1'b0, accumulator} + {1'b0, (miss ? MISS_STEP : step)};
+    assign sum_down     = {1'b0, accumulator} - {1'b0, step};
+    assign sum_hop_up   = {1'b0, accumulator} - {1'b0, CODE_MAX - land_up_now, 4'd0};
+    assign sum_hop_down = {1'b0, accumulator} + {1'b0, land_down_now, 4'd0};
 
     assign up_saturated   = sum_up[13] ? 13'h1FFF : sum_up[12:0];
     assign down_saturated = sum_down[13] ? 13'd0 : sum_down[12:0];
     assign stepped        = (miss || !early_sample) ? up_saturated : down_saturated;
 
-    assign at_top    = (blank == 7'd0) && (code == CODE_MAX) && !early_sample;
-    assign at_bottom = (blank == 7'd0) && (code == 9'd0) && early_sample;
+    // A miss is not a decision, so it never takes a rail.
+    assign at_top    = (blank == 7'd0) && !parked && !miss && (code == CODE_MAX) && !early_sample;
+    assign at_bottom = (blank == 7'd0) && !parked && !miss && (code == 9'd0) && early_sample;
     assign hop_up    = at_top && (band != 3'd7);
     assign hop_down  = at_bottom && (band != 3'd0);
+    assign hop       = hop_up || hop_down;
     assign rail_lost = (at_top && (band == 3'd7)) || (at_bottom && (band == 3'd0));
-    assign rail      = at_top || at_bottom;
 
-    // Neither reload can wrap while the band offset stays at or below 510
-    // codes. A calibrated offset must be clamped there.
-    always_comb begin
-        accumulator_next = stepped;
-        band_next        = band;
-        if (hop_up) begin
-            accumulator_next = accumulator - {band_offset, 4'd0};
-            band_next        = band + 3'd1;
-        end else if (hop_down) begin
-            accumulator_next = accumulator + {band_offset, 4'd0};
-            band_next        = band - 3'd1;
-        end
-    end
+    assign hop_up_value   = sum_hop_up[13] ? 13'd0 : sum_hop_up[12:0];
+    assign hop_down_value = sum_hop_down[13] ? 13'h1FFF : sum_hop_down[12:0];
+
+    assign accumulator_next = hop_up ? hop_up_value : hop_down ? hop_down_value : stepped;
+    assign band_next        = hop_up ? band + 3'd1 : hop_down ? band - 3'd1 : band;
 
     // Round half up, then saturate 512 to the top code
-    assign rounded   = {1'b0, accumulator_next[12:4]} + {9'd0, accumulator_next[3]};
-    assign code_next = rounded[9] ? CODE_MAX : rounded[8:0];
+    function automatic logic [8:0] round_code(input logic [9:0] value);
+        logic [9:0] sum;
+        sum = {1'b0, value[9:1]} + {9'd0, value[0]};
+        return sum[9] ? CODE_MAX : sum[8:0];
+    endfunction
+
+    assign code_next = round_code(accumulator_next[12:3]);
 
     // ------------------------------------------------------------------------
-    // Lock qualification
+    // Decision runs and lock qualification
     // ------------------------------------------------------------------------
+    // equal_run counts equal decisions that moved the code. A hop restarts
+    // it, a miss leaves it, and in hold it counts decisions against the
+    // parked code.
     logic       early_last;
-    logic [4:0] early_run;
-    logic [4:0] early_run_next;
+    logic [8:0] equal_run;
+    logic [8:0] equal_run_next;
+    logic [8:0] range_run;
+    logic       range_lost;
+    logic       hold_resume;
     logic [7:0] lock_count;
     logic [7:0] lock_count_next;
     logic       good_cycle;
 
-    assign early_run_next = (early_run == 5'd0 || early_sample != early_last) ? 5'd1 :
-                            (early_run == EARLY_RUN_MAX) ? EARLY_RUN_MAX : early_run + 5'd1;
+    assign equal_run_next = miss ? equal_run :
+                            (equal_run == 9'd0 || early_sample != early_last) ? 9'd1 :
+                            (equal_run == 9'h1FF) ? equal_run : equal_run + 9'd1;
 
-    assign good_cycle      = (edges == 4'd1) && !rail && (early_run_next != EARLY_RUN_MAX);
+    assign range_run   = RANGE_CODES << ctrl_track_shift;
+    assign range_lost  = !parked && !hop && (equal_run_next >= range_run);
+    assign hold_resume = parked && (equal_run_next >= HOLD_RUN);
+
+    assign good_cycle      = (edges == 4'd1) && !hop && (equal_run_next < LOCK_RUN) && ctrl_inj_en;
     assign lock_count_next = (lock_count == 8'hFF) ? lock_count : lock_count + 8'd1;
 
     // ------------------------------------------------------------------------
-    // Sequencer and tracking
+    // Divider count check
+    // ------------------------------------------------------------------------
+    logic [6:0] track_cycle;
+    logic [7:0] track_edges;
+    logic [8:0] track_total;
+    logic       track_count_bad;
+    logic       lock_seen;
+
+    assign track_total     = {1'b0, track_edges} + {5'd0, edges};
+    assign track_count_bad = (track_cycle == COUNT_LAST) &&
+                             ((track_total < COUNT_LOW) || (track_total > COUNT_HIGH));
+
+    // ------------------------------------------------------------------------
+    // Hold
+    // ------------------------------------------------------------------------
+    logic [5:0]  hold_samples;
+    logic [14:0] hold_sum;
+    logic [14:0] hold_total;
+    logic        hold_gather;
+    logic        hold_park;
+    logic [15:0] recheck_count;
+    logic        recheck_due;
+
+    assign hold_total  = hold_sum + {6'd0, code};
+    assign hold_gather = ctrl_hold && lock && !parked;
+    assign hold_park   = hold_gather && (hold_samples == HOLD_LAST_SAMPLE);
+    assign recheck_due = parked && (recheck_count == 16'((32'd1 << recheck) - 32'd1));
+
+    // ------------------------------------------------------------------------
+    // Sequencer, searches and tracking
     // ------------------------------------------------------------------------
     logic [WAIT_WIDTH-1:0] wait_count;
+    logic                  start_preset;
+    logic [2:0]            search_band;
+    logic [8:0]            search_code;
+    logic                  pair_down;
+    logic                  pair_reference;
+    logic [2:0]            pair_band;
+    logic [12:0]           offset_window;
+    logic [2:0]            up_last;
+    logic [2:0]            down_last;
+    logic [2:0]            pair_target;
+    logic                  pair_next_down;
+    logic [2:0]            pair_next_band;
+    logic                  band_accept;
+    logic [2:0]            band_choice;
+
+    assign up_last        = (search_band == 3'd7) ? 3'd6 : search_band;
+    assign down_last      = (search_band == 3'd7) ? 3'd7 : search_band + 3'd1;
+    assign pair_target    = pair_down ? pair_band - 3'd1 : pair_band + 3'd1;
+    assign pair_next_down = pair_down || (pair_band == up_last);
+    assign pair_next_band = (pair_down || pair_band != up_last) ? pair_band + 3'd1 : 3'd1;
+
+    assign band_accept = (window_total <= BAND_LIMIT);
+    assign band_choice = (band_accept || band == 3'd0) ? band : band - 3'd1;
+
+    assign offset_window = (ctrl_ratio < RATIO_LONG_OFFSET) ? WINDOW_OFFSET_LONG : WINDOW_OFFSET;
 
     always_ff @(posedge clk or negedge rst_n) begin
+        logic enter_trim;
+        logic lose_lock;
+
         if (!rst_n) begin
-            state       <= STATE_IDLE;
-            bias_en     <= 1'b0;
-            inj_en      <= 1'b0;
-            trim        <= 3'd4;
-            band        <= 3'd4;
-            band_sel    <= thermometer(3'd4);
-            code        <= 9'd126;
-            accumulator <= {9'd126, 4'd0};
-            band_offset <= BAND_OFFSET_NOMINAL;
-            wait_count  <= '0;
-            blank       <= 7'd0;
-            early_last  <= 1'b0;
-            early_run   <= 5'd0;
-            lock_count  <= 8'd0;
-            lock        <= 1'b0;
-            lol         <= 1'b0;
-            cal_fail    <= 1'b0;
+            state          <= STATE_IDLE;
+            bias_en        <= 1'b0;
+            inj_en         <= 1'b0;
+            trim           <= 3'd4;
+            band           <= 3'd4;
+            band_sel       <= thermometer(3'd4);
+            code           <= 9'd126;
+            accumulator    <= {9'd126, 4'd0};
+            wait_count     <= '0;
+            start_preset   <= 1'b0;
+            blank          <= 7'd0;
+            early_last     <= 1'b0;
+            equal_run      <= 9'd0;
+            lock_count     <= 8'd0;
+            lock           <= 1'b0;
+            lol            <= 1'b0;
+            cal_fail       <= 1'b0;
+            window_request <= 1'b0;
+            window_length  <= WINDOW_COARSE;
+            search_bit     <= 4'd0;
+            search_base    <= 9'd0;
+            search_limit   <= 14'd0;
+            search_band    <= 3'd0;
+            search_code    <= 9'd0;
+            pair_down      <= 1'b0;
+            pair_reference <= 1'b0;
+            pair_band      <= 3'd0;
+            track_cycle    <= 7'd0;
+            track_edges    <= 8'd0;
+            lock_seen      <= 1'b0;
+            parked         <= 1'b0;
+            hold_samples   <= 6'd0;
+            hold_sum       <= 15'd0;
+            recheck_count  <= 16'd0;
+            for (int i = 0; i < 7; i++) begin
+                land_up[i]   <= LAND_UP_NOMINAL;
+                land_down[i] <= LAND_DOWN_NOMINAL;
+            end
         end else begin
+            enter_trim     = 1'b0;
+            lose_lock      = 1'b0;
+            window_request <= 1'b0;
 
             // status clears, then the sticky sets below win
             if (write_status && pwdata[1]) lol      <= 1'b0;
@@ -359,59 +554,256 @@ module weldclk_ctrl #(
                 inj_en     <= 1'b0;
                 lock       <= 1'b0;
                 lock_count <= 8'd0;
-            end else if (restart) begin
-                lock       <= 1'b0;
-                lock_count <= 8'd0;
-                inj_en     <= 1'b0;
-                // Only the preset start exists. A cold start request ends in
-                // FAIL with the bias off.
+                parked     <= 1'b0;
+            end else if (start_request) begin
+                state        <= STATE_SETTLE;
+                bias_en      <= 1'b1;
+                inj_en       <= 1'b0;
+                lock         <= 1'b0;
+                lock_count   <= 8'd0;
+                parked       <= 1'b0;
+                wait_count   <= '0;
+                start_preset <= pwdata[2];
                 if (pwdata[2]) begin
-                    state       <= STATE_SETTLE;
-                    bias_en     <= 1'b1;
                     trim        <= preset_trim;
                     band        <= preset_band;
                     band_sel    <= thermometer(preset_band);
                     code        <= preset_code;
                     accumulator <= {preset_code, 4'd0};
-                    band_offset <= BAND_OFFSET_NOMINAL;
-                    wait_count  <= '0;
-                end else begin
-                    state    <= STATE_FAIL;
-                    bias_en  <= 1'b0;
-                    cal_fail <= 1'b1;
+                    for (int i = 0; i < 7; i++) begin
+                        land_up[i]   <= LAND_UP_NOMINAL;
+                        land_down[i] <= LAND_DOWN_NOMINAL;
+                    end
                 end
+            end else if (restart) begin
+                // A new ratio needs new codes, so the cold start runs again.
+                // In SETTLE the bias wait begins again, later states go
+                // straight to the trim search.
+                lock         <= 1'b0;
+                lock_count   <= 8'd0;
+                inj_en       <= 1'b0;
+                parked       <= 1'b0;
+                start_preset <= 1'b0;
+                if (state == STATE_SETTLE) wait_count <= '0;
+                else                       enter_trim = 1'b1;
             end else begin
                 case (state)
 
                     // bias wait
                     STATE_SETTLE: begin
                         if (wait_count == WAIT_LAST) begin
-                            state      <= STATE_TRACK;
-                            inj_en     <= ctrl_inj_en;
-                            blank      <= 7'd0;
-                            early_run  <= 5'd0;
-                            lock_count <= 8'd0;
+                            if (start_preset) begin
+                                state        <= STATE_TRACK;
+                                inj_en       <= ctrl_inj_en;
+                                blank        <= 7'd0;
+                                equal_run    <= 9'd0;
+                                lock_count   <= 8'd0;
+                                track_cycle  <= 7'd0;
+                                track_edges  <= 8'd0;
+                                lock_seen    <= 1'b0;
+                                hold_samples <= 6'd0;
+                                hold_sum     <= 15'd0;
+                            end else begin
+                                enter_trim = 1'b1;
+                            end
                         end else begin
                             wait_count <= wait_count + 1'b1;
                         end
                     end
 
-                    // frequency tracking
-                    STATE_TRACK: begin
-                        inj_en      <= ctrl_inj_en;
-                        accumulator <= accumulator_next;
-                        code        <= code_next;
-                        band        <= band_next;
-                        band_sel    <= thermometer(band_next);
-                        early_last  <= early_sample;
-                        early_run   <= early_run_next;
+                    // trim search, upward at band 4, code 126
+                    STATE_TRIM: begin
+                        if (window_done) begin
+                            if (window_total >= 14'(WINDOW_COARSE) || trim == 3'd7) begin
+                                state          <= STATE_BAND;
+                                band           <= 3'd0;
+                                band_sel       <= thermometer(3'd0);
+                                code           <= 9'd256;
+                                window_request <= 1'b1;
+                            end else begin
+                                trim           <= trim + 3'd1;
+                                window_request <= 1'b1;
+                            end
+                        end
+                    end
 
-                        if (hop_up || hop_down) blank <= HOP_BLANK;
+                    // band search, upward at code 256
+                    STATE_BAND: begin
+                        if (window_done) begin
+                            if (band_accept && band != 3'd7) begin
+                                band           <= band + 3'd1;
+                                band_sel       <= thermometer(band + 3'd1);
+                                window_request <= 1'b1;
+                            end else begin
+                                state          <= STATE_CODE;
+                                search_band    <= band_choice;
+                                band           <= band_choice;
+                                band_sel       <= thermometer(band_choice);
+                                code           <= 9'd256;
+                                search_base    <= 9'd0;
+                                search_bit     <= 4'd8;
+                                search_limit   <= 14'(WINDOW_COARSE);
+                                window_length  <= WINDOW_COARSE;
+                                window_request <= 1'b1;
+                            end
+                        end
+                    end
+
+                    // binary code search, then a check at the result
+                    STATE_CODE: begin
+                        if (window_done) begin
+                            if (search_bit == 4'd9) begin
+                                if (window_total >= VERIFY_LOW && window_total <= VERIFY_HIGH) begin
+                                    state          <= STATE_OFFSET;
+                                    pair_down      <= 1'b0;
+                                    pair_reference <= 1'b1;
+                                    pair_band      <= 3'd0;
+                                    band           <= 3'd0;
+                                    band_sel       <= thermometer(3'd0);
+                                    code           <= CODE_MAX;
+                                    window_length  <= offset_window;
+                                    window_request <= 1'b1;
+                                    for (int i = 0; i < 7; i++) begin
+                                        land_up[i]   <= LAND_UP_NOMINAL;
+                                        land_down[i] <= LAND_DOWN_NOMINAL;
+                                    end
+                                end else begin
+                                    state    <= STATE_FAIL;
+                                    bias_en  <= 1'b0;
+                                    cal_fail <= 1'b1;
+                                end
+                            end else if (search_last) begin
+                                search_code    <= search_result;
+                                code           <= search_result;
+                                search_bit     <= 4'd9;
+                                window_length  <= WINDOW_FINE;
+                                window_request <= 1'b1;
+                            end else begin
+                                search_base    <= search_result;
+                                search_bit     <= search_bit_next;
+                                code           <= search_trial_next;
+                                window_length  <= (search_bit_next <= 4'd1) ? WINDOW_FINE
+                                                                            : WINDOW_COARSE;
+                                search_limit   <= (search_bit_next <= 4'd1) ? 14'(WINDOW_FINE)
+                                                                            : 14'(WINDOW_COARSE);
+                                window_request <= 1'b1;
+                            end
+                        end
+                    end
+
+                    // landing codes of adjacent bands, up pairs then down pairs
+                    STATE_OFFSET: begin
+                        if (window_done) begin
+                            if (pair_reference) begin
+                                pair_reference <= 1'b0;
+                                search_limit   <= window_total;
+                                search_base    <= 9'd0;
+                                search_bit     <= 4'd8;
+                                band           <= pair_target;
+                                band_sel       <= thermometer(pair_target);
+                                code           <= 9'd256;
+                                window_request <= 1'b1;
+                            end else if (!search_last) begin
+                                search_base    <= search_result;
+                                search_bit     <= search_bit_next;
+                                code           <= search_trial_next;
+                                window_request <= 1'b1;
+                            end else begin
+                                // Pairs above the last one measured copy its
+                                // landing code, because their settings would
+                                // run the ring above 1.25 N fref.
+                                for (int i = 0; i < 7; i++) begin
+                                    if (!pair_down && 3'(i) >= pair_band)
+                                        land_up[i] <= search_result;
+                                    if (pair_down && 3'(i) >= pair_band - 3'd1)
+                                        land_down[i] <= search_result;
+                                end
+
+                                if (pair_down && pair_band == down_last) begin
+                                    state        <= STATE_TRACK;
+                                    inj_en       <= ctrl_inj_en;
+                                    band         <= search_band;
+                                    band_sel     <= thermometer(search_band);
+                                    code         <= search_code;
+                                    accumulator  <= {search_code, 4'd0};
+                                    blank        <= 7'd0;
+                                    equal_run    <= 9'd0;
+                                    lock_count   <= 8'd0;
+                                    track_cycle  <= 7'd0;
+                                    track_edges  <= 8'd0;
+                                    lock_seen    <= 1'b0;
+                                    hold_samples <= 6'd0;
+                                    hold_sum     <= 15'd0;
+                                end else begin
+                                    pair_down      <= pair_next_down;
+                                    pair_band      <= pair_next_band;
+                                    pair_reference <= 1'b1;
+                                    band           <= pair_next_band;
+                                    band_sel       <= thermometer(pair_next_band);
+                                    code           <= pair_next_down ? 9'd0 : CODE_MAX;
+                                    window_request <= 1'b1;
+                                end
+                            end
+                        end
+                    end
+
+                    // frequency tracking and hold
+                    STATE_TRACK: begin
+                        inj_en     <= ctrl_inj_en;
+                        early_last <= early_sample;
+                        band       <= band_next;
+                        band_sel   <= thermometer(band_next);
+
+                        if (hop)                blank <= HOP_BLANK;
                         else if (blank != 7'd0) blank <= blank - 7'd1;
 
-                        if (rail_lost) lol <= 1'b1;
+                        // code: parked, parking at the mean, or stepping
+                        if (parked && !miss) begin
+                            if (recheck_due || hold_resume || !ctrl_hold) begin
+                                parked       <= 1'b0;
+                                hold_samples <= 6'd0;
+                                hold_sum     <= 15'd0;
+                            end
+                            recheck_count <= recheck_count + 16'd1;
+                        end else if (hold_park) begin
+                            parked        <= 1'b1;
+                            recheck_count <= 16'd0;
+                            accumulator   <= hold_total[14:2];
+                            code          <= round_code(hold_total[14:5]);
+                        end else begin
+                            parked      <= 1'b0;
+                            accumulator <= accumulator_next;
+                            code        <= code_next;
+                            if (hold_gather) begin
+                                hold_samples <= hold_samples + 6'd1;
+                                hold_sum     <= hold_total;
+                            end else begin
+                                hold_samples <= 6'd0;
+                                hold_sum     <= 15'd0;
+                            end
+                        end
 
-                        if (miss || rail) begin
+                        // decision run
+                        if (hop || hold_resume || hold_park) equal_run <= 9'd0;
+                        else                                 equal_run <= equal_run_next;
+
+                        // divider count over 128 cycles
+                        track_cycle <= track_cycle + 7'd1;
+                        if (track_cycle == COUNT_LAST) begin
+                            track_edges <= 8'd0;
+                            lock_seen   <= lock;
+                        end else begin
+                            track_edges <= (track_total[8]) ? 8'hFF : track_total[7:0];
+                            if (lock) lock_seen <= 1'b1;
+                        end
+
+                        lose_lock = rail_lost || (lock && range_lost) ||
+                                    (track_count_bad && (lock || lock_seen));
+
+                        if (lose_lock) begin
+                            lol        <= 1'b1;
+                            enter_trim = 1'b1;
+                        end else if (miss || range_lost || !ctrl_inj_en) begin
                             lock       <= 1'b0;
                             lock_count <= 8'd0;
                         end else if (good_cycle) begin
@@ -424,6 +816,23 @@ module weldclk_ctrl #(
 
                     default: ;
                 endcase
+            end
+
+            // cold start from the trim search
+            if (enter_trim) begin
+                state          <= STATE_TRIM;
+                bias_en        <= 1'b1;
+                inj_en         <= 1'b0;
+                lock           <= 1'b0;
+                lock_count     <= 8'd0;
+                parked         <= 1'b0;
+                trim           <= 3'd0;
+                band           <= TRIM_SEARCH_BAND;
+                band_sel       <= thermometer(TRIM_SEARCH_BAND);
+                code           <= TRIM_SEARCH_CODE;
+                accumulator    <= {TRIM_SEARCH_CODE, 4'd0};
+                window_length  <= WINDOW_COARSE;
+                window_request <= 1'b1;
             end
         end
     end

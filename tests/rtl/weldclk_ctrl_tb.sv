@@ -36,31 +36,94 @@ module weldclk_ctrl_tb;
     logic [2:0]  state;
 
     logic [8:0]  code;
+    int          band;
+
     assign code = {fine, sub};
+
+    always_comb begin
+        band = 7;
+        for (int i = 0; i < 7; i++)
+            band -= band_sel[i];
+    end
 
     weldclk_ctrl dut (.*);
 
     always #10 clk = ~clk;
 
+    localparam logic [2:0] IDLE   = 3'd0;
+    localparam logic [2:0] SETTLE = 3'd1;
+    localparam logic [2:0] TRACK  = 3'd2;
+    localparam logic [2:0] TRIM   = 3'd3;
+    localparam logic [2:0] BAND   = 3'd4;
+    localparam logic [2:0] CODE   = 3'd5;
+    localparam logic [2:0] OFFSET = 3'd6;
+    localparam logic [2:0] FAIL   = 3'd7;
+
+    // ------------------------------------------------------------------------
+    // Ring model
+    // ------------------------------------------------------------------------
+    // With ring_scale above 0 the ring's frequency over N fref is
+    // ring_scale x 1.17^trim x band_gain[band] x (1 + 0.25 code / 511)
+    // x ring_push, with band steps of 1.10 to 1.14. The divider runs free
+    // while the injection is off. With the injection on it gives one edge a
+    // period, and the phase error follows e' = 0.4 e + f / (N fref) - 1,
+    // whose sign is early when model_early is set.
+    real ring_scale    = 0.0;
+    real ring_push     = 1.0;
+    real band_gain [8] = '{1.0, 1.1, 1.243, 1.3922, 1.5871, 1.7616, 1.973, 2.2295};
+    real ring_phase    = 0.0;
+    real ring_error    = 0.0;
+    real search_peak   = 0.0;
+    bit  model_early   = 1'b0;
+
+    function automatic real ring_ratio(input int t, input int b, input int c);
+        return ring_scale * (1.17 ** t) * band_gain[b] * (1.0 + 0.25 * c / 511.0) * ring_push;
+    endfunction
+
+    function automatic real landing(input int from_band, input int to_band, input int from_code);
+        real ratio_now;
+        ratio_now = band_gain[from_band] * (1.0 + 0.25 * from_code / 511.0) / band_gain[to_band];
+        return (ratio_now - 1.0) * 511.0 / 0.25;
+    endfunction
+
     // ------------------------------------------------------------------------
     // Divider model
     // ------------------------------------------------------------------------
-    // One div_out pulse 2 ns after every rising reference edge, as in lock.
+    // Without the ring model, one div_out pulse 2 ns after every rising
+    // reference edge, as in lock. Edges are skipped or added on request.
     int skip_edges  = 0;
     int extra_edges = 0;
+    int pulses;
+    real ratio_now;
 
     always @(posedge clk) begin
         #2;
+        pulses = 1;
+        if (ring_scale > 0.0) begin
+            ratio_now = ring_ratio(trim, band, code);
+            if (state == TRIM || state == BAND || state == CODE || state == OFFSET)
+                if (ratio_now > search_peak) search_peak = ratio_now;
+            if (!inj_en) begin
+                pulses     = $rtoi($floor(ring_phase + ratio_now)) - $rtoi($floor(ring_phase));
+                ring_phase = ring_phase + ratio_now;
+                if (ring_phase > 1.0e6) ring_phase = ring_phase - 1.0e6;
+            end else begin
+                ring_error = 0.4 * ring_error + (ratio_now - 1.0);
+                if (model_early) early = (ring_error > 0.0);
+            end
+        end
         if (skip_edges > 0) begin
             skip_edges--;
-        end else begin
+            pulses = 0;
+        end
+        if (extra_edges > 0) begin
+            extra_edges--;
+            pulses++;
+        end
+        repeat (pulses) begin
             div_out = 1'b1;
             #2 div_out = 1'b0;
-            if (extra_edges > 0) begin
-                extra_edges--;
-                #2 div_out = 1'b1;
-                #2 div_out = 1'b0;
-            end
+            #2;
         end
     end
 
@@ -107,8 +170,9 @@ module weldclk_ctrl_tb;
 
     function automatic logic [31:0] ctrl_word(input bit en, input bit start, input bit preset,
                                               input bit inject, input logic [4:0] n,
-                                              input logic [1:0] width, input logic [1:0] shift);
-        return {10'd0, shift, 2'd0, width, 3'd0, n, 4'd0, inject, preset, start, en};
+                                              input logic [1:0] width, input logic [1:0] shift,
+                                              input bit hold = 1'b0);
+        return {10'd0, shift, 2'd0, width, 3'd0, n, 3'd0, hold, inject, preset, start, en};
     endfunction
 
     function automatic logic [31:0] codes_word(input logic [2:0] t, input logic [2:0] b,
@@ -122,11 +186,54 @@ module weldclk_ctrl_tb;
     endtask
 
     task automatic preset_start(input logic [2:0] t, input logic [2:0] b,
-                                input logic [8:0] c, input logic [1:0] shift);
+                                input logic [8:0] c, input logic [1:0] shift,
+                                input logic [4:0] n = 5'd12);
         apb_write(5'h08, codes_word(t, b, c));
-        apb_write(5'h00, ctrl_word(1, 1, 1, 1, 5'd12, 2'd1, shift));
-        wait (state == 3'd2);
+        apb_write(5'h00, ctrl_word(1, 1, 1, 1, n, 2'd1, shift));
+        wait (state == TRACK);
         #1;
+    endtask
+
+    // Dithering decisions, one per cycle, as in lock
+    task automatic dither(input int count);
+        for (int i = 0; i < count; i++) begin
+            early = ~early;
+            @(posedge clk) #1;
+        end
+    endtask
+
+    task automatic equal_decisions(input bit value, input int count);
+        early = value;
+        cycles(count);
+    endtask
+
+    task automatic locked_start(input logic [2:0] b, input logic [8:0] c,
+                                input logic [1:0] shift);
+        apb_write(5'h0C, 32'h0000_0A10);
+        preset_start(3'd3, b, c, shift);
+        dither(20);
+        check(lock, "locked after 20 dithering decisions");
+    endtask
+
+    // Walk to the rail, then miss the decision that would take it
+    task automatic rail_miss(input bit value);
+        early = value;
+        while (code != (value ? 9'd0 : 9'd511))
+            @(posedge clk) #1;
+        skip_edges = 1;
+        cycles(1);
+    endtask
+
+    task automatic clear_status;
+        apb_write(5'h04, 32'h6);
+    endtask
+
+    task automatic wait_state(input logic [2:0] target, input int limit, output int waited);
+        waited = 0;
+        while (state != target && waited < limit) begin
+            cycles(1);
+            waited++;
+        end
     endtask
 
     function automatic logic [6:0] thermometer(input int level);
@@ -139,8 +246,20 @@ module weldclk_ctrl_tb;
     // ------------------------------------------------------------------------
     logic [31:0] data;
     logic        error;
-    int          wait_cycles;
+    int          waited;
     int          lock_cycle;
+    int          first;
+    int          last;
+    int          dropped;
+    int          band_before;
+    int          landed;
+    int          best;
+    real         best_error;
+    real         ratio_end;
+    real         landing_up;
+    real         landing_down;
+    int          trial_times [$];
+    logic [8:0]  code_before;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -148,12 +267,16 @@ module weldclk_ctrl_tb;
         rst_n = 1'b1;
         cycles(2);
 
-        // reset values and decode
+        // --------------------------------------------------------------------
+        // Registers
+        // --------------------------------------------------------------------
         begin_case("reset values, ID and address errors");
         apb_read(5'h10, data, error);
         check(data == 32'h5743_4B01 && !error, "ID value");
         apb_read(5'h00, data, error);
         check(data == ctrl_word(0, 0, 0, 0, 5'd16, 2'd0, 2'd1), "CTRL reset value");
+        apb_read(5'h04, data, error);
+        check(data == 32'h0, "STATUS reset value");
         apb_read(5'h08, data, error);
         check(data == codes_word(3'd4, 3'd4, 9'd126), "CODES reset value");
         apb_read(5'h0C, data, error);
@@ -162,9 +285,23 @@ module weldclk_ctrl_tb;
         check(error, "pslverr beyond ID");
         apb_read(5'h02, data, error);
         check(error, "pslverr on an unaligned offset");
-        check(!bias_en && !inj_en && state == 3'd0, "idle after reset");
+        check(pready, "no wait states");
+        check(!bias_en && !inj_en && state == IDLE, "idle after reset");
 
-        // ratio refusal
+        begin_case("CTRL, LOCKCFG and ID read back, start reads 0");
+        apb_write(5'h00, ctrl_word(0, 1, 1, 1, 5'd11, 2'd3, 2'd2, 1'b1));
+        apb_read(5'h00, data, error);
+        check(data == ctrl_word(0, 0, 1, 1, 5'd11, 2'd3, 2'd2, 1'b1), $sformatf("CTRL %h", data));
+        check(pw == 2'd3 && ratio == 5'd11, "pw and ratio outputs");
+        apb_write(5'h0C, 32'hFFFF_F5A5);
+        apb_read(5'h0C, data, error);
+        check(data == 32'h0000_05A5, $sformatf("LOCKCFG %h", data));
+        apb_write(5'h10, 32'h0);
+        apb_read(5'h10, data, error);
+        check(data == 32'h5743_4B01, "ID ignores writes");
+        apb_write(5'h0C, 32'h0000_0A20);
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd0, 2'd1));
+
         begin_case("ratio outside 8 to 16 refused");
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd20, 2'd0, 2'd1));
         check(ratio == 5'd16 && cal_fail, "ratio 20 kept 16 and set cal_fail");
@@ -173,36 +310,28 @@ module weldclk_ctrl_tb;
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd7, 2'd0, 2'd1));
         check(ratio == 5'd16 && cal_fail, "ratio 7 refused");
         apb_write(5'h00, ctrl_word(1, 1, 1, 0, 5'd31, 2'd0, 2'd1));
-        check(state == 3'd0 && !bias_en, "start with a refused ratio ignored");
+        check(state == IDLE && !bias_en, "start with a refused ratio ignored");
         apb_write(5'h04, 32'h4);
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd8, 2'd0, 2'd1));
         check(ratio == 5'd8 && !cal_fail, "ratio 8 accepted");
 
-        // cold start is not built
-        begin_case("start without preset ends in FAIL");
-        apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd12, 2'd0, 2'd1));
-        cycles(2);
-        check(state == 3'd7 && cal_fail && !bias_en && !inj_en, "FAIL with cal_fail set");
-        apb_write(5'h04, 32'h4);
-        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd12, 2'd0, 2'd1));
-        check(state == 3'd0, "en = 0 returns to idle");
-
-        // preset start and bias wait
+        // --------------------------------------------------------------------
+        // Preset start and tracking steps
+        // --------------------------------------------------------------------
         begin_case("preset start, bias wait and injection on");
         apb_write(5'h08, codes_word(3'd3, 3'd5, 9'd300));
         apb_write(5'h00, ctrl_word(1, 1, 1, 1, 5'd12, 2'd2, 2'd1));
-        check(bias_en && !inj_en && state == 3'd1, "settling with bias on");
+        check(bias_en && !inj_en && state == SETTLE, "settling with bias on");
         check(trim == 3'd3 && band_sel == thermometer(5) && code == 9'd300, "preset codes loaded");
         check(pw == 2'd2 && ratio == 5'd12, "pw and ratio outputs");
-        wait_cycles = 0;
-        while (state == 3'd1) begin
+        waited = 0;
+        while (state == SETTLE) begin
             cycles(1);
-            wait_cycles++;
+            waited++;
         end
-        check(wait_cycles >= 499 && wait_cycles <= 501, $sformatf("bias wait %0d cycles", wait_cycles));
-        check(state == 3'd2 && inj_en, "tracking with injection on");
+        check(waited >= 499 && waited <= 501, $sformatf("bias wait %0d cycles", waited));
+        check(state == TRACK && inj_en, "tracking with injection on");
 
-        // step direction and size
         begin_case("half-code steps, early steps down");
         early = 1'b1;
         cycles(2);
@@ -215,7 +344,6 @@ module weldclk_ctrl_tb;
         cycles(20);
         check(code == data + 10, $sformatf("20 late decisions moved %0d to %0d", data, code));
 
-        // rounding with quarter steps
         begin_case("quarter steps round half up");
         preset_start(3'd3, 3'd5, 9'd300, 2'd2);
         early = 1'b1;
@@ -227,7 +355,6 @@ module weldclk_ctrl_tb;
         @(posedge clk) #1;
         check(code == 9'd299, "299.25 rounds to 299");
 
-        // miss
         begin_case("missing div_out edge steps up 8 codes");
         early = 1'b1;
         preset_start(3'd3, 3'd5, 9'd300, 2'd0);
@@ -238,23 +365,6 @@ module weldclk_ctrl_tb;
         cycles(4);
         check(code == data + 5, $sformatf("miss and 3 early decisions moved %0d to %0d", data, code));
 
-        // lock on a dithering early
-        begin_case("lock after lock_cycles, dropped by a miss");
-        apb_write(5'h0C, 32'h0000_0A10);
-        preset_start(3'd3, 3'd5, 9'd300, 2'd1);
-        lock_cycle = -1;
-        for (int i = 0; i < 40; i++) begin
-            early = i[0];
-            @(posedge clk) #1;
-            if (lock && lock_cycle < 0) lock_cycle = i;
-        end
-        check(lock_cycle >= 15 && lock_cycle <= 18, $sformatf("lock after %0d cycles", lock_cycle));
-        @(negedge clk);
-        skip_edges = 1;
-        cycles(3);
-        check(!lock, "lock low after a miss");
-
-        // double edge
         begin_case("two edges in one period restart the lock count");
         apb_write(5'h0C, 32'h0000_0A08);
         preset_start(3'd3, 3'd5, 9'd300, 2'd1);
@@ -266,16 +376,17 @@ module weldclk_ctrl_tb;
         end
         check(lock, "lock 8 cycles after the double edge");
 
-        // no toggle
         begin_case("no lock without a change of early in 16 decisions");
         apb_write(5'h0C, 32'h0000_0A14);
         preset_start(3'd3, 3'd5, 9'd300, 2'd3);
         early = 1'b0;
         cycles(40);
-        check(!lock, "constant early never locks");
+        check(!lock && !lol && state == TRACK, "constant early never locks and is no loss of lock");
 
-        // band hops
-        begin_case("band hop up reloads by 260 codes");
+        // --------------------------------------------------------------------
+        // Band hops
+        // --------------------------------------------------------------------
+        begin_case("band hop up reloads by the nominal 260 codes");
         preset_start(3'd3, 3'd2, 9'd508, 2'd0);
         early = 1'b0;
         wait (band_sel == thermometer(3));
@@ -289,41 +400,404 @@ module weldclk_ctrl_tb;
         cycles(1);
         check(band_sel == thermometer(4), "second hop on the 65th decision");
 
-        begin_case("band hop down reloads by 260 codes");
+        begin_case("band hop down reloads by the nominal 260 codes");
         early = 1'b1;
         preset_start(3'd3, 3'd2, 9'd3, 2'd0);
         wait (band_sel == thermometer(1));
         #1;
         check(code == 9'd260, $sformatf("code %0d after the hop", code));
 
-        // rail with no band left
-        begin_case("rail with no band left sets lol");
-        apb_write(5'h0C, 32'h0000_0A04);
-        preset_start(3'd3, 3'd7, 9'd505, 2'd0);
+        // --------------------------------------------------------------------
+        // Lock and its loss (L1, l1, P1)
+        // --------------------------------------------------------------------
+        begin_case("lock after lock_cycles, dropped by a miss (L1)");
+        apb_write(5'h0C, 32'h0000_0A10);
+        preset_start(3'd3, 3'd5, 9'd300, 2'd1);
+        lock_cycle = -1;
+        for (int i = 0; i < 40; i++) begin
+            early = i[0];
+            @(posedge clk) #1;
+            if (lock && lock_cycle < 0) lock_cycle = i;
+        end
+        check(lock_cycle >= 15 && lock_cycle <= 18, $sformatf("lock after %0d cycles", lock_cycle));
+        @(negedge clk);
+        skip_edges = 1;
+        cycles(3);
+        check(!lock && !lol && state == TRACK, "lock low after a miss, no loss of lock");
+
+        begin_case("clearing inj_en drops lock (L1)");
+        locked_start(3'd5, 9'd300, 2'd1);
+        apb_write(5'h00, ctrl_word(1, 0, 1, 0, 5'd12, 2'd1, 2'd1));
+        cycles(1);
+        check(!lock && !inj_en && state == TRACK, "lock and inj_en low");
+        dither(40);
+        check(!lock, "no lock while the injection is off");
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1));
+        dither(20);
+        check(lock && inj_en, "lock again with the injection on");
+
+        begin_case("band hop while locked keeps lock and restarts the run (P1)");
+        locked_start(3'd3, 9'd480, 2'd1);
+        check(lock, "locked before the hop");
+        early = 1'b0;
+        dropped = 0;
+        waited = 0;
+        while (band == 3 && waited < 100) begin
+            @(posedge clk) #1;
+            waited++;
+            if (!lock) dropped++;
+        end
+        check(band == 4 && waited > 60, $sformatf("hopped to band %0d after %0d late decisions",
+                                                  band, waited));
+        check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles up to the hop", dropped));
+        // 79 more late decisions keep lock only if the hop restarted the run.
+        first = -1;
+        for (int i = 1; i <= 100; i++) begin
+            @(posedge clk) #1;
+            if (!lock && first < 0) first = i;
+        end
+        check(first == 80, $sformatf("lock fell %0d decisions after the hop, expected 80", first));
+        clear_status;
+
+        begin_case("16-code disturbance keeps lock (P1)");
+        locked_start(3'd5, 9'd300, 2'd1);
+        code_before = code;
+        equal_decisions(1'b0, 32);
+        check(code == code_before + 16, $sformatf("code moved %0d to %0d", code_before, code));
+        check(lock && !lol, $sformatf("lock %0d, lol %0d over 32 equal decisions", lock, lol));
+        equal_decisions(1'b1, 32);
+        dither(4);
+        check(lock && !lol, "lock kept on the way back");
+
+        begin_case("ring pushed out of the injection range drops lock (L1, P1)");
+        locked_start(3'd5, 9'd300, 2'd1);
+        equal_decisions(1'b0, 1);
+        early = 1'b1;
+        first = -1;
+        for (int i = 1; i <= 100; i++) begin
+            @(posedge clk) #1;
+            if (!lock && first < 0) first = i;
+        end
+        check(first == 80, $sformatf("lock fell after %0d equal decisions, expected 80", first));
+        check(lol, "lol set");
+        check(state != TRACK && !inj_en, "cold start restarted with the injection off");
+        clear_status;
+
+        begin_case("injection range scales with track_shift (P1)");
+        apb_write(5'h0C, 32'h0000_0A10);
+        preset_start(3'd3, 3'd5, 9'd300, 2'd3);
+        dither(20);
+        check(lock, "locked at track_shift 3");
+        equal_decisions(1'b1, 1);
+        early = 1'b0;
+        first = -1;
+        for (int i = 1; i <= 330; i++) begin
+            @(posedge clk) #1;
+            if (!lock && first < 0) first = i;
+        end
+        check(first == 320, $sformatf("lock fell after %0d equal decisions, expected 320", first));
+        clear_status;
+
+        begin_case("an equal run before lock is no loss of lock");
+        apb_write(5'h0C, 32'h0000_0A10);
+        preset_start(3'd3, 3'd5, 9'd300, 2'd1);
+        equal_decisions(1'b1, 120);
+        check(!lol && state == TRACK, "still tracking without lol");
+
+        begin_case("rail of the last band drops lock, sets lol and restarts (L1)");
+        locked_start(3'd7, 9'd505, 2'd0);
         early = 1'b0;
         cycles(10);
-        check(lol && !lock && code == 9'd511 && band_sel == 7'd0, "lol at the top of band 7");
-        apb_write(5'h04, 32'h2);
-        cycles(1);
-        check(lol, "lol set again while the rail persists");
-        early = 1'b1;
-        cycles(3);
-        apb_write(5'h04, 32'h2);
+        check(lol && !lock, "lol at the top of band 7");
+        check(state == TRIM && trim == 3'd0 && band == 4 && code == 9'd126 && !inj_en,
+              "cold start from the trim search at band 4, code 126");
+        clear_status;
         check(!lol, "lol cleared by writing 1");
+        locked_start(3'd0, 9'd6, 2'd0);
+        early = 1'b1;
+        cycles(10);
+        check(lol && !lock && state == TRIM, "lol at the bottom of band 0");
+        clear_status;
 
-        // ratio change restarts
-        begin_case("ratio write while running restarts");
+        begin_case("a miss never takes a rail (l1)");
+        locked_start(3'd4, 9'd20, 2'd0);
+        rail_miss(1'b1);
+        check(band == 4 && code == 9'd8, $sformatf("miss stepped up to %0d in band %0d", code, band));
+        locked_start(3'd0, 9'd20, 2'd0);
+        rail_miss(1'b1);
+        check(!lol && state == TRACK && code == 9'd8, "a miss at code 0 of band 0 is no rail");
+        locked_start(3'd7, 9'd490, 2'd0);
+        rail_miss(1'b0);
+        check(!lol && state == TRACK && code == 9'd511, "a miss at code 511 of band 7 is no rail");
+        clear_status;
+
+        // --------------------------------------------------------------------
+        // Loss of lock from the divider count
+        // --------------------------------------------------------------------
+        begin_case("divider count off by 2 in 128 cycles while locked sets lol");
+        locked_start(3'd5, 9'd300, 2'd1);
+        @(negedge clk);
+        extra_edges = 1;
+        dither(3);
+        extra_edges = 1;
+        waited = 0;
+        while (!lol && waited < 200) begin
+            dither(1);
+            waited++;
+        end
+        check(lol && state == TRIM && !inj_en, $sformatf("lol after %0d cycles", waited));
+        clear_status;
+
+        begin_case("one missed edge in 128 cycles is no loss of lock");
+        locked_start(3'd5, 9'd300, 2'd1);
+        @(negedge clk);
+        skip_edges = 1;
+        dither(300);
+        check(!lol && state == TRACK && lock, "relocked without lol");
+
+        // --------------------------------------------------------------------
+        // Hold (P2)
+        // --------------------------------------------------------------------
+        begin_case("hold parks at the mean of the last 64 codes (P2)");
+        locked_start(3'd5, 9'd300, 2'd1);
+        // Codes climb by one every second decision while the mean is taken.
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b1));
+        first = code;
+        early = 1'b0;
+        last = 0;
+        waited = 0;
+        while (!dut.parked && waited < 200) begin
+            @(posedge clk) #1;
+            waited++;
+            if (!dut.parked) last = code;
+            early = (waited % 4 == 3);
+        end
+        check(dut.parked, $sformatf("parked after %0d cycles", waited));
+        check(waited >= 64 && waited <= 70, $sformatf("%0d cycles to park", waited));
+        check(code > first && code < last, $sformatf("parked %0d between %0d and %0d", code, first, last));
+        code_before = code;
+        dither(500);
+        check(code == code_before && lock, "code parked and lock held");
+
+        begin_case("hold re-checks after 1024 cycles (recheck = 10)");
+        waited = 0;
+        while (dut.parked && waited < 1100) begin
+            dither(1);
+            waited++;
+        end
+        check(!dut.parked && waited >= 510 && waited <= 530,
+              $sformatf("re-check %0d cycles after the last 500", waited));
+        dither(70);
+        check(dut.parked && lock, "parked again after 64 codes");
+
+        begin_case("16 equal decisions in hold resume tracking and keep lock (P2)");
+        code_before = code;
+        equal_decisions(1'b1, 15);
+        check(dut.parked && code == code_before, "still parked after 15");
+        equal_decisions(1'b1, 1);
+        check(!dut.parked && lock, "tracking after 16, lock held");
+        equal_decisions(1'b1, 20);
+        check(code < code_before && lock && !lol, "code follows the ring, lock held");
+        apb_write(5'h0C, 32'h0000_0410);
+        waited = 0;
+        while (!dut.parked && waited < 200) begin
+            dither(1);
+            waited++;
+        end
+        check(dut.parked, $sformatf("parked again, lock %0d, state %0d", lock, state));
+        waited = 0;
+        while (dut.parked && waited < 40) begin
+            dither(1);
+            waited++;
+        end
+        check(waited == 16, $sformatf("recheck = 4 re-checks after %0d cycles", waited));
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b0));
+        dither(200);
+        check(!dut.parked, "hold cleared leaves the park");
+        apb_write(5'h0C, 32'h0000_0A10);
+
+        // --------------------------------------------------------------------
+        // Ratio writes
+        // --------------------------------------------------------------------
+        begin_case("ratio write while locked restarts the cold start");
+        locked_start(3'd5, 9'd300, 2'd1);
         apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd9, 2'd1, 2'd1));
-        check(state == 3'd1 && !inj_en && bias_en && ratio == 5'd9, "back in the bias wait");
-        check(code == 9'd505 && band_sel == 7'd0, "preset codes reloaded");
+        cycles(1);
+        check(state == TRIM && !inj_en && bias_en && !lock && ratio == 5'd9,
+              "in the trim search with the new ratio");
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd9, 2'd1, 2'd1));
+        check(state == TRIM, "the same ratio does not restart");
 
-        // live readback
+        begin_case("ratio write during the bias wait restarts the wait");
+        apb_write(5'h00, ctrl_word(1, 1, 1, 1, 5'd12, 2'd1, 2'd1));
+        cycles(200);
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd13, 2'd1, 2'd1));
+        waited = 0;
+        while (state == SETTLE) begin
+            cycles(1);
+            waited++;
+        end
+        check(waited >= 497 && state == TRIM, $sformatf("%0d cycles, then the trim search", waited));
+
         begin_case("CODES reads the live values");
+        early = 1'b1;
+        preset_start(3'd3, 3'd7, 9'd505, 2'd0);
         apb_write(5'h08, codes_word(3'd1, 3'd1, 9'd17));
         apb_read(5'h08, data, error);
-        check(data == codes_word(3'd3, 3'd7, 9'd505), "live codes, not the preset");
+        check(data[18:12] == {3'd3, 1'b0, 3'd7}, "live trim and band, not the preset");
         apb_read(5'h04, data, error);
-        check(data[6:4] == 3'd1, "STATUS state field");
+        check(data[6:4] == TRACK, "STATUS state field");
+
+        // --------------------------------------------------------------------
+        // Cold start
+        // --------------------------------------------------------------------
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd12, 2'd1, 2'd1));
+        clear_status;
+        apb_write(5'h0C, 32'h0000_0A20);
+
+        begin_case("cold start at N = 12: trim, band and code searches");
+        // Target between trims 3 and 4, in the upper part of a band
+        ring_scale  = 1.0 / ((1.17 ** 3.6) * band_gain[4] * 1.0616);
+        ring_push   = 1.0;
+        model_early = 1'b1;
+        search_peak = 0.0;
+        trial_times.delete();
+        apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd12, 2'd1, 2'd1));
+        wait_state(TRIM, 600, waited);
+        check(state == TRIM && trim == 3'd0 && band == 4 && code == 9'd126,
+              "trim search starts at trim 0, band 4, code 126");
+        wait_state(BAND, 20000, waited);
+        check(trim == 3'd4, $sformatf("trim %0d, expected 4", trim));
+        wait_state(CODE, 20000, waited);
+        best = -1;
+        best_error = 1.0;
+        for (int b = 0; b < 8; b++)
+            if (ring_ratio(4, b, 256) <= 1.0583) best = b;
+        check(band == best, $sformatf("band %0d, expected %0d", band, best));
+        first = $time / 20;
+        while (state == CODE) begin
+            @(posedge clk) #1;
+            if (dut.window_request) begin
+                trial_times.push_back($time / 20 - first);
+                first = $time / 20;
+            end
+        end
+        check(trial_times.size() == 10, $sformatf("%0d code windows", trial_times.size()));
+        if (trial_times.size() == 10) begin
+            check(trial_times[0] == 137 && trial_times[6] == 137,
+                  $sformatf("128-cycle windows, %0d cycles a trial", trial_times[0]));
+            check(trial_times[7] == 265 && trial_times[8] == 265 && trial_times[9] == 265,
+                  $sformatf("256-cycle windows for the last two steps and the check, %0d %0d %0d",
+                            trial_times[7], trial_times[8], trial_times[9]));
+        end
+        check(state == OFFSET, "calibration after the code search");
+        ratio_end = ring_ratio(trim, dut.search_band, dut.search_code);
+        check(ratio_end > 0.985 && ratio_end < 1.015,
+              $sformatf("code %0d gives %f of N fref", dut.search_code, ratio_end));
+
+        begin_case("band-offset calibration measures every reachable pair");
+        first = $time / 20;
+        wait_state(TRACK, 400000, waited);
+        check(state == TRACK && inj_en, "tracking with the injection on");
+        check(band == dut.search_band && code == dut.search_code, "tracking starts at the search result");
+        for (int b = 0; b < 7; b++) begin
+            landing_up   = landing(b, b + 1, 511);
+            landing_down = landing(b + 1, b, 0);
+            if (b <= dut.search_band)
+                check(dut.land_up[b] >= $rtoi(landing_up) - 2 && dut.land_up[b] <= $rtoi(landing_up) + 3,
+                      $sformatf("up %0d to %0d lands on %0d, ring %f", b, b + 1, dut.land_up[b], landing_up));
+            else
+                check(dut.land_up[b] == dut.land_up[dut.search_band], "up pair beyond reach copies");
+            if (b <= dut.search_band)
+                check(dut.land_down[b] >= $rtoi(landing_down) - 2 &&
+                      dut.land_down[b] <= $rtoi(landing_down) + 3,
+                      $sformatf("down %0d to %0d lands on %0d, ring %f", b + 1, b, dut.land_down[b],
+                                landing_down));
+        end
+        for (int b = 0; b < 7; b++)
+            $display("  pair %0d-%0d: up %0d (ring %.1f), down %0d (ring %.1f)", b, b + 1,
+                     dut.land_up[b], landing(b, b + 1, 511), dut.land_down[b], landing(b + 1, b, 0));
+        check(search_peak <= 1.25, $sformatf("highest search frequency %f of N fref", search_peak));
+        $display("  cold start N = 12: %0d cycles, peak %f of N fref", $time / 20 - first, search_peak);
+
+        begin_case("lock after the cold start");
+        waited = 0;
+        while (!lock && waited < 2000) begin
+            cycles(1);
+            waited++;
+        end
+        check(lock && !lol, $sformatf("lock %0d cycles after tracking began", waited));
+
+        begin_case("band hop reloads the calibrated landing code");
+        band_before = band;
+        // Slow the ring gradually until the code runs to 511 and hops.
+        for (int i = 0; i < 60000 && band == band_before; i++) begin
+            ring_push = ring_push * (1.0 - 2.0e-6);
+            @(posedge clk) #1;
+        end
+        landed = code;
+        check(band == band_before + 1, $sformatf("band %0d after the slow drift", band));
+        check(landed >= dut.land_up[band_before] - 1 && landed <= dut.land_up[band_before] + 1,
+              $sformatf("landed on %0d, calibrated %0d", landed, dut.land_up[band_before]));
+        check(lock && !lol, "lock kept over the hop");
+        cycles(200);
+        check(lock && !lol, "lock held after the hop");
+
+        begin_case("cold start at N = 8 uses 4096-cycle offset windows");
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd8, 2'd1, 2'd1));
+        ring_scale  = 1.0 / ((1.17 ** 2.3) * band_gain[4] * 1.0616);
+        ring_push   = 1.0;
+        search_peak = 0.0;
+        apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd8, 2'd1, 2'd1));
+        wait_state(OFFSET, 40000, waited);
+        first = $time / 20;
+        last = band;
+        waited = 0;
+        while (band == last && waited < 10000) begin
+            cycles(1);
+            waited++;
+        end
+        check(waited == 4105, $sformatf("reference window %0d cycles", waited));
+        wait_state(TRACK, 800000, waited);
+        check(state == TRACK && search_peak <= 1.25,
+              $sformatf("tracking, peak %f of N fref", search_peak));
+        ratio_end = ring_ratio(trim, band, code);
+        check(ratio_end > 0.985 && ratio_end < 1.015, $sformatf("start at %f of N fref", ratio_end));
+
+        begin_case("band search compares with the target times sqrt(1.12) (m3)");
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd1, 2'd1));
+        // At trim 5, code 256 of band 3 runs 3 % above the target. A floor
+        // comparison would take band 2 and leave the code near its top.
+        ring_scale  = 1.0 / ((1.17 ** 5) * 1.521);
+        search_peak = 0.0;
+        apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd16, 2'd1, 2'd1));
+        wait_state(OFFSET, 40000, waited);
+        ratio_end = ring_ratio(trim, dut.search_band, dut.search_code);
+        check(state == OFFSET && trim == 3'd5 && dut.search_band == 3'd3,
+              $sformatf("state %0d, trim %0d, band %0d", state, trim, dut.search_band));
+        check(ratio_end > 0.985 && ratio_end < 1.015,
+              $sformatf("code %0d gives %f of N fref", dut.search_code, ratio_end));
+        check(search_peak <= 1.25, $sformatf("peak %f of N fref", search_peak));
+
+        begin_case("unreachable frequency ends in FAIL");
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd1, 2'd1));
+        ring_scale  = 0.1;
+        search_peak = 0.0;
+        apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd16, 2'd1, 2'd1));
+        wait_state(FAIL, 40000, waited);
+        check(state == FAIL && cal_fail && !inj_en && !bias_en && !lock,
+              $sformatf("state %0d, cal_fail %0d, inj_en %0d, bias_en %0d", state, cal_fail,
+                        inj_en, bias_en));
+        check(trim == 3'd7, "trim search ran to trim 7");
+        apb_read(5'h04, data, error);
+        check(data[6:4] == FAIL && data[2], "STATUS shows FAIL and cal_fail");
+        clear_status;
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd1, 2'd1));
+        ring_scale  = 3.0;
+        apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd16, 2'd1, 2'd1));
+        wait_state(FAIL, 40000, waited);
+        check(state == FAIL && cal_fail && trim == 3'd0 && dut.search_band == 3'd0 && code == 9'd0,
+              "a ring too fast at trim 0, band 0, code 0 fails too");
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
@@ -332,7 +806,7 @@ module weldclk_ctrl_tb;
     end
 
     initial begin
-        #2ms;
+        #200ms;
         $fatal(1, "time-out");
     end
 

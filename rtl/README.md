@@ -4,14 +4,18 @@
 
 weldclk_ctrl is the digital half of the frequency-tracking loop. It runs on the 50 MHz
 reference clock (`clk`) and holds the ring's trim, band and 9-bit fine code, the start-up
-sequencer, the lock detector and an APB3 register block. The only other clock is `div_out`,
-which drives a 4-bit Gray counter of divider edges.
+sequencer with its trim, band and code searches, the band-offset calibration, the tracking
+accumulator with band hop and hold, the lock and loss-of-lock detectors and an APB3
+register block. The only other clock is `div_out`, which drives a 4-bit Gray counter of
+divider edges.
 
 The detector output `early` and the Gray count are sampled on the falling edge of `clk`,
 half a period away from det_clk and from div_out in lock, and the code is updated on the
 following rising edge. Every decision steps a 9.4 fixed-point accumulator, and the DAC
 receives the accumulator rounded half up and saturated to 0 to 511 (`fine` = code[8:3],
-`sub` = code[2:0]). All outputs to the analog blocks come straight from flops.
+`sub` = code[2:0]). The searches count div_out edges over windows of reference cycles with
+the injection off, so a window of W cycles reads W when the ring runs at exactly N fref.
+All outputs to the analog blocks come straight from flops.
 
 ## 2 Ports
 
@@ -34,7 +38,7 @@ The module has the ports below. The APB3 slave has no wait states, so `pready` i
 | band_sel | out | 7 | b6..b0, thermometer (b_i = 1 for every i >= band) |
 | fine | out | 6 | d5..d0 |
 | sub | out | 3 | s2..s0 |
-| inj_en | out | 1 | pulse generator enable |
+| inj_en | out | 1 | pulse generator enable, and with it the divider's load |
 | pw | out | 2 | pulse width select |
 | ratio | out | 5 | r4..r0 |
 | lock | out | 1 | lock flag |
@@ -49,6 +53,7 @@ The parameter BIAS_WAIT_CYCLES (default 500, which is 10 us) sets the bias wait.
 Registers are 32 bits wide at word-aligned byte offsets. Reserved bits read 0 and are
 ignored on write. Writes to STATUS other than the clear bits, and every write to ID, are
 ignored. An access to an unaligned offset or an offset above 0x10 asserts `pslverr`.
+The registers reset to the values below.
 
 | Offset | Register | Reset value |
 |---|---|---|
@@ -64,9 +69,9 @@ The fields are placed as follows.
 |---|---|---|---|---|---|
 | CTRL | 0 | en | RW | 0 | enable, a write of 0 stops the sequencer |
 | CTRL | 1 | start | W, reads 0 | 0 | start the sequence when written 1 with en = 1 |
-| CTRL | 2 | preset | RW | 0 | start from the CODES preset values |
+| CTRL | 2 | preset | RW | 0 | start from the CODES preset values, without the searches |
 | CTRL | 3 | inj_en | RW | 0 | allow the injection once tracking begins |
-| CTRL | 4 | hold | RW | 0 | hold mode, no function yet |
+| CTRL | 4 | hold | RW | 0 | hold mode once locked |
 | CTRL | 12:8 | ratio | RW | 16 | N, legal values 8 to 16 |
 | CTRL | 17:16 | pw | RW | 0 | pulse width select |
 | CTRL | 21:20 | track_shift | RW | 1 | step of 2^-track_shift codes a decision |
@@ -78,36 +83,86 @@ The fields are placed as follows.
 | CODES | 14:12 | band | RW | 4 | preset band on write, live band on read |
 | CODES | 18:16 | trim | RW | 4 | preset trim on write, live trim on read |
 | LOCKCFG | 7:0 | lock_cycles | RW | 32 | good cycles needed for lock |
-| LOCKCFG | 11:8 | recheck | RW | 10 | hold-mode recheck interval, no function yet |
+| LOCKCFG | 11:8 | recheck | RW | 10 | a hold re-checks after 2^recheck parked cycles |
 | ID | 31:0 | id | RO | 0x5743_4B01 | fixed identifier |
 
 Every CTRL write carries the ratio field, so software must write CTRL with read-modify-write.
 A ratio outside 8 to 16 is refused. The write then leaves the ratio unchanged, sets
 cal_fail and drops a start bit in the same write, while its other fields take effect. A
-legal ratio that differs from the current one restarts the sequence if the sequencer is in
-SETTLE or TRACK.
+legal ratio that differs from the current one restarts the cold start whenever the
+sequencer is neither in IDLE nor in FAIL. In SETTLE the bias wait begins again and the
+searches follow it. In every later state the searches begin at once, because the bias
+has settled.
 
 ## 4 Operation
 
 ### 4.1 Sequencer
 
-The state field takes the values below. Codes 3 to 6 are kept for the cold-start searches.
+The state field takes the values below.
 
-| state | Name | bias_en | inj_en |
+| state | Name | bias_en | inj_en | Activity |
+|---|---|---|---|---|
+| 0 | IDLE | 0 | 0 | stopped |
+| 1 | SETTLE | 1 | 0 | bias wait |
+| 2 | TRACK | 1 | CTRL.inj_en | tracking and hold |
+| 3 | TRIM | 1 | 0 | trim search |
+| 4 | BAND | 1 | 0 | band search |
+| 5 | CODE | 1 | 0 | code search and its check |
+| 6 | OFFSET | 1 | 0 | band-offset calibration |
+| 7 | FAIL | 0 | 0 | no setting reaches N fref |
+
+A start with preset = 1 loads trim, band and code from CODES, sets every band offset to
+its nominal value, raises bias_en and waits BIAS_WAIT_CYCLES reference cycles in SETTLE.
+The sequencer then enters TRACK, where inj_en follows CTRL.inj_en, so the divider's load
+is active from the first decision. A start with preset = 0 runs the cold start of 4.2
+after the same wait. A CTRL write with en = 0 returns to IDLE from any state and leaves
+the codes where they are.
+
+### 4.2 Cold start
+
+The cold start runs with the injection off. Every trial sets the ring, waits 8 cycles for
+the setting to take and then counts div_out edges over its window, so a 128-cycle trial
+takes 137 cycles. The steps are listed below in the order they run.
+
+| Step | Setting | Window | Rule |
 |---|---|---|---|
-| 0 | IDLE | 0 | 0 |
-| 1 | SETTLE | 1 | 0 |
-| 2 | TRACK | 1 | CTRL.inj_en |
-| 7 | FAIL | 0 | 0 |
+| trim search | trim 0 upward, band 4, code 126 | 128 | stop at the first count of 128 or more, or at trim 7 |
+| band search | band 0 upward, code 256 | 128 | take the highest band before the first count above 135 |
+| code search | binary from code 256, 9 steps | 128, last two 256 | keep a bit while the count is at most the window |
+| check | the code found | 256 | 250 to 262, else FAIL |
+| calibration | see 4.3 | 2048, or 4096 below N = 12 | landing codes of adjacent bands |
 
-A start with preset = 1 loads trim, band and code from CODES, sets the band offset to its
-nominal 260 codes, raises bias_en and waits BIAS_WAIT_CYCLES reference cycles in SETTLE.
-The sequencer then enters TRACK, where inj_en follows CTRL.inj_en, so the divider's load is
-active from the first decision. A restart caused by a ratio change repeats the same
-sequence from the preset values. A CTRL write with en = 0 returns to IDLE from any state
-and leaves the codes where they are.
+The band limit of 135 is 128 times the square root of one band step (1.12), so the band
+chosen holds N fref within half a band step of its code 256, with the code range to spare
+on both sides. The trim search climbs from the slowest trim, and the band search from the
+slowest band, so no trial runs the ring more than one trim or band step above N fref. With
+the plan's steps that is at most 1.19 N fref, as long as trim 0 at band 4, code 126 runs
+below 1.25 N fref, which the plan's trim span gives at N = 8. The searches leave the code
+more than 2.3 % off N fref only where the ring's range ends, at the top of trim 7 or the
+bottom of trim 0, so a check count outside 250 to 262 ends the cold start in FAIL. The
+sequencer then sets cal_fail and turns the bias and the injection off. After the
+calibration the band and code found are restored and tracking begins with inj_en set
+from CTRL.inj_en.
 
-### 4.2 Tracking
+### 4.3 Band-offset calibration
+
+A hop up from code 511 of band b reloads the code that matches it in band b + 1, and a hop
+down from code 0 of band b + 1 reloads the code that matches it in band b. The fine
+current is linear, so the two landing codes differ (about 237 up and 245 down with the
+plan's steps), and each is measured. For every pair, a reference window counts the
+setting the hop leaves, and a 9-step binary search in the other band finds the highest
+code whose count does not exceed it.
+
+Up pairs are measured from band 0 to the band found (at most 6), and down pairs from band
+1 to one band above it (at most 7), the up pairs first. The settings of the higher pairs
+would run the ring above 1.25 N fref, so those pairs take the landing code of the highest
+pair measured. A div_out count resolves N times less than a ring-edge count, and the
+windows of 2048 and 4096 cycles resolve as finely as a ring-edge count over 128 cycles at
+N = 16 and over 512 cycles at N = 8. The calibration takes 10 windows a pair, about
+165,000 cycles (3.3 ms) at N = 12 with eight pairs. A preset start skips it and uses 251
+up and 260 down for every pair.
+
+### 4.4 Tracking
 
 Each reference cycle in TRACK makes one decision. `early` = 1 (ring fast) steps the
 accumulator down and `early` = 0 steps it up, by the amount below.
@@ -121,16 +176,17 @@ accumulator down and `early` = 0 steps it up, by the amount below.
 
 The accumulator saturates at 0 and at 511 + 15/16.
 
-### 4.3 Band hop
+### 4.5 Band hop
 
-When the rounded code is 511 and `early` = 0, the band rises by one and 260 codes are
-subtracted from the accumulator. When the code is 0 and `early` = 1, the band falls by one
-and 260 codes are added. The rails are then ignored for the next 64 decisions, which keeps
-a reload from hopping straight back. A rail reached with no band left (band 7 at the top,
-band 0 at the bottom) sets lol and clears lock, and tracking goes on at the rail. A hop
-clears lock as well.
+When the rounded code is 511 and `early` = 0, the band rises by one and the accumulator
+drops by 511 minus the pair's up landing code. When the code is 0 and `early` = 1, the band
+falls by one and the pair's down landing code is added. The rails are then ignored for
+the next 64 decisions, which keeps a reload from hopping straight back. A hop keeps lock
+and restarts the count of equal decisions. A rail reached with no band left (band 7 at
+the top, band 0 at the bottom) is a loss of lock (4.7). A miss is not a decision, so it
+never takes a rail.
 
-### 4.4 Divider edges and misses
+### 4.6 Divider edges and misses
 
 The div_out counter crosses to the reference domain in Gray code and is differenced once a
 reference cycle. A cycle in TRACK with no div_out edge is a miss. A miss clears lock and
@@ -140,40 +196,57 @@ can then sit N - 1/2 cycles per reference period because the injection locks ris
 falling crossings alike. The upward step pulls it out. Two or more edges in one cycle
 clear the lock count.
 
-### 4.5 Lock
+### 4.7 Lock and loss of lock
 
-A good cycle has exactly one div_out edge, no rail and a change of `early` within the last
-16 decisions. lock is asserted after lock_cycles consecutive good cycles (at least one)
-and is cleared by a miss, a rail, a restart or en = 0. A run of 16 equal decisions clears
-the lock count but does not clear lock.
+A good cycle has exactly one div_out edge, no hop, a change of `early` within the last 16
+decisions and CTRL.inj_en set. lock is asserted after lock_cycles consecutive good cycles
+(at least one). A run of 16 equal decisions clears the lock count but leaves lock as it is,
+so a disturbance of 16 codes (32 decisions at half a code) keeps lock.
 
-### 4.6 Not built yet
+A ring outside the injection range still gives one div_out edge a period, so only the
+decisions show it. The logic counts equal decisions that move the code, and the injection
+range is taken as 40 codes, which is 40 x 2^track_shift decisions. lock falls when:
 
-The following have their ports and register fields but no function yet.
+- a cycle misses its div_out edge,
+- CTRL.inj_en is cleared,
+- the run of equal decisions reaches 40 x 2^track_shift outside a park,
+- a rail of the last band is reached,
+- the sequence restarts or en is cleared.
 
-- The cold-start searches (trim, band and code). A start with preset = 0 ends in FAIL with
-  cal_fail set and the bias and injection off. It never reports success.
-- Band-offset calibration. The offset stays at its nominal 260 codes.
-- Hold mode (CTRL.hold) and its recheck interval (LOCKCFG.recheck). Both can be written
-  and read back and have no effect.
-- Loss of lock from a div_out count off by more than one edge in 128 cycles, and the
-  restart of the cold start after loss of lock. Loss of lock is flagged only at a rail
-  with no band left.
+Loss of lock sets the sticky lol and restarts the cold start from the trim search with the
+bias on and the injection off. It is any of the following:
 
-These parts must keep to the rules below when they are built.
+- a rail of the last band, locked or not,
+- an equal run past the injection range while lock is high,
+- a count of div_out edges outside 127 to 129 over one of the 128-cycle windows that TRACK
+  runs back to back, when lock was high at some time in that window.
 
-- Loss of lock must not rest on the number of div_out edges. A ring held fast outside the
-  injection range (for example 836 MHz at N = 16 after the supply rises in hold mode) gives
-  16 or 17 ring edges a period, but the reload still leaves one div_out edge a period. Each
-  reload must latch whether exactly N ring edges passed since the previous one, and lock
-  and loss of lock must follow those mismatches.
-- One stored band offset cannot serve both directions, because the fine current is linear
-  (a hop up from 511 lands on about 237, a hop down from 0 on about 245). The calibration
-  must measure the landing code of every adjacent band pair, up from 511 and down from 0
-  separately, with counts over 2048 reference cycles.
-- Once locked, tracking must step by 1/8 code (track_shift 3), and the tracking bandwidth
-  must be measured at the amplitude of the supply ripple (2.55 codes), where a bang-bang
-  loop is fastest. The larger step serves acquisition only.
+A single miss therefore drops lock without a loss of lock, and the loop locks again.
+
+### 4.8 Hold
+
+With CTRL.hold set and lock high, the logic keeps tracking for 64 more decisions, sums
+their codes and then parks the accumulator at their mean (the DAC takes it rounded). While
+parked, decisions do not move the code and the lock count goes on. The park ends, and
+tracking resumes without a drop of lock, on a run of 16 equal decisions, after 2^recheck
+parked cycles (1024 at reset), on a miss or when CTRL.hold is cleared. While CTRL.hold
+stays set and lock stays high, the logic parks again at the mean of the next 64 codes.
+
+A code parked at the mean of a dither usually lies between two neighbours, so the ring's
+residual error keeps one sign and most parks end in a run of 16 decisions well before the
+recheck. The cocotb bench shows parks of at most 59 cycles at recheck 10 with the
+model's nominal ring, and parks that last the whole recheck once the ring is trimmed
+onto the parked code.
+
+### 4.9 Not built
+
+The rules below are not in the logic.
+
+- A ring held fast outside the injection range in hold mode gives one div_out edge a
+  period. The logic sees it from its decisions (4.7), but the per-reload check of exactly
+  N ring edges needs a flag from the divider that the module has no port for.
+- Tracking steps by CTRL.track_shift only. A change to 1/8 code once locked is left to
+  software, and the tracking bandwidth at the ripple's 2.55 codes is a figure of the model.
 
 ## 5 Implementation notes
 
@@ -182,7 +255,10 @@ logic are half-cycle paths of 10 ns. The path from edge_gray (div_out domain) to
 gray_sample is an asynchronous crossing. It should get a max-delay constraint of one
 div_out period rather than a false path, to keep the skew between the Gray bits small.
 rst_n is not synchronised to div_out. A release next to a div_out edge can upset the
-first count, which is harmless because tracking starts only after the bias wait.
+first count, which is harmless because the searches and tracking start after the bias wait.
+
+The landing tables are 14 registers of 9 bits. A hop reload saturates at 0 and at
+511 + 15/16, so a measured landing code can never wrap the accumulator.
 
 ## 6 Verification
 
@@ -193,19 +269,78 @@ The checks below are run from the project root.
 | `make -C rtl lint` | `verilator --lint-only -Wall` and a yosys read_slang synthesis |
 | `make -C rtl test` | directed Icarus self-check in tests/rtl, prints failures and cases |
 | `make -C benches/reset` | reset test, prints `unknown_outputs = N` |
+| `make -C tests/cocotb` | cocotb bench around the Python loop model, prints failures and cases |
 
-The reset test resets the logic twice, once with every input driven and once with
-`early` and `div_out` unknown, and checks every output for x or z in reset, just after the
-release and five clocks later. It exits non-zero if it cannot run. The last runs here gave
-the results below (Icarus 13, register-transfer level).
+### 6.1 Self-check
+
+The self-check drives `early` and `div_out` directly. For the cold start it runs a ring
+model whose frequency is a trim step of 1.17, band steps of 1.10 to 1.14 and a linear fine
+range of 1.25, with free-running divider edges while the injection is off and a first-order
+phase error once it is on. Its cases, and the review findings that each one shows, are
+listed below.
+
+| Case | Shows |
+|---|---|
+| reset values, ID, address errors; CTRL, LOCKCFG and ID read back | register block |
+| ratio outside 8 to 16 refused, start with a refused ratio ignored | m7 |
+| preset start, bias wait, injection on; step size and rounding | |
+| missed edge steps up 8 codes; double edge restarts the lock count | |
+| no lock without a change of `early` in 16 decisions, no loss of lock either | L1 |
+| hop up and down by the nominal offsets, rails blanked for 64 decisions | R7 |
+| lock after lock_cycles, dropped by a miss without lol | L1 |
+| clearing inj_en drops lock, which returns with the injection | L1 |
+| hop while locked keeps lock and restarts the run (lock falls exactly 80 decisions after the hop) | P1 |
+| 32 equal decisions at half a code keep lock | P1 |
+| 80 equal decisions at track_shift 1, and 320 at 3, drop lock, set lol and restart | L1, P1 |
+| an equal run before lock is no loss of lock | |
+| rail of band 7 and of band 0 drops lock, sets lol, restarts at trim 0, band 4, code 126 | L1, P1 |
+| a miss at code 0 (band 4 and band 0) and at code 511 of band 7 takes no rail | l1 |
+| two extra edges in 128 cycles while locked set lol; one miss does not | loss of lock |
+| hold parks at the mean of 64 climbing codes, stays for 1024 cycles, parks again | P2 |
+| 16 equal decisions in hold resume tracking with lock held; recheck = 4 re-checks after 16 | P2 |
+| ratio write while locked restarts the searches; during the bias wait it restarts the wait | m7 |
+| cold start at N = 12: trim, band, code, window lengths (137 and 265 cycles), result within 1.5 % | m3, m4, m5 |
+| calibration: every reachable landing code within 3 codes of the ring model, the rest copied | S3 |
+| lock after the cold start; a slow drift hops up onto the calibrated landing code with lock kept | P1, S3 |
+| cold start at N = 8 with 4096-cycle calibration windows | |
+| band search takes band 3 where code 256 of band 3 runs 3 % above N fref | m3 |
+| a ring too slow at trim 7 and one too fast at trim 0 end in FAIL with cal_fail | |
+
+The cold-start cases check every search trial against 1.25 N fref (m5), except the ring
+that is too fast at trim 0. Copies of the logic with one slip each were run once, and each
+failed at least one case. The slips were a miss allowed to take a rail, a run limit of 16,
+a hop that keeps the run, inj_en left out of the lock, the mean left out of the park, no
+return from a park, no divider count, a floor band comparison, a short calibration window
+and no check after the code search.
+
+### 6.2 Cocotb bench
+
+tests/cocotb closes the logic around the `Plant` of the loop model (Parameters.nominal()),
+which gives `early` and the div_out edge times once a reference period. A Verilog wrapper
+places the edges at their times, so the logic's own falling-edge sampling decides which
+period counts them. The cases are a preset start at N = 16, hold mode with its recheck,
+cold starts at N = 16, 12 and 8, a band hop under a drifting ring, a ring pushed 5 % out
+of lock and its recovery, a ratio write from 16 to 12 while locked and a calibration that
+cannot succeed (the ring 50 % slow). It prints `failures`, `cases` and `search_peak`, the
+highest ring frequency of any search trial over N fref. The bench needs cocotb (2.1.0
+here) in build/venv.
+
+### 6.3 Results
+
+The last runs here gave the results below (Icarus 13, register-transfer level).
 
 | Run | Result |
 |---|---|
 | lint | no Verilator warning, yosys synthesis clean |
-| self-check | failures = 0, cases = 16 |
+| self-check | failures = 0, cases = 36 |
 | reset test | unknown_outputs = 0 |
+| cocotb bench | failures = 0, cases = 9 |
 
-The lint has one waiver, on the reserved bits of `pwdata`, which are ignored by design.
+The cold starts in the cocotb bench locked after 127,349 cycles at N = 16, 168,375 at
+N = 12 and 331,800 at N = 8, counted from the start write. The ring pushed 5 % fast lost
+lock after 80 decisions and locked again 168,159 cycles after the restart. Over all cases
+the highest frequency of any search trial was 1.186 N fref (`search_peak`). The lint has
+one waiver, on the reserved bits of `pwdata`, which are ignored by design.
 
 ## 7 Co-simulation wrapper
 
