@@ -25,9 +25,9 @@ and the divider 5 cycles off, so this run prints the state it actually meets.
 2 Result
 ========
 
-The run below was made on 2026-12-21 on this project's development machine, from the
-committed netlists, with other simulations sharing the machine for most of its length.
-All figures are from the transistor schematics.
+The run below was made on 2026-12-22 from commit d0a0c9c, on the development machine
+while other simulations shared it, for 160 reference cycles. All figures are from the
+transistor schematics.
 
 .. list-table::
    :header-rows: 1
@@ -39,23 +39,31 @@ All figures are from the transistor schematics.
    * - Reference cycle at which the logic's lock flag rose
      - 81 (tracking began at cycle 49)
    * - Lock flag after that
-     - high to the end of the run (cycle 110)
+     - high to the end of the run (cycle 160)
    * - Ring edges in each of the last 31 reference periods
      - 16 in every period
    * - Missed div_out edges in the last 32 cycles
      - 0
    * - Code over the last 32 cycles
-     - mean 213, 1.56 codes rms, span 6 codes
+     - mean 213, 1.58 codes rms, span 6 codes (210 to 216)
    * - settled and locked as the bench judges them
      - 0 and 0
    * - CPU time (ngspice and Icarus)
-     - 51.4 minutes
+     - 41.1 minutes
    * - Wall time
-     - 53.9 minutes
+     - 46.2 minutes
 
-The loop acquired and held lock on transistors, with the right edge count in every
-period and no missed edge. The bench still reports locked = 0, because it asks for a code
-span of at most 4 codes over the last 32 cycles, and those cycles include the 3 cycles
-before lock, when the code was still moving. The run was not repeated with more cycles in
-this session, so the whole transistor loop is not yet shown settled by the bench's own
-criterion.
+The ring stayed injection-locked for the last 80 cycles, with the logic's lock flag high,
+16 edges in every period and no missed edge. The code did not settle into the dither of
+at most 4 codes that the bench asks for. From cycle 70 on it follows a steady triangle
+between codes 210 and 216 with a period of 22 reference cycles: early stays at one value
+for 10 or 11 decisions at half a code each, then at the other. The settling run with the
+behavioural ring dithers over 2 codes, so the transistor loop has about 5 cycles more delay
+or a dead band between the natural edge and the detector that the behavioural ring lacks.
+One candidate is a dead band of the injection itself: the divider counts the corrected
+edge, and a shorting pulse that removes nearly all of a small error would hide natural-edge
+errors of a few tens of picoseconds from the detector. This was not tried, so the bench's
+locked = 0 stands and the whole transistor loop is listed as open in signoff/pending.
+
+The previous run of this bench (2026-12-21, 110 cycles, 51.4 CPU minutes while shared)
+gave the same lock cycle and a span of 6 codes over its last 32 cycles.
