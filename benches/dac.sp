@@ -1,6 +1,6 @@
 weldclk fine DAC transfer and monotonicity
 * ----------------------------------------------------------------------------
-* dac.sp  fine DAC steps from the bias at trim 4
+* dac.sp  fine DAC steps from the bias at trims 0 and 7
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -16,7 +16,7 @@ vsupply  vdd   0  dc {vdd}
 ven      en_in  0  dc {vdd}
 vt0      t0_in  0  dc 0
 vt1      t1_in  0  dc 0
-vt2      t2_in  0  dc {vdd}
+vt2      t2_in  0  dc 0
 vd0      d0_in  0  dc 0
 vd1      d1_in  0  dc 0
 vd2      d2_in  0  dc 0
@@ -69,111 +69,137 @@ xlpulse   pulse   pulse    0       0    sky130_fd_pr__nfet_01v8      w=2   l=1  
 * survive the destroy that follows each operating point
 let full = vector(512)
 let fine = vector(64)
+let trims = vector(2)
+let trims[1] = 7
+let pass = 0
 let code = 0
 let vsup = 0
 let supply = 0
-let p_uw = 0
 
 op
 let vsup = v(vdd)
+destroy all
+
+* lowest and highest trim, where the unit runs weakest and strongest
+while pass < 2
+  let trim = trims[pass]
+  let rest = trim
+  let bit = rest - 2 * floor(rest / 2)
+  let u0 = bit * vsup
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let u1 = bit * vsup
+  let rest = floor(rest / 2)
+  let u2 = rest * vsup
+  alter vt0 dc = $&u0
+  alter vt1 dc = $&u1
+  alter vt2 dc = $&u2
 
 * every 9-bit code, d5..d0 then s2..s0
-while code < 512
-  let rest = code
-  let bit = rest - 2 * floor(rest / 2)
-  let w0 = bit * vsup
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let w1 = bit * vsup
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let w2 = bit * vsup
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let v0 = bit * vsup
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let v1 = bit * vsup
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let v2 = bit * vsup
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let v3 = bit * vsup
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let v4 = bit * vsup
-  let rest = floor(rest / 2)
-  let v5 = rest * vsup
-  alter vs0 dc = $&w0
-  alter vs1 dc = $&w1
-  alter vs2 dc = $&w2
-  alter vd0 dc = $&v0
-  alter vd1 dc = $&v1
-  alter vd2 dc = $&v2
-  alter vd3 dc = $&v3
-  alter vd4 dc = $&v4
-  alter vd5 dc = $&v5
-  op
-  let full[code] = i(vidac)
-  * bias and DAC supplies plus both ring mirror inputs
-  if code eq 511
-    let supply = i(vbias) + i(vdac) + i(vring) + i(vidac)
-    let p_uw = vsup * supply * 1e6
+  let code = 0
+  while code < 512
+    let rest = code
+    let bit = rest - 2 * floor(rest / 2)
+    let w0 = bit * vsup
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    let w1 = bit * vsup
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    let w2 = bit * vsup
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    let v0 = bit * vsup
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    let v1 = bit * vsup
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    let v2 = bit * vsup
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    let v3 = bit * vsup
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    let v4 = bit * vsup
+    let rest = floor(rest / 2)
+    let v5 = rest * vsup
+    alter vs0 dc = $&w0
+    alter vs1 dc = $&w1
+    alter vs2 dc = $&w2
+    alter vd0 dc = $&v0
+    alter vd1 dc = $&v1
+    alter vd2 dc = $&v2
+    alter vd3 dc = $&v3
+    alter vd4 dc = $&v4
+    alter vd5 dc = $&v5
+    op
+    let full[code] = i(vidac)
+    * bias and DAC supplies plus both ring mirror inputs
+    if code eq 511
+      let supply = i(vbias) + i(vdac) + i(vring) + i(vidac)
+    end
+    destroy all
+    let code = code + 1
   end
-  destroy all
-  let code = code + 1
-end
 
 * fine codes are the ones with s2..s0 low
-let code = 0
-while code < 64
-  let fine[code] = full[8 * code]
-  let code = code + 1
-end
+  let code = 0
+  while code < 64
+    let fine[code] = full[8 * code]
+    let code = code + 1
+  end
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-let lsb = (fine[63] - fine[0]) / 63
-let step_min = fine[1] - fine[0]
-let code = 1
-while code < 63
-  let step = fine[code + 1] - fine[code]
-  if step < step_min
-    let step_min = step
+  let lsb = (fine[63] - fine[0]) / 63
+  let step_min = fine[1] - fine[0]
+  let code = 1
+  while code < 63
+    let step = fine[code + 1] - fine[code]
+    if step < step_min
+      let step_min = step
+    end
+    let code = code + 1
   end
-  let code = code + 1
-end
-let min_step_lsb = step_min / lsb
+  let min_step_lsb = step_min / lsb
 
-let mean_step = (full[511] - full[0]) / 511
-let step_max = full[1] - full[0]
-let step_min = step_max
-let code = 1
-while code < 511
-  let step = full[code + 1] - full[code]
-  if step > step_max
-    let step_max = step
+  let mean_step = (full[511] - full[0]) / 511
+  let step_max = full[1] - full[0]
+  let step_min = step_max
+  let code_max = 0
+  let code_min = 0
+  let code = 1
+  while code < 511
+    let step = full[code + 1] - full[code]
+    if step > step_max
+      let step_max = step
+      let code_max = code
+    end
+    if step < step_min
+      let step_min = step
+      let code_min = code
+    end
+    let code = code + 1
   end
-  if step < step_min
-    let step_min = step
-  end
-  let code = code + 1
-end
-let max_step_codes = step_max / mean_step
-let min_step_codes = step_min / mean_step
+  let max_step_codes = step_max / mean_step
+  let min_step_codes = step_min / mean_step
 
-let idac_full_ua = full[511] * 1e6
-let idac_zero_ua = full[0] * 1e6
-let lsb_na       = lsb * 1e9
-echo "min_step_lsb = $&min_step_lsb"
-echo "max_step_codes = $&max_step_codes"
-echo "min_step_codes = $&min_step_codes"
-echo "idac_full_ua = $&idac_full_ua"
-echo "idac_zero_ua = $&idac_zero_ua"
-echo "lsb_na = $&lsb_na"
-echo "power_uw = $&p_uw"
+  let idac_full_ua = full[511] * 1e6
+  let lsb_na       = lsb * 1e9
+  let power_uw     = vsup * supply * 1e6
+  set trim_name = "trim_$&trim"
+  echo "min_step_lsb = $&min_step_lsb"
+  echo "max_step_codes = $&max_step_codes"
+  echo "min_step_codes = $&min_step_codes"
+  echo "{$trim_name}_max_step_from_code = $&code_max"
+  echo "{$trim_name}_min_step_from_code = $&code_min"
+  echo "{$trim_name}_idac_full_ua = $&idac_full_ua"
+  echo "{$trim_name}_lsb_na = $&lsb_na"
+  echo "{$trim_name}_power_uw = $&power_uw"
+  let pass = pass + 1
+end
 .endc
 
 .end
