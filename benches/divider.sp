@@ -1,4 +1,8 @@
-* weldclk_divider highest input frequency and injection reload
+* weldclk_divider highest input frequency, tap choice and injection reload
+
+* ----------------------------------------------------------------------------
+* divider.sp  speed, tap choice and reload of the divider
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Include
@@ -10,7 +14,6 @@
 * ----------------------------------------------------------------------------
 .param period = 1n     $ starting values, replaced before every run
 .param tedge  = 200p
-.param tload  = 1       $ no load pulse until the control section sets one
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -24,8 +27,8 @@ Vcn   clkn_src  0  pulse({vdd} 0 0 {tedge} {tedge} {period/2-tedge} {period})
 Xtapp  clkn_src  0  0  vkit  vkit  clk   sky130_fd_sc_hd__inv_2
 Xtapn  clkp_src  0  0  vkit  vkit  clkb  sky130_fd_sc_hd__inv_2
 
-* Injection pulse through a kit buffer, 200 ps at half height
-Vld   load_src  0  pulse(0 {vdd} {tload} 30p 30p 170p 2)
+* Injection pulses through a kit buffer, written by the control section
+Vld   load_src  0  pwl(0 0 1 0)
 Xldrv  load_src  0  0  vkit  vkit  load  sky130_fd_sc_hd__buf_2
 
 * Ratio bits through kit buffers, set by the control section
@@ -72,7 +75,7 @@ set vmid = "$&x"
 * ----------------------------------------------------------------------------
 * Speed search
 * ----------------------------------------------------------------------------
-* Each trial reloads the count at 2 periods and expects five div_out rising
+* Each trial reloads the count near 2 periods and expects five div_out rising
 * edges N periods apart. N = 16 is searched in steps of 500 MHz up to 3 GHz,
 * then halved twice. Every other ratio starts at the least result so far and
 * steps down by 125 MHz while it fails, which gives the same least figure in
@@ -114,7 +117,7 @@ foreach ratio 16 8 9 10 11 12 13 14 15
   end
   while $searching gt 0
 
-    * clock and reload pulse for this frequency
+    * clock and one load pulse for this frequency
     let per = 1 / $ftry
     let edge = per / 5
     let width = per / 2 - edge
@@ -123,12 +126,19 @@ foreach ratio 16 8 9 10 11 12 13 14 15
     let tstop = tld + 1.5n + (5 * $ratio + 6) * per
     alter @vcp[pulse] = [ 0 $vsup 0 $&edge $&edge $&width $&per ]
     alter @vcn[pulse] = [ $vsup 0 0 $&edge $&edge $&width $&per ]
-    alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p 1 ]
+    let wave = 0 * vector(10)
+    let wave[2] = tld
+    let wave[4] = tld + 30p
+    let wave[5] = $vsup
+    let wave[6] = tld + 200p
+    let wave[7] = $vsup
+    let wave[8] = tld + 230p
+    alter @vld[pwl] = wave
     tran $&tstep $&tstop
 
     * rising edges of div_out after the reload
     * The window opens 1.5 ns later than the count alone needs, to cover the
-    * delay on load inside the divider.
+    * delays on load inside the divider.
     let per = 1 / $ftry
     let tafter = 4 * per + 1.5n
     let vout = v(div_out)
@@ -199,55 +209,85 @@ let x = $fmax / 1e6
 echo "fmax_mhz = $&x"
 
 * ----------------------------------------------------------------------------
-* Reload alignment, N = 16
+* Reload at either crossing, N = 16
 * ----------------------------------------------------------------------------
-* Each case puts clk edge A at a set offset from the end of a load pulse and
-* sends a second pulse 31 periods later, so that the old count's terminal
-* edge falls on the second reload edge and must not appear. Both pulses must
-* be followed by a div_out edge 16 periods after their own edge A. The 1 GHz
-* offsets of 0, 100 and 250 ps stand for the ring's injected edge, which
-* comes after the pulse has ended. At 800 MHz edge A comes a quarter period
-* before and after the pulse end.
+* Each case sends five load pulses, each placed so that one tap rises a set
+* time after the pulse ends (negative inside the pulse). The first tap to rise
+* is tapp, the opposite of the tap counted at the start. The pulses fall, in
+* periods from the first, at 0 (tapp), 31 (tapp), 62.5 (tapn), 93.5 (tapn)
+* and 118 (tapp), so the reload must win over the old terminal count on the
+* same tap, drop the old tap's terminal count half a period after the new
+* injected edge, and change tap both ways. Every pulse must be followed by
+* exactly one div_out edge, 16 periods after its own injected edge.
 alter @vr0[dc] = 0
 alter @vr1[dc] = 0
 alter @vr2[dc] = 0
 alter @vr3[dc] = 0
 alter @vr4[dc] = $vsup
-set periods = ( 1.25e-9    1.25e-9   1e-9  1e-9    1e-9    )
-set offsets = ( -312.5e-12 312.5e-12 0     100e-12 250e-12 )
+set periods   = ( 1.25e-9  1.25e-9  1.25e-9  1.25e-9  1.25e-9  2.5e-9   )
+set crossings = ( -175e-12 -100e-12 0        100e-12  0        -100e-12 )
+set flats     = ( 170e-12  170e-12  170e-12  170e-12  100e-12  170e-12  )
+set starts    = ( 0  31  62  93  118 )
+set taps      = ( 1  1   0   0   1   )
 set reload = 1
 set index = 1
-while $index le 5
+while $index le 6
 
-  * clk phase and load buffer delay at this frequency
+  * tap phases and load buffer delay at this frequency
   let per = $periods[$index]
   let edge = per / 5
   let width = per / 2 - edge
-  let tld = 2 * per
   let tstop = 4 * per
   alter @vcp[pulse] = [ 0 $vsup 0 $&edge $&edge $&width $&per ]
   alter @vcn[pulse] = [ $vsup 0 0 $&edge $&edge $&width $&per ]
-  alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p 1 ]
-  tran 10p $&tstop
+  let wave = 0 * vector(10)
+  let wave[2] = 2 * per
+  let wave[4] = 2 * per + 30p
+  let wave[5] = $vsup
+  let wave[6] = 2 * per + 30p + $flats[$index]
+  let wave[7] = $vsup
+  let wave[8] = 2 * per + 60p + $flats[$index]
+  alter @vld[pwl] = wave
+  tran 5p $&tstop
   let tfrom = per / 2
-  meas tran clkfirst when v(clk)=$vmid rise=1 td=$&tfrom
+  meas tran riseclk when v(clk)=$vmid rise=1 td=$&tfrom
+  meas tran riseclkb when v(clkb)=$vmid rise=1 td=$&tfrom
   meas tran loadfall when v(load)=$vmid fall=1
-  let x = clkfirst - per
-  set phase = "$&x"
-  let x = loadfall - tld - 215p
+  let x = riseclk - per
+  set phasep = "$&x"
+  let x = riseclkb - per
+  set phasen = "$&x"
+  let x = loadfall - 2 * per - 45p - $flats[$index]
   set lag = "$&x"
   destroy all
 
-  * two pulses, the first ending offset before edge A
+  * five pulses, each ending the set time before its injected edge
   let per = $periods[$index]
-  let offset = $offsets[$index]
-  let tedgea = $phase + 4 * per
-  let tld = tedgea - offset - 215p - $lag
-  let gap = 31 * per
+  let wave = 0 * vector(42)
+  set pulse = 1
+  while $pulse le 5
+    let tedgea = $taps[$pulse] * $phasep + (1 - $taps[$pulse]) * $phasen + (8 + $starts[$pulse]) * per
+    let tend = tedgea - $crossings[$index]
+    let base = 8 * $pulse - 6
+    let rise = base + 2
+    let high = base + 3
+    let fall = base + 4
+    let held = base + 5
+    let low = base + 6
+    let wave[$&base] = tend - $lag - 45p - $flats[$index]
+    let wave[$&rise] = tend - $lag - 15p - $flats[$index]
+    let wave[$&high] = $vsup
+    let wave[$&fall] = tend - $lag - 15p
+    let wave[$&held] = $vsup
+    let wave[$&low] = tend - $lag + 15p
+    let x = $pulse + 1
+    set pulse = "$&x"
+  end
+  let tstop = $phasep + 144 * per
   let tstep = per / 25
-  let tstop = tedgea + 49 * per
-  alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p $&gap ]
-  tran $&tstep $&tstop
+  let tmax = per / 50
+  alter @vld[pwl] = wave
+  tran $&tstep $&tstop 0 $&tmax
 
   let per = $periods[$index]
   let vout = v(div_out)
@@ -255,24 +295,38 @@ while $index le 5
   let prev = last - 1
   let ups = (vout[1,$&last] gt $vmid) * (vout[0,$&prev] le $vmid)
   let tups = time[1,$&last]
-  set pulse = 0
-  while $pulse le 1
-    let tedgea = $phase + (4 + 31 * $pulse) * per
+  let tfirst = $phasep + 8.5 * per
+  let total = mean(ups * (tups gt tfirst)) * length(ups)
+  if abs(total - 5) gt 0.5
+    let x = total
+    echo "case $index: $&x div_out edges after the first pulse where 5 are due"
+    set reload = 0
+  end
+  set pulse = 1
+  while $pulse le 5
+    let tedgea = $taps[$pulse] * $phasep + (1 - $taps[$pulse]) * $phasen + (8 + $starts[$pulse]) * per
     let tfrom = tedgea + per / 2
     let count = mean(ups * (tups gt tfrom)) * length(ups)
     let cycles = 0
     if count ge 0.5
       meas tran nextrise when v(div_out)=$vmid rise=1 td=$&tfrom
       let tfrom = nextrise - per
-      meas tran clkbefore when v(clk)=$vmid rise=1 td=$&tfrom
-      let cycles = (clkbefore - tedgea) / per
-      if $index + $pulse eq 1
-        let x = (nextrise - clkbefore) * 1e12
-        echo "clk_to_out_ps = $&x"
+      if $taps[$pulse] gt 0
+        meas tran tapbefore when v(clk)=$vmid rise=1 td=$&tfrom
+      else
+        meas tran tapbefore when v(clkb)=$vmid rise=1 td=$&tfrom
+      end
+      let cycles = (tapbefore - tedgea) / per
+      if $index eq 3
+        if $pulse eq 1
+          let x = (nextrise - tapbefore) * 1e12
+          echo "clk_to_out_ps = $&x"
+        end
       end
     end
-    let x = $offsets[$index] * 1e12
-    echo "edge A $&x ps after the pulse end, pulse $pulse: div_out follows A by $&cycles periods"
+    let x = $crossings[$index] * 1e12
+    let y = per * 1e12
+    echo "case $index, period $&y ps, tap rising $&x ps after the pulse end, pulse $pulse: div_out follows it by $&cycles periods"
     if abs(cycles - 16) ge 0.25
       set reload = 0
     end
@@ -286,78 +340,119 @@ while $index le 5
 end
 
 * ----------------------------------------------------------------------------
-* Reload decision point, N = 8 at 500 MHz
+* Polarity decision, N = 8 at 800 MHz
 * ----------------------------------------------------------------------------
-* clk edge A is moved between 0 and 1.92 ns after the end of one load pulse.
-* When the decision falls after A, A is the injected edge and div_out follows
-* it by 8 periods. Otherwise the edge before A is the injected one and div_out
-* follows A by 7. Nine halvings leave the decision point within 4 ps.
+* One pulse, with the tap under test rising a set time after the pulse ends.
+* While the sense amplifier samples after that rise, the tap is counted and
+* div_out follows it by 8 periods. Later, the other tap wins and div_out
+* follows the rise half a period before, 7 periods after the tap's own edge
+* ahead of div_out. Seven halvings between 0 and 500 ps leave the decision
+* point within 4 ps. The counted tap at the start is tapn, so the tapp search
+* also changes tap.
 alter @vr3[dc] = $vsup
 alter @vr4[dc] = 0
-let per = 2n
+let per = 1.25n
 let edge = per / 5
 let width = per / 2 - edge
-let tld = 2 * per
-let tstop = 4 * per
 alter @vcp[pulse] = [ 0 $vsup 0 $&edge $&edge $&width $&per ]
 alter @vcn[pulse] = [ $vsup 0 0 $&edge $&edge $&width $&per ]
-alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p 1 ]
-tran 10p $&tstop
+let tstop = 4 * per
+let wave = 0 * vector(10)
+let wave[2] = 2 * per
+let wave[4] = 2 * per + 30p
+let wave[5] = $vsup
+let wave[6] = 2 * per + 200p
+let wave[7] = $vsup
+let wave[8] = 2 * per + 230p
+alter @vld[pwl] = wave
+tran 5p $&tstop
 let tfrom = per / 2
-meas tran clkfirst when v(clk)=$vmid rise=1 td=$&tfrom
+meas tran riseclk when v(clk)=$vmid rise=1 td=$&tfrom
+meas tran riseclkb when v(clkb)=$vmid rise=1 td=$&tfrom
 meas tran loadfall when v(load)=$vmid fall=1
-let x = clkfirst - per
-set phase = "$&x"
-let x = loadfall - tld - 215p
+let x = riseclk - per
+set phasep = "$&x"
+let x = riseclkb - per
+set phasen = "$&x"
+let x = loadfall - 2 * per - 215p
 set lag = "$&x"
 destroy all
 
-set early = 0
-set late = 1.92e-9
-set halving = 1
-while $halving le 9
-  let per = 2n
-  let offset = ($early + $late) / 2
-  let tedgea = $phase + 4 * per
-  let tld = tedgea - offset - 215p - $lag
-  let tstop = tedgea + 10 * per
-  alter @vld[pulse] = [ 0 $vsup $&tld 30p 30p 170p 1 ]
-  tran 20p $&tstop
+set latest = 0
+foreach tap 1 0
+  set early = 0
+  set late = 500e-12
+  set halving = 1
+  while $halving le 7
+    let per = 1.25n
+    let crossing = ($early + $late) / 2
+    let tedgea = $tap * $phasep + (1 - $tap) * $phasen + 4 * per
+    let tend = tedgea - crossing
+    let wave = 0 * vector(10)
+    let wave[2] = tend - $lag - 215p
+    let wave[4] = wave[2] + 30p
+    let wave[5] = $vsup
+    let wave[6] = wave[4] + 170p
+    let wave[7] = $vsup
+    let wave[8] = wave[6] + 30p
+    alter @vld[pwl] = wave
+    let tstop = tedgea + 9.5 * per
+    tran 25p $&tstop 0 5p
 
-  let per = 2n
-  let offset = ($early + $late) / 2
-  let tedgea = $phase + 4 * per
-  let tfrom = tedgea + per / 2
-  let vout = v(div_out)
-  let last = length(vout) - 1
-  let prev = last - 1
-  let ups = (vout[1,$&last] gt $vmid) * (vout[0,$&prev] le $vmid) * (time[1,$&last] gt tfrom)
-  let count = mean(ups) * length(ups)
-  let cycles = 0
-  if count ge 0.5
-    meas tran nextrise when v(div_out)=$vmid rise=1 td=$&tfrom
-    let tfrom = nextrise - per
-    meas tran clkbefore when v(clk)=$vmid rise=1 td=$&tfrom
-    let cycles = (clkbefore - tedgea) / per
-  end
-  if abs(cycles - 8) lt 0.25
-    set early = "$&offset"
-  else
-    if abs(cycles - 7) lt 0.25
-      set late = "$&offset"
-    else
-      let x = offset * 1e12
-      echo "edge A $&x ps after the pulse end: div_out follows A by $&cycles periods"
-      set reload = 0
+    let per = 1.25n
+    let tedgea = $tap * $phasep + (1 - $tap) * $phasen + 4 * per
+    let tfrom = tedgea + per / 2
+    let vout = v(div_out)
+    let last = length(vout) - 1
+    let prev = last - 1
+    let ups = (vout[1,$&last] gt $vmid) * (vout[0,$&prev] le $vmid) * (time[1,$&last] gt tfrom)
+    let count = mean(ups) * length(ups)
+    let cycles = 0
+    if count ge 0.5
+      meas tran nextrise when v(div_out)=$vmid rise=1 td=$&tfrom
+      let tfrom = nextrise - per
+      if $tap gt 0
+        meas tran tapbefore when v(clk)=$vmid rise=1 td=$&tfrom
+      else
+        meas tran tapbefore when v(clkb)=$vmid rise=1 td=$&tfrom
+      end
+      let cycles = (tapbefore - tedgea) / per
     end
-  end
-  destroy all
+    let crossing = ($early + $late) / 2
+    if abs(cycles - 8) lt 0.25
+      set early = "$&crossing"
+    else
+      if abs(cycles - 7) lt 0.25
+        set late = "$&crossing"
+      else
+        let x = crossing * 1e12
+        echo "tap rising $&x ps after the pulse end: div_out follows it by $&cycles periods"
+        set reload = 0
+      end
+    end
+    destroy all
 
-  let x = $halving + 1
-  set halving = "$&x"
+    let x = $halving + 1
+    set halving = "$&x"
+  end
+  let x = ($early + $late) / 2
+  if x gt $latest
+    set latest = "$&x"
+  end
+  if $early eq 0
+    set reload = 0
+  end
+  let x = x * 1e12
+  if $tap gt 0
+    echo "tapp_decision_after_pulse_ps = $&x"
+  else
+    echo "tapn_decision_after_pulse_ps = $&x"
+  end
 end
-let x = ($early + $late) / 2 * 1e12
-echo "reload_after_pulse_ps = $&x"
+
+* A quarter of the 800 MHz period is the latest the sample may come.
+let x = (312.5e-12 - $latest) * 1e12
+echo "polarity_margin_ps = $&x"
 echo "reload_ok = $reload"
 .endc
 

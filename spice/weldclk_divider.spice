@@ -78,6 +78,18 @@ XMpb  y   b  n2   vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.
 XMpc  y   c  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.63  l=0.15  ad=0.1827  as=0.1827  pd=1.84  ps=1.84
 .ends weldclk_divider_oai21
 
+* y = !((a & b) | (c & d)), with b and d nearest the output
+.subckt weldclk_divider_aoi22 a b c d y vdd vss
+XMna  n1  a  vss  vss  sky130_fd_pr__nfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
+XMnb  y   b  n1   vss  sky130_fd_pr__nfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
+XMnc  n2  c  vss  vss  sky130_fd_pr__nfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
+XMnd  y   d  n2   vss  sky130_fd_pr__nfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
+XMpa  n3  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15  ad=0.7308  as=0.7308  pd=5.62  ps=5.62
+XMpb  n3  b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15  ad=0.7308  as=0.7308  pd=5.62  ps=5.62
+XMpc  y   c  n3   vdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15  ad=0.7308  as=0.7308  pd=5.62  ps=5.62
+XMpd  y   d  n3   vdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15  ad=0.7308  as=0.7308  pd=5.62  ps=5.62
+.ends weldclk_divider_aoi22
+
 * Two transmission gates, y = s ? b : a
 .subckt weldclk_divider_mux a b s sb y vdd vss
 XMna  y  sb  a  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
@@ -95,18 +107,69 @@ XMpb  y  sb  b  vdd  sky130_fd_pr__pfet_01v8  w=0.63  l=0.15  ad=0.1827  as=0.18
 .subckt weldclk_divider vdd vss clk clkb load r0 r1 r2 r3 r4 div_out
 
 * ----------------------------------------------------------------------------
-* Clock input
+* Clock select
 * ----------------------------------------------------------------------------
-XMc1n  ckb     clk     vss  vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88
-XMc1p  ckb     clk     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1
+* ck follows the tap chosen at the last reload. A tap's enable falls as soon as
+* the other tap wins, but rises only while its own tap is low, so a change of
+* tap never cuts a high phase short.
+Xcl    clk       clkl      vdd  vss  weldclk_divider_inv
+Xcbl   clkb      clkbl     vdd  vss  weldclk_divider_inv
+Xhp    enable_p  clkl      holdb_p   vdd  vss  weldclk_divider_nor2
+Xhn    enable_n  clkbl     holdb_n   vdd  vss  weldclk_divider_nor2
+
+* enable_p = !won_n & !selb & (enable_p | !clk), and the same for tapn
+XMep1  enable_p  won_n    vss    vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1  $ the other tap's win ends this enable first
+XMep2  enable_p  selb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMep3  enable_p  holdb_p  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMep4  up1_p     won_n    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1
+XMep5  up2_p     selb     up1_p  vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1
+XMep6  enable_p  holdb_p  up2_p  vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1
+XMen1  enable_n  won_p    vss    vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1  $ the other tap's win ends this enable first
+XMen2  enable_n  sel      vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMen3  enable_n  holdb_n  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMen4  up1_n     won_p    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1
+XMen5  up2_n     sel      up1_n  vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1
+XMen6  enable_n  holdb_n  up2_n  vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1
+
+Xsel   enable_n  clkb  enable_p  clk  ckb  vdd  vss  weldclk_divider_aoi22
 XMc2n  ck      ckb     vss  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  $ eight flops, about 40 fF
 XMc2p  ck      ckb     vdd  vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58  ps=8.58
 
-* Same stages on clkb, so that tapp and tapn see equal loads
-XMd1n  dummyb  clkb    vss  vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88
-XMd1p  dummyb  clkb    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1
-XMd2n  dummy   dummyb  vss  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
-XMd2p  dummy   dummyb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58  ps=8.58
+* ----------------------------------------------------------------------------
+* Polarity sample
+* ----------------------------------------------------------------------------
+* sample rises a fixed delay after load falls, while the tap that follows the
+* injection null is high and before either tap crosses again. A tap crossing
+* inside the pulse is never used.
+XMs1n  delay1    load      vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMs1p  delay1    load      vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XMs2n  sampleb   delay1    vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XMs2p  sampleb   delay1    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XMs3n  sample    sampleb   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
+XMs3p  sample    sampleb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58  ps=6.58  $ fast edge on the sense amplifier's clock
+
+* StrongARM sense amplifier, tapp against tapn
+XMtail  tail   sample  vss    vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMinp   int_p  clk     tail   vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMinn   int_n  clkb    tail   vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMlnp   out_p  out_n   int_p  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlnn   out_n  out_p   int_n  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlpp   out_p  out_n   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMlpn   out_n  out_p   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMrop   out_p  sample  vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ precharge ends inside a 150 ps pulse at ss
+XMron   out_n  sample  vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMrip   int_p  sample  vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMrin   int_n  sample  vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* Only small gates load the sense amplifier, so that it resolves quickly
+XMwpn  won_p  out_p  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMwpp  won_p  out_p  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  $ skewed for a fast rise
+XMwnn  won_n  out_n  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMwnp  won_n  out_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94
+
+* NOR latch, sel high to count tapp
+Xsl1   won_n  selb  sel   vdd  vss  weldclk_divider_nor2
+Xsl2   won_p  sel   selb  vdd  vss  weldclk_divider_nor2
 
 * ----------------------------------------------------------------------------
 * Down counter
@@ -207,6 +270,9 @@ XMop   div_out  divb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  a
 * Wire load
 * ----------------------------------------------------------------------------
 cw_ck        ck        vss  4f  $ 40 um clock spine
+cw_sample    sample    vss  1f  $ 10 um
+cw_sel       sel       vss  1f  $ 10 um
+cw_selb      selb      vss  1f  $ 10 um
 cw_preset    preset    vss  2f  $ 20 um
 cw_presetb   presetb   vss  2f  $ 20 um
 cw_stretchb  stretchb  vss  1f  $ 10 um
