@@ -66,6 +66,9 @@ module weldclk_ctrl #(
     localparam logic [8:0]  CODE_MAX           = 9'd511;
     localparam logic [8:0]  LAND_UP_NOMINAL    = 9'd251;
     localparam logic [8:0]  LAND_DOWN_NOMINAL  = 9'd260;
+    localparam logic [8:0]  CLIMB_STEP         = 9'd16;
+    localparam logic [3:0]  CLIMB_BIT          = 4'd4;
+    localparam logic [8:0]  CLIMB_LAST         = 9'd496;
     localparam logic [12:0] MISS_STEP          = 13'd128;    // 8 codes in 9.4
     localparam logic [6:0]  HOP_BLANK          = 7'd64;
 
@@ -462,7 +465,7 @@ module weldclk_ctrl #(
 
     assign hold_total  = hold_sum + {6'd0, code};
     assign hold_gather = ctrl_hold && lock && !parked;
-    assign hold_park   = hold_gather && (hold_samples == HOLD_LAST_SAMPLE);
+    assign hold_park   = hold_gather && (hold_samples == HOLD_LAST_SAMPLE) && !hop;
     assign recheck_due = parked && (recheck_count == 16'((32'd1 << recheck) - 32'd1));
 
     // ------------------------------------------------------------------------
@@ -481,6 +484,8 @@ module weldclk_ctrl #(
     logic [2:0]            pair_target;
     logic                  pair_next_down;
     logic [2:0]            pair_next_band;
+    logic                  climb;
+    logic                  climb_next;
     logic                  band_accept;
     logic [2:0]            band_choice;
 
@@ -489,6 +494,11 @@ module weldclk_ctrl #(
     assign pair_target    = pair_down ? pair_band - 3'd1 : pair_band + 3'd1;
     assign pair_next_down = pair_down || (pair_band == up_last);
     assign pair_next_band = (pair_down || pair_band != up_last) ? pair_band + 3'd1 : 3'd1;
+
+    // An up landing search climbs from a kept code 256 in steps of 16 codes,
+    // so no trial runs far above the reference, which may lie near 1.25 N fref.
+    assign climb_next  = !pair_down && search_keep && (climb || search_bit == 4'd8) &&
+                         (code < CLIMB_LAST);
 
     assign band_accept = (window_total <= BAND_LIMIT);
     assign band_choice = (band_accept || band == 3'd0) ? band : band - 3'd1;
@@ -527,6 +537,7 @@ module weldclk_ctrl #(
             pair_down      <= 1'b0;
             pair_reference <= 1'b0;
             pair_band      <= 3'd0;
+            climb          <= 1'b0;
             track_cycle    <= 7'd0;
             track_edges    <= 8'd0;
             lock_seen      <= 1'b0;
@@ -696,6 +707,7 @@ module weldclk_ctrl #(
                         if (window_done) begin
                             if (pair_reference) begin
                                 pair_reference <= 1'b0;
+                                climb          <= 1'b0;
                                 search_limit   <= window_total;
                                 search_base    <= 9'd0;
                                 search_bit     <= 4'd8;
@@ -703,7 +715,14 @@ module weldclk_ctrl #(
                                 band_sel       <= thermometer(pair_target);
                                 code           <= 9'd256;
                                 window_request <= 1'b1;
+                            end else if (climb_next) begin
+                                climb          <= 1'b1;
+                                search_base    <= code;
+                                search_bit     <= CLIMB_BIT;
+                                code           <= code + CLIMB_STEP;
+                                window_request <= 1'b1;
                             end else if (!search_last) begin
+                                climb          <= 1'b0;
                                 search_base    <= search_result;
                                 search_bit     <= search_bit_next;
                                 code           <= search_trial_next;
@@ -774,7 +793,9 @@ module weldclk_ctrl #(
                             parked      <= 1'b0;
                             accumulator <= accumulator_next;
                             code        <= code_next;
-                            if (hold_gather) begin
+                            // A hop starts the mean again, so a park never
+                            // mixes the codes of two bands.
+                            if (hold_gather && !hop) begin
                                 hold_samples <= hold_samples + 6'd1;
                                 hold_sum     <= hold_total;
                             end else begin

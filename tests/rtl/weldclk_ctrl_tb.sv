@@ -63,12 +63,13 @@ module weldclk_ctrl_tb;
     // Ring model
     // ------------------------------------------------------------------------
     // With ring_scale above 0 the ring's frequency over N fref is
-    // ring_scale x 1.17^trim x band_gain[band] x (1 + 0.25 code / 511)
+    // ring_scale x 1.17^trim x band_gain[band] x (1 + fine_span code / 511)
     // x ring_push, with band steps of 1.10 to 1.14. The divider runs free
     // while the injection is off. With the injection on it gives one edge a
     // period, and the phase error follows e' = 0.4 e + f / (N fref) - 1,
     // whose sign is early when model_early is set.
     real ring_scale    = 0.0;
+    real fine_span     = 0.25;
     real ring_push     = 1.0;
     real band_gain [8] = '{1.0, 1.1, 1.243, 1.3922, 1.5871, 1.7616, 1.973, 2.2295};
     real ring_phase    = 0.0;
@@ -77,13 +78,13 @@ module weldclk_ctrl_tb;
     bit  model_early   = 1'b0;
 
     function automatic real ring_ratio(input int t, input int b, input int c);
-        return ring_scale * (1.17 ** t) * band_gain[b] * (1.0 + 0.25 * c / 511.0) * ring_push;
+        return ring_scale * (1.17 ** t) * band_gain[b] * (1.0 + fine_span * c / 511.0) * ring_push;
     endfunction
 
     function automatic real landing(input int from_band, input int to_band, input int from_code);
         real ratio_now;
-        ratio_now = band_gain[from_band] * (1.0 + 0.25 * from_code / 511.0) / band_gain[to_band];
-        return (ratio_now - 1.0) * 511.0 / 0.25;
+        ratio_now = band_gain[from_band] * (1.0 + fine_span * from_code / 511.0) / band_gain[to_band];
+        return (ratio_now - 1.0) * 511.0 / fine_span;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -616,6 +617,30 @@ module weldclk_ctrl_tb;
         check(!dut.parked, "hold cleared leaves the park");
         apb_write(5'h0C, 32'h0000_0A10);
 
+        begin_case("a band hop starts the hold mean again (P2)");
+        locked_start(3'd3, 9'd500, 2'd1);
+        // Codes climb by one every fourth decision and hop up after about 44.
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b1));
+        early = 1'b0;
+        first = -1;
+        waited = 0;
+        while (!dut.parked && waited < 300) begin
+            @(posedge clk) #1;
+            waited++;
+            if (first < 0 && band == 4) begin
+                first  = waited;
+                landed = code;
+            end
+            early = (waited % 4 == 3);
+        end
+        check(dut.parked && lock && !lol && band == 4,
+              $sformatf("parked %0d, lock %0d, band %0d", dut.parked, lock, band));
+        check(first > 0 && waited - first >= 64,
+              $sformatf("parked %0d cycles after the hop", waited - first));
+        check(code > landed && code < landed + 20,
+              $sformatf("parked at %0d, landed on %0d", code, landed));
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b0));
+
         // --------------------------------------------------------------------
         // Ratio writes
         // --------------------------------------------------------------------
@@ -778,6 +803,23 @@ module weldclk_ctrl_tb;
         check(ratio_end > 0.985 && ratio_end < 1.015,
               $sformatf("code %0d gives %f of N fref", dut.search_code, ratio_end));
         check(search_peak <= 1.25, $sformatf("peak %f of N fref", search_peak));
+
+        begin_case("a fine range of 1.40 keeps every trial below 1.25 N fref (m5)");
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd1, 2'd1));
+        // Code 256 of band 3 runs 5 % above the target at trim 4, so the up
+        // landing in band 4 lies near code 291 and code 384 would run at 1.30.
+        fine_span   = 0.40;
+        ring_scale  = 1.0955 / ((1.17 ** 4) * band_gain[4] * (1.0 + 0.40 * 126 / 511.0));
+        search_peak = 0.0;
+        apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd16, 2'd1, 2'd1));
+        wait_state(TRACK, 400000, waited);
+        check(state == TRACK && trim == 3'd4 && dut.search_band == 3'd3,
+              $sformatf("state %0d, trim %0d, band %0d", state, trim, dut.search_band));
+        landing_up = landing(3, 4, 511);
+        check(dut.land_up[3] >= $rtoi(landing_up) - 2 && dut.land_up[3] <= $rtoi(landing_up) + 3,
+              $sformatf("up 3 to 4 lands on %0d, ring %f", dut.land_up[3], landing_up));
+        check(search_peak <= 1.25, $sformatf("peak %f of N fref", search_peak));
+        fine_span = 0.25;
 
         begin_case("unreachable frequency ends in FAIL");
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd1, 2'd1));

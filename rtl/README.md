@@ -150,16 +150,28 @@ A hop up from code 511 of band b reloads the code that matches it in band b + 1,
 down from code 0 of band b + 1 reloads the code that matches it in band b. The fine
 current is linear, so the two landing codes differ (about 237 up and 245 down with the
 plan's steps), and each is measured. For every pair, a reference window counts the
-setting the hop leaves, and a 9-step binary search in the other band finds the highest
-code whose count does not exceed it.
+setting the hop leaves, and a search in the other band finds the highest code whose count
+does not exceed it. Every search begins at code 256. Down searches, and up searches whose
+code 256 counts above the reference, go on as a 9-step binary search. An up search whose
+code 256 is kept climbs in steps of 16 codes until a count exceeds the reference and then
+halves the step four times.
+
+The climb keeps the up searches below 1.25 N fref. Code 256 of the upper band runs at most
+one band step (1.12) above code 256 of the band found, which is 1.18 N fref. Every later
+trial runs at most 16 codes above a code whose count did not exceed the reference, and with
+a fine range of 1.25 that is 0.8 %. The reference, code 511 of the band found or a lower
+one, runs at most 1.17 N fref, so no calibration trial goes above 1.19 N fref with the
+plan's steps. A binary search would try code 384 after a kept code 256, and with the ring
+bench's wider fine range at the typical corner that trial reaches 1.27 N fref.
 
 Up pairs are measured from band 0 to the band found (at most 6), and down pairs from band
 1 to one band above it (at most 7), the up pairs first. The settings of the higher pairs
 would run the ring above 1.25 N fref, so those pairs take the landing code of the highest
 pair measured. A div_out count resolves N times less than a ring-edge count, and the
 windows of 2048 and 4096 cycles resolve as finely as a ring-edge count over 128 cycles at
-N = 16 and over 512 cycles at N = 8. The calibration takes 10 windows a pair, about
-165,000 cycles (3.3 ms) at N = 12 with eight pairs. A preset start skips it and uses 251
+N = 16 and over 512 cycles at N = 8. A pair takes 10 windows when its landing code lies
+below 256, and 7 windows plus one for every 16 codes above 256 otherwise. The calibration
+takes about 165,000 cycles (3.3 ms) at N = 12 with eight pairs. A preset start skips it and uses 251
 up and 260 down for every pair.
 
 ### 4.4 Tracking
@@ -231,6 +243,8 @@ parked, decisions do not move the code and the lock count goes on. The park ends
 tracking resumes without a drop of lock, on a run of 16 equal decisions, after 2^recheck
 parked cycles (1024 at reset), on a miss or when CTRL.hold is cleared. While CTRL.hold
 stays set and lock stays high, the logic parks again at the mean of the next 64 codes.
+A band hop while the codes are summed starts the sum again, so a park always takes the
+mean of 64 codes of the band it parks in.
 
 A code parked at the mean of a dither usually lies between two neighbours, so the ring's
 residual error keeps one sign and most parks end in a run of 16 decisions well before the
@@ -275,7 +289,7 @@ The checks below are run from the project root.
 
 The self-check drives `early` and `div_out` directly. For the cold start it runs a ring
 model whose frequency is a trim step of 1.17, band steps of 1.10 to 1.14 and a linear fine
-range of 1.25, with free-running divider edges while the injection is off and a first-order
+range of 1.25 (1.40 in one case), with free-running divider edges while the injection is off and a first-order
 phase error once it is on. Its cases, and the review findings that each one shows, are
 listed below.
 
@@ -298,12 +312,14 @@ listed below.
 | two extra edges in 128 cycles while locked set lol; one miss does not | loss of lock |
 | hold parks at the mean of 64 climbing codes, stays for 1024 cycles, parks again | P2 |
 | 16 equal decisions in hold resume tracking with lock held; recheck = 4 re-checks after 16 | P2 |
+| a hop up while the mean is taken starts it again, the park lies within 20 codes above the landing code | P2 |
 | ratio write while locked restarts the searches; during the bias wait it restarts the wait | m7 |
 | cold start at N = 12: trim, band, code, window lengths (137 and 265 cycles), result within 1.5 % | m3, m4, m5 |
 | calibration: every reachable landing code within 3 codes of the ring model, the rest copied | S3 |
 | lock after the cold start; a slow drift hops up onto the calibrated landing code with lock kept | P1, S3 |
 | cold start at N = 8 with 4096-cycle calibration windows | |
 | band search takes band 3 where code 256 of band 3 runs 3 % above N fref | m3 |
+| a fine range of 1.40 with the up landing near code 291 keeps every trial below 1.25 N fref | m5 |
 | a ring too slow at trim 7 and one too fast at trim 0 end in FAIL with cal_fail | |
 
 The cold-start cases check every search trial against 1.25 N fref (m5), except the ring
@@ -311,7 +327,9 @@ that is too fast at trim 0. Copies of the logic with one slip each were run once
 failed at least one case. The slips were a miss allowed to take a rail, a run limit of 16,
 a hop that keeps the run, inj_en left out of the lock, the mean left out of the park, no
 return from a park, no divider count, a floor band comparison, a short calibration window
-and no check after the code search.
+and no check after the code search. The hop in hold and the fine range of 1.40 were also
+run against the logic without the restart of the sum and without the climb, and each case
+failed (a park at code 392 after a landing on 251, and a trial at 1.297 N fref).
 
 ### 6.2 Cocotb bench
 
@@ -332,7 +350,7 @@ The last runs here gave the results below (Icarus 13, register-transfer level).
 | Run | Result |
 |---|---|
 | lint | no Verilator warning, yosys synthesis clean |
-| self-check | failures = 0, cases = 36 |
+| self-check | failures = 0, cases = 38 |
 | reset test | unknown_outputs = 0 |
 | cocotb bench | failures = 0, cases = 9 |
 
