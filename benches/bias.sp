@@ -1,17 +1,18 @@
 weldclk bias start-up, trim and power-down
 * ----------------------------------------------------------------------------
-* bias.sp  bias start-up from a supply ramp
+* bias.sp  bias start-up into the DAC, ring and pulse loads
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
-* models and weldclk_bias come from the signoff header
+* models, kit cells, weldclk_bias, weldclk_dac and weldclk_pulse come from the
+* signoff header
 
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-.param tramp  = 10u
+.param tramp  = 20n
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -28,46 +29,79 @@ xbuf_t0   t0_in  0 0 vdd vdd  t0      sky130_fd_sc_hd__buf_2
 xbuf_t1   t1_in  0 0 vdd vdd  t1      sky130_fd_sc_hd__buf_2
 xbuf_t2   t2_in  0 0 vdd vdd  t2      sky130_fd_sc_hd__buf_2
 xbuf_off  0      0 0 vdd vdd  en_off  sky130_fd_sc_hd__buf_2
+xbuf_hi   vdd    0 0 vdd vdd  high    sky130_fd_sc_hd__buf_2
+xbuf_lo   0      0 0 vdd vdd  low     sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* Device under test
+* Devices under test
 * ----------------------------------------------------------------------------
-vdut     vdd     vdd_dut  0
-xdut     vdd_dut 0 en t0 t1 t2  ring dac pulse  weldclk_bias
-
-* second copy held off by en
+* copy a at the swept trim (4 in the transient) with the DAC at full scale,
+* copy b at trim 0 with the DAC at mid scale, copy off held off by en
+vdut_a   vdd     vdd_a    0
+xdut_a   vdd_a   0 en  t0 t1 t2     ring_a dac_a pulse_a  weldclk_bias
+vdut_b   vdd     vdd_b    0
+xdut_b   vdd_b   0 en  low low low  ring_b dac_b pulse_b  weldclk_bias
 voff     vdd     vdd_off  0
 xoff     vdd_off 0 en_off t0 t1 t2  ring_off dac_off pulse_off  weldclk_bias
 
 * ----------------------------------------------------------------------------
-* Load
+* Ring header inputs
 * ----------------------------------------------------------------------------
-* ring header input (as in weldclk_ring), DAC input stack, pulse generator diode
-vring      ring_d     ring       0
-vdac       dac        dac_d      0
-vpulse     pulse      pulse_d    0
-xlring     ring_h     ring_d     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=2     ad=4.64   as=4.64   pd=32.58   ps=32.58
-xlring_c   ring_d     ring_d     ring_h     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5   ad=4.64   as=4.64   pd=32.58   ps=32.58
-xldac      dac_d      dac_d      dac_s      0    sky130_fd_pr__nfet_01v8      w=8    l=1     ad=2.32   as=2.32   pd=16.58   ps=16.58   m=64  mult=64
-xldac_u    dac_s      dac_d      0          0    sky130_fd_pr__nfet_01v8      w=1    l=16    ad=0.29   as=0.29   pd=2.58    ps=2.58    m=64  mult=64
-xlpulse    pulse_d    pulse_d    0          0    sky130_fd_pr__nfet_01v8      w=2    l=1     ad=0.58   as=0.58   pd=4.58    ps=4.58
+* The ring's ib_ring and idac mirrors as in weldclk_ring, outputs included for
+* their gate load. The whole ring would oscillate through the 20 us run, so an
+* NMOS diode holds the rail near its running level in place of the stages.
+.subckt bias_ring_input vdd vss ib_ring idac
+XMIR1  hir      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMIR2  ib_ring  ib_ring  hir  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMOR1  hor      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58  m=9
+XMOR2  rail     ib_ring  hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58  m=9
+XMID1  hid      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMID2  idac     idac     hid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMOD1  hod      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58  m=18
+XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58  m=18
+XCRAIL rail     vss      sky130_fd_pr__cap_mim_m3_1  w=16  l=16
+XMRL   rail     rail     vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=0.15  ad=11.6  as=11.6  pd=80.58  ps=80.58
+.ends
 
-vring_off  ring_doff  ring_off   0
-xlring_o   ring_hoff  ring_doff  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=2     ad=4.64   as=4.64   pd=32.58   ps=32.58
-xlring_co  ring_doff  ring_doff  ring_hoff  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5   ad=4.64   as=4.64   pd=32.58   ps=32.58
-xldac_o    dac_off    dac_off    dac_soff   0    sky130_fd_pr__nfet_01v8      w=8    l=1     ad=2.32   as=2.32   pd=16.58   ps=16.58   m=64  mult=64
-xldac_uo   dac_soff   dac_off    0          0    sky130_fd_pr__nfet_01v8      w=1    l=16    ad=0.29   as=0.29   pd=2.58    ps=2.58    m=64  mult=64
-xlpulse_o  pulse_off  pulse_off  0          0    sky130_fd_pr__nfet_01v8      w=2    l=1     ad=0.58   as=0.58   pd=4.58    ps=4.58
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+* ammeters between each bias output and its load
+vring_a   ring_la   ring_a    0
+vdac_a    dac_a     dac_la    0
+vpulse_a  pulse_a   pulse_la  0
+vidac_a   idac_la   idac_a    0
+xdac_a    vdd 0 dac_la  high high high high high high  high high high  idac_a  weldclk_dac
+xring_a   vdd 0 ring_la idac_la  bias_ring_input
+xpulse_a  vdd 0 low pulse_la low low low  inj_a injb_a det_clk_a  weldclk_pulse
+
+vring_b   ring_lb   ring_b    0
+vdac_b    dac_b     dac_lb    0
+vpulse_b  pulse_b   pulse_lb  0
+vidac_b   idac_lb   idac_b    0
+xdac_b    vdd 0 dac_lb  low low low low low high  low low low  idac_b  weldclk_dac
+xring_b   vdd 0 ring_lb idac_lb  bias_ring_input
+xpulse_b  vdd 0 low pulse_lb low low low  inj_b injb_b det_clk_b  weldclk_pulse
+
+vring_off ring_loff ring_off  0
+xdac_off  vdd 0 dac_off  high high high high high high  high high high  idac_off  weldclk_dac
+xring_off vdd 0 ring_loff idac_off  bias_ring_input
+xpulse_o  vdd 0 low pulse_off low low low  inj_o injb_o det_clk_o  weldclk_pulse
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.options method=trap
+* gear, because trap rang at two time steps in the ammeter currents at ff, -40 C
+.options method=gear
 
 .control
-* operating point at trim 4
+* operating point, copy a at trim 4
 op
-set ring_op = $&i(vring)
+set ring_op = $&i(vring_a)
+set ring_b_op = $&i(vring_b)
+set dac_b_op = $&i(vdac_b)
+set idac_b_op = $&i(vidac_b)
+set pulse_b_op = $&i(vpulse_b)
 set vsup = $&v(vdd)
 
 * trim sweep
@@ -82,7 +116,7 @@ foreach trim 0 1 2 3 4 5 6 7
   alter vt1 dc = $&v1
   alter vt2 dc = $&v2
   op
-  let ua = i(vring) * 1e6
+  let ua = i(vring_a) * 1e6
   echo "ib_ring_ua_trim$trim = $&ua"
   set ring_trim$trim = $&ua
 end
@@ -91,30 +125,68 @@ alter vt1 dc = 0
 alter vt2 dc = $vsup
 
 * supply ramp
-tran 20n 40u 0 50n
-meas tran ring_end   avg i(vring)      from=35u  to=40u
-meas tran dac_end    avg i(vdac)       from=35u  to=40u
-meas tran pulse_end  avg i(vpulse)     from=35u  to=40u
-meas tran off_sup    avg i(voff)       from=35u  to=40u
-meas tran off_ring   avg i(vring_off)  from=35u  to=40u
+tran 5n 20u 0 10n
+meas tran ring_end    avg i(vring_a)    from=18u  to=20u
+meas tran dac_end     avg i(vdac_a)     from=18u  to=20u
+meas tran idac_end    avg i(vidac_a)    from=18u  to=20u
+meas tran pulse_end   avg i(vpulse_a)   from=18u  to=20u
+meas tran ring_b_end  avg i(vring_b)    from=18u  to=20u
+meas tran dac_b_end   avg i(vdac_b)     from=18u  to=20u
+meas tran idac_b_end  avg i(vidac_b)    from=18u  to=20u
+meas tran pulse_b_end avg i(vpulse_b)   from=18u  to=20u
+meas tran off_sup     avg i(voff)       from=18u  to=20u
+meas tran off_ring    avg i(vring_off)  from=18u  to=20u
+
+* ----------------------------------------------------------------------------
+* Start time
+* ----------------------------------------------------------------------------
+* the last sample outside 5 % of the final value, before the window that
+* gives the final value
+let early = time lt 18e-6
+let late_ring  = (abs(i(vring_a) / ring_end - 1) gt 0.05) * time * early
+let late_dac   = (abs(i(vdac_a) / dac_end - 1) gt 0.05) * time * early
+let late_idac  = (abs(i(vidac_a) / idac_end - 1) gt 0.05) * time * early
+let late_pulse = (abs(i(vpulse_a) / pulse_end - 1) gt 0.05) * time * early
+let late_ring_b  = (abs(i(vring_b) / ring_b_end - 1) gt 0.05) * time * early
+let late_dac_b   = (abs(i(vdac_b) / dac_b_end - 1) gt 0.05) * time * early
+let late_idac_b  = (abs(i(vidac_b) / idac_b_end - 1) gt 0.05) * time * early
+let late_pulse_b = (abs(i(vpulse_b) / pulse_b_end - 1) gt 0.05) * time * early
+let start_ring_us  = (max(vecmax(late_ring), vecmax(late_ring_b)) - 20e-9) * 1e6
+let start_dac_us   = (max(vecmax(late_dac), vecmax(late_dac_b)) - 20e-9) * 1e6
+let start_idac_us  = (max(vecmax(late_idac), vecmax(late_idac_b)) - 20e-9) * 1e6
+let start_pulse_us = (max(vecmax(late_pulse), vecmax(late_pulse_b)) - 20e-9) * 1e6
+let start_us = max(start_ring_us, max(start_dac_us, start_idac_us))
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
+* every output of both copies must land on its operating point
 let settle = ring_end / $ring_op
+let miss = abs(settle - 1)
+let miss = max(miss, abs(ring_b_end / $ring_b_op - 1))
+let miss = max(miss, abs(dac_b_end / $dac_b_op - 1))
+let miss = max(miss, abs(idac_b_end / $idac_b_op - 1))
+let miss = max(miss, abs(pulse_b_end / $pulse_b_op - 1))
 let start_ok = 0
 if $ring_op > 10e-6
-  if abs(settle - 1) < 0.2
+  if miss < 0.02
     let start_ok = 1
   end
 end
 let ib_ring_ua  = ring_end * 1e6
 let ib_dac_ua   = dac_end * 1e6
 let ib_pulse_ua = pulse_end * 1e6
+let idac_ua     = idac_end * 1e6
 let ib_off_ua   = (abs(off_sup) + abs(off_ring)) * 1e6
 echo "start_ok = $&start_ok"
+echo "start_us = $&start_us"
+echo "start_ring_us = $&start_ring_us"
+echo "start_dac_us = $&start_dac_us"
+echo "start_idac_us = $&start_idac_us"
+echo "start_pulse_us = $&start_pulse_us"
 echo "ib_ring_ua = $&ib_ring_ua"
 echo "ib_dac_ua = $&ib_dac_ua"
+echo "idac_ua = $&idac_ua"
 echo "ib_pulse_ua = $&ib_pulse_ua"
 echo "ib_off_ua = $&ib_off_ua"
 let trim_ratio = $ring_trim7 / $ring_trim0
