@@ -138,11 +138,10 @@ XMhrp  half  ramp_half  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.2
 * ----------------------------------------------------------------------------
 * copy_p1 stands in for the ring's p1. It is set by half and held until the
 * reference falls, which keeps det_clk high for about half a reference period.
-* The set inverters and the latch are the only fitted delay in the chain. Their
-* sizes put copy_tapp 175 ps and det_clk 452 ps after the pulse centre (pulse
-* bench on transistors, tt, pw = 01). The target is the loop bench's transistor
-* figure of 453 ps, which is 182 ps from the pulse centre to the tapp edge at
-* the injection null plus 271 ps from tapp to div_out.
+* The set inverters and the latch are the only fitted delay in the chain, sized
+* so that det_clk meets the div_out edge of a ring held at the injection null
+* (N = 16, tt). They are full-swing logic, so the fit does not follow the
+* ring's starved edge to other ratios, bands or corners.
 XMsdn  set_b      half       vss        vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMsdp  set_b      half       vdd        vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ loads half as a width cell input does
 XMsen  set        set_b      vss        vss  sky130_fd_pr__nfet_01v8  w=0.6  l=0.15  ad=0.174  as=0.174  pd=1.78  ps=1.78
