@@ -189,3 +189,55 @@ def test_code_bits_split_fine_and_sub_lsb():
     assert sub == [0, 1, 1]
     with pytest.raises(ValueError):
         ringbench.code_bits(512)
+
+
+# ----------------------------------------------------------------------------
+# Supply pushing
+# ----------------------------------------------------------------------------
+
+def test_kpush_from_two_points():
+    # 760 MHz at 1.71 V and 840 MHz at 1.89 V are 444 MHz/V, in either order
+    assert ringbench.kpush_mhz_per_v((1.71, 760.0), (1.89, 840.0)) == pytest.approx(444.44, abs=0.01)
+    assert ringbench.kpush_mhz_per_v((1.89, 840.0), (1.71, 760.0)) == pytest.approx(444.44, abs=0.01)
+    assert ringbench.kpush_mhz_per_v((1.71, 840.0), (1.89, 760.0)) == pytest.approx(-444.44, abs=0.01)
+
+
+def test_kpush_rejects_bad_points():
+    with pytest.raises(ValueError, match="both runs"):
+        ringbench.kpush_mhz_per_v((1.8, 760.0), (1.8, 840.0))
+    with pytest.raises(ValueError):
+        ringbench.kpush_mhz_per_v((1.71, math.nan), (1.89, 840.0))
+    with pytest.raises(ValueError):
+        ringbench.kpush_mhz_per_v((1.71,), (1.89, 840.0))
+    with pytest.raises(ValueError):
+        ringbench.kpush_mhz_per_v(("x", 760.0), (1.89, 840.0))
+    with pytest.raises(ValueError):
+        ringbench.kpush_mhz_per_v((1.71, -760.0), (1.89, 840.0))
+
+
+def test_push_setting_lands_on_the_target():
+    lowest, highest = plan_table()
+    band, code = ringbench.push_setting(lowest, highest)
+    frequency = lowest[band] * (highest[band] / lowest[band]) ** (code / 511)
+    assert frequency == pytest.approx(800.0, rel=0.001)
+    # bands 6 and 7 both reach 800 MHz, at 0.66 and 0.15 of their code range
+    assert band == 6
+    assert code == round(511 * math.log(800 / lowest[6]) / math.log(FINE))
+
+
+def test_push_setting_rejects_an_unreached_target():
+    lowest, highest = plan_table(first=100.0)
+    with pytest.raises(ValueError, match="no band"):
+        ringbench.push_setting(lowest, highest)
+
+
+def test_corner_supply_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss temp=125\n.param mismatch_factor=1\n.temp 125\n.param vdd=1.71\n")
+    assert ringbench.corner_supply(header) == pytest.approx(1.71)
+    header.write_text(".temp 125\n")
+    with pytest.raises(ValueError, match="no vdd"):
+        ringbench.corner_supply(header)
+    header.write_text(".param vdd={supply}\n")
+    with pytest.raises(ValueError):
+        ringbench.corner_supply(header)

@@ -36,6 +36,13 @@ NULL_GUESS      = 180e-12
 FREE_MINUTES    = 10
 RUN_MINUTES     = 45
 
+CORNERS         = ("tt", "ss", "ff")
+
+# ring start from the operating point
+KICK_CURRENT    = 200e-6
+KICK_AT         = 100e-12
+KICK_WIDTH      = 200e-12
+
 CONTROL_BITS = ("en", "t0", "t1", "t2", "b0", "b1", "b2", "b3", "b4", "b5", "b6",
                 "d0", "d1", "d2", "d3", "d4", "d5", "s0", "s1", "s2",
                 "inj_en", "pw0", "pw1", "r0", "r1", "r2", "r3", "r4")
@@ -112,9 +119,11 @@ class Environment:
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
         if not kit.is_file():
             raise BenchError(f"kit standard cells not found: {kit}")
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if corner not in CORNERS:
+            raise BenchError(f"unknown corner {corner!r}, not one of {', '.join(CORNERS)}")
         return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                   Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "tt"),
-                   float(os.environ["SIGNOFF_VDD"]), kit)
+                   Path(os.environ["SIGNOFF_DIR"]), corner, float(os.environ["SIGNOFF_VDD"]), kit)
 
 
 # ----------------------------------------------------------------------------
@@ -135,6 +144,9 @@ def deck_head(env, title, extra=()):
 
 
 def reference_source(env, edges):
+    if not len(edges):
+        return ["Vref_src  ref_src  0  0",
+                "Xref_buf  ref_src  0  0  vdrv  vdrv  ref  sky130_fd_sc_hd__clkbuf_4"]
     points = ["0 0"]
     for start in edges:
         for time, level in ((start, 0), (start + REF_EDGE, env.vdd), (start + T_REF / 2, env.vdd),
@@ -168,8 +180,7 @@ def core(env):
     """The whole core as one instance, with the start of its ring."""
     return [f".include {ROOT / 'spice/weldclk_core.spice'}",
             "Xcore  vdd 0 ref " + " ".join(CONTROL_BITS[:20]) + " inj_en pw0 pw1 r0 r1 r2 r3 r4"
-            " early div_out clk_out  weldclk_core",
-            f".ic v(xcore.xring.p1)={env.vdd} v(xcore.xring.n1)=0"]
+            " early div_out clk_out  weldclk_core"] + ring_start(env, "xcore.outp")
 
 
 def loads(tree=True):
@@ -186,17 +197,20 @@ def loads(tree=True):
     return lines + ["Cw_tree    clk_out 0 150f"]
 
 
-def ring_start(env):
-    """Start the transistor ring off its metastable point: its first stage is held apart at the operating point.
+def ring_start(env, node="outp"):
+    """Start the transistor ring off its metastable point with a short current kick into outp.
 
-    A .nodeset start left the ring near its metastable point, and its first edge then came
-    anywhere from 2 to 7 ns, differently in decks that differ only in their loads.
+    Holding the first stage apart by .ic left ss with no operating point, and a .nodeset
+    start left the first edge anywhere from 2 to 7 ns. The kick comes at a fixed time after
+    a plain operating point, so decks with the same operating point start their ring at the
+    same instant.
     """
-    return [f".ic v(xring.p1)={env.vdd} v(xring.n1)=0"]
+    return [f"Ikick  0  {node}  PULSE(0 {KICK_CURRENT:.3e} {KICK_AT:.3e} 20p 20p {KICK_WIDTH - 20e-12:.3e} 1)"]
 
 
 def transient(stop, step, vectors):
-    return ["", ".options method=trap",
+    return ["", ".options method=trap klu",
+            ".save " + " ".join(vectors),
             f".tran {step:.4e} {stop:.7e} 0 {step:.4e}",
             ".control",
             "set wr_singlescale",
@@ -264,12 +278,14 @@ def aligned_delay(env, codes, tree):
 
     Shorting a stage pulls either crossing of its outputs, so a ring met at a random
     phase can hold half a cycle off, with its falling edge at the null. The same deck with
-    the injection off shows where the ring's rising edges fall once it has started.
+    its one reference edge at the end of the run shows where the ring's rising edges fall
+    once it has started. inj_en stays as in the run, because it moves the ring's operating
+    point and with it the instant at which the kick starts the ring (by 1 ns at N = 8).
     """
     if env.pulse_offset is None:
         env.pulse_offset = pulse_centre_offset(env)
     name = f"phase_{codes.code}_{'tree' if tree else 'load'}"
-    lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree, inj_en=0)
+    lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree)
     folder = run_deck(env, name, lines + transient(PHASE_RUN, codes.t_out / 50, ["v(xcore.tapp)"]), minutes=FREE_MINUTES)
     time, wave = measure.read_wrdata(folder / "wave.txt", ["v(xcore.tapp)"])
     edges = measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
@@ -398,8 +414,13 @@ def pair_pulses(rise, fall):
     return np.array(starts), np.array(ends)
 
 
-def bridges(env, inputs, outputs):
-    """The logic in Icarus between adc and dac bridges, and kit buffers on its control outputs."""
+def bridges(env, inputs, outputs, held=None):
+    """The logic in Icarus between adc and dac bridges, and kit cells on its control outputs.
+
+    The dac bridges give 0 at the operating point. With held (control bit values), a bit
+    held at 1 goes through an inverter, and the logic must send it inverted, so that the
+    operating point already has those values.
+    """
     half = env.vdd / 2
     lines = [
         f".model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
@@ -411,5 +432,7 @@ def bridges(env, inputs, outputs):
         "Aout    [" + " ".join(f"l_{name}" for name in outputs + CONTROL_BITS) + "] ["
         + " ".join(outputs + tuple(f"a_{name}" for name in CONTROL_BITS)) + "] to_analog",
     ]
-    return lines + [f"Xc_{name}  a_{name}  0  0  vdrv  vdrv  {name}  sky130_fd_sc_hd__buf_1"
+    held = held or {}
+    return lines + [f"Xc_{name}  a_{name}  0  0  vdrv  vdrv  {name}  "
+                    + ("sky130_fd_sc_hd__inv_1" if held.get(name) else "sky130_fd_sc_hd__buf_1")
                     for name in CONTROL_BITS]

@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------------
-# loopbench.py  settling run and transistor run of the closed loop
+# loopbench.py  settling run and tracking runs of the closed loop
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
+import resource
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,43 +16,51 @@ import numpy as np
 from weldclk import measure
 from weldclk.phasestep import phase_step
 from weldclk.decks import (
-    COSIM_REVERSAL, CORE_WAVES, F_REF, PULSE_SELECT, RATIO, REF_DELAY, ROOT, RUN_MINUTES, SKIP_CYCLES, T_REF, WAVES,
-    BenchError, Codes, Environment, Waves, bridges, core, core_blocks, deck_head, free_run, loads, ref_edges,
-    reference_source, run_deck, transient, transistor_run)
+    COSIM_REVERSAL, CORE_WAVES, F_REF, FREE_MINUTES, PULSE_SELECT, REF_DELAY, ROOT, RUN_MINUTES, SKIP_CYCLES,
+    T_REF, WAVES, AIM_AFTER, BenchError, Codes, Environment, Waves, bridges, core, core_blocks, deck_head,
+    free_run, loads, ref_edges, reference_source, run_deck, transient)
 
 # ----------------------------------------------------------------------------
 # Operating point
 # ----------------------------------------------------------------------------
 
-F_OUT           = F_REF * RATIO
-T_OUT           = 1.0 / F_OUT
-
 BAND_STEP       = 1.12
 FINE_RANGE      = 1.25
 TRACK_SHIFT     = 1
-BIAS_WAIT       = 40
-START_CYCLES    = 9
 
 # ----------------------------------------------------------------------------
 # Run lengths, all counts
 # ----------------------------------------------------------------------------
 
-SETTLE_CYCLES   = 110
-FULL_CYCLES     = 160
+SETTLE_CYCLES   = 72
+FULL_CYCLES     = 120
 SETTLE_WINDOW   = 32
 SETTLE_STEP     = 20e-12
 SETTLE_SPAN     = 4
 START_ERROR     = 200e-12
 DIVIDER_SLIP    = 5
-# reload decision after the load pulse ends, from the divider bench (reload_after_pulse_ps)
-DIVIDER_RELOAD  = {"tt": 561e-12, "ss": 744e-12, "ff": 422e-12}
 
-TRANSISTOR_CYCLES = 16
-STEP_AFTER      = 8
+# pulses 0 and 1 come from the held preset word, and the logic decides from cycle 2
+BOOT_PERIOD     = 100e-12
+TRACK_WAIT      = 2
+TRACK_STEPS     = 100
+AIM_STEPS       = 50
+AIM_PROBE       = 2e-9
 PHASE_STEP      = 100e-12
-FIXED_CYCLES    = 7
-FIT_STEPS       = 100
-FLIP_TRIES      = 4
+WINDOW          = 32
+AFTER_STEP      = 5
+LEAD_CYCLES     = {16: 6, 8: 16}
+
+# limits of the lock verdict
+STATIONARY      = 10e-12
+RESPONSE_LOW    = 0.5
+RESPONSE_HIGH   = 1.5
+
+# reload search on the transistor divider
+RELOAD_RATIO    = 8
+RELOAD_HALVINGS = 8
+RELOAD_FIRST    = 3
+
 
 # ----------------------------------------------------------------------------
 # Fit of the behavioural ring and divider at this corner
@@ -64,12 +75,14 @@ class RingFit:
     width: float
     null: float
     divider_delay: float
+    f_out: float
+    band: int
 
     def strength(self):
         return -math.log(1 - min(self.beta, 0.95)) / (4 * math.pi * self.width)
 
     def params(self, th0, release):
-        return (f"fnom={F_OUT:.7e} f0={self.f0:.7e} kf={self.kf:.7e} i0={self.i0:.7e} "
+        return (f"fnom={self.f_out:.7e} f0={self.f0:.7e} kf={self.kf:.7e} i0={self.i0:.7e} band0={self.band} "
                 f"g={self.strength():.7e} ttap={self.null:.7e} th0={th0:.6f} trel={release:.7e}")
 
 
@@ -96,6 +109,7 @@ def drive_time(waves, vth):
 
 
 def divider_delay(waves):
+    """Median delay from a rising tapp edge to the div_out edge that it clocks."""
     delays = []
     for edge in waves.div_out[SKIP_CYCLES:]:
         before = waves.tapp[waves.tapp <= edge]
@@ -106,24 +120,83 @@ def divider_delay(waves):
     return float(np.median(delays))
 
 
-def fit_models(env, codes, points):
-    """The gain from the free runs; the frequency itself, with the injection running, from the fit run."""
-    _, kf, _ = fit_gain(points, codes.code)
-    beta, null, waves, f0, i0 = phase_step(env, codes)
-    return RingFit(f0, kf, i0, beta, drive_time(waves, 0.5), null, divider_delay(waves)), waves
+# ----------------------------------------------------------------------------
+# Reload decision of the transistor divider
+# ----------------------------------------------------------------------------
+
+def reload_trial(env, name, period, offset):
+    """Clock edges from the edge after the load pulse to the div_out edge that follows it."""
+    edge = period / 5
+    first = RELOAD_FIRST * period
+    start = first - offset - 230e-12
+    stop = first + (RELOAD_RATIO + 2.5) * period
+    lines = deck_head(env, f"weldclk loop {name} divider reload")
+    lines += [f"Vcp  clkp_src  0  PULSE(0 {env.vdd} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
+              f"Vcn  clkn_src  0  PULSE({env.vdd} 0 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
+              "Xclk   clkn_src  0 0 vdrv vdrv  clk   sky130_fd_sc_hd__inv_2",
+              "Xclkb  clkp_src  0 0 vdrv vdrv  clkb  sky130_fd_sc_hd__inv_2",
+              f"Vld  load_src  0  PULSE(0 {env.vdd} {start:.4e} 30p 30p 170p 1)",
+              "Xload  load_src  0 0 vdrv vdrv  load  sky130_fd_sc_hd__buf_2"]
+    for bit in range(5):
+        level = env.vdd if (RELOAD_RATIO >> bit) & 1 else 0
+        lines += [f"Vr{bit}  r{bit}_src  0  {level}",
+                  f"Xr{bit}  r{bit}_src  0 0 vdrv vdrv  r{bit}  sky130_fd_sc_hd__buf_1"]
+    lines += ["Xdiv     vdd 0 clk clkb load r0 r1 r2 r3 r4 div_out  weldclk_divider",
+              "Xdiv_in  div_out 0 0 vdrv vdrv div_in  sky130_fd_sc_hd__buf_1"]
+    vectors = ["v(clk)", "v(load)", "v(div_out)"]
+    folder = run_deck(env, name, lines + transient(stop, period / 100, vectors), minutes=FREE_MINUTES)
+    times, wave = measure.read_wrdata(folder / "wave.txt", vectors)
+    half = env.vdd / 2
+    clock = measure.crossings(times, wave["v(clk)"], half, "rise")
+    load_end = measure.crossings(times, wave["v(load)"], half, "fall")
+    outputs = measure.crossings(times, wave["v(div_out)"], half, "rise")
+    if not load_end.size:
+        raise BenchError(f"run {name}: no load pulse")
+    edge_a = clock[clock > load_end[0]]
+    if not edge_a.size:
+        raise BenchError(f"run {name}: no clock edge after the load pulse")
+    after = outputs[outputs > edge_a[0] + period / 2]
+    if not after.size:
+        raise BenchError(f"run {name}: no div_out edge after the reload")
+    cause = clock[clock < after[0]][-1]
+    return edge_a[0] - load_end[0], (cause - edge_a[0]) / period
+
+
+def reload_time(env, period):
+    """How long after the load pulse ends the divider decides its reload edge.
+
+    An edge soon after the pulse is the injected edge and div_out follows it by the full
+    ratio; an edge after the decision is the reload edge and div_out follows it by one less.
+    """
+    low, high = 0.0, 0.96 * period
+    early_side, late_side = None, None
+    for halving in range(RELOAD_HALVINGS):
+        offset = (low + high) / 2
+        gap, cycles = reload_trial(env, f"reload_{halving}", period, offset)
+        if abs(cycles - RELOAD_RATIO) < 0.25:
+            low, early_side = offset, gap
+        elif abs(cycles - (RELOAD_RATIO - 1)) < 0.25:
+            high, late_side = offset, gap
+        else:
+            raise BenchError(f"edge {gap * 1e12:.0f} ps after the load pulse: div_out follows it by "
+                             f"{cycles:.2f} periods, neither {RELOAD_RATIO} nor {RELOAD_RATIO - 1}")
+    if early_side is None or late_side is None:
+        raise BenchError("the reload decision lies outside the searched range")
+    return (early_side + late_side) / 2
 
 
 # ----------------------------------------------------------------------------
-# Settling run
+# Logic
 # ----------------------------------------------------------------------------
 
-def compile_logic(folder, codes, top, delay_ps=1, corner="tt"):
-    (folder / "preset.svh").write_text(
-        f"`define PRESET_TRIM {codes.trim}\n`define PRESET_BAND {codes.band}\n"
-        f"`define PRESET_CODE {codes.code}\n`define RATIO {RATIO}\n`define PW {PULSE_SELECT}\n"
-        f"`define TRACK_SHIFT {TRACK_SHIFT}\n`define BIAS_WAIT_CYCLES {BIAS_WAIT}\n"
-        f"`define DIVIDER_DELAY_PS {delay_ps}\n`define DIVIDER_START {DIVIDER_SLIP}\n"
-        f"`define DIVIDER_RELOAD_PS {round(DIVIDER_RELOAD.get(corner, DIVIDER_RELOAD['tt']) * 1e12)}\n")
+def compile_logic(folder, codes, top, delay_ps=1, reload_ps=0):
+    lines = [f"`define PRESET_TRIM {codes.trim}", f"`define PRESET_BAND {codes.band}",
+             f"`define PRESET_CODE {codes.code}", f"`define RATIO {codes.ratio}", f"`define PW {codes.pw}",
+             f"`define TRACK_SHIFT {TRACK_SHIFT}", f"`define BIAS_WAIT_CYCLES {TRACK_WAIT}",
+             f"`define BOOT_PERIOD_PS {round(BOOT_PERIOD * 1e12)}",
+             f"`define DIVIDER_DELAY_PS {delay_ps}", f"`define DIVIDER_START {DIVIDER_SLIP}",
+             f"`define DIVIDER_RELOAD_PS {round(reload_ps * 1e12)}"]
+    (folder / "preset.svh").write_text("\n".join(lines) + "\n")
     sources = [ROOT / "benches/loop/settle_top.sv", ROOT / "benches/loop/cosim_top.sv",
                ROOT / "benches/loop/divider_model.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
     built = subprocess.run(["iverilog", "-g2012", "-o", "logic.vvp", "-s", top, "-I", "."]
@@ -132,55 +205,7 @@ def compile_logic(folder, codes, top, delay_ps=1, corner="tt"):
         raise BenchError("iverilog failed on the loop's logic: " + built.stderr.strip()[:400])
 
 
-
-
-def settle_run(env, codes, fit, centre_offset):
-    """The loop from preset codes with the behavioural ring and divider and the logic acting."""
-    folder = env.folder / "settle"
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Hold the ring's phase until just before the first pulse, aimed so that its natural
-    # edge comes START_ERROR late there.
-    first = REF_DELAY + T_REF * (START_CYCLES + BIAS_WAIT) + centre_offset
-    release = first - T_OUT
-    th0 = -F_OUT * (first + START_ERROR) % 1.0
-    th0 = th0 - 1.0 if th0 > 0.5 else th0
-
-    # Bridges take about 16 ps, so the model's own delay is that much shorter.
-    compile_logic(folder, codes, "weldclk_settle", max(1, round(fit.divider_delay * 1e12) - 16), env.corner)
-
-    edges = ref_edges(SETTLE_CYCLES)
-    lines = deck_head(env, "weldclk loop settling run with behavioural ring and divider",
-                      [ROOT / "benches/loop/ring_behav.spice"])
-    lines += reference_source(env, edges)
-    lines += core_blocks("weldclk_ring_behav", fit.params(th0, release))
-    # The behavioural ring's outputs are sources, so the buffer and clock tree are left out here.
-    lines += loads()[:2]
-    lines += bridges(env, ("inj", "tapp", "early", "ref"), ("div_out",))
-    lines += [f".ic v(xring.th)={th0:.6f}"]
-    stop = edges[-1] + T_REF / 4
-    run_deck(env, "settle", lines + transient(stop, SETTLE_STEP, WAVES[:6] + ("v(xring.free)",)), minutes=RUN_MINUTES,
-             tolerated=(COSIM_REVERSAL,))
-    return folder
-
-
-def full_run(env, codes, cycles):
-    """The whole loop on transistors from preset codes, with the logic acting."""
-    folder = env.folder / "full"
-    folder.mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, codes, "weldclk_cosim")
-    edges = ref_edges(cycles)
-    lines = deck_head(env, "weldclk whole loop on transistors")
-    lines += reference_source(env, edges)
-    lines += core(env)
-    lines += loads(tree=True)[:2] + loads(tree=True)[3:]
-    lines += bridges(env, ("div_out", "early", "ref"), ())
-    stop = edges[-1] + T_REF / 4
-    run_deck(env, "full", lines + transient(stop, T_OUT / 50, CORE_WAVES), minutes=600, tolerated=(COSIM_REVERSAL,))
-    return folder
-
-
-def read_trace(path):
+def read_trace(path, minimum=SETTLE_WINDOW + 4):
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -194,51 +219,243 @@ def read_trace(path):
             rows.append([int(value) for value in fields])
         except ValueError:
             raise BenchError(f"{path}:{number}: not a row of whole numbers") from None
-    if len(rows) < SETTLE_WINDOW + 4:
-        raise BenchError(f"{path}: {len(rows)} cycles traced, fewer than {SETTLE_WINDOW + 4}")
+    if len(rows) < minimum:
+        raise BenchError(f"{path}: {len(rows)} cycles traced, fewer than {minimum}")
     return np.array(rows)
 
 
+def settling(trace):
+    """Settled flag, settled code and dither from the logic's trace of the last cycles."""
+    last = trace[-SETTLE_WINDOW:]
+    span = int(last[:, 1].max() - last[:, 1].min())
+    misses = int(trace[-1, 5] - trace[-SETTLE_WINDOW - 1, 5])
+    held = bool(np.all(last[-8:, 4] == 1)) and bool(np.all(last[:, 2] == last[0, 2]))
+    settled = held and span <= SETTLE_SPAN and misses == 0
+    return settled, int(round(float(np.mean(last[:, 1])))), float(np.std(last[:, 1])), span, misses
+
+
 # ----------------------------------------------------------------------------
-# Static error at the detector's flip
+# Settling run
 # ----------------------------------------------------------------------------
 
-def fixed_code_point(env, codes, name, fit):
-    waves = transistor_run(env, name, codes, FIXED_CYCLES, steps=FIT_STEPS)
-    counts = waves.edges_per_period()[SKIP_CYCLES:-1]
-    if not np.all(counts == RATIO):
-        raise BenchError(f"run {name}: ring edges a period {counts.tolist()}, not {RATIO}")
-    error = float(np.mean(waves.natural())) - fit.null
-    early = float(np.mean(waves.decisions()))
-    return error, early
+def settle_run(env, name, codes, fit, centre_offset, reload, turn=0.0):
+    """The loop from preset codes with the behavioural ring and divider and the logic acting.
+
+    turn moves the ring's start phase by that share of a cycle, so 0.5 starts it with its
+    falling crossing at the null.
+    """
+    folder = env.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Hold the ring's phase until just before the first pulse, aimed so that its natural
+    # edge comes START_ERROR late there.
+    t_out = codes.t_out
+    first = REF_DELAY + centre_offset
+    release = first - t_out
+    th0 = (-fit.f_out * (first + START_ERROR) + turn) % 1.0
+    th0 = th0 - 1.0 if th0 > 0.5 else th0
+
+    # Bridges take about 16 ps, so the model's own delay is that much shorter.
+    compile_logic(folder, codes, "weldclk_settle", max(1, round(fit.divider_delay * 1e12) - 16), reload)
+
+    edges = ref_edges(SETTLE_CYCLES)
+    lines = deck_head(env, "weldclk loop settling run with behavioural ring and divider",
+                      [ROOT / "benches/loop/ring_behav.spice"])
+    lines += reference_source(env, edges)
+    lines += core_blocks("weldclk_ring_behav", fit.params(th0, release))
+    # The behavioural ring's outputs are sources, so the buffer and clock tree are left out here.
+    lines += loads()[:2]
+    lines += bridges(env, ("inj", "tapp", "early", "ref"), ("div_out",), held=codes.bits(inj_en=1))
+    lines += [f".ic v(xring.th)={th0:.6f}"]
+    stop = edges[-1] + T_REF / 4
+    run_deck(env, name, lines + transient(stop, SETTLE_STEP, WAVES[:6] + ("v(xring.free)",)),
+             minutes=RUN_MINUTES, tolerated=(COSIM_REVERSAL,))
+    return folder
 
 
-def flip_error(env, codes, fit, settled_point):
-    """Natural-edge error at which early changes state, from fixed codes around the settled one."""
-    points = {codes.code: settled_point}
-    for step in (-1, 1):
-        points[codes.code + step] = fixed_code_point(env, codes.with_code(codes.code + step),
-                                                     f"fixed_{codes.code + step}", fit)
-    for _ in range(FLIP_TRIES):
-        ordered = sorted(points)
-        for low, high in zip(ordered, ordered[1:]):
-            (error_low, early_low), (error_high, early_high) = points[low], points[high]
-            if (early_low - 0.5) * (early_high - 0.5) < 0:
-                share = (early_low - 0.5) / (early_low - early_high)
-                return error_low + share * (error_high - error_low), points
-        # A higher code runs faster, so it reads early more often; widen towards the flip.
-        edge = ordered[-1] + 1 if points[ordered[-1]][1] < 0.5 else ordered[0] - 1
-        if not 0 <= edge <= 511:
-            break
-        points[edge] = fixed_code_point(env, codes.with_code(edge), f"fixed_{edge}", fit)
-    raise BenchError("early did not change state over codes " + ", ".join(str(code) for code in sorted(points)))
+def settle_phase(folder, env, ratio, null):
+    """Ring edges a period and natural-edge error against the null over the last cycles.
+
+    A ring held half a cycle off has its falling tapp crossing at the null, so the
+    crossing nearer the null is the one measured.
+    """
+    vectors = ["v(ref)", "v(tapp)", "v(inj)"]
+    times, wave = measure.read_wrdata(folder / "wave.txt", vectors)
+    half = env.vdd / 2
+    ref = measure.crossings(times, wave["v(ref)"], half, "rise")
+    rise = measure.crossings(times, wave["v(inj)"], half, "rise")
+    fall = measure.crossings(times, wave["v(inj)"], half, "fall")
+    starts = [start for start in rise if np.any(fall > start)]
+    centres = np.array([(start + fall[fall > start][0]) / 2 for start in starts])
+    if centres.size < SETTLE_WINDOW + 2 or ref.size < SETTLE_WINDOW + 2:
+        raise BenchError(f"settling run: {centres.size} injection pulses, fewer than {SETTLE_WINDOW + 2}")
+    last = centres[-SETTLE_WINDOW:] + null
+    tapp = min((measure.crossings(times, wave["v(tapp)"], half, direction) for direction in ("rise", "fall")),
+               key=lambda edges: np.median(np.abs(nearest_edges(edges, last) - last)))
+    counts = np.diff(np.searchsorted(tapp, ref[-SETTLE_WINDOW - 1:]))
+    if not np.all(counts == ratio):
+        return counts, None
+    errors = measure.natural_edge_error(tapp, centres[-SETTLE_WINDOW - 1:-1], ratio) - null
+    return counts, errors
+
+
+def settle_verdict(trace, counts, errors):
+    settled, code, dither, span, misses = settling(trace)
+    phase_held = errors is not None and bool(np.all(counts == counts[0]))
+    if phase_held:
+        halves = np.array_split(errors, 2)
+        phase_held = abs(np.mean(halves[1]) - np.mean(halves[0])) <= STATIONARY
+    return settled and phase_held, code, dither, span, misses
+
+
+# ----------------------------------------------------------------------------
+# Tracking run on transistors
+# ----------------------------------------------------------------------------
+
+def tracking_deck(env, codes, edges):
+    lines = deck_head(env, "weldclk loop tracking run on transistors")
+    lines += reference_source(env, edges)
+    lines += core(env)
+    lines += loads(tree=True)[:2] + loads(tree=True)[3:]
+    lines += bridges(env, ("div_out", "early", "ref"), (), held=codes.bits(inj_en=1))
+    return lines
+
+
+def aim(env, codes, null):
+    """First reference edge that puts the first pulse's null on a rising tapp edge.
+
+    The same deck with one late reference edge shows where the ring's rising edges fall
+    once it has started, and where that edge's pulse lands; the logic holds the preset
+    word until the first edge, so the decks agree up to it.
+    """
+    folder = env.folder / "aim"
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_logic(folder, codes, "weldclk_cosim")
+    probe = AIM_AFTER + AIM_PROBE + codes.t_out
+    lines = tracking_deck(env, codes, [probe])
+    vectors = ["v(xcore.tapp)", "v(xcore.inj)"]
+    run_deck(env, "aim", lines + transient(probe + AIM_PROBE, codes.t_out / AIM_STEPS, vectors),
+             minutes=FREE_MINUTES, tolerated=(COSIM_REVERSAL,))
+    times, wave = measure.read_wrdata(folder / "wave.txt", vectors)
+    half = env.vdd / 2
+    edges = measure.crossings(times, wave["v(xcore.tapp)"], half, "rise")
+    rise = measure.crossings(times, wave["v(xcore.inj)"], half, "rise")
+    fall = measure.crossings(times, wave["v(xcore.inj)"], half, "fall")
+    rise = rise[rise > probe]
+    if not (rise.size and np.any(fall > rise[0])):
+        raise BenchError("run aim: no injection pulse after the probe edge")
+    offset = (rise[0] + fall[fall > rise[0]][0]) / 2 - probe
+    usable = edges[(edges > AIM_AFTER) & (edges < probe)]
+    if not usable.size:
+        raise BenchError(f"run aim: the ring gave no edge after {AIM_AFTER * 1e9:.0f} ns to aim at")
+    return float(usable[0] - null - offset)
+
+
+def tracking_run(env, codes, cycles, step_after, null):
+    """The loop on transistors with the logic tracking from codes, and a reference step."""
+    delay = aim(env, codes, null)
+    folder = env.folder / "tracking"
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_logic(folder, codes, "weldclk_cosim")
+    edges = ref_edges(cycles, step_after, PHASE_STEP, delay)
+    stop = edges[-1] + T_REF / 4
+    run_deck(env, "tracking", tracking_deck(env, codes, edges) + transient(stop, codes.t_out / TRACK_STEPS, CORE_WAVES),
+             minutes=RUN_MINUTES, tolerated=(COSIM_REVERSAL,))
+    waves = Waves(folder / "wave.txt", env.vdd, step_after, PHASE_STEP, CORE_WAVES, codes.ratio)
+    return waves, read_trace(folder / "ctrl_trace.txt", minimum=cycles)
+
+
+# ----------------------------------------------------------------------------
+# Lock verdict
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Verdict:
+    counts: np.ndarray
+    errors: np.ndarray
+    drift: float
+    response: np.ndarray
+    response_share: float
+    decision_right: bool
+
+    @property
+    def edges_held(self):
+        return bool(self.counts.size) and bool(np.all(self.counts == self.counts[0]))
+
+    @property
+    def stationary(self):
+        return abs(self.drift) <= STATIONARY
+
+    @property
+    def response_right(self):
+        return RESPONSE_LOW <= self.response_share <= RESPONSE_HIGH
+
+    def locked(self, ratio):
+        return (self.edges_held and int(self.counts[0]) == ratio and self.stationary
+                and self.response_right and self.decision_right)
+
+
+def nearest_edges(ring, targets):
+    index = np.clip(np.searchsorted(ring, targets), 1, ring.size - 1)
+    nearer = np.where(targets - ring[index - 1] < ring[index] - targets, index - 1, index)
+    return ring[nearer]
+
+
+def judge(tapp, ref, centres, ratio, step_after, step, window, beta, decision):
+    """Lock verdict from the ring's rising edges, the reference edges and the pulse centres.
+
+    window pulses before pulse step_after give the natural-edge error and its drift, the
+    injected edges after it the response against the old grid, and decision is the
+    detector's first decision after the step (1 for early).
+    """
+    first = step_after - window
+    counts = np.diff(np.searchsorted(tapp, ref[first:]))
+    try:
+        errors = measure.natural_edge_error(tapp, centres[first - 1:step_after], ratio)
+    except ValueError:
+        errors = np.array([math.nan])
+    halves = np.array_split(errors, 2)
+    drift = float(np.mean(halves[1]) - np.mean(halves[0])) if errors.size > 1 else math.inf
+    grid = centres - np.where(np.arange(centres.size) >= step_after, step, 0.0)
+    moved = nearest_edges(tapp, centres) - grid
+    response = moved[step_after:] - float(np.mean(moved[first:step_after]))
+    share = float(response[0] / (beta * step)) if response.size else math.nan
+    right = decision == (1 if step > 0 else 0)
+    if not np.isfinite(drift):
+        drift = math.inf
+    return Verdict(counts, errors, drift, response, share, right)
+
+
+def first_decision(trace, ref, step_after):
+    """The logic's decision on the first pulse after the step, from its trace.
+
+    The decision on pulse k is sampled on the falling edge after it and shown in the row
+    of reference edge k + 1.
+    """
+    times = trace[:, 0] * 1e-12
+    rows = np.flatnonzero(times > ref[step_after] + T_REF / 2)
+    if not rows.size:
+        raise BenchError("the logic's trace ends before the first decision after the step")
+    return int(trace[rows[0], 3])
+
+
+def detector_skew(waves, null, delay, first, last):
+    """det_clk against the time div_out leaves the divider for a ring edge at the null."""
+    skews = []
+    for centre in waves.centre[first:last]:
+        clocks = waves.det_clk[waves.det_clk > centre]
+        if clocks.size:
+            skews.append(clocks[0] - (centre + null + delay))
+    if not skews:
+        raise BenchError("no det_clk edge after a pulse")
+    return float(np.median(skews))
 
 
 # ----------------------------------------------------------------------------
 # Preset codes
 # ----------------------------------------------------------------------------
 
-def preset_codes(env, target):
+def preset_codes(env, target, ratio):
     """Trim, band and code for the target, as a stored calibration would hold them.
 
     The trim is the first whose centre (band 4, code 126) reaches the target, or the last;
@@ -251,13 +468,16 @@ def preset_codes(env, target):
         measured.append((codes, value, current))
         return value
 
-    centres = {4: frequency(Codes(4, 4, 126)), 7: frequency(Codes(7, 4, 126))}
+    def setting(trim, band, code):
+        return Codes(trim, band, code, ratio, PULSE_SELECT)
+
+    centres = {4: frequency(setting(4, 4, 126)), 7: frequency(setting(7, 4, 126))}
     step = (centres[7] / centres[4]) ** (1 / 3)
     trim = next((trim for trim in range(8) if centres[4] * step ** (trim - 4) >= target), 7)
     if trim not in centres:
-        centres[trim] = frequency(Codes(trim, 4, 126))
+        centres[trim] = frequency(setting(trim, 4, 126))
     while trim > 0 and centres[trim] > target * BAND_STEP and trim - 1 not in centres:
-        centres[trim - 1] = frequency(Codes(trim - 1, 4, 126))
+        centres[trim - 1] = frequency(setting(trim - 1, 4, 126))
         if centres[trim - 1] < target:
             break
         trim -= 1
@@ -267,21 +487,36 @@ def preset_codes(env, target):
     band = int(min(7, max(0, 4 + round(math.log(target / centre) / math.log(BAND_STEP)))))
     guess = centre * BAND_STEP ** (band - 4)
     code = 126 + (target / guess - 1) * 511 / (FINE_RANGE - 1)
+    tried = set()
+    while True:
+        code = search_code(frequency, setting(trim, band, 0), target, code, guess * (FINE_RANGE - 1) / 511)
+        tried.add(band)
+
+        # A code at a rail means the band step guessed the wrong band.
+        if code <= 0 and band > 0 and band - 1 not in tried:
+            band, code = band - 1, 511 * 0.8
+        elif code >= 511 and band < 7 and band + 1 not in tried:
+            band, code = band + 1, 511 * 0.2
+        else:
+            break
+    final = [(codes.code, value, current) for codes, value, current in measured
+             if codes.trim == trim and codes.band == band]
+    return setting(trim, band, int(min(511, max(0, round(code))))), final
+
+
+def search_code(frequency, codes, target, code, slope):
+    """Two secant steps on the code from a first guess, at fixed trim and band."""
     points = []
     for _ in range(3):
         code = int(min(511, max(0, round(code))))
         if any(code == point[0] for point in points):
             break
-        points.append((code, frequency(Codes(trim, band, code))))
-        if len(points) == 1:
-            slope = guess * (FINE_RANGE - 1) / 511
-        else:
+        points.append((code, frequency(codes.with_code(code))))
+        if len(points) > 1:
             (code_a, f_a), (code_b, f_b) = points[-2], points[-1]
             slope = (f_b - f_a) / (code_b - code_a) if code_b != code_a else slope
         code = code + (target - points[-1][1]) / slope
-    final = [(codes.code, value, current) for codes, value, current in measured
-             if codes.trim == trim and codes.band == band]
-    return Codes(trim, band, int(min(511, max(0, round(code))))), final
+    return min(511, max(0, code))
 
 
 # ----------------------------------------------------------------------------
@@ -292,100 +527,130 @@ def show(name, value, digits, run):
     print(f"{name} = {value:.{digits}f}   {run}")
 
 
-def settling(trace):
-    """Settled flag, settled code and dither from the logic's trace of the last cycles."""
-    last = trace[-SETTLE_WINDOW:]
-    span = int(last[:, 1].max() - last[:, 1].min())
-    misses = int(last[-1, 5] - last[0, 5])
-    held = bool(np.all(last[-8:, 4] == 1)) and bool(np.all(last[:, 2] == last[0, 2]))
-    settled = held and span <= SETTLE_SPAN and misses == 0
-    return settled, int(round(float(np.mean(last[:, 1])))), float(np.std(last[:, 1])), span, misses
+def step_mismatch(response, beta):
+    """Largest difference from the model's step response, in percent of the step."""
+    try:
+        from weldclk.model import step_response
+    except ImportError:
+        return None
+    expected = np.asarray(step_response(beta, PHASE_STEP, response.size), dtype=float)
+    return float(np.max(np.abs(response - expected)) / PHASE_STEP * 100)
 
 
-def step_response(waves):
-    """Movement of the injected edge after the reference phase step, against the old grid."""
-    injected = waves.injected_edges()
-    grid = waves.centre - np.where(np.arange(waves.centre.size) >= STEP_AFTER, PHASE_STEP, 0.0)
-    moved = injected - grid
-    before = float(np.mean(moved[SKIP_CYCLES:STEP_AFTER]))
-    return moved[STEP_AFTER:STEP_AFTER + 4] - before
-
-
-def main():
+def main(ratio):
     env = Environment.from_signoff()
-    codes, points = preset_codes(env, F_OUT)
+    f_out = F_REF * ratio
+    codes, points = preset_codes(env, f_out, ratio)
     show("preset_trim", codes.trim, 0, "search on the transistor ring")
     show("preset_band", codes.band, 0, "search on the transistor ring")
     show("preset_code", codes.code, 0, "search on the transistor ring")
 
-    # Fit
-    fit, fit_waves = fit_models(env, codes, points)
-    env.null = fit.null
-    count = fit_waves.centre.size - 1 - SKIP_CYCLES
-    centre_offset = float(np.mean(fit_waves.centre[SKIP_CYCLES:SKIP_CYCLES + count]
-                                  - fit_waves.ref[SKIP_CYCLES:SKIP_CYCLES + count]))
-    show("ring_gain_mhz_per_ua", fit.kf * 1e-12, 4, "fit, free-running transistor ring")
-    show("injection_beta", fit.beta, 3, "fit, one transistor run with a 100 ps reference step")
-    show("null_after_pulse_centre_ps", fit.null * 1e12, 1, "fit, one transistor run with a 100 ps reference step")
-    show("divider_delay_ps", fit.divider_delay * 1e12, 1, "fit, transistor divider")
+    # Phase-step run
+    beta, null, step_waves, f0, i0 = phase_step(env, codes)
+    env.null = null
+    show("injection_beta", beta, 3, "phase-step run, fixed codes")
+    show("null_after_pulse_centre_ps", null * 1e12, 1, "phase-step run")
 
     # Settling run
-    folder = settle_run(env, codes, fit, centre_offset)
-    settled, settled_code, dither, span, misses = settling(read_trace(folder / "ctrl_trace.txt"))
-    show("settled", settled, 0, "settling run")
-    show("settled_code", settled_code, 0, "settling run")
-    show("code_dither_rms", dither, 2, f"settling run, codes over the last {SETTLE_WINDOW} cycles")
-    show("code_span", span, 0, f"settling run, codes over the last {SETTLE_WINDOW} cycles")
-    show("missed_edges", misses, 0, f"settling run, last {SETTLE_WINDOW} cycles")
+    settled = True
+    start = codes
+    if ratio == 16:
+        _, kf, _ = fit_gain(points, codes.code)
+        fit = RingFit(f0, kf, i0, beta, drive_time(step_waves, 0.5), null, divider_delay(step_waves), f_out,
+                      codes.band)
+        count = step_waves.centre.size - 1 - SKIP_CYCLES
+        centre_offset = float(np.mean(step_waves.centre[SKIP_CYCLES:SKIP_CYCLES + count]
+                                      - step_waves.ref[SKIP_CYCLES:SKIP_CYCLES + count]))
+        show("ring_gain_mhz_per_ua", fit.kf * 1e-12, 4, "free runs of the preset search")
+        show("divider_delay_ps", fit.divider_delay * 1e12, 1, "phase-step run, tapp to div_out")
+        reload = reload_time(env, codes.t_out)
+        show("divider_reload_ps", reload * 1e12, 1, "transistor divider alone, reload decision after the load pulse")
 
-    # Transistor run
-    final = codes.with_code(settled_code)
-    waves = transistor_run(env, "transistor", final, TRANSISTOR_CYCLES, STEP_AFTER, PHASE_STEP, tree=True)
-    counts = waves.edges_per_period()[SKIP_CYCLES:-1]
-    held = bool(np.all(counts == RATIO))
-    show("edges_per_period_min", int(counts.min()), 0, "transistor run")
-    show("edges_per_period_max", int(counts.max()), 0, "transistor run")
-    response = step_response(waves)
-    right_sign = bool(np.all(response > 0) and response[-1] > response[0])
-    show("step_response_first_ps", response[0] * 1e12, 1, "transistor run, 100 ps reference step")
-    show("step_response_fourth_ps", response[-1] * 1e12, 1, "transistor run, 100 ps reference step")
+        folder = settle_run(env, "settle", codes, fit, centre_offset, reload)
+        trace = read_trace(folder / "ctrl_trace.txt")
+        counts, errors = settle_phase(folder, env, ratio, null)
+        settled, settled_code, dither, span, misses = settle_verdict(trace, counts, errors)
+        window = f"settling run, last {SETTLE_WINDOW} cycles"
+        show("settled", settled, 0, "settling run, trace and waves")
+        show("settled_code", settled_code, 0, window)
+        show("code_dither_rms", dither, 2, window)
+        show("code_span", span, 0, window)
+        show("missed_edges", misses, 0, window)
+        show("settle_edges_per_period_min", counts.min(), 0, window)
+        show("settle_edges_per_period_max", counts.max(), 0, window)
+        if errors is not None:
+            halves = np.array_split(errors, 2)
+            show("settle_phase_error_ps", np.mean(errors) * 1e12, 1, window + ", natural edge against the null")
+            show("settle_phase_drift_ps", (np.mean(halves[1]) - np.mean(halves[0])) * 1e12, 1,
+                 window + ", second half less first half")
 
-    locked = settled and held and right_sign
-    show("locked", locked, 0, "settling and transistor runs")
+        folder = settle_run(env, "settle_half", codes, fit, centre_offset, reload, turn=0.5)
+        counts, errors = settle_phase(folder, env, ratio, null)
+        half_settled = settle_verdict(read_trace(folder / "ctrl_trace.txt"), counts, errors)[0]
+        show("settled_half_cycle_off", half_settled, 0, "settling run started with the falling crossing at the null")
+        start = codes.with_code(settled_code)
 
-    window = (waves.ref[SKIP_CYCLES], waves.ref[STEP_AFTER])
-    spur_edges = waves.out[(waves.out > window[0]) & (waves.out < window[1])]
-    show("power_mw", waves.power(*window) * 1e3, 3, "transistor run")
-    show("spur_dbc", measure.spur_dbc(spur_edges, F_REF, F_OUT), 2, "transistor run, clk_out")
-    show("spur_half_dbc", measure.spur_half_dbc(spur_edges, F_REF, F_OUT), 2, "transistor run, clk_out")
+    # Tracking run
+    step_after = LEAD_CYCLES[ratio] + WINDOW
+    cycles = step_after + AFTER_STEP
+    waves, trace = tracking_run(env, start, cycles, step_after, null)
+    decision = first_decision(trace, waves.ref, step_after)
+    verdict = judge(waves.tapp, waves.ref, waves.centre, ratio, step_after, PHASE_STEP, WINDOW, beta, decision)
+    run = "tracking run on transistors, logic acting"
+    before = f"{run}, {WINDOW} cycles before the step"
+    show("edges_per_period_min", verdict.counts.min(), 0, run)
+    show("edges_per_period_max", verdict.counts.max(), 0, run)
+    # The mean is a static error only over cycles that hold N edges and stay within STATIONARY.
+    static = float(np.mean(verdict.errors)) - null
+    if np.isfinite(verdict.drift):
+        show("natural_error_drift_ps", verdict.drift * 1e12, 2, before + ", second half less first half")
+    if np.isfinite(static) and verdict.stationary:
+        show("static_error_ps", static * 1e12, 2, before + ", natural edge against the null")
+    else:
+        print(f"static_error_ps not measured: ring edges a period {verdict.counts.min()} to {verdict.counts.max()}, "
+              f"natural-edge error {static * 1e12:.1f} ps moving {verdict.drift * 1e12:.1f} ps over the window")
+    codes_before = trace[step_after - WINDOW + 1:step_after + 1, 1]
+    show("code_span_tracking", codes_before.max() - codes_before.min(), 0, before)
+    show("code_mean_tracking", np.mean(codes_before), 2, before)
+    show("step_response_first_ps", verdict.response[0] * 1e12, 1, f"{run}, 100 ps reference step")
+    show("step_response_share", verdict.response_share, 3, f"{run}, first response over beta x step")
+    show("first_decision_early", decision, 0, f"{run}, first decision after the step")
+    mismatch = step_mismatch(verdict.response[:AFTER_STEP - 1], beta)
+    if mismatch is not None:
+        show("step_mismatch_pct", mismatch, 1, f"{run} against the model, share of the step")
+    locked = verdict.locked(ratio) and settled
+    show("locked", locked, 0, "settling and tracking runs" if ratio == 16 else run)
 
-    # Static error at the detector's flip
-    before = slice(0, STEP_AFTER - 1 - SKIP_CYCLES)
-    settled_error = float(np.mean(waves.natural()[before])) - fit.null
-    settled_early = float(np.mean(waves.decisions()[before]))
-    show("static_error_settled_code_ps", settled_error * 1e12, 2, "transistor run at the settled code")
-    # A flip that the fixed-code runs cannot bracket leaves static_error_ps unmeasured, which
-    # fails its row, while the figures above still stand.
-    try:
-        flip, points = flip_error(env, final, fit, (settled_error, settled_early))
-    except (BenchError, ValueError) as error:
-        print(f"static_error_ps not measured: {error}")
-        return
-    for code in sorted(points):
-        error, early = points[code]
-        print(f"fixed code {code}: natural-edge error {error * 1e12:.1f} ps, early {early:.2f}")
-    show("static_error_ps", flip * 1e12, 2, "transistor runs at fixed codes, error where early changes state")
-    show("detector_skew_ps", flip * 1e12, 2, "transistor runs, det_clk against the injection null")
+    span = (waves.ref[step_after - WINDOW], waves.ref[step_after])
+    spur_edges = waves.out[(waves.out > span[0]) & (waves.out < span[1])]
+    show("power_mw", waves.power(*span) * 1e3, 3, before)
+    show("spur_dbc", measure.spur_dbc(spur_edges, F_REF, f_out), 2, before + ", clk_out")
+    show("spur_half_dbc", measure.spur_half_dbc(spur_edges, F_REF, f_out), 2, before + ", clk_out")
+    delay = divider_delay(waves)
+    skew = detector_skew(waves, null, delay, step_after - WINDOW, step_after)
+    show("detector_skew_ps", skew * 1e12, 1, f"{run}, det_clk against the null plus tapp to div_out")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    show("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60, 1, "ngspice and Icarus, all runs of this bench")
+
+
+def full_run(env, codes, cycles):
+    """The whole loop on transistors from preset codes, with the logic acting."""
+    folder = env.folder / "full"
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_logic(folder, codes, "weldclk_cosim")
+    edges = ref_edges(cycles)
+    stop = edges[-1] + T_REF / 4
+    run_deck(env, "full", tracking_deck(env, codes, edges) + transient(stop, codes.t_out / 50, CORE_WAVES),
+             minutes=600, tolerated=(COSIM_REVERSAL,))
+    return folder
 
 
 def main_full():
-    """make loop-full: the whole loop on transistors from the settling run's start."""
-    import resource
-    import time
-
+    """make loop-full: the whole loop on transistors from the settling run's start, unaimed."""
     env = Environment.from_signoff()
     started = time.time()
-    codes, _ = preset_codes(env, F_OUT)
+    codes, _ = preset_codes(env, F_REF * 16, 16)
     show("preset_trim", codes.trim, 0, "search on the transistor ring")
     show("preset_band", codes.band, 0, "search on the transistor ring")
     show("preset_code", codes.code, 0, "search on the transistor ring")
@@ -395,24 +660,28 @@ def main_full():
     settled, settled_code, dither, span, misses = settling(trace)
     lock_cycles = np.flatnonzero(trace[:, 4] == 1)
     waves = Waves(folder / "wave.txt", env.vdd, names=CORE_WAVES)
-    counts = waves.edges_per_period()[-SETTLE_WINDOW:-1]
+    counts = waves.edges_per_period()[-SETTLE_WINDOW - 1:-1]
     show("settled", settled, 0, "whole loop on transistors")
     show("settled_code", settled_code, 0, "whole loop on transistors")
     show("code_dither_rms", dither, 2, f"whole loop, codes over the last {SETTLE_WINDOW} cycles")
     show("code_span", span, 0, f"whole loop, codes over the last {SETTLE_WINDOW} cycles")
     show("missed_edges", misses, 0, f"whole loop, last {SETTLE_WINDOW} cycles")
-    show("lock_cycle", lock_cycles[0] if lock_cycles.size else -1, 0, "whole loop, reference cycles from reset")
+    show("lock_cycle", lock_cycles[0] if lock_cycles.size else -1, 0, "whole loop, reference cycles from the first")
     show("edges_per_period_min", counts.min(), 0, "whole loop, last cycles")
     show("edges_per_period_max", counts.max(), 0, "whole loop, last cycles")
-    show("locked", settled and bool(np.all(counts == RATIO)), 0, "whole loop on transistors")
+    show("locked", settled and bool(np.all(counts == 16)), 0, "whole loop on transistors")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     show("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60, 1, "ngspice and Icarus, all runs of this bench")
     show("wall_minutes", (time.time() - started) / 60, 1, "all runs of this bench")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="closed-loop bench")
+    parser.add_argument("--ratio", type=int, choices=(8, 16), default=16)
+    parser.add_argument("--full", action="store_true")
+    options = parser.parse_args()
     try:
-        main_full() if "--full" in sys.argv[1:] else main()
+        main_full() if options.full else main(options.ratio)
     except (BenchError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

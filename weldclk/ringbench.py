@@ -28,6 +28,14 @@ FIRST_GUESS_MHZ = 800.0
 TRIM_STEP = 1.17
 BAND_STEP = 1.12
 FINE_RANGE = 1.25
+FIRST_MARGIN = 0.7
+NEAR_MARGIN = 0.85
+
+# supply sweep of the ring alone
+PUSH_TARGET_MHZ = 800.0
+PUSH_SPAN = 0.05
+HEADER_DEVICES = ("xmor2", "xmod2")
+HEADER_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 
 
 # ----------------------------------------------------------------------------
@@ -114,13 +122,48 @@ def overlap_min_pct(lowest, highest):
 
 
 def lsb_max_pct(lowest, highest):
-    """Largest frequency step of one code in any band, in % of frequency.
+    """Largest of the bands' mean code steps, in % of frequency.
 
-    This is the mean step of each band, taken from its two end codes, so a
-    band whose tuning curve bends has single steps above this figure.
+    Each band's mean step comes from its two end codes. This is not the largest
+    single step: a band whose tuning curve bends, or a DAC code with a gap, has
+    single steps above it (the DAC bench holds those).
     """
     lowest, highest = _band_table(lowest, highest)
     return max(100 * ((high / low) ** (1 / CODE_MAX) - 1) for low, high in zip(lowest, highest))
+
+
+def kpush_mhz_per_v(low, high):
+    """Supply pushing in MHz/V from two runs, each a (supply in V, frequency in MHz) pair, in either order."""
+    points = []
+    for point in (low, high):
+        try:
+            supply, frequency = (float(value) for value in point)
+        except (TypeError, ValueError):
+            raise ValueError(f"not a (supply, frequency) pair: {point!r}") from None
+        if not (math.isfinite(supply) and math.isfinite(frequency) and supply > 0 and frequency > 0):
+            raise ValueError(f"not a valid (supply, frequency) pair: {point!r}")
+        points.append((supply, frequency))
+    (v_low, f_low), (v_high, f_high) = sorted(points)
+    if v_high == v_low:
+        raise ValueError(f"both runs at {v_low} V")
+    return (f_high - f_low) / (v_high - v_low)
+
+
+def push_setting(lowest, highest, target=PUSH_TARGET_MHZ):
+    """Band and code nearest the target, on a log scale between the band's end codes.
+
+    Of the bands that reach the target, the one that needs a code nearest mid-range is taken.
+    """
+    lowest, highest = _band_table(lowest, highest)
+    choices = []
+    for band in BANDS:
+        if lowest[band] <= target <= highest[band]:
+            share = math.log(target / lowest[band]) / math.log(highest[band] / lowest[band])
+            choices.append((abs(share - 0.5), band, round(share * CODE_MAX)))
+    if not choices:
+        raise ValueError(f"no band reaches {target} MHz")
+    _, band, code = min(choices)
+    return band, code
 
 
 def bits(value, width):
@@ -150,8 +193,22 @@ def _level(bit):
     return "one" if bit else "zero"
 
 
-def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz):
-    """One transient of the ring with the real bias, DAC, buffer and divider."""
+def header_margin_lines():
+    """Saves and measures of the header's output devices, vds - vdsat in V, least over the window."""
+    saves, measures = [], []
+    for device in HEADER_DEVICES:
+        path = f"@m.xring.{device}.m{HEADER_MODEL}"
+        saves += [f"{path}[vds]", f"{path}[vdsat]"]
+        measures += [f"let margin_{device} = abs({path}[vds]) - abs({path}[vdsat])",
+                     f"meas tran margin_{device} min margin_{device} from=$&tfirst to=$&tlast"]
+    return saves, measures
+
+
+def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz, ring_vdd=None, margin=FIRST_MARGIN):
+    """One transient of the ring with the real bias, DAC, buffer and divider.
+
+    ring_vdd sets the ring's own supply in V; the bias, DAC and loads stay on the corner's supply.
+    """
     fine, sub = code_bits(code)
     band_nets = " ".join(_level(bit) for bit in band_bits(band))
     trim_nets = " ".join(_level(bit) for bit in bits(trim, 3))
@@ -159,8 +216,12 @@ def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz):
     sub_nets = " ".join(_level(bit) for bit in sub)
     ratio_nets = " ".join(_level(bit) for bit in bits(DIVIDER_RATIO, 5))
     step = 1 / (guess_mhz * 1e6 * 1.15 * STEPS_PER_CYCLE)
-    stop = 1e-9 + (SETTLE_CYCLES + MEASURE_CYCLES + 4) / (guess_mhz * 1e6 * 0.7)
+    stop = 1e-9 + (SETTLE_CYCLES + MEASURE_CYCLES + 4) / (guess_mhz * 1e6 * margin)
     last = SETTLE_CYCLES + MEASURE_CYCLES
+    supply = "{vdd}" if ring_vdd is None else f"{ring_vdd:.6g}"
+    saves, margins = header_margin_lines()
+    save_lines = "\n".join(f".save {name}" for name in ["all"] + saves)
+    margin_lines = "\n".join(margins)
     return f"""* weldclk ring bench, trim {trim} band {band} code {code}
 
 * ----------------------------------------------------------------------------
@@ -180,7 +241,7 @@ def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz):
 * Sources
 * ----------------------------------------------------------------------------
 Vsupply  vdd      0  {{vdd}}
-Vring    vring    0  {{vdd}}
+Vring    vring    0  {supply}
 Vhigh    high_in  0  {{vdd}}
 Vlow     low_in   0  0
 Xhigh  high_in  0  0  vdd  vdd  one   sky130_fd_sc_hd__buf_2
@@ -208,8 +269,9 @@ XMpulse   ib_pulse  ib_pulse  0     0     sky130_fd_pr__nfet_01v8  w=2  l=2  ad=
 * Analysis
 * ----------------------------------------------------------------------------
 .options method=trap klu
-.ic v(xring.p1)=0 v(xring.n1)={{vdd}}
+.ic v(xring.p1)=0 v(xring.n1)={supply}
 .tran {{tstep}} {{tstop}} 0 {{tstep}}
+{save_lines}
 
 * ----------------------------------------------------------------------------
 * Measures
@@ -220,6 +282,7 @@ let vmid = @vsupply[dc] / 2
 meas tran tfirst when v(tapp)=$&vmid rise={SETTLE_CYCLES}
 meas tran tlast when v(tapp)=$&vmid rise={last}
 meas tran ring_supply avg i(vring) from=$&tfirst to=$&tlast
+{margin_lines}
 let supply_v = @vring[dc]
 print supply_v
 echo "step_s = {step:.6g}"
@@ -263,7 +326,9 @@ class Bench:
         self.folder = Path(folder)
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
+        self.vdd = corner_supply(self.header)
         self.results = {}
+        self.supplies = {}
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
         library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
@@ -282,15 +347,25 @@ class Bench:
         scale = TRIM_STEP ** (trim - near[0]) * BAND_STEP ** (band - near[1]) * FINE_RANGE ** ((code - near[2]) / CODE_MAX)
         return self.results[near][0] * scale
 
-    def frequency_mhz(self, trim, band, code):
-        """Frequency of tapp in MHz, with the ring's own power in mW kept in self.results."""
-        if (trim, band, code) in self.results:
-            return self.results[trim, band, code][0]
+    def frequency_mhz(self, trim, band, code, vdd=None):
+        """Frequency of tapp in MHz with the ring's own supply at vdd volts (the corner's if None).
+
+        Each run's ring power in mW and header margin in mV are kept in self.results
+        (corner supply) or self.supplies (keyed by trim, band, code and supply).
+        """
+        if vdd is not None and not (math.isfinite(vdd) and 0.5 * self.vdd < vdd < 1.5 * self.vdd):
+            raise ValueError(f"ring supply {vdd!r} V is not near the corner's {self.vdd} V")
+        key = (trim, band, code)
+        if vdd is None and key in self.results:
+            return self.results[key][0]
+        if vdd is not None and key + (vdd,) in self.supplies:
+            return self.supplies[key + (vdd,)][0]
         guess = self.guess(trim, band, code)
-        name = f"ring_t{trim}_b{band}_c{code}"
+        margin = NEAR_MARGIN if self.results and vdd is None else FIRST_MARGIN
+        name = f"ring_t{trim}_b{band}_c{code}" + ("" if vdd is None else f"_v{vdd * 1000:.0f}")
         for attempt in range(3):
             deck = self.folder / f"{name}.sp"
-            deck.write_text(deck_text(self.header, self.netlist, self.kit_cells, trim, band, code, guess))
+            deck.write_text(deck_text(self.header, self.netlist, self.kit_cells, trim, band, code, guess, vdd, margin))
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
             text = done.stdout + done.stderr
             (self.folder / f"{name}.log").write_text(text)
@@ -303,12 +378,17 @@ class Bench:
                 last = read_measure(text, "tlast")
             except ValueError:
                 guess /= 2
+                margin = FIRST_MARGIN
                 continue
             step = read_measure(text, "step_s")
             frequency = frequency_from_edges(first, last, MEASURE_CYCLES)
             power = -read_measure(text, "ring_supply") * read_measure(text, "supply_v") * 1e3
+            header = 1e3 * min(read_measure(text, f"margin_{device}") for device in HEADER_DEVICES)
             if 1 / (frequency * 1e6) / step >= 50:
-                self.results[trim, band, code] = (frequency, power)
+                if vdd is None:
+                    self.results[key] = (frequency, power, header)
+                else:
+                    self.supplies[key + (vdd,)] = (frequency, power, header)
                 return frequency
             guess = frequency
         raise RuntimeError(f"trim {trim} band {band} code {code}: no clean measure after {attempt + 1} runs; see {name}.log")
@@ -327,11 +407,38 @@ class Bench:
         highest = [self.frequency_mhz(trim, band, CODE_MAX) for band in BANDS]
         return lowest, highest
 
+    def supply_sweep(self, trim, band, code, span=PUSH_SPAN):
+        """Frequency and header margin at the corner's supply and span either side of it, ring supply only."""
+        centre = self.frequency_mhz(trim, band, code)
+        low_vdd, high_vdd = self.vdd * (1 - span), self.vdd * (1 + span)
+        low = self.frequency_mhz(trim, band, code, low_vdd)
+        high = self.frequency_mhz(trim, band, code, high_vdd)
+        return {"frequency_mhz": centre,
+                "kpush_mhz_per_v": kpush_mhz_per_v((low_vdd, low), (high_vdd, high)),
+                "header_margin_mv": self.results[trim, band, code][2],
+                "header_margin_low_mv": self.supplies[trim, band, code, low_vdd][2],
+                "low_mhz": low,
+                "high_mhz": high}
 
-def frequency_mhz(folder, trim, band, code, header=None, netlist=None):
-    """One run of the ring at the corner that signoff's header describes."""
+
+def corner_supply(header):
+    """The corner's supply in V, from the header's vdd parameter."""
+    found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())
+    if not found:
+        raise ValueError(f"no vdd parameter in {header}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ValueError(f"vdd in {header} is not a number: {found[-1]!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"vdd in {header} is not a positive number: {found[-1]!r}")
+    return value
+
+
+def frequency_mhz(folder, trim, band, code, header=None, netlist=None, vdd=None):
+    """One run of the ring at the corner that signoff's header describes, its own supply at vdd if given."""
     bench = Bench(folder, header or os.environ["SIGNOFF_HEADER"], netlist or os.environ["SIGNOFF_NETLIST"])
-    return bench.frequency_mhz(trim, band, code)
+    return bench.frequency_mhz(trim, band, code, vdd)
 
 
 # ----------------------------------------------------------------------------
@@ -357,6 +464,18 @@ def main():
     near = min(bench.results.values(), key=lambda result: abs(result[0] - 800))
     print(f"ring_power_mw = {near[1]:.3f}")
     print(f"ring_power_at_mhz = {near[0]:.1f}")
+
+    # supply pushing
+    band, code = push_setting(lowest, highest)
+    sweep = bench.supply_sweep(trim, band, code)
+    print(f"push_band = {band}")
+    print(f"push_code = {code}")
+    print(f"push_mhz = {sweep['frequency_mhz']:.2f}")
+    print(f"push_low_mhz = {sweep['low_mhz']:.2f}")
+    print(f"push_high_mhz = {sweep['high_mhz']:.2f}")
+    print(f"kpush_mhz_per_v = {sweep['kpush_mhz_per_v']:.1f}")
+    print(f"header_margin_mv = {sweep['header_margin_mv']:.1f}")
+    print(f"header_margin_low_mv = {sweep['header_margin_low_mv']:.1f}")
 
 
 if __name__ == "__main__":

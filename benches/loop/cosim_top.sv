@@ -13,6 +13,10 @@
 `define BIAS_WAIT_CYCLES 500
 `endif
 
+`ifndef BOOT_PERIOD_PS
+`define BOOT_PERIOD_PS 100
+`endif
+
 // Output bits, LSB first
 //   out[0]       bias_en
 //   out[3:1]     trim     t0..t2
@@ -36,6 +40,7 @@ module weldclk_cosim (
     logic ref_clk;
     logic early;
     logic div_out;
+    logic clk;
 
     assign ref_clk = in[0];
     assign early   = in[1];
@@ -68,7 +73,7 @@ module weldclk_cosim (
     logic [2:0]  state;
 
     weldclk_ctrl #(.BIAS_WAIT_CYCLES(`BIAS_WAIT_CYCLES)) dut (
-        .clk      (ref_clk),
+        .clk      (clk),
         .rst_n    (rst_n),
         .psel     (psel),
         .penable  (penable),
@@ -94,7 +99,29 @@ module weldclk_cosim (
         .state    (state)
     );
 
-    assign out = {lol, lock, ratio, pw, inj_en, sub, fine, band_sel, trim, bias_en};
+    // ------------------------------------------------------------------------
+    // Clock and outputs
+    // ------------------------------------------------------------------------
+    // Reset and the start-up writes run on a fast clock of their own before the
+    // first reference edge, and the preset codes are driven until tracking begins.
+    // The held word is what the logic itself drives once it tracks, injection on.
+    // The outputs go out XORed with it: the deck inverts those bits back, so the
+    // bridges' zeros at the operating point already give the preset codes.
+    localparam logic [6:0]  PRESET_THERMOMETER = 7'h7F << `PRESET_BAND;
+    localparam logic [29:0] PRESET_OUT = {1'b0, 1'b0, 5'(`RATIO), 2'(`PW), 1'b1,
+                                          3'(`PRESET_CODE % 8), 6'(`PRESET_CODE / 8),
+                                          PRESET_THERMOMETER, 3'(`PRESET_TRIM), 1'b1};
+
+    logic boot_clk = 1'b0;
+    logic booting  = 1'b1;
+    logic tracking = 1'b0;
+
+    always #(`BOOT_PERIOD_PS / 2) if (booting) boot_clk = ~boot_clk;
+    always @(posedge inj_en) tracking = 1'b1;
+
+    assign clk = booting ? boot_clk : ref_clk;
+    assign out = (tracking ? {lol, lock, ratio, pw, inj_en, sub, fine, band_sel, trim, bias_en} : PRESET_OUT)
+                 ^ PRESET_OUT;
 
     // ------------------------------------------------------------------------
     // Start-up writes
@@ -105,11 +132,11 @@ module weldclk_cosim (
                                           5'(`RATIO), 4'd0, 4'b1111};
 
     task automatic apb_write(input logic [4:0] address, input logic [31:0] data);
-        @(negedge ref_clk);
+        @(negedge clk);
         psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data;
-        @(negedge ref_clk);
+        @(negedge clk);
         penable = 1'b1;
-        @(negedge ref_clk);
+        @(negedge clk);
         psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
     endtask
 
@@ -121,10 +148,11 @@ module weldclk_cosim (
         rst_n = 1'b1;
         #1 rst_n = 1'b0;
         reset_applied = 1'b1;
-        repeat (4) @(posedge ref_clk);
-        @(negedge ref_clk) rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
         apb_write(5'h08, CODES_WORD);
         apb_write(5'h00, CTRL_WORD);
+        booting = 1'b0;
     end
 
     // ------------------------------------------------------------------------

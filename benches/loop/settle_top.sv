@@ -24,6 +24,11 @@ module weldclk_settle (
 
     logic        div_out;
     logic [29:0] control;
+    logic [4:0]  ratio;
+
+    // The control word leaves XORed with the held word for the bridges, so the ratio
+    // is taken inside.
+    assign ratio = logic_side.ratio;
 
     weldclk_cosim logic_side (
         .in  ({div_out, in[1], in[0]}),
@@ -37,7 +42,7 @@ module weldclk_settle (
     ) divider (
         .clk     (in[2]),
         .load    (in[3]),
-        .ratio   (control[27:23]),
+        .ratio   (ratio),
         .div_out (div_out)
     );
 

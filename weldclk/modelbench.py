@@ -1,0 +1,641 @@
+# ----------------------------------------------------------------------------
+# modelbench.py  model parameters at one corner, then the model's figures
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from weldclk import measure, model, ringbench
+from weldclk.decks import ROOT, BenchError, Codes, Environment, free_run
+from weldclk.model import CODE_MAX, F_REF, RATIOS, T_REF, Loop, ModelError, Parameters
+from weldclk.phasestep import phase_step
+
+try:
+    from weldclk import noise
+except ImportError:
+    noise = None
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+FINE_CODES        = (64, 192, 320, 448)
+TEMPERATURES      = (-40.0, 27.0, 125.0)
+SUPPLY_STEP       = 0.05
+AIM_TOLERANCE     = 1e-3
+PULSE_WIDTHS      = range(4)
+SLOW_CORNER       = {"process": "ss", "res": "high", "cap": "high", "vdd": 1.71}
+SLOW_TEMPERATURES = (-40.0, 125.0)
+BIAS_MARGIN       = 2.0
+BIAS_SETTLED      = 0.02
+BIAS_RUN          = 20e-6
+
+RIPPLE_PP         = 10e-3
+RIPPLE_HZ         = 1e6
+DISTURBANCE_CODES = 16.0
+RIPPLE_CODES      = 2.55
+JITTER_LOW        = 10e3
+JITTER_HIGH       = 25e6
+
+LOCK_SEEDS        = 16
+COLD_STARTS       = 64
+COLD_LIMIT        = 1000000
+COLD_HOLD         = 2048
+LONG_CYCLES       = 500000
+WANDER_CYCLES     = 1 << 15
+SEED              = 1
+
+# ----------------------------------------------------------------------------
+# Figures of the model
+# ----------------------------------------------------------------------------
+
+def integrated_rms(series, sample_rate, low, high):
+    """Rms of a uniformly sampled series inside low to high, from its spectrum."""
+    values = np.asarray(series, dtype=float)
+    if values.size < 16 or not np.all(np.isfinite(values)):
+        raise ModelError("the series is too short or not finite")
+    values = values - values.mean()
+    spectrum = np.fft.rfft(values)
+    frequencies = np.fft.rfftfreq(values.size, 1 / sample_rate)
+    power = 2 * np.abs(spectrum) ** 2 / values.size ** 2
+    if values.size % 2 == 0:
+        power[-1] /= 2
+    inside = (frequencies >= low) & (frequencies <= high)
+    return float(math.sqrt(power[inside].sum()))
+
+
+def edge_errors(trace, beta, ratio):
+    """Least and greatest error of the output edges in each period, s (positive is early)."""
+    error = np.asarray(trace.error)
+    drift = np.asarray(trace.drift)
+    corrected = (1 - beta) * error
+    reach = drift * (ratio - 1) / ratio
+    return corrected + np.minimum(reach, 0), corrected + np.maximum(reach, 0), corrected + reach / 2
+
+
+def preset(params, ratio):
+    return params.table.nearest(ratio * F_REF / 1e6)
+
+
+def locked_loop(params, ratio, seed, record=True, limit=5000):
+    """A loop started from preset codes and run to lock."""
+    quick = dataclasses.replace(params, bias_wait_cycles=1)
+    loop = Loop(quick, seed, ratio, preset=preset(params, ratio), record=record)
+    if loop.run_until_lock(limit) is None:
+        raise ModelError(f"no lock from preset codes at N = {ratio}")
+    return loop
+
+
+class LostLock(ModelError):
+    """The loop lost lock and restarted its cold start during a measurement."""
+
+
+def still_tracking(loop, what):
+    if loop.logic.state != model.TRACK or loop.logic.restarts:
+        raise LostLock(f"{what}: the loop lost lock and restarted its cold start")
+
+
+def lock_time(params, ratio, seeds):
+    """Longest time from the start request with preset codes to lock, s."""
+    worst = 0
+    for seed in seeds:
+        loop = Loop(params, seed, ratio, preset=preset(params, ratio))
+        cycles = loop.run_until_lock(params.bias_wait_cycles + 20000)
+        if cycles is None:
+            return math.inf
+        worst = max(worst, cycles)
+    return worst * T_REF
+
+
+def code_response(params, ratio, amplitude, frequency, seed=SEED):
+    """Code swing over the swing of a sinusoidal frequency disturbance, both in codes."""
+    loop = locked_loop(params, ratio, seed)
+    logic = loop.logic
+    lsb = params.table.code_step(logic.trim, logic.band, logic.code)
+    for _ in range(200):
+        loop.step()
+    periods = max(4, math.ceil(2000 * frequency * T_REF))
+    cycles = round(periods / (frequency * T_REF))
+    settle = round(1 / (frequency * T_REF))
+    codes = []
+    for k in range(settle + cycles):
+        phase = 2 * math.pi * frequency * k * T_REF
+        loop.step(push=amplitude * lsb * math.sin(phase))
+        if k >= settle:
+            codes.append(logic.code + 512 * logic.band)
+    still_tracking(loop, f"code response at {frequency / 1e3:.0f} kHz")
+    k = np.arange(settle, settle + cycles)
+    phase = 2 * math.pi * frequency * k * T_REF
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    fit, *_ = np.linalg.lstsq(basis, np.array(codes, dtype=float), rcond=None)
+    return math.hypot(fit[0], fit[1]) / amplitude
+
+
+def tracking_bandwidth(params, ratio, amplitude, low=10e3, high=20e6, steps=14):
+    """Disturbance frequency at which the code follows 1/sqrt(2) of it (Hz), and those that broke lock.
+
+    A disturbance that breaks lock is one that the code does not follow.
+    """
+    target = 1 / math.sqrt(2)
+    lost = []
+
+    def follows(frequency):
+        try:
+            return code_response(params, ratio, amplitude, frequency) >= target
+        except LostLock:
+            lost.append(frequency)
+            return False
+
+    if not follows(low):
+        raise ModelError(f"the code does not follow a {amplitude} code disturbance even at {low / 1e3:.0f} kHz")
+    if follows(high):
+        return high, lost
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if follows(middle):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high), lost
+
+
+def supply_jitter(params, ratio, ripple_pp, ripple_hz, periods=10, seed=SEED):
+    """Peak-to-peak error of the output edges under supply ripple, s."""
+    quiet = dataclasses.replace(params, ring_jitter=0.0)
+    loop = locked_loop(quiet, ratio, seed)
+    settle = round(3 / (ripple_hz * T_REF))
+    cycles = round(periods / (ripple_hz * T_REF))
+    for k in range(settle + cycles):
+        loop.step(supply=ripple_pp / 2 * math.sin(2 * math.pi * ripple_hz * k * T_REF))
+    still_tracking(loop, "supply ripple")
+    trace = loop.trace
+    start = len(trace.error) - cycles
+    least, greatest, _ = edge_errors(trace, loop.plant.beta, ratio)
+    return float(greatest[start:].max() - least[start:].min())
+
+
+def wander(params, ratio, cycles=WANDER_CYCLES, seed=SEED):
+    """Rms of the FTL's own wander of the output edges, 10 kHz to 25 MHz, noiseless, s."""
+    quiet = dataclasses.replace(params, ring_jitter=0.0)
+    loop = locked_loop(quiet, ratio, seed)
+    for _ in range(512):
+        loop.step()
+    start = len(loop.trace.error)
+    for _ in range(cycles):
+        loop.step()
+    still_tracking(loop, "wander")
+    _, _, mean = edge_errors(loop.trace, loop.plant.beta, ratio)
+    return integrated_rms(mean[start:], F_REF, JITTER_LOW, JITTER_HIGH)
+
+
+def cold_starts(params, ratios, count, seed=SEED):
+    """Failed cold starts, the longest time to lock (s) and the highest search frequency over N fref."""
+    failures, longest, highest = [], 0, 0.0
+    for ratio in ratios:
+        for index in range(count):
+            loop = Loop(params, seed * 100003 + ratio * 1009 + index, ratio)
+            cycles = loop.run_until_lock(COLD_LIMIT)
+            highest = max(highest, loop.highest)
+            if cycles is None:
+                failures.append((ratio, index, model.STATE_NAMES[loop.logic.state]))
+                continue
+            for _ in range(COLD_HOLD):
+                loop.step()
+                if not loop.logic.lock:
+                    break
+            if not loop.logic.lock or loop.logic.lol:
+                failures.append((ratio, index, "lost"))
+                continue
+            longest = max(longest, cycles)
+    return failures, longest * T_REF, highest
+
+
+def long_run(params, ratio, cycles, start_temp, end_temp, seed=SEED, hold=False):
+    """Losses of lock while the temperature ramps, with the ripple on; also the band hops."""
+    loop = Loop(dataclasses.replace(params, hold=hold), seed, ratio)
+    loop.plant.temperature = start_temp
+    if loop.run_until_lock(COLD_LIMIT) is None:
+        return 1, 0
+    logic = loop.logic
+    unlocks, hops = 0, 0
+    start = loop.cycles
+    while loop.cycles - start < cycles:
+        k = loop.cycles - start
+        was_locked, restarts, band = logic.lock, logic.restarts, logic.band
+        loop.step(supply=RIPPLE_PP / 2 * math.sin(2 * math.pi * RIPPLE_HZ * k * T_REF),
+                  temperature=start_temp + (end_temp - start_temp) * k / cycles)
+        if (was_locked and not logic.lock) or (not was_locked and logic.restarts > restarts):
+            unlocks += 1
+        if logic.state == model.TRACK and logic.band != band:
+            hops += 1
+    return unlocks, hops
+
+
+# ----------------------------------------------------------------------------
+# Headers for other temperatures, supplies and the slow corner
+# ----------------------------------------------------------------------------
+
+def header_variant(text, temp=None, vdd=None, process=None, res=None, cap=None):
+    """The corner header with its temperature, supply or process replaced; every replacement must hit."""
+    rules = []
+    if temp is not None:
+        rules.append((r"(?m)^\.temp\s+\S+", f".temp {temp:g}"))
+    if vdd is not None:
+        rules.append((r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:.4f}"))
+    if process is not None:
+        rules.append((r"parameters_fet_\w+\.spice", f"parameters_fet_{process}.spice"))
+        rules.append((r"corners/\w+\.spice", f"corners/{process}.spice"))
+        rules.append((r"corners/\w+/specialized_cells", f"corners/{process}/specialized_cells"))
+    if res is not None:
+        rules.append((r"parameters_res_\w+\.spice", f"parameters_res_{res}.spice"))
+    if cap is not None:
+        rules.append((r"parameters_cap_\w+\.spice", f"parameters_cap_{cap}.spice"))
+    if res is not None or cap is not None:
+        rules.append((r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice",
+                      lambda match: f"rescap/res_{res}__cap_{cap}{match[1] or ''}.spice"))
+    for pattern, replacement in rules:
+        text, hits = re.subn(pattern, replacement, text)
+        if not hits:
+            raise BenchError(f"the corner header has no line for {pattern!r}")
+    return text
+
+
+def write_header(folder, name, text):
+    path = Path(folder) / f"{name}_header.spice"
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def ring_table(bench):
+    """Trim centres, band ends at the reference trim and codes in between at band 4."""
+    centres = {trim: bench.frequency_mhz(trim, model.CENTRE_BAND, model.CENTRE_CODE) for trim in model.TRIMS}
+    reference = ringbench.choose_trim(centres)
+    lowest, highest = bench.band_table(reference)
+    fine = {0: lowest[model.CENTRE_BAND], CODE_MAX: highest[model.CENTRE_BAND],
+            model.CENTRE_CODE: centres[reference]}
+    for code in FINE_CODES:
+        fine[code] = bench.frequency_mhz(reference, model.CENTRE_BAND, code)
+    return model.RingTable(centres, reference, lowest, highest, fine)
+
+
+def setting_for(bench, table, target_mhz):
+    """Codes nearest the target: the table's guess, then one secant step on the transistor ring."""
+    trim, band, code = table.nearest(target_mhz)
+    measured = bench.frequency_mhz(trim, band, code)
+    slope = table.mhz(trim, band, min(code + 8, CODE_MAX)) - table.mhz(trim, band, max(code - 8, 0))
+    slope /= min(code + 8, CODE_MAX) - max(code - 8, 0)
+    better = int(min(CODE_MAX, max(0, round(code + (target_mhz - measured) / slope))))
+    if better != code:
+        bench.frequency_mhz(trim, band, better)
+    return trim, band, better
+
+
+def loop_codes(env, table, target_mhz, tries=6):
+    """Codes that run the ring of the loop's decks at the target, found from its free runs.
+
+    The loop's decks load the ring with the pulse generator's switches and the core's
+    wiring, so the same codes run a few percent away from the ring bench's frequency.
+    The table gives the first guesses, and a secant on the free runs the last.
+    """
+    setting = table.nearest(target_mhz)
+    points = []
+    for attempt in range(tries):
+        measured = free_run(env, f"aim_{attempt}", Codes(*setting))[0] / 1e6
+        if abs(measured / target_mhz - 1) < AIM_TOLERANCE:
+            return setting, measured
+        points.append((setting, measured))
+        trim, band, code = setting
+        wanted = table.mhz(*setting) * target_mhz / measured
+        same = [(codes[2], value) for codes, value in points if codes[:2] == (trim, band)]
+        if len(same) >= 2 and same[-1][0] != same[-2][0] and same[-1][1] != same[-2][1]:
+            (code_a, value_a), (code_b, value_b) = same[-2:]
+            code = round(code_b + (target_mhz - value_b) * (code_b - code_a) / (value_b - value_a))
+        else:
+            code = min(range(CODE_MAX + 1), key=lambda trial: abs(table.mhz(trim, band, trial) - wanted))
+            if not table.mhz(trim, band, 0) <= wanted <= table.mhz(trim, band, CODE_MAX):
+                code = -1
+        setting = (trim, band, code) if 0 <= code <= CODE_MAX else table.nearest(wanted)
+    raise BenchError(f"the loop's ring runs at {measured:.2f} MHz, not within {AIM_TOLERANCE:.2%} of "
+                     f"{target_mhz:.0f} MHz, after {tries} free runs")
+
+
+def detector_offset(env, kit_cells):
+    """Timing offset of the transistor detector, s, by the detector bench's bisection."""
+    deck = (ROOT / "benches/detector.sp").read_text().splitlines()
+    lines = [deck[0], f".include {env.header}", f".include {env.netlist}", f".include {kit_cells}"] + deck[1:]
+    folder = env.folder / "detector"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"detector run failed, exit {done.returncode}")
+    try:
+        return ringbench.read_measure(log, "offset_ps") * 1e-12
+    except ValueError as error:
+        raise BenchError(f"detector run: {error}") from None
+
+
+BIAS_LOADS = """
+vring    ring_d  ring   0
+vdac     dac     dac_d  0
+vpulse   pulse   pulse_d  0
+xlring   ring_h  ring_d  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
+xlring_c ring_d  ring_d  ring_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xldac    dac_d   dac_d   dac_s   0    sky130_fd_pr__nfet_01v8  w=8  l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58  m=64  mult=64
+xldac_u  dac_s   dac_d   0       0    sky130_fd_pr__nfet_01v8  w=1  l=16  ad=0.29  as=0.29  pd=2.58   ps=2.58   m=64  mult=64
+xlpulse  pulse_d pulse_d 0       0    sky130_fd_pr__nfet_01v8  w=2  l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
+"""
+
+
+def bias_start(env, header, kit_cells, name, trim):
+    """Time from bias enable to the ring current within 2 % of its operating point, s."""
+    bits = [(trim >> i) & 1 for i in range(3)]
+    lines = [f"* weldclk bias start-up after enable, {name}",
+             f".include {header}", f".include {env.netlist}", f".include {kit_cells}",
+             "Vsupply  vdd     0  {vdd}",
+             "Ven      en_src  0  dc {vdd}  pwl(0 0 100n 0 100.1n {vdd})"]
+    lines += [f"Vt{i}  t{i}_src  0  {'{vdd}' if bit else '0'}" for i, bit in enumerate(bits)]
+    lines += ["Xbuf_en  en_src  0 0 vdd vdd  en  sky130_fd_sc_hd__buf_2"]
+    lines += [f"Xbuf_t{i}  t{i}_src  0 0 vdd vdd  t{i}  sky130_fd_sc_hd__buf_2" for i in range(3)]
+    # Gear, because trap rings point to point on the header's branch current here.
+    lines += ["Xdut  vdd 0 en t0 t1 t2  ring dac pulse  weldclk_bias", BIAS_LOADS,
+              ".options method=gear",
+              f".tran 2n {BIAS_RUN:.4e} 0 10n",
+              ".control", "op", "let final_ua = i(vring) * 1e6", "echo \"final_ua = $&final_ua\"",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
+              "wrdata wave.txt i(vring)", ".endc", ".end"]
+    folder = env.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or not (folder / "wave.txt").is_file():
+        raise BenchError(f"bias run {name} failed")
+    try:
+        final = abs(ringbench.read_measure(log, "final_ua")) * 1e-6
+    except ValueError as error:
+        raise BenchError(f"bias run {name}: {error}") from None
+    times, waves = measure.read_wrdata(folder / "wave.txt", ["i(vring)"])
+    return settle_time(times, np.abs(waves["i(vring)"]), 100.1e-9, final)
+
+
+def settle_time(times, values, start, final, tolerance=BIAS_SETTLED):
+    """Time after start at which values last leave tolerance of the final value."""
+    times, values = np.asarray(times), np.asarray(values)
+    if not final > 0:
+        raise BenchError("the bias has no operating current")
+    outside = np.flatnonzero(np.abs(values - final) > tolerance * final)
+    if outside.size and outside[-1] == values.size - 1:
+        raise BenchError("the bias current had not settled by the end of its run")
+    if not outside.size:
+        return 0.0
+    return float(times[outside[-1] + 1] - start)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+class Figures(dict):
+    """Printed figures by name, and the runs that could not give theirs."""
+
+    def __init__(self):
+        super().__init__()
+        self.problems = []
+
+    def show(self, name, value, digits, about=""):
+        self[name] = float(value)
+        print(f"{name} = {value:.{digits}f}" + (f"   {about}" if about else ""), flush=True)
+
+
+def measure_parameters(env, figures):
+    """Every block figure the model needs, run at this corner."""
+    folder = env.folder
+    header_text = env.header.read_text()
+    bench = ringbench.Bench(folder / "ring", env.header, env.netlist)
+    table = ring_table(bench)
+    figures.show("table_reference_trim", table.reference_trim, 0, "ring bench, trim centred nearest 566 MHz")
+    for trim in model.TRIMS:
+        figures.show(f"trim_{trim}_centre_mhz", bench.frequency_mhz(trim, 4, 126), 2, "ring bench, band 4, code 126")
+    for band in model.BANDS:
+        figures.show(f"band_{band}_code_0_mhz", bench.frequency_mhz(table.reference_trim, band, 0), 2, "ring bench")
+        figures.show(f"band_{band}_code_{CODE_MAX}_mhz", bench.frequency_mhz(table.reference_trim, band, CODE_MAX), 2,
+                     "ring bench")
+    for code in (model.CENTRE_CODE,) + FINE_CODES:
+        figures.show(f"band_4_code_{code}_mhz", bench.frequency_mhz(table.reference_trim, 4, code), 2, "ring bench")
+
+    # supply pushing at 800 MHz
+    fast = setting_for(bench, table, 800.0)
+    nominal = bench.frequency_mhz(*fast)
+    swing = {}
+    for sign in (-1, 1):
+        vdd = env.vdd * (1 + sign * SUPPLY_STEP)
+        header = write_header(folder, f"vdd_{vdd:.3f}", header_variant(header_text, vdd=vdd))
+        swing[sign] = ringbench.Bench(folder / f"ring_vdd_{vdd:.3f}", header, env.netlist).frequency_mhz(*fast)
+    kpush = (swing[1] - swing[-1]) / (2 * SUPPLY_STEP * env.vdd)
+    figures.show("kpush_setting_mhz", nominal, 2, f"ring bench, trim {fast[0]} band {fast[1]} code {fast[2]}")
+    figures.show("kpush_mhz_per_v", kpush, 1, f"ring bench at {nominal:.0f} MHz, supply {100 * SUPPLY_STEP:.0f} % "
+                 "either way")
+    figures.show("kpush_per_volt", kpush / nominal, 5, "relative, 1/V")
+
+    # temperature slope at the reference trim
+    figures.show("table_temp_c", float(os.environ["SIGNOFF_TEMP"]), 1)
+    centre = bench.frequency_mhz(table.reference_trim, 4, 126)
+    for temp in TEMPERATURES:
+        if abs(temp - figures["table_temp_c"]) < 1:
+            continue
+        header = write_header(folder, f"temp_{temp:g}", header_variant(header_text, temp=temp))
+        other = ringbench.Bench(folder / f"ring_temp_{temp:g}", header, env.netlist)
+        label = f"{temp:g}".replace("-", "m")
+        figures.show(f"temp_factor_at_{label}_c", other.frequency_mhz(table.reference_trim, 4, 126) / centre, 5,
+                     f"ring bench, frequency at {temp:g} C over the corner's")
+    slope = [(figures[name] - 1) / (float(name[15:-2].replace("m", "-")) - figures["table_temp_c"])
+             for name in figures if name.startswith("temp_factor_at_")]
+    figures.show("temp_slope_ppm_per_k", 1e6 * float(np.mean(slope)), 0, "ring bench, mean of the two temperatures")
+
+    # injection strength at every pulse width
+    # A pw whose run fails is left out of the model, and the bench then exits
+    # with an error after its other figures, so the rows never pass on the rest.
+    aimed, measured = loop_codes(env, table, 800.0)
+    figures.show("phase_step_ring_mhz", measured, 2, f"loop deck's free-running ring, trim {aimed[0]} band "
+                 f"{aimed[1]} code {aimed[2]}")
+    for pw in PULSE_WIDTHS:
+        codes = Codes(aimed[0], aimed[1], aimed[2], 16, pw)
+        try:
+            beta, *_ = phase_step(env, codes)
+        except BenchError as error:
+            figures.problems.append(f"injection strength at pw {pw} not measured: {error}")
+            print(figures.problems[-1])
+            continue
+        figures.show(f"injection_beta_pw{pw}", beta, 3, "phase-step block bench, 100 ps reference step, N = 16")
+        figures.show("injection_beta", beta, 3, f"phase-step block bench, pw {pw}")
+
+    # detector offset
+    kit_cells = folder / "model_kit_cells.spice"
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / ringbench.KIT_CELLS
+    kit_cells.write_text(ringbench.kit_cell_text(env.netlist.read_text(),
+                                                 ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__dfxtp_1",
+                                                  "sky130_fd_sc_hd__buf_2"], library))
+    figures.show("detector_offset_ps", detector_offset(env, kit_cells) * 1e12, 2,
+                 "transistor detector, nominal devices, bisection of the detector bench")
+
+    # bias start-up at the slow corner, both temperature ends
+    starts = []
+    for temp in SLOW_TEMPERATURES:
+        slow = header_variant(header_text, temp=temp, **SLOW_CORNER)
+        header = write_header(folder, f"slow_{temp:g}", slow)
+        starts.append(bias_start(env, header, kit_cells, f"bias_slow_{temp:g}", 0))
+        figures.show(f"bias_start_ss_{temp:g}c_us".replace("-", "m"), starts[-1] * 1e6, 3,
+                     "bias from enable to 2 % of its ring current, ss 1.71 V, trim 0")
+    here = bias_start(env, env.header, kit_cells, "bias_corner", 0)
+    figures.show("bias_start_us", here * 1e6, 3, "bias from enable to 2 % of its ring current, this corner, trim 0")
+    wait = math.ceil(BIAS_MARGIN * max(starts) / T_REF)
+    figures.show("bias_wait_cycles", wait, 0, f"slowest bias start times {BIAS_MARGIN:g}, in reference cycles")
+
+    # ring noise, its white part as the model's jitter a period
+    figures.ring_noise = None
+    try:
+        if noise is None:
+            raise BenchError("no noise module")
+        ring = noise.ring_noise(env, Codes(*aimed))
+        figures.show("ring_free_dbc_1mhz", ring.free_running_dbc(1e6), 1,
+                     f"estimate, ISF and .noise, free-running at {ring.frequency / 1e6:.0f} MHz")
+        white = 10 * math.log10(ring.white / 1e12)
+        figures.show("ring_jitter_ps", model.period_jitter(white, 1e6, ring.frequency, T_REF) * 1e12, 3,
+                     "estimate, white part of the free-running ring over one reference period")
+        figures.ring_noise = ring
+    except (BenchError, ValueError, RuntimeError) as error:
+        # The noise rows then go unmeasured, and the long runs take the plan's budget.
+        print(f"ring noise not measured: {error}; the model's ring jitter is the plan's -95 dBc/Hz budget")
+        figures["ring_jitter_ps"] = model.period_jitter(model.PLAN_RING_DBC_1MHZ, 1e6, 800e6, T_REF) * 1e12
+    return fast
+
+
+def run_model(params, figures):
+    started = time.process_time()
+    sections = (lock_figures, bandwidth_figures, ripple_figures, cold_start_figures, long_run_figures,
+                wander_figures)
+    for section in sections:
+        try:
+            section(params, figures)
+        except ModelError as error:
+            figures.problems.append(f"{section.__name__} not measured: {error}")
+            print(figures.problems[-1])
+    figures.show("model_cpu_s", time.process_time() - started, 1)
+
+
+def lock_figures(params, figures):
+    worst = max(lock_time(params, ratio, range(LOCK_SEEDS)) for ratio in RATIOS)
+    figures.show("lock_time_us", worst * 1e6, 3, f"model, preset codes, {LOCK_SEEDS} phases at every N, "
+                 f"bias wait {params.bias_wait_cycles} cycles")
+
+
+def bandwidth_figures(params, figures):
+    runs = (("ftl_bandwidth_khz", params.track_shift, DISTURBANCE_CODES),
+            ("ftl_bandwidth_shift0_khz", 0, DISTURBANCE_CODES),
+            ("ftl_bandwidth_ripple_khz", 3, RIPPLE_CODES))
+    for name, shift, amplitude in runs:
+        value, lost = tracking_bandwidth(dataclasses.replace(params, track_shift=shift), 16, amplitude)
+        figures.show(name, value / 1e3, 1, f"model, {amplitude:g}-code disturbance, track_shift {shift}")
+        if lost:
+            print(f"{name}: lock lost under the disturbance at " +
+                  ", ".join(f"{frequency / 1e3:.0f}" for frequency in sorted(lost)) + " kHz")
+
+
+def ripple_figures(params, figures):
+    by_shift = {shift: supply_jitter(dataclasses.replace(params, track_shift=shift), 16, RIPPLE_PP, RIPPLE_HZ)
+                for shift in range(4)}
+    for shift, value in by_shift.items():
+        figures.show(f"supply_jitter_shift{shift}_pp_ps", value * 1e12, 1, "model, 10 mV pp at 1 MHz, 800 MHz")
+    figures.show("supply_jitter_pp_ps", max(by_shift.values()) * 1e12, 1,
+                 "model, 10 mV pp at 1 MHz, 800 MHz, worst track_shift")
+
+
+def cold_start_figures(params, figures):
+    failures, longest, highest = cold_starts(params, RATIOS, COLD_STARTS)
+    for ratio, index, state in failures[:10]:
+        print(f"cold start N {ratio} run {index} failed in {state}")
+    figures.show("cold_start_failures", len(failures), 0, f"model, {COLD_STARTS} starts at every N 8 to 16")
+    figures.show("cold_start_us", longest * 1e6, 1, "model, longest cold start to lock")
+    figures.show("search_highest_over_target", highest, 3, "model, highest search frequency over N fref")
+
+
+def long_run_figures(params, figures):
+    unlocks = 0
+    for ratio, start, end, hold in ((16, -40, 125, False), (16, 125, -40, False), (8, -40, 125, False),
+                                    (8, 125, -40, False), (16, -40, 125, True)):
+        lost, hops = long_run(params, ratio, LONG_CYCLES, start, end, hold=hold)
+        mode = "hold" if hold else "tracking"
+        print(f"long run N {ratio} {start} to {end} C {mode}: {lost} losses of lock, {hops} band hops")
+        unlocks += lost
+    figures.show("long_run_unlocks", unlocks, 0, "model, 10 ms ramps -40 to 125 C both ways, N 8 and 16, ripple on")
+
+
+def wander_figures(params, figures):
+    figures.show("ftl_wander_rms_ps", wander(params, 16) * 1e12, 3,
+                 f"model, noiseless, 10 kHz to 25 MHz, 800 MHz, pw {params.pw}, track_shift {params.track_shift}")
+    for pw in sorted(params.beta):
+        figures.show(f"ftl_wander_pw{pw}_rms_ps", wander(dataclasses.replace(params, pw=pw), 16) * 1e12, 3,
+                     f"model, as above at pw {pw}")
+    figures.show("ftl_wander_shift3_rms_ps", wander(dataclasses.replace(params, track_shift=3), 16) * 1e12, 3,
+                 f"model, as above at pw {params.pw}, track_shift 3")
+
+
+def noise_figures(params, figures):
+    ring = figures.ring_noise
+    if ring is None or "ftl_wander_rms_ps" not in figures:
+        print("jitter_rms_ps and phase_noise_1mhz_dbc not given: no ring noise")
+        return
+    offsets = np.logspace(math.log10(JITTER_LOW), math.log10(JITTER_HIGH), 400)
+    beta = params.beta[params.pw]
+    sources = noise.locked_dbc(ring, beta, F_REF, 16, offsets)
+    total = 0.0
+    for name, dbc in sources.items():
+        value = noise.integrated_jitter_ps(offsets, dbc, 16 * F_REF, low=JITTER_LOW, high=JITTER_HIGH)
+        figures.show(f"jitter_{name}_ps", value, 3, "estimate, 10 kHz to 25 MHz at 800 MHz")
+        total += value ** 2
+    total += figures["ftl_wander_rms_ps"] ** 2
+    figures.show("jitter_rms_ps", math.sqrt(total), 3, "estimate, ring, reference and FTL wander, 800 MHz")
+    at_1mhz = sum(10 ** (np.interp(6.0, np.log10(offsets), dbc) / 10) for dbc in sources.values())
+    figures.show("phase_noise_1mhz_dbc", 10 * math.log10(at_1mhz), 2, "estimate, locked, 800 MHz")
+
+
+def main():
+    env = Environment.from_signoff()
+    figures = Figures()
+    measure_parameters(env, figures)
+    measured = [pw for pw in PULSE_WIDTHS if f"injection_beta_pw{pw}" in figures]
+    if not measured:
+        raise BenchError("; ".join(figures.problems))
+    weakest = min(measured, key=lambda pw: figures[f"injection_beta_pw{pw}"])
+    params = Parameters.from_figures(figures, pw=weakest, bias_wait_cycles=int(figures["bias_wait_cycles"]))
+    figures.show("model_pw", weakest, 0, "pulse width with the weakest injection, used by the model")
+    run_model(params, figures)
+    noise_figures(params, figures)
+    if figures.problems:
+        raise BenchError("; ".join(figures.problems))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ModelError, RuntimeError, ValueError, OSError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
