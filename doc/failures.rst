@@ -81,6 +81,27 @@ With four clkbuf_16 cells as the output load, one ring run took 27 s and a corne
 settling and 8 measured cycles. The loop bench keeps the real cells where clk_out is
 measured.
 
+2.5 Header out of saturation at ss
+----------------------------------
+
+At ss, 125 C, band 7, the header's output device XMOR2 sits 166 mV inside triode at
+1.71 V and 223 mV at 1.62 V, so the ring's frequency follows its supply at 291 MHz/V
+against the budget of 200 MHz/V. The stacked header (l = 2 under l = 0.5, gates on
+ib_ring) needs more voltage than is left above the rail at the top band and trim. This is
+open: the ring bench prints the margin and the rows supply_pushing_ring and
+header_headroom are listed. A lower overdrive (wider output devices) or more headroom is
+needed.
+
+2.6 Bias noise in the ring's current
+------------------------------------
+
+The noise budget's first run gave a free-running phase noise of about -76 dBc/Hz at
+1 MHz at tt, against -104 dBc/Hz from the ring's own nodes. The .noise contributions put
+the bias core's devices first, and their noise reaches the ring's header through the sink
+(x7) and the header mirror (x9) with no filter. This is open: a filter on the bias line or
+the header gates well below 10 kHz, or less mirror gain, is needed before the jitter row
+can be met.
+
 3 Bias and DAC
 ==============
 
@@ -117,6 +138,56 @@ come from one unit split eight ways by common-gate devices.
 The split unit's drain sat at 0.17 to 0.22 V and gave 3 to 6 % less current than the fine
 units. Cascodes of w = 8, l = 1 on every unit and on the input now hold every drain near
 0.25 V.
+
+3.6 Fine units strong against the split unit
+--------------------------------------------
+
+The fine units were steered straight onto the output and dump nodes at about 0.57 V,
+while the split unit's drain sat at 0.18 V, so the fine units ran 3.5 % strong and every
+carry was 1.29 mean steps with nominal devices. Every unit drain now sits below a cascode
+at the split devices' current density, and all drains agree within 5 mV at tt, ss and ff.
+
+3.7 Gaps in the 9-bit code under mismatch
+-----------------------------------------
+
+One w = 1, l = 16 device a unit mismatched by 1.2 to 1.6 %, and 20 samples at trim 4 gave
+9-bit steps from -0.17 to 2.91 mean steps. Each unit is now four such devices in series,
+and 20 samples at trims 0 and 7 give steps from 0.33 to 1.66 mean steps.
+
+3.8 Carry charge from the cascoded units
+----------------------------------------
+
+With a w = 3 cascode on each unit the code-change charge rose from 2.62 to 3.61 fC at tt,
+because a unit that joins the output carries its node across the step between output and
+dump, and the output switches draw channel charge as they turn on. Shared cascode drains,
+dummies on the output switches, a smaller dump device and a 4-unit bleed bring it to 2.20,
+3.07 and 1.89 fC at tt, ss and ff.
+
+3.9 Slow idac start with the matched DAC
+----------------------------------------
+
+The matched DAC puts about 8,700 um2 of gate on ib_dac, four times the old load. From a
+20 ns supply ramp, idac comes within 5 % of its final value only after 5.8 to 9.4 us at
+tt, ss and ff and at -40 and 125 C (bias bench), against the logic's bias wait of 10 us
+and a lock time of 10 us. The line's capacitance grows from about 13 pF at low voltage to
+about 55 pF near its final value, and its tail time constant is about 1 us. This is open.
+
+3.10 Start-up boost with a drifting cut-off
+-------------------------------------------
+
+A boost that compared sense devices on ib_dac with a divided copy of the trimmed source
+was tried and removed. Sense units built like the DAC's lagged their gate by about 0.3 us
+and the line overshot, and short-channel sense devices drifted 12 to 15 % against the DAC
+diode between -40 and 125 C, so no divider held the cut-off between 0.90 and 0.98 of the
+final current at both ends. A boost needs a sense that tracks the DAC diode over
+temperature, or a cut-off timed by the bias itself.
+
+3.11 Trapezoidal ringing in the bias bench
+------------------------------------------
+
+At ff and -40 C the ammeter currents of the bias bench rang at two time steps (+-5 %,
+20 ns period), so ib_dac and ib_pulse looked unsettled to the end of the run. The bias
+bench now integrates with Gear.
 
 4 Pulse generator and detector
 ==============================
@@ -169,6 +240,25 @@ output stage (452 ps after the pulse centre at tt, pw = 01, against 453 ps).
 The replica flop with D high pulled its output low on the first clock edge and never
 raised it again. A small PMOS restores it while the replica's input is low.
 
+4.8 Injection strength set by the wrong supply
+----------------------------------------------
+
+With the first switch, beta at 800 MHz and pw 1 was 0.72 at ff and far higher at ss than
+at tt, because the NMOS switch's gate drive is set by vdd while the ring swings to its
+starved rail. The switch is now led by a 4 um low-Vt PMOS with its own well on the rail,
+and the NMOS is long and weak (l = 2 um), so beta follows the rail (0.56 at tt, pw 1,
+phase-step bench). ss still reads about 0.45 to 0.50 with PMOS widths of 3.5 to 4.5 um.
+
+4.9 det_clk skew at N = 8
+-------------------------
+
+The injection null lies about 0.14 of a ring period after the pulse centre (168 ps at
+800 MHz and 364 ps at 400 MHz), while det_clk's replica has one fixed full-swing delay
+fitted at 800 MHz. At N = 8 det_clk therefore comes 183 ps (tt) and 214 ps (ff) before the
+divider's edge of a ring at the null, against a budget of 10 ps. This is open: the replica
+must follow the ring's starved edge on the ring's own rail, or carry a trim set at
+calibration.
+
 5 Divider and buffer
 ====================
 
@@ -193,6 +283,45 @@ slower pull-ups. The pull-ups in stages 1 and 3 were enlarged and stage 2 shrunk
 The toggle multiplexers first passed a flop's inner node, which floats while the clock is
 low, so charge sharing could flip a bit, and bit 0 was fed q0 instead of its complement.
 The multiplexers now switch on driven flop outputs.
+
+5.4 Buffer duty high on the ring's swing
+----------------------------------------
+
+Driven by the real ring, which swings from 0 to about 1.2 to 1.4 V, the buffer read 60.0 %
+at ss in band 7, because each input inverter switched at its own threshold. Equal input
+devices and a cross-coupled pair four times stronger centre it, and a 9 um output PMOS
+keeps the fast cold case at 46 %. The duty is now 49.0 to 52.9 % at tt, ss and ff and at
+-40 and 125 C, at band 0 code 0 and band 7 code 511.
+
+5.5 Tap sampler kept its last decision
+--------------------------------------
+
+The first tap sampler was precharged only during part of the pulse, through 0.5 um
+devices. At ss its outputs reached only 0.8 V, so its latch started tilted towards the old
+tap, and a tapp crossing 150 ps after the pulse end was counted on tapn. The sample now
+falls three gates after load rises, and the precharge devices are 1 um wide.
+
+5.6 Tap decision too slow under its load
+----------------------------------------
+
+With the latch and the clock gate on its outputs (about 13 fF), the sampler needed about
+90 ps of stable input, and the old tap's enable fell close to that tap's next rise at
+800 MHz. Only small skewed inverters now load the sampler, and each side's decision ends the
+other tap's enable directly, 115 ps after the sample at tt.
+
+5.7 Extra clock edge at a change of tap
+---------------------------------------
+
+A plain multiplexer on the taps gave an extra clock edge when the selection changed while
+the new tap was high. Each tap's enable now rises only while that tap is low.
+
+5.8 Divider bench load pulses at 9 V
+------------------------------------
+
+The bench built its load waveform from vector(n), which holds 0 to n - 1 in ngspice, so
+the first pulse swung to 9 V and no reload happened, while the speed search still passed
+because a free-running count gives evenly spaced edges. The waveform now starts from
+0 * vector(n).
 
 6 Loop bench
 ============
@@ -240,6 +369,66 @@ edge's error, so the detector's few picoseconds of offset stood for 50 to 100 ps
 natural-edge error, and in the settling run the code walked 25 codes without the
 detector changing state. The switch is now at the minimum width of 0.42 um.
 
+6.6 No operating point at ss with the ring held apart
+-----------------------------------------------------
+
+At ss (1.71 V, 125 C) the operating point with the ring's first stage held apart by .ic
+does not converge: gmin and source stepping fail, ngspice falls back to a transient
+operating point, and the first free run of the loop bench passes its 20-minute limit. A
+.nodeset start converges there but leaves the ring's start time uncertain (6.4). The loop
+bench now starts every transistor ring from a plain operating point with a current kick of
+200 uA for 200 ps into outp, and runs through at ss (547 MHz free-running at trim 4, band 4,
+code 126, first edge at 1.05 ns).
+
+6.7 Injection strength read from an unsettled start
+---------------------------------------------------
+
+The loop bench's fit read beta = 0.62 at tt from a 100 ps step taken after six cycles.
+Runs at the same codes with steps of 20, 50 and 200 ps and a longer run-in showed that the
+error before the step was still 14 ps from its settled value, and that the ratio of
+successive changes after the step gives beta of about 0.40 for small errors, 0.46 at 60 ps
+and 0.3 to 0.5 at 200 ps. The phase-step bench now centres the fine code in its own deck,
+steps by 25 ps and takes beta from the ratio of changes after the step, which needs no
+settled start.
+
+6.8 Whole transistor loop in a limit cycle
+------------------------------------------
+
+In the whole transistor loop at tt the code did not settle into a dither of a few codes.
+It follows a triangle between codes 210 and 216 with a period of 22 reference cycles
+(doc/loop_full.rst). A bang-bang model of the loop with beta of 0.40 and half-code steps
+gives that span and period only with about three reference cycles of delay between a code
+change and the ring's frequency, which the behavioural ring of the settling run lacks.
+This is open.
+
+6.9 Aim run started the ring late
+---------------------------------
+
+The run that finds where the ring's rising edges fall was made with inj_en low, which
+moves the first stage's operating point (p1 and n1 at 0.72 V against 0.14 V), so its ring
+started 1 ns later than in the run it aimed, and the N = 8 phase step held half a cycle
+off. The aim run now keeps inj_en as in the run it aims.
+
+6.10 Bias off at the co-simulation operating point
+--------------------------------------------------
+
+With the logic in the transistor run, the bridges gave 0 on every control bit at the
+operating point, so the bias took 100 to 150 ns to start and the kick met a dead ring. The
+preset word is now held, through inverters, from the operating point until inj_en rises.
+
+6.11 Behavioural ring fast away from band 4
+-------------------------------------------
+
+The behavioural ring's frequency was fitted at the preset band and then scaled by
+1.12^(band - 4) again, so at ss (band 6) the settling run showed 19 to 20 edges a period.
+The preset band is now the behavioural ring's reference band.
+
+6.12 Preset code on a rail
+--------------------------
+
+At N = 8 and ss the band estimate was one too high and the preset search ended at code 0,
+where the ring slipped. The search now moves one band when the code reaches a rail.
+
 7 Fine DAC in the loop
 ======================
 
@@ -253,12 +442,68 @@ idac, about 750 fC at tt. The units now run all the time and are steered between
 output and a dump node held at the output's own voltage, which leaves 2.6 fC at tt
 (dac_glitch bench).
 
-6.6 No operating point at ss with the ring held apart
------------------------------------------------------
+8 Logic and model
+=================
 
-At ss (1.71 V, 125 C) the operating point with the ring's first stage held apart by .ic
-does not converge: gmin and source stepping fail, ngspice falls back to a transient
-operating point, and the first free run of the loop bench passes its 20-minute limit. A
-.nodeset start converges there but leaves the ring's start time uncertain (6.4). This is
-open: the loop bench does not run through at ss, and the rows it feeds are listed in
-signoff/pending.
+8.1 Logic bench stepping on the wrong clock edge
+------------------------------------------------
+
+The first cocotb run never locked. Its clock rose at 10 ns, but the bench stepped the
+model at 41 ns, just after a falling edge, so div_out edges sat beside the logic's
+falling-edge sample and read as 0 or 2 a period. The bench now aligns to the first rising
+edge after reset.
+
+8.2 Hold state kept over a restart
+----------------------------------
+
+A loss of lock during the 64-code average of hold mode would have carried the old sum
+into the next park. It was found by reading the RTL, and both entries into tracking now
+clear the average.
+
+8.3 Self-check cases too weak to fail
+-------------------------------------
+
+The first band-hop case passed with a hop that did not restart the equal-decision count,
+and the first band-search case passed with a floor comparison, because its target was
+within one count. The hop case now needs lock to fall exactly 80 decisions after the hop,
+and the band-search target lies 3 % below band 3's code 256.
+
+8.4 Cold starts cut short in the model
+--------------------------------------
+
+With a limit of 60,000 cycles, the model's cold starts failed in the offset calibration,
+which takes 20 windows of 2048 or 4096 cycles a band pair, 3.3 to 6.6 ms in all. The limit
+is now 1,000,000 cycles.
+
+8.5 Bias start read with trap
+-----------------------------
+
+At ss and -40 C the bias start run's ring current alternated between 30.0 and 47.7 uA at
+every step, the trapezoidal rule ringing on the header branch, so no settling time could be
+found. The bias start run now uses Gear integration.
+
+8.6 Phase-step codes taken from another deck
+--------------------------------------------
+
+At tt, trim 7, band 4, code 169 ran at 800.0 MHz in the ring bench's deck but at 780.7 MHz in
+the loop's deck, and the ring slipped to 15 edges in some periods. The model bench now
+finds its codes with free runs of the loop's own deck and a secant.
+
+8.7 Hold mode parked across a band hop
+--------------------------------------
+
+The model of the logic at ss parked at code 82 in band 6 after codes near 0 in band 7,
+because the 64-code average spanned the hop. The next period had no div_out edge, and lock
+fell. At ff it parked at 51 after codes near 183. A band hop now restarts the 64-code
+mean in the RTL and the model, and the model's long run at the ss and ff figures went
+from 2 losses of lock each to none.
+
+8.8 Landing search above the divider's range
+--------------------------------------------
+
+The offset calibration's up landing search tries code 384 in the band above the one
+found, which the model runs at 1.273 N fref at tt, N = 16, above the 1.25 N fref that no
+search step may pass. The up search now tries code 256, then climbs in steps of 16 codes
+until a count passes the target and halves its step four times, and the highest trial
+over the tt, ss and ff tables fell to 1.214 N fref.
+
