@@ -31,7 +31,7 @@ says that the part is not built yet (then the finding also stands in signoff/pen
        retimed by the ring clock, and the divider counts the injected stage's edges.
      - Loop bench settling run, started with the divider 5 ring cycles off
        (``DIVIDER_SLIP``), must settle for ``locked = 1``. Divider bench prints
-       ``reload_ok``. Model cold starts from a random divider phase: not built yet.
+       ``reload_ok``. Model bench cold starts from a random divider and ring phase, 64 at every ratio (row cold_start).
    * - R2
      - Band step 1.095 and fine range 1.15 leave N = 16 at 796 MHz and 5.02 % overlap,
        2.0 % with equal units.
@@ -46,8 +46,7 @@ says that the part is not built yet (then the finding also stands in signoff/pen
      - serious
      - 3-bit sub-LSB extension of the DAC, a 9-bit code in the DAC and the logic.
      - DAC bench (``min_step_lsb`` and the largest 9-bit step); loop bench prints
-       ``code_dither_rms`` and ``code_span`` from the settling run. The model's wander
-       term is not built yet.
+       ``code_dither_rms`` and ``code_span`` from the settling run. The model bench prints the tracking loop's wander apart in its jitter estimate.
    * - R4
      - det_clk matched only the retiming flop, so the loop parked the ring half a pulse
        width from the null: spur -30 to -20 dBc.
@@ -68,7 +67,7 @@ says that the part is not built yet (then the finding also stands in signoff/pen
      - Acquisition by counting with the FTL off; tracking steps at most one 9-bit code a
        decision; bandwidth measured at a 16-code disturbance.
      - The step is at most one code in the logic (``track_shift``). Model row
-       tracking_bandwidth: not built yet.
+       tracking_bandwidth (model bench).
    * - R7
      - An absolute code reloaded at a band hop is off by the drift that caused the hop,
        so the ring slips and can hop straight back.
@@ -81,7 +80,7 @@ says that the part is not built yet (then the finding also stands in signoff/pen
      - The hold-mode budget left out 1 / beta.
      - minor
      - Budget carries e = d / beta.
-     - Hold mode is not built yet.
+     - Hold mode is built (logic self-check); no loop run in hold mode yet.
    * - m2
      - The goal added the detector's mean offset twice.
      - minor
@@ -91,17 +90,17 @@ says that the part is not built yet (then the finding also stands in signoff/pen
      - A floor comparison in the band search leaves the top 2 % of each band out of reach.
      - minor
      - Compare each count with the target times the square root of one band step.
-     - Band search not built yet.
+     - Logic self-check case with a target 3 % below band 3's code 256.
    * - m4
      - A 128-cycle count resolves 0.78 %, so injection starts with about 400 ps of error.
      - minor
      - 256-cycle counts for the last two code steps.
-     - Code search not built yet.
+     - Logic self-check: windows of 137 and 265 cycles.
    * - m5
      - A first trim trial could run the ring at 1.12 GHz, above the divider's row.
      - minor
      - Trim search upward from trim 0; no step above 1.25 N fref.
-     - Divider row divider_speed; trim search not built yet.
+     - Divider row divider_speed; logic self-check of every search trial and row search_ceiling (logic bench).
    * - m6
      - clk_out runs ungated through calibration and loss of lock.
      - minor
@@ -126,7 +125,7 @@ says that the part is not built yet (then the finding also stands in signoff/pen
      - The supply figure used beta = 0.6.
      - minor
      - Budget at beta = 0.5.
-     - Model row supply_jitter and the ripple bench: not built yet.
+     - Model row supply_jitter (model bench); the ripple bench is not built yet.
 
 2 Findings of the second review
 ===============================
@@ -167,14 +166,17 @@ that shows it where its part is built; the rest are listed in signoff/pending.
      - serious
      - Calibration measures landing codes for every adjacent band pair, up and down
        separately, over 2048 cycles.
-     - Not built yet (calibration); listed as band_hop_landing.
+     - Logic self-check: landing codes within -1 to +2 codes of the ring model at N = 12,
+       and a hop under drift; each landing count runs 2048 cycles at N = 12 and above and
+       4096 below.
    * - S4
      - The transistor run's static error ignored where the real detector flips, so a
        60 ps skew between det_clk and the divider could pass as 5 ps.
      - serious
-     - static_error_ps is the natural-edge error at which `early` changes state, from
-       fixed-code transistor runs around the settled code.
-     - Loop bench (``static_error_ps``, ``detector_skew_ps``). The first such run found
+     - static_error_ps was the natural-edge error at which `early` changes state, from
+       fixed-code transistor runs. That search was replaced after L14 by the mean
+       natural-edge error while the logic tracks, and the skew is measured apart (L4).
+     - Loop bench (``static_error_ps``, ``detector_skew_ps``). The first flip search found
        det_clk 387 ps early against the real divider, fixed in the pulse generator
        (doc/failures.rst, 4.6).
    * - S5
@@ -182,7 +184,8 @@ that shows it where its part is built; the rest are listed in signoff/pending.
        hides 1.56 MHz at the ripple's 2.55 codes.
      - serious
      - Step by 1/8 code once locked; measure the bandwidth at 2.55 codes.
-     - Not built yet (the model); rule in rtl/README.md, listed as ftl_bandwidth_small.
+     - Model bench figure ftl_bandwidth_ripple_khz (about 703 kHz at 2.55 codes with
+       track_shift 3), open and listed; the 1/8-code step once locked is not built.
    * - S6
      - The DAC row looks only at 6-bit steps, so a heavy MSB can leave a 5.8-code gap in
        the 9-bit code and park the loop 57 ps off.
@@ -191,3 +194,207 @@ that shows it where its part is built; the rest are listed in signoff/pending.
        project row of two codes.
      - Project row dac_gap (dac bench, 20 samples). Its first run gave up to 2.36 codes,
        so the row is open and listed.
+
+3 Findings of the review of the first loop
+==========================================
+
+The landed netlists, benches, logic and loop bench were read block by block, and the plan
+was revised where they showed a fault. Each row below gives the project's fix and the test
+or run that shows it. Rows whose part is not built, or whose figure is still unmet, are
+also listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A ring pushed out of the injection range still gives one div_out edge a period, so
+       lock stayed high for 600 of 700 decisions while the code fell from 300 to 20;
+       clearing inj_en left lock high too.
+     - serious
+     - lock falls on a miss, at the last band's rail, when inj_en is cleared and when a run
+       of equal decisions passes the injection range (40 x 2^track_shift decisions).
+     - Logic self-check (tests/rtl) cases for each way of losing lock; cocotb case with the
+       model's ring pushed 5 % out of lock (lock falls after 80 decisions, relock after the
+       restart).
+   * - L2
+     - The loop bench's locked figure passed a ring with no injection: a ring drifting 20 ps
+       a period also shows a positive, growing step response.
+     - serious
+     - locked also needs a stationary natural-edge error before the step, a first response
+       within 0.5 to 1.5 of beta x step with beta from the phase-step bench, and the first
+       decisions after the step with the undoing sign.
+     - Loop bench judge(); pytest cases in tests/test_loopbench.py (a ring drifting 20 ps a
+       period with no injection gives locked = 0, a locked ring 1, a wrong decision, a weak
+       response and a missing edge 0).
+   * - L3
+     - The logic did not act in the transistor run, so a detector or divider of the wrong
+       sense would still print locked = 1.
+     - serious
+     - The transistor run has the logic in d_cosim, started in tracking at the settled
+       codes.
+     - Loop bench tracking run (loop and loop8), 38 cycles with the logic acting before a
+       100 ps step and 5 after.
+   * - L4
+     - detector_skew_ps was the static error printed under a second name.
+     - serious
+     - The skew is measured apart from edge times, or not printed.
+     - Loop bench prints detector_skew_ps from edge times, held by project rows
+       detector_skew and detector_skew_n8 (open: +31 ps at ss and -42 ps at ff at N = 16,
+       -166 to -220 ps at N = 8).
+   * - L5
+     - The divider's reload time per corner was typed into the loop bench, and the pulse
+       bench subtracted a null typed in from a loop run.
+     - serious
+     - Both are measured in the script that uses them; an unknown corner is an error;
+       project row divider_reload holds the reload alignment.
+     - Divider bench, project row divider_reload (reload_ok = 1 at tt, ss and ff). The loop
+       bench times the transistor divider's reload at its own corner (8 halvings), and every
+       deck refuses an unknown corner. The pulse bench prints only figures measured in its
+       own deck.
+   * - L6
+     - The 9-bit code's largest step was 2.66 to 2.91 mean steps under mismatch, and one
+       sample at trim 7 was not monotonic; lsb_max_pct is a mean step.
+     - serious
+     - Unit drains that follow each other and four devices in series a unit; the DAC bench
+       runs trims 0 and 7; the ring bench names lsb_max_pct as the largest of the bands'
+       mean steps.
+     - DAC bench, 20 samples at trims 0 and 7: rows dac_gap (1.04 to 1.66 codes) and
+       dac_monotonic9 (0.33 to 0.96 codes) met at tt.
+   * - L7
+     - At ss, high trim, the ring's header and the bias sink leave saturation, so the ring
+       follows its supply, and nothing measured it.
+     - serious
+     - The ring bench sweeps the ring's supply by 5 % and prints Kpush and the header's
+       margin.
+     - Ring bench: Kpush 58, 291 and 74 MHz/V at tt, ss and ff (header 166 mV into triode at
+       ss); rows supply_pushing_ring and header_headroom, open and listed. The header is not
+       mended yet.
+   * - L8
+     - The buffer's duty was measured with a 0.1 to 1.7 V sine, and the real ring's swing
+       gave 55.5 %.
+     - serious
+     - The buffer bench drives the buffer from the real ring into the clock-tree cells at
+       both band ends; the buffer's inputs were rebalanced.
+     - Buffer bench, row duty_cycle: 49.0 to 52.9 % at tt, ss, ff and at -40 and 125 C.
+   * - L9
+     - det_clk's replica copies a full-swing edge, so the skew to the starved ring edge
+       moves with N, band and corner, and the detector term reaches the natural edge times 1
+       / (1 - beta).
+     - serious
+     - The N = 8 loop bench measures the skew; the replica on the ring's rail is not built
+       yet.
+     - Bench loop8 and rows loop_static_error_n8 and detector_skew_n8, open: det_clk comes
+       166 to 220 ps early at N = 8 and the ring slips (doc/failures.rst, 4.9).
+   * - L10
+     - The ring can hold half a cycle off, with its falling edge at the null, and the
+       divider counted tapp only.
+     - serious
+     - At each reload the divider counts the tap whose half-cycle follows the null.
+     - Divider bench cases with the pulse at both crossings (reload_ok = 1 at tt, ss, ff).
+       Loop bench second settling run started half a ring cycle off, with the behavioural
+       divider's tap choice.
+   * - L11
+     - The pulse bench drove ib_pulse from an ideal source and loaded inj with a larger
+       switch on an ideal mid-rail.
+     - serious
+     - The pulse bench takes ib_pulse from the bias and loads inj/injb with the ring's own
+       switch.
+     - Pulse bench with the bias, the running ring, divider, detector and buffer (tt: widths
+       162 to 293 ps).
+   * - L12
+     - The ring is 185 devices once multipliers are counted, above the 150 that may be
+       drawn.
+     - serious
+     - The header outputs become a few multi-finger devices (with the drawing of the ring).
+     - Not done yet: comes with the ring's layout, listed as ring_layout.
+   * - L13
+     - The goal added three detector sigmas as they are, but they act through 1 / (1 -
+       beta).
+     - serious
+     - The goal divides the detector term by 1 - beta.
+     - Locked goal static_phase_error_ps (needs injection_strength from the model bench).
+   * - L14
+     - The static error in the README was the error at the settling run's code, which the
+       transistor detector would leave; the flip search failed on a mean of exactly 0.5.
+     - serious
+     - The static error is the mean natural-edge error against the null while the logic
+       dithers the code, over stationary cycles; no flip search.
+     - Loop bench static_error_ps, printed only for a window whose halves agree within 10
+       ps; rows loop_static_error and loop_static_error_n8, open.
+   * - L15
+     - The clean CI run at ff was not locked on transistors: 16 and 17 edges a period and a
+       spur of -27.3 dBc.
+     - serious
+     - With the logic acting from the settling run's code the ff ring holds 16 edges a
+       period, but the logic walks the code about 10 codes down, because the behavioural
+       loop settles with the natural edge 178 ps before the null.
+     - Loop bench at ff (row lock, open).
+   * - l1
+     - A miss at code 0 with early set hopped the band down, the wrong way.
+     - minor
+     - A miss never takes a rail.
+     - Logic self-check cases at code 0 (bands 4 and 0) and code 511 of band 7.
+   * - l2
+     - The settling run's waves were written and never read.
+     - minor
+     - settled also needs the ring's edges and phase from the waves.
+     - Loop bench settled needs the edges a period and a stationary phase from the waves.
+   * - l3
+     - The README's device counts were instances.
+     - minor
+     - Count devices with their multipliers.
+     - README device table.
+   * - l4
+     - Pulse, detector and divider benches had no ruled banner, and the detector bench timed
+       a rising d only.
+     - minor
+     - Banners added; both edges timed where the logic samples both.
+     - Divider and pulse bench banners. The detector bench still times a rising d only
+       (open).
+   * - l5
+     - The missed-edge figure spanned 31 cycles and said 32.
+     - minor
+     - Count the 32 it names.
+     - Loop bench missed_edges over the full 32 cycles; pytest case.
+   * - P1
+     - Lock falling at any rail drops it at every band hop, and 16 equal decisions trip on a
+       16-code disturbance.
+     - serious
+     - lock falls only at the last band's rail or past the injection range; a hop restarts
+       the count and keeps lock.
+     - Logic self-check: a hop keeps lock and lock falls exactly 80 decisions after it; 32
+       half-code decisions keep lock.
+   * - P2
+     - In hold mode a parked code drifts one way, so 16 equal decisions would restart the
+       cold start.
+     - serious
+     - Hold parks the mean of the last 64 codes of its band; an equal run in hold resumes
+       tracking and keeps lock.
+     - Logic self-check hold cases (park, recheck at 1024, resume, mean restarted at a hop);
+       cocotb hold case; model long run.
+   * - P3
+     - The first tap to rise after the pulse races the locked edge.
+     - serious
+     - A sense-amplifier sample of the first stage's polarity a fixed delay after the pulse
+       ends.
+     - Divider bench: decision 162 to 225 ps after the pulse end, 88 to 131 ps inside a
+       quarter of the 800 MHz period (row divider_polarity_window).
+   * - P4
+     - With beta up to 0.8 the detector-side gain breaks the static-error budget; ff
+       measured 0.72.
+     - serious
+     - beta 0.5 to 0.65 at every corner and pw, from a phase-step block bench.
+     - Phase-step bench (weldclk/phasestep.py, 25 ps step) in the model bench at every pw,
+       rows injection_strength and injection_strength_low, open: 0.56 at tt, pw 1, about
+       0.45 to 0.50 at ss, up to 0.76 at ff before the switch change.
+   * - P5
+     - Four pulses before the step cannot show a mean over the code's dither.
+     - serious
+     - About 40 tracking cycles before the step, 100 steps a cycle with interpolated edges.
+     - Loop bench tracking run (38 cycles before the step, 100 steps a ring cycle).
