@@ -75,7 +75,7 @@ says that the part is not built yet (then the finding also stands in signoff/pen
      - Reload by the measured band offset (up: code - offset, down: code + offset) and
        ignore the rails for 64 cycles.
      - RTL band hop with the relative reload (tests/rtl). Model long run with a
-       temperature ramp and the logic bench's band-hop case: not built yet.
+       -40 to 125 C ramp (row long_run); the logic bench's band hop under a drifting ring.
    * - m1
      - The hold-mode budget left out 1 / beta.
      - minor
@@ -152,7 +152,8 @@ that shows it where its part is built; the rest are listed in signoff/pending.
        lock and steps the code up by 8 codes. The behavioural ring has two nulls a cycle.
        Transistor runs aim their first pulse at a rising tapp edge.
      - Loop bench: fixed-code transistor runs held the falling crossing until aimed
-       (doc/failures.rst, 6.1); the settling run counts misses. The model is not built yet.
+       (doc/failures.rst, 6.1); the settling run counts misses. The model holds at either
+       crossing with the divider aligned from a random phase (tests/test_model.py).
    * - S2
      - A ring held fast outside the injection range in hold mode still gives one div_out
        edge a period, so a count of div_out edges never sees it.
