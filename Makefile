@@ -11,7 +11,7 @@ CORNER   ?= tt
 # Bench scripts run as python3 under signoff, so the environment leads the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build lint reset pytest signoff test loop loop-full ring bench clean
+.PHONY: all build lint reset pytest signoff test loop loop-full ring bench crossings clean
 
 all: build
 
@@ -66,6 +66,10 @@ ring: $(VENV)/.installed
 
 bench: $(VENV)/.installed
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+crossings: $(VENV)/.installed
+	$(SIGNOFF) sim benches/crossings.toml bias --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc
+	$(SIGNOFF) sim benches/crossings.toml detector --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc --samples 0
 
 clean:
 	rm -rf build

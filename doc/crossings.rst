@@ -11,7 +11,7 @@ weldclk blocks at crossed corners
 
 The sign-off corners pair slow devices with the low supply, high resistance and high
 capacitance, and fast devices with the opposite. The crossed corners below pair them
-differently. They are defined in a scratch configuration that includes the locked limits
+differently. They are defined in benches/crossings.toml, which includes the locked limits
 and adds the corners, and each block's shortest bench was run once at them, outside CI.
 
 .. list-table::
@@ -43,13 +43,7 @@ and adds the corners, and each block's shortest bench was run once at them, outs
      - -40 C
      - high
 
-The configuration holds the four corners above as [[corner]] entries and the benches as
-in signoff/weldclk.toml, and the runs were
-
-::
-
-   signoff sim CROSSINGS.toml bias --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc
-   signoff sim CROSSINGS.toml detector --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc --samples 0
+The runs are made by ``make crossings``.
 
 2 Results
 =========
