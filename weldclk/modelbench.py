@@ -484,8 +484,8 @@ def measure_parameters(env, figures):
             figures.problems.append(f"injection strength at pw {pw} not measured: {error}")
             print(figures.problems[-1])
             continue
-        figures.show(f"injection_beta_pw{pw}", beta, 3, "phase-step block bench, 100 ps reference step, N = 16")
-        figures.show("injection_beta", beta, 3, f"phase-step block bench, pw {pw}")
+        figures[f"injection_beta_pw{pw}"] = float(beta)
+        figures.show("injection_beta", beta, 3, f"phase-step block bench, pw {pw}, N = 16")
 
     # detector offset
     kit_cells = folder / "model_kit_cells.spice"
