@@ -22,61 +22,87 @@ logic is SystemVerilog (rtl/).
        logic (reference clock) ─────────┘  └───────── ib_ring ◄── bias ◄── t0..t2, en
 ```
 
+The table below counts devices with their multipliers.
+
 | Block | Subcircuit | Devices |
 |---|---|---|
-| Bias | weldclk_bias | 45 |
-| DAC | weldclk_dac | 37 |
-| Ring | weldclk_ring | 135 |
+| Bias | weldclk_bias | 148 |
+| DAC | weldclk_dac | 742 |
+| Ring | weldclk_ring | 185 |
 | Pulse generator | weldclk_pulse | 112 |
 | Detector | weldclk_detector | 25 |
-| Divider | weldclk_divider | 218 |
+| Divider | weldclk_divider | 281 |
 | Buffer | weldclk_buffer | 14 |
+
+The logic holds the cold start (bias wait, trim, band and code searches, band-offset
+calibration), the tracking accumulator with band hop and hold mode, lock and loss of lock,
+and the APB3 registers. rtl/README.md describes it.
 
 ## 2 Results
 
-The figures below are from transistor schematics (no layout is drawn yet) at the typical
-corner (tt, 1.8 V, 27 C), N = 16 unless the row says otherwise. The loop figures come from
-one run of the loop bench outside CI on 2026-12-21 (`python3 -m weldclk.loopbench` with
-signoff's tt header and netlist; CI runs the same bench through `signoff run`), the block
-figures from the CI sign-off run of the same day. No figure here is from the model, which
-is not built yet.
+The figures below are from transistor schematics (no layout is drawn yet), N = 16 unless
+the row says otherwise, from the sign-off run of commit e696b39 on a clean clone on
+2026-12-22 (`signoff run signoff/weldclk.toml`, started by `.ci/run`). Each corner is at
+its own temperature (tt 27 C, ss 125 C, ff -40 C) unless the row names more. The loop
+bench's lock check follows the review of the first loop: N ring edges every period, a
+stationary natural-edge error before a 100 ps reference step, a first response within 0.5
+to 1.5 of beta x step with beta from the phase-step run, and a first decision that undoes
+the step. No corner passes it yet, so lock is listed as open.
+
+| Figure | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|
+| Ring edges a reference period, tracking run | 16 | 16 | 16 | loop bench, tracking run | schematic |
+| Settling run settled (and started half a cycle off) | 1 (1) | 0 (0) | 1 (1) | loop bench, settling runs | schematic |
+| Natural-edge drift over the 32 cycles before the step | -25.8 ps | -5.6 ps | -3.8 ps | loop bench, tracking run | schematic |
+| Static error, mean natural-edge error | not measured (drifting) | 119.2 ps | -64.2 ps | loop bench, tracking run | schematic |
+| Code span over the 32 cycles before the step | 6 | 9 | 5 | loop bench, tracking run | schematic |
+| First response to the step over beta x step | 1.80 | -0.29 | 1.62 | loop bench, tracking run | schematic |
+| Injection strength beta, pw 1 | 0.39 | 0.52 | 0.38 | loop bench, phase-step run | schematic |
+| det_clk skew against the null and the divider's path | -1.8 ps | 57.1 ps | -26.1 ps | loop bench, tracking run | schematic |
+| Power at 800 MHz | 2.28 mW | 2.17 mW | 2.43 mW | loop bench, tracking run | schematic |
+| Reference spur | -37.1 dBc | -31.2 dBc | -34.6 dBc | loop bench, tracking run, clk_out | schematic |
+| Lowest frequency, band 0 code 0 (-40, 27, 125 C) | 304 to 313 MHz | 311 to 316 MHz | 319 to 357 MHz | ring bench | schematic |
+| Highest frequency, band 7 code 511 (-40, 27, 125 C) | 907 to 977 MHz | 877 to 1007 MHz | 923 to 973 MHz | ring bench | schematic |
+| Least band overlap (-40, 27, 125 C) | 13.4 % | 7.9 % | 14.3 % | ring bench | schematic |
+| Largest of the bands' mean steps of one 9-bit code | 0.063 to 0.067 % | 0.053 to 0.067 % | 0.054 to 0.060 % | ring bench | schematic |
+| Supply pushing near 800 MHz (-40, 27, 125 C) | 57 to 87 MHz/V | 102 to 302 MHz/V | 62 to 78 MHz/V | ring bench | schematic |
+| Divider, least highest input frequency, ratios 8 to 16 | 2125 MHz | 1500 MHz | 3000 MHz (search top) | divider bench | schematic |
+| Divider tap decision, margin inside a quarter period | 107 ps | 88 ps | 131 ps | divider bench | schematic |
+| Output duty cycle, band 0 code 0 and band 7 code 511 | 50.6, 50.7 % | 51.3, 52.5 % | 50.3, 50.1 % | buffer bench | schematic |
+
+The block figures below come from the block benches, at tt with mismatch where a row
+samples it.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Closed loop locks (lock_typical) | 1 | loop bench: settling run and transistor run | schematic |
-| Injection strength beta | 0.62 | loop bench, fit on transistors | schematic |
-| Settled code and its dither | 211, 0.77 codes rms, span 2 | loop bench, settling run | schematic |
-| Edges per reference period | 16 in every period | loop bench, transistor run | schematic |
-| Response to a 100 ps reference step | 53.5 ps after one cycle, 102.9 ps after four | loop bench, transistor run | schematic |
-| Power at 800 MHz | 2.34 mW | loop bench, transistor run | schematic |
-| Reference spur | -47.0 dBc | loop bench, transistor run, clk_out | schematic |
-| Spur at half the reference offset | -44.4 dBc | loop bench, transistor run, clk_out | schematic |
-| Static error at the settled code | 1.9 ps | loop bench, transistor run | schematic |
-| Lowest frequency, band 0 code 0 | 305 to 359 MHz | ring bench, tt ss ff at -40, 27, 125 C | schematic |
-| Highest frequency, band 7 code 511 | 888 to 1026 MHz | ring bench, tt ss ff at -40, 27, 125 C | schematic |
-| Least band overlap | 8.1 % | ring bench, ss at 125 C | schematic |
-| Largest step of one 9-bit code | 0.053 to 0.067 % | ring bench | schematic |
-| Detector offset, sigma of 30 samples | 0.77 ps | detector bench | schematic |
-| Divider, highest input frequency | 1500 MHz at ss | divider bench | schematic |
-| Output duty cycle | 47.2 to 53.2 % | buffer bench, tt ss ff | schematic |
-| DAC smallest 6-bit step, 20 samples | 0.81 LSB | dac bench | schematic |
-| DAC largest 9-bit step, 20 samples | 2.91 codes (row dac_gap, open) | dac bench | schematic |
+| DAC, 9-bit steps over 20 samples, trims 0 and 7 | 0.33 to 1.66 mean steps | dac bench | schematic |
+| DAC, smallest 6-bit step over 20 samples | 0.92 LSB | dac bench | schematic |
+| DAC code-change charge, tt, ss, ff | 2.20, 3.07, 1.89 fC | dac_glitch bench | schematic |
+| Bias start to idac within 5 %, -40 and 125 C | 5.8 to 9.4 us | bias bench | schematic |
+| Logic bench around the model | 9 cases, 0 failures, highest search trial 1.19 N fref | logic bench (cocotb) | model |
+| Logic self-check | 38 cases, 0 failures | make -C rtl test | RTL |
 
-Open items, with their reasons, are listed in signoff/pending, which CI prints.
+The model bench measures its parameters at each corner and runs the model; its figures are
+estimates and are listed with the open rows, because its tt run stopped in the code search
+of its phase-step run. The whole loop on transistors at tt is recorded in
+doc/loop_full.rst. Open items, with their reasons and measured figures, are listed in
+signoff/pending, which CI prints.
 
 ## 3 Running
 
 The main job is the loop bench at the typical corner, and the tests are the build, the
-logic's self-check, pytest and the whole sign-off run.
+logic's self-check, pytest and the whole sign-off run. Both commands set up the Python
+environment of requirements.txt in build/venv first.
 
 ```
-make loop     # loop bench at tt: settling run and transistor run
+make loop     # loop bench at tt: settling runs and the tracking run on transistors
 make test     # lint, logic self-check, pytest, then signoff run signoff/weldclk.toml
 ```
 
-`make loop-full` runs the whole loop on transistors at tt outside CI (about 80 minutes; its record is
-doc/loop_full.rst), and
-`make bench BENCH=ring CORNER=ss` runs one bench at one corner.
+`make loop-full` runs the whole loop on transistors at tt outside CI (about 45 CPU minutes;
+its record is doc/loop_full.rst), `make crossings` runs the block benches at the crossed
+corners (doc/crossings.rst), and `make bench BENCH=ring CORNER=ss` runs one bench at one
+corner.
 
 ## 4 Tools
 
@@ -88,9 +114,11 @@ The project needs the tools below on the PATH, and the sky130A PDK under `$PDK_R
 | ngspice 45 | every bench, with XSPICE d_cosim running Icarus (ivlng) for the logic |
 | Icarus Verilog 13 | the logic's self-check, reset test and co-simulation |
 | Verilator, Yosys | lint and a synthesis check of the logic |
-| Python 3.11, numpy, pytest | bench scripts, measurement code and its tests |
+| Python 3.11, numpy, pytest | bench scripts, the model, measurement code and its tests |
+| cocotb 2.1 | the logic bench around the model, in Icarus |
 
-`.ci/run` installs the Python packages into build/venv and calls `make test`. A verdict of
+`.ci/run` checks the tools and calls `make test`, which installs the Python packages into
+build/venv. A verdict of
 SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints;
 it is not a sign-off.
 
@@ -100,8 +128,8 @@ it is not a sign-off.
 |---|---|
 | spice/ | one subcircuit a block, and weldclk_core.spice which wires them |
 | rtl/ | tracking logic and register block, with its own README |
-| benches/ | block benches (ngspice decks), the reset bench and the loop's co-simulation parts |
-| weldclk/ | bench scripts (ring, loop) and the measurement code |
-| tests/ | pytest tests, the logic's self-check and the test inputs in tests/cases |
+| benches/ | block benches (ngspice decks), the reset bench, the loop's co-simulation parts and the crossed corners |
+| weldclk/ | the model, the noise budget, the bench scripts (ring, loop, model, phase step), their shared deck pieces and the measurement code |
+| tests/ | pytest tests, the logic's self-check, the cocotb logic bench and the test inputs in tests/cases |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review, design failures and recorded runs |
