@@ -59,6 +59,7 @@ the step. No corner passes it yet, so lock is listed as open.
 | First response to the step over beta x step | 1.80 | -0.29 | 1.62 | loop bench, tracking run | schematic |
 | Injection strength beta, pw 1 | 0.39 | 0.52 | 0.38 | loop bench, phase-step run | schematic |
 | det_clk skew against the null and the divider's path | -1.8 ps | 57.1 ps | -26.1 ps | loop bench, tracking run | schematic |
+| N = 8: edges a period, det_clk skew | 8 to 9, -179.6 ps | 8 to 9, -135.6 ps | 8 to 9, -220.4 ps | loop8 bench, tracking run | schematic |
 | Power at 800 MHz | 2.28 mW | 2.17 mW | 2.43 mW | loop bench, tracking run | schematic |
 | Reference spur | -37.1 dBc | -31.2 dBc | -34.6 dBc | loop bench, tracking run, clk_out | schematic |
 | Lowest frequency, band 0 code 0 (-40, 27, 125 C) | 304 to 313 MHz | 311 to 316 MHz | 319 to 357 MHz | ring bench | schematic |
