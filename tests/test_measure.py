@@ -343,3 +343,38 @@ def test_worst_either_order(values, key, expected):
 def test_worst_rejects(values):
     with pytest.raises(ValueError):
         measure.worst(values, lambda value: value)
+
+
+# ----------------------------------------------------------------------------
+# Frequency lag
+# ----------------------------------------------------------------------------
+
+def lagging_edges(lag, f_start=790e6, f_end=800e6, change=60e-9):
+    """Edges of a ring whose frequency moves from f_start to f_end with time constant lag."""
+    time = np.linspace(0, change + 12 * lag + 60e-9, 400001)
+    rate = np.where(time < change, f_start, f_end + (f_start - f_end) * np.exp(-(time - change) / max(lag, 1e-15)))
+    phase = np.concatenate([[0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))]) + 0.3
+    whole = np.arange(1, int(phase[-1]))
+    return np.interp(whole, phase, time)
+
+
+@pytest.mark.parametrize("lag", [3e-9, 6e-9, 20e-9])
+def test_frequency_lag_known(lag):
+    assert measure.frequency_lag(lagging_edges(lag), 60e-9, 60e-9 + 8 * lag) == pytest.approx(lag, rel=0.03)
+
+
+def test_frequency_lag_either_direction():
+    down = lagging_edges(6e-9, f_start=800e6, f_end=790e6)
+    assert measure.frequency_lag(down, 60e-9, 110e-9) == pytest.approx(6e-9, rel=0.03)
+
+
+def test_frequency_lag_needs_a_change_and_edges():
+    steady = lagging_edges(6e-9, f_start=800e6, f_end=800e6)
+    with pytest.raises(ValueError):
+        measure.frequency_lag(steady, 60e-9, 110e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_lag(lagging_edges(6e-9)[:60], 60e-9, 110e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_lag(lagging_edges(6e-9), 110e-9, 60e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_lag([1e-9, float("nan"), 3e-9], 60e-9, 110e-9)

@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from weldclk import model, modelbench
+from weldclk import decks, model, modelbench
 from weldclk.model import F_REF, T_REF, Loop, ModelError, Parameters, Plant
 
 
@@ -117,6 +117,24 @@ def test_push_moves_the_frequency():
     assert plant.frequency_hz(4, 4, 126) == pytest.approx(1.01 * before * (1 + 0.01 * params.kpush_per_volt))
 
 
+def test_code_lag_first_cycle():
+    lag = 10e-9
+    plant = Plant(nominal(code_lag=lag), 0)
+    old, new = plant.mean_frequency(4, 4, 100), plant.frequency_hz(4, 4, 140)
+    share = lag / T_REF * (1 - math.exp(-T_REF / lag))
+    assert plant.mean_frequency(4, 4, 140) == pytest.approx(new + (old - new) * share, rel=1e-9)
+    assert share == pytest.approx(0.4323, abs=1e-4)
+    later = [plant.mean_frequency(4, 4, 140) for _ in range(8)]
+    assert abs(later[-1] - new) < 1e-3 * abs(old - new)
+    assert np.all(np.diff(later) > 0) == (new > old)
+
+
+def test_no_code_lag_is_at_once():
+    plant = Plant(nominal(), 0)
+    plant.mean_frequency(4, 4, 100)
+    assert plant.mean_frequency(4, 4, 140) == plant.frequency_hz(4, 4, 140)
+
+
 # ----------------------------------------------------------------------------
 # Ring table and parameter readers
 # ----------------------------------------------------------------------------
@@ -169,6 +187,7 @@ temp_factor_at_m40_c = 1.06
 injection_beta_pw1 = 0.6
 detector_offset_ps = -3.0
 ring_jitter_ps = 3.0
+code_lag_ns = 6.0
 """
 
 
@@ -185,6 +204,7 @@ def test_figures_read_back_into_parameters():
     assert params.temperature_factor(-40) == pytest.approx(1.06)
     assert params.temperature_factor(76) == pytest.approx(0.95)
     assert params.table.mhz(4, 4, 126) == pytest.approx(566.0)
+    assert params.code_lag == pytest.approx(6e-9)
 
 
 def test_missing_figure_fails():
@@ -405,7 +425,7 @@ def test_ring_pushed_out_of_the_injection_range_loses_lock():
     assert loop.logic.state == model.TRIM
 
 
-def test_loop_codes_aim_a_ring_that_runs_apart_from_the_table(monkeypatch):
+def test_preset_codes_aim_a_ring_that_runs_apart_from_the_table(monkeypatch):
     table = nominal().table
     runs = []
 
@@ -413,17 +433,17 @@ def test_loop_codes_aim_a_ring_that_runs_apart_from_the_table(monkeypatch):
         runs.append(name)
         return table.mhz(codes.trim, codes.band, codes.code) * 0.975e6 * (1 + 2e-4 * math.sin(codes.code)), 0, []
 
-    monkeypatch.setattr(modelbench, "free_run", slow_ring)
-    setting, measured = modelbench.loop_codes(None, table, 800.0)
-    assert abs(measured / 800 - 1) < modelbench.AIM_TOLERANCE
-    assert table.mhz(*setting) == pytest.approx(800 / 0.975, rel=2e-3)
-    assert len(runs) <= 3
+    monkeypatch.setattr(decks, "free_run", slow_ring)
+    codes, points = decks.preset_codes(None, 800e6, 16)
+    assert table.mhz(codes.trim, codes.band, codes.code) * 0.975 == pytest.approx(800, rel=1e-3)
+    assert any(code == codes.code for code, _, _ in points)
+    assert len(runs) <= 8
 
 
-def test_loop_codes_fail_when_the_ring_cannot_reach(monkeypatch):
-    monkeypatch.setattr(modelbench, "free_run", lambda env, name, codes: (700e6, 0, []))
-    with pytest.raises(Exception, match="not within|no setting reaches"):
-        modelbench.loop_codes(None, nominal().table, 800.0)
+def test_preset_codes_end_on_a_rail_when_the_ring_cannot_reach(monkeypatch):
+    monkeypatch.setattr(decks, "free_run", lambda env, name, codes: (700e6, 0, []))
+    codes, _ = decks.preset_codes(None, 800e6, 16)
+    assert (codes.trim, codes.code) == (7, 511)
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # decks.py  core, drivers, loads and bridges shared by the bench scripts
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import subprocess
 from dataclasses import dataclass, field
@@ -31,6 +32,10 @@ FREE_SKIP       = 35e-9
 PHASE_RUN       = 66e-9
 AIM_AFTER       = 60e-9
 NULL_GUESS      = 180e-12
+
+# the plan's band step and fine range, for the first guesses of a code search
+BAND_STEP       = 1.12
+FINE_RANGE      = 1.25
 
 # limits of one ngspice run, by its kind
 FREE_MINUTES    = 10
@@ -107,7 +112,7 @@ class Environment:
     vdd: float
     kit_cells: Path
     runs: list = field(default_factory=list)
-    pulse_offset: float = None
+    pulse_offsets: dict = field(default_factory=dict)
     null: float = NULL_GUESS
 
     @classmethod
@@ -282,41 +287,62 @@ def aligned_delay(env, codes, tree):
     once it has started. inj_en stays as in the run, because it moves the ring's operating
     point and with it the instant at which the kick starts the ring (by 1 ns at N = 8).
     """
-    if env.pulse_offset is None:
-        env.pulse_offset = pulse_centre_offset(env)
+    offset = pulse_centre_offset(env, codes)
     name = f"phase_{codes.code}_{'tree' if tree else 'load'}"
     lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree)
     folder = run_deck(env, name, lines + transient(PHASE_RUN, codes.t_out / 50, ["v(xcore.tapp)"]), minutes=FREE_MINUTES)
     time, wave = measure.read_wrdata(folder / "wave.txt", ["v(xcore.tapp)"])
     edges = measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
-    usable = edges[edges > AIM_AFTER + env.pulse_offset + env.null]
+    usable = edges[edges > AIM_AFTER + offset + env.null]
     if not usable.size:
         raise BenchError(f"run {name}: the ring gave no edge after {AIM_AFTER * 1e9:.0f} ns to aim at")
-    return float(usable[0] - env.null - env.pulse_offset)
+    return float(usable[0] - env.null - offset)
 
 
-def pulse_centre_offset(env):
-    """Delay from the start of the reference source's edge to the centre of the injection pulse."""
-    lines = deck_head(env, "weldclk loop pulse timing")
+def pulse_centre_offset(env, codes):
+    """Delay from the reference source's edge to the centre of the injection pulse at the codes' pw.
+
+    The ring's switch, the divider and the detector load the pulse generator here, so the
+    width is the one that the loop's runs see.
+    """
+    if codes.pw in env.pulse_offsets:
+        return env.pulse_offsets[codes.pw]
+    lines = deck_head(env, f"weldclk loop pulse timing, pw {codes.pw}")
     lines += reference_source(env, ref_edges(1))
-    lines += static_controls(Codes(4, 4, 126).bits())
-    lines += core_blocks()[:4]
-    lines += ["Cload_taps  tapp 0 5f", "Cload_tapn  tapn 0 5f", "Cload_outp  outp 0 5f", "Cload_outn  outn 0 5f"]
-    folder = run_deck(env, "pulse_timing", lines + transient(REF_DELAY + 1.5e-9, 2e-12, ["v(inj)"]),
+    lines += static_controls(codes.bits())
+    lines += core_blocks()
+    lines += ["Xdiv  vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider"]
+    lines += loads(tree=False)
+    folder = run_deck(env, f"pulse_pw{codes.pw}", lines + transient(REF_DELAY + 1.5e-9, 2e-12, ["v(inj)"]),
                       minutes=FREE_MINUTES)
     time, wave = measure.read_wrdata(folder / "wave.txt", ["v(inj)"])
     rise = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "rise")
     fall = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "fall")
-    if not (rise.size and fall.size and fall[-1] > rise[0] > REF_DELAY):
-        raise BenchError("no injection pulse after the reference edge")
-    return float((rise[0] + fall[fall > rise[0]][0]) / 2 - REF_DELAY)
+    rise = rise[rise > REF_DELAY]
+    if not (rise.size and np.any(fall > rise[0])):
+        raise BenchError(f"no injection pulse after the reference edge at pw {codes.pw}")
+    env.pulse_offsets[codes.pw] = float((rise[0] + fall[fall > rise[0]][0]) / 2 - REF_DELAY)
+    return env.pulse_offsets[codes.pw]
 
 
-def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP, minimum=4):
-    """Frequency of the ring with the injection off, its starving current, and its rising tapp edges."""
+def stepped_controls(before, after, at, vdd):
+    """Control bits through kit inverters, each bit that differs changing at time at."""
+    lines = []
+    for name in CONTROL_BITS:
+        start, end = (0 if before[name] else vdd), (0 if after[name] else vdd)
+        if start == end:
+            lines.append(f"Vc_{name}  c_{name}  0  {start}")
+        else:
+            lines.append(f"Vc_{name}  c_{name}  0  PWL(0 {start} {at:.4e} {start} {at + REF_EDGE:.4e} {end})")
+        lines.append(f"Xc_{name}  c_{name}  0  0  vdrv  vdrv  {name}  sky130_fd_sc_hd__inv_1")
+    return lines
+
+
+def free_deck(env, name, controls):
+    """The ring free-running in the loop's blocks and loads, its starving currents through meters."""
     lines = deck_head(env, f"weldclk loop {name} free-running ring")
     lines += ["Vref_src  ref  0  0"]
-    lines += static_controls(codes.bits(inj_en=0))
+    lines += controls
     lines += ["Vs_ring  ib_ring_bias  ib_ring  0",
               "Vs_dac   idac_dac      idac     0"]
     lines += core_blocks(bias_ring="ib_ring_bias", dac_out="idac_dac")[:4]
@@ -324,7 +350,12 @@ def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP, minimum=4):
               "Xdiv_in  div_out 0 0 vdrv vdrv div_in  sky130_fd_sc_hd__buf_1",
               "Xbuf     vdd 0 outp outn clk_out  weldclk_buffer",
               "Ctree    clk_out 0 180f"]
-    lines += ring_start(env)
+    return lines + ring_start(env)
+
+
+def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP, minimum=4):
+    """Frequency of the ring with the injection off, its starving current, and its rising tapp edges."""
+    lines = free_deck(env, name, static_controls(codes.bits(inj_en=0)))
     vectors = ["v(tapp)", "i(vs_ring)", "i(vs_dac)"]
     folder = run_deck(env, name, lines + transient(length, codes.t_out / 50, vectors), minutes=FREE_MINUTES)
     time, wave = measure.read_wrdata(folder / "wave.txt", vectors)
@@ -335,6 +366,83 @@ def free_run(env, name, codes, length=FREE_RUN, skip=FREE_SKIP, minimum=4):
     settled = time > skip
     current = float(np.mean(wave["i(vs_ring)"][settled] + wave["i(vs_dac)"][settled]))
     return measure.frequency(late), abs(current), edges
+
+
+def code_step_run(env, name, codes, after, at, length):
+    """Rising tapp edges of the free-running ring with its code moved from codes to after at time at."""
+    lines = free_deck(env, name, stepped_controls(codes.bits(inj_en=0), after.bits(inj_en=0), at, env.vdd))
+    folder = run_deck(env, name, lines + transient(length, codes.t_out / 50, ["v(tapp)"]), minutes=FREE_MINUTES)
+    time, wave = measure.read_wrdata(folder / "wave.txt", ["v(tapp)"])
+    return measure.crossings(time, wave["v(tapp)"], env.vdd / 2, "rise")
+
+
+# ----------------------------------------------------------------------------
+# Preset codes
+# ----------------------------------------------------------------------------
+
+def preset_codes(env, target, ratio, pw=PULSE_SELECT):
+    """Trim, band and code for the target, as a stored calibration would hold them.
+
+    The trim is the first whose centre (band 4, code 126) reaches the target, or the last;
+    the trims' centres in between are interpolated from trims 4 and 7 and then checked.
+    """
+    measured = []
+
+    def frequency(codes):
+        value, current, _ = free_run(env, f"preset_{len(measured)}", codes)
+        measured.append((codes, value, current))
+        return value
+
+    def setting(trim, band, code):
+        return Codes(trim, band, code, ratio, pw)
+
+    centres = {4: frequency(setting(4, 4, 126)), 7: frequency(setting(7, 4, 126))}
+    step = (centres[7] / centres[4]) ** (1 / 3)
+    trim = next((trim for trim in range(8) if centres[4] * step ** (trim - 4) >= target), 7)
+    if trim not in centres:
+        centres[trim] = frequency(setting(trim, 4, 126))
+    while trim > 0 and centres[trim] > target * BAND_STEP and trim - 1 not in centres:
+        centres[trim - 1] = frequency(setting(trim - 1, 4, 126))
+        if centres[trim - 1] < target:
+            break
+        trim -= 1
+    centre = centres[trim]
+
+    # band and code from the plan's band step and fine range, then two secant steps
+    band = int(min(7, max(0, 4 + round(math.log(target / centre) / math.log(BAND_STEP)))))
+    guess = centre * BAND_STEP ** (band - 4)
+    code = 126 + (target / guess - 1) * 511 / (FINE_RANGE - 1)
+    tried = set()
+    while True:
+        code = search_code(frequency, setting(trim, band, 0), target, code, guess * (FINE_RANGE - 1) / 511)
+        tried.add(band)
+
+        # A code at a rail means the band step guessed the wrong band.
+        if code <= 0 and band > 0 and band - 1 not in tried:
+            band, code = band - 1, 511 * 0.8
+        elif code >= 511 and band < 7 and band + 1 not in tried:
+            band, code = band + 1, 511 * 0.2
+        else:
+            break
+    final = [(codes.code, value, current) for codes, value, current in measured
+             if codes.trim == trim and codes.band == band]
+    return setting(trim, band, int(min(511, max(0, round(code))))), final
+
+
+def search_code(frequency, codes, target, code, slope):
+    """Two secant steps on the code from a first guess, at fixed trim and band."""
+    points = []
+    for _ in range(3):
+        code = int(min(511, max(0, round(code))))
+        if any(code == point[0] for point in points):
+            break
+        points.append((code, frequency(codes.with_code(code))))
+        if len(points) > 1:
+            (code_a, f_a), (code_b, f_b) = points[-2], points[-1]
+            if f_b != f_a:
+                slope = (f_b - f_a) / (code_b - code_a)
+        code = code + (target - points[-1][1]) / slope
+    return min(511, max(0, code))
 
 
 # ----------------------------------------------------------------------------

@@ -16,16 +16,14 @@ import numpy as np
 from weldclk import measure
 from weldclk.phasestep import phase_step
 from weldclk.decks import (
-    COSIM_REVERSAL, CORE_WAVES, F_REF, FREE_MINUTES, PULSE_SELECT, REF_DELAY, ROOT, RUN_MINUTES, SKIP_CYCLES,
-    T_REF, WAVES, AIM_AFTER, BenchError, Codes, Environment, Waves, bridges, core, core_blocks, deck_head,
-    free_run, loads, ref_edges, reference_source, run_deck, transient)
+    COSIM_REVERSAL, CORE_WAVES, F_REF, FREE_MINUTES, REF_DELAY, ROOT, RUN_MINUTES, SKIP_CYCLES,
+    T_REF, WAVES, AIM_AFTER, BenchError, Environment, Waves, bridges, core, core_blocks, deck_head,
+    loads, preset_codes, ref_edges, reference_source, run_deck, transient)
 
 # ----------------------------------------------------------------------------
 # Operating point
 # ----------------------------------------------------------------------------
 
-BAND_STEP       = 1.12
-FINE_RANGE      = 1.25
 TRACK_SHIFT     = 1
 
 # ----------------------------------------------------------------------------
@@ -449,74 +447,6 @@ def detector_skew(waves, null, delay, first, last):
     if not skews:
         raise BenchError("no det_clk edge after a pulse")
     return float(np.median(skews))
-
-
-# ----------------------------------------------------------------------------
-# Preset codes
-# ----------------------------------------------------------------------------
-
-def preset_codes(env, target, ratio):
-    """Trim, band and code for the target, as a stored calibration would hold them.
-
-    The trim is the first whose centre (band 4, code 126) reaches the target, or the last;
-    the trims' centres in between are interpolated from trims 4 and 7 and then checked.
-    """
-    measured = []
-
-    def frequency(codes):
-        value, current, _ = free_run(env, f"preset_{len(measured)}", codes)
-        measured.append((codes, value, current))
-        return value
-
-    def setting(trim, band, code):
-        return Codes(trim, band, code, ratio, PULSE_SELECT)
-
-    centres = {4: frequency(setting(4, 4, 126)), 7: frequency(setting(7, 4, 126))}
-    step = (centres[7] / centres[4]) ** (1 / 3)
-    trim = next((trim for trim in range(8) if centres[4] * step ** (trim - 4) >= target), 7)
-    if trim not in centres:
-        centres[trim] = frequency(setting(trim, 4, 126))
-    while trim > 0 and centres[trim] > target * BAND_STEP and trim - 1 not in centres:
-        centres[trim - 1] = frequency(setting(trim - 1, 4, 126))
-        if centres[trim - 1] < target:
-            break
-        trim -= 1
-    centre = centres[trim]
-
-    # band and code from the plan's band step and fine range, then two secant steps
-    band = int(min(7, max(0, 4 + round(math.log(target / centre) / math.log(BAND_STEP)))))
-    guess = centre * BAND_STEP ** (band - 4)
-    code = 126 + (target / guess - 1) * 511 / (FINE_RANGE - 1)
-    tried = set()
-    while True:
-        code = search_code(frequency, setting(trim, band, 0), target, code, guess * (FINE_RANGE - 1) / 511)
-        tried.add(band)
-
-        # A code at a rail means the band step guessed the wrong band.
-        if code <= 0 and band > 0 and band - 1 not in tried:
-            band, code = band - 1, 511 * 0.8
-        elif code >= 511 and band < 7 and band + 1 not in tried:
-            band, code = band + 1, 511 * 0.2
-        else:
-            break
-    final = [(codes.code, value, current) for codes, value, current in measured
-             if codes.trim == trim and codes.band == band]
-    return setting(trim, band, int(min(511, max(0, round(code))))), final
-
-
-def search_code(frequency, codes, target, code, slope):
-    """Two secant steps on the code from a first guess, at fixed trim and band."""
-    points = []
-    for _ in range(3):
-        code = int(min(511, max(0, round(code))))
-        if any(code == point[0] for point in points):
-            break
-        points.append((code, frequency(codes.with_code(code))))
-        if len(points) > 1:
-            (code_a, f_a), (code_b, f_b) = points[-2], points[-1]
-            slope = (f_b - f_a) / (code_b - code_a) if code_b != code_a else slope
-        code = code + (target - points[-1][1]) / slope
-    return min(511, max(0, code))
 
 
 # ----------------------------------------------------------------------------

@@ -171,6 +171,30 @@ def frequency(edges):
     return 1.0 / np.mean(periods(edges))
 
 
+def frequency_lag(edges, change, settled, minimum=8):
+    """Time constant of a frequency change at time change, from the edges' two phase lines.
+
+    A first-order change of frequency at t0 leaves the edge count on a line before t0 and
+    on another long after it, and the two lines cross at t0 plus the time constant.
+    Edges after settled form the second line.
+    """
+    ring = _increasing(edges, "edges")
+    change = _number(change, "change")
+    settled = _number(settled, "settled")
+    if settled <= change:
+        raise ValueError("settled must come after the change")
+    count = np.arange(ring.size, dtype=float)
+    before, after = ring < change, ring > settled
+    if np.count_nonzero(before) < minimum or np.count_nonzero(after) < minimum:
+        raise ValueError(f"need {minimum} edges before the change and after settled, have "
+                         f"{np.count_nonzero(before)} and {np.count_nonzero(after)}")
+    slope_a, start_a = np.polyfit(ring[before] - change, count[before], 1)
+    slope_b, start_b = np.polyfit(ring[after] - change, count[after], 1)
+    if math.isclose(slope_a, slope_b, rel_tol=1e-6):
+        raise ValueError("the frequency did not change")
+    return float((start_a - start_b) / (slope_b - slope_a))
+
+
 # ----------------------------------------------------------------------------
 # Phase error
 # ----------------------------------------------------------------------------

@@ -164,6 +164,7 @@ class Parameters:
     pw: int = 1
     detector_offset: float = 0.0              # s, early when div_out leads det_clk by more than -offset
     ring_jitter: float = 0.0                  # s rms, free-running ring over one reference period
+    code_lag: float = 0.0                     # s, time constant from a code change to the ring's frequency
     bias_wait_cycles: int = 500
     lock_cycles: int = 32
     track_shift: int = 1
@@ -189,6 +190,7 @@ class Parameters:
             raise ModelError(f"no injection strength at pw {self.pw}")
         self.detector_offset = _finite(self.detector_offset, "detector_offset", -1e-9, 1e-9)
         self.ring_jitter = _finite(self.ring_jitter, "ring_jitter", 0, 1e-9)
+        self.code_lag = _finite(self.code_lag, "code_lag", 0, 1e-6)
         if not (isinstance(self.bias_wait_cycles, int) and self.bias_wait_cycles >= 1):
             raise ModelError(f"bias_wait_cycles must be a positive count: {self.bias_wait_cycles!r}")
         if self.track_shift not in range(4):
@@ -241,7 +243,8 @@ class Parameters:
         values = dict(table=table, kpush_per_volt=get("kpush_per_volt"), temperature=temperature,
                       temperature_points=points, beta=beta,
                       detector_offset=get("detector_offset_ps", -1000, 1000) * 1e-12,
-                      ring_jitter=get("ring_jitter_ps", 0, 1000) * 1e-12)
+                      ring_jitter=get("ring_jitter_ps", 0, 1000) * 1e-12,
+                      code_lag=get("code_lag_ns", 0, 1000) * 1e-9)
         values.update(settings)
         return cls(**values)
 
@@ -334,15 +337,35 @@ class Plant:
         self.error = 0.0
         self.drift = 0.0
         self.frequency = 0.0
+        self.code_hz = None
 
     def push(self, df_over_f):
         """A lasting change of the free-running frequency."""
         self.pushed = (1 + self.pushed) * (1 + df_over_f) - 1
 
     def frequency_hz(self, trim, band, code):
+        return self.params.table.mhz(trim, band, code) * 1e6 * self.factor()
+
+    def factor(self):
         params = self.params
-        return (params.table.mhz(trim, band, code) * 1e6 * (1 + self.pushed)
-                * (1 + params.kpush_per_volt * self.supply) * params.temperature_factor(self.temperature))
+        return ((1 + self.pushed) * (1 + params.kpush_per_volt * self.supply)
+                * params.temperature_factor(self.temperature))
+
+    def mean_frequency(self, trim, band, code):
+        """Mean frequency over the coming reference period, the code's part lagging by code_lag.
+
+        The code's frequency f_c follows its setting f_s as f_s + (f_c - f_s) exp(-t / lag),
+        while supply, temperature and push act at once.
+        """
+        setting = self.params.table.mhz(trim, band, code) * 1e6
+        lag = self.params.code_lag
+        if self.code_hz is None or lag == 0.0:
+            self.code_hz = setting
+            return setting * self.factor()
+        decay = math.exp(-T_REF / lag)
+        mean = setting + (self.code_hz - setting) * lag / T_REF * (1 - decay)
+        self.code_hz = setting + (self.code_hz - setting) * decay
+        return mean * self.factor()
 
     def _next_point(self, after):
         """First grid point above the phase `after`."""
@@ -351,7 +374,7 @@ class Plant:
 
     def cycle(self, trim, band, code, inj_en, ratio):
         """One reference period: early, and the div_out rising edges in s after the reference edge."""
-        f = self.frequency_hz(trim, band, code)
+        f = self.mean_frequency(trim, band, code)
         self.frequency = f
         if ratio != self.ratio:
             self.grid = self._next_point(self.counted)
@@ -398,6 +421,7 @@ class Plant:
     def advance(self, trim, band, code, ratio, cycles):
         """Whole reference periods with the injection off; the number of div_out edges in them."""
         f = self.frequency_hz(trim, band, code)
+        self.code_hz = self.params.table.mhz(trim, band, code) * 1e6
         self.frequency = f
         if ratio != self.ratio:
             self.grid = self._next_point(self.counted)

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from weldclk import measure, model, ringbench
-from weldclk.decks import ROOT, BenchError, Codes, Environment, free_run
+from weldclk.decks import FREE_SKIP, ROOT, BenchError, Codes, Environment, code_step_run, preset_codes
 from weldclk.model import CODE_MAX, F_REF, RATIOS, T_REF, Loop, ModelError, Parameters
 from weldclk.phasestep import phase_step
 
@@ -30,7 +30,6 @@ except ImportError:
 FINE_CODES        = (64, 192, 320, 448)
 TEMPERATURES      = (-40.0, 27.0, 125.0)
 SUPPLY_STEP       = 0.05
-AIM_TOLERANCE     = 1e-3
 PULSE_WIDTHS      = range(4)
 SLOW_CORNER       = {"process": "ss", "res": "high", "cap": "high", "vdd": 1.71}
 SLOW_TEMPERATURES = (-40.0, 125.0)
@@ -52,6 +51,12 @@ COLD_HOLD         = 2048
 LONG_CYCLES       = 500000
 WANDER_CYCLES     = 1 << 15
 SEED              = 1
+
+# code step of the lag run
+LAG_CODES         = 32
+LAG_AT            = 60e-9
+LAG_SETTLED       = 80e-9
+LAG_RUN           = 160e-9
 
 # ----------------------------------------------------------------------------
 # Figures of the model
@@ -302,33 +307,14 @@ def setting_for(bench, table, target_mhz):
     return trim, band, better
 
 
-def loop_codes(env, table, target_mhz, tries=6):
-    """Codes that run the ring of the loop's decks at the target, found from its free runs.
+def code_lag(env, codes):
+    """Time constant from a code change to the ring's frequency, from a free run with a code step.
 
-    The loop's decks load the ring with the pulse generator's switches and the core's
-    wiring, so the same codes run a few percent away from the ring bench's frequency.
-    The table gives the first guesses, and a secant on the free runs the last.
+    The step is small, so that the header's gain stays near the operating point's.
     """
-    setting = table.nearest(target_mhz)
-    points = []
-    for attempt in range(tries):
-        measured = free_run(env, f"aim_{attempt}", Codes(*setting))[0] / 1e6
-        if abs(measured / target_mhz - 1) < AIM_TOLERANCE:
-            return setting, measured
-        points.append((setting, measured))
-        trim, band, code = setting
-        wanted = table.mhz(*setting) * target_mhz / measured
-        same = [(codes[2], value) for codes, value in points if codes[:2] == (trim, band)]
-        if len(same) >= 2 and same[-1][0] != same[-2][0] and same[-1][1] != same[-2][1]:
-            (code_a, value_a), (code_b, value_b) = same[-2:]
-            code = round(code_b + (target_mhz - value_b) * (code_b - code_a) / (value_b - value_a))
-        else:
-            code = min(range(CODE_MAX + 1), key=lambda trial: abs(table.mhz(trim, band, trial) - wanted))
-            if not table.mhz(trim, band, 0) <= wanted <= table.mhz(trim, band, CODE_MAX):
-                code = -1
-        setting = (trim, band, code) if 0 <= code <= CODE_MAX else table.nearest(wanted)
-    raise BenchError(f"the loop's ring runs at {measured:.2f} MHz, not within {AIM_TOLERANCE:.2%} of "
-                     f"{target_mhz:.0f} MHz, after {tries} free runs")
+    after = codes.with_code(codes.code - LAG_CODES if codes.code >= LAG_CODES else codes.code + LAG_CODES)
+    edges = code_step_run(env, "code_lag", codes, after, LAG_AT, LAG_AT + LAG_RUN)
+    return measure.frequency_lag(edges[edges > FREE_SKIP], LAG_AT, LAG_AT + LAG_SETTLED)
 
 
 def detector_offset(env, kit_cells):
@@ -473,9 +459,12 @@ def measure_parameters(env, figures):
     # injection strength at every pulse width
     # A pw whose run fails is left out of the model, and the bench then exits
     # with an error after its other figures, so the rows never pass on the rest.
-    aimed, measured = loop_codes(env, table, 800.0)
-    figures.show("phase_step_ring_mhz", measured, 2, f"loop deck's free-running ring, trim {aimed[0]} band "
-                 f"{aimed[1]} code {aimed[2]}")
+    preset, points = preset_codes(env, 800e6, 16)
+    aimed = (preset.trim, preset.band, preset.code)
+    measured = {code: value for code, value, _ in points}
+    if preset.code in measured:
+        figures.show("phase_step_ring_mhz", measured[preset.code] / 1e6, 2, f"loop deck's free-running ring, "
+                     f"trim {aimed[0]} band {aimed[1]} code {aimed[2]}")
     for pw in PULSE_WIDTHS:
         codes = Codes(aimed[0], aimed[1], aimed[2], 16, pw)
         try:
@@ -486,6 +475,10 @@ def measure_parameters(env, figures):
             continue
         figures[f"injection_beta_pw{pw}"] = float(beta)
         figures.show("injection_beta", beta, 3, f"phase-step block bench, pw {pw}, N = 16")
+
+    # code to frequency
+    figures.show("code_lag_ns", code_lag(env, preset) * 1e9, 2, f"free run stepped by {LAG_CODES} codes at "
+                 f"trim {aimed[0]} band {aimed[1]} code {aimed[2]}")
 
     # detector offset
     kit_cells = folder / "model_kit_cells.spice"

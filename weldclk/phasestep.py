@@ -2,15 +2,9 @@
 # phasestep.py  injection strength from a reference phase step
 # ----------------------------------------------------------------------------
 
-import math
-
 import numpy as np
 
-from weldclk import measure
-from weldclk.decks import (
-    FREE_MINUTES, FREE_SKIP, PHASE_RUN, REF_DELAY, SKIP_CYCLES, T_REF, BenchError, core_blocks, deck_head,
-    free_run, loads, ref_edges, reference_source, run_deck, static_controls, transient, transistor_deck,
-    transistor_run)
+from weldclk.decks import SKIP_CYCLES, T_REF, BenchError, free_run, transistor_run
 
 # The step is small so that the decay shows the injection's slope at the operating
 # point, not the limit of its reach.
@@ -20,79 +14,6 @@ STEP_AFTER   = 10
 STEP_CYCLES  = 14
 RECOVERY     = 5
 LINEAR       = 0.15
-
-# code search for a ring at N fref, on the plan's fine range
-FINE_RANGE   = 1.25
-CODE_MAX     = 511
-CENTRE_RUNS  = 5
-CENTRE_DRIFT = 10e-12
-
-
-def pulse_offset(env, codes):
-    """Delay from the reference source's edge to the centre of the injection pulse at the codes' pw.
-
-    The ring's switch, the divider and the detector load the pulse generator here, so the
-    width is the one that the step run sees.
-    """
-    lines = deck_head(env, f"weldclk phase step pulse timing, pw {codes.pw}")
-    lines += reference_source(env, ref_edges(1))
-    lines += static_controls(codes.bits())
-    lines += core_blocks()
-    lines += ["Xdiv  vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider"]
-    lines += loads(tree=False)
-    folder = run_deck(env, f"pulse_pw{codes.pw}", lines + transient(REF_DELAY + 1.5e-9, 2e-12, ["v(inj)"]),
-                      minutes=FREE_MINUTES)
-    time, wave = measure.read_wrdata(folder / "wave.txt", ["v(inj)"])
-    rise = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "rise")
-    fall = measure.crossings(time, wave["v(inj)"], env.vdd / 2, "fall")
-    rise = rise[rise > REF_DELAY]
-    if not (rise.size and np.any(fall > rise[0])):
-        raise BenchError(f"no injection pulse after the reference edge at pw {codes.pw}")
-    return float((rise[0] + fall[fall > rise[0]][0]) / 2 - REF_DELAY)
-
-
-def natural_mhz(env, codes):
-    """Frequency of the ring in the step run's own deck and time step, with no reference edge."""
-    name = f"centre_{codes.code}"
-    lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree=False)
-    folder = run_deck(env, name, lines + transient(PHASE_RUN, codes.t_out / STEPS, ["v(xcore.tapp)"]),
-                      minutes=FREE_MINUTES)
-    time, wave = measure.read_wrdata(folder / "wave.txt", ["v(xcore.tapp)"])
-    edges = measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
-    late = edges[edges > FREE_SKIP]
-    if late.size < 4:
-        raise BenchError(f"run {name}: the ring gave {late.size} edges after {FREE_SKIP * 1e9:.0f} ns")
-    return measure.frequency(late) / 1e6
-
-
-def centred_codes(env, codes):
-    """The codes with the fine code moved until the ring's drift is under CENTRE_DRIFT a reference period.
-
-    The search's free runs take 50 steps a cycle, which put the ring about 0.2 % slow at
-    tt against the step run's 100, and a drift of 40 ps a period leaves the injection at
-    the end of its range. The first move uses the plan's code step, later ones the secant.
-    """
-    target = codes.ratio * 1e-6 / T_REF
-    points = {}
-    for _ in range(CENTRE_RUNS):
-        frequency = natural_mhz(env, codes)
-        points[codes.code] = frequency
-        drift = codes.ratio * (1 / frequency - 1 / target) * 1e-6
-        if abs(drift) <= CENTRE_DRIFT:
-            return codes, frequency
-
-        # The DAC's steps are uneven, so the secant takes the two runs nearest the target.
-        near = sorted(points, key=lambda code: abs(points[code] - target))[:2]
-        if len(near) == 2 and points[near[0]] != points[near[1]]:
-            slope = (points[near[0]] - points[near[1]]) / (near[0] - near[1])
-        else:
-            slope = frequency * math.log(FINE_RANGE) / CODE_MAX
-        code = int(min(CODE_MAX, max(0, round(near[0] + (target - points[near[0]]) / slope))))
-        if code in points:
-            break
-        codes = codes.with_code(code)
-    raise BenchError(f"no fine code puts the ring within {CENTRE_DRIFT * 1e12:.0f} ps a period of "
-                     f"{target:.1f} MHz: {', '.join(f'{code} at {value:.2f} MHz' for code, value in points.items())}")
 
 
 def step_strength(natural, first_after, drift, step=PHASE_STEP):
@@ -131,13 +52,7 @@ def phase_step(env, codes):
     """
     _, current, _ = free_run(env, f"fit_free_pw{codes.pw}", codes)
 
-    # aim at this pw's pulse centre, then leave the loop's own offset as it was
-    kept = env.pulse_offset
-    env.pulse_offset = pulse_offset(env, codes)
-    try:
-        waves = transistor_run(env, f"phase_step_pw{codes.pw}", codes, STEP_CYCLES, STEP_AFTER, PHASE_STEP, STEPS)
-    finally:
-        env.pulse_offset = kept
+    waves = transistor_run(env, f"phase_step_pw{codes.pw}", codes, STEP_CYCLES, STEP_AFTER, PHASE_STEP, STEPS)
 
     frequency = waves.natural_frequency(SKIP_CYCLES, STEP_AFTER - 1)
     counts = waves.edges_per_period()[SKIP_CYCLES:-1]
