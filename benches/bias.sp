@@ -53,8 +53,8 @@ xoff     vdd_off 0 en_off t0 t1 t2  ring_off dac_off pulse_off  weldclk_bias
 .subckt bias_ring_input vdd vss ib_ring idac
 XMIR1  hir      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
 XMIR2  ib_ring  ib_ring  hir  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-XMOR1  hor      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58  m=9
-XMOR2  rail     ib_ring  hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58  m=9
+XMOR1  hor      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58  m=8
+XMOR2  rail     ib_ring  hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58  m=8
 XMID1  hid      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMID2  idac     idac     hid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18   ps=6.18
 XMOD1  hod      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  m=18

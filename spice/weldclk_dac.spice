@@ -84,6 +84,16 @@ XMGd  ng_3    ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.
 XKG   ndump   ib_dac  ng      vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=4   mult=4
 
 * ----------------------------------------------------------------------------
+* Pedestal
+* ----------------------------------------------------------------------------
+* Sixteen units' worth always into nout. The ring's idac diode runs on the DAC's
+* current alone, and near code 0 its gm fell so far that a code change took
+* over 20 ns to reach the ring's frequency. One device carries the pedestal,
+* because only its mean matters and sixteen unit stacks would add 9 pF to ib_dac.
+XMP   np      ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=4     l=16   ad=1.16    as=1.16    pd=8.58   ps=8.58
+XKP   nout    ib_dac  np      vss  sky130_fd_pr__nfet_01v8  w=32    l=1    nf=8  ad=4.64    as=5.8     pd=18.32  ps=22.9
+
+* ----------------------------------------------------------------------------
 * Fine cascodes
 * ----------------------------------------------------------------------------
 * W/L 2 a unit, the density of the eight split devices, so that every fine
