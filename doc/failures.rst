@@ -399,7 +399,12 @@ It follows a triangle between codes 210 and 216 with a period of 22 reference cy
 (doc/loop_full.rst). A bang-bang model of the loop with beta of 0.40 and half-code steps
 gives that span and period only with about three reference cycles of delay between a code
 change and the ring's frequency, which the behavioural ring of the settling run lacks.
-This is open.
+A free run with a 16-code step at tt then showed that delay. The ring's frequency followed
+the code with a time constant of about 36 ns, set by the 1.6 pF of gate on the idac mirror
+(w=4 l=2, 18 outputs) against the gm of its diode. The mirror is now w=1 l=0.5 with
+w=2.8 l=0.35 cascodes (see 7.2 for low codes), and the loop bench's tracking run at tt
+(build/s_loop_tt, commit a095424) held a code span of 4 with a natural-edge drift of 2.3 ps
+over its 32-cycle window.
 
 6.9 Aim run started the ring late
 ---------------------------------
@@ -441,6 +446,18 @@ stage. An off unit let its drains collapse to ground, and turning it on recharge
 idac, about 750 fC at tt. The units now run all the time and are steered between the
 output and a dump node held at the output's own voltage, which leaves 2.6 fC at tt
 (dac_glitch bench).
+
+7.2 Slow code steps near code 0
+-------------------------------
+
+With the small idac mirror, a 32-code step still took 22 ns to reach the ring's frequency at
+code 40 at tt, against 6 ns at code 264, because the mirror's diode carries only the DAC's
+current and its gm falls with the code. The preset search at tt had just moved the loop to
+band 5, code 38. The DAC now steers a pedestal of sixteen units into idac at every code, and
+the ib_ring mirror gives up one ninth of its current to keep the ring's currents where they
+were. Code-step free runs at tt, trim 7, band 5 (scratch runs of the model bench's
+code_lag) then gave 7.2 ns at code 10 and 5.6 ns at code 500. The fine range of the band
+fell from 1.22 to 1.20.
 
 8 Logic and model
 =================

@@ -476,8 +476,9 @@ def main(ratio):
     show("preset_code", codes.code, 0, "search on the transistor ring")
 
     # Phase-step run
-    beta, null, step_waves, f0, i0 = phase_step(env, codes)
+    beta, null, step_waves, f0, i0, centred = phase_step(env, codes)
     env.null = null
+    show("phase_step_code", centred.code, 0, "phase-step run, fine code centred in its own deck")
     show("injection_beta", beta, 3, "phase-step run, fixed codes")
     show("null_after_pulse_centre_ps", null * 1e12, 1, "phase-step run")
 

@@ -2,9 +2,14 @@
 # phasestep.py  injection strength from a reference phase step
 # ----------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 
-from weldclk.decks import SKIP_CYCLES, T_REF, BenchError, free_run, transistor_run
+from weldclk import measure
+from weldclk.decks import (
+    FINE_RANGE, FREE_MINUTES, FREE_SKIP, PHASE_RUN, SKIP_CYCLES, T_REF, BenchError, free_run, ref_edges, run_deck,
+    transient, transistor_deck, transistor_run)
 
 # The step is small so that the decay shows the injection's slope at the operating
 # point, not the limit of its reach.
@@ -14,6 +19,61 @@ STEP_AFTER   = 10
 STEP_CYCLES  = 14
 RECOVERY     = 5
 LINEAR       = 0.15
+
+# fine code search in the step run's own deck
+CODE_MAX     = 511
+CENTRE_RUNS  = 5
+CENTRE_DRIFT = 6e-12
+
+
+def natural_mhz(env, codes):
+    """Frequency of the ring in the step run's own deck and time step, with no reference edge."""
+    name = f"centre_{codes.code}"
+    lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree=False)
+    folder = run_deck(env, name, lines + transient(PHASE_RUN, codes.t_out / STEPS, ["v(xcore.tapp)"]),
+                      minutes=FREE_MINUTES)
+    time, wave = measure.read_wrdata(folder / "wave.txt", ["v(xcore.tapp)"])
+    edges = measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
+    late = edges[edges > FREE_SKIP]
+    if late.size < 4:
+        raise BenchError(f"run {name}: the ring gave {late.size} edges after {FREE_SKIP * 1e9:.0f} ns")
+    return measure.frequency(late) / 1e6
+
+
+def centred_codes(env, codes):
+    """The codes with the fine code moved until the ring's drift is under CENTRE_DRIFT a reference period.
+
+    The preset search's free runs take 50 steps a cycle, which put the ring about 0.2 %
+    slow at tt against the step run's 100. A drift of 40 ps a period holds the ring far
+    from the injection's null, where the correction is weak on one side, and the step
+    then reads the wrong strength. The secant takes the two runs nearest the target,
+    because the DAC's steps are uneven.
+    """
+    target = codes.ratio * 1e-6 / T_REF
+    points = {}
+    for _ in range(CENTRE_RUNS):
+        points[codes.code] = natural_mhz(env, codes)
+        near = sorted(points, key=lambda code: abs(points[code] - target))
+        if abs(drift(points[near[0]], target, codes.ratio)) <= CENTRE_DRIFT:
+            break
+        if len(near) > 1 and points[near[0]] != points[near[1]]:
+            slope = (points[near[0]] - points[near[1]]) / (near[0] - near[1])
+        else:
+            slope = points[near[0]] * math.log(FINE_RANGE) / CODE_MAX
+        code = int(min(CODE_MAX, max(0, round(near[0] + (target - points[near[0]]) / slope))))
+        if code in points:
+            break
+        codes = codes.with_code(code)
+    best = min(points, key=lambda code: abs(points[code] - target))
+    if abs(drift(points[best], target, codes.ratio)) > 2 * CENTRE_DRIFT:
+        raise BenchError(f"no fine code puts the ring within {2 * CENTRE_DRIFT * 1e12:.0f} ps a period of "
+                         f"{target:.1f} MHz: {', '.join(f'{code} at {value:.2f} MHz' for code, value in points.items())}")
+    return codes.with_code(best), points[best]
+
+
+def drift(frequency_mhz, target_mhz, ratio):
+    """Free drift of the ring against the reference over one reference period, s."""
+    return ratio * (1 / frequency_mhz - 1 / target_mhz) * 1e-6
 
 
 def step_strength(natural, first_after, drift, step=PHASE_STEP):
@@ -48,8 +108,10 @@ def phase_step(env, codes):
     """Injection strength from the decay after a reference step, and the null from the settled error.
 
     The ring, pulse generator, divider and detector run as transistors at the codes' trim,
-    band, code, ratio and pw, with the buffer and the clock tree's load on the ring.
+    band and pw, with the fine code centred for the ratio, and the buffer and the clock
+    tree's load on the ring. The codes used are returned with the figures.
     """
+    codes, _ = centred_codes(env, codes)
     _, current, _ = free_run(env, f"fit_free_pw{codes.pw}", codes)
 
     waves = transistor_run(env, f"phase_step_pw{codes.pw}", codes, STEP_CYCLES, STEP_AFTER, PHASE_STEP, STEPS)
@@ -61,4 +123,4 @@ def phase_step(env, codes):
 
     # natural()[j] belongs to pulse SKIP_CYCLES + 1 + j; the step moves pulses STEP_AFTER on
     beta, null = step_strength(waves.natural(), STEP_AFTER - SKIP_CYCLES - 1, codes.ratio / frequency - T_REF)
-    return beta, null, waves, frequency, current
+    return beta, null, waves, frequency, current, codes
