@@ -434,6 +434,21 @@ The preset band is now the behavioural ring's reference band.
 At N = 8 and ss the band estimate was one too high and the preset search ended at code 0,
 where the ring slipped. The search now moves one band when the code reaches a rail.
 
+6.13 Injection strength read away from the null
+-----------------------------------------------
+
+The phase-step run stepped the reference at the preset code, which the preset search
+finds with free runs at 50 time steps a cycle. The step run takes 100, which moves the ring
+about 0.2 % at tt, so the ring drifted about 40 ps a reference period and settled far from
+the injection's null. There the shorted stage corrects weakly on one side, and the run
+read beta = 0.33 at tt, while the tracking run, held at the null by the logic, moved
+68 ps on the first pulse after its 100 ps step. Steps of +-25 and +-100 ps at the preset
+code (scratch runs at tt, trim 7, band 4, code 213) showed the natural edge settling 54 ps
+after the pulse centre and a correction of 4 ps a pulse once the error fell below the
+centre. The phase-step run now centres the fine code in its own deck first, to a drift of
+at most 6 ps a period. At tt, pw 1 it then moved the code from 213 to 208 and read
+beta = 0.571 with the null 158.7 ps after the pulse centre.
+
 7 Fine DAC in the loop
 ======================
 
