@@ -21,8 +21,15 @@ Vsense_ring  vdd  src_ring  0
 Vsense_dac   vdd  src_dac   0
 XMin_ring1  hir      ib_ring  src_ring  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
 XMin_ring2  ib_ring  ib_ring  hir       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-XMin_dac1   hid      idac     src_dac   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMin_dac2   idac     idac     hid       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMin_dac1   hid      idac     src_dac   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMin_dac2   idac     idac     hid       vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18
+
+* The idac mirror's outputs load its gate as in the ring, so the sensed current
+* follows a code change as slowly as the ring's header does. Their current goes
+* into a rail held near its running level by an NMOS diode.
+XMout_dac1  hod      idac     vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  m=18
+XMout_dac2  rail     idac     hod       vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18  m=18
+XMrail      rail     rail     vss       vss  sky130_fd_pr__nfet_01v8      w=10  l=0.15  ad=2.9    as=2.9    pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 * Gate loads of the injection switch and band switches
