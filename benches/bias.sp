@@ -57,8 +57,8 @@ XMOR1  hor      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=
 XMOR2  rail     ib_ring  hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58  m=8
 XMID1  hid      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMID2  idac     idac     hid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18   ps=6.18
-XMOD1  hod      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  m=18
-XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18   ps=6.18  m=18
+XMOD1  hod      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  m=23
+XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18   ps=6.18  m=23
 XCRAIL rail     vss      sky130_fd_pr__cap_mim_m3_1  w=16  l=16
 XMRL   rail     rail     vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=0.15  ad=11.6  as=11.6  pd=80.58  ps=80.58
 .ends

@@ -55,8 +55,8 @@ xdac     vdd_dac   0  ib_dac  d0 d1 d2 d3 d4 d5  s0 s1 s2  idac        weldclk_d
 * ring mirror inputs as in weldclk_ring, pulse generator diode
 vidac     idac_d  idac     0
 vring     ring_d  ring     0
-xlidac    idac_h  idac_d   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-xlidac_c  idac_d  idac_d   idac_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xlidac    idac_h  idac_d   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xlidac_c  idac_d  idac_d   idac_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18   ps=6.18
 xlring    ring_h  ring_d   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
 xlring_c  ring_d  ring_d   ring_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
 xlpulse   pulse   pulse    0       0    sky130_fd_pr__nfet_01v8      w=2   l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58

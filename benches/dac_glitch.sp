@@ -66,8 +66,12 @@ xdac     vdd  0  ib_dac  d0 d1 d2 d3 d4 d5  s0 s1 s2  idac        weldclk_dac
 * ----------------------------------------------------------------------------
 * idac mirror input of weldclk_ring, current read at its vdd side
 vidac     vdd     idac_v   0
-xlidac    idac_h  idac     idac_v  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-xlidac_c  idac    idac     idac_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xlidac    idac_h  idac     idac_v  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xlidac_c  idac    idac     idac_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18
+* the ring's 23 idac outputs load the gate; their drains go to a held rail
+xlodac    odac_h  idac     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  m=23
+xlodac_c  orail   idac     odac_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18  m=23
+vorail    orail   0        dc 0.9
 
 * ring header input and pulse generator diode
 xlring    ring_h  ring     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58

@@ -25,8 +25,8 @@ and the divider 5 cycles off, so this run prints the state it actually meets.
 2 Result
 ========
 
-The run below was made on 2026-12-22 from commit d0a0c9c, on the development machine
-while other simulations shared it, for 160 reference cycles. All figures are from the
+The run below was made on 2026-12-22 from commit ec178dc, on the development machine
+while other simulations shared it, for 120 reference cycles. All figures are from the
 transistor schematics.
 
 .. list-table::
@@ -35,35 +35,34 @@ transistor schematics.
    * - Figure
      - Value
    * - Preset trim, band, code (search on the transistor ring)
-     - 7, 4, 211
+     - 7, 4, 213
    * - Reference cycle at which the logic's lock flag rose
-     - 81 (tracking began at cycle 49)
+     - 33
    * - Lock flag after that
-     - high to the end of the run (cycle 160)
-   * - Ring edges in each of the last 31 reference periods
+     - high to the end of the run (cycle 120)
+   * - Ring edges in each of the last reference periods
      - 16 in every period
    * - Missed div_out edges in the last 32 cycles
      - 0
    * - Code over the last 32 cycles
-     - mean 213, 1.58 codes rms, span 6 codes (210 to 216)
+     - mean 211, 1.03 codes rms, span 4 codes (209 to 213)
    * - settled and locked as the bench judges them
-     - 0 and 0
+     - 1 and 1
    * - CPU time (ngspice and Icarus)
-     - 41.1 minutes
+     - 37.2 minutes
    * - Wall time
-     - 46.2 minutes
+     - 37.3 minutes
 
-The ring stayed injection-locked for the last 80 cycles, with the logic's lock flag high,
-16 edges in every period and no missed edge. The code did not settle into the dither of
-at most 4 codes that the bench asks for. From cycle 70 on it follows a steady triangle
-between codes 210 and 216 with a period of 22 reference cycles: early stays at one value
-for 10 or 11 decisions at half a code each, then at the other. The settling run with the
-behavioural ring dithers over 2 codes, so the transistor loop has about 5 cycles more delay
-or a dead band between the natural edge and the detector that the behavioural ring lacks.
-One candidate is a dead band of the injection itself: the divider counts the corrected
-edge, and a shorting pulse that removes nearly all of a small error would hide natural-edge
-errors of a few tens of picoseconds from the detector. This was not tried, so the bench's
-locked = 0 stands and the whole transistor loop is listed as open in signoff/pending.
+The ring stayed injection-locked from cycle 33 to the end, with 16 edges in every period
+and no missed edge, and the code dithers within the 4 codes that the bench asks for. This
+meets the whole-loop check of the review of the first loop (L2) at the typical corner.
 
-The previous run of this bench (2026-12-21, 110 cycles, 51.4 CPU minutes while shared)
-gave the same lock cycle and a span of 6 codes over its last 32 cycles.
+3 Earlier runs
+==============
+
+Before the ring's idac mirror was made fast and the DAC was given its pedestal
+(doc/failures.rst 6.8 and 7.2), the same run from commit d0a0c9c (160 cycles) kept the
+ring locked with its lock flag high from cycle 81, but the code followed a steady triangle
+of 6 codes (210 to 216, period 22 cycles), so the bench reported locked = 0. The code's
+36 ns lag to the ring's frequency was the cause. The run before that (2026-12-21, 110
+cycles) gave the same lock cycle and a span of 6 codes.

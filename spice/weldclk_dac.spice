@@ -86,12 +86,14 @@ XKG   ndump   ib_dac  ng      vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2 
 * ----------------------------------------------------------------------------
 * Pedestal
 * ----------------------------------------------------------------------------
-* Sixteen units' worth always into nout. The ring's idac diode runs on the DAC's
+* Sixteen units' worth always into idac. The ring's idac diode runs on the DAC's
 * current alone, and near code 0 its gm fell so far that a code change took
 * over 20 ns to reach the ring's frequency. One device carries the pedestal,
 * because only its mean matters and sixteen unit stacks would add 9 pF to ib_dac.
+* It bypasses XMO, because through XMO it widened the step between nout and
+* ndump and raised the carry charge at ss to 4.0 fC.
 XMP   np      ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=4     l=16   ad=1.16    as=1.16    pd=8.58   ps=8.58
-XKP   nout    ib_dac  np      vss  sky130_fd_pr__nfet_01v8  w=32    l=1    nf=8  ad=4.64    as=5.8     pd=18.32  ps=22.9
+XKP   idac    ib_dac  np      vss  sky130_fd_pr__nfet_01v8  w=32    l=1    nf=8  ad=4.64    as=5.8     pd=18.32  ps=22.9
 
 * ----------------------------------------------------------------------------
 * Fine cascodes

@@ -13,6 +13,8 @@
 * 36 ns time constant to the ring's frequency, and the tracking loop a limit
 * cycle of 6 codes. The DAC's pedestal of sixteen units keeps idac's gm up near
 * code 0, and the ib_ring mirror gives up one ninth to make room for it.
+* Gain 23 holds 5 % between the top bands at ss and 125 C, where the header
+* leaves saturation and squeezes the fine range (gain 18 left 3.7 %).
 XMIR1  hir      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58  $ lvt, leaves the bias sink about 0.85 V
 XMIR2  ib_ring  ib_ring  hir  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
 XMOR1  hor      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58  m=8
@@ -20,8 +22,8 @@ XMOR2  rail     ib_ring  hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=
 
 XMID1  hid   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  $ short, so idac's node settles in a few ns
 XMID2  idac  idac  hid   vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18
-XMOD1  hod   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  m=18
-XMOD2  rail  idac  hod   vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18  m=18
+XMOD1  hod   idac  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  m=23
+XMOD2  rail  idac  hod   vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18  m=23
 
 XCRAIL  rail  vss  sky130_fd_pr__cap_mim_m3_1  w=16  l=16  $ 0.5 pF rail decoupling
 

@@ -27,8 +27,8 @@ XMin_dac2   idac     idac     hid       vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 
 * The idac mirror's outputs load its gate as in the ring, so the sensed current
 * follows a code change as slowly as the ring's header does. Their current goes
 * into a rail held near its running level by an NMOS diode.
-XMout_dac1  hod      idac     vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  m=18
-XMout_dac2  rail     idac     hod       vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18  m=18
+XMout_dac1  hod      idac     vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  m=23
+XMout_dac2  rail     idac     hod       vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18  m=23
 XMrail      rail     rail     vss       vss  sky130_fd_pr__nfet_01v8      w=10  l=0.15  ad=2.9    as=2.9    pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
