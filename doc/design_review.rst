@@ -288,8 +288,10 @@ also listed in signoff/pending.
        moves with N, band and corner, and the detector term reaches the natural edge times 1
        / (1 - beta).
      - serious
-     - The N = 8 loop bench measures the skew; the replica on the ring's rail is not built
-       yet.
+     - The N = 8 loop bench measures the skew. A replica stage on the ring's rail was tried
+       and not kept, because its charge draw after each pulse cut beta at ss to 0.39
+       (doc/failures.rst, 4.10); a replica with its own rail or a calibration trim is not
+       built yet.
      - Bench loop8 and rows loop_static_error_n8 and detector_skew_n8, open: det_clk comes
        166 to 220 ps early at N = 8 and the ring slips (doc/failures.rst, 4.9).
    * - L10

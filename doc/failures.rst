@@ -102,6 +102,18 @@ the bias core's devices first, and their noise reaches the ring's header through
 the header gates well below 10 kHz, or less mirror gain, is needed before the jitter row
 can be met.
 
+2.7 Top bands squeezed at ss and 125 C
+--------------------------------------
+
+The clean sign-off run after the DAC's pedestal was added gave a least band overlap of
+3.66 % at ss and 125 C, between bands 6 and 7, against the specification's 5 %. The fine
+range of each band fell from 1.235 at band 0 to 1.155 at band 7, because the header leaves
+saturation at the top bands there (2.5) and the pedestal took part of the idac mirror's
+range. The idac mirror's gain was raised from 18 to 21 (4.84 %) and then 23, which gives
+5.48 % at ss and 125 C and 12.68 to 17.29 % at the other ss and tt temperatures (ring
+bench, schematic). The largest code step rose to 0.073 % at tt and -40 C, and the
+header's margin at tt and 125 C fell to -179 mV (2.5 is still open).
+
 3 Bias and DAC
 ==============
 
@@ -189,6 +201,18 @@ At ff and -40 C the ammeter currents of the bias bench rang at two time steps (+
 20 ns period), so ib_dac and ib_pulse looked unsettled to the end of the run. The bias
 bench now integrates with Gear.
 
+3.12 Carry charge from the pedestal
+-----------------------------------
+
+With the pedestal steered through XMO, the clean sign-off run gave a carry charge of
+3.99 fC at ss (code 448 to 447) against the project's 3.5 fC. The pedestal's sixteen
+units widen the step between nout and ndump at high codes, because nout then carries
+80 units against the dump's few. The pedestal now goes straight into idac, and the glitch
+bench loads idac with the ring's present mirror input and its 23 output gates in place of
+the old w = 4 diode. The dac_glitch bench then gives 1.90, 3.15 and 1.86 fC at tt, ss and
+ff (schematic). The pedestal into idac with the old load gave 3.29 fC at ss, and the new
+load with the pedestal through XMO 3.93 fC.
+
 4 Pulse generator and detector
 ==============================
 
@@ -258,6 +282,43 @@ fitted at 800 MHz. At N = 8 det_clk therefore comes 183 ps (tt) and 214 ps (ff) 
 divider's edge of a ring at the null, against a budget of 10 ps. This is open: the replica
 must follow the ring's starved edge on the ring's own rail, or carry a trim set at
 calibration.
+
+4.10 det_clk replica on the ring's rail
+---------------------------------------
+
+A replica whose last stage ran from the ring's rail was tried and not kept. The set
+inverters were removed, and the latch's output stage became a low-Vt PMOS on the rail
+(w = 2, then 4) with an NMOS pull-down, so copy_p1 swung to the rail as the ring's p1
+does. Runs of the phase-step deck with det_clk and the replica's nodes saved gave the
+skews below (schematic, N = 16, 800 MHz, pw 1, idac mirror gain 21 for w = 2 and 23 for the
+other new rows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica
+     - Skew tt, ss, ff (ps)
+     - beta tt, ss, ff
+   * - full-swing latch (loop bench, earlier session)
+     - 22.9, 57.8, -13.0
+     - 0.571, 0.505, 0.511
+   * - rail stage, w = 2
+     - 23.4, 59.3, 8.4
+     - 0.558, 0.421, 0.610
+   * - rail stage, w = 4
+     - -13.9, 19.9, -33.6
+     - 0.585, 0.390, 0.602
+   * - the same stage from vdd (ss only)
+     - 3.9 at ss
+     - 0.498 at ss
+
+The spread between ss and ff fell from 71 to 53 ps, but the stage draws its load's charge
+from the rail just after each pulse, and at ss that cut beta from 0.50 to 0.39 and moved
+the null 33 ps later. The null itself stays within 195 to 204 ps of the pulse centre at
+every corner, while copy_p1 moves from 77 ps (ff) to 114 ps (ss) after it, because the NAND
+of the latch and the stage's own full-swing input still set most of its delay. A replica
+that follows the null needs its own rail, fed by a copy of the header, or a trim set at
+calibration. This stays open with the rows detector_skew and loop_static_error.
 
 5 Divider and buffer
 ====================
