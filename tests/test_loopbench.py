@@ -98,3 +98,38 @@ def test_missed_edges_count_whole_window():
     trace[:, 4] = 1
     trace[-loopbench.SETTLE_WINDOW:, 5] = 1
     assert loopbench.settling(trace)[4] == 1
+
+
+# ----------------------------------------------------------------------------
+# Ring gain points
+# ----------------------------------------------------------------------------
+
+def test_gain_points_kept_when_two_currents():
+    points = [(120, 790e6, 1.0e-3), (130, 800e6, 1.1e-3)]
+    assert loopbench.gain_points(None, None, points) is points
+
+
+def test_gain_points_add_one_run_beside_a_single_point(monkeypatch):
+    from weldclk.decks import Codes
+    runs = []
+
+    def fake_free_run(env, name, codes):
+        runs.append(codes.code)
+        return 810e6, 1.2e-3, None
+
+    monkeypatch.setattr(loopbench, "free_run", fake_free_run)
+    codes = Codes(7, 4, 126, 16, 1)
+    points = loopbench.gain_points(None, codes, [(126, 800e6, 1.1e-3)])
+    assert runs == [126 + loopbench.GAIN_STEP]
+    assert points[-1] == (126 + loopbench.GAIN_STEP, 810e6, 1.2e-3)
+    _, slope, _ = loopbench.fit_gain(points, 126)
+    assert slope > 0
+
+
+def test_gain_points_step_down_from_the_top(monkeypatch):
+    from weldclk.decks import Codes
+    seen = []
+    monkeypatch.setattr(loopbench, "free_run",
+                        lambda env, name, codes: (seen.append(codes.code), (810e6, 1.2e-3, None))[1])
+    loopbench.gain_points(None, Codes(7, 4, 500, 16, 1), [(500, 800e6, 1.1e-3)])
+    assert seen == [500 - loopbench.GAIN_STEP]

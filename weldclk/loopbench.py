@@ -18,7 +18,7 @@ from weldclk.phasestep import phase_step
 from weldclk.decks import (
     COSIM_REVERSAL, CORE_WAVES, F_REF, FREE_MINUTES, REF_DELAY, ROOT, RUN_MINUTES, SKIP_CYCLES,
     T_REF, WAVES, AIM_AFTER, BenchError, Environment, Waves, bridges, core, core_blocks, deck_head,
-    loads, preset_codes, ref_edges, reference_source, run_deck, transient)
+    free_run, loads, preset_codes, ref_edges, reference_source, run_deck, transient)
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -37,6 +37,7 @@ SETTLE_STEP     = 20e-12
 SETTLE_SPAN     = 4
 START_ERROR     = 200e-12
 DIVIDER_SLIP    = 5
+GAIN_STEP       = 32
 
 # pulses 0 and 1 come from the held preset word, and the logic decides from cycle 2
 BOOT_PERIOD     = 100e-12
@@ -82,6 +83,15 @@ class RingFit:
     def params(self, th0, release):
         return (f"fnom={self.f_out:.7e} f0={self.f0:.7e} kf={self.kf:.7e} i0={self.i0:.7e} band0={self.band} "
                 f"g={self.strength():.7e} ttap={self.null:.7e} th0={th0:.6f} trel={release:.7e}")
+
+
+def gain_points(env, codes, points):
+    """The search's free runs near the preset, with one more run where it needed only one."""
+    if len({point[2] for point in points}) >= 2:
+        return points
+    other = codes.with_code(codes.code + GAIN_STEP if codes.code + GAIN_STEP <= 511 else codes.code - GAIN_STEP)
+    value, current, _ = free_run(env, f"gain_{other.code}", other)
+    return points + [(other.code, value, current)]
 
 
 def fit_gain(points, code):
@@ -486,7 +496,7 @@ def main(ratio):
     settled = True
     start = codes
     if ratio == 16:
-        _, kf, _ = fit_gain(points, codes.code)
+        _, kf, _ = fit_gain(gain_points(env, codes, points), codes.code)
         fit = RingFit(f0, kf, i0, beta, drive_time(step_waves, 0.5), null, divider_delay(step_waves), f_out,
                       codes.band)
         count = step_waves.centre.size - 1 - SKIP_CYCLES
