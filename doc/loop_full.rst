@@ -25,7 +25,7 @@ and the divider 5 cycles off, so this run prints the state it actually meets.
 2 Result
 ========
 
-The run below was made on 2026-12-22 from commit ec178dc, on the development machine
+The run below was made on 2026-12-22 from commit 379c1a9, on the development machine
 while other simulations shared it, for 120 reference cycles. All figures are from the
 transistor schematics.
 
@@ -35,7 +35,7 @@ transistor schematics.
    * - Figure
      - Value
    * - Preset trim, band, code (search on the transistor ring)
-     - 7, 4, 213
+     - 7, 4, 126
    * - Reference cycle at which the logic's lock flag rose
      - 33
    * - Lock flag after that
@@ -45,13 +45,13 @@ transistor schematics.
    * - Missed div_out edges in the last 32 cycles
      - 0
    * - Code over the last 32 cycles
-     - mean 211, 1.03 codes rms, span 4 codes (209 to 213)
+     - mean 122.7, 1.05 codes rms, span 3 codes (121 to 124)
    * - settled and locked as the bench judges them
      - 1 and 1
    * - CPU time (ngspice and Icarus)
-     - 37.2 minutes
+     - 34.3 minutes
    * - Wall time
-     - 37.3 minutes
+     - 37.9 minutes
 
 The ring stayed injection-locked from cycle 33 to the end, with 16 edges in every period
 and no missed edge, and the code dithers within the 4 codes that the bench asks for. This
@@ -60,9 +60,13 @@ meets the whole-loop check of the review of the first loop (L2) at the typical c
 3 Earlier runs
 ==============
 
+The same run from commit ec178dc, before the idac mirror's gain was raised to 23 and the
+pedestal was moved into idac, also ended locked (preset 7, 4, 213, lock flag from cycle 33,
+code span 4 codes, 1.03 codes rms, 37.2 CPU minutes).
+
 Before the ring's idac mirror was made fast and the DAC was given its pedestal
-(doc/failures.rst 6.8 and 7.2), the same run from commit d0a0c9c (160 cycles) kept the
-ring locked with its lock flag high from cycle 81, but the code followed a steady triangle
-of 6 codes (210 to 216, period 22 cycles), so the bench reported locked = 0. The code's
-36 ns lag to the ring's frequency was the cause. The run before that (2026-12-21, 110
-cycles) gave the same lock cycle and a span of 6 codes.
+(doc/failures.rst 6.8 and 7.2), the run from commit d0a0c9c (160 cycles) kept the ring
+locked with its lock flag high from cycle 81, but the code followed a steady triangle of 6
+codes (210 to 216, period 22 cycles), so the bench reported locked = 0. The code's 36 ns
+lag to the ring's frequency was the cause. The run before that (2026-12-21, 110 cycles)
+gave the same lock cycle and a span of 6 codes.

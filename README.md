@@ -100,7 +100,7 @@ make loop     # loop bench at tt: settling runs and the tracking run on transist
 make test     # lint, logic self-check, pytest, then signoff run signoff/weldclk.toml
 ```
 
-`make loop-full` runs the whole loop on transistors at tt outside CI (about 45 CPU minutes;
+`make loop-full` runs the whole loop on transistors at tt outside CI (about 35 CPU minutes;
 its record is doc/loop_full.rst), `make crossings` runs the block benches at the crossed
 corners (doc/crossings.rst), and `make bench BENCH=ring CORNER=ss` runs one bench at one
 corner.
