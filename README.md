@@ -41,53 +41,68 @@ and the APB3 registers. rtl/README.md describes it.
 ## 2 Results
 
 The figures below are from transistor schematics (no layout is drawn yet), N = 16 unless
-the row says otherwise, from the sign-off run of commit e696b39 on a clean clone on
-2026-12-22 (`signoff run signoff/weldclk.toml`, started by `.ci/run`). Each corner is at
-its own temperature (tt 27 C, ss 125 C, ff -40 C) unless the row names more. The loop
-bench's lock check follows the review of the first loop: N ring edges every period, a
-stationary natural-edge error before a 100 ps reference step, a first response within 0.5
-to 1.5 of beta x step with beta from the phase-step run, and a first decision that undoes
-the step. No corner passes it yet, so lock is listed as open.
+the row says otherwise. Rows whose Run column names commit 379c1a9 come from that bench
+run alone on 2026-12-22 (`signoff sim signoff/weldclk.toml BENCH --corner C -j 1`);
+the others are from the clean sign-off run of commit e696b39 (`signoff run`, started by
+`.ci/run`), for blocks that have not changed since. Each corner is at its own temperature
+(tt 27 C, ss 125 C, ff -40 C) unless the row names more. The loop bench's lock check
+follows the review of the first loop: N ring edges every period, a stationary natural-edge
+error before a 100 ps reference step, a first response within 0.5 to 1.5 of beta x step
+with beta from the phase-step run, and a first decision that undoes the step. tt and ss
+pass it, ff does not yet, so lock is listed as open.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Ring edges a reference period, tracking run | 16 | 16 | 16 | loop bench, tracking run | schematic |
-| Settling run settled (and started half a cycle off) | 1 (1) | 0 (0) | 1 (1) | loop bench, settling runs | schematic |
-| Natural-edge drift over the 32 cycles before the step | -25.8 ps | -5.6 ps | -3.8 ps | loop bench, tracking run | schematic |
-| Static error, mean natural-edge error | not measured (drifting) | 119.2 ps | -64.2 ps | loop bench, tracking run | schematic |
-| Code span over the 32 cycles before the step | 6 | 9 | 5 | loop bench, tracking run | schematic |
-| First response to the step over beta x step | 1.80 | -0.29 | 1.62 | loop bench, tracking run | schematic |
-| Injection strength beta, pw 1 | 0.39 | 0.52 | 0.38 | loop bench, phase-step run | schematic |
-| det_clk skew against the null and the divider's path | -1.8 ps | 57.1 ps | -26.1 ps | loop bench, tracking run | schematic |
-| N = 8: edges a period, det_clk skew | 8 to 9, -179.6 ps | 8 to 9, -135.6 ps | 8 to 9, -220.4 ps | loop8 bench, tracking run | schematic |
-| Power at 800 MHz | 2.28 mW | 2.17 mW | 2.43 mW | loop bench, tracking run | schematic |
-| Reference spur | -37.1 dBc | -31.2 dBc | -34.6 dBc | loop bench, tracking run, clk_out | schematic |
-| Lowest frequency, band 0 code 0 (-40, 27, 125 C) | 304 to 313 MHz | 311 to 316 MHz | 319 to 357 MHz | ring bench | schematic |
-| Highest frequency, band 7 code 511 (-40, 27, 125 C) | 907 to 977 MHz | 877 to 1007 MHz | 923 to 973 MHz | ring bench | schematic |
-| Least band overlap (-40, 27, 125 C) | 13.4 % | 7.9 % | 14.3 % | ring bench | schematic |
-| Largest of the bands' mean steps of one 9-bit code | 0.063 to 0.067 % | 0.053 to 0.067 % | 0.054 to 0.060 % | ring bench | schematic |
-| Supply pushing near 800 MHz (-40, 27, 125 C) | 57 to 87 MHz/V | 102 to 302 MHz/V | 62 to 78 MHz/V | ring bench | schematic |
+| Locked, as the loop bench judges it | 1 | 1 | 0 | loop bench at 379c1a9 | schematic |
+| Ring edges a reference period, tracking run | 16 | 16 | 16 | loop bench at 379c1a9, tracking run | schematic |
+| Settling run settled (and started half a cycle off) | 1 (1) | 1 (1) | 1 (1) | loop bench at 379c1a9, settling runs | schematic |
+| Natural-edge drift over the 32 cycles before the step | 1.96 ps | -9.74 ps | -8.84 ps | loop bench at 379c1a9, tracking run | schematic |
+| Static error, mean natural-edge error | 55.2 ps | 106.0 ps | -21.7 ps | loop bench at 379c1a9, tracking run | schematic |
+| Code span over the 32 cycles before the step | 4 | 5 | 3 | loop bench at 379c1a9, tracking run | schematic |
+| First response to the step over beta x step | 1.23 | 1.08 | -0.34 | loop bench at 379c1a9, tracking run | schematic |
+| Step response against the model, largest difference | 12.9 % | 16.6 % | 66.4 % | loop bench at 379c1a9, tracking run | schematic and model |
+| Injection strength beta, pw 1 | 0.554 | 0.496 | 0.498 | loop bench at 379c1a9, phase-step run | schematic |
+| det_clk skew against the null and the divider's path | 22.1 ps | 58.1 ps | -3.1 ps | loop bench at 379c1a9, tracking run | schematic |
+| N = 8: edges a period, det_clk skew | 8, -155.1 ps | 8 to 9, -133.3 ps | 8 to 9, -182.1 ps | loop8 bench at 379c1a9, tracking run | schematic |
+| Power at 800 MHz | 2.44 mW | 2.18 mW | 2.57 mW | loop bench at 379c1a9, tracking run | schematic |
+| Reference spur | -33.3 dBc | -30.5 dBc | -42.4 dBc | loop bench at 379c1a9, tracking run, clk_out | schematic |
+| Lowest frequency, band 0 code 0 (-40, 27, 125 C) | 294 to 333 MHz | 305 to 339 MHz | 326 to 340 MHz | ring bench at 379c1a9 | schematic |
+| Highest frequency, band 7 code 511 (-40, 27, 125 C) | 945 to 977 MHz | 897 to 1016 MHz | 907 to 1059 MHz | ring bench at 379c1a9 | schematic |
+| Least band overlap (-40, 27, 125 C) | 13.6 % | 5.5 % | 17.7 % | ring bench at 379c1a9 | schematic |
+| Largest of the bands' mean steps of one 9-bit code | 0.062 to 0.073 % | 0.046 to 0.068 % | 0.057 to 0.068 % | ring bench at 379c1a9 | schematic |
+| Supply pushing near 800 MHz (-40, 27, 125 C) | 79 to 187 MHz/V | 137 to 315 MHz/V | 80 to 85 MHz/V | ring bench at 379c1a9 | schematic |
 | Divider, least highest input frequency, ratios 8 to 16 | 2125 MHz | 1500 MHz | 3000 MHz (search top) | divider bench | schematic |
 | Divider tap decision, margin inside a quarter period | 107 ps | 88 ps | 131 ps | divider bench | schematic |
-| Output duty cycle, band 0 code 0 and band 7 code 511 | 50.6, 50.7 % | 51.3, 52.5 % | 50.3, 50.1 % | buffer bench | schematic |
+| Output duty cycle, band 0 code 0 and band 7 code 511 | 50.6, 50.8 % | 51.3, 52.6 % | 50.3, 49.8 % | buffer bench at 379c1a9 | schematic |
 
 The block figures below come from the block benches, at tt with mismatch where a row
 samples it.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| DAC, 9-bit steps over 20 samples, trims 0 and 7 | 0.33 to 1.66 mean steps | dac bench | schematic |
-| DAC, smallest 6-bit step over 20 samples | 0.92 LSB | dac bench | schematic |
-| DAC code-change charge, tt, ss, ff | 2.20, 3.07, 1.89 fC | dac_glitch bench | schematic |
-| Bias start to idac within 5 %, -40 and 125 C | 5.8 to 9.4 us | bias bench | schematic |
+| DAC, 9-bit steps over 20 samples, trims 0 and 7 | 0.31 to 1.66 mean steps | dac bench at 379c1a9 | schematic |
+| DAC, smallest 6-bit step over 20 samples | 0.92 LSB | dac bench at 379c1a9 | schematic |
+| DAC code-change charge, tt, ss, ff | 1.90, 3.15, 1.86 fC | dac_glitch bench at 379c1a9 | schematic |
+| Bias start to idac within 5 %, tt, ss, ff at -40 and 125 C | 5.7 to 9.3 us | bias bench at 379c1a9 | schematic |
 | Logic bench around the model | 9 cases, 0 failures, highest search trial 1.19 N fref | logic bench (cocotb) | model |
 | Logic self-check | 38 cases, 0 failures | make -C rtl test | RTL |
 
-The model bench measures its parameters at each corner and runs the model; its figures are
-estimates and are listed with the open rows, because its tt run stopped in the code search
-of its phase-step run. The whole loop on transistors at tt is recorded in
-doc/loop_full.rst. Open items, with their reasons and measured figures, are listed in
-signoff/pending, which CI prints.
+The model bench measures its parameters at each corner from its own block runs and then
+runs the model, so its figures are model estimates. The table below gives them from the
+model bench at 379c1a9.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock time from a cold start | 2.34 us | 2.40 us | 2.32 us | at most 10 us |
+| Cold-start failures, 64 starts at every N | 0 | 0 | 0 | 0 |
+| Losses of lock over the temperature ramps with ripple | 0 | 0 | 0 | 0 |
+| Tracking bandwidth, 16 codes | 384.9 kHz | 433.6 kHz | 368.6 kHz | at most 500 kHz |
+| Tracking bandwidth at the ripple's 2.55 codes | 700.2 kHz | 708.1 kHz | 702.5 kHz | at most 500 kHz (open) |
+| Supply-induced jitter, 10 mV at 1 MHz | 136.0 ps | 384.3 ps | 162.4 ps | at most 150 ps (open) |
+| Integrated jitter, 10 kHz to 25 MHz | 24.2 ps | 20.9 ps | 34.8 ps | at most 12 ps (open) |
+
+The whole loop on transistors at tt is recorded in doc/loop_full.rst. Open items, with
+their reasons and measured figures, are listed in signoff/pending, which CI prints.
 
 ## 3 Running
 
