@@ -510,6 +510,20 @@ centre. The phase-step run now centres the fine code in its own deck first, to a
 at most 6 ps a period. At tt, pw 1 it then moved the code from 213 to 208 and read
 beta = 0.571 with the null 158.7 ps after the pulse centre.
 
+6.14 No first response at ff
+----------------------------
+
+At ff the tracking run (loop bench at 379c1a9) holds 16 edges a period and settles from
+both crossings, but its first response to the 100 ps reference step is -0.34 of beta x
+step, so locked = 0. Before the step the injected tapp edge sits 131 to 151 ps after the
+pulse centre and drifts 20 ps over the last four cycles. After the step it lies only 31 ps
+after the new centre, and the first pulse moves it by -0.2 ps; the next pulses move it by
+44, 33 and 24 ps, and the loop follows the step from there. The pulse then meets the first
+stage while it is crossing, where shorting p1 to n1 hardly changes the crossing time, so
+the injection's response has a dead zone on its early side at ff. tt (1.23) and ss (1.08)
+pass. This is open: a wider pulse at ff (beta 0.64 at pw 2) or a switch that acts on the
+crossing's early side is needed.
+
 7 Fine DAC in the loop
 ======================
 
