@@ -378,3 +378,68 @@ def test_frequency_lag_needs_a_change_and_edges():
         measure.frequency_lag(lagging_edges(6e-9), 110e-9, 60e-9)
     with pytest.raises(ValueError):
         measure.frequency_lag([1e-9, float("nan"), 3e-9], 60e-9, 110e-9)
+
+
+# ----------------------------------------------------------------------------
+# Sine at a known frequency
+# ----------------------------------------------------------------------------
+
+def rippled_ring(amplitude, f_mod=1e6, periods=2, sawtooth=20 * PS):
+    """800 MHz edges carrying a sine of the given amplitude and a locked ring's sawtooth."""
+    count = round(periods * F_OUT / f_mod)
+    k = np.arange(count)
+    grid = 3e-9 + k / F_OUT
+    return grid + amplitude * np.sin(2 * np.pi * f_mod * grid + 0.4) + sawtooth * (k % N) / N + 7 * PS
+
+
+def test_grid_error_known_offsets():
+    edges = 1e-9 + np.arange(5) / F_OUT + np.array([0, 2, -3, 1, 0]) * PS
+    np.testing.assert_allclose(measure.grid_error(edges, 1 / F_OUT), [0, 2 * PS, -3 * PS, 1 * PS, 0],
+                               rtol=0, atol=1e-18)
+
+
+def test_grid_error_refuses_a_missing_or_extra_edge():
+    edges = 1e-9 + np.arange(40) / F_OUT
+    with pytest.raises(ValueError, match="periods"):
+        measure.grid_error(np.delete(edges, 20), 1 / F_OUT)
+    with pytest.raises(ValueError, match="periods"):
+        measure.grid_error(np.sort(np.r_[edges, edges[20] + 0.3 / F_OUT]), 1 / F_OUT)
+    with pytest.raises(ValueError):
+        measure.grid_error(edges[::-1], 1 / F_OUT)
+    with pytest.raises(ValueError):
+        measure.grid_error(edges, 0)
+
+
+@pytest.mark.parametrize("amplitude", [3 * PS, 6 * PS])
+def test_sine_fit_known_amplitude(amplitude):
+    edges = rippled_ring(amplitude)
+    value, phase = measure.sine_fit(edges, measure.grid_error(edges, 1 / F_OUT), 1e6)
+    assert value == pytest.approx(amplitude, abs=0.01 * PS)
+    assert phase == pytest.approx(0.4, abs=0.01)
+
+
+def test_sine_fit_phase_tells_sine_from_cosine():
+    times = np.linspace(0, 2e-6, 2001)
+    assert measure.sine_fit(times, np.sin(2 * np.pi * 1e6 * times), 1e6)[1] == pytest.approx(0, abs=1e-9)
+    assert measure.sine_fit(times, np.cos(2 * np.pi * 1e6 * times), 1e6)[1] == pytest.approx(np.pi / 2, abs=1e-9)
+    assert abs(measure.sine_fit(times, -np.sin(2 * np.pi * 1e6 * times), 1e6)[1]) == pytest.approx(np.pi, abs=1e-9)
+
+
+def test_sine_fit_ignores_an_offset_and_other_lines():
+    times = np.arange(4000) * 0.5e-9
+    values = 2.0 * np.sin(2 * np.pi * 1e6 * times) + 5.0 * np.sin(2 * np.pi * 3e6 * times) + 0.7
+    assert measure.sine_fit(times, values, 1e6)[0] == pytest.approx(2.0, abs=1e-3)
+    assert measure.sine_fit(times, values, 3e6)[0] == pytest.approx(5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("times, values, frequency", [
+    (np.linspace(0, 0.5e-6, 100), np.zeros(100), 1e6),
+    (np.linspace(0, 2e-6, 100), np.zeros(99), 1e6),
+    (np.linspace(0, 2e-6, 100), np.r_[np.zeros(99), np.nan], 1e6),
+    (np.linspace(0, 2e-6, 100), np.zeros(100), 0),
+    (np.linspace(0, 2e-6, 100), np.zeros(100), "1 MHz"),
+    ([0, 1e-6, 2e-6], [0, 0, 0], 1e6),
+], ids=["under a period", "unequal lengths", "nan", "zero frequency", "garbled frequency", "three points"])
+def test_sine_fit_rejects(times, values, frequency):
+    with pytest.raises(ValueError):
+        measure.sine_fit(times, values, frequency)

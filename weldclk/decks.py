@@ -171,11 +171,11 @@ def static_controls(values):
     return lines
 
 
-def core_blocks(ring="weldclk_ring", ring_params="", bias_ring="ib_ring", dac_out="idac"):
+def core_blocks(ring="weldclk_ring", ring_params="", bias_ring="ib_ring", dac_out="idac", ring_supply="vdd"):
     return [
         f"Xbias   vdd 0 en t0 t1 t2 {bias_ring} ib_dac ib_pulse  weldclk_bias",
         f"Xdac    vdd 0 ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 {dac_out}  weldclk_dac",
-        f"Xring   vdd 0 ib_ring idac b0 b1 b2 b3 b4 b5 b6 inj injb outp outn tapp tapn  {ring} {ring_params}",
+        f"Xring   {ring_supply} 0 ib_ring idac b0 b1 b2 b3 b4 b5 b6 inj injb outp outn tapp tapn  {ring} {ring_params}",
         "Xpulse  vdd 0 ref ib_pulse inj_en pw0 pw1 inj injb det_clk  weldclk_pulse",
         "Xdet    vdd 0 det_clk div_out early  weldclk_detector",
     ]

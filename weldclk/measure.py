@@ -285,6 +285,47 @@ def spur_half_dbc(edges, f_ref, f_out):
 
 
 # ----------------------------------------------------------------------------
+# Sine at a known frequency
+# ----------------------------------------------------------------------------
+
+def grid_error(edges, period):
+    """Error of every edge against an even grid of the given period, from the first edge.
+
+    Each edge takes the grid point that its interval from the last one reaches, so an
+    interval outside half to one and a half periods (a missed or extra edge) is refused.
+    """
+    times = _increasing(edges, "edges")
+    period = _positive(period, "period")
+    steps = np.diff(times) / period
+    bad = (steps < 0.5) | (steps > 1.5)
+    if np.any(bad):
+        index = np.flatnonzero(bad)[0]
+        raise ValueError(f"edge interval at {times[index]:.4e} s is {steps[index]:.2f} periods, not one")
+    return times - times[0] - np.arange(times.size) * period
+
+
+def sine_fit(times, values, frequency):
+    """Amplitude and phase of the sine at a known frequency in a series, least squares, with an offset.
+
+    The series must span at least one period. Over whole periods the other lines of the
+    frequency's harmonics and a locked ring's sawtooth drop out exactly.
+    """
+    time = _series(times, "times", 4)
+    value = _series(values, "values", 4)
+    if value.size != time.size:
+        raise ValueError(f"values has {value.size} points and times {time.size}")
+    frequency = _positive(frequency, "frequency")
+    # n samples stand for n sample intervals, so whole periods sampled evenly pass
+    span = (time.max() - time.min()) * time.size / (time.size - 1)
+    if span * frequency < 1 - 1e-9:
+        raise ValueError(f"the series spans {span * frequency:.2f} periods of {frequency:g} Hz, fewer than one")
+    angle = 2 * np.pi * frequency * time
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(time)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return float(math.hypot(sine, cosine)), float(math.atan2(cosine, sine))
+
+
+# ----------------------------------------------------------------------------
 # Worst case
 # ----------------------------------------------------------------------------
 

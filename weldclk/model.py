@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from weldclk import measure
+
 F_REF        = 50e6
 T_REF        = 1.0 / F_REF
 TRIMS        = range(8)
@@ -307,6 +309,62 @@ def step_response(beta, step, cycles):
         error = inject(error, beta)
         moved.append(step - error)
     return np.array(moved)
+
+
+# ----------------------------------------------------------------------------
+# Supply ripple with the code held
+# ----------------------------------------------------------------------------
+
+RIPPLE_SETTLE = 500
+
+
+def ripple_errors(beta, kpush, ratio, ripple_pp, ripple_hz, cycles):
+    """Injected-edge error e and free drift d of each reference period under a sine ripple, s.
+
+    kpush is the ring's pushing in Hz/V. Each period the free ring runs N cycles at the
+    frequency that the mean supply v of the period pushes it to, and the pulse then removes
+    beta of the error:
+
+        d[k]     = N / (N fref + kpush v[k]) - T_REF
+        e[k + 1] = (1 - beta) (e[k] + d[k])
+    """
+    beta = _finite(beta, "beta", 0.01, 0.99)
+    kpush = _finite(kpush, "kpush", -1e11, 1e11)
+    ripple_pp = _finite(ripple_pp, "ripple_pp", 0, 1)
+    ripple_hz = _finite(ripple_hz, "ripple_hz", 1.0, F_REF / 2)
+    if not (isinstance(ratio, int) and ratio >= 1):
+        raise ModelError(f"ratio must be a positive count: {ratio!r}")
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise ModelError(f"cycles must be a positive count: {cycles!r}")
+
+    omega = 2 * math.pi * ripple_hz
+    start = np.arange(cycles) * T_REF
+    supply = ripple_pp / 2 * (np.cos(omega * start) - np.cos(omega * (start + T_REF))) / (omega * T_REF)
+    drift = ratio / (ratio * F_REF + kpush * supply) - T_REF
+    error = np.zeros(cycles)
+    for k in range(cycles - 1):
+        error[k + 1] = inject(error[k] + drift[k], beta)
+    return error, drift
+
+
+def ripple_amplitude(beta, kpush, ratio, ripple_pp, ripple_hz, periods=2):
+    """Amplitude of the ripple's line in the injected edges and in every ring edge, s.
+
+    Edge j of period k comes j d[k] / N after that period's injected edge.
+    """
+    length = round(periods / (ripple_hz * T_REF))
+    if length < 1:
+        raise ModelError(f"{periods} periods of the ripple are shorter than a reference period")
+    error, drift = ripple_errors(beta, kpush, ratio, ripple_pp, ripple_hz, RIPPLE_SETTLE + length)
+    error, drift = error[RIPPLE_SETTLE:], drift[RIPPLE_SETTLE:]
+    start = (RIPPLE_SETTLE + np.arange(length)) * T_REF
+    injected, _ = measure.sine_fit(start, error, ripple_hz)
+
+    share = np.arange(ratio) / ratio
+    times = (start[:, None] + share * T_REF).ravel()
+    edges = (error[:, None] + drift[:, None] * share).ravel()
+    every, _ = measure.sine_fit(times, edges, ripple_hz)
+    return injected, every
 
 
 # ----------------------------------------------------------------------------

@@ -40,19 +40,20 @@ def natural_mhz(env, codes):
     return measure.frequency(late) / 1e6
 
 
-def centred_codes(env, codes):
+def centred_codes(env, codes, natural=natural_mhz):
     """The codes with the fine code moved until the ring's drift is under CENTRE_DRIFT a reference period.
 
     The preset search's free runs take 50 steps a cycle, which put the ring about 0.2 %
     slow at tt against the step run's 100. A drift of 40 ps a period holds the ring far
     from the injection's null, where the correction is weak on one side, and the step
     then reads the wrong strength. The secant takes the two runs nearest the target,
-    because the DAC's steps are uneven.
+    because the DAC's steps are uneven. natural gives the ring's frequency in MHz in the
+    deck and time step of the run that the codes are for.
     """
     target = codes.ratio * 1e-6 / T_REF
     points = {}
     for _ in range(CENTRE_RUNS):
-        points[codes.code] = natural_mhz(env, codes)
+        points[codes.code] = natural(env, codes)
         near = sorted(points, key=lambda code: abs(points[code] - target))
         if abs(drift(points[near[0]], target, codes.ratio)) <= CENTRE_DRIFT:
             break

@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# test_ripplebench.py  ripple sideband measurement on known rings
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from weldclk import model, ripplebench
+from weldclk.decks import BenchError, Codes, Environment
+
+T_REF = 20e-9
+N = 16
+T_OUT = T_REF / N
+PS = 1e-12
+SETTLE = 500
+LENGTH = 100
+
+
+# ----------------------------------------------------------------------------
+# Ring builders
+# ----------------------------------------------------------------------------
+
+def held_ring(beta=0.5, kpush=120e6, static=0.0):
+    """Edges of the held loop as the model describes it, and the pulse nulls they lock to.
+
+    static adds a constant free drift a period, as a ring a little off its code would show.
+    """
+    error, drift = model.ripple_errors(beta, kpush, N, 10e-3, 1e6, SETTLE + LENGTH + 1)
+    error, drift = error[SETTLE:], drift[SETTLE:] + static
+    error = error + static * (1 - beta) / beta
+    nulls = 3e-9 + SETTLE * T_REF + np.arange(LENGTH + 1) * T_REF
+    steps = np.arange(N)
+    edges = np.concatenate([null + e + steps * (T_OUT + d / N) for null, e, d in zip(nulls, error, drift)])
+    return edges, nulls
+
+
+def expected(beta=0.5, kpush=120e6):
+    return model.ripple_amplitude(beta, kpush, N, 10e-3, 1e6)
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("beta, kpush", [(0.5, 120e6), (0.3, 60e6), (0.6, -200e6)])
+def test_injected_line_reads_the_model_ring(beta, kpush):
+    edges, nulls = held_ring(beta, kpush)
+    injected, every = ripplebench.injected_line(edges, nulls, N, 1e6)
+    model_injected, model_every = expected(beta, kpush)
+    assert injected == pytest.approx(model_injected, rel=1e-6)
+    assert every == pytest.approx(model_every, rel=1e-6)
+    assert every != pytest.approx(injected, rel=0.1)
+
+
+def test_output_line_reads_every_edge_through_a_delay():
+    edges, nulls = held_ring()
+    _, model_every = expected()
+    output = ripplebench.line_amplitude(edges + 0.6e-9, T_OUT, nulls[0], nulls[-1], 1e6)
+    assert output == pytest.approx(model_every, rel=1e-3)
+
+
+def test_static_drift_leaves_the_line_alone():
+    edges, nulls = held_ring(static=8 * PS)
+    _, model_every = expected()
+    output = ripplebench.line_amplitude(edges, T_OUT, nulls[0], nulls[-1], 1e6)
+    injected, every = ripplebench.injected_line(edges, nulls, N, 1e6)
+    assert output == pytest.approx(model_every, rel=1e-3)
+    assert every == pytest.approx(model_every, rel=1e-3)
+    assert injected == pytest.approx(expected()[0], rel=1e-3)
+
+
+def test_a_slipped_edge_is_refused():
+    edges, nulls = held_ring()
+    with pytest.raises(BenchError):
+        ripplebench.injected_line(np.delete(edges, 800), nulls, N, 1e6)
+    with pytest.raises(BenchError):
+        ripplebench.line_amplitude(np.delete(edges, 800), T_OUT, nulls[0], nulls[-1], 1e6)
+
+
+def test_a_short_record_is_refused():
+    edges, nulls = held_ring()
+    with pytest.raises(BenchError, match="cover"):
+        ripplebench.line_amplitude(edges[:800], T_OUT, nulls[0], nulls[-1], 1e6)
+    with pytest.raises(BenchError, match="cover"):
+        ripplebench.line_amplitude(edges[40:], T_OUT, nulls[0], nulls[-1], 1e6)
+    with pytest.raises(BenchError):
+        ripplebench.injected_line(edges[:800], nulls, N, 1e6)
+
+
+def test_under_one_ripple_period_is_refused():
+    edges, nulls = held_ring()
+    with pytest.raises(BenchError):
+        ripplebench.line_amplitude(edges, T_OUT, nulls[0], nulls[40], 1e6)
+    with pytest.raises(BenchError):
+        ripplebench.injected_line(edges, nulls[:40], N, 1e6)
+
+
+# ----------------------------------------------------------------------------
+# Model against bench
+# ----------------------------------------------------------------------------
+
+def test_error_pct_known_values_both_ways():
+    assert ripplebench.error_pct(12.0, 10.0) == pytest.approx(20.0)
+    assert ripplebench.error_pct(10.0, 12.0) == pytest.approx(-100 / 6)
+
+
+@pytest.mark.parametrize("model_value, bench_value", [
+    (10.0, 0.0), (10.0, -5.0), (float("nan"), 10.0), (10.0, float("inf")), ("10", 10.0), (10.0, None),
+], ids=["zero bench", "negative bench", "nan model", "infinite bench", "garbled model", "missing bench"])
+def test_error_pct_refuses(model_value, bench_value):
+    with pytest.raises(BenchError):
+        ripplebench.error_pct(model_value, bench_value)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def environment(tmp_path):
+    return Environment(Path("header.spice"), Path("netlist.spice"), tmp_path, "tt", 1.8, Path("cells.spice"))
+
+
+def test_only_the_ring_sits_on_the_rippled_supply(tmp_path):
+    lines = ripplebench.ripple_deck(environment(tmp_path), "ripple", Codes(7, 4, 208), [2e-9, 22e-9],
+                                    "SIN(0 5m 1MEG 0 0 0)")
+    supplies = {line.split()[0]: line.split()[1] for line in lines if line.startswith("X") and "weldclk_" in line}
+    assert supplies.pop("Xring") == "vring"
+    assert set(supplies.values()) == {"vdd"}
+    assert {"Xbias", "Xdac", "Xpulse", "Xdet", "Xdiv", "Xbuf"} <= set(supplies)
+    assert "Vring  vring  vdd  SIN(0 5m 1MEG 0 0 0)" in lines
+
+
+def test_free_deck_holds_the_injection_off(tmp_path):
+    lines = ripplebench.ripple_deck(environment(tmp_path), "push", Codes(7, 4, 208), [], "1.0000e-02", inj_en=0)
+    assert "Vc_inj_en  c_inj_en  0  {vdd}" in lines
+    assert "Vring  vring  vdd  1.0000e-02" in lines
