@@ -250,6 +250,27 @@ def test_natural_edge_error_rejects():
         measure.natural_edge_error(edges, np.r_[nulls[0] - T_REF, nulls], N)
 
 
+@pytest.mark.parametrize("error", [20 * PS, -20 * PS], ids=["late", "early"])
+def test_free_line_splits_the_natural_edge(error):
+    beta = 0.6
+    edges, nulls = locked_ring(error, beta, kick=30 * PS)
+    starts, drifts = measure.free_line(edges, nulls, N)
+    np.testing.assert_allclose(starts, (1 - beta) * error, rtol=0, atol=0.01 * PS)
+    np.testing.assert_allclose(drifts, beta * error, rtol=0, atol=0.01 * PS)
+    np.testing.assert_allclose(starts + drifts, measure.natural_edge_error(edges, nulls, N), rtol=0, atol=1e-18)
+
+
+def test_free_line_rejects():
+    edges, nulls = locked_ring(20 * PS)
+    with pytest.raises(ValueError):
+        measure.free_line(np.delete(edges, 40), nulls, N)
+    with pytest.raises(ValueError):
+        measure.free_line(edges, nulls, N, settle=N - 1)
+    with pytest.raises(ValueError):
+        measure.free_line(edges, nulls[::-1], N)
+    with pytest.raises(ValueError, match="outside"):
+        measure.free_line(edges, np.r_[nulls, nulls[-1] + T_REF], N)
+
 # ----------------------------------------------------------------------------
 # Spurs
 # ----------------------------------------------------------------------------

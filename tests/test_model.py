@@ -301,42 +301,47 @@ def test_supply_jitter_with_the_code_held():
 
 
 def held_ripple_closed_form(beta, kpush, ratio, ripple_pp, ripple_hz):
-    """Injected-edge amplitude of the held loop, small-signal, from its transfer function."""
+    """Drift and corrected-edge amplitude of the held loop, small-signal, from its transfer function."""
     theta = 2 * math.pi * ripple_hz * T_REF
     mean = math.sin(theta / 2) / (theta / 2)
     drift = ratio * kpush * ripple_pp / 2 * mean / (ratio * F_REF) ** 2
     z = np.exp(1j * theta)
-    return abs((1 - beta) / (z - (1 - beta))) * drift
+    return drift, abs((1 - beta) / (z - (1 - beta))) * drift, abs(z / (z - (1 - beta))) * drift
 
 
 @pytest.mark.parametrize("beta", [0.3, 0.6])
-def test_ripple_amplitude_follows_the_transfer_function(beta):
-    injected, every = model.ripple_amplitude(beta, 70e6, 16, 10e-3, 1e6)
-    assert injected == pytest.approx(held_ripple_closed_form(beta, 70e6, 16, 10e-3, 1e6), rel=2e-3)
-    assert every > injected
+def test_ripple_lines_follow_the_transfer_function(beta):
+    lines = model.ripple_lines(beta, 70e6, 16, 10e-3, 1e6)
+    drift, corrected, natural = held_ripple_closed_form(beta, 70e6, 16, 10e-3, 1e6)
+    assert lines["drift"] == pytest.approx(drift, rel=2e-3)
+    assert lines["corrected"] == pytest.approx(corrected, rel=2e-3)
+    assert lines["natural"] == pytest.approx(natural, rel=2e-3)
+    assert lines["corrected"] < lines["every"] < lines["natural"]
 
 
-def test_ripple_amplitude_at_low_frequency_is_drift_times_one_less_beta_over_beta():
+def test_ripple_lines_at_low_frequency():
     # 200 MHz/V and 5 mV peak drift 25 ps a period at 800 MHz; beta 0.5 leaves 25 ps
-    injected, every = model.ripple_amplitude(0.5, 200e6, 16, 10e-3, 20e3, periods=1)
-    assert injected == pytest.approx(25e-12, rel=0.01)
+    lines = model.ripple_lines(0.5, 200e6, 16, 10e-3, 20e3, periods=1)
+    assert lines["drift"] == pytest.approx(25e-12, rel=0.01)
+    assert lines["corrected"] == pytest.approx(25e-12, rel=0.01)
+    assert lines["natural"] == pytest.approx(50e-12, rel=0.01)
     # every edge adds on average 15/32 of the drift
-    assert every == pytest.approx(25e-12 + 25e-12 * 15 / 32, rel=0.01)
+    assert lines["every"] == pytest.approx(25e-12 + 25e-12 * 15 / 32, rel=0.01)
 
 
 def test_ripple_errors_follow_the_sign_of_the_pushing():
     up, drift_up = model.ripple_errors(0.5, 100e6, 16, 10e-3, 1e6, 60)
     down, drift_down = model.ripple_errors(0.5, -100e6, 16, 10e-3, 1e6, 60)
     # a supply above nominal speeds a ring with positive pushing, so its edges come early
-    rising = np.flatnonzero(np.arange(60) * T_REF < 0.4e-6)[1:10]
+    rising = np.arange(1, 10)
     assert np.all(drift_up[rising] < 0) and np.all(drift_down[rising] > 0)
-    assert np.all(up[rising + 1] < 0)
-    assert model.ripple_amplitude(0.5, 100e6, 16, 10e-3, 1e6) == pytest.approx(
-        model.ripple_amplitude(0.5, -100e6, 16, 10e-3, 1e6), rel=1e-3)
+    assert np.all(up[rising + 1] < 0) and np.all(down[rising + 1] > 0)
+    assert model.ripple_lines(0.5, 100e6, 16, 10e-3, 1e6) == pytest.approx(
+        model.ripple_lines(0.5, -100e6, 16, 10e-3, 1e6), rel=1e-3)
 
 
-def test_ripple_amplitude_is_zero_without_ripple():
-    assert model.ripple_amplitude(0.5, 100e6, 16, 0.0, 1e6) == (0.0, 0.0)
+def test_ripple_lines_are_zero_without_ripple():
+    assert set(model.ripple_lines(0.5, 100e6, 16, 0.0, 1e6).values()) == {0.0}
 
 
 @pytest.mark.parametrize("arguments", [
@@ -350,9 +355,9 @@ def test_ripple_amplitude_is_zero_without_ripple():
     (0.5, 100e6, 16, 10e-3, 40e6),
 ], ids=["no injection", "whole injection", "nan beta", "garbled beta", "no ratio", "ratio not a count",
         "negative ripple", "ripple above half the reference"])
-def test_ripple_amplitude_refuses_garbled_input(arguments):
+def test_ripple_lines_refuse_garbled_input(arguments):
     with pytest.raises(ModelError):
-        model.ripple_amplitude(*arguments)
+        model.ripple_lines(*arguments)
 
 
 def test_cold_start_locks_at_every_ratio():

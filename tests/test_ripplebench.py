@@ -37,7 +37,7 @@ def held_ring(beta=0.5, kpush=120e6, static=0.0):
 
 
 def expected(beta=0.5, kpush=120e6):
-    return model.ripple_amplitude(beta, kpush, N, 10e-3, 1e6)
+    return model.ripple_lines(beta, kpush, N, 10e-3, 1e6)
 
 
 # ----------------------------------------------------------------------------
@@ -45,36 +45,33 @@ def expected(beta=0.5, kpush=120e6):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("beta, kpush", [(0.5, 120e6), (0.3, 60e6), (0.6, -200e6)])
-def test_injected_line_reads_the_model_ring(beta, kpush):
+def test_tapp_lines_read_the_model_ring(beta, kpush):
     edges, nulls = held_ring(beta, kpush)
-    injected, every = ripplebench.injected_line(edges, nulls, N, 1e6)
-    model_injected, model_every = expected(beta, kpush)
-    assert injected == pytest.approx(model_injected, rel=1e-6)
-    assert every == pytest.approx(model_every, rel=1e-6)
-    assert every != pytest.approx(injected, rel=0.1)
+    lines = ripplebench.tapp_lines(edges, nulls, N, 1e6)
+    for name, value in expected(beta, kpush).items():
+        assert lines[name] == pytest.approx(value, rel=1e-6), name
+    assert lines["every"] != pytest.approx(lines["corrected"], rel=0.1)
 
 
 def test_output_line_reads_every_edge_through_a_delay():
     edges, nulls = held_ring()
-    _, model_every = expected()
     output = ripplebench.line_amplitude(edges + 0.6e-9, T_OUT, nulls[0], nulls[-1], 1e6)
-    assert output == pytest.approx(model_every, rel=1e-3)
+    assert output == pytest.approx(expected()["every"], rel=1e-3)
 
 
-def test_static_drift_leaves_the_line_alone():
+def test_static_drift_leaves_the_lines_alone():
     edges, nulls = held_ring(static=8 * PS)
-    _, model_every = expected()
+    lines = ripplebench.tapp_lines(edges, nulls, N, 1e6)
     output = ripplebench.line_amplitude(edges, T_OUT, nulls[0], nulls[-1], 1e6)
-    injected, every = ripplebench.injected_line(edges, nulls, N, 1e6)
-    assert output == pytest.approx(model_every, rel=1e-3)
-    assert every == pytest.approx(model_every, rel=1e-3)
-    assert injected == pytest.approx(expected()[0], rel=1e-3)
+    assert output == pytest.approx(expected()["every"], rel=1e-3)
+    for name, value in expected().items():
+        assert lines[name] == pytest.approx(value, rel=1e-3), name
 
 
 def test_a_slipped_edge_is_refused():
     edges, nulls = held_ring()
     with pytest.raises(BenchError):
-        ripplebench.injected_line(np.delete(edges, 800), nulls, N, 1e6)
+        ripplebench.tapp_lines(np.delete(edges, 800), nulls, N, 1e6)
     with pytest.raises(BenchError):
         ripplebench.line_amplitude(np.delete(edges, 800), T_OUT, nulls[0], nulls[-1], 1e6)
 
@@ -86,7 +83,7 @@ def test_a_short_record_is_refused():
     with pytest.raises(BenchError, match="cover"):
         ripplebench.line_amplitude(edges[40:], T_OUT, nulls[0], nulls[-1], 1e6)
     with pytest.raises(BenchError):
-        ripplebench.injected_line(edges[:800], nulls, N, 1e6)
+        ripplebench.tapp_lines(edges[:800], nulls, N, 1e6)
 
 
 def test_under_one_ripple_period_is_refused():
@@ -94,7 +91,7 @@ def test_under_one_ripple_period_is_refused():
     with pytest.raises(BenchError):
         ripplebench.line_amplitude(edges, T_OUT, nulls[0], nulls[40], 1e6)
     with pytest.raises(BenchError):
-        ripplebench.injected_line(edges, nulls[:40], N, 1e6)
+        ripplebench.tapp_lines(edges, nulls[:40], N, 1e6)
 
 
 # ----------------------------------------------------------------------------
@@ -136,3 +133,24 @@ def test_free_deck_holds_the_injection_off(tmp_path):
     lines = ripplebench.ripple_deck(environment(tmp_path), "push", Codes(7, 4, 208), [], "1.0000e-02", inj_en=0)
     assert "Vc_inj_en  c_inj_en  0  {vdd}" in lines
     assert "Vring  vring  vdd  1.0000e-02" in lines
+
+
+# ----------------------------------------------------------------------------
+# Slips
+# ----------------------------------------------------------------------------
+
+def test_edge_counts_of_a_held_ring():
+    edges, nulls = held_ring()
+    assert set(ripplebench.edge_counts(edges, nulls, T_OUT)) == {N}
+
+
+def test_a_slip_is_counted_and_reported():
+    edges, nulls = held_ring()
+    slipped = np.delete(edges, 40 * N + 7)
+    counts = ripplebench.edge_counts(slipped, nulls, T_OUT)
+    assert counts[40] == N - 1 and np.count_nonzero(counts != N) == 1
+    report = ripplebench.slip_report(slipped, nulls, counts, N)
+    assert "1 of 100 periods" in report and "first after 40 periods" in report
+    error, drift = model.ripple_errors(0.5, 120e6, N, 10e-3, 1e6, SETTLE + 40)
+    peak = np.max(np.abs(error[SETTLE:] + drift[SETTLE:]))
+    assert f"natural edge reaching {peak * 1e12:.0f} ps" in report

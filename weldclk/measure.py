@@ -240,6 +240,32 @@ def natural_edge_error(edges, null_times, n, settle=2):
     return np.array(errors)
 
 
+def free_line(edges, null_times, n, settle=2):
+    """Start and drift of the free-running line of every period, positive when late or slow.
+
+    The line through the free-running edges of each period, as natural_edge_error fits it,
+    gives the corrected phase at the injected edge (start, against its null) and the drift
+    over n edges against the next null's spacing, so start + drift is the natural-edge error.
+    """
+    ring = _increasing(edges, "edges")
+    nulls = _increasing(null_times, "null times")
+    n = _count(n, "n", 3)
+    settle = _count(settle, "settle", 1)
+    if n - settle < 2:
+        raise ValueError(f"settle = {settle} leaves fewer than two free-running edges of {n}")
+
+    injected = _injected(ring, nulls, "null")
+    index = np.arange(settle, n)
+    starts, drifts = [], []
+    for k in range(nulls.size - 1):
+        count = injected[k + 1] - injected[k]
+        if count != n:
+            raise ValueError(f"period at {nulls[k]:.4e} s holds {count} ring edges, not {n}")
+        slope, intercept = np.polyfit(index, ring[injected[k] + index], 1)
+        starts.append(intercept - nulls[k])
+        drifts.append(slope * n - (nulls[k + 1] - nulls[k]))
+    return np.array(starts), np.array(drifts)
+
 # ----------------------------------------------------------------------------
 # Spurs
 # ----------------------------------------------------------------------------

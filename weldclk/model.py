@@ -347,10 +347,11 @@ def ripple_errors(beta, kpush, ratio, ripple_pp, ripple_hz, cycles):
     return error, drift
 
 
-def ripple_amplitude(beta, kpush, ratio, ripple_pp, ripple_hz, periods=2):
-    """Amplitude of the ripple's line in the injected edges and in every ring edge, s.
+def ripple_lines(beta, kpush, ratio, ripple_pp, ripple_hz, periods=2):
+    """Amplitude of the ripple's line in the drift, the natural edge, the corrected edge and every edge, s.
 
-    Edge j of period k comes j d[k] / N after that period's injected edge.
+    The natural edge is e[k] + d[k], where the pulse finds the ring, and edge j of period k
+    comes j d[k] / N after that period's corrected edge.
     """
     length = round(periods / (ripple_hz * T_REF))
     if length < 1:
@@ -358,13 +359,14 @@ def ripple_amplitude(beta, kpush, ratio, ripple_pp, ripple_hz, periods=2):
     error, drift = ripple_errors(beta, kpush, ratio, ripple_pp, ripple_hz, RIPPLE_SETTLE + length)
     error, drift = error[RIPPLE_SETTLE:], drift[RIPPLE_SETTLE:]
     start = (RIPPLE_SETTLE + np.arange(length)) * T_REF
-    injected, _ = measure.sine_fit(start, error, ripple_hz)
+
+    def line(times, values):
+        return measure.sine_fit(times, values, ripple_hz)[0]
 
     share = np.arange(ratio) / ratio
-    times = (start[:, None] + share * T_REF).ravel()
-    edges = (error[:, None] + drift[:, None] * share).ravel()
-    every, _ = measure.sine_fit(times, edges, ripple_hz)
-    return injected, every
+    every = line((start[:, None] + share * T_REF).ravel(), (error[:, None] + drift[:, None] * share).ravel())
+    return {"drift": line(start, drift), "natural": line(start, error + drift),
+            "corrected": line(start, error), "every": every}
 
 
 # ----------------------------------------------------------------------------

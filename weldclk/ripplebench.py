@@ -14,6 +14,7 @@ from weldclk.decks import (
     AIM_AFTER, F_REF, FREE_MINUTES, FREE_SKIP, PHASE_RUN, RUN_MINUTES, T_REF, BenchError, Environment,
     core_blocks, deck_head, loads, pair_pulses, preset_codes, pulse_centre_offset, ref_edges, reference_source,
     ring_start, run_deck, static_controls, transient)
+from weldclk.phasestep import STEPS as STEP_RUN_STEPS
 from weldclk.phasestep import centred_codes, phase_step
 
 # ----------------------------------------------------------------------------
@@ -25,13 +26,16 @@ F_OUT          = RATIO * F_REF
 RIPPLE_PP      = 10e-3
 RIPPLE_HZ      = 1e6
 RIPPLE_PERIODS = 2
-SETTLE_CYCLES  = 8
+SETTLE_CYCLES  = 6
 
-# Fewer steps a ring cycle than the phase-step run, with interpolated edges, to hold the
-# bench near 20 minutes a corner.
+# The ripple run takes fewer steps a ring cycle than the phase-step run, with interpolated
+# edges, to hold the bench near 20 minutes a corner. At tt its sideband came within 1.3 %
+# of a run at 100 steps.
 STEPS          = 40
 
-# static supply sweep of the free-running ring
+# Static supply sweep of the free-running ring, at the phase-step run's step. At 40 steps a
+# ring off 800 MHz walks across the time steps and its period wanders by 0.3 %, which read
+# Kpush 8 % low at tt.
 PUSH_STEP      = 10e-3
 PUSH_RUN       = 70e-9
 
@@ -58,23 +62,44 @@ def line_amplitude(edges, period, start, stop, frequency):
     return amplitude
 
 
-def injected_line(tapp, targets, ratio, frequency):
-    """Amplitude of the line at frequency in the injected edges and in every ring edge, s.
+def tapp_lines(tapp, targets, ratio, frequency):
+    """Amplitude of the line at frequency in the ring's edges against the pulse nulls, s.
 
-    The injected edge is the one nearest each target (the pulse's null), and every edge is
-    taken against ratio even steps between targets. A period that does not hold exactly
-    ratio edges is refused.
+    Every edge is taken against ratio even steps between targets (the nulls). The line
+    through each period's free-running edges gives the drift a period, the natural edge
+    and the corrected edge, as the phase-step run defines them. A period that does not
+    hold exactly ratio edges is refused.
     """
     try:
         rows = measure.phase_error(tapp, targets, ratio)
+        starts, drifts = measure.free_line(tapp, targets, ratio)
         targets = np.asarray(targets, dtype=float)
-        starts = targets[:-1]
-        injected, _ = measure.sine_fit(starts, rows[:, 0], frequency)
+        times = targets[:-1]
         steps = np.diff(targets)[:, None] * np.arange(ratio) / ratio
-        every, _ = measure.sine_fit((starts[:, None] + steps).ravel(), rows.ravel(), frequency)
+        return {"every": measure.sine_fit((times[:, None] + steps).ravel(), rows.ravel(), frequency)[0],
+                "drift": measure.sine_fit(times, drifts, frequency)[0],
+                "natural": measure.sine_fit(times, starts + drifts, frequency)[0],
+                "corrected": measure.sine_fit(times, starts, frequency)[0]}
     except ValueError as error:
         raise BenchError(f"ripple run: {error}") from None
-    return injected, every
+
+
+def edge_counts(tapp, nulls, t_out):
+    """Ring edges in each period between nulls, counted from half a ring cycle before each null."""
+    edges = np.asarray(tapp, dtype=float)
+    return np.diff(np.searchsorted(edges, np.asarray(nulls, dtype=float) - t_out / 2))
+
+
+def slip_report(tapp, nulls, counts, ratio):
+    """Where the ring first slipped, and the largest natural-edge error before it."""
+    bad = np.flatnonzero(counts != ratio)
+    first = int(bad[0])
+    text = (f"the ring slipped in {bad.size} of {counts.size} periods, {counts.min()} to {counts.max()} "
+            f"edges a period, first after {first} periods")
+    if first >= 2:
+        starts, drifts = measure.free_line(tapp, nulls[:first + 1], ratio)
+        text += f", with the natural edge reaching {np.max(np.abs(starts + drifts)) * 1e12:.0f} ps from its null"
+    return text
 
 
 def error_pct(model_value, bench_value):
@@ -113,10 +138,10 @@ def ripple_deck(env, name, codes, edges, supply, inj_en=1):
 # Runs
 # ----------------------------------------------------------------------------
 
-def free_edges(env, name, codes, offset=0.0, inj_en=1, length=PHASE_RUN):
+def free_edges(env, name, codes, offset=0.0, inj_en=1, length=PHASE_RUN, steps=STEPS):
     """Rising tapp edges of the ring with no reference edge before length, its supply offset by offset."""
     lines = ripple_deck(env, name, codes, ref_edges(0, delay=length), f"{offset:.4e}", inj_en)
-    folder = run_deck(env, name, lines + transient(length, codes.t_out / STEPS, ["v(tapp)"]),
+    folder = run_deck(env, name, lines + transient(length, codes.t_out / steps, ["v(tapp)"]),
                       minutes=FREE_MINUTES)
     times, wave = measure.read_wrdata(folder / "wave.txt", ["v(tapp)"])
     edges = measure.crossings(times, wave["v(tapp)"], env.vdd / 2, "rise")
@@ -152,7 +177,7 @@ def push(env, codes):
     points = []
     for offset in (-PUSH_STEP, PUSH_STEP):
         name = f"push_{'up' if offset > 0 else 'down'}"
-        edges = free_edges(env, name, codes, offset, inj_en=0, length=PUSH_RUN)
+        edges = free_edges(env, name, codes, offset, inj_en=0, length=PUSH_RUN, steps=STEP_RUN_STEPS)
         points.append((env.vdd + offset, measure.frequency(edges[edges > FREE_SKIP]) / 1e6))
     return ringbench.kpush_mhz_per_v(*points)
 
@@ -160,8 +185,8 @@ def push(env, codes):
 def ripple_run(env, codes, first):
     """The locked ring with the ripple on its supply from the first reference edge.
 
-    Gives the ripple's line in clk_out against the 800 MHz grid, in the injected tapp edge
-    and in every tapp edge, s.
+    Gives the ripple's line in clk_out against the 800 MHz grid (output) and in the ring's
+    tapp edges against the pulse nulls, s.
     """
     length = round(RIPPLE_PERIODS / (RIPPLE_HZ * T_REF))
     edges = ref_edges(SETTLE_CYCLES + length + 1, delay=first)
@@ -182,9 +207,14 @@ def ripple_run(env, codes, first):
         raise BenchError(f"ripple run: {centres.size} injection pulses, fewer than {SETTLE_CYCLES + length + 1}")
 
     window = centres[SETTLE_CYCLES:SETTLE_CYCLES + length + 1]
-    output = line_amplitude(out, codes.t_out, window[0], window[-1], RIPPLE_HZ)
-    injected, every = injected_line(tapp, window + env.null, codes.ratio, RIPPLE_HZ)
-    return output, injected, every
+    counts = edge_counts(tapp, window + env.null, codes.t_out)
+    show("ripple_edges_per_period_min", counts.min(), 0, "schematic, ripple run")
+    show("ripple_edges_per_period_max", counts.max(), 0, "schematic, ripple run")
+    if np.any(counts != codes.ratio):
+        raise BenchError("ripple run: " + slip_report(tapp, window + env.null, counts, codes.ratio))
+    lines = tapp_lines(tapp, window + env.null, codes.ratio, RIPPLE_HZ)
+    lines["output"] = line_amplitude(out, codes.t_out, window[0], window[-1], RIPPLE_HZ)
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -216,28 +246,29 @@ def main():
 
     # supply pushing at the same codes
     kpush = push(env, codes)
-    show("kpush_mhz_per_v", kpush, 1, free + f", injection off, ring supply {PUSH_STEP * 1e3:.0f} mV either way")
+    show("kpush_mhz_per_v", kpush, 1, f"free runs of the ripple deck, {STEP_RUN_STEPS} steps a cycle, injection off, "
+         f"ring supply {PUSH_STEP * 1e3:.0f} mV either way, {setting}")
 
     # transistors
-    output, injected, every = ripple_run(env, codes, first)
+    bench = ripple_run(env, codes, first)
     run = (f"schematic, ripple run, {RIPPLE_PP * 1e3:.0f} mV pp at {RIPPLE_HZ / 1e6:.0f} MHz on the ring's "
            f"supply, code held, {RIPPLE_PERIODS} ripple periods")
-    show("ripple_bench_amplitude_ps", output * 1e12, 2, run + ", clk_out against the 800 MHz grid")
-    show("ripple_bench_tapp_ps", every * 1e12, 2, run + ", every tapp edge against the pulse nulls")
-    show("ripple_bench_injected_ps", injected * 1e12, 2, run + ", injected tapp edge against its null")
-    show("ripple_sideband_dbc", 20 * math.log10(math.pi * F_OUT * output), 2,
-         run + ", clk_out, each sideband")
+    show("ripple_bench_amplitude_ps", bench["output"] * 1e12, 2, run + ", clk_out against the 800 MHz grid")
+    show("ripple_sideband_dbc", 20 * math.log10(math.pi * F_OUT * bench["output"]), 2, run + ", clk_out")
+    show("ripple_bench_tapp_ps", bench["every"] * 1e12, 2, run + ", every tapp edge against the nulls")
+    show("ripple_bench_drift_ps", bench["drift"] * 1e12, 2, run + ", free-running drift a period")
+    show("ripple_bench_natural_ps", bench["natural"] * 1e12, 2, run + ", natural edge")
+    show("ripple_bench_corrected_ps", bench["corrected"] * 1e12, 2, run + ", corrected edge")
 
     # model
-    model_injected, model_every = model.ripple_amplitude(beta, kpush * 1e6, RATIO, RIPPLE_PP, RIPPLE_HZ,
-                                                         RIPPLE_PERIODS)
+    lines = model.ripple_lines(beta, kpush * 1e6, RATIO, RIPPLE_PP, RIPPLE_HZ, RIPPLE_PERIODS)
     about = f"model, beta {beta:.3f} from the phase-step run, Kpush {kpush:.1f} MHz/V from the free runs"
-    show("ripple_model_amplitude_ps", model_every * 1e12, 2, about + ", every edge")
-    show("ripple_model_injected_ps", model_injected * 1e12, 2, about + ", injected edge")
-    show("injected_error_pct", error_pct(model_injected, injected), 1,
-         "model against the ripple run, injected edge")
-    show("model_error_pct", error_pct(model_every, output), 1,
-         "model against the ripple run, every edge, clk_out's sideband amplitude")
+    show("ripple_model_amplitude_ps", lines["every"] * 1e12, 2, about + ", every edge")
+    show("ripple_model_drift_ps", lines["drift"] * 1e12, 2, about + ", drift a period")
+    show("ripple_model_natural_ps", lines["natural"] * 1e12, 2, about + ", natural edge")
+    show("ripple_model_corrected_ps", lines["corrected"] * 1e12, 2, about + ", corrected edge")
+    show("model_error_pct", error_pct(lines["every"], bench["output"]), 1,
+         "model against the ripple run, every edge, sideband amplitude")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     show("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60, 1, "ngspice, all runs of this bench")
