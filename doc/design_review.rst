@@ -125,7 +125,7 @@ says that the part is not built yet (then the finding also stands in signoff/pen
      - The supply figure used beta = 0.6.
      - minor
      - Budget at beta = 0.5.
-     - Model row supply_jitter (model bench); the ripple bench is not built yet.
+     - Model row supply_jitter (model bench), checked by row ripple_check (ripple bench).
 
 2 Findings of the second review
 ===============================

@@ -539,3 +539,43 @@ search step may pass. The up search now tries code 256, then climbs in steps of 
 until a count passes the target and halves its step four times, and the highest trial
 over the tt, ss and ff tables fell to 1.214 N fref.
 
+
+9 Ripple bench
+==============
+
+9.1 Supply pushing read low at 40 steps a cycle
+-----------------------------------------------
+
+The ripple bench first took its supply pushing from free runs at the ripple run's 40 steps
+a ring cycle and read 207.7 MHz/V at tt (trim 7, band 4, code 215). The same deck at 100
+steps gave 226.8 MHz/V at code 208 and 230.7 MHz/V at code 215. At 40 steps a free ring
+away from 800 MHz walks across the time steps, and at 797.6 MHz its period wandered by up
+to 0.3 % in a five-cycle pattern, while a ring locked at 800 MHz keeps its edges at one
+place on the step grid. The pushing runs now take the phase-step run's 100 steps. The ripple
+run keeps 40 steps, because its clk_out sideband at tt (41.43 ps) came within 1.3 % of the
+same run at 100 steps (41.95 ps). At 32 steps the ring slipped three times in the same run,
+so the bench keeps 40.
+
+9.2 Injection weaker for large errors
+-------------------------------------
+
+At tt the ripple moves the natural edge by 55 ps peak, about twice the phase-step run's
+25 ps step. The model, with beta = 0.571 and Kpush = 230.7 MHz/V, gives a sideband of
+34.7 ps against 41.4 ps on transistors (model_error_pct -16.2). The drift a period agrees
+(27.3 ps in the ripple run, 28.8 ps from Kpush), so the difference lies in the injection.
+Reference steps of +60 and -60 ps in the phase-step run's deck (scratch runs at tt, code
+208, 100 steps) removed 0.47 and 0.48 of the error on the first pulse, 0.55 at 31 ps and
+0.58 to 0.61 below 15 ps, alike on both sides. The pulse's correction grows more slowly
+than the error, so a linear model with the small-signal beta reads the sideband low. The
+model has no saturating correction yet, and the row holds at tt with 3.8 % to spare.
+
+9.3 Ring slips under the ripple at ss
+-------------------------------------
+
+At ss (1.71 V, 125 C, trim 7, band 6, code 198) the ring's pushing is 494.1 MHz/V, so the
+5 mV peak ripple drifts it by about 62 ps a reference period, and the linear model puts
+the natural edge 120 ps from its null at the peak. On transistors the correction falls off
+as the error grows, the natural edge ran out to 547 ps, and the ring slipped in 3 of the
+100 periods of the window (15 to 17 edges a period). The bench then gives no sideband and
+fails, and ripple_check is not measured at ss. The cause is the header out of saturation
+(2.5), and the supply_jitter row fails at ss for the same reason.

@@ -30,16 +30,16 @@ SETTLE_CYCLES  = 6
 
 # The ripple run takes fewer steps a ring cycle than the phase-step run, with interpolated
 # edges, to hold the bench near 20 minutes a corner. At tt its sideband came within 1.3 %
-# of a run at 100 steps.
+# of a run at 100 steps, and at 32 steps the ring slipped.
 STEPS          = 40
 
 # Static supply sweep of the free-running ring, at the phase-step run's step. At 40 steps a
 # ring off 800 MHz walks across the time steps and its period wanders by 0.3 %, which read
-# Kpush 8 % low at tt.
+# Kpush 10 % low at tt.
 PUSH_STEP      = 10e-3
 PUSH_RUN       = 70e-9
 
-RIPPLE_WAVES   = ("v(ref)", "v(tapp)", "v(inj)", "v(clk_out)")
+RIPPLE_WAVES   = ("v(tapp)", "v(inj)", "v(clk_out)")
 
 
 # ----------------------------------------------------------------------------
@@ -138,10 +138,13 @@ def ripple_deck(env, name, codes, edges, supply, inj_en=1):
 # Runs
 # ----------------------------------------------------------------------------
 
-def free_edges(env, name, codes, offset=0.0, inj_en=1, length=PHASE_RUN, steps=STEPS):
-    """Rising tapp edges of the ring with no reference edge before length, its supply offset by offset."""
+def free_edges(env, name, codes, offset=0.0, inj_en=1, length=PHASE_RUN, steps=None):
+    """Rising tapp edges of the ring with no reference edge before length, its supply offset by offset.
+
+    The run takes steps time steps a ring cycle, the ripple run's STEPS if none.
+    """
     lines = ripple_deck(env, name, codes, ref_edges(0, delay=length), f"{offset:.4e}", inj_en)
-    folder = run_deck(env, name, lines + transient(length, codes.t_out / steps, ["v(tapp)"]),
+    folder = run_deck(env, name, lines + transient(length, codes.t_out / (steps or STEPS), ["v(tapp)"]),
                       minutes=FREE_MINUTES)
     times, wave = measure.read_wrdata(folder / "wave.txt", ["v(tapp)"])
     edges = measure.crossings(times, wave["v(tapp)"], env.vdd / 2, "rise")
@@ -153,7 +156,7 @@ def free_edges(env, name, codes, offset=0.0, inj_en=1, length=PHASE_RUN, steps=S
 def centre(env, codes):
     """Codes centred on the injection's null in the ripple deck at its own time step, and the aimed first edge.
 
-    The ring runs about 0.2 % slower at STEPS than at the phase-step run's step, so the
+    The ring runs about 0.3 % slower at STEPS than at the phase-step run's step, so the
     fine code is centred again here. The centring runs are the ripple run up to its first
     reference edge, so the last one also shows where the ring's rising edges fall.
     """
@@ -185,8 +188,9 @@ def push(env, codes):
 def ripple_run(env, codes, first):
     """The locked ring with the ripple on its supply from the first reference edge.
 
-    Gives the ripple's line in clk_out against the 800 MHz grid (output) and in the ring's
-    tapp edges against the pulse nulls, s.
+    Up to that edge the run is the last centring run, so its aim holds. It gives the
+    ripple's line in clk_out against the 800 MHz grid (output) and in the ring's tapp edges
+    against the pulse nulls, s.
     """
     length = round(RIPPLE_PERIODS / (RIPPLE_HZ * T_REF))
     edges = ref_edges(SETTLE_CYCLES + length + 1, delay=first)

@@ -130,7 +130,7 @@ it is not a sign-off.
 | spice/ | one subcircuit a block, and weldclk_core.spice which wires them |
 | rtl/ | tracking logic and register block, with its own README |
 | benches/ | block benches (ngspice decks), the reset bench, the loop's co-simulation parts and the crossed corners |
-| weldclk/ | the model, the noise budget, the bench scripts (ring, loop, model, phase step), their shared deck pieces and the measurement code |
+| weldclk/ | the model, the noise budget, the bench scripts (ring, loop, model, phase step, ripple), their shared deck pieces and the measurement code |
 | tests/ | pytest tests, the logic's self-check, the cocotb logic bench and the test inputs in tests/cases |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review, design failures and recorded runs |
