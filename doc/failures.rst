@@ -618,6 +618,9 @@ over the tt, ss and ff tables fell to 1.214 N fref.
 9 Ripple bench
 ==============
 
+The runs in this section were made at commit ec178dc, before the idac mirror's gain was
+raised to 23 and the pedestal was moved into idac.
+
 9.1 Supply pushing read low at 40 steps a cycle
 -----------------------------------------------
 
