@@ -579,3 +579,16 @@ as the error grows, the natural edge ran out to 547 ps, and the ring slipped in 
 100 periods of the window (15 to 17 edges a period). The bench then gives no sideband and
 fails, and ripple_check is not measured at ss. The cause is the header out of saturation
 (2.5), and the supply_jitter row fails at ss for the same reason.
+
+9.4 Ripple run not converged at ff at 40 steps
+----------------------------------------------
+
+At ff (1.89 V, -40 C, trim 6, band 4, code 66) the bench read a sideband of 10.2 ps
+against the model's 13.7 ps (beta 0.511, Kpush 77.9 MHz/V), model_error_pct +34.0. The
+sideband is small there, and the same run at other step counts (scratch runs, each centred
+in its own deck) gave 11.0 ps at 64 steps and 12.5 ps at 100 steps, or +24 and +9 % from
+the model. Cubic in place of linear edge interpolation moved none of these by more than
+0.1 ps, so the difference comes from the integration, not from the edge times. At tt the
+40- and 100-step runs agreed within 1.3 % (9.1). The bench keeps 40 steps to stay near its
+time aim, so its ff figure is not yet a converged one. A run at 100 steps takes about
+22 minutes for the ripple run alone at ff, about 40 minutes for the bench.

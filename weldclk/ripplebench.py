@@ -30,7 +30,8 @@ SETTLE_CYCLES  = 6
 
 # The ripple run takes fewer steps a ring cycle than the phase-step run, with interpolated
 # edges, to hold the bench near 20 minutes a corner. At tt its sideband came within 1.3 %
-# of a run at 100 steps, and at 32 steps the ring slipped.
+# of a run at 100 steps, and at 32 steps the ring slipped. At ff it read 19 % below a run
+# at 100 steps, so the ff figure is not converged.
 STEPS          = 40
 
 # Static supply sweep of the free-running ring, at the phase-step run's step. At 40 steps a
