@@ -220,24 +220,8 @@ def phase_error(edges, ref_edges, n, delay=0.0):
 
 def natural_edge_error(edges, null_times, n, settle=2):
     """Natural edge projected from free-running edges minus the next null, positive when slow."""
-    ring = _increasing(edges, "edges")
-    nulls = _increasing(null_times, "null times")
-    n = _count(n, "n", 3)
-    settle = _count(settle, "settle", 1)
-    if n - settle < 2:
-        raise ValueError(f"settle = {settle} leaves fewer than two free-running edges of {n}")
-
-    # The fit skips the injected edge and the next settle - 1 edges, which the pulse still disturbs.
-    injected = _injected(ring, nulls, "null")
-    index = np.arange(settle, n)
-    errors = []
-    for k in range(nulls.size - 1):
-        count = injected[k + 1] - injected[k]
-        if count != n:
-            raise ValueError(f"period at {nulls[k]:.4e} s holds {count} ring edges, not {n}")
-        slope, intercept = np.polyfit(index, ring[injected[k] + index], 1)
-        errors.append(intercept + slope * n - nulls[k + 1])
-    return np.array(errors)
+    starts, drifts = free_line(edges, null_times, n, settle)
+    return starts + drifts
 
 
 def free_line(edges, null_times, n, settle=2):
@@ -254,6 +238,7 @@ def free_line(edges, null_times, n, settle=2):
     if n - settle < 2:
         raise ValueError(f"settle = {settle} leaves fewer than two free-running edges of {n}")
 
+    # The fit skips the injected edge and the next settle - 1 edges, which the pulse still disturbs.
     injected = _injected(ring, nulls, "null")
     index = np.arange(settle, n)
     starts, drifts = [], []
@@ -265,6 +250,7 @@ def free_line(edges, null_times, n, settle=2):
         starts.append(intercept - nulls[k])
         drifts.append(slope * n - (nulls[k + 1] - nulls[k]))
     return np.array(starts), np.array(drifts)
+
 
 # ----------------------------------------------------------------------------
 # Spurs
