@@ -513,7 +513,7 @@ beta = 0.571 with the null 158.7 ps after the pulse centre.
 6.14 No first response at ff
 ----------------------------
 
-At ff the tracking run (loop bench at 379c1a9) holds 16 edges a period and settles from
+At ff the tracking run (loop bench at 379c1a9, schematic) holds 16 edges a period and settles from
 both crossings, but its first response to the 100 ps reference step is -0.34 of beta x
 step, so locked = 0. Before the step the injected tapp edge sits 131 to 151 ps after the
 pulse centre and drifts 20 ps over the last four cycles. After the step it lies only 31 ps
@@ -523,6 +523,16 @@ stage while it is crossing, where shorting p1 to n1 hardly changes the crossing 
 the injection's response has a dead zone on its early side at ff. tt (1.23) and ss (1.08)
 pass. This is open: a wider pulse at ff (beta 0.64 at pw 2) or a switch that acts on the
 crossing's early side is needed.
+
+6.15 Ring gain fitted from one free run
+---------------------------------------
+
+With the idac mirror at gain 23, the preset search at tt found trim 7's centre (band 4,
+code 126) already within its tolerance of 800 MHz, so it made one free run at the final
+trim and band. The settling run's ring gain needs a slope from at least two currents, and
+the loop bench stopped with "the search left fewer than two currents to fit the ring's
+gain" (loop bench at 379c1a9, tt). The bench now makes one more free run 32 codes away
+when the search left a single point, and the tt run then locked.
 
 7 Fine DAC in the loop
 ======================
@@ -619,7 +629,8 @@ over the tt, ss and ff tables fell to 1.214 N fref.
 ==============
 
 The runs in this section were made at commit ec178dc, before the idac mirror's gain was
-raised to 23 and the pedestal was moved into idac.
+raised to 23 and the pedestal was moved into idac. Their figures are from the schematic,
+except those named as the model's.
 
 9.1 Supply pushing read low at 40 steps a cycle
 -----------------------------------------------
