@@ -184,9 +184,10 @@ that shows it where its part is built; the rest are listed in signoff/pending.
      - A bang-bang loop is fastest at small amplitude, so a bandwidth measured at 16 codes
        hides 1.56 MHz at the ripple's 2.55 codes.
      - serious
-     - Step by 1/8 code once locked; measure the bandwidth at 2.55 codes.
-     - Model bench figure ftl_bandwidth_ripple_khz (about 703 kHz at 2.55 codes with
-       track_shift 3), open and listed; the 1/8-code step once locked is not built.
+     - Measure the bandwidth at 2.55 codes. A finer step once locked was modelled and not
+       built, because it raised the supply jitter by 40 to 85 % (doc/failures.rst, 8.9).
+     - Model bench figure ftl_bandwidth_ripple_khz (700 to 708 kHz at 2.55 codes with
+       track_shift 3 at 379c1a9), open and listed.
    * - S6
      - The DAC row looks only at 6-bit steps, so a heavy MSB can leave a 5.8-code gap in
        the 9-bit code and park the loop 57 ps off.

@@ -624,6 +624,47 @@ search step may pass. The up search now tries code 256, then climbs in steps of 
 until a count passes the target and halves its step four times, and the highest trial
 over the tt, ss and ff tables fell to 1.214 N fref.
 
+8.9 Finer tracking step once locked
+------------------------------------
+
+A bang-bang loop is fastest at small amplitude, and the model puts the tracking bandwidth
+at the ripple's 2.55 codes at 699 kHz with track_shift 3 against the project's 500 kHz. A
+finer step once lock is high was tried in a scratch copy of the model (f97b53d): each
+decision stepped 2^-(track_shift + G) codes while locked, at least the accumulator's 1/16,
+with the equal-run limit kept at 40 codes. The runs used Parameters.nominal with beta 0.5,
+a 5 ps detector offset and an 8 ns code lag, through the model bench's own
+tracking_bandwidth, supply_jitter and wander functions. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Locked step
+     - 16 codes, track_shift 1 (kHz)
+     - 2.55 codes, track_shift 3 (kHz)
+     - Supply jitter, 10 mV at 1 MHz (ps)
+     - FTL wander rms (ps)
+   * - as built (G = 0)
+     - 448.4
+     - 699.3
+     - 55.0
+     - 6.6
+   * - G = 1
+     - 224.1
+     - 348.7
+     - 76.8
+     - 6.1
+   * - G = 2 (1/8 code at track_shift 1)
+     - 112.0
+     - 348.7
+     - 101.9
+     - 3.3
+
+The finer step meets the ripple-amplitude bandwidth, but the loop then follows the supply
+ripple less, and the supply jitter rises by 40 to 85 %. At tt the model bench already reads
+136 ps against the specification's 150 ps (379c1a9), so either gear would break a binding
+row to meet a project one. The logic keeps its single step, and ftl_bandwidth_small stays
+open with the model's 700 kHz.
+
 
 9 Ripple bench
 ==============

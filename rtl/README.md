@@ -259,8 +259,10 @@ The rules below are not in the logic.
 - A ring held fast outside the injection range in hold mode gives one div_out edge a
   period. The logic sees it from its decisions (4.7), but the per-reload check of exactly
   N ring edges needs a flag from the divider that the module has no port for.
-- Tracking steps by CTRL.track_shift only. A change to 1/8 code once locked is left to
-  software, and the tracking bandwidth at the ripple's 2.55 codes is a figure of the model.
+- Tracking steps by CTRL.track_shift only, locked or not. A finer step once locked lowers
+  the tracking bandwidth at the ripple's 2.55 codes below 500 kHz in the model, but the
+  loop then follows the supply ripple less and the supply jitter rises by 40 to 85 %, so
+  it is not built.
 
 ## 5 Implementation notes
 
