@@ -238,6 +238,48 @@ def parked_setting(bench):
     return now.trim, now.band, now.code
 
 
+async def hold_fast_ring(bench, ratio, limit):
+    bench.case("ring held fast in hold mode")
+    await bench.write(CTRL, ctrl_word(ratio, start=False, preset=True, hold=True))
+    parked = await bench.run(2000, until=lambda now: now.parked)
+    bench.check(parked is not None and bench.now.lock, "not parked with lock before the push")
+
+    # A ring this far out still gives one div_out edge a period, so only the
+    # decisions can show it.
+    bench.plant.push(0.05)
+    resumed = await bench.run(200, until=lambda now: not now.parked)
+    bench.check(resumed is not None and bench.now.lock, f"park left after {resumed} cycles with lock low")
+    lowest, parks, was_parked = bench.now.code, 0, False
+    dropped = None
+    for cycle in range(3000):
+        now = await bench.step()
+        parks += int(now.parked and not was_parked)
+        was_parked = now.parked
+        if not now.lock:
+            dropped = cycle
+            break
+        lowest = min(lowest, now.code)
+    bench.check(dropped is not None,
+                f"lock held 3000 cycles after the resume, {parks} parks, code down to {lowest} "
+                f"in band {bench.now.band}")
+    bench.dut._log.info("  park left %s cycles after the push, lock lost %s cycles later",
+                        resumed, dropped)
+    if dropped is None:
+        await bench.write(CTRL, ctrl_word(ratio, start=False, preset=True))
+        return
+
+    restarted = await bench.run(10, until=lambda now: now.state == TRIM)
+    bench.check(restarted is not None and bench.now.lol and not bench.now.inj_en,
+                f"state {bench.now.state}, lol {bench.now.lol} after the drop")
+    bench.peak = 0.0
+    taken = await bench.until_lock(limit)
+    bench.check(taken is not None and bench.peak <= SEARCH_CAP,
+                f"no relock at N = {ratio}, search peak {bench.peak:.3f}")
+    bench.dut._log.info("  locked again %s cycles after the restart", taken)
+    await bench.write(STATUS, 0x2)
+    await bench.write(CTRL, ctrl_word(ratio, start=False, preset=True))
+
+
 async def cold_start(bench, ratio, seed, limit):
     bench.case(f"cold start at N = {ratio}")
     await bench.start(ratio, seed=seed)
@@ -332,6 +374,7 @@ async def loop_cases(dut):
 
     await preset_start(bench)
     await hold_mode(bench)
+    await hold_fast_ring(bench, 16, limit=600000)
     if await cold_start(bench, 16, seed=2, limit=600000):
         await band_hop(bench)
         await pushed_out(bench, 16, limit=600000)

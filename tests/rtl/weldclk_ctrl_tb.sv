@@ -641,6 +641,36 @@ module weldclk_ctrl_tb;
               $sformatf("parked at %0d, landed on %0d", code, landed));
         apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b0));
 
+        begin_case("a ring held fast in hold resumes tracking, drops lock and sets lol (S2)");
+        locked_start(3'd5, 9'd300, 2'd1);
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b1));
+        waited = 0;
+        while (!dut.parked && waited < 200) begin
+            dither(1);
+            waited++;
+        end
+        check(dut.parked && lock, $sformatf("parked %0d with lock %0d", dut.parked, lock));
+        equal_decisions(1'b0, 1);
+        early = 1'b1;
+        waited = 0;
+        while (dut.parked && waited < 40) begin
+            @(posedge clk) #1;
+            waited++;
+        end
+        check(waited == 16 && lock, $sformatf("park left after %0d fast decisions, lock %0d",
+                                              waited, lock));
+        waited = 0;
+        while (lock && waited < 200) begin
+            @(posedge clk) #1;
+            waited++;
+        end
+        check(!lock && waited == 80,
+              $sformatf("lock %0d after %0d more fast decisions, expected to fall at 80", lock, waited));
+        check(lol && state == TRIM && !inj_en && trim == 3'd0 && band == 4 && code == 9'd126,
+              $sformatf("lol %0d, state %0d, trim %0d, band %0d, code %0d", lol, state, trim, band, code));
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b0));
+        clear_status;
+
         // --------------------------------------------------------------------
         // Ratio writes
         // --------------------------------------------------------------------
