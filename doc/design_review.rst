@@ -158,16 +158,15 @@ that shows it where its part is built; the rest are listed in signoff/pending.
      - A ring held fast outside the injection range in hold mode still gives one div_out
        edge a period, so a count of div_out edges never sees it.
      - serious
-     - A per-reload count of ring edges is not built, because the divider has no port
-       for it. The logic sees such a ring from its decisions. In hold, 16 equal decisions
-       resume tracking, and an equal run past the injection range (40 x 2^track_shift
-       decisions) drops lock, sets lol and restarts the cold start. At track_shift 1 to 3
-       hold parks again after 64 decisions, before that run ends, so lock stays high and
-       the finding stands.
-     - Logic bench case "ring held fast in hold mode" (5 % fast) and logic self-check case
-       "a ring held fast in hold resumes tracking, drops lock and sets lol (S2)", both at
-       track_shift 1. Both fail: tracking resumes after 16 decisions, but lock stays high
-       (3000 cycles in the logic bench, with 20 parks). Listed as lol_fast_ring.
+     - The logic sees such a ring from its decisions. In hold, 16 equal decisions resume
+       tracking, a run of 16 or more equal decisions restarts the 64-code mean so that no
+       park starts while the code slews, and the equal run past the injection range (40 x
+       2^track_shift decisions) drops lock, sets lol and restarts the cold start. A
+       per-reload count of ring edges is not built, because the divider has no port for
+       it.
+     - Logic bench case "ring held fast in hold mode" (5 % fast, lock lost 79 cycles after
+       the park ended) and logic self-check case "a ring held fast in hold resumes
+       tracking, drops lock and sets lol (S2)", both at track_shift 1.
    * - S3
      - One stored band offset is up to 29 codes wrong in one direction, and a 128-cycle
        count adds 16 more, so a hop lands beyond the injection's hold range.

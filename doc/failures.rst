@@ -666,6 +666,17 @@ row to meet a project one. The logic keeps its single step, and ftl_bandwidth_sm
 open with the model's 700 kHz.
 
 
+8.10 Hold parked a ring out of the injection range
+--------------------------------------------------
+
+A logic bench case pushed the model's ring 5 % fast while the code was parked. Tracking
+resumed after 16 equal decisions, but lock stayed high for the 3000 cycles checked. Hold
+took the mean of the next 64 codes while the code slewed and parked again, which cleared
+the equal run before it reached the 80 decisions of the injection range, so the logic
+cycled between tracking and parks with the code walking down. A run of 16 or more equal
+decisions now restarts the 64-code mean in the RTL and the model, and the same case lost
+lock 79 cycles after the park ended and locked again from the cold start.
+
 9 Ripple bench
 ==============
 

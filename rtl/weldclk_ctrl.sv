@@ -460,12 +460,14 @@ module weldclk_ctrl #(
     logic [14:0] hold_total;
     logic        hold_gather;
     logic        hold_park;
+    logic        hold_settled;
     logic [15:0] recheck_count;
     logic        recheck_due;
 
     assign hold_total  = hold_sum + {6'd0, code};
     assign hold_gather = ctrl_hold && lock && !parked;
-    assign hold_park   = hold_gather && (hold_samples == HOLD_LAST_SAMPLE) && !hop;
+    assign hold_settled = equal_run_next < HOLD_RUN;
+    assign hold_park   = hold_gather && hold_settled && (hold_samples == HOLD_LAST_SAMPLE) && !hop;
     assign recheck_due = parked && (recheck_count == 16'((32'd1 << recheck) - 32'd1));
 
     // ------------------------------------------------------------------------
@@ -794,8 +796,10 @@ module weldclk_ctrl #(
                             accumulator <= accumulator_next;
                             code        <= code_next;
                             // A hop starts the mean again, so a park never
-                            // mixes the codes of two bands.
-                            if (hold_gather && !hop) begin
+                            // mixes the codes of two bands. So does a run of
+                            // equal decisions, so a ring pushed out of the
+                            // injection range runs on to the range limit.
+                            if (hold_gather && hold_settled && !hop) begin
                                 hold_samples <= hold_samples + 6'd1;
                                 hold_sum     <= hold_total;
                             end else begin

@@ -532,6 +532,25 @@ def test_hold_mean_starts_again_after_a_band_hop():
     assert landed < logic.code < landed + 20
 
 
+def test_ring_held_fast_in_hold_loses_lock():
+    # S2: the park ends after 16 equal decisions, and no park starts during the run
+    logic = model.Logic(nominal(hold=True), 16)
+    logic.start(preset=(3, 3, 300))
+    logic.settled()
+    cycle = 0
+    while not logic.parked and cycle < 300:
+        logic.clock(cycle % 2, 1)
+        cycle += 1
+    assert logic.parked and logic.lock
+
+    for decision in range(1, 200):
+        logic.clock(1, 1)
+        if logic.lol:
+            break
+    assert logic.lol and not logic.lock and logic.state == model.TRIM
+    assert decision == model.HOLD_RUN + (model.RANGE_CODES << logic.track_shift)
+
+
 def faster_table(table, factor):
     return model.RingTable({trim: value * factor for trim, value in table.trim_mhz.items()},
                            table.reference_trim,

@@ -773,7 +773,8 @@ class Logic:
 
         # hold
         hold_gather = self.hold and self.lock and not parked
-        hold_park = hold_gather and self.hold_samples == HOLD_SAMPLES - 1 and not hop
+        settled = run_next < HOLD_RUN
+        hold_park = hold_gather and settled and self.hold_samples == HOLD_SAMPLES - 1 and not hop
         hold_total = self.hold_sum + code
         recheck_due = parked and self.recheck_count == (1 << self.recheck) - 1
 
@@ -802,8 +803,9 @@ class Logic:
             self.parked = 0
             self.accumulator = accumulator_next
             self.code = round_code(accumulator_next)
-            # A hop starts the mean again, so a park never mixes the codes of two bands.
-            if hold_gather and not hop:
+            # A hop or a run of equal decisions starts the mean again, so a park never mixes
+            # the codes of two bands and a ring out of the injection range runs on to the limit.
+            if hold_gather and settled and not hop:
                 self.hold_samples += 1
                 self.hold_sum = hold_total
             else:

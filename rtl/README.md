@@ -244,7 +244,9 @@ tracking resumes without a drop of lock, on a run of 16 equal decisions, after 2
 parked cycles (1024 at reset), on a miss or when CTRL.hold is cleared. While CTRL.hold
 stays set and lock stays high, the logic parks again at the mean of the next 64 codes.
 A band hop while the codes are summed starts the sum again, so a park always takes the
-mean of 64 codes of the band it parks in.
+mean of 64 codes of the band it parks in. So does a run of 16 or more equal decisions,
+so the logic never parks while the code slews, and a ring pushed out of the injection
+range while parked runs on to the range limit of 4.7, drops lock and sets lol.
 
 A code parked at the mean of a dither usually lies between two neighbours, so the ring's
 residual error keeps one sign and most parks end in a run of 16 decisions well before the
@@ -258,12 +260,9 @@ The rules below are not in the logic.
 
 - A per-reload count of exactly N ring edges is not built, because the divider has no
   port for it. A ring held fast outside the injection range in hold mode still gives one
-  div_out edge a period, so the logic sees it from its decisions. 16 equal decisions end
-  the park (4.8), and the equal run past the injection range then drops lock and sets lol
-  (4.7). At track_shift 1 to 3 that run (80 to 320 decisions) is longer than the 64
-  decisions after which the logic parks again, so lock stays high. The cocotb case "ring
-  held fast in hold mode" and the self-check case "a ring held fast in hold resumes
-  tracking, drops lock and sets lol (S2)" fail for this reason.
+  div_out edge a period, and the logic sees it from its decisions instead. 16 equal
+  decisions end the park, no park starts during the run that follows (4.8), and the
+  equal run past the injection range drops lock and sets lol (4.7).
 - Tracking steps by CTRL.track_shift only, locked or not. A finer step once locked lowers
   the tracking bandwidth at the ripple's 2.55 codes below 500 kHz in the model, but the
   loop then follows the supply ripple less and the supply jitter rises by 40 to 85 %, so
@@ -320,7 +319,7 @@ listed below.
 | hold parks at the mean of 64 climbing codes, stays for 1024 cycles, parks again | P2 |
 | 16 equal decisions in hold resume tracking with lock held; recheck = 4 re-checks after 16 | P2 |
 | a hop up while the mean is taken starts it again, the park lies within 20 codes above the landing code | P2 |
-| `early` held at 1 from a park: tracking resumes after 16 decisions, lock is to fall 80 decisions later with lol and a restart (fails, 4.9) | S2 |
+| `early` held at 1 from a park: tracking resumes after 16 decisions, lock falls 80 decisions later with lol and a restart | S2 |
 | ratio write while locked restarts the searches; during the bias wait it restarts the wait | m7 |
 | cold start at N = 12: trim, band, code, window lengths (137 and 265 cycles), result within 1.5 % | m3, m4, m5 |
 | calibration: every reachable landing code within 3 codes of the ring model, the rest copied | S3 |
@@ -345,7 +344,7 @@ tests/cocotb closes the logic around the `Plant` of the loop model (Parameters.n
 which gives `early` and the div_out edge times once a reference period. A Verilog wrapper
 places the edges at their times, so the logic's own falling-edge sampling decides which
 period counts them. The cases are a preset start at N = 16, hold mode with its recheck,
-a ring pushed 5 % fast while parked (lock is to fall and the cold start to lock again),
+a ring pushed 5 % fast while parked (lock falls and the cold start locks again),
 cold starts at N = 16, 12 and 8, a band hop under a drifting ring, a ring pushed 5 % out
 of lock and its recovery, a ratio write from 16 to 12 while locked and a calibration that
 cannot succeed (the ring 50 % slow). It prints `failures`, `cases` and `search_peak`, the
@@ -359,9 +358,9 @@ The last runs here gave the results below (Icarus 13, register-transfer level).
 | Run | Result |
 |---|---|
 | lint | no Verilator warning, yosys synthesis clean |
-| self-check | failures = 2, cases = 39 |
+| self-check | failures = 0, cases = 39 |
 | reset test | unknown_outputs = 0 |
-| cocotb bench | failures = 1, cases = 10 |
+| cocotb bench | failures = 0, cases = 10 |
 
 The cold starts in the cocotb bench locked after 127,349 cycles at N = 16, 168,375 at
 N = 12 and 331,800 at N = 8, counted from the start write. The ring pushed 5 % fast lost
@@ -369,10 +368,8 @@ lock after 80 decisions and locked again 168,159 cycles after the restart. Over 
 the highest frequency of any search trial was 1.186 N fref (`search_peak`). The lint has
 one waiver, on the reserved bits of `pwdata`, which are ignored by design.
 
-The failures are the fast ring in hold (4.9). In the cocotb bench the ring pushed 5 % fast
-while parked left the park 16 cycles after the push, and lock then stayed high for the
-3000 cycles checked, over 20 parks, with the code down to 97 in band 4. In the self-check
-lock stayed high for the 200 fast decisions checked after the park ended.
+In the cocotb bench the ring pushed 5 % fast while parked left the park 17 cycles after the
+push, lost lock 79 cycles later and locked again 168,011 cycles after the restart.
 
 ## 7 Co-simulation wrapper
 
