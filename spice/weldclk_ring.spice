@@ -170,7 +170,7 @@ XC46  c4p6  c4n6  sky130_fd_pr__cap_mim_m3_1  w=1     l=1
 * ----------------------------------------------------------------------------
 * Injection switch
 * ----------------------------------------------------------------------------
-XMJN  p1  inj   n1  vss   sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42  $ vdd-driven gate adds most at ff, where the rail-driven pfet alone saturated on large errors
+XMJN  p1  inj   n1  vss   sky130_fd_pr__nfet_01v8      w=0.42  l=2     ad=0.122  as=0.122  pd=1.42  ps=1.42  $ long and weak, a vdd-driven gate made ff inject far harder than ss
 XMJP  p1  injb  n1  rail  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ own well on rail, so its drive follows the rail and beta holds over corners
 
 * ----------------------------------------------------------------------------
