@@ -524,6 +524,62 @@ the injection's response has a dead zone on its early side at ff. tt (1.23) and 
 pass. This is open: a wider pulse at ff (beta 0.64 at pw 2) or a switch that acts on the
 crossing's early side is needed.
 
+6.16 Injection reach at ff
+--------------------------
+
+A 100 ps step is large against the injection's reach. Scratch runs of the phase-step
+deck at ff (trim 6, band 3, code 164, fixed codes, centred, 100 steps a ring cycle, on
+the design of 1d5b546) stepped the reference by 100 ps from a ring held at its null. The
+first pulse moved the edge by the amounts below, with beta from the usual 25 ps step of
+the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Injection switch and pulse
+     - beta, ff
+     - First response, ff
+     - Share of beta x step
+   * - as built (nfet 0.42 / 2, pfet 4 / 0.35)
+     - 0.498
+     - 32.7 ps
+     - 0.66
+   * - nfet length 1.4 um
+     - 0.587
+     - 39.1 ps
+     - 0.67
+   * - nfet length 1 um
+     - 0.625
+     - 45.9 ps
+     - 0.73
+   * - nfet length 0.7 um
+     - 0.666
+     - 52.9 ps
+     - 0.79
+   * - pfet width 6 um
+     - not run
+     - 54.3 ps
+     -
+   * - width mirror 12:1 (pulse 182 ps)
+     - not run
+     - 34.6 ps
+     -
+
+With the nfet at 1 um, beta was 0.590 at tt and 0.523 at ss, inside 0.5 to 0.65 at every
+corner, and the loop bench was run on it (a930a8f). tt locked with a static error of
+40.1 ps and a skew of 14.1 ps. ss settled with a code span of 5 against the bench's 4
+(dither 1.32 codes rms against 1.05), because a stronger injection needs a larger code
+offset for the same phase error, and locked = 0. ff again had no first response (-0.45 of
+beta x step): the static error was -41.5 ps, the dither had the ring 39 ps a period fast
+at the step, and the step put the natural edge 166 ps before the null. The correction
+there was 21 ps, against 45 to 50 ps at 80 to 135 ps of error, so the injection's
+correction peaks near 100 ps of error and falls off beyond it.
+
+The switch alone does not bring the edge inside the reach without beta above 0.65 at ff,
+and it cost the ss lock, so the change was reverted. The ff check needs the static error
+near zero, which is the det_clk skew of L9 (4.9, 4.10), so that the step lands within
+about 100 ps of the null.
+
 6.15 Ring gain fitted from one free run
 ---------------------------------------
 
