@@ -524,6 +524,16 @@ the injection's response has a dead zone on its early side at ff. tt (1.23) and 
 pass. This is open: a wider pulse at ff (beta 0.64 at pw 2) or a switch that acts on the
 crossing's early side is needed.
 
+6.15 Ring gain fitted from one free run
+---------------------------------------
+
+With the idac mirror at gain 23, the preset search at tt found trim 7's centre (band 4,
+code 126) already within its tolerance of 800 MHz, so it made one free run at the final
+trim and band. The settling run's ring gain needs a slope from at least two currents, and
+the loop bench stopped with "the search left fewer than two currents to fit the ring's
+gain" (loop bench at 379c1a9, tt). The bench now makes one more free run 32 codes away
+when the search left a single point, and the tt run then locked.
+
 6.16 Injection reach at ff
 --------------------------
 
@@ -579,16 +589,6 @@ The switch alone does not bring the edge inside the reach without beta above 0.6
 and it cost the ss lock, so the change was reverted. The ff check needs the static error
 near zero, which is the det_clk skew of L9 (4.9, 4.10), so that the step lands within
 about 100 ps of the null.
-
-6.15 Ring gain fitted from one free run
----------------------------------------
-
-With the idac mirror at gain 23, the preset search at tt found trim 7's centre (band 4,
-code 126) already within its tolerance of 800 MHz, so it made one free run at the final
-trim and band. The settling run's ring gain needs a slope from at least two currents, and
-the loop bench stopped with "the search left fewer than two currents to fit the ring's
-gain" (loop bench at 379c1a9, tt). The bench now makes one more free run 32 codes away
-when the search left a single point, and the tt run then locked.
 
 7 Fine DAC in the loop
 ======================
