@@ -11,7 +11,7 @@ CORNER   ?= tt
 # Bench scripts run as python3 under signoff, so the environment leads the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build lint reset pytest signoff test loop loop-full ring bench crossings clean
+.PHONY: all build lint reset pytest signoff test loop loop-full ring bench crossings plots clean
 
 all: build
 
@@ -70,6 +70,13 @@ bench: $(VENV)/.installed
 crossings: $(VENV)/.installed
 	$(SIGNOFF) sim benches/crossings.toml bias --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc
 	$(SIGNOFF) sim benches/crossings.toml detector --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc --samples 0
+
+# Plots from the model bench folders of the last sign-off run; RUN names that run.
+MODEL_RUNS ?= build/signoff/weldclk/spec/model
+RUN        ?= the last sign-off run
+
+plots: $(VENV)/.installed
+	$(PYTHON) -m weldclk.plots $(MODEL_RUNS) --name "$(RUN)" --out doc/plots
 
 clean:
 	rm -rf build

@@ -591,7 +591,7 @@ def wander_figures(params, figures):
                  f"model, as above at pw {params.pw}, track_shift 3")
 
 
-def noise_figures(params, figures):
+def noise_figures(params, figures, folder=None):
     ring = figures.ring_noise
     if ring is None or "ftl_wander_rms_ps" not in figures:
         print("jitter_rms_ps and phase_noise_1mhz_dbc not given: no ring noise")
@@ -609,6 +609,13 @@ def noise_figures(params, figures):
     at_1mhz = sum(10 ** (np.interp(6.0, np.log10(offsets), dbc) / 10) for dbc in sources.values())
     figures.show("phase_noise_1mhz_dbc", 10 * math.log10(at_1mhz), 2, "estimate, locked, 800 MHz")
 
+    # spectra for the phase-noise plot
+    if folder is not None:
+        rows = np.column_stack([offsets, sources["ring"], sources["reference"], noise.total_dbc(sources.values())])
+        np.savetxt(Path(folder) / "phase_noise.txt", rows, fmt="%.6g",
+                   header="written by weldclk.modelbench, estimate at 800 MHz\n"
+                          "offset_hz ring_dbc_per_hz reference_dbc_per_hz total_dbc_per_hz")
+
 
 def main():
     env = Environment.from_signoff()
@@ -621,7 +628,7 @@ def main():
     params = Parameters.from_figures(figures, pw=weakest, bias_wait_cycles=int(figures["bias_wait_cycles"]))
     figures.show("model_pw", weakest, 0, "pulse width with the weakest injection, used by the model")
     run_model(params, figures)
-    noise_figures(params, figures)
+    noise_figures(params, figures, env.folder)
     if figures.problems:
         raise BenchError("; ".join(figures.problems))
 
