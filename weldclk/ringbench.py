@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -476,6 +477,8 @@ def main():
     print(f"kpush_mhz_per_v = {sweep['kpush_mhz_per_v']:.1f}")
     print(f"header_margin_mv = {sweep['header_margin_mv']:.1f}")
     print(f"header_margin_low_mv = {sweep['header_margin_low_mv']:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
 
 
 if __name__ == "__main__":
