@@ -585,6 +585,13 @@ at the step, and the step put the natural edge 166 ps before the null. The corre
 there was 21 ps, against 45 to 50 ps at 80 to 135 ps of error, so the injection's
 correction peaks near 100 ps of error and falls off beyond it.
 
+The saturation is on the early side only. The same deck stepped the other way (-100 ps,
+the edge late against the null) gave -49.0 ps on the first pulse as built (0.98 of beta x
+step), -58.4 ps with the pfet at 6 um and -50.9 ps with the 182 ps pulse. An early edge
+crosses while the switch is on, and the switch must then overcome the stage's own drive.
+The bench's step makes the edge early, so the loop's own static error decides how far
+into the weak side it lands (tt +55 ps and ss +106 ps start on the late side).
+
 The switch alone does not bring the edge inside the reach without beta above 0.65 at ff,
 and it cost the ss lock, so the change was reverted. The ff check needs the static error
 near zero, which is the det_clk skew of L9 (4.9, 4.10), so that the step lands within
