@@ -51,6 +51,9 @@ The runs are made by ``make crossings``.
 All figures are from the transistor schematics. The bias and the detector were run on
 2026-12-22, the bias with the matched DAC as its load and the detector as committed. The
 ring, DAC, pulse generator, divider and buffer were run on 2026-12-22 at commit a930a8f.
+That commit's injection switch had its nfet at 1 um, which was reverted to 2 um afterwards
+(doc/failures.rst, 6.16). The switch is off in the ring bench and only loads inj in the
+pulse bench, and the DAC, divider and buffer do not contain it.
 benches/crossings.toml includes only the locked limits, so signoff judges only their rows
 at these corners. The project's own rows (signoff/weldclk.toml) are not judged there, and
 their figures are compared with the limits by hand in section 2.7.
