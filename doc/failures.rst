@@ -213,6 +213,17 @@ the old w = 4 diode. The dac_glitch bench then gives 1.90, 3.15 and 1.86 fC at t
 ff (schematic). The pedestal into idac with the old load gave 3.29 fC at ss, and the new
 load with the pedestal through XMO 3.93 fC.
 
+3.13 DAC not monotonic at ss with low resistors
+-----------------------------------------------
+
+At the crossed corner ss_fastrc (ss devices, 1.71 V, 125 C, low resistors) the DAC bench
+on nominal devices (a930a8f, doc/crossings.rst) gave a step of -3.787 mean steps from code
+255 to 256 at trim 7, where the most significant bit takes over, and 4.951 mean steps from
+code 0 to 1, against the project's 0.01 and 2. Its full-scale idac there is 29.6 uA, the
+highest of any corner and trim run. Trim 0 at the same corner and every other corner keep
+their steps between 0.365 and 1.612 mean steps. The cause has not been found yet, and the
+case is listed in signoff/pending under crossings.
+
 4 Pulse generator and detector
 ==============================
 
