@@ -269,9 +269,15 @@ def transistor_deck(env, name, codes, edges, tree, inj_en=1):
     return lines
 
 
-def transistor_run(env, name, codes, cycles, step_after=None, step=0.0, steps=STEPS_PER_CYCLE, tree=False):
-    """A run with fixed codes, its first pulse aimed at the ring's rising tapp edge."""
-    edges = ref_edges(cycles, step_after, step, aligned_delay(env, codes, tree))
+def transistor_run(env, name, codes, cycles, step_after=None, step=0.0, steps=STEPS_PER_CYCLE, tree=False,
+                   delay=None):
+    """A run with fixed codes, its first pulse aimed at the ring's rising tapp edge.
+
+    delay is the first reference edge, s, found here by aligned_delay if None.
+    """
+    if delay is None:
+        delay = aligned_delay(env, codes, tree)
+    edges = ref_edges(cycles, step_after, step, delay)
     lines = transistor_deck(env, name, codes, edges, tree)
     stop = edges[-1] + T_REF / 4
     folder = run_deck(env, name, lines + transient(stop, codes.t_out / steps, CORE_WAVES), minutes=RUN_MINUTES)
@@ -287,15 +293,26 @@ def aligned_delay(env, codes, tree):
     once it has started. inj_en stays as in the run, because it moves the ring's operating
     point and with it the instant at which the kick starts the ring (by 1 ns at N = 8).
     """
-    offset = pulse_centre_offset(env, codes)
+    edges = aim_edges(env, codes, tree)
+    return aimed_delay(env, codes, edges, f"run phase_{codes.code}_{'tree' if tree else 'load'}")
+
+
+def aim_edges(env, codes, tree):
+    """Rising tapp edges of the run's deck with its one reference edge at the end, 50 steps a cycle."""
     name = f"phase_{codes.code}_{'tree' if tree else 'load'}"
     lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree)
     folder = run_deck(env, name, lines + transient(PHASE_RUN, codes.t_out / 50, ["v(xcore.tapp)"]), minutes=FREE_MINUTES)
     time, wave = measure.read_wrdata(folder / "wave.txt", ["v(xcore.tapp)"])
-    edges = measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
+    return measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
+
+
+def aimed_delay(env, codes, edges, run):
+    """First reference edge that puts the first pulse's null on the first of the edges after AIM_AFTER, s."""
+    offset = pulse_centre_offset(env, codes)
+    edges = np.asarray(edges, dtype=float)
     usable = edges[edges > AIM_AFTER + offset + env.null]
     if not usable.size:
-        raise BenchError(f"run {name}: the ring gave no edge after {AIM_AFTER * 1e9:.0f} ns to aim at")
+        raise BenchError(f"{run}: the ring gave no edge after {AIM_AFTER * 1e9:.0f} ns to aim at")
     return float(usable[0] - env.null - offset)
 
 

@@ -16,7 +16,7 @@ import numpy as np
 from weldclk import measure, model, ringbench
 from weldclk.decks import FREE_SKIP, ROOT, BenchError, Codes, Environment, code_step_run, preset_codes
 from weldclk.model import CODE_MAX, F_REF, RATIOS, T_REF, Loop, ModelError, Parameters
-from weldclk.phasestep import phase_step
+from weldclk.phasestep import centred_run, phase_step
 
 try:
     from weldclk import noise
@@ -465,10 +465,17 @@ def measure_parameters(env, figures):
     if preset.code in measured:
         figures.show("phase_step_ring_mhz", measured[preset.code] / 1e6, 2, f"loop deck's free-running ring, "
                      f"trim {aimed[0]} band {aimed[1]} code {aimed[2]}")
-    for pw in PULSE_WIDTHS:
-        codes = Codes(aimed[0], aimed[1], aimed[2], 16, pw)
+    try:
+        centred, centred_edges = centred_run(env, Codes(aimed[0], aimed[1], aimed[2], 16))
+        widths = PULSE_WIDTHS
+    except BenchError as error:
+        widths = ()
+        figures.problems.append(f"injection strength not measured: {error}")
+        print(figures.problems[-1])
+    for pw in widths:
+        codes = dataclasses.replace(centred, pw=pw)
         try:
-            beta, *_ = phase_step(env, codes)
+            beta, *_ = phase_step(env, codes, centred_edges)
         except BenchError as error:
             figures.problems.append(f"injection strength at pw {pw} not measured: {error}")
             print(figures.problems[-1])

@@ -8,8 +8,8 @@ import numpy as np
 
 from weldclk import measure
 from weldclk.decks import (
-    FINE_RANGE, FREE_MINUTES, FREE_SKIP, PHASE_RUN, SKIP_CYCLES, T_REF, BenchError, free_run, ref_edges, run_deck,
-    transient, transistor_deck, transistor_run)
+    FINE_RANGE, FREE_MINUTES, FREE_SKIP, PHASE_RUN, SKIP_CYCLES, T_REF, BenchError, aim_edges, aimed_delay, free_run,
+    ref_edges, run_deck, transient, transistor_deck, transistor_run)
 
 # The step is small so that the decay shows the injection's slope at the operating
 # point, not the limit of its reach.
@@ -72,6 +72,17 @@ def centred_codes(env, codes, natural=natural_mhz):
     return codes.with_code(best), points[best]
 
 
+def centred_run(env, codes):
+    """Codes centred as centred_codes gives them, and the rising tapp edges that aim the step run.
+
+    The pw bits only select the pulse width, and no pulse fires in the centring or aiming
+    runs, so one of each serves every pw of the same trim, band and code (a centring run's
+    edges agreed within 1e-7 ps at pw 0, 1 and 3).
+    """
+    codes, _ = centred_codes(env, codes)
+    return codes, aim_edges(env, codes, tree=False)
+
+
 def drift(frequency_mhz, target_mhz, ratio):
     """Free drift of the ring against the reference over one reference period, s."""
     return ratio * (1 / frequency_mhz - 1 / target_mhz) * 1e-6
@@ -105,17 +116,27 @@ def step_strength(natural, first_after, drift, step=PHASE_STEP):
     return beta, settled - drift / beta
 
 
-def phase_step(env, codes):
+def phase_step(env, codes, centred=None):
     """Injection strength from the decay after a reference step, and the null from the settled error.
 
     The ring, pulse generator, divider and detector run as transistors at the codes' trim,
     band and pw, with the fine code centred for the ratio, and the buffer and the clock
-    tree's load on the ring. The codes used are returned with the figures.
-    """
-    codes, _ = centred_codes(env, codes)
-    _, current, _ = free_run(env, f"fit_free_pw{codes.pw}", codes)
+    tree's load on the ring. The codes used are returned with the figures, and the ring's
+    starving current from a free run with the injection off.
 
-    waves = transistor_run(env, f"phase_step_pw{codes.pw}", codes, STEP_CYCLES, STEP_AFTER, PHASE_STEP, STEPS)
+    centred, the aiming edges of centred_run at these codes, skips the centring, the free
+    run (the current is then None) and the aiming run.
+    """
+    if centred is None:
+        codes, _ = centred_codes(env, codes)
+        _, current, _ = free_run(env, f"fit_free_pw{codes.pw}", codes)
+        delay = None
+    else:
+        current = None
+        delay = aimed_delay(env, codes, centred, f"run phase_{codes.code}_load")
+
+    waves = transistor_run(env, f"phase_step_pw{codes.pw}", codes, STEP_CYCLES, STEP_AFTER, PHASE_STEP, STEPS,
+                           delay=delay)
 
     frequency = waves.natural_frequency(SKIP_CYCLES, STEP_AFTER - 1)
     counts = waves.edges_per_period()[SKIP_CYCLES:-1]

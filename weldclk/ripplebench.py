@@ -11,11 +11,11 @@ import numpy as np
 
 from weldclk import measure, model, ringbench
 from weldclk.decks import (
-    AIM_AFTER, F_REF, FREE_MINUTES, FREE_SKIP, PHASE_RUN, RUN_MINUTES, T_REF, BenchError, Environment,
-    core_blocks, deck_head, loads, pair_pulses, preset_codes, pulse_centre_offset, ref_edges, reference_source,
-    ring_start, run_deck, static_controls, transient)
+    F_REF, FREE_MINUTES, FREE_SKIP, PHASE_RUN, RUN_MINUTES, T_REF, BenchError, Environment, aimed_delay,
+    core_blocks, deck_head, loads, pair_pulses, preset_codes, ref_edges, reference_source, ring_start, run_deck,
+    static_controls, transient)
 from weldclk.phasestep import STEPS as STEP_RUN_STEPS
-from weldclk.phasestep import centred_codes, phase_step
+from weldclk.phasestep import centred_codes, centred_run, phase_step
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -168,12 +168,7 @@ def centre(env, codes):
         return measure.frequency(runs[codes.code][runs[codes.code] > FREE_SKIP]) / 1e6
 
     codes, frequency = centred_codes(env, codes, natural)
-    offset = pulse_centre_offset(env, codes)
-    edges = runs[codes.code]
-    usable = edges[edges > AIM_AFTER + offset + env.null]
-    if not usable.size:
-        raise BenchError(f"the ring gave no edge after {AIM_AFTER * 1e9:.0f} ns to aim at")
-    return codes, frequency * 1e6, float(usable[0] - env.null - offset)
+    return codes, frequency * 1e6, aimed_delay(env, codes, runs[codes.code], f"run centre_ripple_{codes.code}")
 
 
 def push(env, codes):
@@ -237,7 +232,8 @@ def main():
     # codes for 800 MHz, centred on the injection's null
     codes, _ = preset_codes(env, F_OUT, RATIO)
     show("preset_code", codes.code, 0, f"search on the transistor ring, trim {codes.trim} band {codes.band}")
-    beta, null, _, _, _, codes = phase_step(env, codes)
+    codes, centred = centred_run(env, codes)
+    beta, null, _, _, _, codes = phase_step(env, codes, centred)
     env.null = null
     show("phase_step_code", codes.code, 0, "phase-step run, fine code centred in its own deck")
     show("injection_beta", beta, 3, f"phase-step run, pw {codes.pw}")
