@@ -86,6 +86,19 @@ def test_a_short_record_is_refused():
         ripplebench.tapp_lines(edges[:800], nulls, N, 1e6)
 
 
+def test_one_ripple_period_of_measured_nulls_is_read():
+    # nulls measured a few parts in 1e7 short of the reference's grid
+    edges, nulls = held_ring()
+    nulls = nulls[0] + (nulls - nulls[0]) * (1 - 5e-7)
+    window = nulls[20:71]
+    lines = ripplebench.tapp_lines(edges, window, N, 1e6)
+    output = ripplebench.line_amplitude(edges, T_OUT, window[0], window[-1], 1e6)
+    single = model.ripple_lines(0.5, 120e6, N, 10e-3, 1e6, periods=1)
+    assert output == pytest.approx(single["every"], rel=1e-3)
+    for name, value in single.items():
+        assert lines[name] == pytest.approx(value, rel=1e-3), name
+
+
 def test_under_one_ripple_period_is_refused():
     edges, nulls = held_ring()
     with pytest.raises(BenchError):

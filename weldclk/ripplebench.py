@@ -25,13 +25,14 @@ RATIO          = 16
 F_OUT          = RATIO * F_REF
 RIPPLE_PP      = 10e-3
 RIPPLE_HZ      = 1e6
-RIPPLE_PERIODS = 2
+RIPPLE_PERIODS = 1
 SETTLE_CYCLES  = 6
 
 # The ripple run takes fewer steps a ring cycle than the phase-step run, with interpolated
-# edges, to hold the bench near 20 minutes a corner. At tt its sideband came within 1.3 %
-# of a run at 100 steps, and at 32 steps the ring slipped. At ff it read 19 % below a run
-# at 100 steps, so the ff figure is not converged.
+# edges, to hold down the bench's CPU time. At tt its sideband came within 1.3 % of a run
+# at 100 steps, and at 32 steps the ring slipped. At ff it read 19 % below a run at 100
+# steps, so the ff figure is not converged. One ripple period after the settling cycles
+# read every line within 0.2 % of two periods at tt.
 STEPS          = 40
 
 # Static supply sweep of the free-running ring, at the phase-step run's step. At 40 steps a
@@ -50,14 +51,16 @@ RIPPLE_WAVES   = ("v(tapp)", "v(inj)", "v(clk_out)")
 def line_amplitude(edges, period, start, stop, frequency):
     """Amplitude of the line at frequency in the edges' error against an even grid, start to stop, s.
 
-    The edges must cover the window to within one and a half periods at both ends.
+    The edges must cover the window to within one and a half periods at both ends. Each
+    error is placed at its edge's point of the grid, as the model places it.
     """
     times = np.asarray(edges, dtype=float)
     inside = times[(times >= start) & (times < stop)]
     if inside.size < 2 or inside[0] - start > 1.5 * period or stop - inside[-1] > 1.5 * period:
         raise BenchError(f"the edges do not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
     try:
-        amplitude, _ = measure.sine_fit(inside, measure.grid_error(inside, period), frequency)
+        errors = measure.grid_error(inside, period)
+        amplitude, _ = measure.sine_fit(inside[0] + np.arange(inside.size) * period, errors, frequency)
     except ValueError as error:
         raise BenchError(f"ripple run: {error}") from None
     return amplitude
@@ -70,13 +73,16 @@ def tapp_lines(tapp, targets, ratio, frequency):
     through each period's free-running edges gives the drift a period, the natural edge
     and the corrected edge, as the phase-step run defines them. A period that does not
     hold exactly ratio edges is refused.
+
+    The values are placed on the reference's own grid, as the model places them. The
+    measured nulls can span a few parts in 1e7 less than the whole ripple period that they
+    stand for, and sine_fit refuses a window short of one period.
     """
     try:
         rows = measure.phase_error(tapp, targets, ratio)
         starts, drifts = measure.free_line(tapp, targets, ratio)
-        targets = np.asarray(targets, dtype=float)
-        times = targets[:-1]
-        steps = np.diff(targets)[:, None] * np.arange(ratio) / ratio
+        times = targets[0] + np.arange(len(targets) - 1) * T_REF
+        steps = np.arange(ratio) * T_REF / ratio
         return {"every": measure.sine_fit((times[:, None] + steps).ravel(), rows.ravel(), frequency)[0],
                 "drift": measure.sine_fit(times, drifts, frequency)[0],
                 "natural": measure.sine_fit(times, starts + drifts, frequency)[0],
@@ -253,7 +259,7 @@ def main():
     # transistors
     bench = ripple_run(env, codes, first)
     run = (f"schematic, ripple run, {RIPPLE_PP * 1e3:.0f} mV pp at {RIPPLE_HZ / 1e6:.0f} MHz on the ring's "
-           f"supply, code held, {RIPPLE_PERIODS} ripple periods")
+           f"supply, code held, {RIPPLE_PERIODS} ripple period" + ("s" if RIPPLE_PERIODS > 1 else ""))
     show("ripple_bench_amplitude_ps", bench["output"] * 1e12, 2, run + ", clk_out against the 800 MHz grid")
     show("ripple_sideband_dbc", 20 * math.log10(math.pi * F_OUT * bench["output"]), 2, run + ", clk_out")
     show("ripple_bench_tapp_ps", bench["every"] * 1e12, 2, run + ", every tapp edge against the nulls")
