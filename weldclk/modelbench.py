@@ -53,10 +53,12 @@ WANDER_CYCLES     = 1 << 15
 SEED              = 1
 
 # code step of the lag run
+# The settled line takes the 40 ns after LAG_SETTLED. Another 40 ns of run moved the lag
+# by under 0.2 % at tt, ss and ff.
 LAG_CODES         = 32
 LAG_AT            = 60e-9
 LAG_SETTLED       = 80e-9
-LAG_RUN           = 160e-9
+LAG_RUN           = 120e-9
 
 # ----------------------------------------------------------------------------
 # Figures of the model
