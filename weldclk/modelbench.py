@@ -6,6 +6,7 @@ import dataclasses
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -638,6 +639,9 @@ def main():
     figures.show("model_pw", weakest, 0, "pulse width with the weakest injection, used by the model")
     run_model(params, figures)
     noise_figures(params, figures, env.folder)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures.show("cpu_minutes", sum(usage.ru_utime + usage.ru_stime for usage in used) / 60, 1,
+                 "ngspice and the model, all runs of this bench")
     if figures.problems:
         raise BenchError("; ".join(figures.problems))
 
