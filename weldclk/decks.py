@@ -397,13 +397,19 @@ def code_step_run(env, name, codes, after, at, length):
 # Preset codes
 # ----------------------------------------------------------------------------
 
-def preset_codes(env, target, ratio, pw=PULSE_SELECT):
+def pulse_select(ratio):
+    """The pulse width the ratio's range takes (phase-step runs in doc/failures.rst, 6.17)."""
+    return PULSE_SELECT if ratio >= 13 else 2
+
+
+def preset_codes(env, target, ratio, pw=None):
     """Trim, band and code for the target, as a stored calibration would hold them.
 
     The trim is the first whose centre (band 4, code 126) reaches the target, or the last;
     the trims' centres in between are interpolated from trims 4 and 7 and then checked.
     """
     measured = []
+    pw = pulse_select(ratio) if pw is None else pw
 
     def frequency(codes):
         value, current, _ = free_run(env, f"preset_{len(measured)}", codes)
