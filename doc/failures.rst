@@ -608,6 +608,51 @@ and it cost the ss lock, so the change was reverted. The ff check needs the stat
 near zero, which is the det_clk skew of L9 (4.9, 4.10), so that the step lands within
 about 100 ps of the null.
 
+6.17 Narrow pulse at N = 8
+--------------------------
+
+The N = 8 loop bench ran with pw 1, the width chosen for 800 MHz, and at ss and ff its ring
+slipped to 9 edges in some periods (loop8 bench at 379c1a9). At 400 MHz the same pulse
+covers half the share of a ring period. Phase-step runs of the loop's deck (scratch runs
+at cca5354, fixed codes centred for the ratio, 25 ps step) gave the strengths
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio and pw
+     - tt
+     - ss
+     - ff
+   * - N = 16, pw 1 (loop bench at 379c1a9)
+     - 0.554
+     - 0.496
+     - 0.498
+   * - N = 12, pw 1
+     - 0.502
+     - 0.483
+     - 0.512
+   * - N = 12, pw 2
+     - 0.620
+     - 0.488
+     - 0.637
+   * - N = 8, pw 1
+     - 0.400
+     - 0.580
+     - 0.384
+   * - N = 8, pw 2
+     - 0.547
+     - 0.640
+     - 0.511
+   * - N = 8, pw 3
+     - 0.667
+     - 0.658
+     - 0.616
+
+The benches now take pw 2 for ratios 8 to 12 and pw 1 for 13 to 16, and software sets
+CTRL.pw the same way. pw 2 holds 0.5 to 0.65 at N = 8 at every corner. N = 12 stays
+near 0.49 at ss with either width, and pw 0 and pw 3 have no ratio range.
+
 7 Fine DAC in the loop
 ======================
 
