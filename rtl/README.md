@@ -86,6 +86,10 @@ The fields are placed as follows.
 | LOCKCFG | 11:8 | recheck | RW | 10 | a hold re-checks after 2^recheck parked cycles |
 | ID | 31:0 | id | RO | 0x5743_4B01 | fixed identifier |
 
+Software sets CTRL.pw from the ratio, pw 1 for N = 13 to 16 and pw 2 for N = 8 to 12,
+which keeps the injection strength near 0.5 to 0.65 (phase-step runs in
+doc/failures.rst, 6.17). pw 0 and pw 3 are not used.
+
 Every CTRL write carries the ratio field, so software must write CTRL with read-modify-write.
 A ratio outside 8 to 16 is refused. The write then leaves the ratio unchanged, sets
 cal_fail and drops a start bit in the same write, while its other fields take effect. A
