@@ -84,8 +84,8 @@ samples it.
 | DAC, smallest 6-bit step over 20 samples | 0.92 LSB | dac bench at 379c1a9 | schematic |
 | DAC code-change charge, tt, ss, ff | 1.90, 3.15, 1.86 fC | dac_glitch bench at 379c1a9 | schematic |
 | Bias start to idac within 5 %, tt, ss, ff at -40 and 125 C | 5.7 to 9.3 us | bias bench at 379c1a9 | schematic |
-| Logic bench around the model | 9 cases, 0 failures, highest search trial 1.19 N fref | logic bench (cocotb) | model |
-| Logic self-check | 38 cases, 0 failures | make -C rtl test | RTL |
+| Logic bench around the model | 10 cases, 0 failures, highest search trial 1.19 N fref | logic bench (cocotb) at 05effae | model |
+| Logic self-check | 39 cases, 0 failures | make -C rtl test at 05effae | RTL |
 
 The model bench measures its parameters at each corner from its own block runs and then
 runs the model, so its figures are model estimates. The table below gives them from the
