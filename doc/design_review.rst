@@ -399,10 +399,13 @@ also listed in signoff/pending.
      - With beta up to 0.8 the detector-side gain breaks the static-error budget; ff
        measured 0.72.
      - serious
-     - beta 0.5 to 0.65 at every corner and pw, from a phase-step block bench.
+     - beta 0.5 to 0.65 at every corner and pw, from a phase-step block bench. Each ratio
+       range takes its own pw (pw 1 for N = 13 to 16, pw 2 for N = 8 to 12), because a
+       fixed width covers half the share of a 400 MHz period (doc/failures.rst, 6.17).
      - Phase-step bench (weldclk/phasestep.py, 25 ps step) in the model bench at every pw,
-       rows injection_strength and injection_strength_low, open: 0.56 at tt, pw 1, about
-       0.45 to 0.50 at ss, up to 0.76 at ff before the switch change.
+       rows injection_strength and injection_strength_low, open: at N = 16, pw 1, 0.554,
+       0.496 and 0.498 at tt, ss and ff; pw 2 at N = 8 0.511 to 0.640 and at N = 12 0.488 to
+       0.637 (scratch runs); pw 0 and pw 3 miss at N = 16 and have no ratio range.
    * - P5
      - Four pulses before the step cannot show a mean over the code's dither.
      - serious
