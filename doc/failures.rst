@@ -651,7 +651,10 @@ below.
 
 The benches now take pw 2 for ratios 8 to 12 and pw 1 for 13 to 16, and software sets
 CTRL.pw the same way. pw 2 holds 0.5 to 0.65 at N = 8 at every corner. N = 12 stays
-near 0.49 at ss with either width, and pw 0 and pw 3 have no ratio range.
+near 0.49 at ss with either width, and pw 0 and pw 3 have no ratio range. The N = 8 loop
+bench with pw 2 (e429e0d) still slips to 9 edges in some periods at every corner, because
+det_clk comes 138 to 187 ps early there (4.9) and the loop then holds the natural edge
+beyond the injection's reach.
 
 7 Fine DAC in the loop
 ======================
