@@ -79,8 +79,8 @@ def noise_plot(runs, title, out):
     for axis, (corner, folder) in zip(np.atleast_1d(axes), runs):
         rows = read_noise(Path(folder) / NOISE_FILE)
         figures = corner_figures(folder)
-        for column, label in ((1, "ring"), (2, "reference x N^2"), (3, "sum")):
-            axis.semilogx(rows[:, 0], rows[:, column], label=label, linewidth=1)
+        for column, label, style in ((1, "ring", "-"), (2, "reference x N^2", "-"), (3, "sum", "--")):
+            axis.semilogx(rows[:, 0], rows[:, column], style, label=label, linewidth=1)
         wander = figures.get("ftl_wander_rms_ps")
         note = f"FTL wander {wander:.1f} ps rms apart" if wander is not None else "FTL wander not given"
         axis.set_title(f"{corner}: {note}", fontsize=9)
