@@ -1,0 +1,103 @@
+.. ----------------------------------------------------------------------------
+.. ci_time.rst  CPU time of the sign-off run by bench
+.. ----------------------------------------------------------------------------
+
+==========================
+weldclk sign-off run time
+==========================
+
+1 Budget
+========
+
+CI runs `make test` on a clean clone, and its `signoff run` simulates every bench at
+tt, ss and ff. The run should take about 30 minutes on 8 cores and must finish within
+120 minutes on a 2-core machine, which needs the whole run under about 200 CPU minutes.
+
+2 Run of 63aeaea
+================
+
+The clean .ci/run of commit 63aeaea (empty HOME, 2026-12-23) ended with SIGNOFF OPEN and
+exit 0 after 59.3 minutes on this 8-core machine, while a scratch model and ripple bench
+ran beside it on two cores. The table below gives the minutes a corner for each bench.
+The loop, loop8, ring, model and ripple benches print their CPU minutes (cpu_minutes,
+children and, for the model bench, its own process). For the deck benches the figure is
+the wall time of their ngspice runs, from the run folders' file times, which is an upper
+bound of their CPU time on a busy machine. The dac and detector benches run their
+mismatch samples at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Source
+   * - model
+     - 27.1
+     - 27.4
+     - 32.6
+     - cpu_minutes
+   * - loop
+     - 26.6
+     - 25.8
+     - 29.5
+     - cpu_minutes
+   * - loop8
+     - 14.4
+     - 12.7
+     - 17.4
+     - cpu_minutes
+   * - ripple
+     - 13.5
+     - failed after the ripple run, not printed
+     - 19.6
+     - cpu_minutes
+   * - ring (three temperatures)
+     - 11.7
+     - 11.1
+     - 14.2
+     - cpu_minutes
+   * - divider
+     - 7.6
+     - 7.1
+     - 7.8
+     - wall time
+   * - pulse
+     - 5.0
+     - 4.9
+     - 5.3
+     - wall time
+   * - buffer
+     - 2.1
+     - 2.0
+     - 3.1
+     - wall time
+   * - dac_glitch
+     - 1.5
+     - 1.4
+     - 1.4
+     - wall time
+   * - bias (two temperatures)
+     - 0.7
+     - 0.6
+     - 0.8
+     - wall time
+   * - dac (20 samples)
+     - 19.9
+     -
+     -
+     - wall time
+   * - detector (30 samples)
+     - 13.2
+     -
+     -
+     - wall time
+
+The benches add up to about 368 minutes, and about 383 with the ss ripple bench at its tt
+figure and the logic and reset benches. A 2-core machine would need about 190 minutes,
+so the 120-minute bound is not met and ci_time stays listed in signoff/pending. Against
+the earlier run of 62e9275 (446 CPU minutes), the model bench fell from about 35 to 27 to
+33 minutes a corner and the ripple bench from about 21 to 14 to 20, by centring the
+phase-step runs once for every pw, dropping runs whose results no figure used, a shorter
+code-lag run and one ripple period in place of two.
