@@ -41,10 +41,10 @@ and the APB3 registers. rtl/README.md describes it.
 ## 2 Results
 
 The figures below are from transistor schematics (no layout is drawn yet), N = 16 unless
-the row says otherwise. Rows whose Run column names commit 379c1a9 come from that bench
-run alone on 2026-12-22 (`signoff sim signoff/weldclk.toml BENCH --corner C -j 1`);
-the others are from the clean sign-off run of commit e696b39 (`signoff run`, started by
-`.ci/run`), for blocks that have not changed since. Each corner is at its own temperature
+the row says otherwise. They come from the clean sign-off run of commit 63aeaea (`signoff
+run`, started by `.ci/run` on 2026-12-23), where the Run column names the bench. The loop,
+ring, buffer, DAC and bias figures are the same as in the single bench runs of 379c1a9, as
+those blocks did not change. Each corner is at its own temperature
 (tt 27 C, ss 125 C, ff -40 C) unless the row names more. The loop bench's lock check
 follows the review of the first loop: N ring edges every period, a stationary natural-edge
 error before a 100 ps reference step, a first response within 0.5 to 1.5 of beta x step
@@ -53,53 +53,63 @@ pass it, ff does not yet, so lock is listed as open.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Locked, as the loop bench judges it | 1 | 1 | 0 | loop bench at 379c1a9 | schematic |
-| Ring edges a reference period, tracking run | 16 | 16 | 16 | loop bench at 379c1a9, tracking run | schematic |
-| Settling run settled (and started half a cycle off) | 1 (1) | 1 (1) | 1 (1) | loop bench at 379c1a9, settling runs | schematic |
-| Natural-edge drift over the 32 cycles before the step | 1.96 ps | -9.74 ps | -8.84 ps | loop bench at 379c1a9, tracking run | schematic |
-| Static error, mean natural-edge error | 55.2 ps | 106.0 ps | -21.7 ps | loop bench at 379c1a9, tracking run | schematic |
-| Code span over the 32 cycles before the step | 4 | 5 | 3 | loop bench at 379c1a9, tracking run | schematic |
-| First response to the step over beta x step | 1.23 | 1.08 | -0.34 | loop bench at 379c1a9, tracking run | schematic |
-| Step response against the model, largest difference | 12.9 % | 16.6 % | 66.4 % | loop bench at 379c1a9, tracking run | schematic and model |
-| Injection strength beta, pw 1 | 0.554 | 0.496 | 0.498 | loop bench at 379c1a9, phase-step run | schematic |
-| det_clk skew against the null and the divider's path | 22.1 ps | 58.1 ps | -3.1 ps | loop bench at 379c1a9, tracking run | schematic |
-| N = 8: edges a period, det_clk skew | 8, -155.1 ps | 8 to 9, -133.3 ps | 8 to 9, -182.1 ps | loop8 bench at 379c1a9, tracking run | schematic |
-| Power at 800 MHz | 2.44 mW | 2.18 mW | 2.57 mW | loop bench at 379c1a9, tracking run | schematic |
-| Reference spur | -33.3 dBc | -30.5 dBc | -42.4 dBc | loop bench at 379c1a9, tracking run, clk_out | schematic |
-| Lowest frequency, band 0 code 0 (-40, 27, 125 C) | 294 to 333 MHz | 305 to 339 MHz | 326 to 340 MHz | ring bench at 379c1a9 | schematic |
-| Highest frequency, band 7 code 511 (-40, 27, 125 C) | 945 to 977 MHz | 897 to 1016 MHz | 907 to 1059 MHz | ring bench at 379c1a9 | schematic |
-| Least band overlap (-40, 27, 125 C) | 13.6 % | 5.5 % | 17.7 % | ring bench at 379c1a9 | schematic |
-| Largest of the bands' mean steps of one 9-bit code | 0.062 to 0.073 % | 0.046 to 0.068 % | 0.057 to 0.068 % | ring bench at 379c1a9 | schematic |
-| Supply pushing near 800 MHz (-40, 27, 125 C) | 79 to 187 MHz/V | 137 to 315 MHz/V | 80 to 85 MHz/V | ring bench at 379c1a9 | schematic |
+| Locked, as the loop bench judges it | 1 | 1 | 0 | loop bench, 63aeaea | schematic |
+| Ring edges a reference period, tracking run | 16 | 16 | 16 | loop bench, 63aeaea, tracking run | schematic |
+| Settling run settled (and started half a cycle off) | 1 (1) | 1 (1) | 1 (1) | loop bench, 63aeaea, settling runs | schematic |
+| Natural-edge drift over the 32 cycles before the step | 1.96 ps | -9.74 ps | -8.84 ps | loop bench, 63aeaea, tracking run | schematic |
+| Static error, mean natural-edge error | 55.2 ps | 106.0 ps | -21.7 ps | loop bench, 63aeaea, tracking run | schematic |
+| Code span over the 32 cycles before the step | 4 | 5 | 3 | loop bench, 63aeaea, tracking run | schematic |
+| First response to the step over beta x step | 1.23 | 1.08 | -0.34 | loop bench, 63aeaea, tracking run | schematic |
+| Step response against the model, largest difference | 12.9 % | 16.6 % | 66.4 % | loop bench, 63aeaea, tracking run | schematic and model |
+| Injection strength beta, pw 1 | 0.554 | 0.496 | 0.498 | loop bench, 63aeaea, phase-step run | schematic |
+| det_clk skew against the null and the divider's path | 22.1 ps | 58.1 ps | -3.1 ps | loop bench, 63aeaea, tracking run | schematic |
+| N = 8, pw 2: edges a period, det_clk skew | 8 to 9, -160.9 ps | 8 to 9, -138.0 ps | 8 to 9, -187.4 ps | loop8 bench, 63aeaea, tracking run | schematic |
+| Power at 800 MHz | 2.44 mW | 2.18 mW | 2.57 mW | loop bench, 63aeaea, tracking run | schematic |
+| Reference spur | -33.3 dBc | -30.5 dBc | -42.4 dBc | loop bench, 63aeaea, tracking run, clk_out | schematic |
+| Lowest frequency, band 0 code 0 (-40, 27, 125 C) | 294 to 333 MHz | 305 to 339 MHz | 326 to 340 MHz | ring bench, 63aeaea | schematic |
+| Highest frequency, band 7 code 511 (-40, 27, 125 C) | 945 to 977 MHz | 897 to 1016 MHz | 907 to 1059 MHz | ring bench, 63aeaea | schematic |
+| Least band overlap (-40, 27, 125 C) | 13.6 % | 5.5 % | 17.7 % | ring bench, 63aeaea | schematic |
+| Largest of the bands' mean steps of one 9-bit code | 0.062 to 0.073 % | 0.046 to 0.068 % | 0.057 to 0.068 % | ring bench, 63aeaea | schematic |
+| Supply pushing near 800 MHz (-40, 27, 125 C) | 79 to 187 MHz/V | 137 to 315 MHz/V | 80 to 85 MHz/V | ring bench, 63aeaea | schematic |
 | Divider, least highest input frequency, ratios 8 to 16 | 2125 MHz | 1500 MHz | 3000 MHz (search top) | divider bench | schematic |
 | Divider tap decision, margin inside a quarter period | 107 ps | 88 ps | 131 ps | divider bench | schematic |
-| Output duty cycle, band 0 code 0 and band 7 code 511 | 50.6, 50.8 % | 51.3, 52.6 % | 50.3, 49.8 % | buffer bench at 379c1a9 | schematic |
+| Output duty cycle, band 0 code 0 and band 7 code 511 | 50.6, 50.8 % | 51.3, 52.6 % | 50.3, 49.8 % | buffer bench, 63aeaea | schematic |
 
 The block figures below come from the block benches, at tt with mismatch where a row
 samples it.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| DAC, 9-bit steps over 20 samples, trims 0 and 7 | 0.31 to 1.66 mean steps | dac bench at 379c1a9 | schematic |
-| DAC, smallest 6-bit step over 20 samples | 0.92 LSB | dac bench at 379c1a9 | schematic |
-| DAC code-change charge, tt, ss, ff | 1.90, 3.15, 1.86 fC | dac_glitch bench at 379c1a9 | schematic |
-| Bias start to idac within 5 %, tt, ss, ff at -40 and 125 C | 5.7 to 9.3 us | bias bench at 379c1a9 | schematic |
+| DAC, 9-bit steps over 20 samples, trims 0 and 7 | 0.31 to 1.66 mean steps | dac bench, 63aeaea | schematic |
+| DAC, smallest 6-bit step over 20 samples | 0.92 LSB | dac bench, 63aeaea | schematic |
+| DAC code-change charge, tt, ss, ff | 1.90, 3.15, 1.86 fC | dac_glitch bench, 63aeaea | schematic |
+| Bias start to idac within 5 %, tt, ss, ff at -40 and 125 C | 5.7 to 9.3 us | bias bench, 63aeaea | schematic |
 | Logic bench around the model | 10 cases, 0 failures, highest search trial 1.19 N fref | logic bench (cocotb) at 05effae | model |
 | Logic self-check | 39 cases, 0 failures | make -C rtl test at 05effae | RTL |
 
 The model bench measures its parameters at each corner from its own block runs and then
 runs the model, so its figures are model estimates. The table below gives them from the
-model bench at 379c1a9.
+model bench in the sign-off run of 63aeaea.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time from a cold start | 2.34 us | 2.40 us | 2.32 us | at most 10 us |
+| Lock time from the start request, preset codes | 2.34 us | 2.40 us | 2.32 us | at most 10 us |
+| Longest cold start to lock, 64 starts at every N | 6466 us | 6633 us | 6543 us | no limit (stretch) |
 | Cold-start failures, 64 starts at every N | 0 | 0 | 0 | 0 |
 | Losses of lock over the temperature ramps with ripple | 0 | 0 | 0 | 0 |
-| Tracking bandwidth, 16 codes | 384.9 kHz | 433.6 kHz | 368.6 kHz | at most 500 kHz |
+| Tracking bandwidth, 16 codes | 384.9 kHz | 433.6 kHz | 370.2 kHz | at most 500 kHz |
 | Tracking bandwidth at the ripple's 2.55 codes | 700.2 kHz | 708.1 kHz | 702.5 kHz | at most 500 kHz (open) |
-| Supply-induced jitter, 10 mV at 1 MHz | 136.0 ps | 384.3 ps | 162.4 ps | at most 150 ps (open) |
-| Integrated jitter, 10 kHz to 25 MHz | 24.2 ps | 20.9 ps | 34.8 ps | at most 12 ps (open) |
+| Supply-induced jitter, 10 mV at 1 MHz | 136.0 ps | 384.3 ps | 161.9 ps | at most 150 ps (open) |
+| Integrated jitter, 10 kHz to 25 MHz | 24.2 ps | 20.9 ps | 34.6 ps | at most 12 ps (open) |
+
+The plots in doc/plots were made by `make plots` (weldclk/plots.py) from the model bench
+folders of that sign-off run and are named in their titles: tuning_curves.png (the model's
+ring table on the ring-bench points, schematic) and phase_noise.png (the locked phase
+noise by source, an estimate, with the FTL's wander given apart). The CPU time of each
+bench in that run is recorded in doc/ci_time.rst.
+
+Software sets CTRL.pw from the ratio, pw 1 for N = 13 to 16 and pw 2 for N = 8 to 12
+(rtl/README.md, section 3).
 
 The whole loop on transistors at tt is recorded in doc/loop_full.rst. Open items, with
 their reasons and measured figures, are listed in signoff/pending, which CI prints.
