@@ -46,7 +46,8 @@ ikick    0  outp  pulse(0 200u 100p 20p 20p 180p 1)
 * ----------------------------------------------------------------------------
 xbias    vdd   0  one  t0 t1 t2  ib_ring  ib_dac  ib_pulse                    weldclk_bias
 xdac     vdd   0  ib_dac  cl cl cl cl ch ch  ch cl cl  idac                   weldclk_dac
-xring    vdd   0  ib_ring  idac  bl bl bl bl bh bh bh  zero one  outp outn tapp tapn  weldclk_ring
+xheader  vdd   0  ib_ring  idac  zero  rail  rail_det                          weldclk_header
+xring    vdd   0  rail  bl bl bl bl bh bh bh  zero one  outp outn tapp tapn     weldclk_ring
 xbuffer  vbuf  0  outp  outn  clk_out                                         weldclk_buffer
 
 * ----------------------------------------------------------------------------

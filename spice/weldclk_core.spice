@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt weldclk_core vdd vss ref en t0 t1 t2 b0 b1 b2 b3 b4 b5 b6
-+ d0 d1 d2 d3 d4 d5 s0 s1 s2 inj_en pw0 pw1 r0 r1 r2 r3 r4 early div_out clk_out
++ d0 d1 d2 d3 d4 d5 s0 s1 s2 inj_en pw0 pw1 r0 r1 r2 r3 r4 settle early div_out clk_out
 
 * ----------------------------------------------------------------------------
 * Bias and fine DAC
@@ -14,7 +14,8 @@ Xdac    vdd vss ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 idac  weldclk_dac
 * ----------------------------------------------------------------------------
 * Ring, injection and output
 * ----------------------------------------------------------------------------
-Xring   vdd vss ib_ring idac b0 b1 b2 b3 b4 b5 b6 inj injb outp outn tapp tapn  weldclk_ring
+Xheader vdd vss ib_ring idac settle rail rail_det  weldclk_header
+Xring   vdd vss rail b0 b1 b2 b3 b4 b5 b6 inj injb outp outn tapp tapn  weldclk_ring
 Xpulse  vdd vss ref ib_pulse inj_en pw0 pw1 inj injb det_clk  weldclk_pulse
 Xbuf    vdd vss outp outn clk_out  weldclk_buffer
 

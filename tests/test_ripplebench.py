@@ -132,11 +132,12 @@ def environment(tmp_path):
     return Environment(Path("header.spice"), Path("netlist.spice"), tmp_path, "tt", 1.8, Path("cells.spice"))
 
 
-def test_only_the_ring_sits_on_the_rippled_supply(tmp_path):
+def test_only_the_ring_and_its_current_source_sit_on_the_rippled_supply(tmp_path):
     lines = ripplebench.ripple_deck(environment(tmp_path), "ripple", Codes(7, 4, 208), [2e-9, 22e-9],
                                     "SIN(0 5m 1MEG 0 0 0)")
     supplies = {line.split()[0]: line.split()[1] for line in lines if line.startswith("X") and "weldclk_" in line}
     assert supplies.pop("Xring") == "vring"
+    assert supplies.pop("Xheader") == "vring"
     assert set(supplies.values()) == {"vdd"}
     assert {"Xbias", "Xdac", "Xpulse", "Xdet", "Xdiv", "Xbuf"} <= set(supplies)
     assert "Vring  vring  vdd  SIN(0 5m 1MEG 0 0 0)" in lines

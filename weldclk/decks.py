@@ -50,10 +50,10 @@ KICK_WIDTH      = 200e-12
 
 CONTROL_BITS = ("en", "t0", "t1", "t2", "b0", "b1", "b2", "b3", "b4", "b5", "b6",
                 "d0", "d1", "d2", "d3", "d4", "d5", "s0", "s1", "s2",
-                "inj_en", "pw0", "pw1", "r0", "r1", "r2", "r3", "r4")
+                "inj_en", "pw0", "pw1", "r0", "r1", "r2", "r3", "r4", "settle")
 
 # the logic's output vector, most significant first, as d_cosim lists it
-LOGIC_OUTPUTS = ("lol", "lock", "r4", "r3", "r2", "r1", "r0", "pw1", "pw0", "inj_en",
+LOGIC_OUTPUTS = ("settle", "lol", "lock", "r4", "r3", "r2", "r1", "r0", "pw1", "pw0", "inj_en",
                  "s2", "s1", "s0", "d5", "d4", "d3", "d2", "d1", "d0",
                  "b6", "b5", "b4", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "en")
 
@@ -91,7 +91,7 @@ class Codes:
 
     def bits(self, inj_en=1):
         fine, sub = self.code >> 3, self.code & 7
-        values = {"en": 1, "inj_en": inj_en, "pw0": self.pw & 1, "pw1": self.pw >> 1}
+        values = {"en": 1, "inj_en": inj_en, "pw0": self.pw & 1, "pw1": self.pw >> 1, "settle": 0}
         values.update({f"t{i}": (self.trim >> i) & 1 for i in range(3)})
         values.update({f"b{i}": int(i >= self.band) for i in range(7)})
         values.update({f"d{i}": (fine >> i) & 1 for i in range(6)})
@@ -171,20 +171,33 @@ def static_controls(values):
     return lines
 
 
-def core_blocks(ring="weldclk_ring", ring_params="", bias_ring="ib_ring", dac_out="idac", ring_supply="vdd"):
-    return [
-        f"Xbias   vdd 0 en t0 t1 t2 {bias_ring} ib_dac ib_pulse  weldclk_bias",
-        f"Xdac    vdd 0 ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 {dac_out}  weldclk_dac",
-        f"Xring   {ring_supply} 0 ib_ring idac b0 b1 b2 b3 b4 b5 b6 inj injb outp outn tapp tapn  {ring} {ring_params}",
-        "Xpulse  vdd 0 ref ib_pulse inj_en pw0 pw1 inj injb det_clk  weldclk_pulse",
-        "Xdet    vdd 0 det_clk div_out early  weldclk_detector",
-    ]
+def core_blocks(behavioural=None, bias_ring="ib_ring", dac_out="idac", ring_supply="vdd"):
+    """Bias, DAC, current source and ring, pulse generator and detector, in that order.
+
+    behavioural, the parameters of the behavioural ring, puts it in place of the current
+    source and the ring; it takes ib_ring and idac as they do.
+    """
+    lines = [f"Xbias   vdd 0 en t0 t1 t2 {bias_ring} ib_dac ib_pulse  weldclk_bias",
+             f"Xdac    vdd 0 ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 {dac_out}  weldclk_dac"]
+    if behavioural is None:
+        lines += [f"Xheader {ring_supply} 0 ib_ring idac settle rail rail_det  weldclk_header",
+                  f"Xring   {ring_supply} 0 rail b0 b1 b2 b3 b4 b5 b6 inj injb outp outn tapp tapn  weldclk_ring"]
+    else:
+        lines += [f"Xring   {ring_supply} 0 ib_ring idac b0 b1 b2 b3 b4 b5 b6 inj injb outp outn tapp tapn"
+                  f"  weldclk_ring_behav {behavioural}"]
+    return lines + ["Xpulse  vdd 0 ref ib_pulse inj_en pw0 pw1 inj injb det_clk  weldclk_pulse",
+                    "Xdet    vdd 0 det_clk div_out early  weldclk_detector"]
+
+
+def oscillator_blocks(**wiring):
+    """core_blocks less the detector: the ring with what drives and starts it."""
+    return core_blocks(**wiring)[:-1]
 
 
 def core(env):
     """The whole core as one instance, with the start of its ring."""
     return [f".include {ROOT / 'spice/weldclk_core.spice'}",
-            "Xcore  vdd 0 ref " + " ".join(CONTROL_BITS[:20]) + " inj_en pw0 pw1 r0 r1 r2 r3 r4"
+            "Xcore  vdd 0 ref " + " ".join(CONTROL_BITS[:20]) + " inj_en pw0 pw1 r0 r1 r2 r3 r4 settle"
             " early div_out clk_out  weldclk_core"] + ring_start(env, "xcore.outp")
 
 
@@ -362,7 +375,7 @@ def free_deck(env, name, controls):
     lines += controls
     lines += ["Vs_ring  ib_ring_bias  ib_ring  0",
               "Vs_dac   idac_dac      idac     0"]
-    lines += core_blocks(bias_ring="ib_ring_bias", dac_out="idac_dac")[:4]
+    lines += oscillator_blocks(bias_ring="ib_ring_bias", dac_out="idac_dac")
     lines += ["Xdiv  vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider",
               "Xdiv_in  div_out 0 0 vdrv vdrv div_in  sky130_fd_sc_hd__buf_1",
               "Xbuf     vdd 0 outp outn clk_out  weldclk_buffer",

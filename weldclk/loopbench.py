@@ -270,7 +270,7 @@ def settle_run(env, name, codes, fit, centre_offset, reload, turn=0.0):
     lines = deck_head(env, "weldclk loop settling run with behavioural ring and divider",
                       [ROOT / "benches/loop/ring_behav.spice"])
     lines += reference_source(env, edges)
-    lines += core_blocks("weldclk_ring_behav", fit.params(th0, release))
+    lines += core_blocks(behavioural=fit.params(th0, release))
     # The behavioural ring's outputs are sources, so the buffer and clock tree are left out here.
     lines += loads()[:2]
     lines += bridges(env, ("inj", "tapp", "early", "ref"), ("div_out",), held=codes.bits(inj_en=1))

@@ -14,7 +14,7 @@ import numpy as np
 
 from weldclk import measure
 from weldclk.decks import (
-    FREE_MINUTES, RUN_MINUTES, BenchError, core_blocks, deck_head, ring_start, run_deck, static_controls,
+    FREE_MINUTES, RUN_MINUTES, BenchError, oscillator_blocks, deck_head, ring_start, run_deck, static_controls,
     transient)
 
 # ----------------------------------------------------------------------------
@@ -24,7 +24,7 @@ from weldclk.decks import (
 # ring nodes by their net in the deck; outp and outn are the ring's ports
 RING_NODES      = {"p1": "xring.p1", "n1": "xring.n1", "p2": "xring.p2", "n2": "xring.n2",
                    "outp": "outp", "outn": "outn", "p4": "xring.p4", "n4": "xring.n4"}
-RAIL            = "xring.rail"
+RAIL            = "rail"
 KICKED_NODE     = "p1"
 PAIR_NODE       = "n1"
 
@@ -338,7 +338,7 @@ def ring_deck(env, title, codes):
     lines = deck_head(env, title)
     lines += ["Vref_src  ref  0  0"]
     lines += static_controls(codes.bits(inj_en=0))
-    lines += core_blocks()[:4]
+    lines += oscillator_blocks()
     lines += ["Xdiv     vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider",
               "Xdiv_in  div_out 0 0 vdrv vdrv div_in  sky130_fd_sc_hd__buf_1",
               "Xbuf     vdd 0 outp outn clk_out  weldclk_buffer",

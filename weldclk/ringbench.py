@@ -198,7 +198,7 @@ def header_margin_lines():
     """Saves and measures of the header's output devices, vds - vdsat in V, least over the window."""
     saves, measures = [], []
     for device in HEADER_DEVICES:
-        path = f"@m.xring.{device}.m{HEADER_MODEL}"
+        path = f"@m.xheader.{device}.m{HEADER_MODEL}"
         saves += [f"{path}[vds]", f"{path}[vdsat]"]
         measures += [f"let margin_{device} = abs({path}[vds]) - abs({path}[vdsat])",
                      f"meas tran margin_{device} min margin_{device} from=$&tfirst to=$&tlast"]
@@ -253,7 +253,8 @@ Xlow   low_in   0  0  vdd  vdd  zero  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 Xbias  vdd  0  one  {trim_nets}  ib_ring  ib_dac  ib_pulse  weldclk_bias
 Xdac   vdd  0  ib_dac  {fine_nets}  {sub_nets}  idac  weldclk_dac
-Xring  vring  0  ib_ring  idac  {band_nets}  zero  one  outp  outn  tapp  tapn  weldclk_ring
+Xheader  vring  0  ib_ring  idac  zero  rail  rail_det  weldclk_header
+Xring    vring  0  rail  {band_nets}  zero  one  outp  outn  tapp  tapn  weldclk_ring
 
 * ----------------------------------------------------------------------------
 * Load

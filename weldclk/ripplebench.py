@@ -126,9 +126,9 @@ def error_pct(model_value, bench_value):
 def ripple_deck(env, name, codes, edges, supply, inj_en=1):
     """The loop's blocks with the code held and a source in series with the ring's own supply.
 
-    Only the ring's vdd pin carries the ripple. It feeds the header, the mirrors that set the
-    ring's current and the taps, so the bench sees the pushing that the model's Kpush
-    describes. The bias, DAC, pulse generator, divider, detector and buffer stay on the quiet
+    Only the ring and its current source carry the ripple: the mirrors that set the ring's
+    current, the filter's capacitor, the stages and the taps, so the bench sees the pushing
+    that the model's Kpush describes. The bias, DAC, pulse generator, divider, detector and buffer stay on the quiet
     supply, because the model has no term for their own supply sensitivity.
     """
     lines = deck_head(env, f"weldclk ripple {name}")

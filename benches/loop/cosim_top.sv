@@ -28,10 +28,11 @@
 //   out[27:23]   ratio    r0..r4
 //   out[28]      lock
 //   out[29]      lol
+//   out[30]      settle
 
 module weldclk_cosim (
     input  logic [2:0]  in,
-    output logic [29:0] out
+    output logic [30:0] out
 );
 
     // ------------------------------------------------------------------------
@@ -71,6 +72,7 @@ module weldclk_cosim (
     logic        lol;
     logic        cal_fail;
     logic [2:0]  state;
+    logic        settle;
 
     weldclk_ctrl #(.BIAS_WAIT_CYCLES(`BIAS_WAIT_CYCLES)) dut (
         .clk      (clk),
@@ -108,7 +110,7 @@ module weldclk_cosim (
     // The outputs go out XORed with it: the deck inverts those bits back, so the
     // bridges' zeros at the operating point already give the preset codes.
     localparam logic [6:0]  PRESET_THERMOMETER = 7'h7F << `PRESET_BAND;
-    localparam logic [29:0] PRESET_OUT = {1'b0, 1'b0, 5'(`RATIO), 2'(`PW), 1'b1,
+    localparam logic [30:0] PRESET_OUT = {1'b0, 1'b0, 1'b0, 5'(`RATIO), 2'(`PW), 1'b1,
                                           3'(`PRESET_CODE % 8), 6'(`PRESET_CODE / 8),
                                           PRESET_THERMOMETER, 3'(`PRESET_TRIM), 1'b1};
 
@@ -120,7 +122,8 @@ module weldclk_cosim (
     always @(posedge inj_en) tracking = 1'b1;
 
     assign clk = booting ? boot_clk : ref_clk;
-    assign out = (tracking ? {lol, lock, ratio, pw, inj_en, sub, fine, band_sel, trim, bias_en} : PRESET_OUT)
+    assign settle = 1'b0;
+    assign out = (tracking ? {settle, lol, lock, ratio, pw, inj_en, sub, fine, band_sel, trim, bias_en} : PRESET_OUT)
                  ^ PRESET_OUT;
 
     // ------------------------------------------------------------------------
