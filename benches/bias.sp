@@ -6,8 +6,8 @@ weldclk bias start-up, trim and power-down
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
-* models, kit cells, weldclk_bias, weldclk_dac and weldclk_pulse come from the
-* signoff header
+* models, kit cells, weldclk_bias, weldclk_dac, weldclk_header and weldclk_pulse
+* come from the signoff header
 
 * ----------------------------------------------------------------------------
 * Parameters
@@ -36,31 +36,26 @@ xbuf_lo   0      0 0 vdd vdd  low     sky130_fd_sc_hd__buf_2
 * Devices under test
 * ----------------------------------------------------------------------------
 * copy a at the swept trim (4 in the transient) with the DAC at full scale,
-* copy b at trim 0 with the DAC at mid scale, copy off held off by en
+* copy b at trim 0 with the DAC at mid scale, copy off held off by en; settle
+* is high in all three, as the logic holds it through the bias wait
 vdut_a   vdd     vdd_a    0
-xdut_a   vdd_a   0 en  t0 t1 t2     ring_a dac_a pulse_a  weldclk_bias
+xdut_a   vdd_a   0 en  t0 t1 t2     ring_a dac_a pulse_a  high  weldclk_bias
 vdut_b   vdd     vdd_b    0
-xdut_b   vdd_b   0 en  low low low  ring_b dac_b pulse_b  weldclk_bias
+xdut_b   vdd_b   0 en  low low low  ring_b dac_b pulse_b  high  weldclk_bias
 voff     vdd     vdd_off  0
-xoff     vdd_off 0 en_off t0 t1 t2  ring_off dac_off pulse_off  weldclk_bias
+xoff     vdd_off 0 en_off t0 t1 t2  ring_off dac_off pulse_off  high  weldclk_bias
 
 * ----------------------------------------------------------------------------
-* Ring header inputs
+* Ring current source
 * ----------------------------------------------------------------------------
-* The ring's ib_ring and idac mirrors as in weldclk_ring, outputs included for
-* their gate load. The whole ring would oscillate through the 20 us run, so an
-* NMOS diode holds the rail near its running level in place of the stages.
-.subckt bias_ring_input vdd vss ib_ring idac
-XMIR1  hir      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
-XMIR2  ib_ring  ib_ring  hir  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-XMOR1  hor      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58  m=8
-XMOR2  rail     ib_ring  hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58  m=8
-XMID1  hid      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMID2  idac     idac     hid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18   ps=6.18
-XMOD1  hod      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  m=23
-XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18   ps=6.18  m=23
-XCRAIL rail     vss      sky130_fd_pr__cap_mim_m3_1  w=16  l=16
-XMRL   rail     rail     vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=0.15  ad=11.6  as=11.6  pd=80.58  ps=80.58
+* The whole ring would oscillate through the 20 us run, so an NMOS diode holds
+* each rail near its running level in place of the stages, and a smaller one
+* stands in for the replica stage on rail_det. settle is high, as the logic
+* holds it through the bias wait.
+.subckt bias_ring_load vdd vss ib_ring idac settle
+xheader  vdd vss ib_ring idac settle rail rail_det  weldclk_header
+XMRL     rail      rail      vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=0.15  ad=11.6  as=11.6  pd=80.58  ps=80.58
+XMRD     rail_det  rail_det  vss  vss  sky130_fd_pr__nfet_01v8  w=5   l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58
 .ends
 
 * ----------------------------------------------------------------------------
@@ -72,7 +67,7 @@ vdac_a    dac_a     dac_la    0
 vpulse_a  pulse_a   pulse_la  0
 vidac_a   idac_la   idac_a    0
 xdac_a    vdd 0 dac_la  high high high high high high  high high high  idac_a  weldclk_dac
-xring_a   vdd 0 ring_la idac_la  bias_ring_input
+xring_a   vdd 0 ring_la idac_la  high  bias_ring_load
 xpulse_a  vdd 0 low pulse_la low low low  inj_a injb_a det_clk_a  weldclk_pulse
 
 vring_b   ring_lb   ring_b    0
@@ -80,12 +75,12 @@ vdac_b    dac_b     dac_lb    0
 vpulse_b  pulse_b   pulse_lb  0
 vidac_b   idac_lb   idac_b    0
 xdac_b    vdd 0 dac_lb  low low low low low high  low low low  idac_b  weldclk_dac
-xring_b   vdd 0 ring_lb idac_lb  bias_ring_input
+xring_b   vdd 0 ring_lb idac_lb  high  bias_ring_load
 xpulse_b  vdd 0 low pulse_lb low low low  inj_b injb_b det_clk_b  weldclk_pulse
 
 vring_off ring_loff ring_off  0
 xdac_off  vdd 0 dac_off  high high high high high high  high high high  idac_off  weldclk_dac
-xring_off vdd 0 ring_loff idac_off  bias_ring_input
+xring_off vdd 0 ring_loff idac_off  high  bias_ring_load
 xpulse_o  vdd 0 low pulse_off low low low  inj_o injb_o det_clk_o  weldclk_pulse
 
 * ----------------------------------------------------------------------------

@@ -6,7 +6,8 @@ weldclk fine DAC transfer and monotonicity
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
-* models, kit cells, weldclk_bias and weldclk_dac come from the signoff header
+* models, kit cells, weldclk_bias, weldclk_dac and weldclk_header come from the
+* signoff header
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -40,26 +41,28 @@ xbuf_d5  d5_in  0 0 vdd vdd  d5  sky130_fd_sc_hd__buf_2
 xbuf_s0  s0_in  0 0 vdd vdd  s0  sky130_fd_sc_hd__buf_2
 xbuf_s1  s1_in  0 0 vdd vdd  s1  sky130_fd_sc_hd__buf_2
 xbuf_s2  s2_in  0 0 vdd vdd  s2  sky130_fd_sc_hd__buf_2
+xbuf_lo  0      0 0 vdd vdd  low sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
 vbias    vdd       vdd_bias  0
 vdac     vdd       vdd_dac   0
-xbias    vdd_bias  0  en t0 t1 t2  ring ib_dac pulse                  weldclk_bias
+xbias    vdd_bias  0  en t0 t1 t2  ring ib_dac pulse  low             weldclk_bias
 xdac     vdd_dac   0  ib_dac  d0 d1 d2 d3 d4 d5  s0 s1 s2  idac        weldclk_dac
 
 * ----------------------------------------------------------------------------
 * Load
 * ----------------------------------------------------------------------------
-* ring mirror inputs as in weldclk_ring, pulse generator diode
-vidac     idac_d  idac     0
-vring     ring_d  ring     0
-xlidac    idac_h  idac_d   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xlidac_c  idac_d  idac_d   idac_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35  ad=0.812  as=0.812  pd=6.18   ps=6.18
-xlring    ring_h  ring_d   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
-xlring_c  ring_d  ring_d   ring_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xlpulse   pulse   pulse    0       0    sky130_fd_pr__nfet_01v8      w=2   l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
+* The ring's current source takes idac and ib_ring with settle low, as in
+* tracking. Its rail is held at the running level of 0.9 V in place of the
+* ring, and an NMOS diode stands in for the replica stage on rail_det.
+vidac     idac_d    idac      0
+vring     ring_d    ring      0
+xheader   vdd  0  ring_d  idac_d  low  rail  rail_det               weldclk_header
+vrail     rail      0         dc 0.9
+xlrail    rail_det  rail_det  0  0  sky130_fd_pr__nfet_01v8  w=5  l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xlpulse   pulse     pulse     0  0  sky130_fd_pr__nfet_01v8  w=2  l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -6,7 +6,8 @@ weldclk fine DAC code-change glitch charge
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
-* models, kit cells, weldclk_bias and weldclk_dac come from the signoff header
+* models, kit cells, weldclk_bias, weldclk_dac and weldclk_header come from the
+* signoff header
 
 * ----------------------------------------------------------------------------
 * Parameters
@@ -44,6 +45,7 @@ xbuf_en  en_in  0 0 vdd vdd  en  sky130_fd_sc_hd__buf_2
 xbuf_t0  t0_in  0 0 vdd vdd  t0  sky130_fd_sc_hd__buf_2
 xbuf_t1  t1_in  0 0 vdd vdd  t1  sky130_fd_sc_hd__buf_2
 xbuf_t2  t2_in  0 0 vdd vdd  t2  sky130_fd_sc_hd__buf_2
+xbuf_lo  0      0 0 vdd vdd  low sky130_fd_sc_hd__buf_2
 
 xbuf_d0  d0_in  0 0 vdd vdd  d0  sky130_fd_sc_hd__buf_1
 xbuf_d1  d1_in  0 0 vdd vdd  d1  sky130_fd_sc_hd__buf_1
@@ -58,25 +60,20 @@ xbuf_s2  s_in   0 0 vdd vdd  s2  sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xbias    vdd  0  en t0 t1 t2  ring ib_dac pulse                  weldclk_bias
+xbias    vdd  0  en t0 t1 t2  ring ib_dac pulse  low             weldclk_bias
 xdac     vdd  0  ib_dac  d0 d1 d2 d3 d4 d5  s0 s1 s2  idac        weldclk_dac
 
 * ----------------------------------------------------------------------------
 * Load
 * ----------------------------------------------------------------------------
-* idac mirror input of weldclk_ring, current read at its vdd side
-vidac     vdd     idac_v   0
-xlidac    idac_h  idac     idac_v  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
-xlidac_c  idac    idac     idac_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18
-* the ring's 23 idac outputs load the gate; their drains go to a held rail
-xlodac    odac_h  idac     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  m=23
-xlodac_c  orail   idac     odac_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35  ad=0.812  as=0.812  pd=6.18  ps=6.18  m=23
-vorail    orail   0        dc 0.9
-
-* ring header input and pulse generator diode
-xlring    ring_h  ring     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
-xlring_c  ring    ring     ring_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xlpulse   pulse   pulse    0       0    sky130_fd_pr__nfet_01v8      w=2   l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
+* The ring's current source takes idac and ib_ring with settle low. Its rail
+* is held at the running level of 0.9 V in place of the ring, and an NMOS
+* diode stands in for the replica stage on rail_det.
+vidac     idac_h    idac      0
+xheader   vdd  0  ring  idac_h  low  rail  rail_det                 weldclk_header
+vrail     rail      0         dc 0.9
+xlrail    rail_det  rail_det  0  0  sky130_fd_pr__nfet_01v8  w=5  l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xlpulse   pulse     pulse     0  0  sky130_fd_pr__nfet_01v8  w=2  l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -98,6 +95,16 @@ while sweep < 2
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
+* The charge is read in the rail current and referred to idac by the current
+* source's own gain, taken between the first and the last settled hold. At the
+* idac port the 24 mirror gates' charge swamped the step.
+  meas tran rail_first  avg i(vrail) from=140e-9 to=148e-9
+  meas tran idac_first  avg i(vidac) from=140e-9 to=148e-9
+  meas tran rail_last   avg i(vrail) from=6.39e-6 to=6.398e-6
+  meas tran idac_last   avg i(vidac) from=6.39e-6 to=6.398e-6
+  let gain = (rail_last - rail_first) / (idac_last - idac_first)
+  echo "mirror_gain = $&gain"
+
 * Carry m falls at tstart + hold + 2 hold m. The settled current is the mean
 * over the last 5 ns of the hold, because a single sample of a current through
 * a capacitance carries the trap rule's alternating error.
@@ -110,9 +117,9 @@ while sweep < 2
     * preset both results, so that a failed measure shows as a huge figure
     let charge  = 1
     let tail    = 1
-    meas tran charge  integ i(vidac) from=$&t_edge to=$&t_stop
-    meas tran tail    integ i(vidac) from=$&t_late to=$&t_end
-    let glitch = (charge - tail * 40 / 5) * 1e15
+    meas tran charge  integ i(vrail) from=$&t_edge to=$&t_stop
+    meas tran tail    integ i(vrail) from=$&t_late to=$&t_end
+    let glitch = (charge - tail * 40 / 5) / gain * 1e15
     if sweep eq 0
       let from = 8 * m + 7
       let to   = 8 * m + 8

@@ -5,7 +5,8 @@
 `timescale 1ns/1ps
 
 module weldclk_ctrl #(
-    parameter int BIAS_WAIT_CYCLES = 500
+    parameter int BIAS_WAIT_CYCLES   = 100,
+    parameter int SETTLE_WAIT_CYCLES = 64
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -26,6 +27,7 @@ module weldclk_ctrl #(
     input  logic        div_out,
 
     output logic        bias_en,
+    output logic        settle,
     output logic [2:0]  trim,
     output logic [6:0]  band_sel,
     output logic [5:0]  fine,
@@ -74,7 +76,6 @@ module weldclk_ctrl #(
 
     localparam logic [8:0]  LOCK_RUN           = 9'd16;
     localparam logic [8:0]  HOLD_RUN           = 9'd16;
-    localparam logic [8:0]  RANGE_CODES        = 9'd40;
     localparam logic [5:0]  HOLD_LAST_SAMPLE   = 6'd63;
 
     localparam logic [2:0]  TRIM_SEARCH_BAND   = 3'd4;
@@ -94,6 +95,9 @@ module weldclk_ctrl #(
 
     localparam int          WAIT_WIDTH         = $clog2(BIAS_WAIT_CYCLES + 1);
     localparam logic [WAIT_WIDTH-1:0] WAIT_LAST = WAIT_WIDTH'(BIAS_WAIT_CYCLES - 1);
+    localparam int          FILTER_WIDTH       = $clog2(SETTLE_WAIT_CYCLES + 2);
+    localparam logic [FILTER_WIDTH-1:0] FILTER_LAST = FILTER_WIDTH'(SETTLE_WAIT_CYCLES - 1);
+    localparam bit          FILTER_SKIP        = (SETTLE_WAIT_CYCLES == 0);
 
     // ------------------------------------------------------------------------
     // Decoders
@@ -118,6 +122,7 @@ module weldclk_ctrl #(
     logic [4:0]  ctrl_ratio;
     logic [1:0]  ctrl_pw;
     logic [1:0]  ctrl_track_shift;
+    logic [1:0]  ctrl_lock_shift;
 
     logic [2:0]  preset_trim;
     logic [2:0]  preset_band;
@@ -125,6 +130,7 @@ module weldclk_ctrl #(
 
     logic [7:0]  lock_cycles;
     logic [3:0]  recheck;
+    logic [4:0]  reach;
 
     logic [2:0]  band;
     logic [8:0]  code;
@@ -152,11 +158,12 @@ module weldclk_ctrl #(
 
     always_comb begin
         case (paddr)
-            ADDR_CTRL:    prdata = {10'd0, ctrl_track_shift, 2'd0, ctrl_pw, 3'd0, ctrl_ratio,
-                                    3'd0, ctrl_hold, ctrl_inj_en, ctrl_preset, 1'b0, ctrl_en};
+            ADDR_CTRL:    prdata = {8'd0, ctrl_lock_shift, ctrl_track_shift, 2'd0, ctrl_pw, 3'd0,
+                                    ctrl_ratio, 3'd0, ctrl_hold, ctrl_inj_en, ctrl_preset, 1'b0,
+                                    ctrl_en};
             ADDR_STATUS:  prdata = {25'd0, state, 1'b0, cal_fail, lol, lock};
             ADDR_CODES:   prdata = {13'd0, trim, 1'b0, band, 3'd0, code};
-            ADDR_LOCKCFG: prdata = {20'd0, recheck, lock_cycles};
+            ADDR_LOCKCFG: prdata = {15'd0, reach, recheck, lock_cycles};
             ADDR_ID:      prdata = ID_VALUE;
             default:      prdata = 32'd0;
         endcase
@@ -193,11 +200,13 @@ module weldclk_ctrl #(
             ctrl_ratio       <= 5'd16;
             ctrl_pw          <= 2'd0;
             ctrl_track_shift <= 2'd1;
+            ctrl_lock_shift  <= 2'd3;
             preset_trim      <= 3'd4;
             preset_band      <= 3'd4;
             preset_code      <= 9'd126;
             lock_cycles      <= 8'd32;
             recheck          <= 4'd10;
+            reach            <= 5'd3;
         end else begin
             if (write_ctrl) begin
                 ctrl_en          <= pwdata[0];
@@ -206,6 +215,7 @@ module weldclk_ctrl #(
                 ctrl_hold        <= pwdata[4];
                 ctrl_pw          <= pwdata[17:16];
                 ctrl_track_shift <= pwdata[21:20];
+                ctrl_lock_shift  <= pwdata[23:22];
                 if (ratio_legal)
                     ctrl_ratio <= write_ratio;
             end
@@ -217,6 +227,7 @@ module weldclk_ctrl #(
             if (write_lockcfg) begin
                 lock_cycles <= pwdata[7:0];
                 recheck     <= pwdata[11:8];
+                reach       <= pwdata[16:12];
             end
         end
     end
@@ -358,6 +369,10 @@ module weldclk_ctrl #(
     // Accumulator step and rails
     // ------------------------------------------------------------------------
     logic        parked;
+    logic        relearn;
+    logic        relearn_down;
+    logic        hop_coarse;
+    logic        coarse;
     logic [12:0] step;
     logic [13:0] sum_up;
     logic [13:0] sum_down;
@@ -379,7 +394,12 @@ module weldclk_ctrl #(
     logic        hop;
     logic        rail_lost;
 
-    assign step         = 13'd16 >> ctrl_track_shift;
+    // The coarse gear serves acquisition and the first run after a band hop,
+    // until the decisions alternate. Its own limit cycle runs about seven equal
+    // decisions, past the reach at half a code, so it ends at that first
+    // alternation and not after the hop blanking.
+    assign coarse       = !lock || hop_coarse;
+    assign step         = 13'd16 >> (coarse ? ctrl_track_shift : ctrl_lock_shift);
     assign sum_up       = {1'b0, accumulator} + {1'b0, (miss ? MISS_STEP : step)};
     assign sum_down     = {1'b0, accumulator} - {1'b0, step};
     assign sum_hop_up   = {1'b0, accumulator} - {1'b0, CODE_MAX - land_up_now, 4'd0};
@@ -415,25 +435,38 @@ module weldclk_ctrl #(
     // ------------------------------------------------------------------------
     // Decision runs and lock qualification
     // ------------------------------------------------------------------------
-    // equal_run counts equal decisions that moved the code. A hop restarts
-    // it, a miss leaves it, and in hold it counts decisions against the
-    // parked code.
-    logic       early_last;
-    logic [8:0] equal_run;
-    logic [8:0] equal_run_next;
-    logic [8:0] range_run;
-    logic       range_lost;
-    logic       hold_resume;
-    logic [7:0] lock_count;
-    logic [7:0] lock_count_next;
-    logic       good_cycle;
+    // equal_run counts equal decisions, and run_moved sums the steps that they
+    // took with lock high, in 1/16 code. A hop restarts both and a miss leaves
+    // them. In hold, equal_run counts decisions against the parked code while
+    // run_moved stays at zero, as it does while lock is low.
+    logic        early_last;
+    logic        new_run;
+    logic [8:0]  equal_run;
+    logic [8:0]  equal_run_next;
+    logic [9:0]  run_moved;
+    logic [9:0]  run_moved_next;
+    logic [10:0] run_sum;
+    logic        range_lost;
+    logic        hold_resume;
+    logic [7:0]  lock_count;
+    logic [7:0]  lock_count_next;
+    logic        good_cycle;
 
+    assign new_run        = (equal_run == 9'd0) || (early_sample != early_last);
     assign equal_run_next = miss ? equal_run :
-                            (equal_run == 9'd0 || early_sample != early_last) ? 9'd1 :
+                            new_run ? 9'd1 :
                             (equal_run == 9'h1FF) ? equal_run : equal_run + 9'd1;
 
-    assign range_run   = RANGE_CODES << ctrl_track_shift;
-    assign range_lost  = !parked && !hop && (equal_run_next >= range_run);
+    assign run_sum        = {1'b0, run_moved} + 11'(step);
+    assign run_moved_next = (parked || !lock) ? 10'd0 :
+                            miss ? run_moved :
+                            new_run ? 10'(step) :
+                            run_sum[10] ? 10'h3FF : run_sum[9:0];
+
+    // A ring drifting by more than the injection's peak correction slips, and
+    // only the decisions show it, so the code moved by one run is held to the
+    // reach while lock is high.
+    assign range_lost  = lock && !parked && !hop && (run_moved_next > {1'b0, reach, 4'd0});
     assign hold_resume = parked && (equal_run_next >= HOLD_RUN);
 
     assign good_cycle      = (edges == 4'd1) && !hop && (equal_run_next < LOCK_RUN) && ctrl_inj_en;
@@ -474,6 +507,8 @@ module weldclk_ctrl #(
     // Sequencer, searches and tracking
     // ------------------------------------------------------------------------
     logic [WAIT_WIDTH-1:0] wait_count;
+    logic [FILTER_WIDTH-1:0] filter_count;
+    logic                  filter_wait;
     logic                  start_preset;
     logic [2:0]            search_band;
     logic [8:0]            search_code;
@@ -507,13 +542,24 @@ module weldclk_ctrl #(
 
     assign offset_window = (ctrl_ratio < RATIO_LONG_OFFSET) ? WINDOW_OFFSET_LONG : WINDOW_OFFSET;
 
+    // The first decision after the hop blanking that differs from the one
+    // before it marks where the code settled in the new band.
+    logic learn;
+
+    assign learn = relearn && !miss && (blank == 7'd0) && (early_sample != early_last);
+
     always_ff @(posedge clk or negedge rst_n) begin
         logic enter_trim;
+        logic enter_track;
+        logic enter_band;
         logic lose_lock;
 
         if (!rst_n) begin
             state          <= STATE_IDLE;
             bias_en        <= 1'b0;
+            settle         <= 1'b0;
+            filter_wait    <= 1'b0;
+            filter_count   <= '0;
             inj_en         <= 1'b0;
             trim           <= 3'd4;
             band           <= 3'd4;
@@ -525,6 +571,10 @@ module weldclk_ctrl #(
             blank          <= 7'd0;
             early_last     <= 1'b0;
             equal_run      <= 9'd0;
+            run_moved      <= 10'd0;
+            relearn        <= 1'b0;
+            relearn_down   <= 1'b0;
+            hop_coarse     <= 1'b0;
             lock_count     <= 8'd0;
             lock           <= 1'b0;
             lol            <= 1'b0;
@@ -553,6 +603,8 @@ module weldclk_ctrl #(
             end
         end else begin
             enter_trim     = 1'b0;
+            enter_track    = 1'b0;
+            enter_band     = 1'b0;
             lose_lock      = 1'b0;
             window_request <= 1'b0;
 
@@ -562,15 +614,19 @@ module weldclk_ctrl #(
             if (ratio_refused)             cal_fail <= 1'b1;
 
             if (write_ctrl && !pwdata[0]) begin
-                state      <= STATE_IDLE;
-                bias_en    <= 1'b0;
-                inj_en     <= 1'b0;
-                lock       <= 1'b0;
-                lock_count <= 8'd0;
-                parked     <= 1'b0;
+                state       <= STATE_IDLE;
+                bias_en     <= 1'b0;
+                settle      <= 1'b0;
+                filter_wait <= 1'b0;
+                inj_en      <= 1'b0;
+                lock        <= 1'b0;
+                lock_count  <= 8'd0;
+                parked      <= 1'b0;
             end else if (start_request) begin
                 state        <= STATE_SETTLE;
                 bias_en      <= 1'b1;
+                settle       <= 1'b1;
+                filter_wait  <= 1'b0;
                 inj_en       <= 1'b0;
                 lock         <= 1'b0;
                 lock_count   <= 8'd0;
@@ -597,25 +653,30 @@ module weldclk_ctrl #(
                 inj_en       <= 1'b0;
                 parked       <= 1'b0;
                 start_preset <= 1'b0;
-                if (state == STATE_SETTLE) wait_count <= '0;
-                else                       enter_trim = 1'b1;
+                if (state == STATE_SETTLE) begin
+                    wait_count  <= '0;
+                    settle      <= 1'b1;
+                    filter_wait <= 1'b0;
+                end else begin
+                    enter_trim = 1'b1;
+                end
             end else begin
                 case (state)
 
-                    // bias wait
+                    // bias wait, then the filter's wait after a preset start
                     STATE_SETTLE: begin
-                        if (wait_count == WAIT_LAST) begin
+                        if (filter_wait) begin
+                            filter_count <= filter_count + 1'b1;
+                            if (filter_count == FILTER_LAST) begin
+                                filter_wait <= 1'b0;
+                                enter_track = 1'b1;
+                            end
+                        end else if (wait_count == WAIT_LAST) begin
                             if (start_preset) begin
-                                state        <= STATE_TRACK;
-                                inj_en       <= ctrl_inj_en;
-                                blank        <= 7'd0;
-                                equal_run    <= 9'd0;
-                                lock_count   <= 8'd0;
-                                track_cycle  <= 7'd0;
-                                track_edges  <= 8'd0;
-                                lock_seen    <= 1'b0;
-                                hold_samples <= 6'd0;
-                                hold_sum     <= 15'd0;
+                                settle       <= 1'b0;
+                                filter_count <= '0;
+                                if (FILTER_SKIP) enter_track = 1'b1;
+                                else             filter_wait <= 1'b1;
                             end else begin
                                 enter_trim = 1'b1;
                             end
@@ -624,15 +685,20 @@ module weldclk_ctrl #(
                         end
                     end
 
-                    // trim search, upward at band 4, code 126
+                    // trim search, upward at band 4, code 126, then the filter's wait
                     STATE_TRIM: begin
-                        if (window_done) begin
+                        if (filter_wait) begin
+                            filter_count <= filter_count + 1'b1;
+                            if (filter_count == FILTER_LAST) begin
+                                filter_wait <= 1'b0;
+                                enter_band = 1'b1;
+                            end
+                        end else if (window_done) begin
                             if (window_total >= 14'(WINDOW_COARSE) || trim == 3'd7) begin
-                                state          <= STATE_BAND;
-                                band           <= 3'd0;
-                                band_sel       <= thermometer(3'd0);
-                                code           <= 9'd256;
-                                window_request <= 1'b1;
+                                settle       <= 1'b0;
+                                filter_count <= '0;
+                                if (FILTER_SKIP) enter_band = 1'b1;
+                                else             filter_wait <= 1'b1;
                             end else begin
                                 trim           <= trim + 3'd1;
                                 window_request <= 1'b1;
@@ -741,20 +807,11 @@ module weldclk_ctrl #(
                                 end
 
                                 if (pair_down && pair_band == down_last) begin
-                                    state        <= STATE_TRACK;
-                                    inj_en       <= ctrl_inj_en;
-                                    band         <= search_band;
-                                    band_sel     <= thermometer(search_band);
-                                    code         <= search_code;
-                                    accumulator  <= {search_code, 4'd0};
-                                    blank        <= 7'd0;
-                                    equal_run    <= 9'd0;
-                                    lock_count   <= 8'd0;
-                                    track_cycle  <= 7'd0;
-                                    track_edges  <= 8'd0;
-                                    lock_seen    <= 1'b0;
-                                    hold_samples <= 6'd0;
-                                    hold_sum     <= 15'd0;
+                                    band        <= search_band;
+                                    band_sel    <= thermometer(search_band);
+                                    code        <= search_code;
+                                    accumulator <= {search_code, 4'd0};
+                                    enter_track = 1'b1;
                                 end else begin
                                     pair_down      <= pair_next_down;
                                     pair_band      <= pair_next_band;
@@ -777,6 +834,21 @@ module weldclk_ctrl #(
 
                         if (hop)                blank <= HOP_BLANK;
                         else if (blank != 7'd0) blank <= blank - 7'd1;
+
+                        if (hop)
+                            hop_coarse <= 1'b1;
+                        else if (!miss && (early_sample != early_last))
+                            hop_coarse <= 1'b0;
+
+                        // landing code learned after each hop
+                        if (hop) begin
+                            relearn      <= 1'b1;
+                            relearn_down <= hop_down;
+                        end else if (learn) begin
+                            relearn <= 1'b0;
+                            if (relearn_down) land_down[band]      <= code;
+                            else              land_up[band - 3'd1] <= code;
+                        end
 
                         // code: parked, parking at the mean, or stepping
                         if (parked && !miss) begin
@@ -809,8 +881,13 @@ module weldclk_ctrl #(
                         end
 
                         // decision run
-                        if (hop || hold_resume || hold_park) equal_run <= 9'd0;
-                        else                                 equal_run <= equal_run_next;
+                        if (hop || hold_resume || hold_park) begin
+                            equal_run <= 9'd0;
+                            run_moved <= 10'd0;
+                        end else begin
+                            equal_run <= equal_run_next;
+                            run_moved <= run_moved_next;
+                        end
 
                         // divider count over 128 cycles
                         track_cycle <= track_cycle + 7'd1;
@@ -828,7 +905,7 @@ module weldclk_ctrl #(
                         if (lose_lock) begin
                             lol        <= 1'b1;
                             enter_trim = 1'b1;
-                        end else if (miss || range_lost || !ctrl_inj_en) begin
+                        end else if (miss || !ctrl_inj_en) begin
                             lock       <= 1'b0;
                             lock_count <= 8'd0;
                         end else if (good_cycle) begin
@@ -843,10 +920,40 @@ module weldclk_ctrl #(
                 endcase
             end
 
+            // band search after the filter's wait
+            if (enter_band) begin
+                state          <= STATE_BAND;
+                band           <= 3'd0;
+                band_sel       <= thermometer(3'd0);
+                code           <= 9'd256;
+                window_request <= 1'b1;
+            end
+
+            // tracking from the preset or the searched codes
+            if (enter_track) begin
+                state        <= STATE_TRACK;
+                inj_en       <= ctrl_inj_en;
+                blank        <= 7'd0;
+                equal_run    <= 9'd0;
+                run_moved    <= 10'd0;
+                relearn      <= 1'b0;
+                hop_coarse   <= 1'b0;
+                lock_count   <= 8'd0;
+                track_cycle  <= 7'd0;
+                track_edges  <= 8'd0;
+                lock_seen    <= 1'b0;
+                hold_samples <= 6'd0;
+                hold_sum     <= 15'd0;
+            end
+
             // cold start from the trim search
             if (enter_trim) begin
                 state          <= STATE_TRIM;
                 bias_en        <= 1'b1;
+                settle         <= 1'b1;
+                filter_wait    <= 1'b0;
+                relearn        <= 1'b0;
+                hop_coarse     <= 1'b0;
                 inj_en         <= 1'b0;
                 lock           <= 1'b0;
                 lock_count     <= 8'd0;

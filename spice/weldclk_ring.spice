@@ -7,14 +7,14 @@
 * ----------------------------------------------------------------------------
 * Stage 1
 * ----------------------------------------------------------------------------
-XMP1P   p1  n4  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMN1P   p1  n4  vss   vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ Lmin, 2 x Lmin needs a rail above the header's headroom at band 7
-XMP1N   n1  p4  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMN1N   n1  p4  vss   vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMXP1P  p1  n1  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.35  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMXN1P  p1  n1  vss   vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XMXP1N  n1  p1  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.35  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMXN1N  n1  p1  vss   vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMP1P   p1    n4    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58  $ own well on rail, so a supply step leaves its threshold alone
+XMN1P   p1    n4    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58  $ low Vt and Lmin keep the rail under the header's headroom
+XMP1N   n1    p4    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
+XMN1N   n1    p4    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+XMXP1P  p1    n1    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58  $ a third of the main inverter, enough to hold p and n apart
+XMXN1P  p1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
+XMXP1N  n1    p1    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
+XMXN1N  n1    p1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
 
 * band bank
 XMS1P0  p1  b0  c1p0  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ graded so that each band step is x1.12
@@ -42,14 +42,14 @@ XC16  c1p6  c1n6  sky130_fd_pr__cap_mim_m3_1  w=1     l=1
 * ----------------------------------------------------------------------------
 * Stage 2
 * ----------------------------------------------------------------------------
-XMP2P   p2  p1  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMN2P   p2  p1  vss   vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMP2N   n2  n1  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMN2N   n2  n1  vss   vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMXP2P  p2  n2  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.35  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMXN2P  p2  n2  vss   vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XMXP2N  n2  p2  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.35  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMXN2N  n2  p2  vss   vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMP2P   p2    p1    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
+XMN2P   p2    p1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+XMP2N   n2    n1    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
+XMN2N   n2    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+XMXP2P  p2    n2    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
+XMXN2P  p2    n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
+XMXP2N  n2    p2    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
+XMXN2N  n2    p2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
 
 * band bank
 XMS2P0  p2  b0  c2p0  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
@@ -77,14 +77,14 @@ XC26  c2p6  c2n6  sky130_fd_pr__cap_mim_m3_1  w=1     l=1
 * ----------------------------------------------------------------------------
 * Stage 3
 * ----------------------------------------------------------------------------
-XMP3P   outp  p2    rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMN3P   outp  p2    vss   vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMP3N   outn  n2    rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMN3N   outn  n2    vss   vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMXP3P  outp  outn  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.35  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMXN3P  outp  outn  vss   vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XMXP3N  outn  outp  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.35  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMXN3N  outn  outp  vss   vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMP3P   outp  p2    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
+XMN3P   outp  p2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+XMP3N   outn  n2    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
+XMN3N   outn  n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+XMXP3P  outp  outn  rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
+XMXN3P  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
+XMXP3N  outn  outp  rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
+XMXN3N  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
 
 * band bank
 XMS3P0  outp  b0  c3p0  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
@@ -112,14 +112,14 @@ XC36  c3p6  c3n6  sky130_fd_pr__cap_mim_m3_1  w=1     l=1
 * ----------------------------------------------------------------------------
 * Stage 4
 * ----------------------------------------------------------------------------
-XMP4P   p4  outp  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMN4P   p4  outp  vss   vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMP4N   n4  outn  rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMN4N   n4  outn  vss   vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMXP4P  p4  n4    rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.35  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMXN4P  p4  n4    vss   vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XMXP4N  n4  p4    rail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.35  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMXN4N  n4  p4    vss   vss  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMP4P   p4    outp  rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
+XMN4P   p4    outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+XMP4N   n4    outn  rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
+XMN4N   n4    outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+XMXP4P  p4    n4    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
+XMXN4P  p4    n4    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
+XMXP4N  n4    p4    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
+XMXN4N  n4    p4    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
 
 * band bank
 XMS4P0  p4  b0  c4p0  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
@@ -153,14 +153,14 @@ XMJP  p1  injb  n1  rail  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35  ad=1.16  
 * ----------------------------------------------------------------------------
 * Divider taps
 * ----------------------------------------------------------------------------
-XMTp1P  mtapp  p1     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ weak PMOS sets the trip point inside the rail swing
-XMTp1N  mtapp  p1     vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMTp2P  tapp   mtapp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMTp2N  tapp   mtapp  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMTn1P  mtapn  n1     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMTn1N  mtapn  n1     vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMTn2P  tapn   mtapn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMTn2N  tapn   mtapn  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMTp1P  mtapp  p1     vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ weak PMOS and low-Vt NMOS put the trip point near 0.6 V, under the lowest rail
+XMTp1N  mtapp  p1     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
+XMTp2P  tapp   mtapp  vdd  vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
+XMTp2N  tapp   mtapp  vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
+XMTn1P  mtapn  n1     vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMTn1N  mtapn  n1     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
+XMTn2P  tapn   mtapn  vdd  vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
+XMTn2N  tapn   mtapn  vss  vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Wire load

@@ -241,3 +241,95 @@ def test_corner_supply_from_the_header(tmp_path):
     header.write_text(".param vdd={supply}\n")
     with pytest.raises(ValueError):
         ringbench.corner_supply(header)
+
+
+# ----------------------------------------------------------------------------
+# Headroom setting
+# ----------------------------------------------------------------------------
+
+def test_headroom_candidates_rise_in_current():
+    # code 511 of the same trim first, then each higher trim at the same code and at 511
+    assert ringbench.headroom_candidates(3, 7, 256) == [(3, 7, 511), (4, 7, 256), (4, 7, 511), (5, 7, 256),
+                                                        (5, 7, 511), (6, 7, 256), (6, 7, 511), (7, 7, 256),
+                                                        (7, 7, 511)]
+    assert ringbench.headroom_candidates(6, 5, 511) == [(7, 5, 511)]
+    assert ringbench.headroom_candidates(7, 6, 511) == []
+
+
+def test_headroom_candidates_reject_a_bad_setting():
+    with pytest.raises(ValueError):
+        ringbench.headroom_candidates(8, 7, 256)
+    with pytest.raises(ValueError):
+        ringbench.headroom_candidates(3, 7, 512)
+    with pytest.raises(ValueError):
+        ringbench.headroom_candidates(3, -1, 256)
+
+
+def test_current_ratio_known_answer_and_order():
+    # 612 uA against 510 uA is a fifth more, and the other way round a sixth less
+    assert ringbench.current_ratio(612.0, 510.0) == pytest.approx(1.2)
+    assert ringbench.current_ratio(510.0, 612.0) == pytest.approx(1 / 1.2)
+
+
+def test_current_ratio_rejects_bad_currents():
+    with pytest.raises(ValueError):
+        ringbench.current_ratio(612.0, 0.0)
+    with pytest.raises(ValueError):
+        ringbench.current_ratio(-612.0, 510.0)
+    with pytest.raises(ValueError):
+        ringbench.current_ratio(math.nan, 510.0)
+    with pytest.raises(ValueError):
+        ringbench.current_ratio("612", 510.0)
+
+
+def test_header_margin_lines_measure_every_output_device():
+    saves, measures = ringbench.header_margin_lines()
+    for device in ringbench.HEADER_DEVICES:
+        assert any(f"xheader.{device}." in name and name.endswith("[id]") for name in saves)
+        assert any(line.startswith(f"meas tran margin_{device} min") for line in measures)
+    summed = next(line for line in measures if line.startswith("let header_id"))
+    assert summed.count("abs(") == len(ringbench.HEADER_DEVICES)
+    assert any(line.startswith("meas tran header_current avg header_id") for line in measures)
+
+
+class _StubBench(ringbench.Bench):
+    """Bench whose runs come from a table of (frequency, header current) at the low supply."""
+
+    def __init__(self, table, vdd=1.8):
+        self.vdd = vdd
+        self.results = {}
+        self.supplies = {}
+        self.table = table
+
+    def frequency_mhz(self, trim, band, code, vdd=None):
+        frequency, current = self.table[trim, band, code]
+        self.supplies[trim, band, code, vdd] = (frequency, 1.0, 100.0 + code / 10, current)
+        return frequency
+
+
+def test_headroom_takes_the_first_setting_with_a_fifth_more_current():
+    table = {(3, 7, 256): (800.0, 500.0), (3, 7, 511): (900.0, 590.0), (4, 7, 256): (930.0, 610.0),
+             (4, 7, 511): (1040.0, 720.0)}
+    found = _StubBench(table).headroom(3, 7, 256)
+    assert found["setting"] == (4, 7, 256)
+    assert found["current_ratio"] == pytest.approx(1.22)
+    assert found["margin_mv"] == pytest.approx(125.6)
+
+
+def test_headroom_fails_when_no_setting_carries_enough():
+    table = {(7, 7, 256): (800.0, 500.0), (7, 7, 511): (900.0, 590.0)}
+    with pytest.raises(RuntimeError, match="carries"):
+        _StubBench(table).headroom(7, 7, 256)
+
+
+def test_deck_holds_the_header_bypass_and_keeps_the_bias_tracking(tmp_path):
+    text = ringbench.deck_text(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "k.spice", 4, 4, 126, 560.0)
+    assert "Xheader  vring  0  ib_ring  idac  one  rail" in text
+    assert "ib_ring  ib_dac  ib_pulse  zero  weldclk_bias" in text
+    assert "header_current avg header_id" in text
+    text = ringbench.deck_text(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "k.spice", 4, 4, 126, 560.0,
+                               header_settle="zero")
+    assert "Xheader  vring  0  ib_ring  idac  zero  rail" in text
+    with pytest.raises(ValueError, match="settle"):
+        ringbench.deck_text(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "k.spice", 4, 4, 126, 560.0,
+                            header_settle="high")

@@ -177,7 +177,7 @@ def core_blocks(behavioural=None, bias_ring="ib_ring", dac_out="idac", ring_supp
     behavioural, the parameters of the behavioural ring, puts it in place of the current
     source and the ring; it takes ib_ring and idac as they do.
     """
-    lines = [f"Xbias   vdd 0 en t0 t1 t2 {bias_ring} ib_dac ib_pulse  weldclk_bias",
+    lines = [f"Xbias   vdd 0 en t0 t1 t2 {bias_ring} ib_dac ib_pulse settle  weldclk_bias",
              f"Xdac    vdd 0 ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 {dac_out}  weldclk_dac"]
     if behavioural is None:
         lines += [f"Xheader {ring_supply} 0 ib_ring idac settle rail rail_det  weldclk_header",

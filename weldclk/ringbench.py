@@ -38,6 +38,10 @@ PUSH_SPAN = 0.05
 HEADER_DEVICES = ("xmor2", "xmod2")
 HEADER_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 
+# The drawn ring will run slower than the schematic, so the header's headroom is
+# checked at a setting that carries at least this much more current.
+HEADROOM_CURRENT_RATIO = 1.2
+
 
 # ----------------------------------------------------------------------------
 # Pure parts
@@ -167,6 +171,26 @@ def push_setting(lowest, highest, target=PUSH_TARGET_MHZ):
     return band, code
 
 
+def headroom_candidates(trim, band, code):
+    """Settings of more current than (trim, band, code), in rising order: code 511, then each higher trim."""
+    if trim not in TRIMS or band not in BANDS or not 0 <= code <= CODE_MAX:
+        raise ValueError(f"no setting trim {trim} band {band} code {code}")
+    settings = [(trim, band, CODE_MAX)] if code < CODE_MAX else []
+    for higher in range(trim + 1, max(TRIMS) + 1):
+        settings.append((higher, band, code))
+        if code < CODE_MAX:
+            settings.append((higher, band, CODE_MAX))
+    return settings
+
+
+def current_ratio(current, reference):
+    """Ratio of two header currents, each positive and finite."""
+    for value in (current, reference):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"not a valid header current: {value!r}")
+    return current / reference
+
+
 def bits(value, width):
     if not 0 <= value < 2 ** width:
         raise ValueError(f"{value} does not fit in {width} bits")
@@ -195,21 +219,34 @@ def _level(bit):
 
 
 def header_margin_lines():
-    """Saves and measures of the header's output devices, vds - vdsat in V, least over the window."""
-    saves, measures = [], []
+    """Saves and measures of the header's output devices.
+
+    margin_DEVICE is the least vds - vdsat in V over the window, and header_current
+    the mean drain current of all of them into the rail, in A.
+    """
+    saves, measures, currents = [], [], []
     for device in HEADER_DEVICES:
         path = f"@m.xheader.{device}.m{HEADER_MODEL}"
-        saves += [f"{path}[vds]", f"{path}[vdsat]"]
+        saves += [f"{path}[vds]", f"{path}[vdsat]", f"{path}[id]"]
         measures += [f"let margin_{device} = abs({path}[vds]) - abs({path}[vdsat])",
                      f"meas tran margin_{device} min margin_{device} from=$&tfirst to=$&tlast"]
+        currents.append(f"abs({path}[id])")
+    measures += [f"let header_id = {' + '.join(currents)}",
+                 "meas tran header_current avg header_id from=$&tfirst to=$&tlast"]
     return saves, measures
 
 
-def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz, ring_vdd=None, margin=FIRST_MARGIN):
+def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz, ring_vdd=None, margin=FIRST_MARGIN,
+              header_settle="one"):
     """One transient of the ring with the real bias, DAC, buffer and divider.
 
     ring_vdd sets the ring's own supply in V; the bias, DAC and loads stay on the corner's supply.
+    header_settle is the net on the header's settle input ("one" or "zero"). It is high by
+    default, because the ring's start couples into the filtered gate line and with the filter
+    in the line that error would outlast the run; the bias keeps settle low, as in tracking.
     """
+    if header_settle not in ("one", "zero"):
+        raise ValueError(f"header settle must be one or zero, not {header_settle!r}")
     fine, sub = code_bits(code)
     band_nets = " ".join(_level(bit) for bit in band_bits(band))
     trim_nets = " ".join(_level(bit) for bit in bits(trim, 3))
@@ -251,9 +288,9 @@ Xlow   low_in   0  0  vdd  vdd  zero  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-Xbias  vdd  0  one  {trim_nets}  ib_ring  ib_dac  ib_pulse  weldclk_bias
+Xbias  vdd  0  one  {trim_nets}  ib_ring  ib_dac  ib_pulse  zero  weldclk_bias
 Xdac   vdd  0  ib_dac  {fine_nets}  {sub_nets}  idac  weldclk_dac
-Xheader  vring  0  ib_ring  idac  zero  rail  rail_det  weldclk_header
+Xheader  vring  0  ib_ring  idac  {header_settle}  rail  rail_det  weldclk_header
 Xring    vring  0  rail  {band_nets}  zero  one  outp  outn  tapp  tapn  weldclk_ring
 
 * ----------------------------------------------------------------------------
@@ -352,8 +389,8 @@ class Bench:
     def frequency_mhz(self, trim, band, code, vdd=None):
         """Frequency of tapp in MHz with the ring's own supply at vdd volts (the corner's if None).
 
-        Each run's ring power in mW and header margin in mV are kept in self.results
-        (corner supply) or self.supplies (keyed by trim, band, code and supply).
+        Each run's ring power in mW, header margin in mV and header current in uA are kept
+        in self.results (corner supply) or self.supplies (keyed by trim, band, code and supply).
         """
         if vdd is not None and not (math.isfinite(vdd) and 0.5 * self.vdd < vdd < 1.5 * self.vdd):
             raise ValueError(f"ring supply {vdd!r} V is not near the corner's {self.vdd} V")
@@ -386,11 +423,12 @@ class Bench:
             frequency = frequency_from_edges(first, last, MEASURE_CYCLES)
             power = -read_measure(text, "ring_supply") * read_measure(text, "supply_v") * 1e3
             header = 1e3 * min(read_measure(text, f"margin_{device}") for device in HEADER_DEVICES)
+            current = 1e6 * read_measure(text, "header_current")
             if 1 / (frequency * 1e6) / step >= 50:
                 if vdd is None:
-                    self.results[key] = (frequency, power, header)
+                    self.results[key] = (frequency, power, header, current)
                 else:
-                    self.supplies[key + (vdd,)] = (frequency, power, header)
+                    self.supplies[key + (vdd,)] = (frequency, power, header, current)
                 return frequency
             guess = frequency
         raise RuntimeError(f"trim {trim} band {band} code {code}: no clean measure after {attempt + 1} runs; see {name}.log")
@@ -418,9 +456,24 @@ class Bench:
         return {"frequency_mhz": centre,
                 "kpush_mhz_per_v": kpush_mhz_per_v((low_vdd, low), (high_vdd, high)),
                 "header_margin_mv": self.results[trim, band, code][2],
-                "header_margin_low_mv": self.supplies[trim, band, code, low_vdd][2],
+                "push_margin_low_mv": self.supplies[trim, band, code, low_vdd][2],
                 "low_mhz": low,
                 "high_mhz": high}
+
+    def headroom(self, trim, band, code, span=PUSH_SPAN, ratio=HEADROOM_CURRENT_RATIO):
+        """Header margin with the ring's supply span low, at the first setting above (trim, band, code)
+        whose header current there is at least ratio times that of (trim, band, code)."""
+        low_vdd = self.vdd * (1 - span)
+        self.frequency_mhz(trim, band, code, low_vdd)
+        reference = self.supplies[trim, band, code, low_vdd][3]
+        for setting in headroom_candidates(trim, band, code):
+            frequency = self.frequency_mhz(*setting, low_vdd)
+            _, _, margin, current = self.supplies[setting + (low_vdd,)]
+            found = current_ratio(current, reference)
+            if found >= ratio:
+                return {"setting": setting, "frequency_mhz": frequency, "margin_mv": margin,
+                        "current_ua": current, "reference_ua": reference, "current_ratio": found}
+        raise RuntimeError(f"no setting above trim {trim} band {band} code {code} carries {ratio} times its current")
 
 
 def corner_supply(header):
@@ -477,7 +530,19 @@ def main():
     print(f"push_high_mhz = {sweep['high_mhz']:.2f}")
     print(f"kpush_mhz_per_v = {sweep['kpush_mhz_per_v']:.1f}")
     print(f"header_margin_mv = {sweep['header_margin_mv']:.1f}")
-    print(f"header_margin_low_mv = {sweep['header_margin_low_mv']:.1f}")
+    print(f"push_margin_low_mv = {sweep['push_margin_low_mv']:.1f}")
+
+    # headroom at a fifth more current
+    headroom = bench.headroom(trim, band, code)
+    low_trim, low_band, low_code = headroom["setting"]
+    print(f"headroom_trim = {low_trim}")
+    print(f"headroom_band = {low_band}")
+    print(f"headroom_code = {low_code}")
+    print(f"headroom_low_mhz = {headroom['frequency_mhz']:.2f}")
+    print(f"headroom_current_ua = {headroom['current_ua']:.1f}")
+    print(f"push_current_low_ua = {headroom['reference_ua']:.1f}")
+    print(f"headroom_current_ratio = {headroom['current_ratio']:.3f}")
+    print(f"header_margin_low_mv = {headroom['margin_mv']:.1f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
 

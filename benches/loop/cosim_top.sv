@@ -10,7 +10,17 @@
 `endif
 
 `ifndef BIAS_WAIT_CYCLES
-`define BIAS_WAIT_CYCLES 500
+`define BIAS_WAIT_CYCLES 100
+`endif
+
+// The deck starts from an operating point with the bias and its filter settled,
+// so the filter's wait is left out unless preset.svh asks for it.
+`ifndef SETTLE_WAIT_CYCLES
+`define SETTLE_WAIT_CYCLES 0
+`endif
+
+`ifndef LOCK_SHIFT
+`define LOCK_SHIFT 3
 `endif
 
 `ifndef BOOT_PERIOD_PS
@@ -74,7 +84,10 @@ module weldclk_cosim (
     logic [2:0]  state;
     logic        settle;
 
-    weldclk_ctrl #(.BIAS_WAIT_CYCLES(`BIAS_WAIT_CYCLES)) dut (
+    weldclk_ctrl #(
+        .BIAS_WAIT_CYCLES   (`BIAS_WAIT_CYCLES),
+        .SETTLE_WAIT_CYCLES (`SETTLE_WAIT_CYCLES)
+    ) dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .psel     (psel),
@@ -88,6 +101,7 @@ module weldclk_cosim (
         .early    (early),
         .div_out  (div_out),
         .bias_en  (bias_en),
+        .settle   (settle),
         .trim     (trim),
         .band_sel (band_sel),
         .fine     (fine),
@@ -122,7 +136,6 @@ module weldclk_cosim (
     always @(posedge inj_en) tracking = 1'b1;
 
     assign clk = booting ? boot_clk : ref_clk;
-    assign settle = 1'b0;
     assign out = (tracking ? {settle, lol, lock, ratio, pw, inj_en, sub, fine, band_sel, trim, bias_en} : PRESET_OUT)
                  ^ PRESET_OUT;
 
@@ -131,8 +144,8 @@ module weldclk_cosim (
     // ------------------------------------------------------------------------
     localparam logic [31:0] CODES_WORD = {13'd0, 3'(`PRESET_TRIM), 1'b0, 3'(`PRESET_BAND),
                                           3'd0, 9'(`PRESET_CODE)};
-    localparam logic [31:0] CTRL_WORD  = {10'd0, 2'(`TRACK_SHIFT), 2'd0, 2'(`PW), 3'd0,
-                                          5'(`RATIO), 4'd0, 4'b1111};
+    localparam logic [31:0] CTRL_WORD  = {8'd0, 2'(`LOCK_SHIFT), 2'(`TRACK_SHIFT), 2'd0, 2'(`PW),
+                                          3'd0, 5'(`RATIO), 4'd0, 4'b1111};
 
     task automatic apb_write(input logic [4:0] address, input logic [31:0] data);
         @(negedge clk);

@@ -23,6 +23,7 @@ module reset_tb;
     logic        pready;
     logic        pslverr;
     logic        bias_en;
+    logic        settle;
     logic [2:0]  trim;
     logic [6:0]  band_sel;
     logic [5:0]  fine;
@@ -42,17 +43,17 @@ module reset_tb;
     // ------------------------------------------------------------------------
     // Unknown check
     // ------------------------------------------------------------------------
-    localparam int OUTPUTS = 15;
+    localparam int OUTPUTS = 16;
 
     bit    unknown [OUTPUTS];
-    string names   [OUTPUTS] = '{"prdata", "pready", "pslverr", "bias_en", "trim", "band_sel",
-                                 "fine", "sub", "inj_en", "pw", "ratio", "lock", "lol",
-                                 "cal_fail", "state"};
+    string names   [OUTPUTS] = '{"prdata", "pready", "pslverr", "bias_en", "settle", "trim",
+                                 "band_sel", "fine", "sub", "inj_en", "pw", "ratio", "lock",
+                                 "lol", "cal_fail", "state"};
 
     task automatic check_outputs(input string when);
         logic flags [OUTPUTS];
-        flags = '{^prdata, pready, pslverr, bias_en, ^trim, ^band_sel, ^fine, ^sub, inj_en,
-                  ^pw, ^ratio, lock, lol, cal_fail, ^state};
+        flags = '{^prdata, pready, pslverr, bias_en, settle, ^trim, ^band_sel, ^fine, ^sub,
+                  inj_en, ^pw, ^ratio, lock, lol, cal_fail, ^state};
         for (int i = 0; i < OUTPUTS; i++) begin
             if (flags[i] === 1'bx || flags[i] === 1'bz) begin
                 if (!unknown[i]) $display("unknown %s %s", names[i], when);

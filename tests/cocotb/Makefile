@@ -14,7 +14,7 @@ LOG     = $(BUILD)/loop_cases.log
 run:
 	@mkdir -p $(BUILD)
 	@SIGNOFF_DIR=$(abspath $(BUILD)) $(PYTHON) run.py > $(LOG) 2>&1; status=$$?; \
-	 grep -E '^(failures|cases|search_peak) = [0-9.]+$$' $(LOG); \
+	 grep -E '^(failures|missed_checks|cases|search_peak) = [0-9.]+$$' $(LOG); \
 	 if test $$status -ne 0 || ! grep -q '^failures = [0-9]*$$' $(LOG) || \
 	    ! grep -q '^cases = [0-9]*$$' $(LOG); then \
 	     tail -40 $(LOG) >&2; exit 1; fi

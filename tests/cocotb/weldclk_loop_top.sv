@@ -55,6 +55,7 @@ module weldclk_loop_top (
     logic        pready;
     logic        pslverr;
     logic        bias_en;
+    logic        settle;
     logic [2:0]  trim;
     logic [6:0]  band_sel;
     logic [5:0]  fine;
@@ -70,7 +71,7 @@ module weldclk_loop_top (
     weldclk_ctrl dut (.*);
 
     // One word per cycle for the bench: state, flags, trim, band and code
-    assign outputs = {3'd0, ratio, dut.parked, bias_en, state, cal_fail, lol, lock, inj_en,
+    assign outputs = {2'd0, settle, ratio, dut.parked, bias_en, state, cal_fail, lol, lock, inj_en,
                       trim, dut.band, fine, sub};
 
 endmodule

@@ -23,6 +23,7 @@ module weldclk_ctrl_tb;
     logic        pready;
     logic        pslverr;
     logic        bias_en;
+    logic        settle;
     logic [2:0]  trim;
     logic [6:0]  band_sel;
     logic [5:0]  fine;
@@ -172,8 +173,8 @@ module weldclk_ctrl_tb;
     function automatic logic [31:0] ctrl_word(input bit en, input bit start, input bit preset,
                                               input bit inject, input logic [4:0] n,
                                               input logic [1:0] width, input logic [1:0] shift,
-                                              input bit hold = 1'b0);
-        return {10'd0, shift, 2'd0, width, 3'd0, n, 3'd0, hold, inject, preset, start, en};
+                                              input bit hold = 1'b0, input logic [1:0] fine = 2'd3);
+        return {8'd0, fine, shift, 2'd0, width, 3'd0, n, 3'd0, hold, inject, preset, start, en};
     endfunction
 
     function automatic logic [31:0] codes_word(input logic [2:0] t, input logic [2:0] b,
@@ -209,8 +210,8 @@ module weldclk_ctrl_tb;
     endtask
 
     task automatic locked_start(input logic [2:0] b, input logic [8:0] c,
-                                input logic [1:0] shift);
-        apb_write(5'h0C, 32'h0000_0A10);
+                                input logic [1:0] shift, input logic [4:0] reach = 5'd3);
+        apb_write(5'h0C, {15'd0, reach, 12'hA10});
         preset_start(3'd3, b, c, shift);
         dither(20);
         check(lock, "locked after 20 dithering decisions");
@@ -281,7 +282,8 @@ module weldclk_ctrl_tb;
         apb_read(5'h08, data, error);
         check(data == codes_word(3'd4, 3'd4, 9'd126), "CODES reset value");
         apb_read(5'h0C, data, error);
-        check(data == 32'h0000_0A20, "LOCKCFG reset value");
+        check(data == 32'h0000_3A20, "LOCKCFG reset value");
+        check(!settle, "settle low after reset");
         apb_read(5'h14, data, error);
         check(error, "pslverr beyond ID");
         apb_read(5'h02, data, error);
@@ -290,17 +292,21 @@ module weldclk_ctrl_tb;
         check(!bias_en && !inj_en && state == IDLE, "idle after reset");
 
         begin_case("CTRL, LOCKCFG and ID read back, start reads 0");
-        apb_write(5'h00, ctrl_word(0, 1, 1, 1, 5'd11, 2'd3, 2'd2, 1'b1));
+        apb_write(5'h00, ctrl_word(0, 1, 1, 1, 5'd11, 2'd3, 2'd2, 1'b1, 2'd1));
         apb_read(5'h00, data, error);
-        check(data == ctrl_word(0, 0, 1, 1, 5'd11, 2'd3, 2'd2, 1'b1), $sformatf("CTRL %h", data));
+        check(data == ctrl_word(0, 0, 1, 1, 5'd11, 2'd3, 2'd2, 1'b1, 2'd1), $sformatf("CTRL %h", data));
+        check(data[23:22] == 2'd1, "lock_shift in CTRL[23:22]");
         check(pw == 2'd3 && ratio == 5'd11, "pw and ratio outputs");
-        apb_write(5'h0C, 32'hFFFF_F5A5);
+        apb_write(5'h0C, 32'hFFFF_A5A5);
         apb_read(5'h0C, data, error);
-        check(data == 32'h0000_05A5, $sformatf("LOCKCFG %h", data));
+        check(data == 32'h0001_A5A5, $sformatf("LOCKCFG %h", data));
+        apb_write(5'h0C, 32'h0000_C000);
+        apb_read(5'h0C, data, error);
+        check(data == 32'h0000_C000, $sformatf("LOCKCFG %h, reach 12", data));
         apb_write(5'h10, 32'h0);
         apb_read(5'h10, data, error);
         check(data == 32'h5743_4B01, "ID ignores writes");
-        apb_write(5'h0C, 32'h0000_0A20);
+        apb_write(5'h0C, 32'h0000_3A20);
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd0, 2'd1));
 
         begin_case("ratio outside 8 to 16 refused");
@@ -319,19 +325,27 @@ module weldclk_ctrl_tb;
         // --------------------------------------------------------------------
         // Preset start and tracking steps
         // --------------------------------------------------------------------
-        begin_case("preset start, bias wait and injection on");
+        begin_case("preset start: settle over the bias wait, 64 cycles, then the injection");
         apb_write(5'h08, codes_word(3'd3, 3'd5, 9'd300));
         apb_write(5'h00, ctrl_word(1, 1, 1, 1, 5'd12, 2'd2, 2'd1));
-        check(bias_en && !inj_en && state == SETTLE, "settling with bias on");
+        check(bias_en && settle && !inj_en && state == SETTLE, "settling with bias and settle on");
         check(trim == 3'd3 && band_sel == thermometer(5) && code == 9'd300, "preset codes loaded");
         check(pw == 2'd2 && ratio == 5'd12, "pw and ratio outputs");
         waited = 0;
-        while (state == SETTLE) begin
+        while (settle && waited < 1000) begin
             cycles(1);
             waited++;
         end
-        check(waited >= 499 && waited <= 501, $sformatf("bias wait %0d cycles", waited));
-        check(state == TRACK && inj_en, "tracking with injection on");
+        check(waited == 100, $sformatf("settle high for %0d cycles", waited));
+        check(state == SETTLE && !inj_en && bias_en, "still waiting with the injection off");
+        waited = 0;
+        while (state == SETTLE && waited < 1000) begin
+            cycles(1);
+            check(!settle, "settle stays low in the filter's wait");
+            waited++;
+        end
+        check(waited == 64, $sformatf("tracking %0d cycles after settle fell", waited));
+        check(state == TRACK && inj_en && !settle, "tracking with injection on, settle low");
 
         begin_case("half-code steps, early steps down");
         early = 1'b1;
@@ -367,7 +381,7 @@ module weldclk_ctrl_tb;
         check(code == data + 5, $sformatf("miss and 3 early decisions moved %0d to %0d", data, code));
 
         begin_case("two edges in one period restart the lock count");
-        apb_write(5'h0C, 32'h0000_0A08);
+        apb_write(5'h0C, 32'h0000_3A08);
         preset_start(3'd3, 3'd5, 9'd300, 2'd1);
         for (int i = 0; i < 16; i++) begin
             early = i[0];
@@ -378,7 +392,7 @@ module weldclk_ctrl_tb;
         check(lock, "lock 8 cycles after the double edge");
 
         begin_case("no lock without a change of early in 16 decisions");
-        apb_write(5'h0C, 32'h0000_0A14);
+        apb_write(5'h0C, 32'h0000_3A14);
         preset_start(3'd3, 3'd5, 9'd300, 2'd3);
         early = 1'b0;
         cycles(40);
@@ -401,6 +415,19 @@ module weldclk_ctrl_tb;
         cycles(1);
         check(band_sel == thermometer(4), "second hop on the 65th decision");
 
+        begin_case("a landing is learned at the first alternation after the 64 blanked decisions (V3)");
+        early = 1'b0;
+        preset_start(3'd3, 3'd2, 9'd508, 2'd0);
+        wait (band_sel == thermometer(3));
+        #1;
+        check(dut.relearn && dut.land_up[2] == 9'd251, "learning pending after the hop");
+        dither(64);
+        check(dut.relearn && dut.land_up[2] == 9'd251, "nothing learned in the blanked decisions");
+        code_before = code;
+        dither(1);
+        check(!dut.relearn && dut.land_up[2] == code_before,
+              $sformatf("learned %0d at the first alternation, code %0d", dut.land_up[2], code_before));
+
         begin_case("band hop down reloads by the nominal 260 codes");
         early = 1'b1;
         preset_start(3'd3, 3'd2, 9'd3, 2'd0);
@@ -412,7 +439,7 @@ module weldclk_ctrl_tb;
         // Lock and its loss (L1, l1, P1)
         // --------------------------------------------------------------------
         begin_case("lock after lock_cycles, dropped by a miss (L1)");
-        apb_write(5'h0C, 32'h0000_0A10);
+        apb_write(5'h0C, 32'h0000_3A10);
         preset_start(3'd3, 3'd5, 9'd300, 2'd1);
         lock_cycle = -1;
         for (int i = 0; i < 40; i++) begin
@@ -437,40 +464,18 @@ module weldclk_ctrl_tb;
         dither(20);
         check(lock && inj_en, "lock again with the injection on");
 
-        begin_case("band hop while locked keeps lock and restarts the run (P1)");
-        locked_start(3'd3, 9'd480, 2'd1);
-        check(lock, "locked before the hop");
-        early = 1'b0;
-        dropped = 0;
-        waited = 0;
-        while (band == 3 && waited < 100) begin
-            @(posedge clk) #1;
-            waited++;
-            if (!lock) dropped++;
-        end
-        check(band == 4 && waited > 60, $sformatf("hopped to band %0d after %0d late decisions",
-                                                  band, waited));
-        check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles up to the hop", dropped));
-        // 79 more late decisions keep lock only if the hop restarted the run.
-        first = -1;
-        for (int i = 1; i <= 100; i++) begin
-            @(posedge clk) #1;
-            if (!lock && first < 0) first = i;
-        end
-        check(first == 80, $sformatf("lock fell %0d decisions after the hop, expected 80", first));
-        clear_status;
-
-        begin_case("16-code disturbance keeps lock (P1)");
+        begin_case("fine gear once locked: 24 decisions move 3 codes and keep lock (C3, V2)");
         locked_start(3'd5, 9'd300, 2'd1);
         code_before = code;
-        equal_decisions(1'b0, 32);
-        check(code == code_before + 16, $sformatf("code moved %0d to %0d", code_before, code));
-        check(lock && !lol, $sformatf("lock %0d, lol %0d over 32 equal decisions", lock, lol));
-        equal_decisions(1'b1, 32);
+        equal_decisions(1'b0, 24);
+        check(code == code_before + 3, $sformatf("code moved %0d to %0d", code_before, code));
+        check(lock && !lol, $sformatf("lock %0d, lol %0d over 24 equal decisions", lock, lol));
+        equal_decisions(1'b1, 24);
+        check(code == code_before, $sformatf("code back at %0d, from %0d", code, code_before));
         dither(4);
         check(lock && !lol, "lock kept on the way back");
 
-        begin_case("ring pushed out of the injection range drops lock (L1, P1)");
+        begin_case("a run past the reach in the fine gear drops lock, sets lol and restarts (V2)");
         locked_start(3'd5, 9'd300, 2'd1);
         equal_decisions(1'b0, 1);
         early = 1'b1;
@@ -479,55 +484,103 @@ module weldclk_ctrl_tb;
             @(posedge clk) #1;
             if (!lock && first < 0) first = i;
         end
-        check(first == 80, $sformatf("lock fell after %0d equal decisions, expected 80", first));
+        check(first == 25, $sformatf("lock fell after %0d equal decisions, expected 25", first));
         check(lol, "lol set");
-        check(state != TRACK && !inj_en, "cold start restarted with the injection off");
+        check(state == TRIM && settle && !inj_en, "cold start restarted with settle on, injection off");
         clear_status;
 
-        begin_case("injection range scales with track_shift (P1)");
-        apb_write(5'h0C, 32'h0000_0A10);
-        preset_start(3'd3, 3'd5, 9'd300, 2'd3);
+        begin_case("the reach follows LOCKCFG.reach and CTRL.lock_shift (V2)");
+        apb_write(5'h0C, 32'h0000_7A10);
+        apb_write(5'h08, codes_word(3'd3, 3'd5, 9'd300));
+        apb_write(5'h00, ctrl_word(1, 1, 1, 1, 5'd12, 2'd1, 2'd3, 1'b0, 2'd1));
+        wait (state == TRACK);
+        #1;
         dither(20);
-        check(lock, "locked at track_shift 3");
+        check(lock, "locked at track_shift 3, lock_shift 1");
         equal_decisions(1'b1, 1);
         early = 1'b0;
         first = -1;
-        for (int i = 1; i <= 330; i++) begin
+        for (int i = 1; i <= 40; i++) begin
             @(posedge clk) #1;
             if (!lock && first < 0) first = i;
         end
-        check(first == 320, $sformatf("lock fell after %0d equal decisions, expected 320", first));
+        check(first == 15, $sformatf("lock fell after %0d half-code decisions, expected 15", first));
+        apb_write(5'h0C, 32'h0000_3A10);
+        clear_status;
+
+        begin_case("band hop while locked keeps lock, steps in the coarse gear and restarts the run (P1)");
+        locked_start(3'd3, 9'd500, 2'd1, 5'd15);
+        check(lock, "locked before the hop");
+        early = 1'b0;
+        dropped = 0;
+        waited = 0;
+        while (band == 3 && waited < 200) begin
+            @(posedge clk) #1;
+            waited++;
+            if (!lock) dropped++;
+        end
+        check(band == 4 && waited > 80, $sformatf("hopped to band %0d after %0d late decisions",
+                                                  band, waited));
+        check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles up to the hop", dropped));
+        // At half a code a decision, 30 more late decisions stay inside a
+        // reach of 15 codes only if the hop restarted the run.
+        code_before = code;
+        first = -1;
+        for (int i = 1; i <= 100; i++) begin
+            @(posedge clk) #1;
+            if (i == 30) check(code == code_before + 15, $sformatf("code %0d, 30 coarse steps from %0d",
+                                                                   code, code_before));
+            if (!lock && first < 0) first = i;
+        end
+        check(first == 31, $sformatf("lock fell %0d decisions after the hop, expected 31", first));
+        clear_status;
+
+        begin_case("a run past the reach in the coarse gear after a hop drops lock (V2)");
+        locked_start(3'd3, 9'd508, 2'd1);
+        early = 1'b0;
+        wait (band == 4);
+        #1;
+        check(lock, "lock kept over the hop");
+        first = -1;
+        for (int i = 1; i <= 40; i++) begin
+            @(posedge clk) #1;
+            if (!lock && first < 0) first = i;
+        end
+        check(first == 7, $sformatf("lock fell %0d decisions after the hop, expected 7", first));
+        check(lol && state == TRIM, "lol and a restart");
         clear_status;
 
         begin_case("an equal run before lock is no loss of lock");
-        apb_write(5'h0C, 32'h0000_0A10);
+        apb_write(5'h0C, 32'h0000_3A10);
         preset_start(3'd3, 3'd5, 9'd300, 2'd1);
         equal_decisions(1'b1, 120);
         check(!lol && state == TRACK, "still tracking without lol");
 
         begin_case("rail of the last band drops lock, sets lol and restarts (L1)");
-        locked_start(3'd7, 9'd505, 2'd0);
+        locked_start(3'd7, 9'd505, 2'd0, 5'd31);
         early = 1'b0;
-        cycles(10);
+        cycles(44);
+        check(lock && !lol && code == 9'd511, $sformatf("code %0d after 44 fine steps", code));
+        cycles(1);
         check(lol && !lock, "lol at the top of band 7");
-        check(state == TRIM && trim == 3'd0 && band == 4 && code == 9'd126 && !inj_en,
-              "cold start from the trim search at band 4, code 126");
+        check(state == TRIM && trim == 3'd0 && band == 4 && code == 9'd126 && !inj_en && settle,
+              "cold start from the trim search at band 4, code 126, settle on");
         clear_status;
         check(!lol, "lol cleared by writing 1");
-        locked_start(3'd0, 9'd6, 2'd0);
+        locked_start(3'd0, 9'd6, 2'd0, 5'd31);
         early = 1'b1;
-        cycles(10);
+        cycles(50);
         check(lol && !lock && state == TRIM, "lol at the bottom of band 0");
         clear_status;
 
         begin_case("a miss never takes a rail (l1)");
-        locked_start(3'd4, 9'd20, 2'd0);
+        locked_start(3'd4, 9'd20, 2'd0, 5'd31);
         rail_miss(1'b1);
         check(band == 4 && code == 9'd8, $sformatf("miss stepped up to %0d in band %0d", code, band));
-        locked_start(3'd0, 9'd20, 2'd0);
+        locked_start(3'd0, 9'd20, 2'd0, 5'd31);
         rail_miss(1'b1);
         check(!lol && state == TRACK && code == 9'd8, "a miss at code 0 of band 0 is no rail");
-        locked_start(3'd7, 9'd490, 2'd0);
+        locked_start(3'd7, 9'd490, 2'd0, 5'd31);
         rail_miss(1'b0);
         check(!lol && state == TRACK && code == 9'd511, "a miss at code 511 of band 7 is no rail");
         clear_status;
@@ -561,8 +614,8 @@ module weldclk_ctrl_tb;
         // --------------------------------------------------------------------
         begin_case("hold parks at the mean of the last 64 codes (P2)");
         locked_start(3'd5, 9'd300, 2'd1);
-        // Codes climb by one every second decision while the mean is taken.
-        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b1));
+        // Codes climb by one every fourth decision while the mean is taken.
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b1, 2'd1));
         first = code;
         early = 1'b0;
         last = 0;
@@ -597,9 +650,12 @@ module weldclk_ctrl_tb;
         check(dut.parked && code == code_before, "still parked after 15");
         equal_decisions(1'b1, 1);
         check(!dut.parked && lock, "tracking after 16, lock held");
-        equal_decisions(1'b1, 20);
-        check(code < code_before && lock && !lol, "code follows the ring, lock held");
-        apb_write(5'h0C, 32'h0000_0410);
+        // Six half-code steps reach the reach of 3 codes without passing it.
+        equal_decisions(1'b1, 6);
+        check(code == code_before - 3 && lock && !lol,
+              $sformatf("code follows the ring to %0d, lock held", code));
+        dither(2);
+        apb_write(5'h0C, 32'h0000_3410);
         waited = 0;
         while (!dut.parked && waited < 200) begin
             dither(1);
@@ -615,12 +671,12 @@ module weldclk_ctrl_tb;
         apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b0));
         dither(200);
         check(!dut.parked, "hold cleared leaves the park");
-        apb_write(5'h0C, 32'h0000_0A10);
+        apb_write(5'h0C, 32'h0000_3A10);
 
         begin_case("a band hop starts the hold mean again (P2)");
         locked_start(3'd3, 9'd500, 2'd1);
         // Codes climb by one every fourth decision and hop up after about 44.
-        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b1));
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b1, 2'd1));
         early = 1'b0;
         first = -1;
         waited = 0;
@@ -664,8 +720,8 @@ module weldclk_ctrl_tb;
             @(posedge clk) #1;
             waited++;
         end
-        check(!lock && waited == 80,
-              $sformatf("lock %0d after %0d more fast decisions, expected to fall at 80", lock, waited));
+        check(!lock && waited == 25,
+              $sformatf("lock %0d after %0d more fast decisions, expected to fall at 25", lock, waited));
         check(lol && state == TRIM && !inj_en && trim == 3'd0 && band == 4 && code == 9'd126,
               $sformatf("lol %0d, state %0d, trim %0d, band %0d, code %0d", lol, state, trim, band, code));
         apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b0));
@@ -685,14 +741,31 @@ module weldclk_ctrl_tb;
 
         begin_case("ratio write during the bias wait restarts the wait");
         apb_write(5'h00, ctrl_word(1, 1, 1, 1, 5'd12, 2'd1, 2'd1));
-        cycles(200);
+        cycles(50);
         apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd13, 2'd1, 2'd1));
         waited = 0;
         while (state == SETTLE) begin
             cycles(1);
             waited++;
         end
-        check(waited >= 497 && state == TRIM, $sformatf("%0d cycles, then the trim search", waited));
+        check(waited == 100 && state == TRIM && settle,
+              $sformatf("%0d cycles, then the trim search with settle on", waited));
+
+        begin_case("ratio write in the filter's wait restarts the bias wait with settle on");
+        apb_write(5'h00, ctrl_word(1, 1, 1, 1, 5'd12, 2'd1, 2'd1));
+        wait (!settle);
+        #1;
+        cycles(20);
+        check(state == SETTLE && !settle, "in the filter's wait");
+        apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd13, 2'd1, 2'd1));
+        check(state == SETTLE && settle, "settle on again");
+        waited = 0;
+        while (state == SETTLE) begin
+            cycles(1);
+            waited++;
+        end
+        check(waited == 100 && state == TRIM && settle,
+              $sformatf("%0d cycles, then the trim search with settle on", waited));
 
         begin_case("CODES reads the live values");
         early = 1'b1;
@@ -708,7 +781,7 @@ module weldclk_ctrl_tb;
         // --------------------------------------------------------------------
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd12, 2'd1, 2'd1));
         clear_status;
-        apb_write(5'h0C, 32'h0000_0A20);
+        apb_write(5'h0C, 32'h0000_3A20);
 
         begin_case("cold start at N = 12: trim, band and code searches");
         // Target between trims 3 and 4, in the upper part of a band
@@ -718,9 +791,27 @@ module weldclk_ctrl_tb;
         search_peak = 0.0;
         trial_times.delete();
         apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd12, 2'd1, 2'd1));
+        check(state == SETTLE && settle, "bias wait with settle on");
         wait_state(TRIM, 600, waited);
-        check(state == TRIM && trim == 3'd0 && band == 4 && code == 9'd126,
-              "trim search starts at trim 0, band 4, code 126");
+        check(waited == 100, $sformatf("bias wait %0d cycles", waited));
+        check(state == TRIM && trim == 3'd0 && band == 4 && code == 9'd126 && settle,
+              "trim search starts at trim 0, band 4, code 126, settle on");
+        waited = 0;
+        while (settle && waited < 20000) begin
+            cycles(1);
+            waited++;
+        end
+        check(state == TRIM && trim == 3'd4 && !dut.window_busy,
+              $sformatf("settle fell at the end of the trim search, state %0d, trim %0d", state, trim));
+        waited = 0;
+        while (state == TRIM && waited < 1000) begin
+            check(!settle && !dut.window_busy && band == 4 && code == 9'd126,
+                  "filter's wait holds the trim search's setting, settle low");
+            cycles(1);
+            waited++;
+        end
+        check(waited == 64 && state == BAND && band == 0 && code == 9'd256 && dut.window_request,
+              $sformatf("band search %0d cycles after settle fell", waited));
         wait_state(BAND, 20000, waited);
         check(trim == 3'd4, $sformatf("trim %0d, expected 4", trim));
         wait_state(CODE, 20000, waited);
@@ -797,6 +888,45 @@ module weldclk_ctrl_tb;
         check(lock && !lol, "lock kept over the hop");
         cycles(200);
         check(lock && !lol, "lock held after the hop");
+
+        begin_case("a down landing 28 codes off is learned at the hop, the next hop lands on it (V3)");
+        // A reach of 31 codes lets the walk back from the wrong landing keep lock.
+        apb_write(5'h0C, 32'h0001_FA20);
+        landing_down = landing(band_before + 1, band_before, 0);
+        dut.land_down[band_before] = dut.land_down[band_before] + 9'd28;
+        dropped = 0;
+        for (int pass = 0; pass < 3; pass++) begin
+            last = (pass == 1) ? band_before + 1 : band_before;
+            waited = 0;
+            while (band != last && waited < 200000) begin
+                ring_push = ring_push * ((pass == 1) ? (1.0 - 2.0e-6) : (1.0 + 2.0e-6));
+                @(posedge clk) #1;
+                waited++;
+                if (!lock) dropped++;
+            end
+            check(band == last, $sformatf("pass %0d: band %0d, expected %0d", pass, band, last));
+            if (pass != 1) begin
+                landed = code;
+                waited = 0;
+                while (dut.relearn && waited < 1000) begin
+                    ring_push = ring_push * (1.0 + 2.0e-6);
+                    @(posedge clk) #1;
+                    waited++;
+                    if (!lock) dropped++;
+                end
+                $display("  down hop %0d: landed on %0d, settled after %0d decisions, learned %0d (ring %.1f)",
+                         pass / 2 + 1, landed, waited, dut.land_down[band_before], landing_down);
+                check(dut.land_down[band_before] >= $rtoi(landing_down) - 2 &&
+                      dut.land_down[band_before] <= $rtoi(landing_down) + 3,
+                      $sformatf("learned %0d, ring %f", dut.land_down[band_before], landing_down));
+                if (pass == 0)
+                    check(landed >= $rtoi(landing_down) + 24, $sformatf("first landing %0d", landed));
+                else
+                    check(landed >= dut.land_down[band_before] - 2 && landed <= dut.land_down[band_before] + 2,
+                          $sformatf("second landing %0d against %0d", landed, dut.land_down[band_before]));
+            end
+        end
+        check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles, lol %0d", dropped, lol));
 
         begin_case("cold start at N = 8 uses 4096-cycle offset windows");
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd8, 2'd1, 2'd1));
