@@ -41,7 +41,9 @@ iprobe   vcore  ib_ring  dc 0  ac 1u
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xbias    vdd  0  one  zero zero one  ib_ring  ib_dac  ib_pulse  settle                 weldclk_bias
+* The bias's start driver is released at the end of the bias wait, before the
+* trim search, so it is off here as it is when settle falls.
+xbias    vdd  0  one  zero zero one  ib_ring  ib_dac  ib_pulse  zero                   weldclk_bias
 xdac     vdd  0  ib_dac  zero zero zero zero zero one  zero zero zero  idac              weldclk_dac
 * The header and ring have a supply of their own, whose current stands for the ring's.
 xheader  vcore  0  ib_ring  idac  settle  rail  rail_det                              weldclk_header

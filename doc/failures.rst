@@ -90,7 +90,7 @@ against the budget of 200 MHz/V. The stacked header (l = 2 under l = 0.5, gates 
 ib_ring) needs more voltage than is left above the rail at the top band and trim. This is
 open: the ring bench prints the margin and the rows supply_pushing_ring and
 header_headroom are listed. A lower overdrive (wider output devices) or more headroom is
-needed.
+needed. Mended in the current source of its own (2.8 to 2.10).
 
 2.6 Bias noise in the ring's current
 ------------------------------------
@@ -98,9 +98,9 @@ needed.
 The noise budget's first run gave a free-running phase noise of about -76 dBc/Hz at
 1 MHz at tt, against -104 dBc/Hz from the ring's own nodes. The .noise contributions put
 the bias core's devices first, and their noise reaches the ring's header through the sink
-(x7) and the header mirror (x9) with no filter. This is open: a filter on the bias line or
-the header gates well below 10 kHz, or less mirror gain, is needed before the jitter row
-can be met.
+(x7) and the header mirror (x9) with no filter. The current source now filters the output
+devices' gate line at 5 to 7 kHz (header bench, schematic), bypassed by settle through
+start-up. The jitter row is still open for the reasons given in signoff/pending.
 
 2.7 Top bands squeezed at ss and 125 C
 --------------------------------------
@@ -112,7 +112,88 @@ saturation at the top bands there (2.5) and the pedestal took part of the idac m
 range. The idac mirror's gain was raised from 18 to 21 (4.84 %) and then 23, which gives
 5.48 % at ss and 125 C and 12.68 to 17.29 % at the other ss and tt temperatures (ring
 bench, schematic). The largest code step rose to 0.073 % at tt and -40 C, and the
-header's margin at tt and 125 C fell to -179 mV (2.5 is still open).
+header's margin at tt and 125 C fell to -179 mV. With the current source saturated the
+gain went back down to 15 (2.10).
+
+2.8 Lower rail alone not enough
+------------------------------
+
+With the old stacked header at ss and 125 C, the ring's PMOS wells moved to the rail gave
+-362 mV of margin at the rail's 1.36 V and 676 uA, and low-Vt NMOS in the stages -277 mV
+(scratch runs at the nominal supply). The stacked units (l = 2 under l = 0.5) keep a knee
+near 0.3 V at 125 C, so the rail alone cannot make room. The current source's units are
+now a long device under one twice as wide (48/1 under 96/0.5 for ib_ring), which with the
+lower rail gives the margins of the ring bench.
+
+2.9 Wider header alone not enough
+---------------------------------
+
+Units of 32/1 under 64/0.5 gave -48 mV at ss and 125 C, and 1.5 times that -24 mV; a
+1.8 pF rail capacitor gave -26 mV, so ripple on the rail was not the cause. Widening the
+ring's main PMOS from 5 to 7 um lowered the rail by about 0.1 V at the same frequency and
+gave the first positive margin.
+
+2.10 Fine range too wide once saturated
+---------------------------------------
+
+With the current source saturated, the idac gain of 23 gave fine ranges of 1.31 to 1.38,
+overlaps of 17.8 to 20.9 % and code steps of 0.07 %. The gain is now 15, which gives fine
+ranges of 1.22 to 1.31 and code steps of 0.045 to 0.056 % (ring bench, schematic).
+
+2.11 Divider taps stopped at ff and 125 C
+-----------------------------------------
+
+At ff, 125 C and trim 0 the rail sat at 0.88 V while the tap inverters tripped at 0.87 to
+0.92 V, so the ring bench found no edges. The first tap inverter is now skewed (a weak
+PMOS and a low-Vt NMOS) to trip at 0.585 to 0.69 V.
+
+2.12 Settle switch charge
+-------------------------
+
+A 1 um bypass switch moved the ib_ring current by -0.10 % at tt and -0.13 % at ff and
+125 C when settle fell, and the filter held the step for tens of microseconds. A 2 um
+transmission gate with a half-size dummy gives +0.03, +0.05 and +0.019 % (tt, ss and -40 C,
+ff and 125 C).
+
+2.13 Filter pole and amplifier offset
+-------------------------------------
+
+A resistor of l = 450 with 4 pF put the pole at 9.86 kHz at tt, too near the 10 kHz
+bound; l = 600 with 5 pF gives 5.1 to 7.4 kHz. The rail_det amplifier's mirrors at
+l = 1 gave 3.7 mV of offset, and at l = 2 about 1.5 mV.
+
+2.14 Ring start held on the filtered gate line
+----------------------------------------------
+
+A deck started from its operating point runs the ring first at the metastable point, with
+the rail near 1.29 V, and the rail's move to its running level couples through the output
+devices' gate-drain capacitance into the filtered gate line, which keeps the kick for tens
+of microseconds. The ring bench read about 1 % fast, and the loop bench's code search at
+tt saw 793.5 MHz at code 38 and 801.6 MHz at code 39. Decks now hold settle high until
+20 ns after the ring's kick, as the logic does through start-up, and the co-simulation
+drives settle high until tracking begins.
+
+2.15 Settle edge moved by the bias's start driver
+-------------------------------------------------
+
+With the bias's start driver on the same settle net, the header bench read a settle step
+of 0.150 to 0.155 % and 0.300 % off 64 reference cycles later at ff, against 0.14 %,
+because the driver holds ib_dac 0.4 to 3.4 % off its tracking value and its release
+settles in about 1.65 us. The header alone moved the ring by 0.014 to 0.023 %. The driver
+now has its own control, boost, high over the bias wait only, so it is released a trim
+search before settle falls.
+
+2.16 Common mode latched at ss
+------------------------------
+
+With the cross-coupled pair at a third of the main inverter, ngspice's operating point at
+ss and 125 C (in the kit's compatibility mode) settled with stages 2 and 4 both low
+(0.09 V) and stages 1 and 3 both high, and the kick never started the ring: the header
+bench, the ripple bench (push_up run) and the loop bench (free run at code 237) found no
+edges. Four inverting stages make a non-inverting common-mode loop, which is bistable
+unless the cross pairs hold p and n apart. The cross pair is back at half the main
+inverter, and the same header deck then started at 725 MHz. A start-up circuit that
+breaks a latched common mode at power-up is not built.
 
 3 Bias and DAC
 ==============
@@ -182,7 +263,8 @@ The matched DAC puts about 8,700 um2 of gate on ib_dac, four times the old load.
 20 ns supply ramp, idac comes within 5 % of its final value only after 5.8 to 9.4 us at
 tt, ss and ff and at -40 and 125 C (bias bench), against the logic's bias wait of 10 us
 and a lock time of 10 us. The line's capacitance grows from about 13 pF at low voltage to
-about 55 pF near its final value, and its tail time constant is about 1 us. This is open.
+about 55 pF near its final value, and its tail time constant is about 1 us. Mended by the
+bias's start driver (3.14).
 
 3.10 Start-up boost with a drifting cut-off
 -------------------------------------------
@@ -223,6 +305,38 @@ code 0 to 1, against the project's 0.01 and 2. Its full-scale idac there is 29.6
 highest of any corner and trim run. Trim 0 at the same corner and every other corner keep
 their steps between 0.365 and 1.612 mean steps. The cause has not been found yet, and the
 case is listed in signoff/pending under crossings.
+
+3.14 Start driver for the DAC's gate line
+-----------------------------------------
+
+While boost is high over the bias wait, an amplifier holds ib_dac at the voltage of a
+small fast replica of the DAC's input diode, fed by its own trimmed copy of ib_dac. The
+replica runs at the DAC diode's current density in four-device stacks of l = 8, which
+track the DAC's l = 16 stacks within 0.5 to 2.4 % from -40 to 125 C at every corner, with
+a quarter of the delay. The DAC's own diode keeps ib_dac throughout, and with boost low
+the replica, its kick and the amplifier carry no current. The bias bench gives 1.08 to
+1.67 us at tt, ss and ff, -40 and 125 C (schematic), against 5.73 to 9.35 us before.
+Several tries came first:
+
+- A native follower around the DAC's own diode relaxation-oscillated at 50 to 660 mV at
+  ss, -40 C and at ff, 125 C, because the native's current spans decades over its Vgs
+  spread and the l = 64 stacks lag their gate by about 0.3 us.
+- The same follower with a 50 kOhm source resistor was stable, but its drop took ib_dac to
+  1.55 V and the line settled 30 mV low.
+- A replica inside the DAC, with ib_dac switched into it, left the line 30 to 70 mV below
+  the replica, because the DAC's diode then drew its current through the amplifier.
+- A regular-Vt PMOS mirror in the amplifier left its input device 0.16 V at ss and -40 C
+  (6 to 11 mV of offset), so the mirror is low-Vt.
+- A low-Vt cut-off on the replica's kick stayed on at 125 C and raised idac 8 % at ff.
+- Replica stacks of l = 4 ran 10 to 20 % off at -40 C, and single l = 16 devices 3 to 12 %.
+
+3.15 Glitch charge swamped at the idac port
+-------------------------------------------
+
+With the real current source on idac, the charge read at the idac port was 16.6 to
+32.6 fC, the step being swamped by the charge of the 24 mirror gates. The glitch bench now
+reads the charge in the rail's current and divides it by the source's gain, which the
+same run measures between its first and last settled holds (about 15.5).
 
 4 Pulse generator and detector
 ==============================
@@ -798,6 +912,58 @@ the equal run before it reached the 80 decisions of the injection range, so the 
 cycled between tracking and parks with the code walking down. A run of 16 or more equal
 decisions now restarts the 64-code mean in the RTL and the model, and the same case lost
 lock 79 cycles after the park ended and locked again from the cold start.
+
+8.11 Lock dropped as it rose in a slew
+-------------------------------------
+
+Counting every step of a run toward the reach, those taken before lock rose included,
+dropped lock at the moment it rose during a slew (210 sixteenths moved against 48). The
+count now runs at all times in tracking, a decision only qualifies lock while its run is
+inside the reach, and the rise of lock clears the count.
+
+8.12 Fine gear of 1/8 code too coarse
+-------------------------------------
+
+The model put the tracking bandwidth of a 1/8-code fine gear at 702 kHz at the ripple's
+2.55 codes and 597 kHz at 3 codes, against 500 kHz, and its 1 MHz ripple at the reset
+reach of 3 codes dropped lock: half a ripple period is 25 decisions, 3.125 codes. A
+bang-bang loop's bandwidth is about 2 s fref / (pi^2 0.707 A) for a step s at amplitude A,
+so the step must halve. lock_shift is now three bits with a reset value of 4, 1/16 code,
+which the model put at 335 and 296 kHz and 93 ps of supply jitter (nominal parameters).
+
+8.13 Coarse limit cycle past the reach after a hop
+--------------------------------------------------
+
+A -40 to 125 C ramp in the cocotb bench lost lock 24 cycles after a correct hop at 82 C:
+the coarse gear's own limit cycle ran 7 equal decisions, 3.5 codes at half a code, past
+the reach of 3 codes, while the ring's phase error stayed within 20 ps. Ending the coarse
+gear at the first alternation after the hop was tried and dropped: a ring slipping after a
+hop 28 codes off alternates at once, so the fine gear then took 448 decisions to pull in
+and the landing was learned 28 codes off. The coarse gear now lasts until the landing is
+learned, and its runs are held to twice the reach, since its limit cycle swings the code
+about 1.75 codes either side of the ring's own setting.
+
+8.14 Cold starts lost just after lock
+-------------------------------------
+
+The model's cold starts failed 43 of 576 times at tt: the code search leaves the code up
+to about 6 codes off, lock rose while the coarse gear still slewed, and the first run in
+the fine gear passed the reach. The lock qualification of 8.11 removed the failures in
+the model (0 of 576 at the nominal parameters).
+
+8.15 Noise vectors not matched
+------------------------------
+
+In the model bench's large .noise deck ngspice names each device's output noise
+onoise.DEV with .id and .1overf parts, so the first sum of the grouped shares missed them.
+Both separators are now taken, and the groups must add up to ngspice's total within 2 %.
+
+8.16 A ramp's push undone in one step
+-------------------------------------
+
+The cocotb ramp case first undid its 130-code push of the ring in one step, which caused
+misses and a loss of lock from the divider count. The push is now undone over 10,000
+cycles.
 
 9 Ripple bench
 ==============

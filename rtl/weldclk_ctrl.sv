@@ -28,6 +28,7 @@ module weldclk_ctrl #(
 
     output logic        bias_en,
     output logic        settle,
+    output logic        boost,
     output logic [2:0]  trim,
     output logic [6:0]  band_sel,
     output logic [5:0]  fine,
@@ -122,7 +123,7 @@ module weldclk_ctrl #(
     logic [4:0]  ctrl_ratio;
     logic [1:0]  ctrl_pw;
     logic [1:0]  ctrl_track_shift;
-    logic [1:0]  ctrl_lock_shift;
+    logic [2:0]  ctrl_lock_shift;
 
     logic [2:0]  preset_trim;
     logic [2:0]  preset_band;
@@ -158,7 +159,7 @@ module weldclk_ctrl #(
 
     always_comb begin
         case (paddr)
-            ADDR_CTRL:    prdata = {8'd0, ctrl_lock_shift, ctrl_track_shift, 2'd0, ctrl_pw, 3'd0,
+            ADDR_CTRL:    prdata = {7'd0, ctrl_lock_shift, ctrl_track_shift, 2'd0, ctrl_pw, 3'd0,
                                     ctrl_ratio, 3'd0, ctrl_hold, ctrl_inj_en, ctrl_preset, 1'b0,
                                     ctrl_en};
             ADDR_STATUS:  prdata = {25'd0, state, 1'b0, cal_fail, lol, lock};
@@ -200,7 +201,7 @@ module weldclk_ctrl #(
             ctrl_ratio       <= 5'd16;
             ctrl_pw          <= 2'd0;
             ctrl_track_shift <= 2'd1;
-            ctrl_lock_shift  <= 2'd3;
+            ctrl_lock_shift  <= 3'd4;
             preset_trim      <= 3'd4;
             preset_band      <= 3'd4;
             preset_code      <= 9'd126;
@@ -215,7 +216,7 @@ module weldclk_ctrl #(
                 ctrl_hold        <= pwdata[4];
                 ctrl_pw          <= pwdata[17:16];
                 ctrl_track_shift <= pwdata[21:20];
-                ctrl_lock_shift  <= pwdata[23:22];
+                ctrl_lock_shift  <= pwdata[24:22];
                 if (ratio_legal)
                     ctrl_ratio <= write_ratio;
             end
@@ -371,8 +372,8 @@ module weldclk_ctrl #(
     logic        parked;
     logic        relearn;
     logic        relearn_down;
-    logic        hop_coarse;
     logic        coarse;
+    logic [2:0]  fine_shift;
     logic [12:0] step;
     logic [13:0] sum_up;
     logic [13:0] sum_down;
@@ -394,12 +395,12 @@ module weldclk_ctrl #(
     logic        hop;
     logic        rail_lost;
 
-    // The coarse gear serves acquisition and the first run after a band hop,
-    // until the decisions alternate. Its own limit cycle runs about seven equal
-    // decisions, past the reach at half a code, so it ends at that first
-    // alternation and not after the hop blanking.
-    assign coarse       = !lock || hop_coarse;
-    assign step         = 13'd16 >> (coarse ? ctrl_track_shift : ctrl_lock_shift);
+    // The coarse gear serves acquisition and the cycles after a band hop, until
+    // the landing code is learned.
+    assign coarse       = !lock || relearn;
+    // lock_shift above 4 would step nothing, so it acts as 4 (1/16 code)
+    assign fine_shift   = (ctrl_lock_shift > 3'd4) ? 3'd4 : ctrl_lock_shift;
+    assign step         = 13'd16 >> (coarse ? {1'b0, ctrl_track_shift} : fine_shift);
     assign sum_up       = {1'b0, accumulator} + {1'b0, (miss ? MISS_STEP : step)};
     assign sum_down     = {1'b0, accumulator} - {1'b0, step};
     assign sum_hop_up   = {1'b0, accumulator} - {1'b0, CODE_MAX - land_up_now, 4'd0};
@@ -436,9 +437,9 @@ module weldclk_ctrl #(
     // Decision runs and lock qualification
     // ------------------------------------------------------------------------
     // equal_run counts equal decisions, and run_moved sums the steps that they
-    // took with lock high, in 1/16 code. A hop restarts both and a miss leaves
-    // them. In hold, equal_run counts decisions against the parked code while
-    // run_moved stays at zero, as it does while lock is low.
+    // took, in 1/16 code. A hop restarts both, a miss leaves them, and lock's
+    // rise clears run_moved. In hold, equal_run counts decisions against the
+    // parked code while run_moved stays at zero.
     logic        early_last;
     logic        new_run;
     logic [8:0]  equal_run;
@@ -451,6 +452,8 @@ module weldclk_ctrl #(
     logic [7:0]  lock_count;
     logic [7:0]  lock_count_next;
     logic        good_cycle;
+    logic        within_reach;
+    logic [9:0]  reach_moved;
 
     assign new_run        = (equal_run == 9'd0) || (early_sample != early_last);
     assign equal_run_next = miss ? equal_run :
@@ -458,7 +461,7 @@ module weldclk_ctrl #(
                             (equal_run == 9'h1FF) ? equal_run : equal_run + 9'd1;
 
     assign run_sum        = {1'b0, run_moved} + 11'(step);
-    assign run_moved_next = (parked || !lock) ? 10'd0 :
+    assign run_moved_next = parked ? 10'd0 :
                             miss ? run_moved :
                             new_run ? 10'(step) :
                             run_sum[10] ? 10'h3FF : run_sum[9:0];
@@ -466,10 +469,18 @@ module weldclk_ctrl #(
     // A ring drifting by more than the injection's peak correction slips, and
     // only the decisions show it, so the code moved by one run is held to the
     // reach while lock is high.
-    assign range_lost  = lock && !parked && !hop && (run_moved_next > {1'b0, reach, 4'd0});
+    // In the coarse gear the loop's own limit cycle swings the code about 1.75
+    // codes either side of where it settles, so a run there moves up to twice the
+    // ring's frequency error and is held to twice the reach.
+    assign reach_moved = coarse ? {reach, 5'd0} : {1'b0, reach, 4'd0};
+    assign range_lost  = lock && !parked && !hop && (run_moved_next > reach_moved);
     assign hold_resume = parked && (equal_run_next >= HOLD_RUN);
 
-    assign good_cycle      = (edges == 4'd1) && !hop && (equal_run_next < LOCK_RUN) && ctrl_inj_en;
+    // A decision qualifies lock only while its run stays inside the reach, so
+    // lock never rises on a code that is still slewing.
+    assign within_reach    = run_moved_next <= reach_moved;
+    assign good_cycle      = (edges == 4'd1) && !hop && (equal_run_next < LOCK_RUN) && within_reach &&
+                             ctrl_inj_en;
     assign lock_count_next = (lock_count == 8'hFF) ? lock_count : lock_count + 8'd1;
 
     // ------------------------------------------------------------------------
@@ -558,6 +569,7 @@ module weldclk_ctrl #(
             state          <= STATE_IDLE;
             bias_en        <= 1'b0;
             settle         <= 1'b0;
+            boost          <= 1'b0;
             filter_wait    <= 1'b0;
             filter_count   <= '0;
             inj_en         <= 1'b0;
@@ -574,7 +586,6 @@ module weldclk_ctrl #(
             run_moved      <= 10'd0;
             relearn        <= 1'b0;
             relearn_down   <= 1'b0;
-            hop_coarse     <= 1'b0;
             lock_count     <= 8'd0;
             lock           <= 1'b0;
             lol            <= 1'b0;
@@ -617,6 +628,7 @@ module weldclk_ctrl #(
                 state       <= STATE_IDLE;
                 bias_en     <= 1'b0;
                 settle      <= 1'b0;
+                boost       <= 1'b0;
                 filter_wait <= 1'b0;
                 inj_en      <= 1'b0;
                 lock        <= 1'b0;
@@ -626,6 +638,7 @@ module weldclk_ctrl #(
                 state        <= STATE_SETTLE;
                 bias_en      <= 1'b1;
                 settle       <= 1'b1;
+                boost        <= 1'b1;
                 filter_wait  <= 1'b0;
                 inj_en       <= 1'b0;
                 lock         <= 1'b0;
@@ -656,6 +669,7 @@ module weldclk_ctrl #(
                 if (state == STATE_SETTLE) begin
                     wait_count  <= '0;
                     settle      <= 1'b1;
+                    boost       <= 1'b1;
                     filter_wait <= 1'b0;
                 end else begin
                     enter_trim = 1'b1;
@@ -672,6 +686,7 @@ module weldclk_ctrl #(
                                 enter_track = 1'b1;
                             end
                         end else if (wait_count == WAIT_LAST) begin
+                            boost <= 1'b0;
                             if (start_preset) begin
                                 settle       <= 1'b0;
                                 filter_count <= '0;
@@ -835,11 +850,6 @@ module weldclk_ctrl #(
                         if (hop)                blank <= HOP_BLANK;
                         else if (blank != 7'd0) blank <= blank - 7'd1;
 
-                        if (hop)
-                            hop_coarse <= 1'b1;
-                        else if (!miss && (early_sample != early_last))
-                            hop_coarse <= 1'b0;
-
                         // landing code learned after each hop
                         if (hop) begin
                             relearn      <= 1'b1;
@@ -910,7 +920,10 @@ module weldclk_ctrl #(
                             lock_count <= 8'd0;
                         end else if (good_cycle) begin
                             lock_count <= lock_count_next;
-                            if (lock_count_next >= lock_cycles) lock <= 1'b1;
+                            if (lock_count_next >= lock_cycles) begin
+                                lock <= 1'b1;
+                                if (!lock) run_moved <= 10'd0;
+                            end
                         end else begin
                             lock_count <= 8'd0;
                         end
@@ -937,7 +950,6 @@ module weldclk_ctrl #(
                 equal_run    <= 9'd0;
                 run_moved    <= 10'd0;
                 relearn      <= 1'b0;
-                hop_coarse   <= 1'b0;
                 lock_count   <= 8'd0;
                 track_cycle  <= 7'd0;
                 track_edges  <= 8'd0;
@@ -951,9 +963,9 @@ module weldclk_ctrl #(
                 state          <= STATE_TRIM;
                 bias_en        <= 1'b1;
                 settle         <= 1'b1;
+                boost          <= 1'b0;
                 filter_wait    <= 1'b0;
                 relearn        <= 1'b0;
-                hop_coarse     <= 1'b0;
                 inj_en         <= 1'b0;
                 lock           <= 1'b0;
                 lock_count     <= 8'd0;

@@ -2,7 +2,7 @@
 * weldclk_bias.spice  beta-multiplier bias with trimmed current outputs
 * ----------------------------------------------------------------------------
 
-.subckt weldclk_bias vdd vss en t0 t1 t2 ib_ring ib_dac ib_pulse settle
+.subckt weldclk_bias vdd vss en t0 t1 t2 ib_ring ib_dac ib_pulse boost
 
 * mult repeats m on each kit device so that its mismatch term scales with the
 * number of copies, the kit otherwise draws one offset for all of them
@@ -18,8 +18,8 @@ XMI4  t1b      t1    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.121
 XMI5  t1b      t1    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 XMI6  t2b      t2    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 XMI7  t2b      t2    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XMI8  settleb  settle vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XMI9  settleb  settle vss vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMI8  boostb  boost vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMI9  boostb  boost vss vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -93,9 +93,9 @@ XMV4  ib_pulse enb   nq4  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29 
 * ib_dac start driver
 * ----------------------------------------------------------------------------
 * The DAC's gate line carries 13 to 55 pF on l=64 stacks, so its own diode
-* takes 6 to 9 us to bring idac within 5 %. While settle is high, a small
+* takes 6 to 9 us to bring idac within 5 %. While boost is high, a small
 * replica of that diode takes a trimmed copy of ib_dac, and a unity-gain
-* amplifier holds ib_dac at the replica's voltage. With settle low the
+* amplifier holds ib_dac at the replica's voltage. With boost low the
 * replica, its source and the amplifier carry no current, so the DAC's diode
 * alone sets the line and its pole still filters the core's noise in tracking.
 
@@ -108,7 +108,7 @@ XMVR0 nrs      enb   nqr0 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29 
 XMVR1 nrs      t0b   nqr1 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 XMVR2 nrs      t1b   nqr2 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 XMVR3 nrs      t2b   nqr3 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
-XMVR4 rep      settleb nrs vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
+XMVR4 rep      boostb nrs vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * Replica of the DAC's input diode at the same current density. Stacks of four
 * l=8 devices at twice the unit current track the DAC's l=16 stacks within
@@ -119,23 +119,23 @@ XMRA  nrr0     rep   nrr1 vss  sky130_fd_pr__nfet_01v8  w=1     l=8     ad=0.29 
 XMRB  nrr1     rep   nrr2 vss  sky130_fd_pr__nfet_01v8  w=1     l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  m=32  mult=32
 XMRD  nrr2     rep   nrr3 vss  sky130_fd_pr__nfet_01v8  w=1     l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  m=32  mult=32
 XMRE  nrr3     rep   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  m=32  mult=32
-XMRF  rep      settleb vss vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMRF  rep      boostb vss vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * Extra current into the replica while it sits below vcn less a threshold,
 * which is under the lowest final replica voltage at every corner. An lvt
 * cut-off device stayed on at 125 C and raised idac by 8 % at ff.
 XMRG  nrk0     vp    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=4     ad=0.29    as=0.29    pd=2.58  ps=2.58  m=16  mult=16
-XMRH  nrk1     settleb nrk0 vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
+XMRH  nrk1     boostb nrk0 vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
 XMRK  nrk1     vcn   rep  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.5   ad=0.58    as=0.58    pd=4.58  ps=4.58
 
-* follower amplifier, tail from the core, off with settle low or en low
+* follower amplifier, tail from the core, off with boost low or en low
 XMAA  nao      rep    nat  vss  sky130_fd_pr__nfet_01v8_lvt  w=10  l=1  ad=2.9   as=2.9   pd=20.58  ps=20.58  m=16  mult=16
 XMAB  ib_dac   ib_dac nat  vss  sky130_fd_pr__nfet_01v8_lvt  w=10  l=1  ad=2.9   as=2.9   pd=20.58  ps=20.58  m=16  mult=16
 XMAT  nats     vn     vss  vss  sky130_fd_pr__nfet_01v8      w=2   l=1  ad=0.58  as=0.58  pd=4.58   ps=4.58   m=48  mult=48
-XMAS  nat      settle nats vss  sky130_fd_pr__nfet_01v8      w=4   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMAS  nat      boost nats vss  sky130_fd_pr__nfet_01v8      w=4   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMAP  nao      nao    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6   l=2  ad=1.74  as=1.74  pd=12.58  ps=12.58  m=8  mult=8
 XMAQ  ib_dac   nao    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6   l=2  ad=1.74  as=1.74  pd=12.58  ps=12.58  m=8  mult=8
-XMAU  nao      settle vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XMAU  nao      boost vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 XMAV  nao      en     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
@@ -150,6 +150,6 @@ cw_ib_pulse  ib_pulse  vss  10f  $ 100 um of met2 to the pulse generator
 cw_rep       rep       vss  5f   $ 50 um of met1 across the replica
 cw_nao       nao       vss  2f   $ 20 um of met1
 cw_nat       nat       vss  2f   $ 20 um of met1
-cw_settleb   settleb   vss  3f   $ 30 um of met1
+cw_settleb   boostb   vss  3f   $ 30 um of met1
 
 .ends

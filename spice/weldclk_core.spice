@@ -3,12 +3,12 @@
 * ----------------------------------------------------------------------------
 
 .subckt weldclk_core vdd vss ref en t0 t1 t2 b0 b1 b2 b3 b4 b5 b6
-+ d0 d1 d2 d3 d4 d5 s0 s1 s2 inj_en pw0 pw1 r0 r1 r2 r3 r4 settle early div_out clk_out
++ d0 d1 d2 d3 d4 d5 s0 s1 s2 inj_en pw0 pw1 r0 r1 r2 r3 r4 settle boost early div_out clk_out
 
 * ----------------------------------------------------------------------------
 * Bias and fine DAC
 * ----------------------------------------------------------------------------
-Xbias   vdd vss en t0 t1 t2 ib_ring ib_dac ib_pulse settle  weldclk_bias
+Xbias   vdd vss en t0 t1 t2 ib_ring ib_dac ib_pulse boost  weldclk_bias
 Xdac    vdd vss ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 idac  weldclk_dac
 
 * ----------------------------------------------------------------------------

@@ -9,12 +9,12 @@
 * ----------------------------------------------------------------------------
 * Every mirror unit is a long device under a wide short one, both gates on the
 * input. The short device keeps the unit's output resistance high while the
-* pair needs little more than one saturation voltage, which at ss and 125 C is
-* about 0.3 V at the ring's current.
-XMIR1  hir      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=48   l=1     ad=13.92  as=13.92  pd=96.58   ps=96.58  $ low density keeps the knee near 0.3 V at ss and 125 C
-XMIR2  ib_ring  ib_ring  hir  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=0.5   ad=27.84  as=27.84  pd=192.58  ps=192.58  $ twice as wide, so it stays saturated over the long device
-XMOR1  hor      gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=48   l=1     ad=13.92  as=13.92  pd=96.58   ps=96.58   m=8
-XMOR2  rail     gate     hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=0.5   ad=27.84  as=27.84  pd=192.58  ps=192.58  m=8
+* pair needs little more than one saturation voltage, which is what leaves room
+* above the rail at ss and 125 C.
+XMIR1  hir      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=1     ad=27.84  as=27.84  pd=192.58  ps=192.58  $ low density keeps the knee low at ss and 125 C
+XMIR2  ib_ring  ib_ring  hir  vdd  sky130_fd_pr__pfet_01v8_lvt  w=192  l=0.5   ad=55.68  as=55.68  pd=384.58  ps=384.58  $ twice as wide, so it stays saturated over the long device
+XMOR1  hor      gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=1     ad=27.84  as=27.84  pd=192.58  ps=192.58  m=10  $ gain 10 leaves the slowest corner a trim step of room
+XMOR2  rail     gate     hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=192  l=0.5   ad=55.68  as=55.68  pd=384.58  ps=384.58  m=10
 
 * gate filter
 * The bias core's noise must sit well under the ring's own at 1 MHz, so the gate
@@ -39,10 +39,10 @@ XMIN   settleb  settle   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  a
 * time from a code step to the ring's frequency, and at 1.6 pF it was 36 ns and
 * the tracking loop limit-cycled. The DAC's pedestal of sixteen units keeps idac's
 * gm up near code 0.
-XMID1  hid      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5   ad=2.32   as=2.32   pd=16.58   ps=16.58  $ small for speed, still 0.1 V inside saturation at ss and 125 C
-XMID2  idac     idac     hid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64   as=4.64   pd=32.58   ps=32.58
-XMOD1  hod      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5   ad=2.32   as=2.32   pd=16.58   ps=16.58   m=15  $ gain 15 keeps each band's fine range near 1.25
-XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64   as=4.64   pd=32.58   ps=32.58   m=15
+XMID1  hid      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5   ad=4.64   as=4.64   pd=32.58   ps=32.58  $ short for speed, wide to stay saturated at ss and 125 C
+XMID2  idac     idac     hid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.35  ad=9.28   as=9.28   pd=64.58   ps=64.58
+XMOD1  hod      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5   ad=4.64   as=4.64   pd=32.58   ps=32.58   m=19  $ gain 19 keeps each band's fine range near 1.25
+XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.35  ad=9.28   as=9.28   pd=64.58   ps=64.58   m=19
 
 * ----------------------------------------------------------------------------
 * rail_det copy
@@ -50,10 +50,10 @@ XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  a
 * A 1/24 copy of the output devices feeds rail_det, and a shunt follower sinks
 * what the replica stage does not draw. The amplifier holds rail_det at the rail
 * and loads the rail with one gate only.
-XMRD1  hrd      gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=1     ad=4.64   as=4.64   pd=32.58   ps=32.58  $ a third of an ib_ring unit
-XMRD2  rail_det gate     hrd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.5   ad=9.28   as=9.28   pd=64.58   ps=64.58
-XMDD1  hdd      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=0.5   ad=1.45   as=1.45   pd=10.58   ps=10.58  $ five eighths of an idac unit
-XMDD2  rail_det idac     hdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.35  ad=2.9    as=2.9    pd=20.58   ps=20.58
+XMRD1  hrd      gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=40   l=1     ad=11.6   as=11.6   pd=80.58   ps=80.58  $ five twelfths of an ib_ring unit
+XMRD2  rail_det gate     hrd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=80   l=0.5   ad=23.2   as=23.2   pd=160.58  ps=160.58
+XMDD1  hdd      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12.8 l=0.5   ad=3.712  as=3.712  pd=26.18   ps=26.18  $ four fifths of an idac unit
+XMDD2  rail_det idac     hdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=25.6 l=0.35  ad=7.424  as=7.424  pd=51.78   ps=51.78
 
 * amplifier bias
 XMAB1  nbias    gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1     ad=1.16   as=1.16   pd=8.58    ps=8.58  $ a few uA from the filtered gate line

@@ -11,10 +11,10 @@ XMP1P   p1    n4    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=
 XMN1P   p1    n4    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58  $ low Vt and Lmin keep the rail under the header's headroom
 XMP1N   n1    p4    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
 XMN1N   n1    p4    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
-XMXP1P  p1    n1    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58  $ a third of the main inverter, enough to hold p and n apart
-XMXN1P  p1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
-XMXP1N  n1    p1    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
-XMXN1N  n1    p1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
+XMXP1P  p1    n1    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  ad=1.015   as=1.015   pd=7.58   ps=7.58  $ half the main inverter; at a third the ss operating point latched the common mode
+XMXN1P  p1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+XMXP1N  n1    p1    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  ad=1.015   as=1.015   pd=7.58   ps=7.58
+XMXN1N  n1    p1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
 
 * band bank
 XMS1P0  p1  b0  c1p0  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ graded so that each band step is x1.12
@@ -46,10 +46,10 @@ XMP2P   p2    p1    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=
 XMN2P   p2    p1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
 XMP2N   n2    n1    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
 XMN2N   n2    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
-XMXP2P  p2    n2    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
-XMXN2P  p2    n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
-XMXP2N  n2    p2    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
-XMXN2N  n2    p2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
+XMXP2P  p2    n2    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  ad=1.015   as=1.015   pd=7.58   ps=7.58
+XMXN2P  p2    n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+XMXP2N  n2    p2    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  ad=1.015   as=1.015   pd=7.58   ps=7.58
+XMXN2N  n2    p2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
 
 * band bank
 XMS2P0  p2  b0  c2p0  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
@@ -81,10 +81,10 @@ XMP3P   outp  p2    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=
 XMN3P   outp  p2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
 XMP3N   outn  n2    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
 XMN3N   outn  n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
-XMXP3P  outp  outn  rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
-XMXN3P  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
-XMXP3N  outn  outp  rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
-XMXN3N  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
+XMXP3P  outp  outn  rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  ad=1.015   as=1.015   pd=7.58   ps=7.58
+XMXN3P  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+XMXP3N  outn  outp  rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  ad=1.015   as=1.015   pd=7.58   ps=7.58
+XMXN3N  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
 
 * band bank
 XMS3P0  outp  b0  c3p0  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
@@ -116,10 +116,10 @@ XMP4P   p4    outp  rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=
 XMN4P   p4    outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
 XMP4N   n4    outn  rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=7     l=0.35  ad=2.03    as=2.03    pd=14.58  ps=14.58
 XMN4N   n4    outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
-XMXP4P  p4    n4    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
-XMXN4P  p4    n4    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
-XMXP4N  n4    p4    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58
-XMXN4N  n4    p4    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68
+XMXP4P  p4    n4    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  ad=1.015   as=1.015   pd=7.58   ps=7.58
+XMXN4P  p4    n4    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
+XMXP4N  n4    p4    rail  rail  sky130_fd_pr__pfet_01v8_lvt  w=3.5   l=0.35  ad=1.015   as=1.015   pd=7.58   ps=7.58
+XMXN4N  n4    p4    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58
 
 * band bank
 XMS4P0  p4  b0  c4p0  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58

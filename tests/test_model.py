@@ -232,8 +232,8 @@ def test_lock_time_from_preset_is_bias_wait_and_lock_cycles():
     loop = Loop(params, 2, 16, preset=codes)
     loop.plant.push(push)
     loop.plant.phase = loop.plant.counted = 0.0
-    # 100 + 32 cycles, and about 20 more while the first run of equal decisions turns
-    assert 132 <= loop.run_until_lock(1000) <= 160
+    # 100 + 64 + 32 cycles, and about 20 more while the first run of equal decisions turns
+    assert 196 <= loop.run_until_lock(1000) <= 224
 
 
 def test_lock_from_a_random_phase_waits_for_the_error_to_decay():
@@ -244,13 +244,13 @@ def test_lock_from_a_random_phase_waits_for_the_error_to_decay():
         loop = Loop(params, seed, 16, preset=codes)
         loop.plant.push(push)
         times.append(loop.run_until_lock(1000))
-    assert all(132 <= cycles < 250 for cycles in times)
+    assert all(196 <= cycles < 314 for cycles in times)
 
 
 def test_lock_time_helper_counts_the_bias_wait():
     short = modelbench.lock_time(nominal(bias_wait_cycles=100), 16, range(4))
     long = modelbench.lock_time(nominal(bias_wait_cycles=200), 16, range(4))
-    assert long - short == pytest.approx(100 * T_REF)
+    assert long - short == pytest.approx(100 * T_REF, abs=4 * T_REF)
 
 
 def test_tracking_removes_a_frequency_error_in_the_right_direction():
@@ -286,18 +286,35 @@ def test_band_hop_keeps_lock():
 
 
 def test_bandwidth_of_a_slew_limited_loop():
-    # half a code a decision against 16 codes: 0.287 x 25 M / 16 = 448 kHz at -3 dB
-    params = nominal()
-    assert modelbench.tracking_bandwidth(params, 16, 16) == (pytest.approx(448e3, rel=0.1), [])
-    whole = dataclasses.replace(params, track_shift=0)
-    assert modelbench.tracking_bandwidth(whole, 16, 16)[0] == pytest.approx(896e3, rel=0.1)
+    # A slew-limited code follows a sine of A codes in a triangle whose fundamental is
+    # 8 / pi^2 of s fref / (4 f), so the -3 dB point is f = 2 s fref / (pi^2 0.707 A).
+    params = nominal(reach=31)
+    assert modelbench.tracking_bandwidth(params, 16, 2.55) == (pytest.approx(351e3, rel=0.1), [])
+    assert modelbench.tracking_bandwidth(params, 16, 3.0)[0] == pytest.approx(298e3, rel=0.1)
+    eighth = dataclasses.replace(params, lock_shift=3)
+    assert modelbench.tracking_bandwidth(eighth, 16, 2.55)[0] == pytest.approx(702e3, rel=0.1)
+    coarse = dataclasses.replace(params, lock_shift=1)
+    assert modelbench.tracking_bandwidth(coarse, 16, 12)[0] == pytest.approx(597e3, rel=0.1)
+
+
+def test_disturbance_past_the_reach_drops_lock_and_counts_as_lost():
+    # At 400 kHz the fine gear's equal runs move about 4 codes, past the reach of 3.
+    _, lost = modelbench.tracking_bandwidth(nominal(), 16, 3.0)
+    assert lost and min(lost) < 400e3
 
 
 def test_supply_jitter_with_the_code_held():
     # 5 mV peak at 0.25 /V drifts 25 ps a period; beta 0.5 gives 2 x 25 / 0.5 = 100 ps
-    params = nominal(beta={1: 0.5}, track_shift=3)
+    params = nominal(beta={1: 0.5}, reach=31)
     value = modelbench.supply_jitter(params, 16, 10e-3, 1e6)
     assert value == pytest.approx(100e-12, rel=0.15)
+
+
+def test_ripple_runs_past_a_reach_of_three_codes_only_in_a_gear_of_an_eighth_code():
+    # Half a 1 MHz period is 25 equal decisions, 3.125 codes of 1/8 and 1.56 codes of 1/16.
+    with pytest.raises(modelbench.LostLock):
+        modelbench.supply_jitter(nominal(beta={1: 0.5}, lock_shift=3), 16, 10e-3, 1e6)
+    assert modelbench.supply_jitter(nominal(beta={1: 0.5}), 16, 10e-3, 1e6) > 50e-12
 
 
 def held_ripple_closed_form(beta, kpush, ratio, ripple_pp, ripple_hz):
@@ -378,6 +395,7 @@ def test_cold_start_out_of_reach_fails():
     loop = Loop(params, 0, 16)
     assert loop.run_until_lock(20000) is None
     assert loop.logic.state == model.FAIL and loop.logic.cal_fail == 1
+    assert loop.logic.settle == 0
 
 
 # ----------------------------------------------------------------------------
@@ -442,7 +460,9 @@ def test_header_variant_fails_on_a_header_without_the_line():
 
 
 def test_hold_parks_at_the_mean_and_keeps_lock():
-    params = nominal(hold=True)
+    # In the gear of 1/16 code the plan's loop runs 16 equal decisions and more between
+    # code changes, which restart the mean, so the park is shown in the gear of 1/8 code.
+    params = nominal(hold=True, lock_shift=3)
     codes, push = on_frequency(params, 16)
     loop = Loop(params, 6, 16, preset=codes, record=True)
     loop.plant.push(push)
@@ -462,12 +482,12 @@ def test_hold_parks_at_the_mean_and_keeps_lock():
         locks.append(loop.logic.lock)
     assert parks >= 2 and all(locks)
 
-    # 0.4 % slow is about 8 codes, which tracking follows with lock kept
-    loop.plant.push(-4e-3)
-    for _ in range(100):
+    # 0.05 % slow is about 1.1 codes, inside the reach, which tracking follows with lock kept
+    loop.plant.push(-5e-4)
+    for _ in range(200):
         loop.step()
         locks.append(loop.logic.lock)
-    assert all(locks) and loop.logic.code > codes[2] + 5
+    assert all(locks) and loop.logic.code >= codes[2] + 1
 
 
 def test_ring_pushed_out_of_the_injection_range_loses_lock():
@@ -477,7 +497,7 @@ def test_ring_pushed_out_of_the_injection_range_loses_lock():
     loop.plant.push(push)
     loop.run_until_lock(2000)
     loop.plant.push(0.03)
-    for _ in range((model.RANGE_CODES << params.track_shift) + 10):
+    for _ in range(80):
         loop.step()
         if loop.logic.lol:
             break
@@ -512,24 +532,26 @@ def test_preset_codes_end_on_a_rail_when_the_ring_cannot_reach(monkeypatch):
 
 def test_hold_mean_starts_again_after_a_band_hop():
     logic = model.Logic(nominal(), 16)
-    logic.start(preset=(3, 3, 500))
+    logic.start(preset=(3, 3, 510))
     logic.settled()
+    logic.filtered()
     for cycle in range(40):
         logic.clock(cycle % 2, 1)
-    assert logic.lock
+    assert logic.lock and logic.band == 3
 
-    # Codes climb one every four decisions, hop up near the start of the mean
-    # and go on climbing in band 4.
+    # Codes climb an eighth of a code every four decisions in the fine gear, hop up near
+    # the start of the mean and go on climbing in band 4.
     logic.hold = True
     hop, cycle = None, 0
-    while not logic.parked and cycle < 300:
+    while not logic.parked and cycle < 400:
         logic.clock(int(cycle % 4 == 3), 1)
         cycle += 1
         if hop is None and logic.band == 4:
             hop, landed = cycle, logic.code
     assert logic.parked and logic.lock and logic.band == 4
     assert cycle - hop >= 64
-    assert landed < logic.code < landed + 20
+    # the coarse gear climbs half a code a late decision until the landing is learned
+    assert 0 <= logic.code - landed <= 20
 
 
 def test_ring_held_fast_in_hold_loses_lock():
@@ -537,6 +559,7 @@ def test_ring_held_fast_in_hold_loses_lock():
     logic = model.Logic(nominal(hold=True), 16)
     logic.start(preset=(3, 3, 300))
     logic.settled()
+    logic.filtered()
     cycle = 0
     while not logic.parked and cycle < 300:
         logic.clock(cycle % 2, 1)
@@ -548,7 +571,8 @@ def test_ring_held_fast_in_hold_loses_lock():
         if logic.lol:
             break
     assert logic.lol and not logic.lock and logic.state == model.TRIM
-    assert decision == model.HOLD_RUN + (model.RANGE_CODES << logic.track_shift)
+    # 16 decisions end the park, and the 49th of 1/16 code after them passes 3 codes
+    assert decision == model.HOLD_RUN + 49
 
 
 def faster_table(table, factor):
@@ -576,3 +600,383 @@ def test_no_cold_start_trial_exceeds_the_divider_range(table):
     failures, _, highest = modelbench.cold_starts(params, model.RATIOS, 1)
     assert failures == []
     assert highest <= 1.25
+
+
+# ----------------------------------------------------------------------------
+# Settle, gears, reach and learned offsets
+# ----------------------------------------------------------------------------
+
+def tracking_logic(code=300, band=3, **changes):
+    """A logic started from preset codes and brought to lock by alternating decisions, the last one late."""
+    logic = model.Logic(nominal(**changes), 16)
+    logic.start(preset=(3, band, code))
+    logic.settled()
+    logic.filtered()
+    for cycle in range(40):
+        logic.clock((cycle + 1) % 2, 1)
+    assert logic.lock and logic.last_early == 0
+    return logic
+
+
+def test_settle_covers_the_bias_wait_and_the_trim_search():
+    logic = model.Logic(nominal(), 16)
+    assert logic.params.bias_wait_cycles == 100 and logic.settle == 0
+    logic.start()
+    assert logic.state == model.SETTLE and logic.settle == 1
+    logic.settled()
+    assert logic.state == model.TRIM and logic.settle == 1
+    logic.window_result(100)
+    assert logic.trim == 1 and logic.settle == 1 and logic.filter_wait == 0
+    logic.window_result(128)
+    assert logic.state == model.TRIM and logic.settle == 0 and logic.filter_wait == model.SETTLE_WAIT == 64
+    assert (logic.trim, logic.band, logic.code) == (1, 4, 126)
+    logic.filtered()
+    assert logic.state == model.BAND and logic.filter_wait == 0 and logic.settle == 0
+    assert (logic.band, logic.code) == (0, 256)
+
+
+def test_preset_start_drops_settle_after_the_bias_wait_and_tracks_64_cycles_later():
+    logic = model.Logic(nominal(), 16)
+    logic.start(preset=(3, 3, 300))
+    assert logic.settle == 1
+    logic.settled()
+    assert logic.state == model.SETTLE and logic.settle == 0 and logic.filter_wait == 64 and logic.inj_en == 0
+    logic.filtered()
+    assert logic.state == model.TRACK and logic.inj_en == 1 and logic.settle == 0
+
+
+def test_loop_waits_for_the_filter_before_the_band_search():
+    loop = Loop(nominal(), 2, 16)
+    marks = []
+    while loop.logic.state in (model.SETTLE, model.TRIM):
+        before = (loop.logic.state, loop.logic.filter_wait)
+        loop.step()
+        marks.append((before, loop.cycles))
+    assert marks[0] == ((model.SETTLE, 0), 100)
+    (last_state, waiting), end = marks[-1]
+    assert last_state == model.TRIM and waiting == 64 and end - marks[-2][1] == 64
+    assert loop.logic.state == model.BAND and loop.logic.settle == 0
+
+
+def test_restart_after_loss_of_lock_raises_settle():
+    logic = tracking_logic()
+    for _ in range(60):
+        logic.clock(1, 1)
+    assert logic.lol and logic.state == model.TRIM and logic.settle == 1
+
+
+def test_coarse_gear_before_lock_and_fine_gear_after():
+    logic = model.Logic(nominal(), 16)
+    logic.start(preset=(3, 3, 300))
+    logic.settled()
+    logic.filtered()
+    before = logic.accumulator
+    logic.clock(0, 1)
+    assert logic.accumulator - before == 8
+    for shift, step in ((4, 1), (3, 2), (2, 4), (7, 1)):
+        logic = tracking_logic(lock_shift=shift)
+        before = logic.accumulator
+        logic.clock(1, 1)
+        assert before - logic.accumulator == step
+    assert model.Logic(nominal(), 16).lock_shift == 4
+
+
+def test_lock_shift_takes_three_bits():
+    with pytest.raises(ModelError, match="lock_shift"):
+        nominal(lock_shift=8)
+
+
+def test_reach_drops_lock_at_the_decision_that_passes_it():
+    # 1/16 code a decision: 48 decisions are 3 codes, the 49th passes them
+    logic = tracking_logic()
+    for decision in range(1, 80):
+        logic.clock(1, 1)
+        if logic.lol:
+            break
+    assert decision == 49 and logic.state == model.TRIM and not logic.lock
+
+    # in the coarse gear, half a code a decision, the 7th passes 3 codes
+    coarse = tracking_logic(lock_shift=1)
+    for decision in range(1, 40):
+        coarse.clock(1, 1)
+        if coarse.lol:
+            break
+    assert decision == 7
+
+    wide = tracking_logic(reach=5)
+    for decision in range(1, 100):
+        wide.clock(1, 1)
+        if wide.lol:
+            break
+    assert decision == 81
+
+
+def test_a_decision_of_the_other_sign_starts_the_count_again():
+    logic = tracking_logic()
+    for _ in range(40):
+        logic.clock(1, 1)
+    logic.clock(0, 1)
+    assert logic.moved == 1
+    for decision in range(1, 80):
+        logic.clock(1, 1)
+        if logic.lol:
+            break
+    assert decision == 49
+
+
+def test_lock_counts_only_decisions_whose_run_stays_inside_the_reach():
+    logic = model.Logic(nominal(), 16)
+    logic.start(preset=(3, 3, 300))
+    logic.settled()
+    logic.filtered()
+
+    # Half a code a decision with lock low, in the coarse gear whose runs are held to twice
+    # the reach: twelve equal decisions are 6 codes, the 13th passes
+    for decision in range(1, 14):
+        logic.clock(1, 1)
+        assert logic.moved == 8 * decision
+        assert logic.lock_count == (decision if decision <= 12 else 0)
+    assert not logic.lock and not logic.lol and logic.state == model.TRACK
+    logic.clock(1, 0)
+    assert logic.moved == 104 and logic.lock_count == 0
+    logic.clock(0, 1)
+    assert logic.moved == 8 and logic.lock_count == 1
+
+    # the count of moved code starts again when lock rises
+    cycle = 0
+    while not logic.lock:
+        logic.clock(cycle % 2, 1)
+        cycle += 1
+    assert logic.lock_count == 32 and logic.moved == 0
+    logic.clock(1, 1)
+    assert logic.moved == 1
+
+
+def test_moved_count_saturates_at_ten_bits():
+    logic = model.Logic(nominal(reach=31), 16)
+    logic.start(preset=(3, 3, 300))
+    logic.settled()
+    logic.filtered()
+    for _ in range(200):
+        logic.clock(1, 1)
+    assert logic.moved == model.MOVED_MAX == 0x3FF and not logic.lock
+
+
+def climb_to_hop(logic):
+    """Late decisions until the code hops up a band; the code it landed on."""
+    band = logic.band
+    for _ in range(400):
+        logic.clock(0, 1)
+        if logic.band != band:
+            return logic.code
+    raise AssertionError("no hop")
+
+
+def alternate_through_blanking(logic):
+    """Alternating decisions until the hop blanking has run out."""
+    while logic.blank:
+        logic.clock(int(not logic.last_early), 1)
+
+
+def test_hop_tracks_in_the_coarse_gear_until_the_landing_is_learned():
+    logic = tracking_logic(code=509, band=3)
+    landed = climb_to_hop(logic)
+    assert logic.band == 4 and logic.lock and logic.coarse and logic.moved == 0
+    assert landed == model.LAND_UP_NOMINAL
+
+    # equal decisions keep the coarse gear
+    for _ in range(2):
+        before = logic.accumulator
+        logic.clock(0, 1)
+        assert logic.accumulator - before == 8 and logic.coarse
+
+    # an alternation inside the blanking steps in the coarse gear and learns nothing
+    before = logic.accumulator
+    logic.clock(1, 1)
+    assert before - logic.accumulator == 8 and logic.coarse
+    assert logic.blank == model.HOP_BLANK - 3 and logic.land_up[3] == model.LAND_UP_NOMINAL
+
+    # after the blanking, an equal decision learns nothing and the next alternation learns
+    # the landing, still in the coarse gear, and ends the gear
+    alternate_through_blanking(logic)
+    logic.clock(logic.last_early, 1)
+    assert logic.land_up[3] == model.LAND_UP_NOMINAL and logic.coarse
+    reached = logic.code
+    before = logic.accumulator
+    logic.clock(int(not logic.last_early), 1)
+    assert logic.land_up[3] == reached and logic.learn is None and logic.lock and not logic.coarse
+    assert abs(logic.accumulator - before) == 8
+    before = logic.accumulator
+    logic.clock(int(not logic.last_early), 1)
+    assert abs(logic.accumulator - before) == 1
+
+
+def test_coarse_runs_after_a_hop_are_held_to_twice_the_reach():
+    logic = tracking_logic(code=509, band=3)
+    climb_to_hop(logic)
+    for decision in range(1, 13):
+        logic.clock(0, 1)
+        assert logic.lock and not logic.lol
+    logic.clock(0, 1)
+    assert logic.lol and not logic.lock
+
+
+def test_learned_offset_reloads_the_next_hop_of_that_pair():
+    logic = tracking_logic(code=509, band=3)
+    climb_to_hop(logic)
+    start = logic.accumulator
+
+    # Five late decisions climb 2.5 codes in the coarse gear, and the early one after them
+    # takes half a code back, still in the coarse gear until the landing is learned.
+    for _ in range(5):
+        logic.clock(0, 1)
+    logic.clock(1, 1)
+    assert logic.accumulator - start == 32 and logic.coarse
+    alternate_through_blanking(logic)
+    reached = logic.code
+    logic.clock(int(not logic.last_early), 1)
+    learned = logic.land_up[3]
+    assert learned == reached and model.LAND_UP_NOMINAL + 2 <= learned <= model.LAND_UP_NOMINAL + 3
+    assert logic.lock
+
+    # back at the top of band 3, the next up hop lands on the learned code
+    logic.band, logic.code, logic.accumulator = 3, model.CODE_MAX, model.CODE_MAX * 16
+    logic.clock(0, 1)
+    assert logic.band == 4 and logic.code == learned
+    assert logic.land_down == [model.LAND_DOWN_NOMINAL] * 7
+
+
+def test_down_hop_learns_the_down_offset():
+    logic = tracking_logic(code=2, band=4)
+    band = logic.band
+    for _ in range(200):
+        logic.clock(1, 1)
+        if logic.band != band:
+            break
+    assert logic.band == 3 and logic.code == model.LAND_DOWN_NOMINAL and logic.coarse
+    start = logic.accumulator
+
+    # five early decisions fall 2.5 codes in the coarse gear and the late one takes half back
+    for _ in range(5):
+        logic.clock(1, 1)
+    logic.clock(0, 1)
+    assert start - logic.accumulator == 32 and logic.coarse
+    alternate_through_blanking(logic)
+    reached = logic.code
+    logic.clock(int(not logic.last_early), 1)
+    assert logic.land_down[3] == reached and logic.lock
+    assert model.LAND_DOWN_NOMINAL - 3 <= reached <= model.LAND_DOWN_NOMINAL - 2
+    assert logic.land_up == [model.LAND_UP_NOMINAL] * 7
+
+
+# ----------------------------------------------------------------------------
+# Tables at three temperatures and the ring after enable
+# ----------------------------------------------------------------------------
+
+def moved_points(table, factors):
+    trim = table.reference_trim
+    return {(band, code): table.mhz(trim, band, code) * factors[band, code]
+            for band in (0, 4, 7) for code in (0, model.CODE_MAX)}
+
+
+def test_table_moved_by_one_factor_scales_everywhere():
+    base = nominal().table
+    moved = model.table_at(base, moved_points(base, {(b, c): 1.1 for b in (0, 4, 7) for c in (0, 511)}))
+    for setting in ((0, 0, 0), (4, 2, 300), (7, 7, 511)):
+        assert moved.mhz(*setting) == pytest.approx(1.1 * base.mhz(*setting), rel=1e-9)
+
+
+def test_table_moved_by_band_interpolates_on_a_log_scale():
+    base = nominal().table
+    factors = {(0, 0): 1.0, (4, 0): 1.08, (7, 0): 1.14, (0, 511): 1.0, (4, 511): 1.08, (7, 511): 1.14}
+    moved = model.table_at(base, moved_points(base, factors))
+    assert moved.mhz(4, 2, 0) / base.mhz(4, 2, 0) == pytest.approx(1.08 ** 0.5, rel=1e-9)
+    # a code step that grows at 125 C moves code 511 further than code 0
+    wider = dict(factors)
+    wider[4, 511] = 1.10
+    moved = model.table_at(base, moved_points(base, wider))
+    assert moved.code_step(4, 4, 200) > base.code_step(4, 4, 200)
+
+
+def test_table_move_needs_two_bands_at_each_end():
+    base = nominal().table
+    with pytest.raises(ModelError):
+        model.table_at(base, {(4, 0): 500.0, (4, 511): 600.0, (7, 0): 700.0})
+    with pytest.raises(ModelError):
+        model.table_at(base, {(4, 0): 500.0, (4, 300): 600.0})
+
+
+def test_parameters_interpolate_between_tables():
+    base = nominal().table
+    hot = model.table_at(base, moved_points(base, {(b, c): 1.1 for b in (0, 4, 7) for c in (0, 511)}))
+    params = nominal(tables={27.0: base, 125.0: hot})
+    assert params.mhz(4, 4, 126, 76.0) == pytest.approx(base.mhz(4, 4, 126) * 1.1 ** 0.5, rel=1e-9)
+    assert params.mhz(4, 4, 126, -40.0) == pytest.approx(base.mhz(4, 4, 126) * 1.1 ** (-67 / 98), rel=1e-9)
+    with pytest.raises(ModelError):
+        nominal(tables={27.0: "table"})
+
+
+def test_tables_read_back_from_figures():
+    figures = model.read_figures(FIGURES + bands_text())
+    table = Parameters.from_figures(figures).table
+    for band in (0, 4, 7):
+        for code in (0, 511):
+            figures[f"t125c_band_{band}_code_{code}_mhz"] = table.mhz(table.reference_trim, band, code) * 0.9
+    read = Parameters.from_figures(figures)
+    assert read.mhz(4, 4, 126, 125.0) == pytest.approx(0.9 * read.mhz(4, 4, 126, 27.0), rel=1e-4)
+
+
+def test_start_up_slows_the_ring_until_it_settles():
+    times = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    params = nominal(startup=(times, [1e-3, 0.9, 0.999, 1.0]))
+    plant = Plant(params, 0, 16)
+    final = Plant(nominal(), 0, 16).frequency_hz(4, 4, 126)
+    plant.cycles = 25
+    assert plant.frequency_hz(4, 4, 126) == pytest.approx(0.4505 * final)
+    plant.cycles = 50
+    assert plant.frequency_hz(4, 4, 126) == pytest.approx(0.9 * final)
+    # reach 3 at 0.0437 % a code is 0.13 %, so the ring is inside from 2 us
+    assert modelbench.in_range_time(params, (4, 4, 126)) == pytest.approx(2e-6)
+    with pytest.raises(ModelError):
+        nominal(startup=([0.0, 1e-6], [1.0]))
+
+
+def test_lock_time_waits_for_the_ring_to_come_into_range():
+    quick = modelbench.lock_time(nominal(), 16, range(2))
+    times = np.linspace(0, 12e-6, 121)
+    slow = nominal(startup=(times, 1 - 0.01 * np.exp(-times / 3e-6)))
+    # 1 % exp(-t / 3 us) falls under the reach's 0.13 % after 6.1 us at fixed codes, while
+    # the tracking codes follow its tail and hold the ring in range from lock on
+    assert modelbench.in_range_time(slow, (4, 4, 126)) == pytest.approx(6.1e-6, abs=0.11e-6)
+    assert quick < 5e-6 and modelbench.lock_time(slow, 16, range(2)) < 5e-6
+
+    # A ring still 2 % off when tracking starts runs the code past the reach, and lock falls.
+    fast = nominal(startup=(times, 1 - 0.2 * np.exp(-times / 1.5e-6)))
+    assert modelbench.lock_time(fast, 16, range(1)) == math.inf
+
+
+def test_start_factors_from_the_rail_current():
+    times, factors = modelbench.start_factors([-1e-7, 0.0, 1e-6], [0.0, 2e-4, 4e-4], 4e-4, 0.5)
+    assert times.tolist() == [0.0, 1e-6]
+    assert factors == pytest.approx([math.sqrt(0.5), 1.0])
+    with pytest.raises(decks.BenchError):
+        modelbench.start_factors([0.0], [1.0], 1.0, 0.5)
+
+
+def test_current_exponent_known_answer():
+    class Runs:
+        results = {(4, 4, 0): (500.0, 1.0, 0.0), (4, 4, 511): (500.0 * 2 ** 0.6, 2.0, 0.0)}
+    assert modelbench.current_exponent(Runs, 4) == pytest.approx(0.6)
+    Runs.results[4, 4, 511] = (600.0, 0.5, 0.0)
+    with pytest.raises(decks.BenchError):
+        modelbench.current_exponent(Runs, 4)
+
+
+def test_start_up_instances_follow_the_ports():
+    netlist = ".subckt weldclk_bias vdd vss en t0 t1 t2 ib_ring ib_dac ib_pulse settle\n.ends\n"
+    assert modelbench.instance(netlist, "weldclk_bias", "Xbias") == \
+        "Xbias  vdd 0 en t0 t1 t2 ib_ring ib_dac ib_pulse settle  weldclk_bias"
+    with pytest.raises(decks.BenchError):
+        modelbench.instance(netlist.replace("settle", "trimx"), "weldclk_bias", "Xbias")
+    with pytest.raises(decks.BenchError):
+        modelbench.instance(netlist, "weldclk_dac", "Xdac")

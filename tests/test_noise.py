@@ -338,3 +338,135 @@ def test_kick_places_cover_the_cycle_under_a_period_error():
         gap = np.max(np.diff(np.append(np.sort(places), places.min() + 1)))
         assert gap < 3 / noise.NODE_KICKS
     assert rails.size == noise.RAIL_KICKS and np.all(np.diff(np.append(nodes, rails)) > 4 * PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# Shares by source
+# ----------------------------------------------------------------------------
+
+DEVICES = ["frequency", "inoise_spectrum",
+           "onoise_m.xring.xm1.msky130_fd_pr__nfet_01v8", "onoise_m.xring.xm1.msky130_fd_pr__nfet_01v8_id",
+           "onoise_m.xring.xm1.msky130_fd_pr__nfet_01v8_1overf",
+           "onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8", "onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8.id",
+           "onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8.1overf",
+           "onoise_m.xheader.xmor1.msky130_fd_pr__pfet_01v8_lvt",
+           "onoise_r.xheader.xrfilt.r0", "onoise_r.xheader.xrfilt.r0_thermal",
+           "onoise_m.xdac.xu0.msky130_fd_pr__nfet_01v8", "onoise_m.xpulse.xm3.msky130_fd_pr__pfet_01v8",
+           "onoise_spectrum"]
+
+
+def device_columns(scale=1.0):
+    """Two frequencies; the devices' densities give powers 1, 4, 9, 16, 25 and 36."""
+    parts = {"onoise_m.xring.xm1.msky130_fd_pr__nfet_01v8": 1.0, "onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8": 2.0,
+             "onoise_m.xheader.xmor1.msky130_fd_pr__pfet_01v8_lvt": 3.0, "onoise_r.xheader.xrfilt.r0": 4.0,
+             "onoise_m.xdac.xu0.msky130_fd_pr__nfet_01v8": 5.0, "onoise_m.xpulse.xm3.msky130_fd_pr__pfet_01v8": 6.0}
+    columns = []
+    for name in DEVICES:
+        if name == "frequency":
+            columns.append([1e3, 1e6])
+        elif name == "onoise_spectrum":
+            columns.append([scale * math.sqrt(91.0)] * 2)
+        else:
+            columns.append([parts.get(name, 0.5)] * 2)
+    return np.array(columns)
+
+
+def test_device_totals_drop_the_parts():
+    assert noise.device_totals(DEVICES) == sorted([
+        "m.xbias.xmn1.msky130_fd_pr__nfet_01v8", "m.xdac.xu0.msky130_fd_pr__nfet_01v8",
+        "m.xheader.xmor1.msky130_fd_pr__pfet_01v8_lvt", "m.xpulse.xm3.msky130_fd_pr__pfet_01v8",
+        "m.xring.xm1.msky130_fd_pr__nfet_01v8", "r.xheader.xrfilt.r0"])
+
+
+def test_sources_grouped_by_instance():
+    assert noise.source_group("m.xring.xm1.msky130_fd_pr__nfet_01v8") == "ring devices"
+    assert noise.source_group("m.xbias.xmn1.m") == "bias core"
+    assert noise.source_group("m.xheader.xmor1.m") == "header mirrors"
+    assert noise.source_group("r.xheader.xrfilt.r0") == "filter resistor"
+    assert noise.source_group("m.xdac.xu0.m") == "DAC and idac mirror"
+    assert noise.source_group("m.xdiv.xm9.m") == "other blocks"
+    with pytest.raises(ValueError):
+        noise.source_group("d.xheader.xd1.d0")
+    with pytest.raises(ValueError):
+        noise.source_group("r2")
+
+
+def test_grouped_spectra_add_powers_and_check_the_total():
+    groups = noise.grouped_spectra(DEVICES, device_columns())
+    expected = {"ring devices": 1, "bias core": 4, "header mirrors": 9, "filter resistor": 16,
+                "DAC and idac mirror": 25, "other blocks": 36}
+    assert {name: float(values[0]) for name, values in groups.items()} == pytest.approx(expected)
+    with pytest.raises(ValueError):
+        noise.grouped_spectra(DEVICES, device_columns(scale=1.2))
+    with pytest.raises(ValueError):
+        noise.grouped_spectra(DEVICES[:-1], device_columns()[:-1])
+
+
+def write_raw(path, names, columns, points=None):
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points or columns.shape[1]}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + columns.T.astype("<f8").tobytes())
+
+
+def test_read_raw_gives_the_columns(tmp_path):
+    columns = device_columns()
+    write_raw(tmp_path / "noise.raw", DEVICES, columns)
+    names, read = noise.read_raw(tmp_path / "noise.raw")
+    assert names == DEVICES and np.array_equal(read, columns)
+
+
+def test_read_raw_rejects_garbled_files(tmp_path):
+    columns = device_columns()
+    write_raw(tmp_path / "short.raw", DEVICES, columns, points=3)
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n0 1\n")
+    for name in ("short.raw", "text.raw", "missing.raw"):
+        with pytest.raises(noise.BenchError):
+            noise.read_raw(tmp_path / name)
+
+
+def test_shares_at_one_megahertz():
+    # ring white 1e3 Hz is -90 dBc/Hz at 1 MHz, the bias's 1e2 Hz on the rail -100
+    zero = np.zeros(GRID.size)
+    ring = noise.RingNoise(F_OUT, 1.0, 0.0, 1.0, 1e3, GRID, zero, np.full(GRID.size, 110.0),
+                           rail_groups={"ring devices": np.full(GRID.size, 10.0), "bias core": np.full(GRID.size, 100.0)})
+    shares = ring.shares_dbc(1e6)
+    assert shares["ring devices"] == pytest.approx(10 * math.log10(1010 / 1e12))
+    assert shares["bias core"] == pytest.approx(-100.0)
+    locked = noise.locked_sources_dbc(ring, 0.6, 50e6, 16, np.array([1e9]))
+    assert set(locked) == {"ring devices", "bias core", "reference"}
+    assert locked["bias core"][0] == pytest.approx(-100 - 60, abs=0.01)
+    # without the rail's split the whole rail is one source
+    plain = white_ring(-90, rail=np.full(GRID.size, 100.0))
+    assert plain.shares_dbc(1e6) == pytest.approx({"ring devices": -90.0, "rail": -100.0})
+
+
+# ----------------------------------------------------------------------------
+# Gate filter resistor's body
+# ----------------------------------------------------------------------------
+
+def test_body_factor_scales_the_heads_by_resistance():
+    # heads of 175 ohm at 27 C, resistor of 4.4 Mohm
+    heads = 4 * noise.BOLTZMANN * 300.15 * 175.0
+    assert noise.body_factor(4.4e6, heads, 27.0) == pytest.approx(4.4e6 / 175.0, rel=1e-9)
+    # the same density is a smaller resistance at 125 C
+    assert noise.body_factor(4.4e6, heads, 125.0) == pytest.approx(4.4e6 / 175.0 * 398.15 / 300.15, rel=1e-9)
+
+
+@pytest.mark.parametrize("ohms, heads", [(100.0, 1e-15), (-1.0, 1e-18), (4.4e6, 0.0), (math.nan, 1e-18)])
+def test_body_factor_rejects_bad_input(ohms, heads):
+    with pytest.raises(ValueError):
+        noise.body_factor(ohms, heads, 27.0)
+
+
+def test_filter_instance_and_header_temperature():
+    text = ("XMIR1  hir  ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=48  l=1\n"
+            "XRF   ib_ring  gate  vdd  sky130_fd_pr__res_xhigh_po_0p35  l=600  $ over an n-well\n")
+    assert noise.filter_instance(text) == ("sky130_fd_pr__res_xhigh_po_0p35", "l=600")
+    with pytest.raises(noise.BenchError, match="XRF"):
+        noise.filter_instance(text.splitlines()[0])
+    with pytest.raises(noise.BenchError, match="XRF"):
+        noise.filter_instance(text + text)
+    assert noise.header_temperature("* corner\n.temp -40\n.param vdd=1.8\n") == -40.0
+    with pytest.raises(noise.BenchError, match="temp"):
+        noise.header_temperature("* corner\n.param vdd=1.8\n")

@@ -21,8 +21,9 @@ def write_run(folder, table, noise=True):
     if noise:
         offsets = np.logspace(4, 7.4, 20)
         ring = -90 - 20 * np.log10(offsets / 1e6)
-        np.savetxt(folder / plots.NOISE_FILE, np.column_stack([offsets, ring, ring - 10, ring + 0.4]),
-                   header="offset ring reference total")
+        np.savetxt(folder / plots.NOISE_FILE, np.column_stack([offsets, ring, ring - 12, ring - 10, ring + 0.4]),
+                   header="written by a test\noffset_hz ring_dbc_per_hz bias_dbc_per_hz reference_dbc_per_hz "
+                          "total_dbc_per_hz")
 
 
 def test_plots_written_for_three_corners(tmp_path):
@@ -54,3 +55,19 @@ def test_missing_spectra_fail(tmp_path):
         write_run(tmp_path / "runs" / corner, table, noise=corner != "ff")
     with pytest.raises(OSError):
         plots.main([str(tmp_path / "runs"), "--name", "x", "--out", str(tmp_path / "out")])
+
+
+def test_noise_table_gives_one_line_a_source(tmp_path):
+    table = model.Parameters.nominal().table
+    write_run(tmp_path / "tt", table)
+    offsets, sources = plots.read_noise(tmp_path / "tt" / plots.NOISE_FILE)
+    assert list(sources) == ["ring", "bias", "reference", "total"]
+    assert sources["bias"][0] == pytest.approx(sources["ring"][0] - 12)
+    assert offsets[0] == pytest.approx(1e4)
+
+
+def test_noise_table_without_names_fails(tmp_path):
+    path = tmp_path / plots.NOISE_FILE
+    np.savetxt(path, np.ones((4, 3)), header="no names here")
+    with pytest.raises(ValueError):
+        plots.read_noise(path)

@@ -43,6 +43,10 @@ RUN_MINUTES     = 45
 
 CORNERS         = ("tt", "ss", "ff")
 
+# current source's filter bypassed while the ring starts
+SETTLE_RELEASE  = 20e-9
+SETTLE_LEVEL    = f"PWL(0 0 {SETTLE_RELEASE:.4e} 0 {SETTLE_RELEASE + REF_EDGE:.4e} {{vdd}})"
+
 # ring start from the operating point
 KICK_CURRENT    = 200e-6
 KICK_AT         = 100e-12
@@ -50,10 +54,10 @@ KICK_WIDTH      = 200e-12
 
 CONTROL_BITS = ("en", "t0", "t1", "t2", "b0", "b1", "b2", "b3", "b4", "b5", "b6",
                 "d0", "d1", "d2", "d3", "d4", "d5", "s0", "s1", "s2",
-                "inj_en", "pw0", "pw1", "r0", "r1", "r2", "r3", "r4", "settle")
+                "inj_en", "pw0", "pw1", "r0", "r1", "r2", "r3", "r4", "settle", "boost")
 
 # the logic's output vector, most significant first, as d_cosim lists it
-LOGIC_OUTPUTS = ("settle", "lol", "lock", "r4", "r3", "r2", "r1", "r0", "pw1", "pw0", "inj_en",
+LOGIC_OUTPUTS = ("boost", "settle", "lol", "lock", "r4", "r3", "r2", "r1", "r0", "pw1", "pw0", "inj_en",
                  "s2", "s1", "s0", "d5", "d4", "d3", "d2", "d1", "d0",
                  "b6", "b5", "b4", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "en")
 
@@ -89,9 +93,12 @@ class Codes:
     def t_out(self):
         return T_REF / self.ratio
 
-    def bits(self, inj_en=1):
+    def bits(self, inj_en=1, settle=1):
+        """Control bit values; settle 1 bypasses the current source's filter while the ring
+        starts (static_controls releases it at SETTLE_RELEASE), 0 keeps the filter in."""
         fine, sub = self.code >> 3, self.code & 7
-        values = {"en": 1, "inj_en": inj_en, "pw0": self.pw & 1, "pw1": self.pw >> 1, "settle": 0}
+        values = {"en": 1, "inj_en": inj_en, "pw0": self.pw & 1, "pw1": self.pw >> 1, "settle": settle,
+                  "boost": 0}
         values.update({f"t{i}": (self.trim >> i) & 1 for i in range(3)})
         values.update({f"b{i}": int(i >= self.band) for i in range(7)})
         values.update({f"d{i}": (fine >> i) & 1 for i in range(6)})
@@ -162,10 +169,18 @@ def reference_source(env, edges):
 
 
 def static_controls(values):
-    """Each control bit through a kit inverter, as the logic's output cells drive it."""
+    """Each control bit through a kit inverter, as the logic's output cells drive it.
+
+    A settle of 1 is released at SETTLE_RELEASE. The ring's start kicks the filtered gate
+    line of the current source, which would keep the kick for tens of microseconds, so the
+    filter is bypassed until the ring runs, as the logic bypasses it through start-up.
+    """
     lines = []
     for name in CONTROL_BITS:
-        level = "0" if values[name] else "{vdd}"
+        if name == "settle" and values[name]:
+            level = SETTLE_LEVEL
+        else:
+            level = "0" if values[name] else "{vdd}"
         lines.append(f"Vc_{name}  c_{name}  0  {level}")
         lines.append(f"Xc_{name}  c_{name}  0  0  vdrv  vdrv  {name}  sky130_fd_sc_hd__inv_1")
     return lines
@@ -177,7 +192,7 @@ def core_blocks(behavioural=None, bias_ring="ib_ring", dac_out="idac", ring_supp
     behavioural, the parameters of the behavioural ring, puts it in place of the current
     source and the ring; it takes ib_ring and idac as they do.
     """
-    lines = [f"Xbias   vdd 0 en t0 t1 t2 {bias_ring} ib_dac ib_pulse settle  weldclk_bias",
+    lines = [f"Xbias   vdd 0 en t0 t1 t2 {bias_ring} ib_dac ib_pulse boost  weldclk_bias",
              f"Xdac    vdd 0 ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 {dac_out}  weldclk_dac"]
     if behavioural is None:
         lines += [f"Xheader {ring_supply} 0 ib_ring idac settle rail rail_det  weldclk_header",
@@ -197,7 +212,7 @@ def oscillator_blocks(**wiring):
 def core(env):
     """The whole core as one instance, with the start of its ring."""
     return [f".include {ROOT / 'spice/weldclk_core.spice'}",
-            "Xcore  vdd 0 ref " + " ".join(CONTROL_BITS[:20]) + " inj_en pw0 pw1 r0 r1 r2 r3 r4 settle"
+            "Xcore  vdd 0 ref " + " ".join(CONTROL_BITS[:20]) + " inj_en pw0 pw1 r0 r1 r2 r3 r4 settle boost"
             " early div_out clk_out  weldclk_core"] + ring_start(env, "xcore.outp")
 
 
@@ -360,7 +375,9 @@ def stepped_controls(before, after, at, vdd):
     lines = []
     for name in CONTROL_BITS:
         start, end = (0 if before[name] else vdd), (0 if after[name] else vdd)
-        if start == end:
+        if name == "settle" and before[name] and after[name]:
+            lines.append(f"Vc_{name}  c_{name}  0  {SETTLE_LEVEL}")
+        elif start == end:
             lines.append(f"Vc_{name}  c_{name}  0  {start}")
         else:
             lines.append(f"Vc_{name}  c_{name}  0  PWL(0 {start} {at:.4e} {start} {at + REF_EDGE:.4e} {end})")

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -17,6 +18,7 @@ CODE_MAX     = 511
 CENTRE_BAND  = 4
 CENTRE_CODE  = 126
 RATIOS       = range(8, 17)
+BIAS_WAIT    = 100
 
 # plan values, used by Parameters.nominal()
 PLAN_CENTRE_MHZ    = 566.0
@@ -152,6 +154,38 @@ class RingTable:
         return best[1]
 
 
+def table_at(base, points):
+    """The base table moved to another temperature by runs at its reference trim.
+
+    points maps (band, code) to the frequency measured there, at codes 0 and 511 of at
+    least two bands. Each band's ends take the measured ratio to the base table,
+    interpolated over the bands on a log scale; codes between take it in proportion to
+    the fine shape, and every trim the ratio at band 4, code 126.
+    """
+    ratios = {}
+    for (band, code), value in points.items():
+        if band not in BANDS or code not in (0, CODE_MAX):
+            raise ModelError(f"no table point at band {band}, code {code}")
+        value = _finite(value, f"band {band} code {code}", 1.0, 1e5)
+        ratios[band, code] = math.log(value / base.mhz(base.reference_trim, band, code))
+    ends = {}
+    for code in (0, CODE_MAX):
+        bands = sorted(band for band, end in ratios if end == code)
+        if len(bands) < 2:
+            raise ModelError(f"need two bands at code {code} to move the table")
+        ends[code] = [float(np.interp(band, bands, [ratios[b, code] for b in bands])) for band in BANDS]
+    shape = base._shape
+
+    def moved(band, code):
+        return math.exp(ends[0][band] + (ends[CODE_MAX][band] - ends[0][band]) * shape[code])
+
+    centre = moved(CENTRE_BAND, CENTRE_CODE)
+    return RingTable({trim: value * centre for trim, value in base.trim_mhz.items()}, base.reference_trim,
+                     [value * moved(band, 0) for band, value in enumerate(base.band_low_mhz)],
+                     [value * moved(band, CODE_MAX) for band, value in enumerate(base.band_high_mhz)],
+                     {code: value * moved(CENTRE_BAND, code) for code, value in base.fine_mhz.items()})
+
+
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
@@ -167,11 +201,15 @@ class Parameters:
     detector_offset: float = 0.0              # s, early when div_out leads det_clk by more than -offset
     ring_jitter: float = 0.0                  # s rms, free-running ring over one reference period
     code_lag: float = 0.0                     # s, time constant from a code change to the ring's frequency
-    bias_wait_cycles: int = 500
+    bias_wait_cycles: int = BIAS_WAIT
     lock_cycles: int = 32
     track_shift: int = 1
+    lock_shift: int = 4
+    reach: int = 3                            # codes
     hold: bool = False
     recheck: int = 10
+    tables: dict = None                       # C -> RingTable, in place of temperature_points
+    startup: tuple = None                     # (s after enable, frequency over its final value)
 
     def __post_init__(self):
         if not isinstance(self.table, RingTable):
@@ -197,6 +235,29 @@ class Parameters:
             raise ModelError(f"bias_wait_cycles must be a positive count: {self.bias_wait_cycles!r}")
         if self.track_shift not in range(4):
             raise ModelError(f"track_shift {self.track_shift} is not 0 to 3")
+        if self.lock_shift not in range(8):
+            raise ModelError(f"lock_shift {self.lock_shift} is not 0 to 7")
+        if self.reach not in range(32):
+            raise ModelError(f"reach {self.reach} is not 0 to 31 codes")
+        if self.tables is not None:
+            if not self.tables:
+                raise ModelError("no ring table in tables")
+            tables = {}
+            for temp, table in self.tables.items():
+                if not isinstance(table, RingTable):
+                    raise ModelError(f"the table at {temp} C is not a RingTable")
+                tables[_finite(temp, "table temperature", -60, 160)] = table
+            self.tables = tables
+            self._table_temps = sorted(tables)
+        if self.startup is not None:
+            times, factors = (np.asarray(values, dtype=float) for values in self.startup)
+            if times.ndim != 1 or times.size < 2 or times.size != factors.size:
+                raise ModelError("the start-up trajectory needs times and factors of one length")
+            if not (np.all(np.isfinite(times)) and np.all(np.isfinite(factors))):
+                raise ModelError("the start-up trajectory is not finite")
+            if np.any(np.diff(times) <= 0) or np.any(factors <= 0):
+                raise ModelError("the start-up trajectory needs rising times and positive factors")
+            self.startup = (times, factors)
 
     @classmethod
     def nominal(cls, **changes):
@@ -241,14 +302,52 @@ class Parameters:
         for name in figures:
             if name.startswith("temp_factor_at_") and name.endswith("_c"):
                 points[float(name[len("temp_factor_at_"):-2].replace("m", "-"))] = get(name)
+        moved = {}
+        for name in figures:
+            found = re.fullmatch(r"t(m?\d+)c_band_(\d)_code_(\d+)_mhz", name)
+            if found:
+                temp = float(found[1].replace("m", "-"))
+                moved.setdefault(temp, {})[int(found[2]), int(found[3])] = get(name)
+        tables = None
+        if moved:
+            tables = {temperature: table}
+            for temp, at in moved.items():
+                tables[temp] = table_at(table, at)
+                points[temp] = tables[temp].mhz(reference, CENTRE_BAND, CENTRE_CODE) / table.mhz(
+                    reference, CENTRE_BAND, CENTRE_CODE)
         beta = {pw: get(f"injection_beta_pw{pw}") for pw in range(4) if f"injection_beta_pw{pw}" in figures}
         values = dict(table=table, kpush_per_volt=get("kpush_per_volt"), temperature=temperature,
                       temperature_points=points, beta=beta,
                       detector_offset=get("detector_offset_ps", -1000, 1000) * 1e-12,
                       ring_jitter=get("ring_jitter_ps", 0, 1000) * 1e-12,
-                      code_lag=get("code_lag_ns", 0, 1000) * 1e-9)
+                      code_lag=get("code_lag_ns", 0, 1000) * 1e-9, tables=tables)
         values.update(settings)
         return cls(**values)
+
+    def mhz(self, trim, band, code, temp):
+        """The ring's frequency at a temperature, MHz.
+
+        With tables at several temperatures the frequency is interpolated between them
+        on a log scale, and extrapolated from the nearest two beyond them.
+        """
+        if self.tables is None:
+            return self.table.mhz(trim, band, code) * self.temperature_factor(temp)
+        temps = self._table_temps
+        if len(temps) == 1:
+            return self.tables[temps[0]].mhz(trim, band, code)
+        index = min(max(int(np.searchsorted(temps, temp)), 1), len(temps) - 1)
+        low, high = temps[index - 1], temps[index]
+        share = (temp - low) / (high - low)
+        below = self.tables[low].mhz(trim, band, code)
+        above = self.tables[high].mhz(trim, band, code)
+        return below * (above / below) ** share
+
+    def startup_factor(self, time):
+        """The ring's frequency at a time after enable over its final value."""
+        if self.startup is None:
+            return 1.0
+        times, factors = self.startup
+        return float(np.interp(time, times, factors))
 
     def temperature_factor(self, temp):
         temps, factors = self._temps, self._factors
@@ -403,21 +502,24 @@ class Plant:
         """A lasting change of the free-running frequency."""
         self.pushed = (1 + self.pushed) * (1 + df_over_f) - 1
 
+    def setting_hz(self, trim, band, code):
+        return self.params.mhz(trim, band, code, self.temperature) * 1e6
+
     def frequency_hz(self, trim, band, code):
-        return self.params.table.mhz(trim, band, code) * 1e6 * self.factor()
+        return self.setting_hz(trim, band, code) * self.factor()
 
     def factor(self):
         params = self.params
         return ((1 + self.pushed) * (1 + params.kpush_per_volt * self.supply)
-                * params.temperature_factor(self.temperature))
+                * params.startup_factor(self.cycles * T_REF))
 
     def mean_frequency(self, trim, band, code):
         """Mean frequency over the coming reference period, the code's part lagging by code_lag.
 
         The code's frequency f_c follows its setting f_s as f_s + (f_c - f_s) exp(-t / lag),
-        while supply, temperature and push act at once.
+        while supply, push and the bias start act at once.
         """
-        setting = self.params.table.mhz(trim, band, code) * 1e6
+        setting = self.setting_hz(trim, band, code)
         lag = self.params.code_lag
         if self.code_hz is None or lag == 0.0:
             self.code_hz = setting
@@ -481,7 +583,7 @@ class Plant:
     def advance(self, trim, band, code, ratio, cycles):
         """Whole reference periods with the injection off; the number of div_out edges in them."""
         f = self.frequency_hz(trim, band, code)
-        self.code_hz = self.params.table.mhz(trim, band, code) * 1e6
+        self.code_hz = self.setting_hz(trim, band, code)
         self.frequency = f
         if ratio != self.ratio:
             self.grid = self._next_point(self.counted)
@@ -526,8 +628,10 @@ MISS_STEP          = 8 * 16
 HOP_BLANK          = 64
 LOCK_RUN           = 16
 HOLD_RUN           = 16
-RANGE_CODES        = 40
 HOLD_SAMPLES       = 64
+SETTLE_WAIT        = 64
+MOVED_MAX          = 0x3FF
+FINE_SHIFT_MAX     = 4
 COUNT_CYCLES       = 128
 COUNT_LOW          = 127
 COUNT_HIGH         = 129
@@ -550,6 +654,8 @@ class Logic:
         self.params = params
         self.ratio = ratio
         self.track_shift = params.track_shift
+        self.lock_shift = params.lock_shift
+        self.reach = params.reach
         self.lock_cycles = params.lock_cycles
         self.hold = params.hold
         self.recheck = params.recheck
@@ -558,6 +664,8 @@ class Logic:
         self.trim, self.band, self.code = 4, 4, 126
         self.accumulator = 126 * 16
         self.inj_en = 0
+        self.settle = 0
+        self.filter_wait = 0
         self.lock = 0
         self.lol = 0
         self.cal_fail = 0
@@ -570,6 +678,9 @@ class Logic:
     def _tracking_reset(self):
         self.blank = 0
         self.run = 0
+        self.moved = 0
+        self.coarse = 0
+        self.learn = None
         self.last_early = 0
         self.lock_count = 0
         self.track_cycle = 0
@@ -585,6 +696,8 @@ class Logic:
     def start(self, preset=None):
         """Start request; preset = (trim, band, code) tracks from those codes after the bias wait."""
         self.state = SETTLE
+        self.settle = 1
+        self.filter_wait = 0
         self.inj_en = 0
         self.lock = 0
         self.lock_count = 0
@@ -601,14 +714,30 @@ class Logic:
         return self.params.bias_wait_cycles
 
     def settled(self):
-        """End of the bias wait."""
+        """End of the bias wait.
+
+        A preset start drops settle here and tracks after the filter's wait; a cold
+        start keeps settle through the trim search.
+        """
         if self.preset:
-            self._enter_track()
+            self.settle = 0
+            self.filter_wait = SETTLE_WAIT
         else:
             self._enter_trim()
 
+    def filtered(self):
+        """End of the filter's wait after settle falls: tracking from preset codes, or the band search."""
+        self.filter_wait = 0
+        if self.state == SETTLE:
+            self._enter_track()
+        elif self.state == TRIM:
+            self.state = BAND
+            self.band, self.code = 0, 256
+
     def _enter_trim(self):
         self.state = TRIM
+        self.settle = 1
+        self.filter_wait = 0
         self.inj_en = 0
         self.lock = 0
         self.lock_count = 0
@@ -619,6 +748,7 @@ class Logic:
 
     def _enter_track(self):
         self.state = TRACK
+        self.settle = 0
         self.inj_en = self.ctrl_inj_en
         self._tracking_reset()
 
@@ -642,8 +772,8 @@ class Logic:
         state = self.state
         if state == TRIM:
             if count >= WINDOW_COARSE or self.trim == 7:
-                self.state = BAND
-                self.band, self.code = 0, 256
+                self.settle = 0
+                self.filter_wait = SETTLE_WAIT
             else:
                 self.trim += 1
 
@@ -671,6 +801,7 @@ class Logic:
                     self.state = FAIL
                     self.cal_fail = 1
                     self.inj_en = 0
+                    self.settle = 0
                 return
             result, last = self._search(count)
             if last:
@@ -730,6 +861,11 @@ class Logic:
 
     # ---- tracking and hold ------------------------------------------------
 
+    def step_units(self):
+        """This decision's step in sixteenths of a code, by gear."""
+        fine = self.lock and not self.coarse
+        return 16 >> (min(self.lock_shift, FINE_SHIFT_MAX) if fine else self.track_shift)
+
     def clock(self, early, edges):
         """One decision: early and the div_out edges sampled on the falling reference edge."""
         miss = edges == 0
@@ -737,7 +873,7 @@ class Logic:
         band, code, accumulator = self.band, self.code, self.accumulator
 
         # accumulator step, band hop and rails
-        step = 16 >> self.track_shift
+        step = self.step_units()
         rails = self.blank == 0 and not parked and not miss
         at_top = rails and code == CODE_MAX and not early
         at_bottom = rails and code == 0 and early
@@ -760,16 +896,35 @@ class Logic:
         else:
             accumulator_next, band_next = stepped, band
 
-        # runs of equal decisions
+        # runs of equal decisions, by count and by the code they moved
+        turned = self.run == 0 or early != self.last_early
         if miss:
             run_next = self.run
-        elif self.run == 0 or early != self.last_early:
+        elif turned:
             run_next = 1
         else:
             run_next = min(self.run + 1, 511)
-        range_lost = not parked and not hop and run_next >= RANGE_CODES << self.track_shift
+        if parked:
+            moved_next = 0
+        elif miss:
+            moved_next = self.moved
+        elif turned:
+            moved_next = step
+        else:
+            moved_next = min(self.moved + step, MOVED_MAX)
+        # The coarse gear's limit cycle swings the code about 1.75 codes either side of the
+        # ring's own setting, so its runs are held to twice the reach.
+        coarse = not self.lock or self.coarse
+        limit = (self.reach << 5) if coarse else (self.reach << 4)
+        range_lost = self.lock and not parked and not hop and moved_next > limit
         hold_resume = parked and run_next >= HOLD_RUN
-        good = edges == 1 and not hop and run_next < LOCK_RUN and self.ctrl_inj_en
+        within_reach = moved_next <= limit
+        good = edges == 1 and not hop and run_next < LOCK_RUN and within_reach and self.ctrl_inj_en
+
+        # The coarse gear after a hop lasts until the pair's landing is learned, at the
+        # first alternation after the blanking.
+        alternated = not miss and not hop and early != self.last_early
+        learned = self.learn is not None and self.blank == 0 and alternated
 
         # hold
         hold_gather = self.hold and self.lock and not parked
@@ -781,13 +936,25 @@ class Logic:
         # divider count over 128 cycles
         track_total = self.track_edges + edges
         count_bad = self.track_cycle == COUNT_CYCLES - 1 and not COUNT_LOW <= track_total <= COUNT_HIGH
-        lose = rail_lost or (self.lock and range_lost) or (count_bad and (self.lock or self.lock_seen))
+        lose = rail_lost or range_lost or (count_bad and (self.lock or self.lock_seen))
 
         # register updates
         self.inj_en = self.ctrl_inj_en
         self.last_early = early
         self.band = band_next
         self.blank = HOP_BLANK if hop else max(self.blank - 1, 0)
+        if hop:
+            self.coarse = 1
+            self.learn = (1 if hop_up else -1, band)
+        else:
+            if learned:
+                self.coarse = 0
+                direction, start = self.learn
+                if direction > 0:
+                    self.land_up[start] = code
+                else:
+                    self.land_down[start - 1] = code
+                self.learn = None
         if parked and not miss:
             if recheck_due or hold_resume or not self.hold:
                 self.parked = 0
@@ -812,6 +979,7 @@ class Logic:
                 self.hold_samples = 0
                 self.hold_sum = 0
         self.run = 0 if (hop or hold_resume or hold_park) else run_next
+        self.moved = 0 if (hop or hold_resume or hold_park) else moved_next
 
         if self.track_cycle == COUNT_CYCLES - 1:
             self.track_edges = 0
@@ -826,12 +994,14 @@ class Logic:
             self.lol = 1
             self.restarts += 1
             self._enter_trim()
-        elif miss or range_lost or not self.ctrl_inj_en:
+        elif miss or not self.ctrl_inj_en:
             self.lock = 0
             self.lock_count = 0
         elif good:
             self.lock_count = min(self.lock_count + 1, 255)
             if self.lock_count >= self.lock_cycles:
+                if not self.lock:
+                    self.moved = 0
                 self.lock = 1
         else:
             self.lock_count = 0
@@ -877,6 +1047,14 @@ class Loop:
         if temperature is not None:
             plant.temperature = temperature
         setting = (logic.trim, logic.band, logic.code)
+
+        if logic.filter_wait:
+            cycles = logic.filter_wait
+            plant.advance(*setting, self.ratio, cycles)
+            self.carry = 0
+            self.cycles += cycles
+            logic.filtered()
+            return 0, 0
 
         if logic.state == SETTLE:
             cycles = logic.settle_cycles()

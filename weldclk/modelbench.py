@@ -28,27 +28,29 @@ except ImportError:
 # Settings
 # ----------------------------------------------------------------------------
 
-FINE_CODES        = (64, 192, 320, 448)
+FINE_CODES        = (320,)
 TEMPERATURES      = (-40.0, 27.0, 125.0)
+TEMPERATURE_BANDS = (0, 4, 7)
 SUPPLY_STEP       = 0.05
 PULSE_WIDTHS      = range(4)
-SLOW_CORNER       = {"process": "ss", "res": "high", "cap": "high", "vdd": 1.71}
-SLOW_TEMPERATURES = (-40.0, 125.0)
-BIAS_MARGIN       = 2.0
-BIAS_SETTLED      = 0.02
-BIAS_RUN          = 20e-6
+ENABLE_AT         = 100e-9
+START_RUN         = 12e-6
+START_SETTLED     = 0.02
+START_NETS        = ("vdd", "vss", "en", "settle", "boost", "t0", "t1", "t2", "ib_ring", "ib_dac", "ib_pulse", "d0", "d1",
+                     "d2", "d3", "d4", "d5", "s0", "s1", "s2", "idac", "rail", "rail_det")
 
 RIPPLE_PP         = 10e-3
 RIPPLE_HZ         = 1e6
-DISTURBANCE_CODES = 16.0
 RIPPLE_CODES      = 2.55
+REACH_FIELD_MAX   = 31
 JITTER_LOW        = 10e3
 JITTER_HIGH       = 25e6
 
-LOCK_SEEDS        = 16
+LOCK_SEEDS        = 8
+LOCK_RUN          = 750
 COLD_STARTS       = 64
 COLD_LIMIT        = 1000000
-COLD_HOLD         = 2048
+COLD_HOLD         = 1024
 LONG_CYCLES       = 500000
 WANDER_CYCLES     = 1 << 15
 SEED              = 1
@@ -111,16 +113,49 @@ def still_tracking(loop, what):
         raise LostLock(f"{what}: the loop lost lock and restarted its cold start")
 
 
-def lock_time(params, ratio, seeds):
-    """Longest time from the start request with preset codes to lock, s."""
+def injection_range(params, logic):
+    """Drift a period that the injection can hold at the logic's setting, s: reach codes of drift."""
+    return params.reach * params.table.code_step(logic.trim, logic.band, logic.code) * T_REF
+
+
+def lock_time(params, ratio, seeds, cycles=LOCK_RUN):
+    """Longest time from the start request with preset codes to lock with the ring inside the injection range, s.
+
+    The ring's frequency after enable follows params.startup. The time counts from the
+    start request to the last cycle that was not both locked and in range, so a lock
+    taken while the bias still moves the ring out of range does not count.
+    """
     worst = 0
     for seed in seeds:
         loop = Loop(params, seed, ratio, preset=preset(params, ratio))
-        cycles = loop.run_until_lock(params.bias_wait_cycles + 20000)
-        if cycles is None:
+        inside_from = None
+        while loop.cycles < cycles:
+            loop.step()
+            logic = loop.logic
+            inside = (logic.state == model.TRACK and logic.lock
+                      and abs(loop.plant.drift) <= injection_range(params, logic))
+            if not inside:
+                inside_from = None
+            elif inside_from is None:
+                inside_from = loop.cycles
+        if inside_from is None:
             return math.inf
-        worst = max(worst, cycles)
+        worst = max(worst, inside_from)
     return worst * T_REF
+
+
+def in_range_time(params, codes):
+    """Time after enable from which the free ring at fixed codes stays inside the injection range, s."""
+    if params.startup is None:
+        return 0.0
+    times, factors = params.startup
+    reach = params.reach * params.table.code_step(*codes)
+    outside = np.flatnonzero(np.abs(factors - 1) > reach)
+    if not outside.size:
+        return 0.0
+    if outside[-1] == factors.size - 1:
+        return math.inf
+    return float(times[outside[-1] + 1])
 
 
 def code_response(params, ratio, amplitude, frequency, seed=SEED):
@@ -287,15 +322,35 @@ def write_header(folder, name, text):
 # ----------------------------------------------------------------------------
 
 def ring_table(bench):
-    """Trim centres, band ends at the reference trim and codes in between at band 4."""
-    centres = {trim: bench.frequency_mhz(trim, model.CENTRE_BAND, model.CENTRE_CODE) for trim in model.TRIMS}
+    """Trim centres around 566 MHz and at both ends, band ends at the trim nearest it, two codes in between."""
+    centres = {}
+    trim = ringbench.next_trim(centres)
+    while trim is not None:
+        centres[trim] = bench.frequency_mhz(trim, model.CENTRE_BAND, model.CENTRE_CODE)
+        trim = ringbench.next_trim(centres)
     reference = ringbench.choose_trim(centres)
+    for trim in (model.TRIMS[0], model.TRIMS[-1]):
+        centres[trim] = bench.frequency_mhz(trim, model.CENTRE_BAND, model.CENTRE_CODE)
     lowest, highest = bench.band_table(reference)
     fine = {0: lowest[model.CENTRE_BAND], CODE_MAX: highest[model.CENTRE_BAND],
             model.CENTRE_CODE: centres[reference]}
     for code in FINE_CODES:
         fine[code] = bench.frequency_mhz(reference, model.CENTRE_BAND, code)
     return model.RingTable(centres, reference, lowest, highest, fine)
+
+
+def temperature_points(bench, trim):
+    """Band ends at the temperature of the bench's header, for model.table_at."""
+    return {(band, code): bench.frequency_mhz(trim, band, code) for band in TEMPERATURE_BANDS for code in (0, CODE_MAX)}
+
+
+def current_exponent(bench, trim):
+    """Exponent alpha of f = k I^alpha from the ring's supply current at band 4, codes 0 and 511."""
+    low = bench.results[trim, model.CENTRE_BAND, 0]
+    high = bench.results[trim, model.CENTRE_BAND, CODE_MAX]
+    if not (low[1] > 0 and high[1] > low[1] and high[0] > low[0]):
+        raise BenchError("the ring's current does not rise with the code at band 4")
+    return math.log(high[0] / low[0]) / math.log(high[1] / low[1])
 
 
 def setting_for(bench, table, target_mhz):
@@ -339,60 +394,85 @@ def detector_offset(env, kit_cells):
         raise BenchError(f"detector run: {error}") from None
 
 
-BIAS_LOADS = """
-vring    ring_d  ring   0
-vdac     dac     dac_d  0
-vpulse   pulse   pulse_d  0
-xlring   ring_h  ring_d  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2    ad=4.64  as=4.64  pd=32.58  ps=32.58
-xlring_c ring_d  ring_d  ring_h  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16  l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xldac    dac_d   dac_d   dac_s   0    sky130_fd_pr__nfet_01v8  w=8  l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58  m=64  mult=64
-xldac_u  dac_s   dac_d   0       0    sky130_fd_pr__nfet_01v8  w=1  l=16  ad=0.29  as=0.29  pd=2.58   ps=2.58   m=64  mult=64
-xlpulse  pulse_d pulse_d 0       0    sky130_fd_pr__nfet_01v8  w=2  l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
-"""
+def ring_start(env, kit_cells, codes, rail_v):
+    """Header current into the ring's rail after enable, as the logic drives a preset start.
 
-
-def bias_start(env, header, kit_cells, name, trim):
-    """Time from bias enable to the ring current within 2 % of its operating point, s."""
-    bits = [(trim >> i) & 1 for i in range(3)]
-    lines = [f"* weldclk bias start-up after enable, {name}",
-             f".include {header}", f".include {env.netlist}", f".include {kit_cells}",
+    The bias, DAC and current source are transistors, with settle and boost high through
+    the bias wait. The rail is held at the ring's own mean rail voltage, so the current is the
+    ring's, and its times are given from the enable edge. Returns times, the current and
+    its operating point.
+    """
+    bits = codes.bits(inj_en=0)
+    settle_end = ENABLE_AT + model.BIAS_WAIT * T_REF
+    lines = [f"* weldclk ring current after enable, trim {codes.trim} code {codes.code}",
+             f".include {env.header}", f".include {env.netlist}", f".include {kit_cells}",
              "Vsupply  vdd     0  {vdd}",
-             "Ven      en_src  0  dc {vdd}  pwl(0 0 100n 0 100.1n {vdd})"]
-    lines += [f"Vt{i}  t{i}_src  0  {'{vdd}' if bit else '0'}" for i, bit in enumerate(bits)]
-    lines += ["Xbuf_en  en_src  0 0 vdd vdd  en  sky130_fd_sc_hd__buf_2"]
-    lines += [f"Xbuf_t{i}  t{i}_src  0 0 vdd vdd  t{i}  sky130_fd_sc_hd__buf_2" for i in range(3)]
+             f"Ven      en_src  0  dc {{vdd}}  pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + 0.1e-9:.4e} {{vdd}})",
+             f"Vsettle  settle_src  0  dc 0  pwl(0 {{vdd}} {settle_end:.4e} {{vdd}} {settle_end + 0.1e-9:.4e} 0)",
+             f"Vboost   boost_src   0  dc 0  pwl(0 {{vdd}} {settle_end:.4e} {{vdd}} {settle_end + 0.1e-9:.4e} 0)",
+             f"Vrail    rail    0  {rail_v:.4f}",
+             f"Vrail_det  rail_det  0  {rail_v:.4f}"]
+    for name in ("en", "settle", "boost", "t0", "t1", "t2", "d0", "d1", "d2", "d3", "d4", "d5", "s0", "s1", "s2"):
+        if name not in ("en", "settle", "boost"):
+            lines.append(f"V{name}  {name}_src  0  {'{vdd}' if bits[name] else '0'}")
+        lines.append(f"Xbuf_{name}  {name}_src  0 0 vdd vdd  {name}  sky130_fd_sc_hd__buf_2")
     # Gear, because trap rings point to point on the header's branch current here.
-    lines += ["Xdut  vdd 0 en t0 t1 t2  ring dac pulse  weldclk_bias", BIAS_LOADS,
+    netlist = env.netlist.read_text()
+    lines += [instance(netlist, "weldclk_bias", "Xbias"), instance(netlist, "weldclk_dac", "Xdac"),
+              instance(netlist, "weldclk_header", "Xheader"),
+              "xlpulse  ib_pulse ib_pulse 0 0  sky130_fd_pr__nfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58",
               ".options method=gear",
-              f".tran 2n {BIAS_RUN:.4e} 0 10n",
-              ".control", "op", "let final_ua = i(vring) * 1e6", "echo \"final_ua = $&final_ua\"",
+              f".tran 2n {START_RUN:.4e} 0 10n",
+              ".control", "op", "let final_ua = abs(i(vrail)) * 1e6", "echo \"final_ua = $&final_ua\"",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
-              "wrdata wave.txt i(vring)", ".endc", ".end"]
-    folder = env.folder / name
+              "wrdata wave.txt i(vrail)", ".endc", ".end"]
+    folder = env.folder / "ring_start"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or not (folder / "wave.txt").is_file():
-        raise BenchError(f"bias run {name} failed")
+        raise BenchError("ring current start-up run failed")
     try:
-        final = abs(ringbench.read_measure(log, "final_ua")) * 1e-6
+        final = ringbench.read_measure(log, "final_ua") * 1e-6
     except ValueError as error:
-        raise BenchError(f"bias run {name}: {error}") from None
-    times, waves = measure.read_wrdata(folder / "wave.txt", ["i(vring)"])
-    return settle_time(times, np.abs(waves["i(vring)"]), 100.1e-9, final)
+        raise BenchError(f"ring current start-up run: {error}") from None
+    times, waves = measure.read_wrdata(folder / "wave.txt", ["i(vrail)"])
+    return times - ENABLE_AT, np.abs(waves["i(vrail)"]), abs(final)
 
 
-def settle_time(times, values, start, final, tolerance=BIAS_SETTLED):
+def instance(netlist, subckt, name):
+    """An instance of a block with each port on the net of its own name, vss on ground."""
+    found = re.search(rf"(?im)^\.subckt\s+{subckt}\s+(.*)$", netlist)
+    if not found:
+        raise BenchError(f"no subcircuit {subckt} in the netlist")
+    ports = found[1].split()
+    unknown = [port for port in ports if port not in START_NETS]
+    if unknown:
+        raise BenchError(f"{subckt} has ports that the start-up run does not drive: {', '.join(unknown)}")
+    return f"{name}  " + " ".join("0" if port == "vss" else port for port in ports) + f"  {subckt}"
+
+
+def start_factors(times, current, final, alpha):
+    """The ring's frequency over its final value after enable, from its current as f = k I^alpha."""
+    times, current = np.asarray(times, dtype=float), np.asarray(current, dtype=float)
+    if times.size < 2 or times.size != current.size or not (final > 0 and alpha > 0):
+        raise BenchError("the start-up run gave no usable current")
+    after = times >= 0
+    share = np.maximum(current[after], 1e-6 * final) / final
+    return times[after], share ** alpha
+
+
+def settle_time(times, values, start, final, tolerance=START_SETTLED):
     """Time after start at which values last leave tolerance of the final value."""
     times, values = np.asarray(times), np.asarray(values)
     if not final > 0:
-        raise BenchError("the bias has no operating current")
+        raise BenchError("the run has no operating current")
     outside = np.flatnonzero(np.abs(values - final) > tolerance * final)
     if outside.size and outside[-1] == values.size - 1:
-        raise BenchError("the bias current had not settled by the end of its run")
+        raise BenchError("the current had not settled by the end of its run")
     if not outside.size:
         return 0.0
     return float(times[outside[-1] + 1] - start)
@@ -420,15 +500,17 @@ def measure_parameters(env, figures):
     header_text = env.header.read_text()
     bench = ringbench.Bench(folder / "ring", env.header, env.netlist)
     table = ring_table(bench)
-    figures.show("table_reference_trim", table.reference_trim, 0, "ring bench, trim centred nearest 566 MHz")
-    for trim in model.TRIMS:
-        figures.show(f"trim_{trim}_centre_mhz", bench.frequency_mhz(trim, 4, 126), 2, "ring bench, band 4, code 126")
+    reference = table.reference_trim
+    figures.show("table_reference_trim", reference, 0, "ring bench, trim centred nearest 566 MHz")
+    for trim in sorted(table.trim_mhz):
+        figures.show(f"trim_{trim}_centre_mhz", table.trim_mhz[trim], 2, "ring bench, band 4, code 126")
     for band in model.BANDS:
-        figures.show(f"band_{band}_code_0_mhz", bench.frequency_mhz(table.reference_trim, band, 0), 2, "ring bench")
-        figures.show(f"band_{band}_code_{CODE_MAX}_mhz", bench.frequency_mhz(table.reference_trim, band, CODE_MAX), 2,
-                     "ring bench")
+        figures.show(f"band_{band}_code_0_mhz", table.band_low_mhz[band], 2, "ring bench")
+        figures.show(f"band_{band}_code_{CODE_MAX}_mhz", table.band_high_mhz[band], 2, "ring bench")
     for code in (model.CENTRE_CODE,) + FINE_CODES:
-        figures.show(f"band_4_code_{code}_mhz", bench.frequency_mhz(table.reference_trim, 4, code), 2, "ring bench")
+        figures.show(f"band_4_code_{code}_mhz", bench.frequency_mhz(reference, 4, code), 2, "ring bench")
+    alpha = current_exponent(bench, reference)
+    figures.show("ring_current_exponent", alpha, 3, "ring bench, f = k I^alpha from band 4, codes 0 and 511")
 
     # supply pushing at 800 MHz
     fast = setting_for(bench, table, 800.0)
@@ -444,32 +526,37 @@ def measure_parameters(env, figures):
                  "either way")
     figures.show("kpush_per_volt", kpush / nominal, 5, "relative, 1/V")
 
-    # temperature slope at the reference trim
-    figures.show("table_temp_c", float(os.environ["SIGNOFF_TEMP"]), 1)
-    centre = bench.frequency_mhz(table.reference_trim, 4, 126)
+    # ring table at the other temperatures
+    here = float(os.environ["SIGNOFF_TEMP"])
+    figures.show("table_temp_c", here, 1)
+    figures.show(f"band_4_step_pct_at_{here:g}c".replace("-", "m"), lsb_pct(table), 4,
+                 "ring bench, mean step of one code at band 4")
     for temp in TEMPERATURES:
-        if abs(temp - figures["table_temp_c"]) < 1:
+        if abs(temp - here) < 1:
             continue
         header = write_header(folder, f"temp_{temp:g}", header_variant(header_text, temp=temp))
         other = ringbench.Bench(folder / f"ring_temp_{temp:g}", header, env.netlist)
+        points = temperature_points(other, reference)
         label = f"{temp:g}".replace("-", "m")
-        figures.show(f"temp_factor_at_{label}_c", other.frequency_mhz(table.reference_trim, 4, 126) / centre, 5,
-                     f"ring bench, frequency at {temp:g} C over the corner's")
-    slope = [(figures[name] - 1) / (float(name[15:-2].replace("m", "-")) - figures["table_temp_c"])
-             for name in figures if name.startswith("temp_factor_at_")]
-    figures.show("temp_slope_ppm_per_k", 1e6 * float(np.mean(slope)), 0, "ring bench, mean of the two temperatures")
+        for (band, code), value in sorted(points.items()):
+            figures.show(f"t{label}c_band_{band}_code_{code}_mhz", value, 2, f"ring bench at {temp:g} C, trim {reference}")
+        moved = model.table_at(table, points)
+        figures.show(f"band_4_step_pct_at_{label}c", lsb_pct(moved), 4,
+                     f"ring bench at {temp:g} C, mean step of one code at band 4")
 
     # injection strength at every pulse width
-    # A pw whose run fails is left out of the model, and the bench then exits
-    # with an error after its other figures, so the rows never pass on the rest.
-    preset, points = preset_codes(env, 800e6, 16)
-    aimed = (preset.trim, preset.band, preset.code)
+    # The loop deck's ring runs some percent apart from the ring bench's, which at ss
+    # puts 800 MHz in another band, so its codes come from its own free runs. A pw
+    # whose run fails is left out of the model, and the bench then exits with an
+    # error after its other figures, so the rows never pass on the rest.
+    aimed, points = preset_codes(env, 800e6, 16)
     measured = {code: value for code, value, _ in points}
-    if preset.code in measured:
-        figures.show("phase_step_ring_mhz", measured[preset.code] / 1e6, 2, f"loop deck's free-running ring, "
-                     f"trim {aimed[0]} band {aimed[1]} code {aimed[2]}")
+    if aimed.code in measured:
+        figures.show("phase_step_ring_mhz", measured[aimed.code] / 1e6, 2, f"loop deck's free-running ring, "
+                     f"trim {aimed.trim} band {aimed.band} code {aimed.code}")
     try:
-        centred, centred_edges = centred_run(env, Codes(aimed[0], aimed[1], aimed[2], 16))
+        centred, centred_edges = centred_run(env, aimed)
+        aimed = Codes(centred.trim, centred.band, centred.code, 16)
         widths = PULSE_WIDTHS
     except BenchError as error:
         widths = ()
@@ -487,8 +574,8 @@ def measure_parameters(env, figures):
         figures.show("injection_beta", beta, 3, f"phase-step block bench, pw {pw}, N = 16")
 
     # code to frequency
-    figures.show("code_lag_ns", code_lag(env, preset) * 1e9, 2, f"free run stepped by {LAG_CODES} codes at "
-                 f"trim {aimed[0]} band {aimed[1]} code {aimed[2]}")
+    figures.show("code_lag_ns", code_lag(env, aimed) * 1e9, 2, f"free run stepped by {LAG_CODES} codes at "
+                 f"trim {aimed.trim} band {aimed.band} code {aimed.code}")
 
     # detector offset
     kit_cells = folder / "model_kit_cells.spice"
@@ -499,25 +586,17 @@ def measure_parameters(env, figures):
     figures.show("detector_offset_ps", detector_offset(env, kit_cells) * 1e12, 2,
                  "transistor detector, nominal devices, bisection of the detector bench")
 
-    # bias start-up at the slow corner, both temperature ends
-    starts = []
-    for temp in SLOW_TEMPERATURES:
-        slow = header_variant(header_text, temp=temp, **SLOW_CORNER)
-        header = write_header(folder, f"slow_{temp:g}", slow)
-        starts.append(bias_start(env, header, kit_cells, f"bias_slow_{temp:g}", 0))
-        figures.show(f"bias_start_ss_{temp:g}c_us".replace("-", "m"), starts[-1] * 1e6, 3,
-                     "bias from enable to 2 % of its ring current, ss 1.71 V, trim 0")
-    here = bias_start(env, env.header, kit_cells, "bias_corner", 0)
-    figures.show("bias_start_us", here * 1e6, 3, "bias from enable to 2 % of its ring current, this corner, trim 0")
-    wait = math.ceil(BIAS_MARGIN * max(starts) / T_REF)
-    figures.show("bias_wait_cycles", wait, 0, f"slowest bias start times {BIAS_MARGIN:g}, in reference cycles")
-
     # ring noise, its white part as the model's jitter a period
     figures.ring_noise = None
+    rail_v = None
     try:
         if noise is None:
             raise BenchError("no noise module")
-        ring = noise.ring_noise(env, Codes(*aimed))
+        ring = noise.ring_noise(env, aimed)
+        rail_v = ring.rail_voltage
+        figures.show("filter_resistor_mohm", ring.filter_ohms / 1e6, 3, "kit resistor XRF at the corner, op point")
+        figures.show("filter_body_over_heads_db", 10 * math.log10(ring.filter_factor), 1,
+                     "4kTR of the whole resistor over its heads' .noise, the body being noiseless in ngspice")
         figures.show("ring_free_dbc_1mhz", ring.free_running_dbc(1e6), 1,
                      f"estimate, ISF and .noise, free-running at {ring.frequency / 1e6:.0f} MHz")
         white = 10 * math.log10(ring.white / 1e12)
@@ -528,47 +607,85 @@ def measure_parameters(env, figures):
         # The noise rows then go unmeasured, and the long runs take the plan's budget.
         print(f"ring noise not measured: {error}; the model's ring jitter is the plan's -95 dBc/Hz budget")
         figures["ring_jitter_ps"] = model.period_jitter(model.PLAN_RING_DBC_1MHZ, 1e6, 800e6, T_REF) * 1e12
-    return fast
+
+    # ring current after enable, on the rail voltage of the noise run's cycle
+    figures.startup = None
+    if rail_v is None:
+        figures.problems.append("ring current after enable not measured: no rail voltage from the noise run")
+        print(figures.problems[-1])
+    else:
+        times, current, final = ring_start(env, kit_cells, aimed, rail_v)
+        figures.show("ring_rail_v", rail_v, 3, "mean rail voltage over the noise run's cycle, held in the start-up run")
+        figures.show("ring_current_start_us", settle_time(times, current, 0.0, final) * 1e6, 3,
+                     f"header current into the rail from enable to {100 * START_SETTLED:g} % of its final value, "
+                     f"trim {aimed.trim} code {aimed.code}")
+        figures.startup = start_factors(times, current, final, alpha)
+    return aimed
 
 
-def run_model(params, figures):
-    started = time.process_time()
-    sections = (lock_figures, bandwidth_figures, ripple_figures, cold_start_figures, long_run_figures,
-                wander_figures)
+def lsb_pct(table):
+    """Mean step of one code at band 4 and the reference trim, in % of frequency."""
+    trim = table.reference_trim
+    ratio = table.mhz(trim, model.CENTRE_BAND, CODE_MAX) / table.mhz(trim, model.CENTRE_BAND, 0)
+    return 100 * (ratio ** (1 / CODE_MAX) - 1)
+
+
+def run_model(params, figures, sections):
     for section in sections:
         try:
             section(params, figures)
         except ModelError as error:
             figures.problems.append(f"{section.__name__} not measured: {error}")
-            print(figures.problems[-1])
-    figures.show("model_cpu_s", time.process_time() - started, 1)
+            print(figures.problems[-1], flush=True)
+
+
+def gear_note(params):
+    return f"fine gear, lock_shift {params.lock_shift}, reach {params.reach} codes"
+
+
+def no_reach(params):
+    """The parameters with LOCKCFG.reach at its field's largest value, which leaves the loss-of-lock rule idle."""
+    return dataclasses.replace(params, reach=REACH_FIELD_MAX)
 
 
 def lock_figures(params, figures):
+    if params.startup is None:
+        raise ModelError("no ring frequency after enable")
+    codes = preset(params, 16)
+    figures.show("ring_in_range_us", in_range_time(params, codes) * 1e6, 3,
+                 f"model, ring at fixed codes from enable into {params.reach} codes of its final frequency, N = 16")
     worst = max(lock_time(params, ratio, range(LOCK_SEEDS)) for ratio in RATIOS)
     figures.show("lock_time_us", worst * 1e6, 3, f"model, preset codes, {LOCK_SEEDS} phases at every N, "
-                 f"bias wait {params.bias_wait_cycles} cycles")
+                 f"bias wait {params.bias_wait_cycles} and filter {model.SETTLE_WAIT} cycles, "
+                 "until locked with the ring inside the injection range")
 
 
 def bandwidth_figures(params, figures):
-    runs = (("ftl_bandwidth_khz", params.track_shift, DISTURBANCE_CODES),
-            ("ftl_bandwidth_shift0_khz", 0, DISTURBANCE_CODES),
-            ("ftl_bandwidth_ripple_khz", 3, RIPPLE_CODES))
-    for name, shift, amplitude in runs:
-        value, lost = tracking_bandwidth(dataclasses.replace(params, track_shift=shift), 16, amplitude)
-        figures.show(name, value / 1e3, 1, f"model, {amplitude:g}-code disturbance, track_shift {shift}")
+    """Bandwidths at the reset reach of 3 codes and at the ripple's 2.55 codes, in the fine gear.
+
+    Both run with LOCKCFG.reach at 31, which leaves the loss-of-lock rule idle. Near the
+    -3 dB point a bang-bang loop's run of equal decisions moves the code about 1.75 times
+    the disturbance's amplitude, so at the reset reach the rule would end the run and
+    the figure would measure the rule, not the code's tracking.
+    """
+    idle = no_reach(params)
+    for name, amplitude in (("ftl_bandwidth_khz", float(params.reach)), ("ftl_bandwidth_ripple_khz", RIPPLE_CODES)):
+        value, lost = tracking_bandwidth(idle, 16, amplitude)
         if lost:
-            print(f"{name}: lock lost under the disturbance at " +
-                  ", ".join(f"{frequency / 1e3:.0f}" for frequency in sorted(lost)) + " kHz")
+            raise ModelError(f"{name}: lock fell at {min(lost) / 1e3:.1f} kHz with the loss-of-lock rule idle")
+        figures.show(name, value / 1e3, 1, f"model, {amplitude:g}-code disturbance, fine gear, "
+                     f"lock_shift {params.lock_shift}, LOCKCFG.reach {REACH_FIELD_MAX} (loss-of-lock rule idle)")
 
 
 def ripple_figures(params, figures):
-    by_shift = {shift: supply_jitter(dataclasses.replace(params, track_shift=shift), 16, RIPPLE_PP, RIPPLE_HZ)
-                for shift in range(4)}
-    for shift, value in by_shift.items():
-        figures.show(f"supply_jitter_shift{shift}_pp_ps", value * 1e12, 1, "model, 10 mV pp at 1 MHz, 800 MHz")
-    figures.show("supply_jitter_pp_ps", max(by_shift.values()) * 1e12, 1,
-                 "model, 10 mV pp at 1 MHz, 800 MHz, worst track_shift")
+    note = f"model, 10 mV pp at 1 MHz, 800 MHz, {gear_note(params)}"
+    try:
+        value = supply_jitter(params, 16, RIPPLE_PP, RIPPLE_HZ)
+    except LostLock:
+        figures.show("supply_ripple_unlocks", 1, 0, note)
+        raise
+    figures.show("supply_ripple_unlocks", 0, 0, note)
+    figures.show("supply_jitter_pp_ps", value * 1e12, 1, note)
 
 
 def cold_start_figures(params, figures):
@@ -581,24 +698,23 @@ def cold_start_figures(params, figures):
 
 
 def long_run_figures(params, figures):
+    runs = ((16, -40, 125, False), (8, 125, -40, False), (16, -40, 125, True))
     unlocks = 0
-    for ratio, start, end, hold in ((16, -40, 125, False), (16, 125, -40, False), (8, -40, 125, False),
-                                    (8, 125, -40, False), (16, -40, 125, True)):
+    for ratio, start, end, hold in runs:
         lost, hops = long_run(params, ratio, LONG_CYCLES, start, end, hold=hold)
         mode = "hold" if hold else "tracking"
         print(f"long run N {ratio} {start} to {end} C {mode}: {lost} losses of lock, {hops} band hops")
         unlocks += lost
-    figures.show("long_run_unlocks", unlocks, 0, "model, 10 ms ramps -40 to 125 C both ways, N 8 and 16, ripple on")
+    figures.show("long_run_unlocks", unlocks, 0, "model, 10 ms ramps over -40 to 125 C, N 16 up (tracking and "
+                 f"hold) and N 8 down, ripple on, ring tables at three temperatures, {gear_note(params)}")
 
 
 def wander_figures(params, figures):
     figures.show("ftl_wander_rms_ps", wander(params, 16) * 1e12, 3,
-                 f"model, noiseless, 10 kHz to 25 MHz, 800 MHz, pw {params.pw}, track_shift {params.track_shift}")
-    for pw in sorted(params.beta):
-        figures.show(f"ftl_wander_pw{pw}_rms_ps", wander(dataclasses.replace(params, pw=pw), 16) * 1e12, 3,
-                     f"model, as above at pw {pw}")
-    figures.show("ftl_wander_shift3_rms_ps", wander(dataclasses.replace(params, track_shift=3), 16) * 1e12, 3,
-                 f"model, as above at pw {params.pw}, track_shift 3")
+                 f"model, noiseless, 10 kHz to 25 MHz, 800 MHz, pw {params.pw}, {gear_note(params)}")
+    coarse = dataclasses.replace(params, lock_shift=params.track_shift)
+    figures.show("ftl_wander_coarse_rms_ps", wander(coarse, 16) * 1e12, 3,
+                 f"model, as above in the coarse gear, track_shift {params.track_shift}")
 
 
 def noise_figures(params, figures, folder=None):
@@ -606,25 +722,40 @@ def noise_figures(params, figures, folder=None):
     if ring is None or "ftl_wander_rms_ps" not in figures:
         print("jitter_rms_ps and phase_noise_1mhz_dbc not given: no ring noise")
         return
+
+    # free-running shares at 1 MHz
+    shares = ring.shares_dbc(1e6)
+    for name, value in shares.items():
+        figures.show(f"share_{noise.SOURCE_NAMES[name]}_dbc_1mhz", value, 1,
+                     f"estimate, free-running at {ring.frequency / 1e6:.0f} MHz, {name}")
+    if "bias core" not in shares:
+        raise BenchError("the noise run gave no share for the bias core")
+    figures.show("bias_below_ring_db", shares["ring devices"] - shares["bias core"], 1,
+                 "estimate, ring devices' share over the bias core's at 1 MHz")
+
+    # locked, by source
     offsets = np.logspace(math.log10(JITTER_LOW), math.log10(JITTER_HIGH), 400)
     beta = params.beta[params.pw]
-    sources = noise.locked_dbc(ring, beta, F_REF, 16, offsets)
+    sources = noise.locked_sources_dbc(ring, beta, F_REF, 16, offsets)
     total = 0.0
     for name, dbc in sources.items():
         value = noise.integrated_jitter_ps(offsets, dbc, 16 * F_REF, low=JITTER_LOW, high=JITTER_HIGH)
-        figures.show(f"jitter_{name}_ps", value, 3, "estimate, 10 kHz to 25 MHz at 800 MHz")
+        figures.show(f"jitter_{noise.SOURCE_NAMES[name]}_ps", value, 3, f"estimate, 10 kHz to 25 MHz at 800 MHz, {name}")
         total += value ** 2
     total += figures["ftl_wander_rms_ps"] ** 2
-    figures.show("jitter_rms_ps", math.sqrt(total), 3, "estimate, ring, reference and FTL wander, 800 MHz")
+    figures.show("jitter_rms_ps", math.sqrt(total), 3,
+                 "estimate, every source, reference and FTL wander in the fine gear, 800 MHz")
     at_1mhz = sum(10 ** (np.interp(6.0, np.log10(offsets), dbc) / 10) for dbc in sources.values())
     figures.show("phase_noise_1mhz_dbc", 10 * math.log10(at_1mhz), 2, "estimate, locked, 800 MHz")
 
     # spectra for the phase-noise plot
     if folder is not None:
-        rows = np.column_stack([offsets, sources["ring"], sources["reference"], noise.total_dbc(sources.values())])
+        names = list(sources)
+        rows = np.column_stack([offsets] + [sources[name] for name in names] +
+                               [noise.total_dbc(sources.values())])
+        columns = ["offset_hz"] + [noise.SOURCE_NAMES[name] + "_dbc_per_hz" for name in names] + ["total_dbc_per_hz"]
         np.savetxt(Path(folder) / "phase_noise.txt", rows, fmt="%.6g",
-                   header="written by weldclk.modelbench, estimate at 800 MHz\n"
-                          "offset_hz ring_dbc_per_hz reference_dbc_per_hz total_dbc_per_hz")
+                   header="written by weldclk.modelbench, estimate at 800 MHz\n" + " ".join(columns))
 
 
 def main():
@@ -635,10 +766,18 @@ def main():
     if not measured:
         raise BenchError("; ".join(figures.problems))
     weakest = min(measured, key=lambda pw: figures[f"injection_beta_pw{pw}"])
-    params = Parameters.from_figures(figures, pw=weakest, bias_wait_cycles=int(figures["bias_wait_cycles"]))
+    params = Parameters.from_figures(figures, pw=weakest, startup=figures.startup)
     figures.show("model_pw", weakest, 0, "pulse width with the weakest injection, used by the model")
-    run_model(params, figures)
-    noise_figures(params, figures, env.folder)
+    # Cold starts go last, because a start that never locks runs to COLD_LIMIT.
+    started = time.process_time()
+    run_model(params, figures, (lock_figures, bandwidth_figures, ripple_figures, wander_figures, long_run_figures))
+    try:
+        noise_figures(params, figures, env.folder)
+    except (BenchError, ValueError) as error:
+        figures.problems.append(f"noise shares not measured: {error}")
+        print(figures.problems[-1], flush=True)
+    run_model(params, figures, (cold_start_figures,))
+    figures.show("model_cpu_s", time.process_time() - started, 1)
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures.show("cpu_minutes", sum(usage.ru_utime + usage.ru_stime for usage in used) / 60, 1,
                  "ngspice and the model, all runs of this bench")

@@ -8,7 +8,9 @@
 # of its cycle.
 
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -51,6 +53,21 @@ BIAS_POINTS     = 16
 NOISE_START     = 1e3
 NOISE_STOP      = 1e9
 NOISE_PER_DEC   = 2
+
+# Sources of the rail's noise by instance. Inside the current source the filter's
+# resistor is told from the mirrors by its element, and any other element there is an
+# error rather than a silent share.
+GROUPS          = {"xring": "ring devices", "xbias": "bias core", "xheader": "header mirrors",
+                   "xdac": "DAC and idac mirror"}
+HEADER_ELEMENTS = {"m": "header mirrors", "r": "filter resistor"}
+OTHER_GROUP     = "other blocks"
+SOURCE_NAMES    = {"ring devices": "ring", "bias core": "bias", "header mirrors": "header",
+                   "filter resistor": "filter", "DAC and idac mirror": "dac", OTHER_GROUP: "other",
+                   "rail": "rail", "reference": "reference"}
+SHARE_CHECK     = 0.02
+FILTER_GROUP    = "filter resistor"
+FILTER_PROBE    = 1e-9
+BOLTZMANN       = 1.380649e-23
 
 # Assumed crystal reference, not measured: -130 dBc/Hz at 1 kHz falling 10 dB a decade
 # to a floor of -150 dBc/Hz, at 50 MHz.
@@ -185,6 +202,10 @@ class RingNoise:
     rail: np.ndarray
     edge_scatter: float = 0.0
     shift_max: float = 0.0
+    rail_groups: dict = None
+    rail_voltage: float = None
+    filter_ohms: float = None
+    filter_factor: float = None
 
     def terms(self, offset_hz):
         """The three terms at the offsets, in Hz, by source."""
@@ -197,6 +218,30 @@ class RingNoise:
             values = _array(values, name, grid.size)
             terms[name] = np.exp(np.interp(np.log(offset), np.log(grid), np.log(np.maximum(values, 1e-300))))
         return terms
+
+    def source_terms(self, offset_hz):
+        """f^2 L(f) in Hz by source group; the ring devices hold the nodes' terms and their own rail share.
+
+        Without the rail's split by device the whole rail counts as one source.
+        """
+        offset = _array(offset_hz, "offsets")
+        terms = self.terms(offset)
+        ring = terms["ring white"] + terms["ring flicker"]
+        if self.rail_groups is None:
+            return {"ring devices": ring, "rail": terms["rail"]}
+        grid = _array(self.offsets, "noise offsets", 2)
+        sources = {"ring devices": ring}
+        for name, values in self.rail_groups.items():
+            values = _array(values, name, grid.size)
+            term = np.exp(np.interp(np.log(offset), np.log(grid), np.log(np.maximum(values, 1e-300))))
+            sources[name] = sources.get(name, 0.0) + term
+        return sources
+
+    def shares_dbc(self, offset_hz):
+        """Free-running phase noise by source group, dBc/Hz, at one offset."""
+        offset = _positive(offset_hz, "offset")
+        return {name: float(10 * np.log10(np.maximum(term[0], 1e-300) / offset ** 2))
+                for name, term in self.source_terms([offset]).items()}
 
     def source_dbc(self, offset_hz):
         offset = _array(offset_hz, "offsets")
@@ -274,6 +319,169 @@ def locked_dbc(ring, beta, f_ref, ratio, offsets_hz):
             "reference": crystal_dbc(offset) + 20 * math.log10(ratio) + 10 * np.log10(low_pass)}
 
 
+def locked_sources_dbc(ring, beta, f_ref, ratio, offsets_hz):
+    """Phase noise of the locked output by source group and the reference, dBc/Hz (estimate)."""
+    offset = _array(offsets_hz, "offsets")
+    if np.any(offset <= 0):
+        raise ValueError("offsets must be positive")
+    ratio = _positive(ratio, "ratio")
+    corner = injection_corner_hz(beta, f_ref)
+    high_pass = offset ** 2 / (offset ** 2 + corner ** 2)
+    low_pass = corner ** 2 / (offset ** 2 + corner ** 2)
+    sources = {name: 10 * np.log10(np.maximum(term, 1e-300) / offset ** 2 * high_pass)
+               for name, term in ring.source_terms(offset).items()}
+    sources["reference"] = crystal_dbc(offset) + 20 * math.log10(ratio) + 10 * np.log10(low_pass)
+    return sources
+
+
+def device_totals(names):
+    """Names of whole devices among ngspice's noise vectors, each without its parts.
+
+    ngspice names a device's vector onoise_DEVICE or onoise.DEVICE and its parts DEVICE
+    with a suffix after an underscore or a dot (_thermal, .id, .1overf), so a name whose
+    stem before its last separator is itself a device is a part.
+    """
+    devices = {name[len("onoise") + 1:] for name in names
+               if name[:len("onoise") + 1] in ("onoise_", "onoise.") and name != "onoise_spectrum"}
+    parts = {name for name in devices
+             if any(name.rsplit(separator, 1)[0] in devices for separator in "._" if separator in name)}
+    return sorted(devices - parts)
+
+
+def source_group(device):
+    """Group of one noise source by its instance path, as ngspice names it (m.xheader.xmor1.m...)."""
+    parts = device.lower().split(".")
+    if len(parts) < 2 or not parts[0]:
+        raise ValueError(f"not a device path: {device!r}")
+    group = GROUPS.get(parts[1])
+    if group is None:
+        return OTHER_GROUP
+    if parts[1] == "xheader":
+        if parts[0] not in HEADER_ELEMENTS:
+            raise ValueError(f"current source device {device} is neither a MOS device nor the filter's resistor")
+        return HEADER_ELEMENTS[parts[0]]
+    return group
+
+
+def grouped_spectra(names, columns):
+    """Power spectra (A^2/Hz) summed by source group, from one noise run's vectors (A/sqrt(Hz)).
+
+    The groups must add up to onoise_spectrum within SHARE_CHECK, or a source was lost.
+    """
+    index = {name: position for position, name in enumerate(names)}
+    if "onoise_spectrum" not in index:
+        raise ValueError("no onoise_spectrum among the noise vectors")
+    groups = {}
+    for device in device_totals(names):
+        name = "onoise_" + device if "onoise_" + device in index else "onoise." + device
+        power = columns[index[name]] ** 2
+        group = source_group(device)
+        groups[group] = groups.get(group, 0.0) + power
+    if not groups:
+        raise ValueError("the noise run gave no device's contribution")
+    total = columns[index["onoise_spectrum"]] ** 2
+    summed = sum(groups.values())
+    if np.any(np.abs(summed - total) > SHARE_CHECK * total):
+        raise ValueError("the devices' noise does not add up to the total")
+    return groups
+
+
+def read_raw(path):
+    """Vector names and real columns of an ngspice binary raw file."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise BenchError(f"no noise output {Path(path).name}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{Path(path).name}: not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        first = header.index("Variables:") + 1
+        names = [header[first + position].split()[1] for position in range(count)]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{Path(path).name}: garbled raw header") from None
+    if any("complex" in line for line in header if line.startswith("Flags:")):
+        raise BenchError(f"{Path(path).name}: complex data, not a noise spectrum")
+    values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if values.size != count * points or points < 2 or not np.all(np.isfinite(values)):
+        raise BenchError(f"{Path(path).name}: {values.size} values for {count} vectors of {points} points")
+    return names, values.reshape(points, count).T
+
+
+def filter_instance(netlist_text):
+    """Model and parameters of the gate filter's resistor (XRF) in the current source's netlist."""
+    found = re.findall(r"(?im)^XRF\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_\w+)\s+([^$\n]*)", netlist_text)
+    if len(found) != 1:
+        raise BenchError(f"the netlist holds {len(found)} gate filter resistors XRF, not one")
+    return found[0][0], found[0][1].strip()
+
+
+def header_temperature(header_text):
+    found = re.findall(r"(?m)^\.temp\s+(\S+)", header_text)
+    if len(found) != 1:
+        raise BenchError("the corner header has no single .temp line")
+    return float(found[0])
+
+
+def body_factor(ohms, heads, temperature):
+    """Whole resistor's thermal noise over its heads', from its resistance and the heads' density (V^2/Hz).
+
+    The kit's poly resistor has a behavioural body, which ngspice's .noise leaves
+    noiseless, between two linear heads. All three are in one series branch, so the
+    body's 4kTR reaches any output as the heads' noise does, scaled by resistance.
+    """
+    kelvin = temperature + 273.15
+    if not (ohms > 0 and heads > 0 and kelvin > 0) or not all(map(math.isfinite, (ohms, heads, kelvin))):
+        raise ValueError("resistance, head noise and temperature must be positive")
+    head_ohms = heads / (4 * BOLTZMANN * kelvin)
+    if head_ohms >= ohms:
+        raise ValueError(f"the heads' {head_ohms:.4g} ohm are not below the resistor's {ohms:.4g} ohm")
+    return ohms / head_ohms
+
+
+def filter_body_run(env):
+    """The gate filter resistor's resistance (ohm), its heads' noise (V^2/Hz) and the factor of body_factor."""
+    model_name, parameters = filter_instance(Path(env.netlist).read_text())
+    temperature = header_temperature(Path(env.header).read_text())
+    lines = ["weldclk gate filter resistor's resistance and head noise",
+             f".include {env.header}",
+             "Vsub    sub  0  0",
+             f"Iprobe  0    a  dc {FILTER_PROBE:g} ac 1",
+             f"XRF     a    0  sub  {model_name}  {parameters}",
+             "",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "option numdgt=12",
+             "op",
+             "wrdata ohms.txt v(a)",
+             f"noise v(a) iprobe dec 1 {NOISE_START:g} {10 * NOISE_START:g} 1",
+             "setplot noise1",
+             "write heads.raw",
+             "wrdata wave.txt onoise_spectrum",
+             ".endc",
+             ".end"]
+    folder = run_deck(env, "noise_filter", lines, minutes=FREE_MINUTES)
+    try:
+        ohms = float((folder / "ohms.txt").read_text().split()[-1]) / FILTER_PROBE
+    except (OSError, ValueError, IndexError):
+        raise BenchError("run noise_filter: no resistance in ohms.txt") from None
+    names, columns = read_raw(folder / "heads.raw")
+    index = {name: position for position, name in enumerate(names)}
+    heads = 0.0
+    for device in device_totals(names):
+        name = "onoise_" + device if "onoise_" + device in index else "onoise." + device
+        heads += float(columns[index[name]][0]) ** 2
+    try:
+        factor = body_factor(ohms, heads, temperature)
+    except ValueError as error:
+        raise BenchError(f"run noise_filter: {error}") from None
+    return ohms, heads, factor
+
+
 def total_dbc(parts):
     """Power sum of uncorrelated sources, each in dBc/Hz on the same offsets."""
     arrays = [_array(part, "source") for part in parts]
@@ -329,7 +537,7 @@ def _pwl_pulses(name, node, pulses):
     return [f"I{name}  0  {node}  PWL(" + " ".join(points) + ")"]
 
 
-def ring_deck(env, title, codes):
+def ring_deck(env, title, codes, settle=1):
     """The ring with the injection off, on its own bias, DAC, pulse generator and loads.
 
     The buffer and divider stay on the ring, since they move both its frequency and its
@@ -337,7 +545,7 @@ def ring_deck(env, title, codes):
     """
     lines = deck_head(env, title)
     lines += ["Vref_src  ref  0  0"]
-    lines += static_controls(codes.bits(inj_en=0))
+    lines += static_controls(codes.bits(inj_en=0, settle=settle))
     lines += oscillator_blocks()
     lines += ["Xdiv     vdd 0 tapp tapn inj r0 r1 r2 r3 r4 div_out  weldclk_divider",
               "Xdiv_in  div_out 0 0 vdrv vdrv div_in  sky130_fd_sc_hd__buf_1",
@@ -415,7 +623,8 @@ def noise_run(env, codes, points):
     held node's source takes the noise current of the devices on it. KLU is left off
     because it breaks .noise.
     """
-    lines = ring_deck(env, "weldclk noise device noise at the cycle's bias points", codes)
+    # settle low from the start, so that the current source's filter is in the noise
+    lines = ring_deck(env, "weldclk noise device noise at the cycle's bias points", codes, settle=0)
     nets = dict(RING_NODES, rail=RAIL)
     for node, net in nets.items():
         ac = " ac 1" if node == KICKED_NODE else ""
@@ -433,19 +642,36 @@ def noise_run(env, codes, points):
             lines.append(f"alter vhold_{node} dc = {points[node][index]:.6f}")
         for output in ("node", "rail"):
             analysis += 1
-            lines += [f"noise v(sense_{output}) vhold_{KICKED_NODE} dec {NOISE_PER_DEC} {NOISE_START:g} {NOISE_STOP:g}",
+            # The rail's run keeps every device's part (pts_per_summary), for the shares.
+            summary = " 1" if output == "rail" else ""
+            lines += [f"noise v(sense_{output}) vhold_{KICKED_NODE} dec {NOISE_PER_DEC} {NOISE_START:g} {NOISE_STOP:g}"
+                      + summary,
                       f"setplot noise{2 * analysis - 1}",
                       f"wrdata noise_{output}_{index}.txt onoise_spectrum"]
+            if summary:
+                lines.append(f"write noise_rail_{index}.raw")
     # run_deck takes a missing wave.txt for a failed run
     lines += ["wrdata wave.txt onoise_spectrum", ".endc", ".end"]
     folder = run_deck(env, "noise_sources", lines, minutes=FREE_MINUTES)
 
     spectra = {"node": [], "rail": []}
+    groups = []
     for index in range(len(points[KICKED_NODE])):
         for output in spectra:
             frequency, density = read_noise(folder / f"noise_{output}_{index}.txt")
             spectra[output].append(density ** 2)
-    return frequency, {output: np.array(values) for output, values in spectra.items()}
+        names, columns = read_raw(folder / f"noise_rail_{index}.raw")
+        if names[0] != "frequency" or not np.allclose(columns[0], frequency, rtol=1e-6):
+            raise BenchError(f"noise_rail_{index}.raw: not on the frequencies of its spectrum")
+        try:
+            groups.append(grouped_spectra(names, columns))
+        except ValueError as error:
+            raise BenchError(f"noise_rail_{index}.raw: {error}") from None
+    spectra = {output: np.array(values) for output, values in spectra.items()}
+    names = sorted({name for group in groups for name in group})
+    spectra["groups"] = {name: np.array([group.get(name, np.zeros(frequency.size)) for group in groups])
+                         for name in names}
+    return frequency, spectra
 
 
 def read_noise(path):
@@ -505,7 +731,18 @@ def ring_noise(env, codes):
     # The rail is slow beside the carrier, so its noise takes the conversion-gain route,
     # S_phi = K^2 S / f^2 with K = rail_isf / (2 pi) in Hz/A and L = S_phi / 2
     # (Tuning-line and supply-pushing phase noise, step 2).
-    rail = (rail_isf / (2 * math.pi)) ** 2 * np.mean(spectra["rail"], axis=0) / 2
+    gain = (rail_isf / (2 * math.pi)) ** 2 / 2
+    rail = gain * np.mean(spectra["rail"], axis=0)
+    groups = {name: gain * np.mean(values, axis=0) for name, values in spectra["groups"].items()}
+
+    # filter resistor's body, which .noise leaves out
+    if FILTER_GROUP not in groups:
+        raise BenchError("run noise_sources: no noise from the gate filter resistor's heads")
+    filter_ohms, _, factor = filter_body_run(env)
+    rail = rail + (factor - 1) * groups[FILTER_GROUP]
+    groups[FILTER_GROUP] = factor * groups[FILTER_GROUP]
 
     return RingNoise(frequency, isf_rms, isf_dc, rail_isf, nodes * white_term, offsets, np.array(flicker), rail,
-                     edge_scatter=scatter, shift_max=float(np.max(np.abs(node_shift)) * NODE_CHARGE))
+                     edge_scatter=scatter, shift_max=float(np.max(np.abs(node_shift)) * NODE_CHARGE),
+                     rail_groups=groups, rail_voltage=float(np.mean(points["rail"])), filter_ohms=filter_ohms,
+                     filter_factor=factor)

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from weldclk import model
+from weldclk import model, noise
 from weldclk.model import BANDS, CODE_MAX
 
 CORNERS = ("tt", "ss", "ff")
 NOISE_FILE = "phase_noise.txt"
+LABELS = dict({short: name for name, short in noise.SOURCE_NAMES.items()}, reference="reference x N^2", total="sum")
 
 
 def corner_figures(folder):
@@ -24,7 +25,7 @@ def corner_figures(folder):
 
 def ring_table(figures):
     """The model's ring table from a model bench run's printed ring figures."""
-    trims = {trim: figures[f"trim_{trim}_centre_mhz"] for trim in model.TRIMS}
+    trims = {trim: figures[f"trim_{trim}_centre_mhz"] for trim in model.TRIMS if f"trim_{trim}_centre_mhz" in figures}
     fine = {int(name[len("band_4_code_"):-len("_mhz")]): value for name, value in figures.items()
             if name.startswith("band_4_code_") and name.endswith("_mhz")}
     return model.RingTable(trims, int(figures["table_reference_trim"]),
@@ -33,10 +34,23 @@ def ring_table(figures):
 
 
 def read_noise(path):
-    rows = np.loadtxt(path, comments="#")
-    if rows.ndim != 2 or rows.shape[1] != 4 or rows.shape[0] < 2:
-        raise ValueError(f"{path}: expected columns offset, ring, reference, total")
-    return rows
+    """Offsets and each source's locked phase noise by its column name, from the model bench's table."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    names = None
+    for line in lines:
+        if not line.startswith("#"):
+            break
+        words = line[1:].split()
+        if words and words[0] == "offset_hz":
+            names = words
+    if names is None:
+        raise ValueError(f"{path}: no column names")
+    rows = np.loadtxt(path, comments="#", ndmin=2)
+    if rows.shape[1] != len(names) or rows.shape[0] < 2 or len(names) < 3 or names[-1] != "total_dbc_per_hz":
+        raise ValueError(f"{path}: expected columns offset, each source and total")
+    columns = {name.removesuffix("_dbc_per_hz"): rows[:, index] for index, name in enumerate(names)}
+    return columns.pop("offset_hz"), columns
 
 
 def tuning_plot(runs, title, out):
@@ -77,10 +91,11 @@ def noise_plot(runs, title, out):
 
     figure, axes = plt.subplots(1, len(runs), figsize=(9, 3.2), sharey=True)
     for axis, (corner, folder) in zip(np.atleast_1d(axes), runs):
-        rows = read_noise(Path(folder) / NOISE_FILE)
+        offsets, sources = read_noise(Path(folder) / NOISE_FILE)
         figures = corner_figures(folder)
-        for column, label, style in ((1, "ring", "-"), (2, "reference x N^2", "-"), (3, "sum", "--")):
-            axis.semilogx(rows[:, 0], rows[:, column], style, label=label, linewidth=1)
+        for name, values in sources.items():
+            label = LABELS.get(name, name)
+            axis.semilogx(offsets, values, "--" if name == "total" else "-", label=label, linewidth=1)
         wander = figures.get("ftl_wander_rms_ps")
         note = f"FTL wander {wander:.1f} ps rms apart" if wander is not None else "FTL wander not given"
         axis.set_title(f"{corner}: {note}", fontsize=9)

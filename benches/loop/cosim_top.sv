@@ -20,7 +20,7 @@
 `endif
 
 `ifndef LOCK_SHIFT
-`define LOCK_SHIFT 3
+`define LOCK_SHIFT 4
 `endif
 
 `ifndef BOOT_PERIOD_PS
@@ -39,10 +39,11 @@
 //   out[28]      lock
 //   out[29]      lol
 //   out[30]      settle
+//   out[31]      boost
 
 module weldclk_cosim (
     input  logic [2:0]  in,
-    output logic [30:0] out
+    output logic [31:0] out
 );
 
     // ------------------------------------------------------------------------
@@ -83,6 +84,7 @@ module weldclk_cosim (
     logic        cal_fail;
     logic [2:0]  state;
     logic        settle;
+    logic        boost;
 
     weldclk_ctrl #(
         .BIAS_WAIT_CYCLES   (`BIAS_WAIT_CYCLES),
@@ -102,6 +104,7 @@ module weldclk_cosim (
         .div_out  (div_out),
         .bias_en  (bias_en),
         .settle   (settle),
+        .boost    (boost),
         .trim     (trim),
         .band_sel (band_sel),
         .fine     (fine),
@@ -120,11 +123,13 @@ module weldclk_cosim (
     // ------------------------------------------------------------------------
     // Reset and the start-up writes run on a fast clock of their own before the
     // first reference edge, and the preset codes are driven until tracking begins.
-    // The held word is what the logic itself drives once it tracks, injection on.
-    // The outputs go out XORed with it: the deck inverts those bits back, so the
-    // bridges' zeros at the operating point already give the preset codes.
+    // The held word is what the logic itself drives once it tracks, injection on,
+    // but with settle high. The outputs go out XORed with it: the deck inverts
+    // those bits back, so the bridges' zeros at the operating point already give
+    // the preset codes. settle stays high until tracking begins because the ring's
+    // start kicks the filtered gate line, which would hold the kick for tens of us.
     localparam logic [6:0]  PRESET_THERMOMETER = 7'h7F << `PRESET_BAND;
-    localparam logic [30:0] PRESET_OUT = {1'b0, 1'b0, 1'b0, 5'(`RATIO), 2'(`PW), 1'b1,
+    localparam logic [31:0] PRESET_OUT = {1'b0, 1'b1, 1'b0, 1'b0, 5'(`RATIO), 2'(`PW), 1'b1,
                                           3'(`PRESET_CODE % 8), 6'(`PRESET_CODE / 8),
                                           PRESET_THERMOMETER, 3'(`PRESET_TRIM), 1'b1};
 
@@ -136,7 +141,7 @@ module weldclk_cosim (
     always @(posedge inj_en) tracking = 1'b1;
 
     assign clk = booting ? boot_clk : ref_clk;
-    assign out = (tracking ? {settle, lol, lock, ratio, pw, inj_en, sub, fine, band_sel, trim, bias_en} : PRESET_OUT)
+    assign out = (tracking ? {boost, settle, lol, lock, ratio, pw, inj_en, sub, fine, band_sel, trim, bias_en} : PRESET_OUT)
                  ^ PRESET_OUT;
 
     // ------------------------------------------------------------------------
@@ -144,7 +149,7 @@ module weldclk_cosim (
     // ------------------------------------------------------------------------
     localparam logic [31:0] CODES_WORD = {13'd0, 3'(`PRESET_TRIM), 1'b0, 3'(`PRESET_BAND),
                                           3'd0, 9'(`PRESET_CODE)};
-    localparam logic [31:0] CTRL_WORD  = {8'd0, 2'(`LOCK_SHIFT), 2'(`TRACK_SHIFT), 2'd0, 2'(`PW),
+    localparam logic [31:0] CTRL_WORD  = {7'd0, 3'(`LOCK_SHIFT), 2'(`TRACK_SHIFT), 2'd0, 2'(`PW),
                                           3'd0, 5'(`RATIO), 4'd0, 4'b1111};
 
     task automatic apb_write(input logic [4:0] address, input logic [31:0] data);

@@ -16,14 +16,14 @@
 `endif
 
 // in:  ref, early, ring tap, injection pulse (bit 0 first)
-// out: the logic's 31 bits as in weldclk_cosim, then div_out at bit 31
+// out: the logic's 32 bits as in weldclk_cosim, then div_out at bit 32
 module weldclk_settle (
     input  logic [3:0]  in,
-    output logic [31:0] out
+    output logic [32:0] out
 );
 
     logic        div_out;
-    logic [30:0] control;
+    logic [31:0] control;
     logic [4:0]  ratio;
 
     // The control word leaves XORed with the held word for the bridges, so the ratio

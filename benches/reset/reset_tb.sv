@@ -24,6 +24,7 @@ module reset_tb;
     logic        pslverr;
     logic        bias_en;
     logic        settle;
+    logic        boost;
     logic [2:0]  trim;
     logic [6:0]  band_sel;
     logic [5:0]  fine;
@@ -43,16 +44,16 @@ module reset_tb;
     // ------------------------------------------------------------------------
     // Unknown check
     // ------------------------------------------------------------------------
-    localparam int OUTPUTS = 16;
+    localparam int OUTPUTS = 17;
 
     bit    unknown [OUTPUTS];
-    string names   [OUTPUTS] = '{"prdata", "pready", "pslverr", "bias_en", "settle", "trim",
+    string names   [OUTPUTS] = '{"prdata", "pready", "pslverr", "bias_en", "settle", "boost", "trim",
                                  "band_sel", "fine", "sub", "inj_en", "pw", "ratio", "lock",
                                  "lol", "cal_fail", "state"};
 
     task automatic check_outputs(input string when);
         logic flags [OUTPUTS];
-        flags = '{^prdata, pready, pslverr, bias_en, settle, ^trim, ^band_sel, ^fine, ^sub,
+        flags = '{^prdata, pready, pslverr, bias_en, settle, boost, ^trim, ^band_sel, ^fine, ^sub,
                   inj_en, ^pw, ^ratio, lock, lol, cal_fail, ^state};
         for (int i = 0; i < OUTPUTS; i++) begin
             if (flags[i] === 1'bx || flags[i] === 1'bz) begin

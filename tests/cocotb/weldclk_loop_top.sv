@@ -56,6 +56,7 @@ module weldclk_loop_top (
     logic        pslverr;
     logic        bias_en;
     logic        settle;
+    logic        boost;
     logic [2:0]  trim;
     logic [6:0]  band_sel;
     logic [5:0]  fine;

@@ -24,6 +24,7 @@ module weldclk_ctrl_tb;
     logic        pslverr;
     logic        bias_en;
     logic        settle;
+    logic        boost;
     logic [2:0]  trim;
     logic [6:0]  band_sel;
     logic [5:0]  fine;
@@ -173,8 +174,8 @@ module weldclk_ctrl_tb;
     function automatic logic [31:0] ctrl_word(input bit en, input bit start, input bit preset,
                                               input bit inject, input logic [4:0] n,
                                               input logic [1:0] width, input logic [1:0] shift,
-                                              input bit hold = 1'b0, input logic [1:0] fine = 2'd3);
-        return {8'd0, fine, shift, 2'd0, width, 3'd0, n, 3'd0, hold, inject, preset, start, en};
+                                              input bit hold = 1'b0, input logic [2:0] fine = 3'd4);
+        return {7'd0, fine, shift, 2'd0, width, 3'd0, n, 3'd0, hold, inject, preset, start, en};
     endfunction
 
     function automatic logic [31:0] codes_word(input logic [2:0] t, input logic [2:0] b,
@@ -253,6 +254,7 @@ module weldclk_ctrl_tb;
     int          first;
     int          last;
     int          dropped;
+    logic [12:0] accumulator_before;
     int          band_before;
     int          landed;
     int          best;
@@ -283,7 +285,7 @@ module weldclk_ctrl_tb;
         check(data == codes_word(3'd4, 3'd4, 9'd126), "CODES reset value");
         apb_read(5'h0C, data, error);
         check(data == 32'h0000_3A20, "LOCKCFG reset value");
-        check(!settle, "settle low after reset");
+        check(!settle && !boost, "settle and boost low after reset");
         apb_read(5'h14, data, error);
         check(error, "pslverr beyond ID");
         apb_read(5'h02, data, error);
@@ -295,7 +297,7 @@ module weldclk_ctrl_tb;
         apb_write(5'h00, ctrl_word(0, 1, 1, 1, 5'd11, 2'd3, 2'd2, 1'b1, 2'd1));
         apb_read(5'h00, data, error);
         check(data == ctrl_word(0, 0, 1, 1, 5'd11, 2'd3, 2'd2, 1'b1, 2'd1), $sformatf("CTRL %h", data));
-        check(data[23:22] == 2'd1, "lock_shift in CTRL[23:22]");
+        check(data[24:22] == 3'd1, "lock_shift in CTRL[24:22]");
         check(pw == 2'd3 && ratio == 5'd11, "pw and ratio outputs");
         apb_write(5'h0C, 32'hFFFF_A5A5);
         apb_read(5'h0C, data, error);
@@ -328,7 +330,8 @@ module weldclk_ctrl_tb;
         begin_case("preset start: settle over the bias wait, 64 cycles, then the injection");
         apb_write(5'h08, codes_word(3'd3, 3'd5, 9'd300));
         apb_write(5'h00, ctrl_word(1, 1, 1, 1, 5'd12, 2'd2, 2'd1));
-        check(bias_en && settle && !inj_en && state == SETTLE, "settling with bias and settle on");
+        check(bias_en && settle && boost && !inj_en && state == SETTLE,
+              "settling with bias, settle and boost on");
         check(trim == 3'd3 && band_sel == thermometer(5) && code == 9'd300, "preset codes loaded");
         check(pw == 2'd2 && ratio == 5'd12, "pw and ratio outputs");
         waited = 0;
@@ -337,6 +340,7 @@ module weldclk_ctrl_tb;
             waited++;
         end
         check(waited == 100, $sformatf("settle high for %0d cycles", waited));
+        check(!boost, "boost low with settle at the end of the bias wait");
         check(state == SETTLE && !inj_en && bias_en, "still waiting with the injection off");
         waited = 0;
         while (state == SETTLE && waited < 1000) begin
@@ -464,13 +468,13 @@ module weldclk_ctrl_tb;
         dither(20);
         check(lock && inj_en, "lock again with the injection on");
 
-        begin_case("fine gear once locked: 24 decisions move 3 codes and keep lock (C3, V2)");
+        begin_case("fine gear once locked: 48 decisions move 3 codes and keep lock (C3, V2)");
         locked_start(3'd5, 9'd300, 2'd1);
         code_before = code;
-        equal_decisions(1'b0, 24);
+        equal_decisions(1'b0, 48);
         check(code == code_before + 3, $sformatf("code moved %0d to %0d", code_before, code));
-        check(lock && !lol, $sformatf("lock %0d, lol %0d over 24 equal decisions", lock, lol));
-        equal_decisions(1'b1, 24);
+        check(lock && !lol, $sformatf("lock %0d, lol %0d over 48 equal decisions", lock, lol));
+        equal_decisions(1'b1, 48);
         check(code == code_before, $sformatf("code back at %0d, from %0d", code, code_before));
         dither(4);
         check(lock && !lol, "lock kept on the way back");
@@ -484,7 +488,7 @@ module weldclk_ctrl_tb;
             @(posedge clk) #1;
             if (!lock && first < 0) first = i;
         end
-        check(first == 25, $sformatf("lock fell after %0d equal decisions, expected 25", first));
+        check(first == 49, $sformatf("lock fell after %0d equal decisions, expected 49", first));
         check(lol, "lol set");
         check(state == TRIM && settle && !inj_en, "cold start restarted with settle on, injection off");
         clear_status;
@@ -522,7 +526,7 @@ module weldclk_ctrl_tb;
         check(band == 4 && waited > 80, $sformatf("hopped to band %0d after %0d late decisions",
                                                   band, waited));
         check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles up to the hop", dropped));
-        // At half a code a decision, 30 more late decisions stay inside a
+        // At half a code a decision, 60 more late decisions stay inside twice a
         // reach of 15 codes only if the hop restarted the run.
         code_before = code;
         first = -1;
@@ -532,7 +536,7 @@ module weldclk_ctrl_tb;
                                                                    code, code_before));
             if (!lock && first < 0) first = i;
         end
-        check(first == 31, $sformatf("lock fell %0d decisions after the hop, expected 31", first));
+        check(first == 61, $sformatf("lock fell %0d decisions after the hop, expected 61", first));
         clear_status;
 
         begin_case("a run past the reach in the coarse gear after a hop drops lock (V2)");
@@ -546,7 +550,8 @@ module weldclk_ctrl_tb;
             @(posedge clk) #1;
             if (!lock && first < 0) first = i;
         end
-        check(first == 7, $sformatf("lock fell %0d decisions after the hop, expected 7", first));
+        // twice the reach of 3 codes in the coarse gear after a hop
+        check(first == 13, $sformatf("lock fell %0d decisions after the hop, expected 13", first));
         check(lol && state == TRIM, "lol and a restart");
         clear_status;
 
@@ -555,12 +560,13 @@ module weldclk_ctrl_tb;
         preset_start(3'd3, 3'd5, 9'd300, 2'd1);
         equal_decisions(1'b1, 120);
         check(!lol && state == TRACK, "still tracking without lol");
+        check(!lock, "no lock while the run moves the code past the reach");
 
         begin_case("rail of the last band drops lock, sets lol and restarts (L1)");
         locked_start(3'd7, 9'd505, 2'd0, 5'd31);
         early = 1'b0;
-        cycles(44);
-        check(lock && !lol && code == 9'd511, $sformatf("code %0d after 44 fine steps", code));
+        cycles(88);
+        check(lock && !lol && code == 9'd511, $sformatf("code %0d after 88 fine steps", code));
         cycles(1);
         check(lol && !lock, "lol at the top of band 7");
         check(state == TRIM && trim == 3'd0 && band == 4 && code == 9'd126 && !inj_en && settle,
@@ -569,7 +575,7 @@ module weldclk_ctrl_tb;
         check(!lol, "lol cleared by writing 1");
         locked_start(3'd0, 9'd6, 2'd0, 5'd31);
         early = 1'b1;
-        cycles(50);
+        cycles(100);
         check(lol && !lock && state == TRIM, "lol at the bottom of band 0");
         clear_status;
 
@@ -720,8 +726,8 @@ module weldclk_ctrl_tb;
             @(posedge clk) #1;
             waited++;
         end
-        check(!lock && waited == 25,
-              $sformatf("lock %0d after %0d more fast decisions, expected to fall at 25", lock, waited));
+        check(!lock && waited == 49,
+              $sformatf("lock %0d after %0d more fast decisions, expected to fall at 49", lock, waited));
         check(lol && state == TRIM && !inj_en && trim == 3'd0 && band == 4 && code == 9'd126,
               $sformatf("lol %0d, state %0d, trim %0d, band %0d, code %0d", lol, state, trim, band, code));
         apb_write(5'h00, ctrl_word(1, 0, 1, 1, 5'd12, 2'd1, 2'd1, 1'b0));
@@ -791,11 +797,11 @@ module weldclk_ctrl_tb;
         search_peak = 0.0;
         trial_times.delete();
         apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd12, 2'd1, 2'd1));
-        check(state == SETTLE && settle, "bias wait with settle on");
+        check(state == SETTLE && settle && boost, "bias wait with settle and boost on");
         wait_state(TRIM, 600, waited);
         check(waited == 100, $sformatf("bias wait %0d cycles", waited));
-        check(state == TRIM && trim == 3'd0 && band == 4 && code == 9'd126 && settle,
-              "trim search starts at trim 0, band 4, code 126, settle on");
+        check(state == TRIM && trim == 3'd0 && band == 4 && code == 9'd126 && settle && !boost,
+              "trim search starts at trim 0, band 4, code 126, settle on, boost off");
         waited = 0;
         while (settle && waited < 20000) begin
             cycles(1);

@@ -14,8 +14,9 @@ half a period away from det_clk and from div_out in lock, and the code is update
 following rising edge. Every decision steps a 9.4 fixed-point accumulator, in a coarse gear
 while lock is low and in a fine gear once lock is high, and the DAC receives the
 accumulator rounded half up and saturated to 0 to 511 (`fine` = code[8:3],
-`sub` = code[2:0]). The `settle` output bypasses the bias filter while the bias starts and
-the trim search runs. The searches count div_out edges over windows of reference cycles with
+`sub` = code[2:0]). The `settle` output bypasses the gate filter of the ring's current
+source while the bias starts and the trim search runs, and `boost` turns on the bias's
+start driver for the DAC's gate line during the bias wait alone. The searches count div_out edges over windows of reference cycles with
 the injection off, so a window of W cycles reads W when the ring runs at exactly N fref.
 All outputs to the analog blocks come straight from flops.
 
@@ -36,7 +37,8 @@ The module has the ports below. The APB3 slave has no wait states, so `pready` i
 | early | in | 1 | detector decision, 1 when the ring runs fast |
 | div_out | in | 1 | divider output |
 | bias_en | out | 1 | bias enable |
-| settle | out | 1 | bias filter bypass, high over the bias wait and the trim search |
+| settle | out | 1 | current source's filter bypass, high over the bias wait and the trim search |
+| boost | out | 1 | bias start driver, high over the bias wait |
 | trim | out | 3 | t2..t0 |
 | band_sel | out | 7 | b6..b0, thermometer (b_i = 1 for every i >= band) |
 | fine | out | 6 | d5..d0 |
@@ -65,7 +67,7 @@ The registers reset to the values below.
 
 | Offset | Register | Reset value |
 |---|---|---|
-| 0x00 | CTRL | 0x00D0_1000 |
+| 0x00 | CTRL | 0x0110_1000 |
 | 0x04 | STATUS | 0x0000_0000 |
 | 0x08 | CODES | 0x0004_407E |
 | 0x0C | LOCKCFG | 0x0000_3A20 |
@@ -83,7 +85,7 @@ The fields are placed as follows.
 | CTRL | 12:8 | ratio | RW | 16 | N, legal values 8 to 16 |
 | CTRL | 17:16 | pw | RW | 0 | pulse width select |
 | CTRL | 21:20 | track_shift | RW | 1 | coarse step, 2^-track_shift codes a decision |
-| CTRL | 23:22 | lock_shift | RW | 3 | fine step, 2^-lock_shift codes a decision |
+| CTRL | 24:22 | lock_shift | RW | 4 | fine step, 2^-lock_shift codes a decision, values above 4 act as 4 |
 | STATUS | 0 | lock | RO | 0 | lock flag |
 | STATUS | 1 | lol | RW1C | 0 | sticky loss of lock |
 | STATUS | 2 | cal_fail | RW1C | 0 | sticky failure flag |
@@ -93,7 +95,7 @@ The fields are placed as follows.
 | CODES | 18:16 | trim | RW | 4 | preset trim on write, live trim on read |
 | LOCKCFG | 7:0 | lock_cycles | RW | 32 | good cycles needed for lock |
 | LOCKCFG | 11:8 | recheck | RW | 10 | a hold re-checks after 2^recheck parked cycles |
-| LOCKCFG | 16:12 | reach | RW | 3 | codes that one run of equal decisions may move with lock high |
+| LOCKCFG | 16:12 | reach | RW | 3 | codes that one run of equal decisions may move with lock high (twice that after a hop) |
 | ID | 31:0 | id | RO | 0x5743_4B01 | fixed identifier |
 
 Software sets CTRL.pw from the ratio, pw 1 for N = 13 to 16 and pw 2 for N = 8 to 12,
@@ -117,16 +119,19 @@ state the trim search begins at once with settle high, because the bias has star
 
 The state field takes the values below.
 
-| state | Name | bias_en | settle | inj_en | Activity |
-|---|---|---|---|---|---|
-| 0 | IDLE | 0 | 0 | 0 | stopped |
-| 1 | SETTLE | 1 | 1, then 0 | 0 | bias wait, then the filter's wait of a preset start |
-| 2 | TRACK | 1 | 0 | CTRL.inj_en | tracking and hold |
-| 3 | TRIM | 1 | 1, then 0 | 0 | trim search, then the filter's wait |
-| 4 | BAND | 1 | 0 | 0 | band search |
-| 5 | CODE | 1 | 0 | 0 | code search and its check |
-| 6 | OFFSET | 1 | 0 | 0 | band-offset calibration |
-| 7 | FAIL | 0 | 0 | 0 | no setting reaches N fref |
+| state | Name | bias_en | settle | boost | inj_en | Activity |
+|---|---|---|---|---|---|---|
+| 0 | IDLE | 0 | 0 | 0 | 0 | stopped |
+| 1 | SETTLE | 1 | 1, then 0 | 1, then 0 | 0 | bias wait, then the filter's wait of a preset start |
+| 2 | TRACK | 1 | 0 | 0 | CTRL.inj_en | tracking and hold |
+| 3 | TRIM | 1 | 1, then 0 | 0 | 0 | trim search, then the filter's wait |
+| 4 | BAND | 1 | 0 | 0 | 0 | band search |
+| 5 | CODE | 1 | 0 | 0 | 0 | code search and its check |
+| 6 | OFFSET | 1 | 0 | 0 | 0 | band-offset calibration |
+| 7 | FAIL | 0 | 0 | 0 | 0 | no setting reaches N fref |
+
+boost falls at the end of the bias wait, a trim search ahead of settle, so the DAC line's
+own recovery from the start driver is over before the filter's wait begins.
 
 A start with preset = 1 loads trim, band and code from CODES, sets every band offset to
 its nominal value, raises bias_en and settle and waits BIAS_WAIT_CYCLES reference cycles in
@@ -205,7 +210,7 @@ Each reference cycle in TRACK makes one decision. `early` = 1 (ring fast) steps 
 accumulator down and `early` = 0 steps it up. The step is 2^-track_shift codes (the coarse
 gear) while lock is low and 2^-lock_shift codes (the fine gear) while lock is high, as
 below. After a band hop the coarse gear is used, with lock high as well, until the
-decisions first alternate (4.5).
+landing code is learned (4.5).
 
 | track_shift or lock_shift | Step (codes) |
 |---|---|
@@ -213,10 +218,14 @@ decisions first alternate (4.5).
 | 1 | 1/2 |
 | 2 | 1/4 |
 | 3 | 1/8 |
+| 4 | 1/16 (lock_shift only) |
 
-The coarse gear serves acquisition. The fine gear keeps the tracking bandwidth at the
-supply ripple's small amplitude at or below 500 kHz and the limit cycle's wander small
-once locked. The accumulator saturates at 0 and at 511 + 15/16.
+The coarse gear serves acquisition. The fine gear keeps the tracking bandwidth at or below
+500 kHz at the amplitudes that the injection holds and the limit cycle's wander small once
+locked. A bang-bang loop's bandwidth grows as its amplitude falls, about
+2 s fref / (pi^2 0.707 A) for a step of s codes at an amplitude of A codes, so at the
+supply ripple's 2.55 codes a step of 1/8 code gives about 700 kHz and 1/16 code about
+350 kHz. The fine gear's reset value is therefore 1/16 code, the accumulator's LSB. The accumulator saturates at 0 and at 511 + 15/16.
 
 ### 4.5 Band hop
 
@@ -231,14 +240,13 @@ not a decision, so it never takes a rail.
 The code step, and with it the landing code, moves by about 15 % over temperature, so a
 landing measured once can reload 28 codes off late in a -40 to 125 C ramp. After a hop
 the logic therefore steps in the coarse gear until its decisions alternate again, that is
-until the first decision that differs from the one before it. That decision is still
-taken in the coarse gear, and the fine gear resumes after it if lock is high. The coarse
-gear's own limit cycle runs about seven equal decisions, 3.5 codes at half a code, which
-is past the reach, so the coarse gear never outlasts that first alternation. The landing
-is learned later, at the first alternation after the 64 blanked decisions, in the fine
-gear: the code at that decision replaces the landing code of the pair in the hop's
-direction (land_up[b] after a hop up from band b, land_down[b] after a hop down from band
-b + 1). The next hop between the same pair in the same direction reloads by the learned
+until the first decision after the 64 blanked decisions that differs from the one before
+it. That decision is still taken in the coarse gear. The code at that decision replaces
+the landing code of the pair in the hop's direction (land_up[b] after a hop up from band
+b, land_down[b] after a hop down from band b + 1), and the fine gear resumes if lock is
+high. In that coarse period the loop's own limit cycle runs up to about seven equal
+decisions, 3.5 codes at half a code, while the ring's frequency error is half that, so
+its runs are held to twice the reach (4.7). The next hop between the same pair in the same direction reloads by the learned
 value. A hop before the decisions alternate drops the pending learning and starts its own.
 
 ### 4.6 Divider edges and misses
@@ -254,17 +262,20 @@ clear the lock count.
 ### 4.7 Lock and loss of lock
 
 A good cycle has exactly one div_out edge, no hop, a change of `early` within the last 16
-decisions and CTRL.inj_en set. lock is asserted after lock_cycles consecutive good cycles
-(at least one). A run of 16 equal decisions clears the lock count but leaves lock as it is.
+decisions, a run of equal decisions that has moved the code by no more than the reach, and
+CTRL.inj_en set. lock is asserted after lock_cycles consecutive good cycles (at least one),
+so lock never rises while the coarse gear still slews the code. A run of 16 equal
+decisions clears the lock count but leaves lock as it is.
 
 The injection holds a ring only while its drift a period stays under the peak of its
 correction, a few codes of drift, and a ring outside that range still gives one div_out
 edge a period, so only the decisions show it. The logic therefore sums the steps of the
-current run of equal decisions taken with lock high, in either gear, and compares the sum
-with LOCKCFG.reach. A decision of the other sign starts a new run with its own step, a hop
-restarts the sum at zero and a miss leaves it. The sum stays at zero while lock is low and
-while the code is parked. At the reset values a locked ring in the fine gear may run 24
-equal decisions (3 codes), and the 25th drops lock. lock falls when:
+current run of equal decisions, in either gear, and compares the sum with LOCKCFG.reach
+(twice the reach in the coarse gear after a hop, 4.5). A decision of the other sign starts
+a new run with its own step, a hop restarts the sum at zero, a miss leaves it and the rise
+of lock clears it. The sum stays at zero while the code is parked. At the reset values a
+locked ring in the fine gear may run 48 equal decisions (3 codes), and the 49th drops
+lock. lock falls when:
 
 - a cycle misses its div_out edge,
 - CTRL.inj_en is cleared,
@@ -348,26 +359,26 @@ listed below.
 |---|---|
 | reset values, ID, address errors; CTRL (lock_shift too), LOCKCFG (reach too) and ID read back | register block |
 | ratio outside 8 to 16 refused, start with a refused ratio ignored | m7 |
-| preset start: settle high for the 100-cycle bias wait, low for 64 cycles, then the injection; step size and rounding | C2, C5 |
+| preset start: settle and boost high for the 100-cycle bias wait, boost low after it, settle low for 64 cycles, then the injection; step size and rounding | C2, C5 |
 | missed edge steps up 8 codes; double edge restarts the lock count | |
 | no lock without a change of `early` in 16 decisions, no loss of lock either | L1 |
 | hop up and down by the nominal offsets, rails blanked for 64 decisions | R7 |
 | the landing is learned at the first alternation after the 64 blanked decisions, never in them | V3 |
 | lock after lock_cycles, dropped by a miss without lol | L1 |
 | clearing inj_en drops lock, which returns with the injection | L1 |
-| fine gear once locked: 24 equal decisions move 3 codes and keep lock | C3, V2 |
-| the 25th equal decision in the fine gear drops lock, sets lol and restarts with settle high | L1, V2 |
+| fine gear once locked: 48 equal decisions move 3 codes and keep lock | C3, V2 |
+| the 49th equal decision in the fine gear drops lock, sets lol and restarts with settle high | L1, V2 |
 | at lock_shift 1 and reach 7 the 15th half-code decision drops lock | V2 |
-| hop while locked keeps lock, steps in the coarse gear and restarts the run (lock falls exactly 31 decisions after the hop at reach 15) | P1, V3 |
-| the 7th coarse decision after a hop with lock high drops lock at the reset reach | V2 |
-| an equal run before lock is no loss of lock | |
+| hop while locked keeps lock, steps in the coarse gear and restarts the run (lock falls exactly 61 decisions after the hop at reach 15, twice the reach in the coarse gear) | P1, V3 |
+| the 13th coarse decision after a hop with lock high drops lock at the reset reach (twice the reach) | V2 |
+| an equal run before lock is no loss of lock, and no lock while it moves the code past the reach | |
 | rail of band 7 and of band 0 drops lock, sets lol, restarts at trim 0, band 4, code 126 | L1, P1 |
 | a miss at code 0 (band 4 and band 0) and at code 511 of band 7 takes no rail | l1 |
 | two extra edges in 128 cycles while locked set lol; one miss does not | loss of lock |
 | hold parks at the mean of 64 climbing codes, stays for 1024 cycles, parks again | P2 |
 | 16 equal decisions in hold resume tracking with lock held, 6 half-code decisions after them stay inside the reach; recheck = 4 re-checks after 16 | P2 |
 | a hop up while the mean is taken starts it again, the park lies within 20 codes above the landing code | P2 |
-| `early` held at 1 from a park: tracking resumes after 16 decisions, lock falls 25 decisions later with lol and a restart | S2 |
+| `early` held at 1 from a park: tracking resumes after 16 decisions, lock falls 49 decisions later with lol and a restart | S2 |
 | ratio write while locked restarts the searches; during the bias wait, and during the filter's wait, it restarts the bias wait with settle high | m7 |
 | cold start at N = 12: settle high to the end of the trim search, band search 64 cycles after it falls; trim, band, code, window lengths (137 and 265 cycles), result within 1.5 % | C2, m3, m4, m5 |
 | calibration: every reachable landing code within 3 codes of the ring model, the rest copied | S3 |
@@ -384,7 +395,9 @@ failed at least one case. The slips were a miss allowed to take a rail, a run li
 a hop that keeps the run, inj_en left out of the lock, the mean left out of the park, no
 return from a park, no divider count, a floor band comparison, a short calibration window
 and no check after the code search. The same was done for the second gear, the reach and
-the learned landing, with the slips below.
+the learned landing, with the slips below, on the rules as they were before the fine gear
+became 1/16 code, the coarse period after a hop was held to twice the reach and lock's
+qualification took in the reach. These slips were not run again on the present rules.
 
 | Slip | Failed checks |
 |---|---|
