@@ -226,10 +226,10 @@ also listed in signoff/pending.
        clearing inj_en left lock high too.
      - serious
      - lock falls on a miss, at the last band's rail, when inj_en is cleared and when a run
-       of equal decisions passes the injection range (40 x 2^track_shift decisions).
+       of equal decisions passes the injection range (now the reach of V2, section 4).
      - Logic self-check (tests/rtl) cases for each way of losing lock; cocotb case with the
-       model's ring pushed 5 % out of lock (lock falls after 80 decisions, relock after the
-       restart).
+       model's ring pushed 10 codes out of lock (lock falls after 48 decisions, relock
+       after the restart).
    * - L2
      - The loop bench's locked figure passed a ring with no injection: a ring drifting 20 ps
        a period also shows a positive, growing step response.
@@ -411,3 +411,110 @@ also listed in signoff/pending.
      - serious
      - About 40 tracking cycles before the step, 100 steps a cycle with interpolated edges.
      - Loop bench tracking run (38 cycles before the step, 100 steps a ring cycle).
+
+4 Findings of the review of the loop at every corner
+====================================================
+
+The landed design was read again with every corner's figures, and the plan's fourth
+revision took the ring's current source out of the ring, filtered the bias on its way to
+the ring and put det_clk on the ring's own delay. The rows below give the project's fix
+and the test or run that shows it. Figures come from the bench runs named, on schematics.
+Rows whose part is not built or whose figure is still unmet stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The ring's header left saturation at ss: -227 mV of margin at 125 C with the supply
+       5 % low, pushing of 315 MHz/V, and the ring slipped under 10 mV of ripple.
+     - serious
+     - weldclk_header, a block of its own: each mirror unit a long device under one twice
+       as wide, gains of 10 (ib_ring) and 19 (idac); the ring's NMOS at low Vt, its PMOS
+       wells on the rail and its main PMOS 7 um wide, so the rail sits lower for the same
+       speed.
+     - Ring bench (b91d950, tt, ss, ff at -40, 27 and 125 C): header_headroom 80.7 to
+       563.8 mV with the supply 5 % low at 1.20 to 1.35 times the current of the 800 MHz
+       setting, supply_pushing_ring 43.9 to 72.6 MHz/V. The ripple bench at ss and the
+       model's supply_jitter are in the sign-off run (README, section 2).
+   * - C2
+     - ib_ring reached the header through two mirrors with no filter: -76 dBc/Hz at 1 MHz
+       against -104 from the ring's own devices, jitter 21 to 35 ps.
+     - serious
+     - A kit poly resistor and a MOS capacitor to vdd on the output devices' gate line,
+       pole 5 to 7 kHz, bypassed by settle through the bias wait and the trim search.
+     - Header bench, row header_filter_pole (5.0 to 7.4 kHz before the last widening of
+       the mirror units); the model bench's noise shares by source. The DAC's idac path
+       is not filtered, so the bias core's noise still reaches the ring through ib_dac
+       (open, with the jitter row).
+   * - C3
+     - The FTL's limit cycle was 14.8 to 20.3 ps rms and its bandwidth at the ripple's
+       2.55 codes 700 kHz.
+     - serious
+     - A fine gear once lock is high, lock_shift 4 (1/16 code): the model put a
+       1/8-code gear at 702 kHz at 2.55 codes, and the slew-limited bandwidth halves with
+       the step (doc/failures.rst, 8.12).
+     - Logic self-check and cocotb cases in the fine gear; model rows ftl_bandwidth_small,
+       jitter and supply_jitter in the sign-off run.
+   * - C4
+     - det_clk is a full-swing delay fitted at one point: skew 22, 58 and -3 ps at N = 16
+       and -138 to -187 ps at N = 8.
+     - serious
+     - The current source now gives rail_det, a scaled copy held at the rail by an
+       amplifier. The replica stage on it is not built yet.
+     - Header bench rows rail_det_offset and rail_det_offset_loaded (within 5 mV, loaded
+       by at least one replica stage's draw); detector_skew rows open.
+   * - C5
+     - idac needed 5.7 to 9.3 us to come within 5 %, while the model waited for ib_ring's
+       2 % only.
+     - serious
+     - A start driver in the bias, on while boost is high over the bias wait, holds ib_dac
+       at a fast replica of the DAC's input diode; the model counts the ring's frequency
+       after enable from its own start-up run.
+     - Bias bench row bias_start_time: 1.08 to 1.67 us at tt, ss and ff, -40 and 125 C;
+       model row lock_time.
+   * - C6
+     - The model's injection is a constant beta.
+     - serious
+     - Not built yet.
+     - Rows model_agreement and ripple_check, open.
+   * - C7
+     - The whole CI run took 383 CPU minutes.
+     - serious
+     - Not met yet.
+     - doc/ci_time.rst; listed as ci_time.
+   * - V1
+     - At beta 0.65 the detector-side budget adds to 41 ps against 40.
+     - serious
+     - Skew budgeted at 7 ps; not built yet.
+     - Rows detector_skew and detector_skew_n8, open.
+   * - V2
+     - The correction peaks at 3 to 5 codes of drift, but lock fell only after 40 codes of
+       equal decisions.
+     - serious
+     - LOCKCFG.reach (reset 3 codes) holds the code moved by a run of equal decisions,
+       counted in either gear; the coarse gear's runs, whose limit cycle swings 1.75 codes
+       either side, are held to twice the reach; a decision qualifies lock only inside
+       that bound.
+     - Logic self-check (the 49th fine decision drops lock, the 13th coarse one after a
+       hop); cocotb cases: a 2-code push keeps lock, a 10-code push loses it in 48 cycles,
+       a hop 28 codes off loses it in the coarse gear.
+   * - V3
+     - A band offset counted once reloads 28 codes off late in a -40 to 125 C ramp.
+     - serious
+     - After each hop the landing code is learned at the first alternation after the
+       blanking, and the next hop between that pair reloads by it.
+     - Logic self-check (a landing 28 codes off learned within 2 codes); cocotb: a hop
+       28 codes off learns 224 (ring 223) and the next hop lands on 224, listed as a miss
+       because the second learning read 221; the -40 to 125 C ramp with two hops keeps
+       lock; model long run.
+   * - V4
+     - The kept benches alone used about 211 CPU minutes.
+     - serious
+     - Not met yet.
+     - doc/ci_time.rst; listed as ci_time.

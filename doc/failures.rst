@@ -169,9 +169,17 @@ A deck started from its operating point runs the ring first at the metastable po
 the rail near 1.29 V, and the rail's move to its running level couples through the output
 devices' gate-drain capacitance into the filtered gate line, which keeps the kick for tens
 of microseconds. The ring bench read about 1 % fast, and the loop bench's code search at
-tt saw 793.5 MHz at code 38 and 801.6 MHz at code 39. Decks now hold settle high until
-20 ns after the ring's kick, as the logic does through start-up, and the co-simulation
-drives settle high until tracking begins.
+tt saw 793.5 MHz at code 38 and 801.6 MHz at code 39. Holding settle high until 20 ns
+after the ring's kick, as the logic does through start-up, was not enough: the bypassed
+line still has the input diode's impedance against about 21 pF of gate, a time constant of
+40 to 110 ns, and the filter froze what was left at the release. At ss the model and
+ripple benches' centring runs read 790.46 MHz at code 125 and 801.07 MHz at code 128, each
+steady from 35 to 200 ns (sign-off run started at b91d950, and scratch runs of its decks).
+The kick came through the drains of the wide short devices, whose gates were on the
+filtered line. Those gates now take the input diode's own node, so only the long devices'
+gates are filtered, and the same decks then read 798.17 and 799.20 MHz, the same from 35
+to 65 ns as from 120 to 200 ns. Decks still hold settle high until 20 ns, and the
+co-simulation until tracking begins.
 
 2.15 Settle edge moved by the bias's start driver
 -------------------------------------------------
@@ -898,8 +906,9 @@ tracking_bandwidth, supply_jitter and wander functions. The table gives the figu
 The finer step meets the ripple-amplitude bandwidth, but the loop then follows the supply
 ripple less, and the supply jitter rises by 40 to 85 %. At tt the model bench already reads
 136 ps against the specification's 150 ps (379c1a9), so either gear would break a binding
-row to meet a project one. The logic keeps its single step, and ftl_bandwidth_small stays
-open with the model's 700 kHz.
+row to meet a project one. The logic kept its single step then. With the current source
+saturated and the ring's pushing at 44 to 73 MHz/V (ring bench, b91d950), the fine gear
+is built at 1/16 code (8.12).
 
 
 8.10 Hold parked a ring out of the injection range

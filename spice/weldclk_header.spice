@@ -7,14 +7,17 @@
 * ----------------------------------------------------------------------------
 * ib_ring mirror
 * ----------------------------------------------------------------------------
-* Every mirror unit is a long device under a wide short one, both gates on the
-* input. The short device keeps the unit's output resistance high while the
-* pair needs little more than one saturation voltage, which is what leaves room
-* above the rail at ss and 125 C.
+* Every mirror unit is a long device under a wide short one. The short device
+* keeps the unit's output resistance high while the pair needs little more than
+* one saturation voltage, which is what leaves room above the rail at ss and
+* 125 C. Only the long devices' gates are filtered. The short ones take the
+* diode's own node, because with them on the filtered line the ring's start
+* coupled through their drains and the filter held the kick, up to 1.3 % of
+* frequency for the whole run.
 XMIR1  hir      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=1     ad=27.84  as=27.84  pd=192.58  ps=192.58  $ low density keeps the knee low at ss and 125 C
 XMIR2  ib_ring  ib_ring  hir  vdd  sky130_fd_pr__pfet_01v8_lvt  w=192  l=0.5   ad=55.68  as=55.68  pd=384.58  ps=384.58  $ twice as wide, so it stays saturated over the long device
 XMOR1  hor      gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=1     ad=27.84  as=27.84  pd=192.58  ps=192.58  m=10  $ gain 10 leaves the slowest corner a trim step of room
-XMOR2  rail     gate     hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=192  l=0.5   ad=55.68  as=55.68  pd=384.58  ps=384.58  m=10
+XMOR2  rail     ib_ring  hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=192  l=0.5   ad=55.68  as=55.68  pd=384.58  ps=384.58  m=10
 
 * gate filter
 * The bias core's noise must sit well under the ring's own at 1 MHz, so the gate
@@ -51,7 +54,7 @@ XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.35  a
 * what the replica stage does not draw. The amplifier holds rail_det at the rail
 * and loads the rail with one gate only.
 XMRD1  hrd      gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=40   l=1     ad=11.6   as=11.6   pd=80.58   ps=80.58  $ five twelfths of an ib_ring unit
-XMRD2  rail_det gate     hrd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=80   l=0.5   ad=23.2   as=23.2   pd=160.58  ps=160.58
+XMRD2  rail_det ib_ring  hrd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=80   l=0.5   ad=23.2   as=23.2   pd=160.58  ps=160.58
 XMDD1  hdd      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12.8 l=0.5   ad=3.712  as=3.712  pd=26.18   ps=26.18  $ four fifths of an idac unit
 XMDD2  rail_det idac     hdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=25.6 l=0.35  ad=7.424  as=7.424  pd=51.78   ps=51.78
 

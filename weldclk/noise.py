@@ -308,19 +308,21 @@ def locked_dbc(ring, beta, f_ref, ratio, offsets_hz):
     a first-order high-pass on the ring's noise with the corner above. The reference's
     noise reaches the output times N^2 through the complementary low-pass.
     """
-    offset = _array(offsets_hz, "offsets")
-    if np.any(offset <= 0):
-        raise ValueError("offsets must be positive")
-    ratio = _positive(ratio, "ratio")
-    corner = injection_corner_hz(beta, f_ref)
-    high_pass = offset ** 2 / (offset ** 2 + corner ** 2)
-    low_pass = corner ** 2 / (offset ** 2 + corner ** 2)
-    return {"ring": ring.free_running_dbc(offset) + 10 * np.log10(high_pass),
-            "reference": crystal_dbc(offset) + 20 * math.log10(ratio) + 10 * np.log10(low_pass)}
+    offset, high_pass, reference = _injection_paths(beta, f_ref, ratio, offsets_hz)
+    return {"ring": ring.free_running_dbc(offset) + 10 * np.log10(high_pass), "reference": reference}
 
 
 def locked_sources_dbc(ring, beta, f_ref, ratio, offsets_hz):
     """Phase noise of the locked output by source group and the reference, dBc/Hz (estimate)."""
+    offset, high_pass, reference = _injection_paths(beta, f_ref, ratio, offsets_hz)
+    sources = {name: 10 * np.log10(np.maximum(term, 1e-300) / offset ** 2 * high_pass)
+               for name, term in ring.source_terms(offset).items()}
+    sources["reference"] = reference
+    return sources
+
+
+def _injection_paths(beta, f_ref, ratio, offsets_hz):
+    """Offsets, the injection's high-pass on the ring, and the reference through its low-pass in dBc/Hz."""
     offset = _array(offsets_hz, "offsets")
     if np.any(offset <= 0):
         raise ValueError("offsets must be positive")
@@ -328,10 +330,7 @@ def locked_sources_dbc(ring, beta, f_ref, ratio, offsets_hz):
     corner = injection_corner_hz(beta, f_ref)
     high_pass = offset ** 2 / (offset ** 2 + corner ** 2)
     low_pass = corner ** 2 / (offset ** 2 + corner ** 2)
-    sources = {name: 10 * np.log10(np.maximum(term, 1e-300) / offset ** 2 * high_pass)
-               for name, term in ring.source_terms(offset).items()}
-    sources["reference"] = crystal_dbc(offset) + 20 * math.log10(ratio) + 10 * np.log10(low_pass)
-    return sources
+    return offset, high_pass, crystal_dbc(offset) + 20 * math.log10(ratio) + 10 * np.log10(low_pass)
 
 
 def device_totals(names):

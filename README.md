@@ -16,23 +16,35 @@ logic is SystemVerilog (rtl/).
  ref ──► pulse ── inj, injb ───────────────┐
            │ det_clk   └── load ──┐         ▼
            ▼                      ▼     ┌─ ring ───────► buffer ──► clk_out (clock tree)
-      detector ◄── div_out ── divider ◄─┤  ▲   ▲   ▲
-           │ early                      │  │   │   └─ b0..b6 (band, thermometer)
-           ▼                            │  │   └───── idac ◄── dac ◄── d0..d5, s0..s2
-       logic (reference clock) ─────────┘  └───────── ib_ring ◄── bias ◄── t0..t2, en
+      detector ◄── div_out ── divider ◄─┤  ▲   ▲
+           │ early                      │  │   └─ b0..b6 (band, thermometer)
+           ▼                            │ rail
+       logic (reference clock) ─────────┤  │
+            │ settle, boost             │ current source ◄── idac ◄── dac ◄── d0..d5, s0..s2
+            └───────────────────────────┘  ▲        │ rail_det
+                                           └─ ib_ring ◄── bias ◄── t0..t2, en
 ```
 
 The table below counts devices with their multipliers.
 
 | Block | Subcircuit | Devices |
 |---|---|---|
-| Bias | weldclk_bias | 148 |
-| DAC | weldclk_dac | 742 |
-| Ring | weldclk_ring | 185 |
+| Bias | weldclk_bias | 486 |
+| DAC | weldclk_dac | 744 |
+| Ring current source | weldclk_header | 90 |
+| Ring | weldclk_ring | 126 |
 | Pulse generator | weldclk_pulse | 112 |
 | Detector | weldclk_detector | 25 |
 | Divider | weldclk_divider | 281 |
 | Buffer | weldclk_buffer | 14 |
+
+The ring runs on a rail of its own, fed by the current source (weldclk_header). It
+mirrors ib_ring and idac into the rail, low-passes the ib_ring mirror's gate line at 5 to
+7 kHz with a kit poly resistor and a MOS capacitor to vdd, and feeds rail_det from a
+scaled copy of its output devices held at the rail's voltage by a small amplifier, for
+the replica stage that det_clk will take from it (not connected yet). The logic's settle
+bypasses the filter through the bias wait and the trim search, and its boost turns on the
+bias's start driver for the DAC's gate line during the bias wait.
 
 The logic holds the cold start (bias wait, trim, band and code searches, band-offset
 calibration), the tracking accumulator with band hop and hold mode, lock and loss of lock,

@@ -443,7 +443,8 @@ search trial over N fref. It needs cocotb (2.1.0 here) in build/venv.
 
 ### 6.3 Results
 
-The last runs here gave the results below (Icarus 13, register-transfer level).
+The last runs here gave the results below (Icarus 13, register-transfer level, commit
+b91d950 with the listed miss named as it now is).
 
 | Run | Result |
 |---|---|
@@ -452,21 +453,22 @@ The last runs here gave the results below (Icarus 13, register-transfer level).
 | reset test | unknown_outputs = 0 |
 | cocotb bench | failures = 0, missed_checks = 1, cases = 14 |
 
-The cold starts in the cocotb bench locked after 127,053 cycles at N = 16, 168,039 at
-N = 12 and 331,445 at N = 8, counted from the start write. The ring pushed 10 codes fast
-lost lock 26 cycles after the push and locked again 168,217 cycles after the restart. The
-ring pushed 5 % fast while parked left the park 17 cycles after the push, lost lock 24
-cycles later and locked again 168,097 cycles after the restart. The hop 28 codes off lost
-lock 7 cycles after the hop at the reset reach. At reach 31 it landed on code 251, learned
-221, and the next hop between the pair landed on 221. Over all cases the highest frequency
-of any search trial was 1.170 N fref (`search_peak`). The lint has one waiver, on the
-reserved bits of `pwdata`, which are ignored by design.
+The cold starts in the cocotb bench locked after 127,053 cycles at N = 16, 168,048 at
+N = 12 and 331,455 at N = 8, counted from the start write, and the preset start 51 cycles
+after it. The ring pushed 10 codes fast lost lock 48 cycles after the push and locked
+again 168,202 cycles after the restart. The ring pushed 5 % fast while parked left the
+park 15 cycles after the push and lost lock 48 cycles later. The hop 28 codes off lost
+lock 13 cycles after the hop at the reset reach. At reach 31 it landed on code 251 and
+learned 224 (the ring's landing is 223), and the next hop between the pair landed on 224.
+The -40 to 125 C ramp kept lock over a hop down at -26.6 C and a hop up at 82.3 C. Over all
+cases the highest frequency of any search trial was 1.170 N fref (`search_peak`). The lint
+has one waiver, on the reserved bits of `pwdata`, which are ignored by design.
 
-The one listed miss is the ramp. It held lock from 27 C down to -40 C and up to 82 C over
-a hop down and a hop up, and lost it 24 cycles after the hop up at 82 C, where the
-landing (code 237) was right. In the coarse gear at half a code the loop's own limit cycle
-ran 7 equal decisions, 3.5 codes, past the reach of 3 codes while the ring's phase error
-stayed within 20 ps. A run of the same ramp at track_shift 2 held lock through both hops.
+The one listed miss is the second learning of the hop 28 codes off: it read 221 where the
+first read 224. The landing is learned at a turning point of the coarse gear's limit
+cycle, which swings about 1.75 codes either side, so two learnings of one pair can differ
+by about 3 codes, against the 2 that the case allows. Learning the mean of two turning
+points would halve that and is not built.
 
 ## 7 Co-simulation wrapper
 
