@@ -46,6 +46,19 @@ It is now 64, and the logic's self-check tests the exact boundary.
 The settling run's top level did not include ``preset.svh``, so the behavioural divider
 kept its default delay and start count whatever the fit gave. It now includes the file.
 
+1.6 Settling run stalled at the first settle edge
+-------------------------------------------------
+
+With settle and boost added, the settling run's top level sent 33 bits to d_cosim, and the
+run sat for minutes in one step at 22.1 ns, the first reference edge after which settle
+changed, and never reached the end of the loop bench's 45-minute limit. Scratch runs of
+the same deck put the cause on the width: with settle held constant, or with the vector cut
+to 32 bits, the 30 ns run took 5 to 6 s, and a change on bit 30 or bit 31 of the 33-bit
+vector stalled it in Icarus's step call (seen with ngspice's ivlng shim). An earlier
+reading, in the session that added the bias start driver, put the slowdown on that driver;
+the comparison behind it ran only 6 ns, before the first settle edge. The settling top
+now sends 32 bits and leaves out boost, which the deck ties low.
+
 2 Ring
 ======
 
@@ -202,6 +215,37 @@ edges. Four inverting stages make a non-inverting common-mode loop, which is bis
 unless the cross pairs hold p and n apart. The cross pair is back at half the main
 inverter, and the same header deck then started at 725 MHz. A start-up circuit that
 breaks a latched common mode at power-up is not built.
+
+8.17 Lock on a slipping ring's sawtooth
+--------------------------------------
+
+With the measured parameters the model's cold starts failed 75 of 576 times at tt (80 at
+ss, 81 at ff; the clean CI run of 4b9c0de). A ring left 1 % off by the search slips
+through the injection, the divider's reload keeps one edge a period, and the decisions
+form a sawtooth of runs of four or five broken by one opposite decision, each run inside
+the reach. Lock rose within 32 such decisions, 6 to 8 MHz off at 800 MHz, and the first
+fine run passed the reach. Lock now rises only at a turn of the decisions and with the code
+within the reach of where the lock window began. The model, rerun on the measured
+parameters of that run, then failed no cold start at tt, ss or ff.
+
+8.18 Tracking figures taken in the ring's start-up
+--------------------------------------------------
+
+The ripple and wander figures start from preset codes with the bias wait cut to one cycle,
+so the measured start-up of the ring's current, including the dip of 1.4 % when boost
+falls, fell inside the measurement and the loop dropped lock, at tt and ss for the ripple
+and at every corner for the wander. These runs measure tracking, so they now start with
+the ring's current settled. The wander figure of the coarse gear ran with the fine gear's
+reach; it now runs with the loss-of-lock rule idle and says so.
+
+8.19 Lock lost at the first hop late in a ramp
+----------------------------------------------
+
+In the model's long runs (10 ms from -40 to 125 C, and back at N = 8) each run loses lock
+once, at its one band hop: the landing learned at the cold start's temperature sits about
+11 codes off at the hop's temperature (tt), the ring slips, and the coarse run passes twice
+the reach. The loss of lock is the rule working on a real slip. A landing that follows the
+temperature between hops is not built, so the row long_run stays open.
 
 3 Bias and DAC
 ==============

@@ -453,6 +453,10 @@ module weldclk_ctrl #(
     logic [7:0]  lock_count_next;
     logic        good_cycle;
     logic        within_reach;
+    logic        turned;
+    logic [8:0]  lock_base;
+    logic [8:0]  lock_span;
+    logic        window_still;
     logic [9:0]  reach_moved;
 
     assign new_run        = (equal_run == 9'd0) || (early_sample != early_last);
@@ -476,9 +480,20 @@ module weldclk_ctrl #(
     assign range_lost  = lock && !parked && !hop && (run_moved_next > reach_moved);
     assign hold_resume = parked && (equal_run_next >= HOLD_RUN);
 
-    // A decision qualifies lock only while its run stays inside the reach, so
-    // lock never rises on a code that is still slewing.
+    // A decision qualifies lock only while its run stays inside the reach, and
+    // lock rises only where the decisions turn. A coarse run inside twice the
+    // reach can still be slewing towards a ring several codes away, and the fine
+    // gear would then run on past the reach and drop lock again.
+    assign turned          = !miss && (equal_run != 9'd0) && (early_sample != early_last);
     assign within_reach    = run_moved_next <= reach_moved;
+
+    // A ring outside the injection range slips, the divider's reload keeps one
+    // edge a period, and the decisions form a sawtooth of short runs that each
+    // pass the test above. Over the lock window such a loop walks the code one
+    // way, so lock also needs the code back within the reach of where the window
+    // began.
+    assign lock_span       = (code >= lock_base) ? code - lock_base : lock_base - code;
+    assign window_still    = lock_span <= {4'd0, reach};
     assign good_cycle      = (edges == 4'd1) && !hop && (equal_run_next < LOCK_RUN) && within_reach &&
                              ctrl_inj_en;
     assign lock_count_next = (lock_count == 8'hFF) ? lock_count : lock_count + 8'd1;
@@ -587,6 +602,7 @@ module weldclk_ctrl #(
             relearn        <= 1'b0;
             relearn_down   <= 1'b0;
             lock_count     <= 8'd0;
+            lock_base      <= 9'd0;
             lock           <= 1'b0;
             lol            <= 1'b0;
             cal_fail       <= 1'b0;
@@ -920,9 +936,14 @@ module weldclk_ctrl #(
                             lock_count <= 8'd0;
                         end else if (good_cycle) begin
                             lock_count <= lock_count_next;
-                            if (lock_count_next >= lock_cycles) begin
-                                lock <= 1'b1;
-                                if (!lock) run_moved <= 10'd0;
+                            if (lock_count == 8'd0) lock_base <= code;
+                            if (lock_count_next >= lock_cycles && (lock || turned)) begin
+                                if (lock || window_still) begin
+                                    lock <= 1'b1;
+                                    if (!lock) run_moved <= 10'd0;
+                                end else begin
+                                    lock_count <= 8'd0;
+                                end
                             end
                         end else begin
                             lock_count <= 8'd0;

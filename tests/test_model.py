@@ -752,6 +752,25 @@ def test_lock_counts_only_decisions_whose_run_stays_inside_the_reach():
     assert logic.moved == 1
 
 
+def test_lock_waits_for_a_turn_and_a_still_window():
+    logic = model.Logic(nominal(), 16)
+    logic.start(preset=(3, 3, 300))
+    logic.settled()
+    logic.filtered()
+
+    # A slipping ring: runs of five early decisions, each broken by one late one. Every
+    # decision qualifies, but the code walks 2 codes every six, so lock never rises.
+    for cycle in range(240):
+        logic.clock(0 if cycle % 6 == 5 else 1, 1)
+        assert not logic.lock and not logic.lol
+    assert logic.code < 300 - 60 and logic.lock_count < 32
+
+    # alternating decisions hold the code, and lock rises at a turn
+    while not logic.lock:
+        logic.clock(logic.last_early ^ 1, 1)
+    assert logic.lock_count == 32 and abs(logic.code - logic.lock_base) <= logic.reach
+
+
 def test_moved_count_saturates_at_ten_bits():
     logic = model.Logic(nominal(reach=31), 16)
     logic.start(preset=(3, 3, 300))
@@ -950,9 +969,10 @@ def test_lock_time_waits_for_the_ring_to_come_into_range():
     assert modelbench.in_range_time(slow, (4, 4, 126)) == pytest.approx(6.1e-6, abs=0.11e-6)
     assert quick < 5e-6 and modelbench.lock_time(slow, 16, range(2)) < 5e-6
 
-    # A ring still 2 % off when tracking starts runs the code past the reach, and lock falls.
+    # A ring still 2 % off when tracking starts walks the code over the lock window, so lock
+    # waits until the ring comes into range instead of rising and falling again.
     fast = nominal(startup=(times, 1 - 0.2 * np.exp(-times / 1.5e-6)))
-    assert modelbench.lock_time(fast, 16, range(1)) == math.inf
+    assert 5e-6 < modelbench.lock_time(fast, 16, range(1)) < 10e-6
 
 
 def test_start_factors_from_the_rail_current():

@@ -575,13 +575,28 @@ def pair_pulses(rise, fall):
     return np.array(starts), np.array(ends)
 
 
+# Icarus under d_cosim stops advancing when bit 30 or 31 of an output vector of more
+# than 32 bits changes (seen with ngspice's ivlng shim: the run sat in its step call for
+# minutes at the first settle edge). A top with outputs of its own beside the logic's
+# therefore leaves boost out, and the deck ties it low: the bias wait is over in the
+# decks that start in tracking.
+COSIM_WIDTH = 32
+
+
 def bridges(env, inputs, outputs, held=None):
     """The logic in Icarus between adc and dac bridges, and kit cells on its control outputs.
 
     The dac bridges give 0 at the operating point. With held (control bit values), a bit
     held at 1 goes through an inverter, and the logic must send it inverted, so that the
-    operating point already has those values.
+    operating point already has those values. The bits beyond COSIM_WIDTH, from the most
+    significant, are left out of the vector and tied low.
     """
+    dropped = LOGIC_OUTPUTS[:max(0, len(outputs) + len(LOGIC_OUTPUTS) - COSIM_WIDTH)]
+    if any((held or {}).get(name) for name in dropped):
+        raise BenchError("a control bit left out of the logic's vector is held high: "
+                         + " ".join(dropped))
+    logic_outputs = LOGIC_OUTPUTS[len(dropped):]
+    control_bits = tuple(name for name in CONTROL_BITS if name not in dropped)
     half = env.vdd / 2
     lines = [
         f".model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
@@ -589,11 +604,12 @@ def bridges(env, inputs, outputs, held=None):
         '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=1e-12',
         "Ain     [" + " ".join(inputs) + "] [" + " ".join(f"l_{name}" for name in inputs) + "] to_logic",
         "Alogic  [" + " ".join(f"l_{name}" for name in inputs) + "] ["
-        + " ".join(f"l_{name}" for name in outputs + LOGIC_OUTPUTS) + "] logic",
-        "Aout    [" + " ".join(f"l_{name}" for name in outputs + CONTROL_BITS) + "] ["
-        + " ".join(outputs + tuple(f"a_{name}" for name in CONTROL_BITS)) + "] to_analog",
+        + " ".join(f"l_{name}" for name in outputs + logic_outputs) + "] logic",
+        "Aout    [" + " ".join(f"l_{name}" for name in outputs + control_bits) + "] ["
+        + " ".join(outputs + tuple(f"a_{name}" for name in control_bits)) + "] to_analog",
     ]
     held = held or {}
-    return lines + [f"Xc_{name}  a_{name}  0  0  vdrv  vdrv  {name}  "
-                    + ("sky130_fd_sc_hd__inv_1" if held.get(name) else "sky130_fd_sc_hd__buf_1")
-                    for name in CONTROL_BITS]
+    return (lines + [f"Xc_{name}  a_{name}  0  0  vdrv  vdrv  {name}  "
+                     + ("sky130_fd_sc_hd__inv_1" if held.get(name) else "sky130_fd_sc_hd__buf_1")
+                     for name in control_bits]
+            + [f"V{name}  {name}  0  0" for name in dropped])

@@ -683,6 +683,7 @@ class Logic:
         self.learn = None
         self.last_early = 0
         self.lock_count = 0
+        self.lock_base = 0
         self.track_cycle = 0
         self.track_edges = 0
         self.lock_seen = 0
@@ -701,6 +702,7 @@ class Logic:
         self.inj_en = 0
         self.lock = 0
         self.lock_count = 0
+        self.lock_base = 0
         self.parked = 0
         self.wait = 0
         self.preset = preset is not None
@@ -898,6 +900,8 @@ class Logic:
 
         # runs of equal decisions, by count and by the code they moved
         turned = self.run == 0 or early != self.last_early
+        # Lock rises only where the decisions turn, so never on a code still slewing.
+        turned_now = not miss and self.run != 0 and early != self.last_early
         if miss:
             run_next = self.run
         elif turned:
@@ -998,11 +1002,18 @@ class Logic:
             self.lock = 0
             self.lock_count = 0
         elif good:
+            if self.lock_count == 0:
+                self.lock_base = code
             self.lock_count = min(self.lock_count + 1, 255)
-            if self.lock_count >= self.lock_cycles:
-                if not self.lock:
-                    self.moved = 0
-                self.lock = 1
+            if self.lock_count >= self.lock_cycles and (self.lock or turned_now):
+                # A slipping ring walks the code one way over the window, so lock
+                # also needs the code back within the reach of the window's start.
+                if self.lock or abs(code - self.lock_base) <= self.reach:
+                    if not self.lock:
+                        self.moved = 0
+                    self.lock = 1
+                else:
+                    self.lock_count = 0
         else:
             self.lock_count = 0
 

@@ -96,8 +96,13 @@ def preset(params, ratio):
 
 
 def locked_loop(params, ratio, seed, record=True, limit=5000):
-    """A loop started from preset codes and run to lock."""
-    quick = dataclasses.replace(params, bias_wait_cycles=1)
+    """A loop started from preset codes and run to lock, its ring current settled.
+
+    These runs measure tracking, so the ring starts at its final current: with the bias
+    wait cut to one cycle the start-up transient would otherwise fall inside the
+    measurement.
+    """
+    quick = dataclasses.replace(params, bias_wait_cycles=1, startup=None)
     loop = Loop(quick, seed, ratio, preset=preset(params, ratio), record=record)
     if loop.run_until_lock(limit) is None:
         raise ModelError(f"no lock from preset codes at N = {ratio}")
@@ -547,8 +552,8 @@ def measure_parameters(env, figures):
     # injection strength at every pulse width
     # The loop deck's ring runs some percent apart from the ring bench's, which at ss
     # puts 800 MHz in another band, so its codes come from its own free runs. A pw
-    # whose run fails is left out of the model, and the bench then exits with an
-    # error after its other figures, so the rows never pass on the rest.
+    # whose recovery cannot be fitted is left out of the model and counted in
+    # injection_fits_failed, whose row fails, so the rows never pass on the rest.
     aimed, points = preset_codes(env, 800e6, 16)
     measured = {code: value for code, value, _ in points}
     if aimed.code in measured:
@@ -562,16 +567,20 @@ def measure_parameters(env, figures):
         widths = ()
         figures.problems.append(f"injection strength not measured: {error}")
         print(figures.problems[-1])
+    unfitted = []
     for pw in widths:
         codes = dataclasses.replace(centred, pw=pw)
         try:
             beta, *_ = phase_step(env, codes, centred_edges)
         except BenchError as error:
-            figures.problems.append(f"injection strength at pw {pw} not measured: {error}")
-            print(figures.problems[-1])
+            unfitted.append(pw)
+            print(f"injection strength at pw {pw} not measured: {error}")
             continue
         figures[f"injection_beta_pw{pw}"] = float(beta)
         figures.show("injection_beta", beta, 3, f"phase-step block bench, pw {pw}, N = 16")
+    if widths:
+        figures.show("injection_fits_failed", len(unfitted), 0, "phase-step block bench, pulse widths whose "
+                     "recovery could not be fitted" + (": pw " + " ".join(map(str, unfitted)) if unfitted else ""))
 
     # code to frequency
     figures.show("code_lag_ns", code_lag(env, aimed) * 1e9, 2, f"free run stepped by {LAG_CODES} codes at "
@@ -712,9 +721,11 @@ def long_run_figures(params, figures):
 def wander_figures(params, figures):
     figures.show("ftl_wander_rms_ps", wander(params, 16) * 1e12, 3,
                  f"model, noiseless, 10 kHz to 25 MHz, 800 MHz, pw {params.pw}, {gear_note(params)}")
-    coarse = dataclasses.replace(params, lock_shift=params.track_shift)
+    # The logic holds a coarse run to twice the reach, which lock_shift alone does not give.
+    coarse = dataclasses.replace(no_reach(params), lock_shift=params.track_shift)
     figures.show("ftl_wander_coarse_rms_ps", wander(coarse, 16) * 1e12, 3,
-                 f"model, as above in the coarse gear, track_shift {params.track_shift}")
+                 f"model, as above in the coarse gear, track_shift {params.track_shift}, "
+                 f"LOCKCFG.reach {REACH_FIELD_MAX} (loss-of-lock rule idle)")
 
 
 def noise_figures(params, figures, folder=None):

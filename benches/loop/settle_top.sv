@@ -16,10 +16,13 @@
 `endif
 
 // in:  ref, early, ring tap, injection pulse (bit 0 first)
-// out: the logic's 32 bits as in weldclk_cosim, then div_out at bit 32
+// out: the logic's bits 0 to 30 as in weldclk_cosim, then div_out at bit 31.
+// boost (bit 31 of weldclk_cosim) is left out: Icarus under d_cosim stops
+// advancing when bit 30 or 31 of a vector wider than 32 bits changes, and the
+// settling run starts after the bias wait, with boost low.
 module weldclk_settle (
     input  logic [3:0]  in,
-    output logic [32:0] out
+    output logic [31:0] out
 );
 
     logic        div_out;
@@ -46,6 +49,6 @@ module weldclk_settle (
         .div_out (div_out)
     );
 
-    assign out = {div_out, control};
+    assign out = {div_out, control[30:0]};
 
 endmodule

@@ -562,6 +562,20 @@ module weldclk_ctrl_tb;
         check(!lol && state == TRACK, "still tracking without lol");
         check(!lock, "no lock while the run moves the code past the reach");
 
+        begin_case("a slipping ring's sawtooth of decisions never raises lock");
+        apb_write(5'h0C, 32'h0000_3A10);
+        preset_start(3'd3, 3'd5, 9'd300, 2'd1);
+        first = -1;
+        for (int i = 0; i < 240; i++) begin
+            early = (i % 6 == 5) ? 1'b0 : 1'b1;
+            @(posedge clk) #1;
+            if (lock && first < 0) first = i;
+        end
+        check(first < 0, $sformatf("lock rose at decision %0d while the code walked", first));
+        check(!lol && state == TRACK, "still tracking without lol");
+        dither(40);
+        check(lock, "lock once the decisions alternate");
+
         begin_case("rail of the last band drops lock, sets lol and restarts (L1)");
         locked_start(3'd7, 9'd505, 2'd0, 5'd31);
         early = 1'b0;

@@ -264,7 +264,11 @@ clear the lock count.
 A good cycle has exactly one div_out edge, no hop, a change of `early` within the last 16
 decisions, a run of equal decisions that has moved the code by no more than the reach, and
 CTRL.inj_en set. lock is asserted after lock_cycles consecutive good cycles (at least one),
-so lock never rises while the coarse gear still slews the code. A run of 16 equal
+at a decision whose sign differs from the one before, and only if the code is then within
+reach codes of the code at the first good cycle of the window. Otherwise the count starts
+again. A ring outside the injection range slips, the divider's reload still gives one
+edge a period, and its decisions form a sawtooth of short runs that each qualify, while
+the code walks one way; the window's span keeps lock low on such a ring. A run of 16 equal
 decisions clears the lock count but leaves lock as it is.
 
 The injection holds a ring only while its drift a period stays under the peak of its
@@ -372,6 +376,7 @@ listed below.
 | hop while locked keeps lock, steps in the coarse gear and restarts the run (lock falls exactly 61 decisions after the hop at reach 15, twice the reach in the coarse gear) | P1, V3 |
 | the 13th coarse decision after a hop with lock high drops lock at the reset reach (twice the reach) | V2 |
 | an equal run before lock is no loss of lock, and no lock while it moves the code past the reach | |
+| a slipping ring's sawtooth (five equal decisions, then one opposite) never raises lock in 240 decisions; alternating decisions then do | |
 | rail of band 7 and of band 0 drops lock, sets lol, restarts at trim 0, band 4, code 126 | L1, P1 |
 | a miss at code 0 (band 4 and band 0) and at code 511 of band 7 takes no rail | l1 |
 | two extra edges in 128 cycles while locked set lol; one miss does not | loss of lock |
@@ -443,20 +448,20 @@ search trial over N fref. It needs cocotb (2.1.0 here) in build/venv.
 
 ### 6.3 Results
 
-The last runs here gave the results below (Icarus 13, register-transfer level, commit
-b91d950 with the listed miss named as it now is).
+The last runs here gave the results below (Icarus 13, register-transfer level, on the
+logic with lock raised only at a turn and in a still window, before it was committed).
 
 | Run | Result |
 |---|---|
 | lint | no Verilator warning, yosys synthesis clean |
-| self-check | failures = 0, cases = 43 |
+| self-check | failures = 0, cases = 44 |
 | reset test | unknown_outputs = 0 |
 | cocotb bench | failures = 0, missed_checks = 1, cases = 14 |
 
-The cold starts in the cocotb bench locked after 127,053 cycles at N = 16, 168,048 at
-N = 12 and 331,455 at N = 8, counted from the start write, and the preset start 51 cycles
-after it. The ring pushed 10 codes fast lost lock 48 cycles after the push and locked
-again 168,202 cycles after the restart. The ring pushed 5 % fast while parked left the
+The cold starts in the cocotb bench locked after 127,055 cycles at N = 16, 168,051 at N = 12 and 331,446 at
+N = 8, counted from the start write, and the preset start 51 cycles after it. The ring
+pushed 10 codes fast lost lock 50 cycles after the push and locked again 168,205 cycles
+after the restart. The ring pushed 5 % fast while parked left the
 park 15 cycles after the push and lost lock 48 cycles later. The hop 28 codes off lost
 lock 13 cycles after the hop at the reset reach. At reach 31 it landed on code 251 and
 learned 224 (the ring's landing is 223), and the next hop between the pair landed on 224.
