@@ -289,7 +289,9 @@ also listed in signoff/pending.
      - serious
      - The buffer bench drives the buffer from the real ring into the clock-tree cells at
        both band ends; the buffer's inputs were rebalanced.
-     - Buffer bench, row duty_cycle: 49.0 to 52.9 % at tt, ss, ff and at -40 and 125 C.
+     - Buffer bench, row duty_cycle: 49.4 to 53.7 % at tt, ss, ff and at -40 and 125 C,
+       with the input stage rebuilt for the low-Vt ring's lower rail (doc/failures.rst
+       5.8).
    * - L9
      - det_clk's replica copies a full-swing edge, so the skew to the starved ring edge
        moves with N, band and corner, and the detector term reaches the natural edge times 1
@@ -434,22 +436,21 @@ Rows whose part is not built or whose figure is still unmet stand in signoff/pen
      - The ring's header left saturation at ss: -227 mV of margin at 125 C with the supply
        5 % low, pushing of 315 MHz/V, and the ring slipped under 10 mV of ripple.
      - serious
-     - weldclk_header, a block of its own: each mirror unit a long device under one twice
-       as wide, gains of 10 (ib_ring) and 19 (idac); the ring's NMOS at low Vt, its PMOS
+     - weldclk_header, a block of its own: each mirror unit two equal long halves in
+       series, gains of 10 (ib_ring) and 19 (idac); the ring's NMOS at low Vt, its PMOS
        wells on the rail and its main PMOS 7 um wide, so the rail sits lower for the same
        speed.
-     - Ring bench (b91d950, tt, ss, ff at -40, 27 and 125 C): header_headroom 80.7 to
-       563.8 mV with the supply 5 % low at 1.20 to 1.35 times the current of the 800 MHz
-       setting, supply_pushing_ring 43.9 to 72.6 MHz/V. The ripple bench at ss and the
-       model's supply_jitter are in the sign-off run (README, section 2).
+     - Ring bench (tt, ss, ff at -40, 27 and 125 C, on the units of doc/failures.rst
+       2.17): header_headroom 147.5 to 643.6 mV with the supply 5 % low at 1.200 to 1.203
+       times the current of the pushing setting, supply_pushing_ring 52 to 96 MHz/V. The
+       sign-off run's figures are in the README, section 2.
    * - C2
      - ib_ring reached the header through two mirrors with no filter: -76 dBc/Hz at 1 MHz
        against -104 from the ring's own devices, jitter 21 to 35 ps.
      - serious
      - A kit poly resistor and a MOS capacitor to vdd on the output devices' gate line,
-       pole 5 to 7 kHz, bypassed by settle through the bias wait and the trim search.
-     - Header bench, row header_filter_pole (5.0 to 7.4 kHz before the last widening of
-       the mirror units); the model bench's noise shares by source. The DAC's idac path
+       pole 3.8 to 5.6 kHz, bypassed by settle through the bias wait and the trim search.
+     - Header bench, row header_filter_pole (3.8 to 5.6 kHz at tt, ss and ff); the model bench's noise shares by source. The DAC's idac path
        is not filtered, so the bias core's noise still reaches the ring through ib_dac
        (open, with the jitter row).
    * - C3
@@ -518,3 +519,60 @@ Rows whose part is not built or whose figure is still unmet stand in signoff/pen
      - serious
      - Not met yet.
      - doc/ci_time.rst; listed as ci_time.
+
+5 Findings of the bring-up of the current source
+================================================
+
+The runs that brought the current source, the bias's start driver and the fine gear
+together found the faults below. Model figures come from the model bench on the measured
+parameters of the named run; transistor figures from the named bench, on schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The loop bench's settling run stalled at its first settle edge and passed its
+       45-minute limit, so no loop row had a figure.
+     - serious
+     - The settling top sends 32 bits to d_cosim and leaves out boost, tied low in that
+       deck (Icarus under d_cosim stalled on a change of bit 30 or 31 of a wider vector).
+     - Loop bench at tt, settling runs of 104 cycles: the settling runs finish and settle
+       (code span 1); doc/failures.rst 1.6.
+   * - B2
+     - Lock rose on a ring that was still slipping: its decisions formed a sawtooth of
+       short runs, each inside the reach, while the code walked; 75 to 81 of 576 model
+       cold starts then lost lock.
+     - serious
+     - Lock rises only at a turn of the decisions, with the code within the reach of the
+       code at the start of the lock window.
+     - Logic self-check case "a slipping ring's sawtooth of decisions never raises
+       lock"; model test of the same rule; model cold starts on the measured parameters
+       of the CI run of 4b9c0de: 0 failures at tt, ss and ff.
+   * - B3
+     - The model's ripple and wander figures started inside the ring's start-up, where
+       the release of boost dips the ring's current by 1.4 %, and lost lock.
+     - moderate
+     - Figures of tracking start with the ring's current settled; the start-up stays in
+       lock_time and the cold starts.
+     - Model bench at tt (13ddfd9): supply_ripple_unlocks 0, ftl_wander_rms_ps 7.18.
+   * - B4
+     - The first band hop late in a temperature ramp lands about 11 codes off the learned
+       landing, the ring slips and lock falls.
+     - moderate
+     - None yet: the landing is learned at each hop (V3), but not corrected for the
+       temperature between hops.
+     - Model row long_run (1 loss in 3 ramps at tt, model bench at 13ddfd9); open.
+   * - B5
+     - A pulse width whose phase-step recovery could not be fitted (pw 3 at ss) stopped
+       the whole model bench, so every model row lost its figure at that corner.
+     - minor
+     - The count of unfitted pulse widths is a row of its own (injection_fit, at most 0),
+       and the model runs on the measured widths.
+     - Model bench, row injection_fit.
+

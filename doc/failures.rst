@@ -247,6 +247,43 @@ once, at its one band hop: the landing learned at the cold start's temperature s
 the reach. The loss of lock is the rule working on a real slip. A landing that follows the
 temperature between hops is not built, so the row long_run stays open.
 
+2.17 Headroom lost to the restored cross pairs
+----------------------------------------------
+
+With the cross pairs back at half the main inverter (2.16) the ring drew more current, and
+the ring bench read 27.3 mV of margin on XMOD2 and 42.6 mV on XMOR2 at ss and 125 C (clean
+CI run of 4b9c0de), at trim 4 band 6 code 511, 1.243 times the pushing setting's current,
+because the ladder of settings jumps by whole trims. At ss and 125 C the units run in weak
+inversion, where the upper device saturates at about 0.12 V whatever its size, so the wide
+short upper halves only lowered their own gates and left 0.14 V on the lower ones. Each
+unit is now two equal long halves (96/1 under 96/1 for ib_ring, 16/0.5 under 16/0.5 for
+idac, and the rail_det copies to match), and the bench reads the margin at the code whose
+current is just 1.2 times, interpolated inside the trim and band where the ladder first
+passes it. The ring bench then read 147.5 to 643.6 mV at every corner and temperature, at
+ratios of 1.200 to 1.203, with pushing of 52 to 96 MHz/V and the filter pole at 3.8 to
+5.6 kHz. The idac node's time constant rose from 13.4 to 15.2 ns at ss and 125 C (scratch
+AC run of the current source alone).
+
+2.18 Header units tried for headroom
+------------------------------------
+
+Short units (128/0.75 under 128/0.5, idac 24/0.35 under 16/0.35) gave 186 to 286 mV at ss
+but pushing of 126 to 173 MHz/V and 8.96 % overlap, because the lower devices sat in deep
+triode and the cascode gain was lost. Wider lower devices (144/1, idac 32/0.5) gave 79 and
+82 mV but 2.05 pF on the idac gate against 1.50 pF. A longer idac upper half (16/0.7) gave
+73 to 100 mV at a time constant of 17.5 to 20.2 ns, and 16/0.35 under 16/0.5 gave 107 mV
+with pushing of 112 MHz/V at ss and -40 C.
+
+2.19 det_clk late on the low-Vt ring
+------------------------------------
+
+After the ring moved to low-Vt NMOS on its rail, the loop bench at tt read a det_clk skew
+of 64.8 ps and a static error of 66 ps, and the 100 ps step then landed where the
+injection's correction turns over (first response -0.38 of beta x step, locked = 0). The
+two set inverters in front of the replica latch are gone, the latch's input loading half as
+they did, which moves det_clk 55 ps earlier (pulse bench at tt, det_delay_pw1_ps 458.0 to
+402.6). The replica is still a fitted full-swing delay.
+
 3 Bias and DAC
 ==============
 
@@ -528,8 +565,9 @@ The multiplexers now switch on driven flop outputs.
 Driven by the real ring, which swings from 0 to about 1.2 to 1.4 V, the buffer read 60.0 %
 at ss in band 7, because each input inverter switched at its own threshold. Equal input
 devices and a cross-coupled pair four times stronger centre it, and a 9 um output PMOS
-keeps the fast cold case at 46 %. The duty is now 49.0 to 52.9 % at tt, ss and ff and at
--40 and 125 C, at band 0 code 0 and band 7 code 511.
+keeps the fast cold case at 46 %. That buffer read 49.0 to 52.9 % at tt, ss and ff and at
+-40 and 125 C, at band 0 code 0 and band 7 code 511, before the ring moved to low-Vt NMOS
+(5.8 gives the present figures).
 
 5.5 Tap sampler kept its last decision
 --------------------------------------
@@ -560,6 +598,28 @@ The bench built its load waveform from vector(n), which holds 0 to n - 1 in ngsp
 the first pulse swung to 9 V and no reload happened, while the speed search still passed
 because a free-running count gives evenly spaced edges. The waveform now starts from
 0 * vector(n).
+
+5.8 Buffer stuck on the low rail at ff
+--------------------------------------
+
+With the ring on low-Vt NMOS its output peaks at 0.94 V at ff, -40 C, band 0, while the
+buffer's equal 1 um standard-Vt input devices with their 0.84 um cross pair tripped near
+0.9 V on the 1.89 V supply, so a1 stayed under 0.2 V and clk_out never switched (buffer
+bench at ff in the clean CI run of 4b9c0de). The input NMOS is now low Vt and 2.5 um under
+a 1.2 um PMOS, the cross pair a 1 um NMOS and a minimum PMOS, and the second stage 2.2 um
+NMOS under 2.7 um PMOS. The buffer bench then read 49.4 to 53.7 % at tt, ss and ff and at
+-40 and 125 C, at both band ends, and the ring ran 0.6 % slower at band 0 and 1.2 % at
+band 7 for the new input load (scratch runs at the same trim).
+
+5.9 Skewed buffer inputs tried
+------------------------------
+
+A 2 um low-Vt input NMOS under a 0.42 um PMOS with a 1 um and 0.42 um cross pair switched
+everywhere but read 41.3 to 48.3 %, because a1 rose late through the weak pull-up. A cross
+pair of 1 um both ways never flipped a 0.8 V swing at ss, -40 C and ff, 125 C (scratch
+deck), because the input NMOS could not pull a1 down against the fully-on cross PMOS.
+Without the cross NMOS the duty was 63 to 67 % at a 0.8 V swing, and a 0.7 um cross PMOS as
+the pull-up gave 43.7 % at ss, -40 C, band 7. The pull-up is now the 1.2 um input PMOS.
 
 6 Loop bench
 ============

@@ -7,21 +7,21 @@
 * ----------------------------------------------------------------------------
 * ib_ring mirror
 * ----------------------------------------------------------------------------
-* Every mirror unit is a long device under a wide short one. The short device
-* keeps the unit's output resistance high while the pair needs little more than
-* one saturation voltage, which is what leaves room above the rail at ss and
-* 125 C. Only the long devices' gates are filtered. The short ones take the
-* diode's own node, because with them on the filtered line the ring's start
-* coupled through their drains and the filter held the kick, up to 1.3 % of
-* frequency for the whole run.
-XMIR1  hir      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=1     ad=27.84  as=27.84  pd=192.58  ps=192.58  $ low density keeps the knee low at ss and 125 C
-XMIR2  ib_ring  ib_ring  hir  vdd  sky130_fd_pr__pfet_01v8_lvt  w=192  l=0.5   ad=55.68  as=55.68  pd=384.58  ps=384.58  $ twice as wide, so it stays saturated over the long device
+* Every mirror unit is one long device drawn as two equal halves in series.
+* Only the lower halves' gates are filtered. The upper halves take the diode's
+* own node, because with them on the filtered line the ring's start coupled
+* through their drains and the filter held the kick, up to 1.3 % of frequency
+* for the whole run. The units run in weak inversion at ss and 125 C, where a
+* device saturates at about 0.12 V whatever its size, so a wide short upper
+* half would only take headroom from the lower one.
+XMIR1  hir      ib_ring  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=1     ad=27.84  as=27.84  pd=192.58  ps=192.58
+XMIR2  ib_ring  ib_ring  hir  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=1     ad=27.84  as=27.84  pd=192.58  ps=192.58
 XMOR1  hor      gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=1     ad=27.84  as=27.84  pd=192.58  ps=192.58  m=10  $ gain 10 leaves the slowest corner a trim step of room
-XMOR2  rail     ib_ring  hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=192  l=0.5   ad=55.68  as=55.68  pd=384.58  ps=384.58  m=10
+XMOR2  rail     ib_ring  hor  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96   l=1     ad=27.84  as=27.84  pd=192.58  ps=192.58  m=10
 
 * gate filter
 * The bias core's noise must sit well under the ring's own at 1 MHz, so the gate
-* line is filtered at about 6 kHz, the output gates being part of its capacitance.
+* line is filtered at about 5 kHz, the output gates being part of its capacitance.
 * The capacitor goes to vdd so that the gates follow the supply.
 XRF   ib_ring  gate  vdd  sky130_fd_pr__res_xhigh_po_0p35  l=600  $ over an n-well on vdd, like the capacitor
 XMCF   vdd      gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=20   l=10    ad=5.8    as=5.8    pd=40.58   ps=40.58   m=3  $ 5 pF, the rest is the output gates
@@ -42,10 +42,10 @@ XMIN   settleb  settle   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  a
 * time from a code step to the ring's frequency, and at 1.6 pF it was 36 ns and
 * the tracking loop limit-cycled. The DAC's pedestal of sixteen units keeps idac's
 * gm up near code 0.
-XMID1  hid      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5   ad=4.64   as=4.64   pd=32.58   ps=32.58  $ short for speed, wide to stay saturated at ss and 125 C
-XMID2  idac     idac     hid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.35  ad=9.28   as=9.28   pd=64.58   ps=64.58
+XMID1  hid      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5   ad=4.64   as=4.64   pd=32.58   ps=32.58  $ half the length of an ib_ring unit, for speed
+XMID2  idac     idac     hid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5   ad=4.64   as=4.64   pd=32.58   ps=32.58
 XMOD1  hod      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5   ad=4.64   as=4.64   pd=32.58   ps=32.58   m=19  $ gain 19 keeps each band's fine range near 1.25
-XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.35  ad=9.28   as=9.28   pd=64.58   ps=64.58   m=19
+XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.5   ad=4.64   as=4.64   pd=32.58   ps=32.58   m=19
 
 * ----------------------------------------------------------------------------
 * rail_det copy
@@ -54,9 +54,9 @@ XMOD2  rail     idac     hod  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.35  a
 * what the replica stage does not draw. The amplifier holds rail_det at the rail
 * and loads the rail with one gate only.
 XMRD1  hrd      gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=40   l=1     ad=11.6   as=11.6   pd=80.58   ps=80.58  $ five twelfths of an ib_ring unit
-XMRD2  rail_det ib_ring  hrd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=80   l=0.5   ad=23.2   as=23.2   pd=160.58  ps=160.58
+XMRD2  rail_det ib_ring  hrd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=40   l=1     ad=11.6   as=11.6   pd=80.58   ps=80.58
 XMDD1  hdd      idac     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12.8 l=0.5   ad=3.712  as=3.712  pd=26.18   ps=26.18  $ four fifths of an idac unit
-XMDD2  rail_det idac     hdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=25.6 l=0.35  ad=7.424  as=7.424  pd=51.78   ps=51.78
+XMDD2  rail_det idac     hdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12.8 l=0.5   ad=3.712  as=3.712  pd=26.18   ps=26.18
 
 * amplifier bias
 XMAB1  nbias    gate     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1     ad=1.16   as=1.16   pd=8.58    ps=8.58  $ a few uA from the filtered gate line

@@ -138,19 +138,15 @@ XMhrp  half  ramp_half  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.2
 * ----------------------------------------------------------------------------
 * copy_p1 stands in for the ring's p1. It is set by half and held until the
 * reference falls, which keeps det_clk high for about half a reference period.
-* The set inverters and the latch are the only fitted delay in the chain, sized
-* so that det_clk meets the div_out edge of a ring held at the injection null
-* (N = 16, tt). They are full-swing logic, so the fit does not follow the
-* ring's starved edge to other ratios, bands or corners.
-XMsdn  set_b      half       vss        vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMsdp  set_b      half       vdd        vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ loads half as a width cell input does
-XMsen  set        set_b      vss        vss  sky130_fd_pr__nfet_01v8  w=0.6  l=0.15  ad=0.174  as=0.174  pd=1.78  ps=1.78
-XMsep  set        set_b      vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98  $ trims the fitted delay
+* The latch is the only fitted delay in the chain, and its set input loads half
+* as a width cell input does. The fit puts det_clk on the div_out edge of a ring
+* held at the injection null (N = 16, tt). It is full-swing logic, so it does not
+* follow the ring's starved edge to other ratios, bands or corners.
 
-XMlna  copy_p1_b  set        vss        vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMlna  copy_p1_b  half       vss        vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMlnb  copy_p1_b  copy_p1    latch_mid  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMlnc  latch_mid  ref_gated  vss        vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMlpa  copy_p1_b  set        latch_top  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMlpa  copy_p1_b  half       latch_top  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMlpb  latch_top  copy_p1    vdd        vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMlpc  latch_top  ref_gated  vdd        vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 

@@ -292,34 +292,97 @@ def test_header_margin_lines_measure_every_output_device():
     assert any(line.startswith("meas tran header_current avg header_id") for line in measures)
 
 
-class _StubBench(ringbench.Bench):
-    """Bench whose runs come from a table of (frequency, header current) at the low supply."""
+def test_bracket_code_known_answer():
+    # 1.2 x 579.8 uA lies 55.6 % of the way from code 365 at 664.5 uA to code 511 at 720.7 uA
+    assert ringbench.bracket_code((365, 664.5), (511, 720.7), 1.2 * 579.8) == 447
+    assert ringbench.bracket_code((0, 500.0), (511, 600.0), 600.0) == 511
+    assert ringbench.bracket_code((100, 500.0), (101, 600.0), 500.5) == 101
 
-    def __init__(self, table, vdd=1.8):
+
+def test_bracket_code_rejects_bad_brackets():
+    with pytest.raises(ValueError, match="inside"):
+        ringbench.bracket_code((365, 664.5), (511, 720.7), 650.0)
+    with pytest.raises(ValueError, match="inside"):
+        ringbench.bracket_code((365, 664.5), (511, 720.7), 721.0)
+    with pytest.raises(ValueError, match="order"):
+        ringbench.bracket_code((511, 664.5), (365, 720.7), 700.0)
+    with pytest.raises(ValueError):
+        ringbench.bracket_code((365, math.nan), (511, 720.7), 700.0)
+    with pytest.raises(ValueError):
+        ringbench.bracket_code((365, 664.5), (512, 720.7), 700.0)
+    with pytest.raises(ValueError):
+        ringbench.bracket_code((365, 664.5), None, 700.0)
+
+
+class _StubBench(ringbench.Bench):
+    """Bench whose runs at the low supply take their header current from a function of trim and code."""
+
+    def __init__(self, current, vdd=1.8):
         self.vdd = vdd
         self.results = {}
         self.supplies = {}
-        self.table = table
+        self.current = current
+        self.runs = []
 
     def frequency_mhz(self, trim, band, code, vdd=None):
-        frequency, current = self.table[trim, band, code]
-        self.supplies[trim, band, code, vdd] = (frequency, 1.0, 100.0 + code / 10, current)
-        return frequency
+        self.runs.append((trim, band, code))
+        current = self.current(trim, code)
+        self.supplies[trim, band, code, vdd] = (2 * current, 1.0, 100.0 + code / 10, current)
+        return 2 * current
 
 
-def test_headroom_takes_the_first_setting_with_a_fifth_more_current():
-    table = {(3, 7, 256): (800.0, 500.0), (3, 7, 511): (900.0, 590.0), (4, 7, 256): (930.0, 610.0),
-             (4, 7, 511): (1040.0, 720.0)}
-    found = _StubBench(table).headroom(3, 7, 256)
-    assert found["setting"] == (4, 7, 256)
-    assert found["current_ratio"] == pytest.approx(1.22)
-    assert found["margin_mv"] == pytest.approx(125.6)
+def test_headroom_takes_code_0_of_a_trim_step_that_passes():
+    # 100 uA a trim and 0.1 uA a code: 1.2 x 325.6 uA is passed by trim 4 at code 0 (400 uA)
+    bench = _StubBench(lambda trim, code: 100.0 * trim + 0.1 * code)
+    found = bench.headroom(3, 7, 256)
+    assert found["setting"] == (4, 7, 0)
+    assert found["current_ratio"] == pytest.approx(400.0 / 325.6)
+    assert found["margin_mv"] == pytest.approx(100.0)
+    assert bench.runs == [(3, 7, 256), (3, 7, 511), (4, 7, 256), (4, 7, 0)]
+
+
+def test_headroom_interpolates_after_a_trim_step():
+    # 0.2 uA a code: 1.2 x 351.2 uA = 421.44 uA is reached at trim 4 code 108 (421.6 uA)
+    bench = _StubBench(lambda trim, code: 100.0 * trim + 0.2 * code)
+    found = bench.headroom(3, 7, 256)
+    assert found["setting"] == (4, 7, 108)
+    assert found["current_ratio"] == pytest.approx(421.6 / 351.2)
+    assert found["frequency_mhz"] == pytest.approx(843.2)
+    assert found["margin_mv"] == pytest.approx(110.8)
+    assert len(bench.runs) == 5
+
+
+def test_headroom_interpolates_inside_the_same_trim():
+    # 1 uA a code from 401 uA at code 101: 481.2 uA is first reached at code 182, not at the ladder's 511
+    bench = _StubBench(lambda trim, code: 100.0 * trim + code)
+    found = bench.headroom(3, 7, 101)
+    assert found["setting"] == (3, 7, 182)
+    assert found["current_ratio"] == pytest.approx(482.0 / 401.0)
+    assert bench.runs == [(3, 7, 101), (3, 7, 511), (3, 7, 182)]
+
+
+def test_headroom_steps_up_when_the_current_bends_upwards():
+    # a straight line between codes 0 and 511 falls short, and the third try reaches code 390
+    bench = _StubBench(lambda trim, code: 500.0 + 100.0 * trim + 150.0 * (code / 511) ** 1.5)
+    found = bench.headroom(0, 4, 0)
+    assert found["setting"] == (0, 4, 390)
+    assert found["current_ratio"] >= 1.2
+    assert bench.current(0, 389) < 600.0
+    assert len(bench.runs) == 2 + ringbench.REFINE_RUNS
+
+
+def test_headroom_keeps_the_ladder_setting_when_the_tries_run_out():
+    bench = _StubBench(lambda trim, code: 500.0 + 100.0 * trim + 150.0 * (code / 511) ** 8)
+    found = bench.headroom(0, 4, 0)
+    assert found["setting"] == (0, 4, 511)
+    assert found["current_ratio"] == pytest.approx(1.3)
+    assert len(bench.runs) == 2 + ringbench.REFINE_RUNS
 
 
 def test_headroom_fails_when_no_setting_carries_enough():
-    table = {(7, 7, 256): (800.0, 500.0), (7, 7, 511): (900.0, 590.0)}
+    bench = _StubBench(lambda trim, code: 500.0 + 90.0 * code / 511)
     with pytest.raises(RuntimeError, match="carries"):
-        _StubBench(table).headroom(7, 7, 256)
+        bench.headroom(7, 7, 256)
 
 
 def test_deck_holds_the_header_bypass_and_keeps_the_bias_tracking(tmp_path):

@@ -30,7 +30,9 @@ TRACK_SHIFT     = 1
 # Run lengths, all counts
 # ----------------------------------------------------------------------------
 
-SETTLE_CYCLES   = 72
+# Lock needs a window of 32 decisions in which the code holds still, and the verdict
+# reads the last 32 cycles, which must all lie in the fine gear once lock is high.
+SETTLE_CYCLES   = 104
 FULL_CYCLES     = 120
 SETTLE_WINDOW   = 32
 SETTLE_STEP     = 20e-12

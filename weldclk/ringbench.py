@@ -41,6 +41,7 @@ HEADER_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 # The drawn ring will run slower than the schematic, so the header's headroom is
 # checked at a setting that carries at least this much more current.
 HEADROOM_CURRENT_RATIO = 1.2
+REFINE_RUNS = 3
 
 
 # ----------------------------------------------------------------------------
@@ -181,6 +182,33 @@ def headroom_candidates(trim, band, code):
         if code < CODE_MAX:
             settings.append((higher, band, CODE_MAX))
     return settings
+
+
+def bracket_code(lower, upper, target):
+    """Least code above lower's whose current, interpolated linearly between two runs, reaches target.
+
+    lower and upper are (code, current) pairs of one trim and band, lower's current under
+    target and upper's at or above it.
+    """
+    points = []
+    for point in (lower, upper):
+        try:
+            code, current = point
+        except (TypeError, ValueError):
+            raise ValueError(f"not a (code, current) pair: {point!r}") from None
+        if not (isinstance(code, int) and 0 <= code <= CODE_MAX):
+            raise ValueError(f"no code {code!r}")
+        if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+            raise ValueError(f"not a valid header current: {current!r}")
+        points.append((code, float(current)))
+    (low_code, low_current), (high_code, high_current) = points
+    if not low_code < high_code:
+        raise ValueError(f"codes out of order: {low_code} then {high_code}")
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and low_current < target <= high_current):
+        raise ValueError(f"target {target!r} is not inside ({low_current}, {high_current}]")
+    share = (target - low_current) / (high_current - low_current)
+    step = math.ceil(share * (high_code - low_code) - 1e-9)
+    return min(high_code, low_code + max(1, step))
 
 
 def current_ratio(current, reference):
@@ -461,19 +489,56 @@ class Bench:
                 "high_mhz": high}
 
     def headroom(self, trim, band, code, span=PUSH_SPAN, ratio=HEADROOM_CURRENT_RATIO):
-        """Header margin with the ring's supply span low, at the first setting above (trim, band, code)
-        whose header current there is at least ratio times that of (trim, band, code)."""
+        """Header margin with the ring's supply span low, at a setting above (trim, band, code)
+        whose header current there is at least ratio times that of (trim, band, code).
+
+        The ladder of headroom_candidates finds the trim and band, and _refine the code.
+        """
         low_vdd = self.vdd * (1 - span)
         self.frequency_mhz(trim, band, code, low_vdd)
         reference = self.supplies[trim, band, code, low_vdd][3]
+        below = (trim, band, code)
         for setting in headroom_candidates(trim, band, code):
-            frequency = self.frequency_mhz(*setting, low_vdd)
-            _, _, margin, current = self.supplies[setting + (low_vdd,)]
-            found = current_ratio(current, reference)
-            if found >= ratio:
-                return {"setting": setting, "frequency_mhz": frequency, "margin_mv": margin,
-                        "current_ua": current, "reference_ua": reference, "current_ratio": found}
+            self.frequency_mhz(*setting, low_vdd)
+            if current_ratio(self.supplies[setting + (low_vdd,)][3], reference) >= ratio:
+                found = self._refine(below, setting, reference * ratio, low_vdd)
+                frequency, _, margin, current = self.supplies[found + (low_vdd,)]
+                return {"setting": found, "frequency_mhz": frequency, "margin_mv": margin,
+                        "current_ua": current, "reference_ua": reference,
+                        "current_ratio": current_ratio(current, reference)}
+            below = setting
         raise RuntimeError(f"no setting above trim {trim} band {band} code {code} carries {ratio} times its current")
+
+    def _refine(self, below, above, target, vdd):
+        """Setting of above's trim and band that carries target, by interpolation in the code.
+
+        The ladder steps whole trims and jumps to code 511, so its first setting over the
+        target can carry several percent more. Each try that falls short becomes the new lower
+        end, and after REFINE_RUNS tries the ladder's own setting stands. A trim step
+        brackets from code 0 of the new trim.
+        """
+        trim, band, code = above
+        if below[0] != trim:
+            below = (trim, band, 0)
+            if below == above:
+                return above
+            self.frequency_mhz(*below, vdd)
+            if self.supplies[below + (vdd,)][3] >= target:
+                return below
+        lower = (below[2], self.supplies[below + (vdd,)][3])
+        upper = (code, self.supplies[above + (vdd,)][3])
+        for _ in range(REFINE_RUNS):
+            candidate = bracket_code(lower, upper, target)
+            if candidate == upper[0]:
+                break
+            setting = (trim, band, candidate)
+            self.frequency_mhz(*setting, vdd)
+            current = self.supplies[setting + (vdd,)][3]
+            if current >= target:
+                upper = (candidate, current)
+                break
+            lower = (candidate, current)
+        return (trim, band, upper[0])
 
 
 def corner_supply(header):

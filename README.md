@@ -33,7 +33,7 @@ The table below counts devices with their multipliers.
 | DAC | weldclk_dac | 744 |
 | Ring current source | weldclk_header | 90 |
 | Ring | weldclk_ring | 126 |
-| Pulse generator | weldclk_pulse | 112 |
+| Pulse generator | weldclk_pulse | 108 |
 | Detector | weldclk_detector | 25 |
 | Divider | weldclk_divider | 281 |
 | Buffer | weldclk_buffer | 14 |
