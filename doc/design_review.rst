@@ -575,4 +575,12 @@ parameters of the named run; transistor figures from the named bench, on schemat
      - The count of unfitted pulse widths is a row of its own (injection_fit, at most 0),
        and the model runs on the measured widths.
      - Model bench, row injection_fit.
-
+   * - B6
+     - On the low-Vt ring det_clk came 64.8 ps late at tt and the static error reached
+       66 ps; with det_clk moved 55 ps earlier the static error is 36.5 ps, but the first
+       response to the 100 ps step still has the wrong sign (-0.34 of beta x step).
+     - serious
+     - det_clk's two set inverters removed (doc/failures.rst 2.19); the first response's
+       dead zone is open (6.18), with the det_clk and injection work of the plan's
+       section 4.
+     - Loop bench at tt, rows lock_typical and lock, open.

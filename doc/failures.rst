@@ -882,6 +882,19 @@ bench with pw 2 (e429e0d) still slips to 9 edges in some periods at every corner
 det_clk comes 138 to 187 ps early there (4.9) and the loop then holds the natural edge
 beyond the injection's reach.
 
+6.18 No first response at tt on the low-Vt ring
+-----------------------------------------------
+
+On the ring with low-Vt NMOS, the rail-fed wells and the present current source, the loop
+bench at tt (scratch run of the loop bench on the tree of 6097c96, schematic) settles
+(code span 1), tracks with 16 edges a period, a drift of 2.0 ps and a static error of
+36.5 ps with det_clk's skew at 10.1 ps, but the first response to the 100 ps step is
+-0.34 of beta x step, so locked = 0 and the row lock_typical is open. This is the dead
+zone of 6.14, now at tt: with the edge 136 ps from the null after the step the first pulse
+lands where shorting the stage hardly moves the crossing. Before det_clk moved earlier
+(2.19) the same run read 66 ps of static error and -0.38. A measured correction curve in
+the model and an injection that acts on the crossing's early side are the next steps.
+
 7 Fine DAC in the loop
 ======================
 
