@@ -13,7 +13,48 @@ CI runs `make test` on a clean clone, and its `signoff run` simulates every benc
 tt, ss and ff. The run should take about 30 minutes on 8 cores and must finish within
 120 minutes on a 2-core machine, which needs the whole run under about 200 CPU minutes.
 
-2 Run of 63aeaea
+2 Run of 6097c96
+================
+
+The clean .ci/run of commit 6097c96 (empty HOME, 2026-12-23) ended with SIGNOFF FAIL and
+exit 2 after 65.9 minutes on this 8-core machine, because signoff/pending still held the
+list of the run before; the list was then written from this run. The table below gives
+the CPU minutes a corner that each bench printed (cpu_minutes, ngspice and Icarus children
+and, for the model bench, its own process). The model bench at tt and the loop8 bench at
+ff stopped early, so their figures are missing or short, and the deck benches print none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - model
+     - 32.0 (stopped after the noise run)
+     - 30.7
+     - 39.9
+   * - loop
+     - 34.5
+     - 30.3
+     - 37.1
+   * - loop8
+     - 18.2
+     - 16.0
+     - stopped, not printed
+   * - ripple
+     - 16.4
+     - 15.0
+     - 24.4
+   * - ring (three temperatures)
+     - 15.2
+     - 14.8
+     - 17.8
+
+These benches alone add to about 343 CPU minutes, against the 200 aimed at, so ci_time
+stays open.
+
+3 Run of 63aeaea
 ================
 
 The clean .ci/run of commit 63aeaea (empty HOME, 2026-12-23) ended with SIGNOFF OPEN and

@@ -53,72 +53,78 @@ and the APB3 registers. rtl/README.md describes it.
 ## 2 Results
 
 The figures below are from transistor schematics (no layout is drawn yet), N = 16 unless
-the row says otherwise. They come from the clean sign-off run of commit 63aeaea (`signoff
-run`, started by `.ci/run` on 2026-12-23), where the Run column names the bench. The loop,
-ring, buffer, DAC and bias figures are the same as in the single bench runs of 379c1a9, as
-those blocks did not change. Each corner is at its own temperature
-(tt 27 C, ss 125 C, ff -40 C) unless the row names more. The loop bench's lock check
-follows the review of the first loop: N ring edges every period, a stationary natural-edge
-error before a 100 ps reference step, a first response within 0.5 to 1.5 of beta x step
-with beta from the phase-step run, and a first decision that undoes the step. tt and ss
-pass it, ff does not yet, so lock is listed as open.
+the row says otherwise. They come from the clean CI run of commit 6097c96 (`signoff run`,
+started by `.ci/run` on 2026-12-23, verdict FAIL only because signoff/pending still held
+the list of the run before; the list now follows this run), where the Run column names
+the bench. Each corner is at its own temperature (tt 27 C, ss 125 C, ff -40 C) unless the
+row names more. The loop bench's lock check follows the review of the first loop: N ring
+edges every period, a stationary natural-edge error before a 100 ps reference step, a
+first response within 0.5 to 1.5 of beta x step with beta from the phase-step run, and a
+first decision that undoes the step. No corner passes it on the present ring, so lock is
+listed as open (doc/failures.rst 6.14 and 6.18).
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Locked, as the loop bench judges it | 1 | 1 | 0 | loop bench, 63aeaea | schematic |
-| Ring edges a reference period, tracking run | 16 | 16 | 16 | loop bench, 63aeaea, tracking run | schematic |
-| Settling run settled (and started half a cycle off) | 1 (1) | 1 (1) | 1 (1) | loop bench, 63aeaea, settling runs | schematic |
-| Natural-edge drift over the 32 cycles before the step | 1.96 ps | -9.74 ps | -8.84 ps | loop bench, 63aeaea, tracking run | schematic |
-| Static error, mean natural-edge error | 55.2 ps | 106.0 ps | -21.7 ps | loop bench, 63aeaea, tracking run | schematic |
-| Code span over the 32 cycles before the step | 4 | 5 | 3 | loop bench, 63aeaea, tracking run | schematic |
-| First response to the step over beta x step | 1.23 | 1.08 | -0.34 | loop bench, 63aeaea, tracking run | schematic |
-| Step response against the model, largest difference | 12.9 % | 16.6 % | 66.4 % | loop bench, 63aeaea, tracking run | schematic and model |
-| Injection strength beta, pw 1 | 0.554 | 0.496 | 0.498 | loop bench, 63aeaea, phase-step run | schematic |
-| det_clk skew against the null and the divider's path | 22.1 ps | 58.1 ps | -3.1 ps | loop bench, 63aeaea, tracking run | schematic |
-| N = 8, pw 2: edges a period, det_clk skew | 8 to 9, -160.9 ps | 8 to 9, -138.0 ps | 8 to 9, -187.4 ps | loop8 bench, 63aeaea, tracking run | schematic |
-| Power at 800 MHz | 2.44 mW | 2.18 mW | 2.57 mW | loop bench, 63aeaea, tracking run | schematic |
-| Reference spur | -33.3 dBc | -30.5 dBc | -42.4 dBc | loop bench, 63aeaea, tracking run, clk_out | schematic |
-| Lowest frequency, band 0 code 0 (-40, 27, 125 C) | 294 to 333 MHz | 305 to 339 MHz | 326 to 340 MHz | ring bench, 63aeaea | schematic |
-| Highest frequency, band 7 code 511 (-40, 27, 125 C) | 945 to 977 MHz | 897 to 1016 MHz | 907 to 1059 MHz | ring bench, 63aeaea | schematic |
-| Least band overlap (-40, 27, 125 C) | 13.6 % | 5.5 % | 17.7 % | ring bench, 63aeaea | schematic |
-| Largest of the bands' mean steps of one 9-bit code | 0.062 to 0.073 % | 0.046 to 0.068 % | 0.057 to 0.068 % | ring bench, 63aeaea | schematic |
-| Supply pushing near 800 MHz (-40, 27, 125 C) | 79 to 187 MHz/V | 137 to 315 MHz/V | 80 to 85 MHz/V | ring bench, 63aeaea | schematic |
+| Locked, as the loop bench judges it | 0 | 0 | 0 | loop bench, CI run of 6097c96 | schematic |
+| Ring edges a reference period, tracking run | 16 | 15 to 16 | 16 | loop bench, CI run of 6097c96, tracking run | schematic |
+| Settling run settled (and started half a cycle off) | 1 (1) | 1 (1) | 0 (0) | loop bench, CI run of 6097c96, settling runs | schematic |
+| Natural-edge drift over the 32 cycles before the step | 2.02 ps | not measured (slips) | -0.09 ps | loop bench, CI run of 6097c96, tracking run | schematic |
+| Static error, mean natural-edge error | 36.5 ps | not measured (slips) | -11.4 ps | loop bench, CI run of 6097c96, tracking run | schematic |
+| Code span over the 32 cycles before the step | 4 | 8 | 4 | loop bench, CI run of 6097c96, tracking run | schematic |
+| First response to the step over beta x step | -0.336 | 13.2 (slips) | -0.719 | loop bench, CI run of 6097c96, tracking run | schematic |
+| Step response against the model, largest difference | 54.7 % | 715.7 % | 59.3 % | loop bench, CI run of 6097c96, tracking run | schematic and model |
+| Injection strength beta, pw 1 | 0.409 | 0.425 | 0.345 | loop bench, CI run of 6097c96, phase-step run | schematic |
+| det_clk skew against the null and the divider's path | 10.1 ps | -572.7 ps (slips) | -6.5 ps | loop bench, CI run of 6097c96, tracking run | schematic |
+| N = 8: edges a period, static error, det_clk skew | 8, -131.2 ps, -100.1 ps | 8, -95.5 ps, -78.7 ps | bench stopped on its phase-step fit | loop8 bench, CI run of 6097c96, tracking run | schematic |
+| Power at 800 MHz | 2.55 mW | 2.66 mW | 2.68 mW | loop bench, CI run of 6097c96, tracking run | schematic |
+| Reference spur | -38.8 dBc | -62.3 dBc | -52.2 dBc | loop bench, CI run of 6097c96, tracking run, clk_out | schematic |
+| Lowest frequency, band 0 code 0 (-40, 27, 125 C) | 335 to 346 MHz | 321 to 358 MHz | 351 to 382 MHz | ring bench, CI run of 6097c96 | schematic |
+| Highest frequency, band 7 code 511 (-40, 27, 125 C) | 845 to 957 MHz | 876 to 953 MHz | 851 to 928 MHz | ring bench, CI run of 6097c96 | schematic |
+| Least band overlap (-40, 27, 125 C) | 10.96 % | 9.99 % | 12.94 % | ring bench, CI run of 6097c96 | schematic |
+| Largest of the bands' mean steps of one 9-bit code | 0.046 to 0.054 % | 0.051 to 0.053 % | 0.043 to 0.046 % | ring bench, CI run of 6097c96 | schematic |
+| Supply pushing near 800 MHz (-40, 27, 125 C) | 59 to 87 MHz/V | 52 to 95 MHz/V | 58 to 75 MHz/V | ring bench, CI run of 6097c96 | schematic |
+| Header margin, supply 5 % low, 1.2 times the current (-40, 27, 125 C) | 344 to 449 mV | 142 to 262 mV | 522 to 686 mV | ring bench, CI run of 6097c96 | schematic |
+| Ripple run against the model, sideband amplitude | -2.4 % | -8.8 % | -18.9 % | ripple bench, CI run of 6097c96 | schematic and model |
 | Divider, least highest input frequency, ratios 8 to 16 | 2125 MHz | 1500 MHz | 3000 MHz (search top) | divider bench | schematic |
 | Divider tap decision, margin inside a quarter period | 107 ps | 88 ps | 131 ps | divider bench | schematic |
-| Output duty cycle, band 0 code 0 and band 7 code 511 | 50.6, 50.8 % | 51.3, 52.6 % | 50.3, 49.8 % | buffer bench, 63aeaea | schematic |
+| Output duty cycle, band 0 code 0 and band 7 code 511 | 51.0, 51.2 % | 51.8, 53.0 % | 50.8, 50.8 % | buffer bench, CI run of 6097c96 | schematic |
 
 The block figures below come from the block benches, at tt with mismatch where a row
 samples it.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| DAC, 9-bit steps over 20 samples, trims 0 and 7 | 0.31 to 1.66 mean steps | dac bench, 63aeaea | schematic |
-| DAC, smallest 6-bit step over 20 samples | 0.92 LSB | dac bench, 63aeaea | schematic |
-| DAC code-change charge, tt, ss, ff | 1.90, 3.15, 1.86 fC | dac_glitch bench, 63aeaea | schematic |
-| Bias start to idac within 5 %, tt, ss, ff at -40 and 125 C | 5.7 to 9.3 us | bias bench, 63aeaea | schematic |
-| Logic bench around the model | 10 cases, 0 failures, highest search trial 1.19 N fref | logic bench (cocotb) at 05effae | model |
-| Logic self-check | 39 cases, 0 failures | make -C rtl test at 05effae | RTL |
+| DAC, 9-bit steps over 20 samples, trims 0 and 7 | 0.45 to 1.69 mean steps | dac bench, CI run of 6097c96 | schematic |
+| DAC code-change charge, tt, ss, ff (largest) | 2.32 fC at ss | dac_glitch bench, CI run of 6097c96 | schematic |
+| Bias start to idac within 5 %, tt, ss, ff at -40 and 125 C | 1.08 to 1.68 us | bias bench, CI run of 6097c96 | schematic |
+| Logic bench around the model | 14 cases, 0 failures, 1 listed miss | logic bench (cocotb), CI run of 6097c96 | model |
+| Logic self-check | 44 cases, 0 failures | make -C rtl test, CI run of 6097c96 | RTL |
 
 The model bench measures its parameters at each corner from its own block runs and then
 runs the model, so its figures are model estimates. The table below gives them from the
-model bench in the sign-off run of 63aeaea.
+model bench in the CI run of 6097c96. At tt the bench stopped after its ring noise run failed (the
+start kick lay more than a period after the edge before it), so the start-up, lock-time and
+noise figures and the bench's exit status are missing there, and every model row has no
+figure at tt; the figures it printed before stopping are given.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time from the start request, preset codes | 2.34 us | 2.40 us | 2.32 us | at most 10 us |
-| Longest cold start to lock, 64 starts at every N | 6466 us | 6633 us | 6543 us | no limit (stretch) |
-| Cold-start failures, 64 starts at every N | 0 | 0 | 0 | 0 |
-| Losses of lock over the temperature ramps with ripple | 0 | 0 | 0 | 0 |
-| Tracking bandwidth, 16 codes | 384.9 kHz | 433.6 kHz | 370.2 kHz | at most 500 kHz |
-| Tracking bandwidth at the ripple's 2.55 codes | 700.2 kHz | 708.1 kHz | 702.5 kHz | at most 500 kHz (open) |
-| Supply-induced jitter, 10 mV at 1 MHz | 136.0 ps | 384.3 ps | 161.9 ps | at most 150 ps (open) |
-| Integrated jitter, 10 kHz to 25 MHz | 24.2 ps | 20.9 ps | 34.6 ps | at most 12 ps (open) |
+| Lock time from the start request, preset codes | not measured | 4.64 us | 5.90 us | at most 10 us |
+| Longest cold start to lock, 64 starts at every N | 5809 us | 7287 us | 5643 us | no limit (stretch) |
+| Cold-start failures, 64 starts at every N | 0 | 5 | 0 | 0 (open) |
+| Losses of lock over the temperature ramps with ripple | 3 | 3 | 1 | 0 (open) |
+| Tracking bandwidth, 3 codes, fine gear | 299.5 kHz | 300.7 kHz | 296.4 kHz | at most 500 kHz |
+| Tracking bandwidth at the ripple's 2.55 codes, fine gear | 350.9 kHz | 351.3 kHz | 351.3 kHz | at most 500 kHz |
+| Supply-induced jitter, 10 mV at 1 MHz, fine gear | 133.5 ps | 90.8 ps | 30.7 ps | at most 150 ps |
+| Integrated jitter, 10 kHz to 25 MHz | not measured | 20.3 ps | 17.0 ps | at most 12 ps (open) |
+| Bias core's share at 1 MHz over the ring's own | not measured | +19.3 dB | +18.6 dB | at least 10 dB under |
 
 The plots in doc/plots were made by `make plots` (weldclk/plots.py) from the model bench
-folders of that sign-off run and are named in their titles: tuning_curves.png (the model's
+folders of the sign-off run of 63aeaea and are named in their titles; they were not made
+again from the run above: tuning_curves.png (the model's
 ring table on the ring-bench points, schematic) and phase_noise.png (the locked phase
 noise by source, an estimate, with the FTL's wander given apart). The CPU time of each
-bench in that run is recorded in doc/ci_time.rst.
+bench in the run above is recorded in doc/ci_time.rst.
 
 Software sets CTRL.pw from the ratio, pw 1 for N = 13 to 16 and pw 2 for N = 8 to 12
 (rtl/README.md, section 3).
