@@ -530,11 +530,17 @@ def test_preset_codes_end_on_a_rail_when_the_ring_cannot_reach(monkeypatch):
 # Logic repairs
 # ----------------------------------------------------------------------------
 
-def test_hold_mean_starts_again_after_a_band_hop():
-    logic = model.Logic(nominal(), 16)
-    logic.start(preset=(3, 3, 510))
+def preset_logic(code=300, band=3, **changes):
+    """A logic started from preset codes, past its bias wait and filter wait."""
+    logic = model.Logic(nominal(**changes), 16)
+    logic.start(preset=(3, band, code))
     logic.settled()
     logic.filtered()
+    return logic
+
+
+def test_hold_mean_starts_again_after_a_band_hop():
+    logic = preset_logic(code=510)
     for cycle in range(40):
         logic.clock(cycle % 2, 1)
     assert logic.lock and logic.band == 3
@@ -556,10 +562,7 @@ def test_hold_mean_starts_again_after_a_band_hop():
 
 def test_ring_held_fast_in_hold_loses_lock():
     # S2: the park ends after 16 equal decisions, and no park starts during the run
-    logic = model.Logic(nominal(hold=True), 16)
-    logic.start(preset=(3, 3, 300))
-    logic.settled()
-    logic.filtered()
+    logic = preset_logic(hold=True)
     cycle = 0
     while not logic.parked and cycle < 300:
         logic.clock(cycle % 2, 1)
@@ -608,10 +611,7 @@ def test_no_cold_start_trial_exceeds_the_divider_range(table):
 
 def tracking_logic(code=300, band=3, **changes):
     """A logic started from preset codes and brought to lock by alternating decisions, the last one late."""
-    logic = model.Logic(nominal(**changes), 16)
-    logic.start(preset=(3, band, code))
-    logic.settled()
-    logic.filtered()
+    logic = preset_logic(band=band, code=code, **changes)
     for cycle in range(40):
         logic.clock((cycle + 1) % 2, 1)
     assert logic.lock and logic.last_early == 0
@@ -666,10 +666,7 @@ def test_restart_after_loss_of_lock_raises_settle():
 
 
 def test_coarse_gear_before_lock_and_fine_gear_after():
-    logic = model.Logic(nominal(), 16)
-    logic.start(preset=(3, 3, 300))
-    logic.settled()
-    logic.filtered()
+    logic = preset_logic()
     before = logic.accumulator
     logic.clock(0, 1)
     assert logic.accumulator - before == 8
@@ -725,10 +722,7 @@ def test_a_decision_of_the_other_sign_starts_the_count_again():
 
 
 def test_lock_counts_only_decisions_whose_run_stays_inside_the_reach():
-    logic = model.Logic(nominal(), 16)
-    logic.start(preset=(3, 3, 300))
-    logic.settled()
-    logic.filtered()
+    logic = preset_logic()
 
     # Half a code a decision with lock low, in the coarse gear whose runs are held to twice
     # the reach: twelve equal decisions are 6 codes, the 13th passes
@@ -753,10 +747,7 @@ def test_lock_counts_only_decisions_whose_run_stays_inside_the_reach():
 
 
 def test_lock_waits_for_a_turn_and_a_still_window():
-    logic = model.Logic(nominal(), 16)
-    logic.start(preset=(3, 3, 300))
-    logic.settled()
-    logic.filtered()
+    logic = preset_logic()
 
     # A slipping ring: runs of five early decisions, each broken by one late one. Every
     # decision qualifies, but the code walks 2 codes every six, so lock never rises.
@@ -772,10 +763,7 @@ def test_lock_waits_for_a_turn_and_a_still_window():
 
 
 def test_moved_count_saturates_at_ten_bits():
-    logic = model.Logic(nominal(reach=31), 16)
-    logic.start(preset=(3, 3, 300))
-    logic.settled()
-    logic.filtered()
+    logic = preset_logic(reach=31)
     for _ in range(200):
         logic.clock(1, 1)
     assert logic.moved == model.MOVED_MAX == 0x3FF and not logic.lock
