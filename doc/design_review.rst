@@ -450,9 +450,13 @@ Rows whose part is not built or whose figure is still unmet stand in signoff/pen
      - serious
      - A kit poly resistor and a MOS capacitor to vdd on the output devices' gate line,
        pole 3.8 to 5.6 kHz, bypassed by settle through the bias wait and the trim search.
-     - Header bench, row header_filter_pole (3.8 to 5.6 kHz at tt, ss and ff); the model bench's noise shares by source. The DAC's idac path
-       is not filtered, so the bias core's noise still reaches the ring through ib_dac
-       (open, with the jitter row).
+     - Header bench, row header_filter_pole (3.8 to 5.6 kHz at tt, ss and ff); the model
+       bench's noise shares by source. The DAC's unit gates now take a filtered line too
+       (doc/failures.rst 3.16), but the bias core's share stays about 19 dB above the
+       ring's own, because the output devices' upper halves sit on the unfiltered ib_ring
+       node. With them on the filtered line as well, scratch noise runs put the share 24
+       to 26.5 dB under, but the benches' ring start is then held by the filter (2.14), so
+       that change is open with the jitter row.
    * - C3
      - The FTL's limit cycle was 14.8 to 20.3 ps rms and its bandwidth at the ripple's
        2.55 codes 700 kHz.
@@ -580,7 +584,10 @@ parameters of the named run; transistor figures from the named bench, on schemat
        66 ps; with det_clk moved 55 ps earlier the static error is 36.5 ps, but the first
        response to the 100 ps step still has the wrong sign (-0.34 of beta x step).
      - serious
-     - det_clk's two set inverters removed (doc/failures.rst 2.19); the first response's
-       dead zone is open (6.18), with the det_clk and injection work of the plan's
-       section 4.
-     - Loop bench at tt, rows lock_typical and lock, open.
+     - det_clk's two set inverters removed (doc/failures.rst 2.19). The measured
+       correction curve has no dead zone out to 150 ps at tt and ff (6.19); the wrong sign
+       came from a tracking window that lay in the acquisition, before lock (6.20). The
+       window now starts after lock, and the response is read on the free-running line,
+       as beta is (6.21).
+     - Correction-curve scratch runs at tt and ff; loop bench at tt, rows lock_typical
+       and lock, in the sign-off run.

@@ -216,37 +216,6 @@ unless the cross pairs hold p and n apart. The cross pair is back at half the ma
 inverter, and the same header deck then started at 725 MHz. A start-up circuit that
 breaks a latched common mode at power-up is not built.
 
-8.17 Lock on a slipping ring's sawtooth
---------------------------------------
-
-With the measured parameters the model's cold starts failed 75 of 576 times at tt (80 at
-ss, 81 at ff; the clean CI run of 4b9c0de). A ring left 1 % off by the search slips
-through the injection, the divider's reload keeps one edge a period, and the decisions
-form a sawtooth of runs of four or five broken by one opposite decision, each run inside
-the reach. Lock rose within 32 such decisions, 6 to 8 MHz off at 800 MHz, and the first
-fine run passed the reach. Lock now rises only at a turn of the decisions and with the code
-within the reach of where the lock window began. The model, rerun on the measured
-parameters of that run, then failed no cold start at tt, ss or ff.
-
-8.18 Tracking figures taken in the ring's start-up
---------------------------------------------------
-
-The ripple and wander figures start from preset codes with the bias wait cut to one cycle,
-so the measured start-up of the ring's current, including the dip of 1.4 % when boost
-falls, fell inside the measurement and the loop dropped lock, at tt and ss for the ripple
-and at every corner for the wander. These runs measure tracking, so they now start with
-the ring's current settled. The wander figure of the coarse gear ran with the fine gear's
-reach; it now runs with the loss-of-lock rule idle and says so.
-
-8.19 Lock lost at the first hop late in a ramp
-----------------------------------------------
-
-In the model's long runs (10 ms from -40 to 125 C, and back at N = 8) each run loses lock
-once, at its one band hop: the landing learned at the cold start's temperature sits about
-11 codes off at the hop's temperature (tt), the ring slips, and the coarse run passes twice
-the reach. The loss of lock is the rule working on a real slip. A landing that follows the
-temperature between hops is not built, so the row long_run stays open.
-
 2.17 Headroom lost to the restored cross pairs
 ----------------------------------------------
 
@@ -426,6 +395,49 @@ With the real current source on idac, the charge read at the idac port was 16.6 
 32.6 fC, the step being swamped by the charge of the 24 mirror gates. The glitch bench now
 reads the charge in the rail's current and divides it by the source's gain, which the
 same run measures between its first and last settled holds (about 15.5).
+
+3.16 Bias noise through the ring's current mirrors
+--------------------------------------------------
+
+The noise budget put the bias core's share of the free-running phase noise at 1 MHz 19.4,
+19.4 and 18.6 dB above the ring's own devices at tt, ss and ff, against the
+specification's 10 dB under (scratch runs of the model bench's ring noise on the circuits
+of 6097c96, schematic, at the bench's centred codes: trim 6 band 4 code 81, trim 7 band 4
+code 165 and trim 5 band 3 code 174). The largest sources are the beta multiplier's
+devices XMN1, XMP1, XMP2, XMN2 and XR1, then the ib_ring sink's units.
+
+The DAC's gate line had no filter, and a current on ib_dac reached idac only 12 to 15 dB
+down at 1 MHz. Every DAC device but the input diode and its cascode now takes a line
+filtered from ib_dac by a high-resistance poly resistor of l = 200 (1.25 to 1.70 MOhm)
+against the units' own gate capacitance, at about 4 kHz, and the same transfer is 51 to 56
+dB down. With the cascodes left on ib_dac the filter gained only 4 dB, because their
+sources drove the stacks' upper devices, whose channel capacitance coupled ib_dac onto the
+filtered line. A settle-driven low-Vt switch with a half-size dummy bypasses the filter
+through the bias wait and trim search. A regular-Vt switch was off at ss and -40 C (Vgs of
+0.86 V against a threshold of 0.97 V), and the bias bench then read 8.6 us.
+
+The share did not move (19.5 dB above at ss and 18.6 dB at ff, scratch runs with the
+filter at the same codes), because the core's noise reaches the rail through ib_ring. The
+current source filters only the lower halves of its output devices, and the upper halves
+on the ib_ring node keep a large part of the gate's control, so a current on ib_ring
+reaches the rail only 4.3 dB down at 1 MHz. With the upper halves (XMOR2) on the filtered
+line as well, in scratch runs only, that transfer is 49.6 dB down and the bias core's
+share falls to 25.1, 26.5 and 24.0 dB under the ring's own at tt, ss and ff (at tt and ff
+with a first, regular-Vt bypass switch, which is off in these runs and gave the same 26.5
+dB at ss). Without the DAC's filter the same change leaves the share only 3.2 dB under at
+ss, so both are needed. The same decks read the free-running ring 0.13 % fast at ss and
+0.22 % slow at ff, which is the held start kick of 2.14, so the current source's change is
+still open.
+
+The filter keeps the DAC's rows (single-corner runs of the benches with the filter, tt, ss
+and ff, schematic). The bias bench reads 1.09 to 1.70 us from the supply ramp to the last
+output within 5 %, against 1.08 to 1.68 us in the CI run of 6097c96, the glitch bench
+reads 1.50 to 2.32 fC, and the DAC bench's 9-bit steps over 20 samples at trims 0 and 7
+lie between 0.13 and 1.58 mean steps. The settle edge moves idac by -0.005 to -0.008 % and
+the rail current by less than 0.003 % at code 511, tt, ss and ff (scratch deck of the
+bias, DAC and current source with the rail held at 0.9 V and the current source's settle
+held low). At ss and 125 C the switch's junction leakage leaves 0.3 mV across the
+resistor, which moves the rail current by -0.05 % over about 100 us after settle falls.
 
 4 Pulse generator and detector
 ==============================
@@ -895,6 +907,140 @@ lands where shorting the stage hardly moves the crossing. Before det_clk moved e
 (2.19) the same run read 66 ps of static error and -0.38. A measured correction curve in
 the model and an injection that acts on the crossing's early side are the next steps.
 
+6.19 Injection correction curve without a dead zone
+---------------------------------------------------
+
+The correction that one pulse makes was measured against the error it meets, in the
+phase-step run's deck at N = 16, pw 1 (fixed codes centred for the ratio, 100 steps a ring
+cycle). The reference was stepped by 25, 60, 100 and 150 ps and each step was undone six
+pulses later, so every size gives one point on each side of the null. The runs were
+scratch runs on the tree of 5d571ad, schematic, at tt (trim 6, band 4, code 81) and ff
+(trim 5, band 3, code 174). The table below gives the first pulse after each step. The
+error is the natural edge against the curve's own zero, which lies 119.0 ps after the pulse
+centre at tt (119.5 ps from the phase-step run) and 115.5 ps at ff, and the move is positive
+when the pulse makes the edge later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference step
+     - Error, tt
+     - Move, tt
+     - Error, ff
+     - Move, ff
+   * - +25 ps
+     - -25.9 ps
+     - +10.7 ps
+     - -34.1 ps
+     - +11.3 ps
+   * - -25 ps
+     - +23.4 ps
+     - -10.2 ps
+     - +14.1 ps
+     - -5.2 ps
+   * - +60 ps
+     - -59.5 ps
+     - +20.9 ps
+     - -66.7 ps
+     - +20.0 ps
+   * - -60 ps
+     - +56.9 ps
+     - -21.2 ps
+     - +45.2 ps
+     - -18.1 ps
+   * - +100 ps
+     - -97.9 ps
+     - +29.8 ps
+     - -105.0 ps
+     - +28.5 ps
+   * - -100 ps
+     - +93.9 ps
+     - -27.1 ps
+     - +78.9 ps
+     - -26.9 ps
+   * - +150 ps
+     - -145.7 ps
+     - +36.5 ps
+     - -153.4 ps
+     - +33.1 ps
+   * - -150 ps
+     - +138.0 ps
+     - -31.5 ps
+     - +119.0 ps
+     - -34.3 ps
+
+On the present ring the curve restores on both sides at both corners out to 150 ps. The
+share of the error removed falls from about 0.42 at 25 ps to 0.24 at 150 ps at tt, and
+from about 0.35 to 0.25 at ff. The two sides agree within 0.02 at tt, and the late side is
+up to 0.10 stronger at ff. The bench's step of +100 ps makes the edge early, and at tt the
+first pulse then moves it by 0.73 of beta x step. The dead zone of 6.14 and 6.16 was seen on earlier rings and is not present
+here, so neither the det_clk delay, the pulse width nor the pulse's shape needs to move
+for the step to land on a restoring part of the curve. The phase-step script's
+correction_curve reads the curve from any run's edges.
+
+6.20 First response read in the tracking run's acquisition
+----------------------------------------------------------
+
+The loop bench at tt was run again (scratch run on the tree of 5d571ad, schematic) and gave
+the figures of 6.18 to the last digit (static error 36.53 ps, drift 2.02 ps, first response
+-13.8 ps, -0.336 of beta x step). Its tracking run had not locked before the step. It
+starts from the settled code in the coarse gear, and the code runs a triangle from 78 to 82
+with a period of 18 reference cycles, in which the natural-edge error swings from -6 to
++75 ps against the null. Lock rises at cycle 36, two cycles before the step at cycle 38, so
+the 32-cycle window before the step lies almost wholly in the triangle. The static error of
+36.5 ps is the triangle's mean, and the window passes as stationary only because it holds
+close to two of its periods. Once locked, the error settles at +9.9 ps (longer runs below).
+
+The step came at the bottom of the triangle, with the error at -2.1 ps. The first pulse met
+-106.0 ps and moved the edge 31.4 ps later, as 6.19 gives, but the verdict takes the
+injected edge against its mean over the window, which the triangle puts 23.9 ps later than
+the edge at the last pulse before the step. The step of 6.18 therefore left the edge 106 ps
+early, not 136 ps. Scratch tracking runs of the same deck (codes of the run above, step 5
+and 9 cycles later) show the effect of the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step at cycle
+     - Verdict, 32-cycle window
+     - Injected edge, 8 cycles before the step
+     - Free-running line, 8 cycles before the step
+   * - 38 (bench)
+     - -0.336
+     - not locked
+     - not locked
+   * - 43
+     - 0.137
+     - 0.545
+     - 0.873
+   * - 47
+     - 0.279
+     - 0.532
+     - 0.850
+
+Read from the 8 cycles before the step, which lie at or after lock, the share is inside
+0.5 to 1.5, but only by 0.03 on the injected edge. That edge falls during the pulse and
+carries about 0.6 of the phase move that the ring's free-running line shows (21.7 ps
+against 34.8 ps with the step at cycle 47), while beta is read from the free-running line.
+For the row to judge the locked loop, the tracking run's window must start after lock
+(cycle 36 at tt), or the run must start in the locked state. Both are changes to the loop
+bench and not to the circuit. det_clk was not moved, because it shifts where the loop holds
+the edge but not the triangle, and from the locked loop the step already lands on the
+restoring part of the curve.
+
+6.21 Tracking window moved after lock
+------------------------------------
+
+Following 6.20, the loop bench's tracking run at N = 16 now runs 40 cycles before its
+32-cycle window, so that the window lies after lock (cycle 36 at tt) and in the gear that
+the logic runs once locked, and the step comes at cycle 72. The bench prints the cycle at
+which lock rose and whether the logic's lock flag was high over the whole window, and
+locked needs it. The first response is read on each period's free-running line, as beta
+is. Read that way from the scratch tracking runs of 6.20, the first response is 2.8, 18.7
+and 24.4 ps (shares 0.07, 0.46 and 0.60) with the step at cycles 38, 43 and 47. The
+tracking run is 34 cycles longer, about 11 CPU minutes a corner at tt. The figures of the
+new window come from the sign-off run that follows.
+
 7 Fine DAC in the loop
 ======================
 
@@ -1090,6 +1236,53 @@ Both separators are now taken, and the groups must add up to ngspice's total wit
 The cocotb ramp case first undid its 130-code push of the ring in one step, which caused
 misses and a loss of lock from the divider count. The push is now undone over 10,000
 cycles.
+
+8.17 Lock on a slipping ring's sawtooth
+--------------------------------------
+
+With the measured parameters the model's cold starts failed 75 of 576 times at tt (80 at
+ss, 81 at ff; the clean CI run of 4b9c0de). A ring left 1 % off by the search slips
+through the injection, the divider's reload keeps one edge a period, and the decisions
+form a sawtooth of runs of four or five broken by one opposite decision, each run inside
+the reach. Lock rose within 32 such decisions, 6 to 8 MHz off at 800 MHz, and the first
+fine run passed the reach. Lock now rises only at a turn of the decisions and with the code
+within the reach of where the lock window began. The model, rerun on the measured
+parameters of that run, then failed no cold start at tt, ss or ff.
+
+8.18 Tracking figures taken in the ring's start-up
+--------------------------------------------------
+
+The ripple and wander figures start from preset codes with the bias wait cut to one cycle,
+so the measured start-up of the ring's current, including the dip of 1.4 % when boost
+falls, fell inside the measurement and the loop dropped lock, at tt and ss for the ripple
+and at every corner for the wander. These runs measure tracking, so they now start with
+the ring's current settled. The wander figure of the coarse gear ran with the fine gear's
+reach; it now runs with the loss-of-lock rule idle and says so.
+
+8.19 Lock lost at the first hop late in a ramp
+----------------------------------------------
+
+In the model's long runs (10 ms from -40 to 125 C, and back at N = 8) each run loses lock
+once, at its one band hop: the landing learned at the cold start's temperature sits about
+11 codes off at the hop's temperature (tt), the ring slips, and the coarse run passes twice
+the reach. The loss of lock is the rule working on a real slip. A landing that follows the
+temperature between hops is not built, so the row long_run stays open.
+
+8.20 Rail kicks walked onto an edge at tt
+-----------------------------------------
+
+The model bench stopped at tt in its ring noise run (CI run of 6097c96, and again in
+``signoff sim`` of the model bench at tt on 5d571ad), because the last rail kick, at
+345.4 ns, lay more than a period after the edge before it. Each 10 fC rail kick advances
+the low-Vt ring's later edges by 9.5 to 9.9 ps, 0.8 % of the period. All eight kicks had
+the same sign, so each one came 0.008 of a cycle later than planned. Together with the
+node kicks' own advance of 0.013 of a cycle, this put the last kick, planned at 0.94 of
+the cycle, 9.8 ps after the next edge, inside the 10 ps in which an edge still counts as
+after the kick. At ss the same kick came 8.2 ps before an edge. The rail kicks now
+alternate in sign, so the walk stays within one kick's shift. The last kick then lies
+53 ps from an edge at tt and 55 ps at ss. The shifts of the two signs agree within 2 %, so
+the charge stays at 10 fC. The rail's sensitivity at ss rose by 1.8 % (scratch runs of the
+noise decks, schematic, trim 6 band 4 code 81 at tt and trim 7 band 4 code 165 at ss).
 
 9 Ripple bench
 ==============

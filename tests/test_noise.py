@@ -340,6 +340,34 @@ def test_kick_places_cover_the_cycle_under_a_period_error():
     assert rails.size == noise.RAIL_KICKS and np.all(np.diff(np.append(nodes, rails)) > 4 * PERIOD)
 
 
+def walked_edges(kicks, moves, count=300):
+    """Edges of an even ring, each kick advancing every later edge by its move."""
+    edges = np.arange(count) * PERIOD
+    for kick, move in zip(kicks, moves):
+        edges[edges > kick] -= move
+    return edges
+
+
+def test_rail_kicks_of_alternate_sign_stay_clear_of_the_edges():
+    # moves as at tt: 0.5 ps a node kick and 1 ps a fC on the rail
+    nodes, rails = noise.kick_times(10 * PERIOD, PERIOD)
+    charges = noise.rail_charges()
+    assert np.all(np.abs(charges) == noise.RAIL_CHARGE) and abs(np.sum(charges)) < noise.RAIL_CHARGE
+    node_moves = np.full(nodes.size, 0.5e-12)
+    kicks = np.concatenate([nodes, rails])
+
+    edges = walked_edges(kicks, np.concatenate([node_moves, 1e3 * charges]))
+    shifts, places = noise.kick_shifts(edges, rails, lead=noise.KICK_WIDTH / 2)
+    assert shifts / charges == pytest.approx(np.full(rails.size, 1e3), rel=1e-6)
+    planned = (np.arange(noise.RAIL_KICKS) + 0.5) / noise.RAIL_KICKS
+    assert np.all(np.abs(places - planned) < 0.025)
+    assert all(np.min(np.abs(edges - kick)) > PERIOD / 32 for kick in rails)
+
+    # of one sign, the same kicks walk the last one onto an edge
+    edges = walked_edges(kicks, np.concatenate([node_moves, np.full(rails.size, 1e3 * noise.RAIL_CHARGE)]))
+    assert np.min(np.abs(edges - rails[-1])) < noise.KICK_WIDTH / 2
+
+
 # ----------------------------------------------------------------------------
 # Shares by source
 # ----------------------------------------------------------------------------

@@ -104,3 +104,47 @@ def test_step_run_centres_and_aims_itself_without_edges(tmp_path, monkeypatch):
     with pytest.raises(Stop):
         phasestep.phase_step(environment(tmp_path), Codes(7, 4, 124, 16, 1))
     assert seen == {"free": "fit_free_pw1", "code": 130, "delay": None}
+
+
+# ----------------------------------------------------------------------------
+# Correction curve
+# ----------------------------------------------------------------------------
+
+def dead_early(error):
+    """Edge move of a pulse that pulls a late edge back by 0.4 of its error and an early one not at all."""
+    return np.where(error > 0, -0.4 * error, 0.0)
+
+
+def injected_ring(offsets, move, null=150e-12, drift=3e-12, n=16):
+    """Rising edges of a ring whose injected edge each pulse moves by move(error), and the pulse centres."""
+    centres = 2e-9 + np.arange(offsets.size) * T_OUT * n + offsets
+    period = T_OUT + drift / n
+    start, edges, errors, moves = 0.0, [], [], []
+    for k, centre in enumerate(centres):
+        if k:
+            error = start + drift - (centre - centres[k - 1] - T_OUT * n)
+            errors.append(error)
+            moves.append(float(move(error)))
+            start = error + moves[-1]
+        edges += list(centre + null + start + np.arange(n) * period)
+    return np.array(edges), centres, np.array(errors[:-1]), np.array(moves[:-1])
+
+
+def test_probe_offsets_take_and_undo_every_step():
+    offsets = phasestep.probe_offsets((25e-12, 60e-12), settle=3, hold=2)
+    assert offsets * 1e12 == pytest.approx([0, 0, 0, 25, 25, 0, 0, 60, 60, 0, 0, 0])
+    jumps = np.diff(offsets)
+    assert sorted(jumps[jumps != 0] * 1e12) == pytest.approx([-60, -25, 25, 60])
+
+
+def test_correction_curve_reads_a_dead_side():
+    offsets = phasestep.probe_offsets(settle=4)
+    edges, centres, errors, moves = injected_ring(offsets, dead_early, null=150e-12)
+    measured, moved = phasestep.correction_curve(edges, centres, 16)
+    measured -= 150e-12
+    assert measured == pytest.approx(errors, abs=1e-15)
+    assert moved == pytest.approx(moves, abs=1e-15)
+    early = measured < -20e-12
+    assert np.any(early) and moved[early] == pytest.approx(0.0, abs=1e-15)
+    late = measured > 20e-12
+    assert moved[late] == pytest.approx(-0.4 * measured[late], abs=1e-15)

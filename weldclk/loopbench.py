@@ -50,7 +50,9 @@ AIM_PROBE       = 2e-9
 PHASE_STEP      = 100e-12
 WINDOW          = 32
 AFTER_STEP      = 5
-LEAD_CYCLES     = {16: 6, 8: 16}
+# At N = 16 lock rises near cycle 36 of the tracking run, and the window before the
+# step must lie after it, in the gear that the logic runs once locked.
+LEAD_CYCLES     = {16: 40, 8: 16}
 
 # limits of the lock verdict
 STATIONARY      = 10e-12
@@ -415,8 +417,8 @@ def judge(tapp, ref, centres, ratio, step_after, step, window, beta, decision):
     """Lock verdict from the ring's rising edges, the reference edges and the pulse centres.
 
     window pulses before pulse step_after give the natural-edge error and its drift, the
-    injected edges after it the response against the old grid, and decision is the
-    detector's first decision after the step (1 for early).
+    corrected phase of the pulses from step_after on the response against the old grid,
+    and decision is the detector's first decision after the step (1 for early).
     """
     first = step_after - window
     counts = np.diff(np.searchsorted(tapp, ref[first:]))
@@ -426,9 +428,14 @@ def judge(tapp, ref, centres, ratio, step_after, step, window, beta, decision):
         errors = np.array([math.nan])
     halves = np.array_split(errors, 2)
     drift = float(np.mean(halves[1]) - np.mean(halves[0])) if errors.size > 1 else math.inf
+    # The response is read on each period's free-running line, as beta is, because the
+    # injected edge itself carries only about 0.6 of the phase that the pulse moved.
     grid = centres - np.where(np.arange(centres.size) >= step_after, step, 0.0)
-    moved = nearest_edges(tapp, centres) - grid
-    response = moved[step_after:] - float(np.mean(moved[first:step_after]))
+    try:
+        moved, _ = measure.free_line(tapp, grid[first:], ratio)
+        response = moved[step_after - first:] - float(np.mean(moved[:step_after - first]))
+    except ValueError:
+        response = np.array([math.nan])
     share = float(response[0] / (beta * step)) if response.size else math.nan
     right = decision == (1 if step > 0 else 0)
     if not np.isfinite(drift):
@@ -561,7 +568,12 @@ def main(ratio):
     mismatch = step_mismatch(verdict.response[:AFTER_STEP - 1], beta)
     if mismatch is not None:
         show("step_mismatch_pct", mismatch, 1, f"{run} against the model, share of the step")
-    locked = verdict.locked(ratio) and settled
+    lock_rows = trace[step_after - WINDOW + 1:step_after + 1, 4]
+    lock_rise = np.flatnonzero(trace[:, 4] == 1)
+    show("lock_cycle_tracking", lock_rise[0] if lock_rise.size else -1, 0, f"{run}, reference cycles from its start")
+    lock_held = bool(lock_rows.size == WINDOW and np.all(lock_rows == 1))
+    show("lock_high_window", lock_held, 0, before + ", the logic's lock flag")
+    locked = verdict.locked(ratio) and settled and lock_held
     show("locked", locked, 0, "settling and tracking runs" if ratio == 16 else run)
 
     span = (waves.ref[step_after - WINDOW], waves.ref[step_after])

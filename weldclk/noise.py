@@ -587,6 +587,16 @@ def kick_times(last_edge, period):
     return times[:NODE_KICKS], times[NODE_KICKS:]
 
 
+def rail_charges():
+    """Charge of each rail kick, alternating in sign.
+
+    One rail kick advances every later edge by 0.8 % of a period at tt, and kicks of one
+    sign walked the last of them onto the next edge. With alternate signs the walk stays
+    within one kick's shift.
+    """
+    return RAIL_CHARGE * (-1.0) ** np.arange(RAIL_KICKS)
+
+
 def isf_run(env, codes, period, last_edge):
     """Edge shifts of the kicked node and the rail, in s per C, against phase.
 
@@ -598,7 +608,8 @@ def isf_run(env, codes, period, last_edge):
     stop = rail_kicks[-1] + (AFTER_FIRST + AFTER_EDGES + 2) * period
     lines = ring_deck(env, "weldclk noise impulse sensitivity", codes)
     lines += _pwl_pulses("kick_node", RING_NODES[KICKED_NODE], [(t, KICK_WIDTH, NODE_CHARGE) for t in node_kicks])
-    lines += _pwl_pulses("kick_rail", RAIL, [(t, KICK_WIDTH, RAIL_CHARGE) for t in rail_kicks])
+    charges = rail_charges()
+    lines += _pwl_pulses("kick_rail", RAIL, [(t, KICK_WIDTH, q) for t, q in zip(rail_kicks, charges)])
     vectors = [f"v({RING_NODES[KICKED_NODE]})", f"v({RING_NODES[PAIR_NODE]})"]
     folder = run_deck(env, "noise_isf", lines + transient(stop, period / STEPS, vectors), minutes=RUN_MINUTES)
     _, _, edges = differential_edges(folder)
@@ -612,7 +623,7 @@ def isf_run(env, codes, period, last_edge):
         raise BenchError("run noise_isf: too few quiet edges before the first kick")
     index = np.arange(quiet.size)
     residual = quiet - np.polyval(np.polyfit(index, quiet, 2), index)
-    return node_shift / NODE_CHARGE, node_phase, rail_shift / RAIL_CHARGE, float(np.std(residual))
+    return node_shift / NODE_CHARGE, node_phase, rail_shift / charges, float(np.std(residual))
 
 
 def noise_run(env, codes, points):

@@ -8,8 +8,9 @@ import numpy as np
 
 from weldclk import measure
 from weldclk.decks import (
-    FINE_RANGE, FREE_MINUTES, FREE_SKIP, PHASE_RUN, SKIP_CYCLES, T_REF, BenchError, aim_edges, aimed_delay, free_run,
-    ref_edges, run_deck, transient, transistor_deck, transistor_run)
+    CORE_WAVES, FINE_RANGE, FREE_MINUTES, FREE_SKIP, PHASE_RUN, RUN_MINUTES, SKIP_CYCLES, T_REF,
+    BenchError, Waves, aim_edges, aimed_delay, free_run, ref_edges, run_deck, transient, transistor_deck,
+    transistor_run)
 
 # The step is small so that the decay shows the injection's slope at the operating
 # point, not the limit of its reach.
@@ -19,6 +20,11 @@ STEP_AFTER   = 10
 STEP_CYCLES  = 14
 RECOVERY     = 5
 LINEAR       = 0.15
+
+# correction curve: each probe step taken and undone, PROBE_HOLD pulses apart
+PROBE_STEPS  = (25e-12, 60e-12, 100e-12, 150e-12)
+PROBE_SETTLE = 10
+PROBE_HOLD   = 6
 
 # fine code search in the step run's own deck
 CODE_MAX     = 511
@@ -146,3 +152,53 @@ def phase_step(env, codes, centred=None):
     # natural()[j] belongs to pulse SKIP_CYCLES + 1 + j; the step moves pulses STEP_AFTER on
     beta, null = step_strength(waves.natural(), STEP_AFTER - SKIP_CYCLES - 1, codes.ratio / frequency - T_REF)
     return beta, null, waves, frequency, current, codes
+
+
+# ----------------------------------------------------------------------------
+# Correction curve
+# ----------------------------------------------------------------------------
+
+def probe_offsets(steps=PROBE_STEPS, settle=PROBE_SETTLE, hold=PROBE_HOLD):
+    """Shift of every reference edge, s: each step held for hold pulses and then undone.
+
+    Taking a step makes the edge early by the step, and undoing it makes the edge late by
+    as much, so every step gives one point on each side of the null.
+    """
+    offsets = [0.0] * settle
+    for step in steps:
+        offsets += [step] * hold + [0.0] * hold
+    return np.array(offsets + [0.0])
+
+
+def correction_curve(tapp, centres, ratio):
+    """Error that every pulse met and how far it moved the edge, s, pulse by pulse.
+
+    The error is the natural edge against the pulse centre (positive when late), and the
+    move is the corrected edge less the natural edge (positive when later), both taken
+    from the free-running line of each period, so a restoring pulse moves the edge
+    against its error. The first entries belong to the second pulse of centres.
+    """
+    starts, drifts = measure.free_line(tapp, centres, ratio)
+    errors = starts[:-1] + drifts[:-1]
+    return errors, starts[1:] - errors
+
+
+def correction_run(env, codes, centred, steps=PROBE_STEPS, settle=PROBE_SETTLE, hold=PROBE_HOLD, points=STEPS):
+    """Errors met and edge moves of every pulse of a fixed-code run stepped by probe_offsets, s.
+
+    centred, the aiming edges of centred_run at these codes, puts the first pulse's null on
+    a rising tapp edge. The errors are against the pulse centre, not the null.
+    """
+    delay = aimed_delay(env, codes, centred, f"run phase_{codes.code}_load")
+    offsets = probe_offsets(steps, settle, hold)
+    edges = delay + T_REF * np.arange(offsets.size) + offsets
+    name = f"correction_pw{codes.pw}"
+    lines = transistor_deck(env, name, codes, edges, tree=False)
+    folder = run_deck(env, name, lines + transient(edges[-1] + T_REF / 4, codes.t_out / points, CORE_WAVES),
+                      minutes=RUN_MINUTES)
+    waves = Waves(folder / "wave.txt", env.vdd, names=CORE_WAVES, ratio=codes.ratio)
+    counts = waves.edges_per_period()[SKIP_CYCLES:-1]
+    if not np.all(counts == codes.ratio):
+        raise BenchError(f"run {name}: ring edges a period {counts.tolist()}, not {codes.ratio}")
+    errors, moves = correction_curve(waves.tapp, waves.centre[SKIP_CYCLES:], codes.ratio)
+    return errors, moves, waves
