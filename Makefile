@@ -71,6 +71,7 @@ crossings: $(VENV)/.installed
 	$(SIGNOFF) sim benches/crossings.toml bias --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc
 	$(SIGNOFF) sim benches/crossings.toml detector --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc --samples 0
 	$(SIGNOFF) sim benches/crossings.toml ring --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc
+	$(SIGNOFF) sim benches/crossings.toml header --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc
 	$(SIGNOFF) sim benches/crossings.toml dac --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc --samples 0
 	$(SIGNOFF) sim benches/crossings.toml pulse --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc
 	$(SIGNOFF) sim benches/crossings.toml divider --corner ss_cold,ff_hot_low,ss_fastrc,ff_slowrc

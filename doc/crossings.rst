@@ -51,12 +51,12 @@ The runs are made by ``make crossings``.
 All figures are from the transistor schematics. The bias and the detector were run on
 2026-12-22, the bias with the matched DAC as its load and the detector as committed. The
 ring, DAC, pulse generator, divider and buffer were run on 2026-12-22 at commit a930a8f.
-That commit's injection switch had its nfet at 1 um, which was reverted to 2 um afterwards
+The detector and divider, unchanged since, were run again on 2026-12-23 at commit 73d7775 and gave the same figures. That commit's injection switch had its nfet at 1 um, which was reverted to 2 um afterwards
 (doc/failures.rst, 6.16). The switch is off in the ring bench and only loads inj in the
 pulse bench, and the DAC, divider and buffer do not contain it.
 benches/crossings.toml includes only the locked limits, so signoff judges only their rows
 at these corners. The project's own rows (signoff/weldclk.toml) are not judged there, and
-their figures are compared with the limits by hand in section 2.7.
+their figures are compared with the limits by hand in section 2.8.
 
 2.1 Bias and detector
 ---------------------
@@ -467,7 +467,53 @@ bench does, and measures the duty cycle at the lowest and the highest setting.
 
 signoff judged duty_cycle (40 to 60 %) as met, with 45.34 % at ss_cold, band 7, code 511.
 
-2.7 Rows missed
+2.7 Current source
+------------------
+
+The current source's bench (benches/header.sp, with the bias, DAC, ring and buffer) ran on
+2026-12-23 at commit 7207dde, after the current source and the DAC's gate filter were
+built, so it is the only bench of this section on the present current source. The table
+below gives the figures of its project rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_step_pct
+     - settle_late_pct
+     - filter_pole_khz
+     - rail_det_offset_mv (free / loaded)
+     - rail_det_load_ratio
+   * - ss_cold
+     - -0.0018
+     - 0.0058
+     - 5.04
+     - 2.80 / 2.52
+     - 1.26
+   * - ff_hot_low
+     - -0.0533
+     - 0.0040
+     - 4.57
+     - -0.43 / -0.71
+     - 1.22
+   * - ss_fastrc
+     - -0.0272
+     - -0.0020
+     - 4.58
+     - -0.58 / -0.91
+     - 1.36
+   * - ff_slowrc
+     - -0.0608
+     - 0.0046
+     - 4.80
+     - 2.50 / 2.24
+     - 1.13
+
+Every row of the current source is met at the crossed corners: the settle edge moves the
+ring by at most 0.061 % (limit 0.14 %), the filter's pole stays under 10 kHz, rail_det
+stays within 5 mV of the rail, and the copy carries at least one replica stage's draw.
+
+2.8 Rows missed
 ---------------
 
 Every row that signoff judged at the crossed corners is met. The project's own rows were
