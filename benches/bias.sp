@@ -36,9 +36,8 @@ xbuf_lo   0      0 0 vdd vdd  low     sky130_fd_sc_hd__buf_2
 * Devices under test
 * ----------------------------------------------------------------------------
 * copy a at the swept trim (4 in the transient) with the DAC at full scale,
-* copy b at trim 0 with the DAC at mid scale, copy off held off by en; boost
-* and the DACs' settle are high in all three, as the logic holds them through
-* the bias wait
+* copy b at trim 0 with the DAC at mid scale, copy off held off by en; settle
+* is high in all three, as the logic holds it through the bias wait
 vdut_a   vdd     vdd_a    0
 xdut_a   vdd_a   0 en  t0 t1 t2     ring_a dac_a pulse_a  high  weldclk_bias
 vdut_b   vdd     vdd_b    0
@@ -67,7 +66,7 @@ vring_a   ring_la   ring_a    0
 vdac_a    dac_a     dac_la    0
 vpulse_a  pulse_a   pulse_la  0
 vidac_a   idac_la   idac_a    0
-xdac_a    vdd 0 dac_la  high  high high high high high high  high high high  idac_a  weldclk_dac
+xdac_a    vdd 0 dac_la  high high high high high high  high high high  idac_a  weldclk_dac
 xring_a   vdd 0 ring_la idac_la  high  bias_ring_load
 xpulse_a  vdd 0 low pulse_la low low low  inj_a injb_a det_clk_a  weldclk_pulse
 
@@ -75,12 +74,12 @@ vring_b   ring_lb   ring_b    0
 vdac_b    dac_b     dac_lb    0
 vpulse_b  pulse_b   pulse_lb  0
 vidac_b   idac_lb   idac_b    0
-xdac_b    vdd 0 dac_lb  high  low low low low low high  low low low  idac_b  weldclk_dac
+xdac_b    vdd 0 dac_lb  low low low low low high  low low low  idac_b  weldclk_dac
 xring_b   vdd 0 ring_lb idac_lb  high  bias_ring_load
 xpulse_b  vdd 0 low pulse_lb low low low  inj_b injb_b det_clk_b  weldclk_pulse
 
 vring_off ring_loff ring_off  0
-xdac_off  vdd 0 dac_off  high  high high high high high high  high high high  idac_off  weldclk_dac
+xdac_off  vdd 0 dac_off  high high high high high high  high high high  idac_off  weldclk_dac
 xring_off vdd 0 ring_loff idac_off  high  bias_ring_load
 xpulse_o  vdd 0 low pulse_off low low low  inj_o injb_o det_clk_o  weldclk_pulse
 

@@ -45,8 +45,8 @@ ikick    0  outp  pulse(0 200u 100p 20p 20p 180p 1)
 * Device under test
 * ----------------------------------------------------------------------------
 xbias    vdd   0  one  t0 t1 t2  ib_ring  ib_dac  ib_pulse  zero              weldclk_bias
-* settle high, so the gate lines follow the ring's start within the run
-xdac     vdd   0  ib_dac  one  cl cl cl cl ch ch  ch cl cl  idac              weldclk_dac
+xdac     vdd   0  ib_dac  cl cl cl cl ch ch  ch cl cl  idac                   weldclk_dac
+* settle high, so the header's gate line follows the ring's start within the run
 xheader  vdd   0  ib_ring  idac  one   rail  rail_det                          weldclk_header
 xring    vdd   0  rail  bl bl bl bl bh bh bh  zero one  outp outn tapp tapn     weldclk_ring
 xbuffer  vbuf  0  outp  outn  clk_out                                         weldclk_buffer

@@ -46,11 +46,10 @@ xbuf_lo  0      0 0 vdd vdd  low sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-* settle low keeps the DAC's gate filter in, as in tracking
 vbias    vdd       vdd_bias  0
 vdac     vdd       vdd_dac   0
 xbias    vdd_bias  0  en t0 t1 t2  ring ib_dac pulse  low             weldclk_bias
-xdac     vdd_dac   0  ib_dac  low  d0 d1 d2 d3 d4 d5  s0 s1 s2  idac   weldclk_dac
+xdac     vdd_dac   0  ib_dac  d0 d1 d2 d3 d4 d5  s0 s1 s2  idac        weldclk_dac
 
 * ----------------------------------------------------------------------------
 * Load

@@ -60,9 +60,8 @@ xbuf_s2  s_in   0 0 vdd vdd  s2  sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-* settle low keeps the DAC's gate filter in, as in tracking
 xbias    vdd  0  en t0 t1 t2  ring ib_dac pulse  low             weldclk_bias
-xdac     vdd  0  ib_dac  low  d0 d1 d2 d3 d4 d5  s0 s1 s2  idac   weldclk_dac
+xdac     vdd  0  ib_dac  d0 d1 d2 d3 d4 d5  s0 s1 s2  idac        weldclk_dac
 
 * ----------------------------------------------------------------------------
 * Load

@@ -44,7 +44,7 @@ iprobe   vcore  ib_ring  dc 0  ac 1u
 * The bias's start driver is released at the end of the bias wait, before the
 * trim search, so it is off here as it is when settle falls.
 xbias    vdd  0  one  zero zero one  ib_ring  ib_dac  ib_pulse  zero                   weldclk_bias
-xdac     vdd  0  ib_dac  settle  zero zero zero zero zero one  zero zero zero  idac      weldclk_dac
+xdac     vdd  0  ib_dac  zero zero zero zero zero one  zero zero zero  idac              weldclk_dac
 * The header and ring have a supply of their own, whose current stands for the ring's.
 xheader  vcore  0  ib_ring  idac  settle  rail  rail_det                              weldclk_header
 xring    vcore  0  rail  zero zero zero zero zero zero one  zero one  outp outn tapp tapn  weldclk_ring

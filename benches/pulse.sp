@@ -47,10 +47,10 @@ Xdut  vdd 0 ref ib_pulse inj_en pw0 pw1 inj injb det_clk  weldclk_pulse
 * Load
 * ----------------------------------------------------------------------------
 * The running ring carries the injection switch between its swinging p1 and
-* n1, and the bias block feeds ib_pulse. Settle is held high at the header and
-* the DAC, so that their gate lines follow the ring's start within the run.
+* n1, and the bias block feeds ib_pulse. The header's settle is held high so
+* that its gate line follows the ring's start within the run.
 Xbias  vdd 0 high low low high ib_ring ib_dac ib_pulse low  weldclk_bias
-Xdac   vdd 0 ib_dac high high high high high low low low high high idac  weldclk_dac
+Xdac   vdd 0 ib_dac high high high high low low low high high idac  weldclk_dac
 Xheader  vdd 0 ib_ring idac high rail rail_det  weldclk_header
 Xring  vdd 0 rail low low low low high high high inj injb outp outn tapp tapn  weldclk_ring
 Xbuf   vdd 0 outp outn clk_out  weldclk_buffer

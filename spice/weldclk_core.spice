@@ -9,7 +9,7 @@
 * Bias and fine DAC
 * ----------------------------------------------------------------------------
 Xbias   vdd vss en t0 t1 t2 ib_ring ib_dac ib_pulse boost  weldclk_bias
-Xdac    vdd vss ib_dac settle d0 d1 d2 d3 d4 d5 s0 s1 s2 idac  weldclk_dac
+Xdac    vdd vss ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 idac  weldclk_dac
 
 * ----------------------------------------------------------------------------
 * Ring, injection and output

@@ -2,9 +2,9 @@
 * weldclk_dac.spice  fine current DAC with sub-LSB split
 * ----------------------------------------------------------------------------
 
-.subckt weldclk_dac vdd vss ib_dac settle d0 d1 d2 d3 d4 d5 s0 s1 s2 idac
+.subckt weldclk_dac vdd vss ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 idac
 
-* Every unit is four w=1 l=16 devices in series on the filtered gate line,
+* Every unit is four w=1 l=16 devices in series with their gates on ib_dac,
 * and no unit is ever turned off. A stopped unit falls into triode, and its
 * recharge pulled up to hundreds of fC from the ring's idac input at a carry.
 * Each cell is steered instead, to nout (idac through XMO) or to ndump (vdd
@@ -23,60 +23,40 @@ XMAd  na_3    ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.
 XCA   ib_dac  ib_dac  na      vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=64  mult=64
 
 * ----------------------------------------------------------------------------
-* Gate filter
-* ----------------------------------------------------------------------------
-* Every device but the diode and its cascode takes gate, filtered from ib_dac
-* at about 4 kHz, so that noise on ib_dac stays far under the ring's own at
-* 1 MHz. The cascodes are filtered too. On ib_dac their sources drove the
-* stacks' upper devices, which are in triode, and that channel capacitance
-* carried ib_dac onto gate, so the filter gave 4 dB at 1 MHz in place of 40.
-XRG   ib_dac  gate    vss  sky130_fd_pr__res_xhigh_po_0p35  l=200
-
-* settle bypass
-* settle is high while the trim moves ib_dac. ib_dac sits near 0.85 V, where a
-* regular NMOS switch was off at ss and -40 C, so the switch is low-Vt and wide
-* enough that the line keeps the bias's start time. A half-size dummy on gate
-* takes back its charge as settle falls, because the filter would hold it.
-XSG   ib_dac  settle  gate    vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15 ad=2.32    as=2.32    pd=16.58  ps=16.58
-XQG   gate    settleb gate    vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15 ad=1.16    as=1.16    pd=8.58   ps=8.58
-XIG0  settleb settle  vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-XIG1  settleb settle  vss     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-
-* ----------------------------------------------------------------------------
 * Fine cells
 * ----------------------------------------------------------------------------
 * One l=16 device per unit mismatched by 1.2 % at trim 4 and opened 9-bit
 * steps of 2.9 mean steps at the d5 carry. Four in series give four times the
 * area and a lower gm/Id, about 0.3 % at trim 4.
-XMF0a nu0     gate    nu0_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMF0b nu0_1   gate    nu0_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMF0c nu0_2   gate    nu0_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMF0d nu0_3   gate    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMF0a nu0     ib_dac  nu0_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMF0b nu0_1   ib_dac  nu0_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMF0c nu0_2   ib_dac  nu0_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMF0d nu0_3   ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-XMF1a nu1     gate    nu1_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   mult=2
-XMF1b nu1_1   gate    nu1_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   mult=2
-XMF1c nu1_2   gate    nu1_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   mult=2
-XMF1d nu1_3   gate    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   mult=2
+XMF1a nu1     ib_dac  nu1_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   mult=2
+XMF1b nu1_1   ib_dac  nu1_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   mult=2
+XMF1c nu1_2   ib_dac  nu1_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   mult=2
+XMF1d nu1_3   ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   mult=2
 
-XMF2a nu2     gate    nu2_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XMF2b nu2_1   gate    nu2_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XMF2c nu2_2   gate    nu2_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XMF2d nu2_3   gate    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMF2a nu2     ib_dac  nu2_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMF2b nu2_1   ib_dac  nu2_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMF2c nu2_2   ib_dac  nu2_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMF2d nu2_3   ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
 
-XMF3a nu3     gate    nu3_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   mult=8
-XMF3b nu3_1   gate    nu3_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   mult=8
-XMF3c nu3_2   gate    nu3_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   mult=8
-XMF3d nu3_3   gate    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   mult=8
+XMF3a nu3     ib_dac  nu3_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   mult=8
+XMF3b nu3_1   ib_dac  nu3_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   mult=8
+XMF3c nu3_2   ib_dac  nu3_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   mult=8
+XMF3d nu3_3   ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   mult=8
 
-XMF4a nu4     gate    nu4_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  mult=16
-XMF4b nu4_1   gate    nu4_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  mult=16
-XMF4c nu4_2   gate    nu4_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  mult=16
-XMF4d nu4_3   gate    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  mult=16
+XMF4a nu4     ib_dac  nu4_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  mult=16
+XMF4b nu4_1   ib_dac  nu4_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  mult=16
+XMF4c nu4_2   ib_dac  nu4_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  mult=16
+XMF4d nu4_3   ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  mult=16
 
-XMF5a nu5     gate    nu5_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  mult=32
-XMF5b nu5_1   gate    nu5_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  mult=32
-XMF5c nu5_2   gate    nu5_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  mult=32
-XMF5d nu5_3   gate    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  mult=32
+XMF5a nu5     ib_dac  nu5_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  mult=32
+XMF5b nu5_1   ib_dac  nu5_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  mult=32
+XMF5c nu5_2   ib_dac  nu5_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  mult=32
+XMF5d nu5_3   ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  mult=32
 
 * ----------------------------------------------------------------------------
 * Sub-LSB cells
@@ -84,24 +64,24 @@ XMF5d nu5_3   gate    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.
 * One unit is split eight ways by common-gate devices, which are also its
 * cascode. The eighth share always goes to ndump, so that the split stays exact
 * and ndump never floats.
-XMUa  nsu     gate    nsu_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMUb  nsu_1   gate    nsu_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMUc  nsu_2   gate    nsu_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMUd  nsu_3   gate    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMS0  ns0     gate    nsu     vss  sky130_fd_pr__nfet_01v8  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMS1  ns1     gate    nsu     vss  sky130_fd_pr__nfet_01v8  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   mult=2
-XMS2  ns2     gate    nsu     vss  sky130_fd_pr__nfet_01v8  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XMS3  ndump   gate    nsu     vss  sky130_fd_pr__nfet_01v8  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMUa  nsu     ib_dac  nsu_1   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMUb  nsu_1   ib_dac  nsu_2   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMUc  nsu_2   ib_dac  nsu_3   vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMUd  nsu_3   ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMS0  ns0     ib_dac  nsu     vss  sky130_fd_pr__nfet_01v8  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMS1  ns1     ib_dac  nsu     vss  sky130_fd_pr__nfet_01v8  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   mult=2
+XMS2  ns2     ib_dac  nsu     vss  sky130_fd_pr__nfet_01v8  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMS3  ndump   ib_dac  nsu     vss  sky130_fd_pr__nfet_01v8  w=1     l=8    ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
 * Dump bleed
 * ----------------------------------------------------------------------------
 * four units always into ndump
-XMGa  ng      gate    ng_1    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XMGb  ng_1    gate    ng_2    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XMGc  ng_2    gate    ng_3    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XMGd  ng_3    gate    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XKG   ndump   gate    ng      vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=4   mult=4
+XMGa  ng      ib_dac  ng_1    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMGb  ng_1    ib_dac  ng_2    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMGc  ng_2    ib_dac  ng_3    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMGd  ng_3    ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XKG   ndump   ib_dac  ng      vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=4   mult=4
 
 * ----------------------------------------------------------------------------
 * Pedestal
@@ -109,11 +89,11 @@ XKG   ndump   gate    ng      vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2 
 * Sixteen units' worth always into idac. The ring's idac diode runs on the DAC's
 * current alone, and near code 0 its gm fell so far that a code change took
 * over 20 ns to reach the ring's frequency. One device carries the pedestal,
-* because only its mean matters and sixteen unit stacks would add 9 pF to gate.
+* because only its mean matters and sixteen unit stacks would add 9 pF to ib_dac.
 * It bypasses XMO, because through XMO it widened the step between nout and
 * ndump and raised the carry charge at ss to 4.0 fC.
-XMP   np      gate    vss     vss  sky130_fd_pr__nfet_01v8  w=4     l=16   ad=1.16    as=1.16    pd=8.58   ps=8.58
-XKP   idac    gate    np      vss  sky130_fd_pr__nfet_01v8  w=32    l=1    nf=8  ad=4.64    as=5.8     pd=18.32  ps=22.9
+XMP   np      ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=4     l=16   ad=1.16    as=1.16    pd=8.58   ps=8.58
+XKP   idac    ib_dac  np      vss  sky130_fd_pr__nfet_01v8  w=32    l=1    nf=8  ad=4.64    as=5.8     pd=18.32  ps=22.9
 
 * ----------------------------------------------------------------------------
 * Fine cascodes
@@ -123,12 +103,12 @@ XKP   idac    gate    np      vss  sky130_fd_pr__nfet_01v8  w=32    l=1    nf=8 
 * units steered straight onto nout sat 0.4 V above the sub-LSB unit and ran
 * 3.5 % strong. nf=2 shares the drain, because its capacitance times the step
 * from ndump to nout is charge taken from idac at each carry.
-XKF0  nc0     gate    nu0     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16
-XKF1  nc1     gate    nu1     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=2   mult=2
-XKF2  nc2     gate    nu2     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=4   mult=4
-XKF3  nc3     gate    nu3     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=8   mult=8
-XKF4  nc4     gate    nu4     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=16  mult=16
-XKF5  nc5     gate    nu5     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=32  mult=32
+XKF0  nc0     ib_dac  nu0     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16
+XKF1  nc1     ib_dac  nu1     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=2   mult=2
+XKF2  nc2     ib_dac  nu2     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=4   mult=4
+XKF3  nc3     ib_dac  nu3     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=8   mult=8
+XKF4  nc4     ib_dac  nu4     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=16  mult=16
+XKF5  nc5     ib_dac  nu5     vss  sky130_fd_pr__nfet_01v8  w=2     l=1    nf=2  ad=0.29    as=0.58    pd=2.58   ps=5.16   m=32  mult=32
 
 * ----------------------------------------------------------------------------
 * Output and dump common-gate pair
@@ -143,11 +123,11 @@ XMD   vdd     vb      ndump   vss  sky130_fd_pr__nfet_01v8  w=8     l=0.5  ad=2.
 
 * vb is a copy of the ring's idac input carrying four units. It follows that
 * input over corners and supply and keeps XMO saturated at full code.
-XMBa  nb      gate    nb_1    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XMBb  nb_1    gate    nb_2    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XMBc  nb_2    gate    nb_3    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XMBd  nb_3    gate    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
-XCB   vb      gate    nb      vss  sky130_fd_pr__nfet_01v8  w=8     l=1    ad=2.32    as=2.32    pd=16.58  ps=16.58  m=4   mult=4
+XMBa  nb      ib_dac  nb_1    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMBb  nb_1    ib_dac  nb_2    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMBc  nb_2    ib_dac  nb_3    vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XMBd  nb_3    ib_dac  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=16   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   mult=4
+XCB   vb      ib_dac  nb      vss  sky130_fd_pr__nfet_01v8  w=8     l=1    ad=2.32    as=2.32    pd=16.58  ps=16.58  m=4   mult=4
 XPB1  hb      vb      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16    as=1.16    pd=8.58   ps=8.58
 XPB2  vb      vb      hb      vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5  ad=1.16    as=1.16    pd=8.58   ps=8.58
 XCVB  vb      vdd     sky130_fd_pr__cap_mim_m3_1  w=10    l=10   $ 0.2 pF against the Cgs of XMO and XMD
@@ -222,8 +202,7 @@ XIS5  s2b     s2      vss     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-cw_ib_dac  ib_dac  vss  20f  $ 200 um of met1 to the cascodes across the array
-cw_gate    gate    vss  20f  $ 200 um of met1 across the unit array
+cw_ib_dac  ib_dac  vss  20f  $ 200 um of met1 across the unit array
 cw_idac    idac    vss  15f  $ 150 um of met2 to the ring
 cw_nout    nout    vss  8f   $ 80 um of met1 along the switch row
 cw_ndump   ndump   vss  8f   $ 80 um of met1 along the switch row

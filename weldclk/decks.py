@@ -193,7 +193,7 @@ def core_blocks(behavioural=None, bias_ring="ib_ring", dac_out="idac", ring_supp
     source and the ring; it takes ib_ring and idac as they do.
     """
     lines = [f"Xbias   vdd 0 en t0 t1 t2 {bias_ring} ib_dac ib_pulse boost  weldclk_bias",
-             f"Xdac    vdd 0 ib_dac settle d0 d1 d2 d3 d4 d5 s0 s1 s2 {dac_out}  weldclk_dac"]
+             f"Xdac    vdd 0 ib_dac d0 d1 d2 d3 d4 d5 s0 s1 s2 {dac_out}  weldclk_dac"]
     if behavioural is None:
         lines += [f"Xheader {ring_supply} 0 ib_ring idac settle rail rail_det  weldclk_header",
                   f"Xring   {ring_supply} 0 rail b0 b1 b2 b3 b4 b5 b6 inj injb outp outn tapp tapn  weldclk_ring"]

@@ -269,7 +269,7 @@ def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz, ring_vdd=
     """One transient of the ring with the real bias, DAC, buffer and divider.
 
     ring_vdd sets the ring's own supply in V; the bias, DAC and loads stay on the corner's supply.
-    header_settle is the net on the settle input of the header and the DAC ("one" or "zero"). It is high by
+    header_settle is the net on the header's settle input ("one" or "zero"). It is high by
     default, because the ring's start couples into the filtered gate line and with the filter
     in the line that error would outlast the run; the bias keeps settle low, as in tracking.
     """
@@ -317,7 +317,7 @@ Xlow   low_in   0  0  vdd  vdd  zero  sky130_fd_sc_hd__buf_2
 * Device under test
 * ----------------------------------------------------------------------------
 Xbias  vdd  0  one  {trim_nets}  ib_ring  ib_dac  ib_pulse  zero  weldclk_bias
-Xdac   vdd  0  ib_dac  {header_settle}  {fine_nets}  {sub_nets}  idac  weldclk_dac
+Xdac   vdd  0  ib_dac  {fine_nets}  {sub_nets}  idac  weldclk_dac
 Xheader  vring  0  ib_ring  idac  {header_settle}  rail  rail_det  weldclk_header
 Xring    vring  0  rail  {band_nets}  zero  one  outp  outn  tapp  tapn  weldclk_ring
 

@@ -30,7 +30,7 @@ The table below counts devices with their multipliers.
 | Block | Subcircuit | Devices |
 |---|---|---|
 | Bias | weldclk_bias | 486 |
-| DAC | weldclk_dac | 749 |
+| DAC | weldclk_dac | 744 |
 | Ring current source | weldclk_header | 90 |
 | Ring | weldclk_ring | 126 |
 | Pulse generator | weldclk_pulse | 108 |
