@@ -451,12 +451,12 @@ Rows whose part is not built or whose figure is still unmet stand in signoff/pen
      - A kit poly resistor and a MOS capacitor to vdd on the output devices' gate line,
        pole 3.8 to 5.6 kHz, bypassed by settle through the bias wait and the trim search.
      - Header bench, row header_filter_pole (3.8 to 5.6 kHz at tt, ss and ff); the model
-       bench's noise shares by source. The DAC's unit gates now take a filtered line too
-       (doc/failures.rst 3.16), but the bias core's share stays about 19 dB above the
-       ring's own, because the output devices' upper halves sit on the unfiltered ib_ring
-       node. With them on the filtered line as well, scratch noise runs put the share 24
-       to 26.5 dB under, but the benches' ring start is then held by the filter (2.14), so
-       that change is open with the jitter row.
+       bench's noise shares by source. A filtered line for the DAC's unit gates
+       (doc/failures.rst 3.16) left the bias core's share about 19 dB above the ring's
+       own, because the output devices' upper halves sit on the unfiltered ib_ring node.
+       With both filtered, scratch noise runs put the share 24 to 26.5 dB under, but the
+       benches' ring start is then held by the filters (2.14, 3.16), so neither is built
+       and the share is open with the jitter row.
    * - C3
      - The FTL's limit cycle was 14.8 to 20.3 ps rms and its bandwidth at the ripple's
        2.55 codes 700 kHz.

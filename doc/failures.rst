@@ -439,6 +439,13 @@ bias, DAC and current source with the rail held at 0.9 V and the current source'
 held low). At ss and 125 C the switch's junction leakage leaves 0.3 mV across the
 resistor, which moves the rail current by -0.05 % over about 100 us after settle falls.
 
+The filter was taken out again before it landed. The bench decks hold settle high for only
+20 ns after the ring's start, and the filtered line then kept the start's kick, as the
+current source's did in 2.14. In the clean CI run of 7207dde the centring runs at ss read
+800.93 MHz at code 168 and 800.94 MHz at code 171, where three codes move the ring by about
+1 MHz, so the model and ripple benches stopped at ss. The filter needs the same change to
+the decks' start as the upper halves above, and both wait for it.
+
 4 Pulse generator and detector
 ==============================
 
