@@ -61,7 +61,15 @@ row names more. The loop bench's lock check follows the review of the first loop
 edges every period, a stationary natural-edge error before a 100 ps reference step, a
 first response within 0.5 to 1.5 of beta x step with beta from the phase-step run, and a
 first decision that undoes the step. No corner passes it on the present ring, so lock is
-listed as open (doc/failures.rst 6.14 and 6.18).
+listed as open. The table below is from the CI run of 6097c96, whose 32-cycle window lay
+before lock at tt (doc/failures.rst 6.20). The window now starts after lock and the
+response is read on the free-running line (6.21). The loop bench at tt in the CI run of
+7207dde, which had a DAC filter since taken out, read with it: lock from cycle 36 and high
+over the window, 16 edges a period, a first response of 1.328 of beta x step, but a
+natural-edge error moving 22.9 ps over the window (mean 20.8 ps), so locked = 0; det_clk
+skew 9.3 ps, step mismatch against the model 21.1 %, power 2.551 mW and spur -42.66 dBc
+(schematic). Its ss and ff loop runs stopped before tracking, and the new window has not
+run there.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
@@ -102,22 +110,22 @@ samples it.
 
 The model bench measures its parameters at each corner from its own block runs and then
 runs the model, so its figures are model estimates. The table below gives them from the
-model bench in the CI run of 6097c96. At tt the bench stopped after its ring noise run failed (the
-start kick lay more than a period after the edge before it), so the start-up, lock-time and
-noise figures and the bench's exit status are missing there, and every model row has no
-figure at tt; the figures it printed before stopping are given.
+model bench in the CI run of 7207dde at tt, a scratch run of the model bench on 3af7715 at
+ss and the CI run of 6097c96 at ff. The circuits of 3af7715 and 6097c96 are the same. The
+run of 7207dde had a filtered gate line in the DAC that was taken out afterwards
+(doc/failures.rst 3.16), and at ss and ff that run stopped in its centring and its
+phase-step fit, so its ss and ff figures are not used.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time from the start request, preset codes | not measured | 4.64 us | 5.90 us | at most 10 us |
-| Longest cold start to lock, 64 starts at every N | 5809 us | 7287 us | 5643 us | no limit (stretch) |
+| Lock time from the start request, preset codes | 4.64 us | 4.64 us | 5.90 us | at most 10 us |
 | Cold-start failures, 64 starts at every N | 0 | 5 | 0 | 0 (open) |
 | Losses of lock over the temperature ramps with ripple | 3 | 3 | 1 | 0 (open) |
-| Tracking bandwidth, 3 codes, fine gear | 299.5 kHz | 300.7 kHz | 296.4 kHz | at most 500 kHz |
-| Tracking bandwidth at the ripple's 2.55 codes, fine gear | 350.9 kHz | 351.3 kHz | 351.3 kHz | at most 500 kHz |
-| Supply-induced jitter, 10 mV at 1 MHz, fine gear | 133.5 ps | 90.8 ps | 30.7 ps | at most 150 ps |
-| Integrated jitter, 10 kHz to 25 MHz | not measured | 20.3 ps | 17.0 ps | at most 12 ps (open) |
-| Bias core's share at 1 MHz over the ring's own | not measured | +19.3 dB | +18.6 dB | at least 10 dB under |
+| Tracking bandwidth, 3 codes, fine gear | 297.5 kHz | 300.7 kHz | 296.4 kHz | at most 500 kHz |
+| Tracking bandwidth at the ripple's 2.55 codes, fine gear | 351.4 kHz | 351.3 kHz | 351.3 kHz | at most 500 kHz |
+| Supply-induced jitter, 10 mV at 1 MHz, fine gear | 121.3 ps | 90.8 ps | 30.7 ps | at most 150 ps |
+| Integrated jitter, 10 kHz to 25 MHz | 19.1 ps | 20.6 ps | 17.0 ps | at most 12 ps (open) |
+| Bias core's share at 1 MHz over the ring's own | +19.4 dB | +19.3 dB | +18.6 dB | at least 10 dB under |
 
 The plots in doc/plots were made by `make plots` (weldclk/plots.py) from the model bench
 folders of the sign-off run of 63aeaea and are named in their titles; they were not made
