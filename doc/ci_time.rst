@@ -142,3 +142,44 @@ the earlier run of 62e9275 (446 CPU minutes), the model bench fell from about 35
 33 minutes a corner and the ripple bench from about 21 to 14 to 20, by centring the
 phase-step runs once for every pw, dropping runs whose results no figure used, a shorter
 code-lag run and one ripple period in place of two.
+
+3 Run of 7207dde
+================
+
+The clean .ci/run of 7207dde took 96 minutes on this 8-core machine, with scratch bench
+runs beside it for its last 40 minutes. Its loop, model and ripple benches stopped at ss
+in their centring runs, on a DAC filter taken out afterwards (doc/failures.rst 3.16), and
+its loop, loop8 and ripple benches stopped at ff in their phase-step fits, so only the tt
+figures below describe whole benches. The table gives the CPU minutes that each bench
+printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - loop (window after lock)
+     - 49.4
+     - stopped
+     - stopped
+   * - loop8
+     - 19.3
+     - 16.1
+     - stopped
+   * - model
+     - 36.5
+     - stopped
+     - not printed
+   * - ripple
+     - 17.3
+     - stopped
+     - stopped
+   * - ring (-40, 27 and 125 C)
+     - 14.8
+     - 13.9
+     - 17.9
+
+The loop bench's tracking run at tt grew by 34 cycles with the window after lock, from
+34.5 to 49.4 CPU minutes.
