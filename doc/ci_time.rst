@@ -143,7 +143,7 @@ the earlier run of 62e9275 (446 CPU minutes), the model bench fell from about 35
 phase-step runs once for every pw, dropping runs whose results no figure used, a shorter
 code-lag run and one ripple period in place of two.
 
-3 Run of 7207dde
+4 Run of 7207dde
 ================
 
 The clean .ci/run of 7207dde took 96 minutes on this 8-core machine, with scratch bench
