@@ -574,6 +574,26 @@ module weldclk_ctrl #(
 
     assign learn = relearn && !miss && (blank == 7'd0) && (early_sample != early_last);
 
+    // ------------------------------------------------------------------------
+    // Gear change at the middle of the last swing
+    // ------------------------------------------------------------------------
+    // Lock rises where the decisions turn, which is an end of the coarse gear's
+    // limit cycle, up to two codes from where the ring settles. The fine gear
+    // would take 16 decisions a code to walk back from there, so at lock's rise
+    // the accumulator takes the middle of this turn and the one before it.
+    logic [12:0] swing_end;
+    logic        swing_seen;
+    logic [13:0] swing_sum;
+    logic [12:0] swing_mid;
+    logic [12:0] swing_span;
+    logic        swing_near;
+
+    assign swing_sum  = {1'b0, swing_end} + {1'b0, accumulator};
+    assign swing_mid  = 13'(swing_sum >> 1);
+    assign swing_span = (swing_end >= accumulator) ? swing_end - accumulator : accumulator - swing_end;
+    // A coarse run is held to twice the reach, so a wider swing is no limit cycle.
+    assign swing_near = swing_seen && (swing_span <= {3'd0, reach, 5'd0});
+
     always_ff @(posedge clk or negedge rst_n) begin
         logic enter_trim;
         logic enter_track;
@@ -603,6 +623,8 @@ module weldclk_ctrl #(
             relearn_down   <= 1'b0;
             lock_count     <= 8'd0;
             lock_base      <= 9'd0;
+            swing_end      <= 13'd0;
+            swing_seen     <= 1'b0;
             lock           <= 1'b0;
             lol            <= 1'b0;
             cal_fail       <= 1'b0;
@@ -906,6 +928,14 @@ module weldclk_ctrl #(
                             end
                         end
 
+                        // ends of the swing
+                        if (hop) begin
+                            swing_seen <= 1'b0;
+                        end else if (turned && !parked) begin
+                            swing_end  <= accumulator;
+                            swing_seen <= 1'b1;
+                        end
+
                         // decision run
                         if (hop || hold_resume || hold_park) begin
                             equal_run <= 9'd0;
@@ -941,6 +971,10 @@ module weldclk_ctrl #(
                                 if (lock || window_still) begin
                                     lock <= 1'b1;
                                     if (!lock) run_moved <= 10'd0;
+                                    if (!lock && swing_near) begin
+                                        accumulator <= swing_mid;
+                                        code        <= round_code(swing_mid[12:3]);
+                                    end
                                 end else begin
                                     lock_count <= 8'd0;
                                 end
@@ -977,6 +1011,7 @@ module weldclk_ctrl #(
                 lock_seen    <= 1'b0;
                 hold_samples <= 6'd0;
                 hold_sum     <= 15'd0;
+                swing_seen   <= 1'b0;
             end
 
             // cold start from the trim search

@@ -762,6 +762,31 @@ def test_lock_waits_for_a_turn_and_a_still_window():
     assert logic.lock_count == 32 and abs(logic.code - logic.lock_base) <= logic.reach
 
 
+def test_lock_lands_in_the_middle_of_the_last_coarse_swing():
+    # runs of six decisions at half a code: the coarse gear's limit cycle 3 codes wide
+    logic = preset_logic()
+    ends = {}
+    cycle = 0
+    while not logic.lock and cycle < 96:
+        early = int((cycle // 6) % 2 == 0)
+        if cycle and early != logic.last_early:
+            ends[early] = logic.accumulator
+        logic.clock(early, 1)
+        cycle += 1
+    assert logic.lock and ends[1] - ends[0] == 48
+    assert logic.accumulator == (ends[0] + ends[1]) // 2
+    assert logic.code == model.round_code(logic.accumulator)
+
+    # without a turn before it, lock keeps the accumulator where the decisions left it
+    far = preset_logic()
+    far.swing_seen = 0
+    far.lock_count = far.lock_cycles - 1
+    far.run, far.last_early, far.lock_base = 1, 1, far.code
+    before = far.accumulator
+    far.clock(0, 1)
+    assert far.lock and far.accumulator == before + 8
+
+
 def test_moved_count_saturates_at_ten_bits():
     logic = preset_logic(reach=31)
     for _ in range(200):

@@ -39,7 +39,7 @@ FINE_RANGE      = 1.25
 
 # limits of one ngspice run, by its kind
 FREE_MINUTES    = 10
-RUN_MINUTES     = 45
+RUN_MINUTES     = 60
 
 CORNERS         = ("tt", "ss", "ff")
 

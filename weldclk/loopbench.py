@@ -50,9 +50,11 @@ AIM_PROBE       = 2e-9
 PHASE_STEP      = 100e-12
 WINDOW          = 32
 AFTER_STEP      = 5
-# At N = 16 lock rises near cycle 36 of the tracking run, and the window before the
-# step must lie after it, in the gear that the logic runs once locked.
-LEAD_CYCLES     = {16: 40, 8: 16}
+# At N = 16 lock rises near cycle 36 of the tracking run (CI run of 7207dde at tt), and
+# the window before the step must lie after it, in the gear that the logic runs once
+# locked, and after the fine gear has walked from its landing in the middle of the last
+# coarse swing to where the ring settles: about 1.2 codes at tt, 19 decisions of 1/16 code.
+LEAD_CYCLES     = {16: 64, 8: 64}
 
 # limits of the lock verdict
 STATIONARY      = 10e-12

@@ -691,6 +691,8 @@ class Logic:
         self.hold_samples = 0
         self.hold_sum = 0
         self.recheck_count = 0
+        self.swing_end = 0
+        self.swing_seen = 0
 
     # ---- start ------------------------------------------------------------
 
@@ -925,6 +927,12 @@ class Logic:
         within_reach = moved_next <= limit
         good = edges == 1 and not hop and run_next < LOCK_RUN and within_reach and self.ctrl_inj_en
 
+        # Lock rises at a turn, an end of the coarse gear's limit cycle; the fine gear
+        # starts from the middle of this turn and the one before, when the two lie
+        # within twice the reach (a coarse run's limit).
+        swing_near = self.swing_seen and abs(self.swing_end - accumulator) <= (self.reach << 5)
+        swing_mid = (self.swing_end + accumulator) >> 1
+
         # The coarse gear after a hop lasts until the pair's landing is learned, at the
         # first alternation after the blanking.
         alternated = not miss and not hop and early != self.last_early
@@ -982,6 +990,10 @@ class Logic:
             else:
                 self.hold_samples = 0
                 self.hold_sum = 0
+        if hop:
+            self.swing_seen = 0
+        elif turned_now and not parked:
+            self.swing_end, self.swing_seen = accumulator, 1
         self.run = 0 if (hop or hold_resume or hold_park) else run_next
         self.moved = 0 if (hop or hold_resume or hold_park) else moved_next
 
@@ -1011,6 +1023,9 @@ class Logic:
                 if self.lock or abs(code - self.lock_base) <= self.reach:
                     if not self.lock:
                         self.moved = 0
+                        if swing_near:
+                            self.accumulator = swing_mid
+                            self.code = round_code(swing_mid)
                     self.lock = 1
                 else:
                     self.lock_count = 0

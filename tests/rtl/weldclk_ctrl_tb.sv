@@ -255,6 +255,9 @@ module weldclk_ctrl_tb;
     int          last;
     int          dropped;
     logic [12:0] accumulator_before;
+    logic [12:0] swing_low;
+    logic [12:0] swing_high;
+    int          steps;
     int          band_before;
     int          landed;
     int          best;
@@ -479,6 +482,34 @@ module weldclk_ctrl_tb;
         dither(4);
         check(lock && !lol, "lock kept on the way back");
 
+        begin_case("lock lands in the middle of the coarse gear's last swing (C3)");
+        apb_write(5'h0C, 32'h0000_3A10);
+        preset_start(3'd3, 3'd5, 9'd300, 2'd1);
+        // a limit cycle of runs of 6 decisions, 3 codes wide in half-code steps
+        swing_low  = '0;
+        swing_high = '0;
+        lock_cycle = -1;
+        for (int i = 0; i < 48 && lock_cycle < 0; i++) begin
+            early = ((i / 6) % 2) == 0;
+            @(negedge clk);
+            if (early != dut.early_last && i > 0) begin
+                if (early) swing_high = dut.accumulator;
+                else       swing_low  = dut.accumulator;
+            end
+            @(posedge clk) #1;
+            if (lock) lock_cycle = i;
+        end
+        check(lock_cycle > 0, "lock rose on the limit cycle");
+        check(swing_high - swing_low == 13'd48, $sformatf("swing of %0d sixteenths, expected 48",
+                                                          swing_high - swing_low));
+        check(dut.accumulator == (swing_high + swing_low) / 2,
+              $sformatf("accumulator %0d at lock, swing %0d to %0d", dut.accumulator, swing_low, swing_high));
+        check(code == (swing_high + swing_low + 16) / 32, $sformatf("code %0d at lock", code));
+        code_before = code;
+        dither(16);
+        check(lock && code >= code_before - 1 && code <= code_before + 1,
+              $sformatf("fine gear holds the landing: code %0d from %0d", code, code_before));
+
         begin_case("a run past the reach in the fine gear drops lock, sets lol and restarts (V2)");
         locked_start(3'd5, 9'd300, 2'd1);
         equal_decisions(1'b0, 1);
@@ -579,8 +610,13 @@ module weldclk_ctrl_tb;
         begin_case("rail of the last band drops lock, sets lol and restarts (L1)");
         locked_start(3'd7, 9'd505, 2'd0, 5'd31);
         early = 1'b0;
-        cycles(88);
-        check(lock && !lol && code == 9'd511, $sformatf("code %0d after 88 fine steps", code));
+        // lock lands between the dither's two codes, so count the fine steps to the top
+        steps = 0;
+        while (code != 9'd511 && steps < 120) begin
+            cycles(1);
+            steps++;
+        end
+        check(lock && !lol && code == 9'd511, $sformatf("code %0d after %0d fine steps", code, steps));
         cycles(1);
         check(lol && !lock, "lol at the top of band 7");
         check(state == TRIM && trim == 3'd0 && band == 4 && code == 9'd126 && !inj_en && settle,
