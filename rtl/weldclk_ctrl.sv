@@ -1040,7 +1040,38 @@ module weldclk_ctrl #(
     // ------------------------------------------------------------------------
     // Fine DAC bits
     // ------------------------------------------------------------------------
-    assign fine = code[8:3];
-    assign sub  = code[2:0];
+    // In the fine gear a step is 1/16 code, but a DAC that took the rounded code
+    // would hold the ring on one code while the accumulator walks through it, and
+    // the loop hunts a code either side of where it settles. The DAC therefore
+    // takes a first-order sigma-delta of the accumulator's four fraction bits,
+    // whose mean over 16 cycles is the accumulator. It runs one cycle behind the
+    // accumulator, so its output is a register.
+    logic [3:0] residue;
+    logic [4:0] residue_sum;
+    logic [9:0] dither_sum;
+    logic [8:0] dither_code;
+    logic       dither_on;
+    logic [8:0] dac_code;
+
+    assign residue_sum = {1'b0, residue} + {1'b0, accumulator[3:0]};
+    assign dither_sum  = {1'b0, accumulator[12:4]} + {9'd0, residue_sum[4]};
+    assign dither_on   = (state == STATE_TRACK) && lock && !relearn;
+    assign dac_code    = dither_on ? dither_code : code;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            residue     <= 4'd0;
+            dither_code <= 9'd0;
+        end else if (state != STATE_TRACK) begin
+            residue     <= 4'd0;
+            dither_code <= code;
+        end else begin
+            residue     <= residue_sum[3:0];
+            dither_code <= dither_sum[9] ? CODE_MAX : dither_sum[8:0];
+        end
+    end
+
+    assign fine = dac_code[8:3];
+    assign sub  = dac_code[2:0];
 
 endmodule

@@ -787,6 +787,27 @@ def test_lock_lands_in_the_middle_of_the_last_coarse_swing():
     assert far.lock and far.accumulator == before + 8
 
 
+def test_dac_takes_the_code_before_lock_and_a_sigma_delta_after():
+    logic = preset_logic()
+    while not logic.lock:
+        assert logic.dac_code() == logic.code
+        logic.clock(logic.last_early ^ 1, 1)
+    while logic.accumulator & 15 != 4:
+        logic.clock(0, 1)
+
+    # a quarter-code fraction, which the rounded code would lose
+    dac_sum = accumulator_sum = 0
+    for cycle in range(32):
+        before = logic.accumulator
+        logic.clock(cycle % 2, 1)
+        dac = logic.dac_code()
+        assert dac in (before >> 4, (before >> 4) + 1)
+        dac_sum += 16 * dac
+        accumulator_sum += before
+    assert abs(dac_sum - accumulator_sum) <= 15
+    assert abs(16 * 32 * logic.code - accumulator_sum) > 15
+
+
 def test_moved_count_saturates_at_ten_bits():
     logic = preset_logic(reach=31)
     for _ in range(200):

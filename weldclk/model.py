@@ -693,6 +693,8 @@ class Logic:
         self.recheck_count = 0
         self.swing_end = 0
         self.swing_seen = 0
+        self.residue = 0
+        self.dither_code = self.code
 
     # ---- start ------------------------------------------------------------
 
@@ -865,6 +867,12 @@ class Logic:
 
     # ---- tracking and hold ------------------------------------------------
 
+    def dac_code(self):
+        """The DAC's input: the code, or in the fine gear the sigma-delta of the accumulator."""
+        if self.state == TRACK and self.lock and not self.coarse:
+            return self.dither_code
+        return self.code
+
     def step_units(self):
         """This decision's step in sixteenths of a code, by gear."""
         fine = self.lock and not self.coarse
@@ -990,6 +998,11 @@ class Logic:
             else:
                 self.hold_samples = 0
                 self.hold_sum = 0
+        # sigma-delta of the fraction, one cycle behind the accumulator
+        total = self.residue + (accumulator & 15)
+        self.residue = total & 15
+        self.dither_code = min((accumulator >> 4) + (total >> 4), CODE_MAX)
+
         if hop:
             self.swing_seen = 0
         elif turned_now and not parked:
@@ -1072,7 +1085,7 @@ class Loop:
             plant.supply = supply
         if temperature is not None:
             plant.temperature = temperature
-        setting = (logic.trim, logic.band, logic.code)
+        setting = (logic.trim, logic.band, logic.dac_code())
 
         if logic.filter_wait:
             cycles = logic.filter_wait

@@ -22,11 +22,8 @@ BIAS_WAIT    = 100
 SETTLE_WAIT  = 64
 LANDING_SLIP = 28                  # codes a drifted band offset reloads off
 
-# Cases whose failed checks are listed as misses and not counted as failures.
-# The landing is learned at the end of the coarse gear's first run after the hop,
-# a turning point of its limit cycle, so two learnings of one pair can differ by
-# about 3 codes (224, then 221) while the second hop lands on the first (224).
-LISTED_MISSES = ("a band hop 28 codes off learns its landing, the next hop lands within 2 codes",)
+# Cases whose failed checks are listed as misses and not counted as failures
+LISTED_MISSES = ()
 
 
 def ctrl_word(ratio, start=True, preset=False, inject=True, hold=False, pw=1, shift=1, enable=True,

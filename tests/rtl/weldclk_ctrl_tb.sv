@@ -38,9 +38,12 @@ module weldclk_ctrl_tb;
     logic [2:0]  state;
 
     logic [8:0]  code;
+    logic [8:0]  dac;
     int          band;
 
-    assign code = {fine, sub};
+    // the tracking code, and the DAC's input that dithers it in the fine gear
+    assign code = dut.code;
+    assign dac  = {fine, sub};
 
     always_comb begin
         band = 7;
@@ -258,6 +261,8 @@ module weldclk_ctrl_tb;
     logic [12:0] swing_low;
     logic [12:0] swing_high;
     int          steps;
+    int          dac_sum;
+    int          accumulator_sum;
     int          band_before;
     int          landed;
     int          best;
@@ -509,6 +514,35 @@ module weldclk_ctrl_tb;
         dither(16);
         check(lock && code >= code_before - 1 && code <= code_before + 1,
               $sformatf("fine gear holds the landing: code %0d from %0d", code, code_before));
+
+        begin_case("the DAC takes the code in the coarse gear and a sigma-delta of the accumulator in the fine gear (C3)");
+        apb_write(5'h0C, 32'h0000_3A10);
+        preset_start(3'd3, 3'd5, 9'd300, 2'd1);
+        dropped = 0;
+        while (!lock && dropped < 40) begin
+            early = ~early;
+            @(posedge clk) #1;
+            if (!lock && dac != code) dropped = 1000;
+            dropped++;
+        end
+        check(lock && dropped < 1000, "DAC on the code until lock");
+        // a fraction of a quarter code, which the rounded code would lose
+        while (dut.accumulator[3:0] != 4'd4) equal_decisions(1'b0, 1);
+        dac_sum        = 0;
+        accumulator_sum = 0;
+        first = 0;
+        for (int i = 0; i < 32; i++) begin
+            accumulator_before = dut.accumulator;
+            early = i[0];
+            @(posedge clk) #1;
+            dac_sum         += 16 * int'(dac);
+            accumulator_sum += int'(accumulator_before);
+            if (dac != accumulator_before[12:4] && dac != accumulator_before[12:4] + 1) first++;
+        end
+        check(first == 0, $sformatf("%0d DAC codes off the accumulator's two neighbours", first));
+        check(dac_sum - accumulator_sum >= -15 && dac_sum - accumulator_sum <= 15,
+              $sformatf("DAC mean off the accumulator's by %0d sixteenths over 32 cycles",
+                        dac_sum - accumulator_sum));
 
         begin_case("a run past the reach in the fine gear drops lock, sets lol and restarts (V2)");
         locked_start(3'd5, 9'd300, 2'd1);

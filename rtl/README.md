@@ -12,9 +12,10 @@ divider edges.
 The detector output `early` and the Gray count are sampled on the falling edge of `clk`,
 half a period away from det_clk and from div_out in lock, and the code is updated on the
 following rising edge. Every decision steps a 9.4 fixed-point accumulator, in a coarse gear
-while lock is low and in a fine gear once lock is high, and the DAC receives the
-accumulator rounded half up and saturated to 0 to 511 (`fine` = code[8:3],
-`sub` = code[2:0]). The `settle` output bypasses the gate filter of the ring's current
+while lock is low and in a fine gear once lock is high. The code is the accumulator
+rounded half up and saturated to 0 to 511. In the coarse gear the DAC receives the code
+(`fine` = code[8:3], `sub` = code[2:0]), and in the fine gear a first-order sigma-delta
+of the accumulator (4.4). The `settle` output bypasses the gate filter of the ring's current
 source while the bias starts and the trim search runs, and `boost` turns on the bias's
 start driver for the DAC's gate line during the bias wait alone. The searches count div_out edges over windows of reference cycles with
 the injection off, so a window of W cycles reads W when the ring runs at exactly N fref.
@@ -227,6 +228,21 @@ locked. A bang-bang loop's bandwidth grows as its amplitude falls, about
 supply ripple's 2.55 codes a step of 1/8 code gives about 700 kHz and 1/16 code about
 350 kHz. The fine gear's reset value is therefore 1/16 code, the accumulator's LSB. The accumulator saturates at 0 and at 511 + 15/16.
 
+Lock rises only where the decisions turn, which is an end of the coarse gear's limit
+cycle, up to two codes from where the ring settles. At lock's rise the accumulator
+therefore takes the middle of this turn and the turn before it, when the two lie within
+twice the reach, so the fine gear starts near the ring's own setting.
+
+A step of 1/16 code moves the ring only when the rounded code changes. With the rounded
+code on the DAC, the loop on transistors held one code for 16 to 22 equal decisions and
+hunted a code either side of where it settled, with a period of about 44 reference cycles
+(doc/failures.rst 8.21). In the fine gear the DAC therefore takes a first-order
+sigma-delta of the accumulator: the four fraction bits are added to a residue each cycle,
+and the carry adds one to the accumulator's integer part, saturated at 511. The DAC's mean
+over 16 cycles is the accumulator, and each cycle it takes one of the two codes either
+side of it. The sigma-delta runs one cycle behind the accumulator, so the DAC's input is a
+register. Band hops, rails, the hold mean and CODES use the rounded code.
+
 ### 4.5 Band hop
 
 When the rounded code is 511 and `early` = 0, the band rises by one and the accumulator
@@ -301,7 +317,8 @@ A single miss therefore drops lock without a loss of lock, and the loop locks ag
 ### 4.8 Hold
 
 With CTRL.hold set and lock high, the logic keeps tracking for 64 more decisions, sums
-their codes and then parks the accumulator at their mean (the DAC takes it rounded). While
+their codes and then parks the accumulator at their mean (the DAC takes its
+sigma-delta). While
 parked, decisions do not move the code and the lock count goes on. The park ends, and
 tracking resumes without a drop of lock, on a run of 16 equal decisions, after 2^recheck
 parked cycles (1024 at reset), on a miss or when CTRL.hold is cleared. While CTRL.hold
@@ -371,6 +388,8 @@ listed below.
 | lock after lock_cycles, dropped by a miss without lol | L1 |
 | clearing inj_en drops lock, which returns with the injection | L1 |
 | fine gear once locked: 48 equal decisions move 3 codes and keep lock | C3, V2 |
+| lock lands in the middle of the coarse gear's last swing | C3 |
+| the DAC takes the code before lock, and in the fine gear only the two codes either side of the accumulator, with their mean within 1/16 code of it over 32 cycles | C3 |
 | the 49th equal decision in the fine gear drops lock, sets lol and restarts with settle high | L1, V2 |
 | at lock_shift 1 and reach 7 the 15th half-code decision drops lock | V2 |
 | hop while locked keeps lock, steps in the coarse gear and restarts the run (lock falls exactly 61 decisions after the hop at reach 15, twice the reach in the coarse gear) | P1, V3 |
@@ -449,14 +468,16 @@ search trial over N fref. It needs cocotb (2.1.0 here) in build/venv.
 ### 6.3 Results
 
 The last runs here gave the results below (Icarus 13, register-transfer level, on the
-logic with lock raised only at a turn and in a still window, before it was committed).
+logic with the landing in the middle of the last swing and the sigma-delta DAC input, from
+a scratch run of the logic bench at tt and of make -C rtl test and make -C benches/reset
+on that tree before it was committed).
 
 | Run | Result |
 |---|---|
 | lint | no Verilator warning, yosys synthesis clean |
-| self-check | failures = 0, cases = 44 |
+| self-check | failures = 0, cases = 46 |
 | reset test | unknown_outputs = 0 |
-| cocotb bench | failures = 0, missed_checks = 1, cases = 14 |
+| cocotb bench | failures = 0, missed_checks = 0, cases = 14 |
 
 The cold starts in the cocotb bench locked after 127,055 cycles at N = 16, 168,051 at N = 12 and 331,446 at
 N = 8, counted from the start write, and the preset start 51 cycles after it. The ring
@@ -464,16 +485,16 @@ pushed 10 codes fast lost lock 50 cycles after the push and locked again 168,205
 after the restart. The ring pushed 5 % fast while parked left the
 park 15 cycles after the push and lost lock 48 cycles later. The hop 28 codes off lost
 lock 13 cycles after the hop at the reset reach. At reach 31 it landed on code 251 and
-learned 224 (the ring's landing is 223), and the next hop between the pair landed on 224.
-The -40 to 125 C ramp kept lock over a hop down at -26.6 C and a hop up at 82.3 C. Over all
-cases the highest frequency of any search trial was 1.170 N fref (`search_peak`). The lint
-has one waiver, on the reserved bits of `pwdata`, which are ignored by design.
+learned 221 (the ring's landing is 223), and the next hop between the pair landed on 221
+and learned 223. The -40 to 125 C ramp kept lock over a hop down at -26.8 C and a hop up at
+82.3 C. Over all cases the highest frequency of any search trial was 1.170 N fref
+(`search_peak`). The lint has one waiver, on the reserved bits of `pwdata`, which are
+ignored by design.
 
-The one listed miss is the second learning of the hop 28 codes off: it read 221 where the
-first read 224. The landing is learned at a turning point of the coarse gear's limit
-cycle, which swings about 1.75 codes either side, so two learnings of one pair can differ
-by about 3 codes, against the 2 that the case allows. Learning the mean of two turning
-points would halve that and is not built.
+The case of the hop 28 codes off was a listed miss on the logic that fed the DAC the
+rounded code, where its two learnings read 224 and 221 against the 2 codes that it allows.
+With the sigma-delta in the fine gear the two learnings read 221 and 223, and the case is
+no longer listed.
 
 ## 7 Co-simulation wrapper
 
