@@ -463,7 +463,9 @@ Rows whose part is not built or whose figure is still unmet stand in signoff/pen
      - serious
      - A fine gear once lock is high, lock_shift 4 (1/16 code): the model put a
        1/8-code gear at 702 kHz at 2.55 codes, and the slew-limited bandwidth halves with
-       the step (doc/failures.rst, 8.12).
+       the step (doc/failures.rst, 8.12). The DAC takes a sigma-delta of the accumulator
+       in the fine gear, without which a step under one code hunted a code either side
+       (B7).
      - Logic self-check and cocotb cases in the fine gear; model rows ftl_bandwidth_small,
        jitter and supply_jitter in the sign-off run.
    * - C4
@@ -591,3 +593,16 @@ parameters of the named run; transistor figures from the named bench, on schemat
        as beta is (6.21).
      - Correction-curve scratch runs at tt and ff; loop bench at tt, rows lock_typical
        and lock, in the sign-off run.
+   * - B7
+     - After lock the fine gear walked from the top of the coarse triangle (code 82) to
+       near code 79, and then hunted a code either side in runs of 16 to 22 equal
+       decisions, because the DAC took the rounded code; the window after lock moved
+       22.9 ps (CI run of 7207dde at tt) and then 16.0 ps (scratch run on c81d314).
+     - serious
+     - Lock lands the accumulator in the middle of the last coarse swing, and in the fine
+       gear the DAC takes a first-order sigma-delta of the accumulator (doc/failures.rst
+       6.22, 8.21). The loop bench's window starts at cycle 64.
+     - Logic self-check cases "lock lands in the middle of the coarse gear's last swing"
+       and "the DAC takes the code in the coarse gear and a sigma-delta of the accumulator
+       in the fine gear"; model tests of both; loop bench at tt, row lock_typical (scratch
+       run on 704b39f: drift -3.9 ps, locked = 1) in the sign-off run.

@@ -1048,6 +1048,23 @@ and 24.4 ps (shares 0.07, 0.46 and 0.60) with the step at cycles 38, 43 and 47. 
 tracking run is 34 cycles longer, about 11 CPU minutes a corner at tt. The figures of the
 new window come from the sign-off run that follows.
 
+6.22 Window after lock still moving
+-----------------------------------
+
+In the CI run of 7207dde at tt, lock rose at cycle 36, at the top of the coarse gear's
+triangle (code 82), and the fine gear then walked down 1/16 code a decision towards where
+the ring settles, near code 79. The code passed 81 and 80 in the window (cycles 40 to 72),
+the natural-edge error rose from 125 to 155 ps after the pulse centre, and the window's
+drift read 22.9 ps against the 10 ps of a stationary window. The logic now lands the fine
+gear in the middle of the last coarse swing (8.21), and the window starts at cycle 64, so
+that the fine gear has about 28 cycles to come from its landing to where the ring settles
+(about 1.2 codes at tt, 19 decisions). A scratch run of the loop bench at tt on c81d314
+(schematic) landed on code 80 at cycle 36 and read a drift of 16.0 ps, now from the fine
+gear's hunting, which 8.21 describes. With the sigma-delta of 8.21 a scratch run of the
+loop bench at tt on 704b39f read a drift of -3.9 ps, a static error of 29.7 ps, a first
+response of 1.112 of beta x step and locked = 1. The tracking run is 24 cycles longer, and
+the whole loop bench took 46.3 CPU minutes in that run.
+
 7 Fine DAC in the loop
 ======================
 
@@ -1290,6 +1307,28 @@ alternate in sign, so the walk stays within one kick's shift. The last kick then
 53 ps from an edge at tt and 55 ps at ss. The shifts of the two signs agree within 2 %, so
 the charge stays at 10 fC. The rail's sensitivity at ss rose by 1.8 % (scratch runs of the
 noise decks, schematic, trim 6 band 4 code 81 at tt and trim 7 band 4 code 165 at ss).
+
+8.21 Fine gear hunting a code either side
+----------------------------------------
+
+With the landing in the middle of the last swing (lock's rise takes the mean of the
+accumulator at this turn and the one before), a scratch run of the loop bench at tt on
+c81d314 (schematic) landed on code 80, but the natural-edge error still moved 16.0 ps over
+the window. The DAC took the rounded code, so a step of 1/16 code moved the ring only when
+the rounding changed. At code 80 the corrected edge fell within 0.2 ps of the detector's
+threshold, so the decisions kept their sign while the accumulator walked through the
+whole code, and the loop hunted between 79 and 81 in runs of 16 to 22 equal decisions, a
+period of about 44 reference cycles. The natural-edge error swung from 133 ps at code 81 to
+180 ps at code 79 after the pulse centre. The model put the same quantization at 6.4 ps
+rms of wander at tt (CI run of 7207dde). In the fine gear the DAC now takes a first-order
+sigma-delta of the accumulator's four fraction bits, one cycle behind it, so the ring's
+mean frequency follows the accumulator to 1/16 code. The coarse gear, the hops and the
+rails still use the rounded code. The scratch run of the loop bench at tt on 704b39f then
+dithered the DAC between codes 79 and 80 (mean 79.50) with the natural-edge error
+stationary (drift -3.9 ps) and locked = 1, and the model bench at tt on the same tree put
+the fine gear's wander at 4.0 ps rms. Its coarse-gear wander figure, which the model
+bench takes with lock_shift set to track_shift and so with the sigma-delta on, rose from
+19.2 to 32.3 ps.
 
 9 Ripple bench
 ==============
