@@ -183,3 +183,44 @@ printed.
 
 The loop bench's tracking run at tt grew by 34 cycles with the window after lock, from
 34.5 to 49.4 CPU minutes.
+
+5 Run of d66cb59
+================
+
+The clean .ci/run of d66cb59 (empty HOME, 2026-12-24) ended with SIGNOFF OPEN and exit 0
+after 101 minutes on this 8-core machine, its spec section taking 99.9 minutes. Two scratch
+ngspice runs went on beside it for the whole run. The table gives the CPU minutes that
+each bench printed. The loop and loop8 tracking runs are 24 and 48 cycles longer than in
+the run of 7207dde, because their window now starts at cycle 64.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - loop
+     - 56.4
+     - 52.4
+     - 61.6
+   * - loop8
+     - 33.1
+     - 28.6
+     - stopped in its phase-step fit
+   * - model
+     - 33.9
+     - 31.8
+     - 40.0
+   * - ripple
+     - 17.0
+     - 15.1
+     - 23.5
+   * - ring (-40, 27 and 125 C)
+     - 14.0
+     - 13.1
+     - 17.1
+
+These benches alone printed 437.6 CPU minutes, against the 200 that a 2-core machine
+allows in 120 minutes. The loop bench is now the largest, at 52 to 62 CPU minutes a corner
+against the 25 planned for it.

@@ -53,39 +53,35 @@ and the APB3 registers. rtl/README.md describes it.
 ## 2 Results
 
 The figures below are from transistor schematics (no layout is drawn yet), N = 16 unless
-the row says otherwise. They come from the clean CI run of commit 6097c96 (`signoff run`,
-started by `.ci/run` on 2026-12-23, verdict FAIL only because signoff/pending still held
-the list of the run before; the list now follows this run), where the Run column names
-the bench. Each corner is at its own temperature (tt 27 C, ss 125 C, ff -40 C) unless the
-row names more. The loop bench's lock check follows the review of the first loop: N ring
-edges every period, a stationary natural-edge error before a 100 ps reference step, a
-first response within 0.5 to 1.5 of beta x step with beta from the phase-step run, and a
-first decision that undoes the step. No corner passes it on the present ring, so lock is
-listed as open. The table below is from the CI run of 6097c96, whose 32-cycle window lay
-before lock at tt (doc/failures.rst 6.20). The window now starts after lock and the
-response is read on the free-running line (6.21). The loop bench at tt in the CI run of
-7207dde, which had a DAC filter since taken out, read with it: lock from cycle 36 and high
-over the window, 16 edges a period, a first response of 1.328 of beta x step, but a
-natural-edge error moving 22.9 ps over the window (mean 20.8 ps), so locked = 0; det_clk
-skew 9.3 ps, step mismatch against the model 21.1 %, power 2.551 mW and spur -42.66 dBc
-(schematic). Its ss and ff loop runs stopped before tracking, and the new window has not
-run there.
+the row says otherwise. The loop rows come from the clean CI run of commit d66cb59
+(`signoff run`, started by `.ci/run` on 2026-12-24, verdict SIGNOFF OPEN, exit 0), and the
+block rows from the clean CI run of 6097c96, whose circuits are the same; the Run column
+names the bench. Each corner is at its own temperature (tt 27 C, ss 125 C, ff -40 C)
+unless the row names more. The loop bench's lock check follows the review of the first
+loop: N ring edges every period, a stationary natural-edge error over 32 cycles before a
+100 ps reference step, a first response within 0.5 to 1.5 of beta x step with beta from
+the phase-step run, a first decision that undoes the step, and the logic's lock flag high
+over the window. The window starts at cycle 64 of the tracking run, after lock and after
+the fine gear has come from its landing (doc/failures.rst 6.22). The loop locks at tt and
+ff. At ss the tracking run slips, because det_clk, a full-swing delay fitted at tt, lies
+577 ps off the injection null there.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Locked, as the loop bench judges it | 0 | 0 | 0 | loop bench, CI run of 6097c96 | schematic |
-| Ring edges a reference period, tracking run | 16 | 15 to 16 | 16 | loop bench, CI run of 6097c96, tracking run | schematic |
-| Settling run settled (and started half a cycle off) | 1 (1) | 1 (1) | 0 (0) | loop bench, CI run of 6097c96, settling runs | schematic |
-| Natural-edge drift over the 32 cycles before the step | 2.02 ps | not measured (slips) | -0.09 ps | loop bench, CI run of 6097c96, tracking run | schematic |
-| Static error, mean natural-edge error | 36.5 ps | not measured (slips) | -11.4 ps | loop bench, CI run of 6097c96, tracking run | schematic |
-| Code span over the 32 cycles before the step | 4 | 8 | 4 | loop bench, CI run of 6097c96, tracking run | schematic |
-| First response to the step over beta x step | -0.336 | 13.2 (slips) | -0.719 | loop bench, CI run of 6097c96, tracking run | schematic |
-| Step response against the model, largest difference | 54.7 % | 715.7 % | 59.3 % | loop bench, CI run of 6097c96, tracking run | schematic and model |
-| Injection strength beta, pw 1 | 0.409 | 0.425 | 0.345 | loop bench, CI run of 6097c96, phase-step run | schematic |
-| det_clk skew against the null and the divider's path | 10.1 ps | -572.7 ps (slips) | -6.5 ps | loop bench, CI run of 6097c96, tracking run | schematic |
-| N = 8: edges a period, static error, det_clk skew | 8, -131.2 ps, -100.1 ps | 8, -95.5 ps, -78.7 ps | bench stopped on its phase-step fit | loop8 bench, CI run of 6097c96, tracking run | schematic |
-| Power at 800 MHz | 2.55 mW | 2.66 mW | 2.68 mW | loop bench, CI run of 6097c96, tracking run | schematic |
-| Reference spur | -38.8 dBc | -62.3 dBc | -52.2 dBc | loop bench, CI run of 6097c96, tracking run, clk_out | schematic |
+| Locked, as the loop bench judges it | 1 | 0 | 1 | loop bench, CI run of d66cb59 | schematic |
+| Ring edges a reference period, tracking run | 16 | 15 to 17 | 16 | loop bench, CI run of d66cb59, tracking run | schematic |
+| Lock rises at tracking cycle | 36 | never | 34 | loop bench, CI run of d66cb59, tracking run | schematic |
+| Settling run settled (and started half a cycle off) | 1 (1) | 1 (1) | 1 (1) | loop bench, CI run of d66cb59, settling runs | schematic |
+| Natural-edge drift over the 32 cycles before the step | -3.89 ps | not measured (slips) | -7.97 ps | loop bench, CI run of d66cb59, tracking run | schematic |
+| Static error, mean natural-edge error | 29.7 ps | not measured (slips) | -8.4 ps | loop bench, CI run of d66cb59, tracking run | schematic |
+| Code span over the 32 cycles before the step | 1 | 8 | 2 | loop bench, CI run of d66cb59, tracking run | schematic |
+| First response to the step over beta x step | 1.112 | not measured (slips) | 0.773 | loop bench, CI run of d66cb59, tracking run | schematic |
+| Step response against the model, largest difference | 4.6 % | not measured (slips) | 7.8 % | loop bench, CI run of d66cb59, tracking run | schematic and model |
+| Injection strength beta, pw 1 | 0.409 | 0.425 | 0.345 | loop bench, CI run of d66cb59, phase-step run | schematic |
+| det_clk skew against the null and the divider's path | 9.9 ps | -576.9 ps (slips) | -6.9 ps | loop bench, CI run of d66cb59, tracking run | schematic |
+| N = 8: locked, static error, det_clk skew | 1, -123.3 ps, -100.0 ps | 1, -104.6 ps, -78.6 ps | bench stopped on its phase-step fit | loop8 bench, CI run of d66cb59, tracking run | schematic |
+| Power at 800 MHz | 2.55 mW | 2.67 mW | 2.68 mW | loop bench, CI run of d66cb59, tracking run | schematic |
+| Reference spur | -39.9 dBc | -58.0 dBc | -52.8 dBc | loop bench, CI run of d66cb59, tracking run, clk_out | schematic |
 | Lowest frequency, band 0 code 0 (-40, 27, 125 C) | 335 to 346 MHz | 321 to 358 MHz | 351 to 382 MHz | ring bench, CI run of 6097c96 | schematic |
 | Highest frequency, band 7 code 511 (-40, 27, 125 C) | 845 to 957 MHz | 876 to 953 MHz | 851 to 928 MHz | ring bench, CI run of 6097c96 | schematic |
 | Least band overlap (-40, 27, 125 C) | 10.96 % | 9.99 % | 12.94 % | ring bench, CI run of 6097c96 | schematic |
@@ -105,33 +101,30 @@ samples it.
 | DAC, 9-bit steps over 20 samples, trims 0 and 7 | 0.45 to 1.69 mean steps | dac bench, CI run of 6097c96 | schematic |
 | DAC code-change charge, tt, ss, ff (largest) | 2.32 fC at ss | dac_glitch bench, CI run of 6097c96 | schematic |
 | Bias start to idac within 5 %, tt, ss, ff at -40 and 125 C | 1.08 to 1.68 us | bias bench, CI run of 6097c96 | schematic |
-| Logic bench around the model | 14 cases, 0 failures, 1 listed miss | logic bench (cocotb), CI run of 6097c96 | model |
-| Logic self-check | 44 cases, 0 failures | make -C rtl test, CI run of 6097c96 | RTL |
+| Logic bench around the model | 14 cases, 0 failures, no listed miss | logic bench (cocotb), CI run of d66cb59 | model |
+| Logic self-check | 46 cases, 0 failures | make -C rtl test, CI run of d66cb59 | RTL |
 
 The model bench measures its parameters at each corner from its own block runs and then
 runs the model, so its figures are model estimates. The table below gives them from the
-model bench in the CI run of 7207dde at tt, a scratch run of the model bench on 3af7715 at
-ss and the CI run of 6097c96 at ff. The circuits of 3af7715 and 6097c96 are the same. The
-run of 7207dde had a filtered gate line in the DAC that was taken out afterwards
-(doc/failures.rst 3.16), and at ss and ff that run stopped in its centring and its
-phase-step fit, so its ss and ff figures are not used.
+model bench in the CI run of d66cb59. The model steps the fine gear with the DAC's
+sigma-delta, as the logic does.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time from the start request, preset codes | 4.64 us | 4.64 us | 5.90 us | at most 10 us |
+| Lock time from the start request, preset codes | 4.62 us | 4.64 us | 5.90 us | at most 10 us |
 | Cold-start failures, 64 starts at every N | 0 | 5 | 0 | 0 (open) |
 | Losses of lock over the temperature ramps with ripple | 3 | 3 | 1 | 0 (open) |
-| Tracking bandwidth, 3 codes, fine gear | 297.5 kHz | 300.7 kHz | 296.4 kHz | at most 500 kHz |
-| Tracking bandwidth at the ripple's 2.55 codes, fine gear | 351.4 kHz | 351.3 kHz | 351.3 kHz | at most 500 kHz |
-| Supply-induced jitter, 10 mV at 1 MHz, fine gear | 121.3 ps | 90.8 ps | 30.7 ps | at most 150 ps |
-| Integrated jitter, 10 kHz to 25 MHz | 19.1 ps | 20.6 ps | 17.0 ps | at most 12 ps (open) |
-| Bias core's share at 1 MHz over the ring's own | +19.4 dB | +19.3 dB | +18.6 dB | at least 10 dB under |
+| Tracking bandwidth, 3 codes, fine gear | 301.0 kHz | 302.0 kHz | 299.7 kHz | at most 500 kHz |
+| Tracking bandwidth at the ripple's 2.55 codes, fine gear | 350.3 kHz | 350.6 kHz | 349.2 kHz | at most 500 kHz |
+| Supply-induced jitter, 10 mV at 1 MHz, fine gear | 129.4 ps | 100.9 ps | 41.7 ps | at most 150 ps |
+| FTL wander, noiseless, fine gear | 4.0 ps | 4.5 ps | 3.1 ps | |
+| Integrated jitter, 10 kHz to 25 MHz | 20.2 ps | 19.7 ps | 16.5 ps | at most 12 ps (open) |
+| Bias core's share at 1 MHz over the ring's own | +19.4 dB | +19.4 dB | +18.6 dB | at least 10 dB under |
 
 The plots in doc/plots were made by `make plots` (weldclk/plots.py) from the model bench
-folders of the sign-off run of 63aeaea and are named in their titles; they were not made
-again from the run above: tuning_curves.png (the model's
-ring table on the ring-bench points, schematic) and phase_noise.png (the locked phase
-noise by source, an estimate, with the FTL's wander given apart). The CPU time of each
+folders of the CI run of d66cb59 and are named in their titles: tuning_curves.png (the
+model's ring table on the ring-bench points, schematic) and phase_noise.png (the locked
+phase noise by source, an estimate, with the FTL's wander given apart). The CPU time of each
 bench in the run above is recorded in doc/ci_time.rst.
 
 Software sets CTRL.pw from the ratio, pw 1 for N = 13 to 16 and pw 2 for N = 8 to 12
