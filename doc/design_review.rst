@@ -604,5 +604,6 @@ parameters of the named run; transistor figures from the named bench, on schemat
        6.22, 8.21). The loop bench's window starts at cycle 64.
      - Logic self-check cases "lock lands in the middle of the coarse gear's last swing"
        and "the DAC takes the code in the coarse gear and a sigma-delta of the accumulator
-       in the fine gear"; model tests of both; loop bench at tt, row lock_typical (scratch
-       run on 704b39f: drift -3.9 ps, locked = 1) in the sign-off run.
+       in the fine gear"; model tests of both; loop bench, rows lock_typical and lock (CI
+       run of d66cb59: locked = 1 at tt and ff with drifts of -3.9 and -8.0 ps; ss slips
+       on det_clk, C4).
