@@ -1055,7 +1055,7 @@ module weldclk_ctrl #(
 
     assign residue_sum = {1'b0, residue} + {1'b0, accumulator[3:0]};
     assign dither_sum  = {1'b0, accumulator[12:4]} + {9'd0, residue_sum[4]};
-    assign dither_on   = (state == STATE_TRACK) && lock && !relearn;
+    assign dither_on   = (state == STATE_TRACK) && !coarse;
     assign dac_code    = dither_on ? dither_code : code;
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -867,16 +867,18 @@ class Logic:
 
     # ---- tracking and hold ------------------------------------------------
 
+    def fine_gear(self):
+        return bool(self.lock and not self.coarse)
+
     def dac_code(self):
         """The DAC's input: the code, or in the fine gear the sigma-delta of the accumulator."""
-        if self.state == TRACK and self.lock and not self.coarse:
+        if self.state == TRACK and self.fine_gear():
             return self.dither_code
         return self.code
 
     def step_units(self):
         """This decision's step in sixteenths of a code, by gear."""
-        fine = self.lock and not self.coarse
-        return 16 >> (min(self.lock_shift, FINE_SHIFT_MAX) if fine else self.track_shift)
+        return 16 >> (min(self.lock_shift, FINE_SHIFT_MAX) if self.fine_gear() else self.track_shift)
 
     def clock(self, early, edges):
         """One decision: early and the div_out edges sampled on the falling reference edge."""
