@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -114,6 +117,124 @@ def test_search_finds_the_nearest_trim():
         trim = ringbench.next_trim(measured)
     assert ringbench.choose_trim(measured) == 2
     assert len(measured) <= 4
+
+
+# ----------------------------------------------------------------------------
+# Run sizing
+# ----------------------------------------------------------------------------
+
+def test_estimate_without_runs_is_the_wide_first_guess():
+    assert ringbench.estimate_frequency({}, (4, 4, 126)) == (ringbench.FIRST_GUESS_MHZ, ringbench.FIRST_SPREAD)
+
+
+def test_estimate_falls_back_to_the_plan_step():
+    guess, spread = ringbench.estimate_frequency({(4, 4, 126): 600.0}, (3, 4, 126))
+    assert guess == pytest.approx(600.0 / ringbench.TRIM_STEP)
+    assert spread == ringbench.PLAN_SPREAD
+
+
+def test_estimate_uses_a_measured_trim_ratio():
+    # 600 to 500 MHz a trim down, so the next trim down is 416.7 MHz, not 500 or 720
+    guess, spread = ringbench.estimate_frequency({(4, 4, 126): 600.0, (3, 4, 126): 500.0}, (2, 4, 126))
+    assert guess == pytest.approx(500.0 * 500.0 / 600.0)
+    assert spread == ringbench.MEASURED_SPREAD
+
+
+def test_estimate_takes_the_nearest_band_pair_in_either_order():
+    # steps of 1.1 from band 0 to 1 and 1.2 from band 1 to 2: band 3 follows the later step
+    runs = [((2, 0, 0), 300.0), ((2, 1, 0), 330.0), ((2, 2, 0), 396.0)]
+    for order in (runs, runs[::-1]):
+        guess, spread = ringbench.estimate_frequency(dict(order), (2, 3, 0))
+        assert guess == pytest.approx(396.0 * 1.2)
+        assert spread == ringbench.MEASURED_SPREAD
+
+
+def test_estimate_interpolates_the_code_on_a_log_scale():
+    runs = {(2, 5, 0): 600.0, (2, 5, 511): 750.0, (2, 6, 0): 660.0}
+    guess, _ = ringbench.estimate_frequency(runs, (2, 5, 300))
+    assert guess == pytest.approx(600.0 * 1.25 ** (300 / 511))
+    # band 6 at code 511 borrows band 5's code range
+    guess, spread = ringbench.estimate_frequency(runs, (2, 6, 511))
+    assert guess == pytest.approx(660.0 * 1.25)
+    assert spread == ringbench.MEASURED_SPREAD
+
+
+def test_estimate_rejects_a_bad_run():
+    with pytest.raises(ValueError, match="no valid frequency"):
+        ringbench.estimate_frequency({(4, 4, 126): math.nan}, (3, 4, 126))
+    with pytest.raises(ValueError, match="no valid frequency"):
+        ringbench.estimate_frequency({(4, 4, 126): -560.0}, (3, 4, 126))
+
+
+def test_deck_is_sized_for_the_spread(tmp_path):
+    # 50 steps a cycle at 525 MHz and 14 cycles at 476.2 MHz after the first nanosecond
+    text = ringbench.deck_text(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "k.spice", 4, 4, 126, 500.0,
+                               spread=1.05)
+    step = float(re.search(r"\.param tstep = (\S+)", text)[1])
+    stop = float(re.search(r"\.param tstop = (\S+)", text)[1])
+    assert step == pytest.approx(1 / (525e6 * 50), rel=1e-3)
+    assert stop == pytest.approx(1e-9 + 14 / 476.19e6, rel=1e-3)
+    assert f"rise={ringbench.SETTLE_CYCLES + ringbench.MEASURE_CYCLES}" in text
+    with pytest.raises(ValueError, match="sized"):
+        ringbench.deck_text(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "k.spice", 4, 4, 126, 500.0,
+                            spread=0.9)
+
+
+def _ngspice_output(frequency_hz, step):
+    period = 1 / frequency_hz
+    first = 1e-9 + ringbench.SETTLE_CYCLES * period
+    last = first + ringbench.MEASURE_CYCLES * period
+    return (f"tfirst = {first:.6e}\ntlast = {last:.6e}\nring_supply = -5e-4\nmargin_xmor2 = 0.4\n"
+            f"margin_xmod2 = 0.5\nheader_current = 5e-4\nsupply_v = 1.8\nstep_s = {step:.6g}\n")
+
+
+def _fake_bench(tmp_path, monkeypatch, frequency_hz):
+    """Bench whose ngspice runs report a ring at frequency_hz, or too few edges if the run stops short."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    library = tmp_path / ringbench.KIT_CELLS
+    library.parent.mkdir(parents=True)
+    library.write_text(".subckt sky130_fd_sc_hd__buf_2 A X\n.ends\n.subckt sky130_fd_sc_hd__inv_1 A Y\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    decks = []
+
+    def run(command, cwd, capture_output, text):
+        deck = (Path(cwd) / command[-1]).read_text()
+        step = float(re.search(r"\.param tstep = (\S+)", deck)[1])
+        stop = float(re.search(r"\.param tstop = (\S+)", deck)[1])
+        decks.append((step, stop))
+        output = _ngspice_output(frequency_hz, step)
+        if stop < 1e-9 + (ringbench.SETTLE_CYCLES + ringbench.MEASURE_CYCLES) / frequency_hz:
+            output = output.replace("tlast = ", "meas tran tlast when v(tapp)=0.9 rise=14 failed!\nx = ")
+        return subprocess.CompletedProcess(command, 0, output, "")
+
+    monkeypatch.setattr(ringbench.subprocess, "run", run)
+    return ringbench.Bench(tmp_path / "runs", header, netlist), decks
+
+
+def test_bench_reruns_lower_when_the_ring_is_slow(tmp_path, monkeypatch):
+    # 400 MHz lies under the first run's 523 MHz, so a second run lower down is needed
+    bench, decks = _fake_bench(tmp_path, monkeypatch, 400e6)
+    assert bench.frequency_mhz(4, 4, 126) == pytest.approx(400.0)
+    assert len(decks) == 2
+    assert decks[1][1] > decks[0][1]
+
+
+def test_bench_reruns_finer_when_the_ring_is_fast(tmp_path, monkeypatch):
+    # 1000 MHz lies over the first run's 884 MHz, so its step is too coarse for 50 steps a cycle
+    bench, decks = _fake_bench(tmp_path, monkeypatch, 1000e6)
+    assert bench.frequency_mhz(4, 4, 126) == pytest.approx(1000.0)
+    assert len(decks) == 2
+    assert 1 / (1000e6 * decks[1][0]) >= ringbench.STEPS_PER_CYCLE
+
+
+def test_bench_keeps_one_run_inside_the_spread(tmp_path, monkeypatch):
+    bench, decks = _fake_bench(tmp_path, monkeypatch, 700e6)
+    assert bench.frequency_mhz(4, 4, 126) == pytest.approx(700.0)
+    assert bench.frequency_mhz(4, 4, 126) == pytest.approx(700.0)
+    assert len(decks) == 1
 
 
 # ----------------------------------------------------------------------------

@@ -20,17 +20,21 @@ DIVIDER_RATIO = 16
 
 SETTLE_CYCLES = 6
 MEASURE_CYCLES = 8
-STEPS_PER_CYCLE = 55
+STEPS_PER_CYCLE = 50
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# Time step and stop time of a run come from a guess of its frequency. The
-# first run guesses high, later ones scale the nearest result by the plan's steps.
-FIRST_GUESS_MHZ = 800.0
+# A run is sized for a frequency anywhere from guess / spread to guess x spread:
+# its step gives 50 steps a cycle at the top, and its stop time holds the last
+# measured edge at the bottom, since the ring's first edge comes within a cycle. The first run has only a wide guess; later ones
+# scale the nearest result by ratios measured between earlier runs, or by the
+# plan's steps where no run gives the ratio.
+FIRST_GUESS_MHZ = 680.0
+FIRST_SPREAD = 1.3
+PLAN_SPREAD = 1.18
+MEASURED_SPREAD = 1.05
 TRIM_STEP = 1.17
 BAND_STEP = 1.12
 FINE_RANGE = 1.25
-FIRST_MARGIN = 0.7
-NEAR_MARGIN = 0.85
 
 # supply sweep of the ring alone
 PUSH_TARGET_MHZ = 800.0
@@ -219,6 +223,48 @@ def current_ratio(current, reference):
     return current / reference
 
 
+PLAN_STEPS = (TRIM_STEP, BAND_STEP, FINE_RANGE ** (1 / CODE_MAX))
+
+
+def estimate_frequency(measured, setting):
+    """First estimate in MHz of a setting's frequency and the spread to size its run for.
+
+    measured maps (trim, band, code) to MHz. The nearest setting is scaled along each
+    axis on which it differs by the ratio of the two runs that differ on that axis alone
+    and lie nearest, or by the plan's step where no such pair was run.
+    """
+    if not measured:
+        return FIRST_GUESS_MHZ, FIRST_SPREAD
+    points = {}
+    for key, value in measured.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"setting {key} has no valid frequency: {value!r}")
+        points[tuple(key)] = math.log(value)
+    target = tuple(setting)
+    near = min(points, key=lambda key: (tuple(abs(a - b) for a, b in zip(key, target)), key))
+    estimate = points[near]
+    spread = MEASURED_SPREAD
+    for axis in range(3):
+        if near[axis] == target[axis]:
+            continue
+        low, high = sorted((near[axis], target[axis]))
+        pairs = []
+        for first in points:
+            for second in points:
+                if first[axis] < second[axis] and all(first[k] == second[k] for k in range(3) if k != axis):
+                    others = tuple(abs(first[k] - target[k]) for k in range(3) if k != axis)
+                    reach = max(0, low - first[axis]) + max(0, second[axis] - high)
+                    pairs.append((others, reach, first, second))
+        if pairs:
+            _, _, first, second = min(pairs)
+            slope = (points[second] - points[first]) / (second[axis] - first[axis])
+        else:
+            slope = math.log(PLAN_STEPS[axis])
+            spread = PLAN_SPREAD
+        estimate += slope * (target[axis] - near[axis])
+    return math.exp(estimate), spread
+
+
 def bits(value, width):
     if not 0 <= value < 2 ** width:
         raise ValueError(f"{value} does not fit in {width} bits")
@@ -264,10 +310,11 @@ def header_margin_lines():
     return saves, measures
 
 
-def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz, ring_vdd=None, margin=FIRST_MARGIN,
+def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz, ring_vdd=None, spread=FIRST_SPREAD,
               header_settle="one"):
     """One transient of the ring with the real bias, DAC, buffer and divider.
 
+    The run is sized for a ring anywhere from guess_mhz / spread to guess_mhz x spread.
     ring_vdd sets the ring's own supply in V; the bias, DAC and loads stay on the corner's supply.
     header_settle is the net on the header's settle input ("one" or "zero"). It is high by
     default, because the ring's start couples into the filtered gate line and with the filter
@@ -275,14 +322,16 @@ def deck_text(header, netlist, kit_cells, trim, band, code, guess_mhz, ring_vdd=
     """
     if header_settle not in ("one", "zero"):
         raise ValueError(f"header settle must be one or zero, not {header_settle!r}")
+    if not (math.isfinite(guess_mhz) and guess_mhz > 0 and math.isfinite(spread) and spread >= 1):
+        raise ValueError(f"no run can be sized for {guess_mhz!r} MHz with spread {spread!r}")
     fine, sub = code_bits(code)
     band_nets = " ".join(_level(bit) for bit in band_bits(band))
     trim_nets = " ".join(_level(bit) for bit in bits(trim, 3))
     fine_nets = " ".join(_level(bit) for bit in fine)
     sub_nets = " ".join(_level(bit) for bit in sub)
     ratio_nets = " ".join(_level(bit) for bit in bits(DIVIDER_RATIO, 5))
-    step = 1 / (guess_mhz * 1e6 * 1.15 * STEPS_PER_CYCLE)
-    stop = 1e-9 + (SETTLE_CYCLES + MEASURE_CYCLES + 4) / (guess_mhz * 1e6 * margin)
+    step = 1 / (guess_mhz * 1e6 * spread * STEPS_PER_CYCLE)
+    stop = 1e-9 + (SETTLE_CYCLES + MEASURE_CYCLES) * spread / (guess_mhz * 1e6)
     last = SETTLE_CYCLES + MEASURE_CYCLES
     supply = "{vdd}" if ring_vdd is None else f"{ring_vdd:.6g}"
     saves, margins = header_margin_lines()
@@ -403,16 +452,12 @@ class Bench:
         self.kit_cells = self.folder / "ring_kit_cells.spice"
         self.kit_cells.write_text(cells)
 
-    def guess(self, trim, band, code):
-        if not self.results:
-            return FIRST_GUESS_MHZ
-
-        def distance(key):
-            return (abs(key[0] - trim), abs(key[1] - band), abs(key[2] - code))
-
-        near = min(self.results, key=distance)
-        scale = TRIM_STEP ** (trim - near[0]) * BAND_STEP ** (band - near[1]) * FINE_RANGE ** ((code - near[2]) / CODE_MAX)
-        return self.results[near][0] * scale
+    def guess(self, trim, band, code, vdd=None):
+        """Estimate and spread for a run, from the runs at the corner's supply and those at vdd."""
+        measured = {key: result[0] for key, result in self.results.items()}
+        if vdd is not None:
+            measured.update({key[:3]: result[0] for key, result in self.supplies.items() if key[3] == vdd})
+        return estimate_frequency(measured, (trim, band, code))
 
     def frequency_mhz(self, trim, band, code, vdd=None):
         """Frequency of tapp in MHz with the ring's own supply at vdd volts (the corner's if None).
@@ -427,38 +472,38 @@ class Bench:
             return self.results[key][0]
         if vdd is not None and key + (vdd,) in self.supplies:
             return self.supplies[key + (vdd,)][0]
-        guess = self.guess(trim, band, code)
-        margin = NEAR_MARGIN if self.results and vdd is None else FIRST_MARGIN
+        guess, spread = self.guess(trim, band, code, vdd)
         name = f"ring_t{trim}_b{band}_c{code}" + ("" if vdd is None else f"_v{vdd * 1000:.0f}")
         for attempt in range(3):
             deck = self.folder / f"{name}.sp"
-            deck.write_text(deck_text(self.header, self.netlist, self.kit_cells, trim, band, code, guess, vdd, margin))
+            deck.write_text(deck_text(self.header, self.netlist, self.kit_cells, trim, band, code, guess, vdd, spread))
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
             text = done.stdout + done.stderr
             (self.folder / f"{name}.log").write_text(text)
             if done.returncode != 0 or _simulation_errors(text):
                 raise RuntimeError(f"ngspice failed on {deck}; see {name}.log")
 
-            # Too few edges means the guess was high. The run is repeated at half the guess.
+            # Too few edges means the ring ran under guess / spread, so the run is
+            # repeated lower down with a wide spread.
             try:
                 first = read_measure(text, "tfirst")
                 last = read_measure(text, "tlast")
             except ValueError:
-                guess /= 2
-                margin = FIRST_MARGIN
+                guess /= spread * PLAN_SPREAD
+                spread = FIRST_SPREAD
                 continue
             step = read_measure(text, "step_s")
             frequency = frequency_from_edges(first, last, MEASURE_CYCLES)
             power = -read_measure(text, "ring_supply") * read_measure(text, "supply_v") * 1e3
             header = 1e3 * min(read_measure(text, f"margin_{device}") for device in HEADER_DEVICES)
             current = 1e6 * read_measure(text, "header_current")
-            if 1 / (frequency * 1e6) / step >= 50:
+            if 1 / (frequency * 1e6) / step >= STEPS_PER_CYCLE:
                 if vdd is None:
                     self.results[key] = (frequency, power, header, current)
                 else:
                     self.supplies[key + (vdd,)] = (frequency, power, header, current)
                 return frequency
-            guess = frequency
+            guess, spread = frequency, MEASURED_SPREAD
         raise RuntimeError(f"trim {trim} band {band} code {code}: no clean measure after {attempt + 1} runs; see {name}.log")
 
     def choose_trim(self):
