@@ -62,20 +62,45 @@ if early_before < 0.2
 end
 
 * bisection on how far d leads clk
+* The first run has no lead, and the next ones step out from it by 18.75 ps,
+* doubling each time, until the decision flips. Every bracket found that way
+* is one of the halvings of -300 to 300 ps, so halving it on to 600 ps / 4096
+* ends on the same bounds as the full bisection, in fewer runs near the middle.
 * The bounds are shell variables because every run starts a new plot.
-set lead_low  = -300e-12
-set lead_high = 300e-12
-repeat 12
-  let lead_next = ($lead_low + $lead_high) / 2
-  set lead_mid = "$&lead_next"
+set lead_low   = -300e-12
+set lead_high  = 300e-12
+set lead_mid   = 0
+set reach      = 18.75e-12
+set low_moved  = 0
+set high_moved = 0
+set searching  = 1
+while $searching gt 0
   alterparam lead = $lead_mid
   reset
   run
   meas tran early_end find v(early) at=7n
   if early_end > 0.9
     set lead_low = "$lead_mid"
+    set low_moved = 1
   else
     set lead_high = "$lead_mid"
+    set high_moved = 1
+  end
+
+  let stepping = (($low_moved + $high_moved) eq 1) and ($reach lt 299e-12)
+  let width = ($lead_high) - ($lead_low)
+  if stepping
+    let lead_next = $reach * ($low_moved - $high_moved)
+    let reach_next = 2 * $reach
+    set reach = "$&reach_next"
+    set lead_mid = "$&lead_next"
+  else
+    if width lt 0.2e-12
+      set searching = 0
+    else
+      let lead_next = ($lead_low + $lead_high) / 2
+      set lead_mid = "$&lead_next"
+    end
   end
 end
 
