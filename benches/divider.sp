@@ -59,7 +59,10 @@ Cwire  div_out  0  5f
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* Every transient is started from the control section below.
+* Every transient is started from the control section below. KLU is named
+* because this deck would otherwise get Sparse 1.3, which gives the same
+* results more slowly.
+.options klu
 
 * ----------------------------------------------------------------------------
 * Measures
@@ -76,11 +79,12 @@ set vmid = "$&x"
 * Speed search
 * ----------------------------------------------------------------------------
 * Each trial reloads the count near 2 periods and expects five div_out rising
-* edges N periods apart. N = 16 is searched in steps of 500 MHz up to 3 GHz,
-* then halved twice. Every other ratio starts at the least result so far and
-* steps down by 125 MHz while it fails, which gives the same least figure in
-* far fewer runs. Edges are counted before they are measured, because a
-* failed measure would keep an old value.
+* edges N periods apart. N = 16 is bisected on a 125 MHz grid up to 3 GHz,
+* from a first trial at 2 GHz, which finds the highest passing point of the
+* grid in four or five trials. Every other ratio starts at the least result so
+* far and steps down by 125 MHz while it fails, which gives the same least
+* figure in far fewer runs. Edges are counted before they are measured,
+* because a failed measure would keep an old value.
 set fmax = 0
 foreach ratio 16 8 9 10 11 12 13 14 15
 
@@ -107,13 +111,12 @@ foreach ratio 16 8 9 10 11 12 13 14 15
   alter @vr4[dc] = $&x
 
   set passed = 0
-  set failed = 0
-  set halvings = 0
+  set failed = 3125e6
   set searching = 1
   if $fmax gt 0
     set ftry = $fmax
   else
-    set ftry = 1000e6
+    set ftry = 2000e6
   end
   while $searching gt 0
 
@@ -178,20 +181,12 @@ foreach ratio 16 8 9 10 11 12 13 14 15
         set searching = 0
       end
     else
-      if $failed eq 0
-        let x = $ftry + 500e6
-        set ftry = "$&x"
-        if $ftry gt 3000e6
-          set searching = 0
-        end
+      let gap = ($failed - $passed) / 125e6
+      if gap lt 1.5
+        set searching = 0
       else
-        if $halvings ge 2
-          set searching = 0
-        end
-        let x = ($passed + $failed) / 2
+        let x = $passed + 125e6 * floor(gap / 2)
         set ftry = "$&x"
-        let x = $halvings + 1
-        set halvings = "$&x"
       end
     end
   end
@@ -231,35 +226,42 @@ set starts    = ( 0  31  62  93  118 )
 set taps      = ( 1  1   0   0   1   )
 set reload = 1
 set index = 1
+set cal_period = 0
+set cal_flat = 0
 while $index le 6
 
-  * tap phases and load buffer delay at this frequency
-  let per = $periods[$index]
-  let edge = per / 5
-  let width = per / 2 - edge
-  let tstop = 4 * per
-  alter @vcp[pulse] = [ 0 $vsup 0 $&edge $&edge $&width $&per ]
-  alter @vcn[pulse] = [ $vsup 0 0 $&edge $&edge $&width $&per ]
-  let wave = 0 * vector(10)
-  let wave[2] = 2 * per
-  let wave[4] = 2 * per + 30p
-  let wave[5] = $vsup
-  let wave[6] = 2 * per + 30p + $flats[$index]
-  let wave[7] = $vsup
-  let wave[8] = 2 * per + 60p + $flats[$index]
-  alter @vld[pwl] = wave
-  tran 5p $&tstop
-  let tfrom = per / 2
-  meas tran riseclk when v(clk)=$vmid rise=1 td=$&tfrom
-  meas tran riseclkb when v(clkb)=$vmid rise=1 td=$&tfrom
-  meas tran loadfall when v(load)=$vmid fall=1
-  let x = riseclk - per
-  set phasep = "$&x"
-  let x = riseclkb - per
-  set phasen = "$&x"
-  let x = loadfall - 2 * per - 45p - $flats[$index]
-  set lag = "$&x"
-  destroy all
+  * tap phases and load buffer delay at this period and flat, once for each pair
+  let fresh = ($periods[$index] ne $cal_period) or ($flats[$index] ne $cal_flat)
+  if fresh
+    let per = $periods[$index]
+    let edge = per / 5
+    let width = per / 2 - edge
+    let tstop = 4 * per
+    alter @vcp[pulse] = [ 0 $vsup 0 $&edge $&edge $&width $&per ]
+    alter @vcn[pulse] = [ $vsup 0 0 $&edge $&edge $&width $&per ]
+    let wave = 0 * vector(10)
+    let wave[2] = 2 * per
+    let wave[4] = 2 * per + 30p
+    let wave[5] = $vsup
+    let wave[6] = 2 * per + 30p + $flats[$index]
+    let wave[7] = $vsup
+    let wave[8] = 2 * per + 60p + $flats[$index]
+    alter @vld[pwl] = wave
+    tran 5p $&tstop
+    let tfrom = per / 2
+    meas tran riseclk when v(clk)=$vmid rise=1 td=$&tfrom
+    meas tran riseclkb when v(clkb)=$vmid rise=1 td=$&tfrom
+    meas tran loadfall when v(load)=$vmid fall=1
+    let x = riseclk - per
+    set phasep = "$&x"
+    let x = riseclkb - per
+    set phasen = "$&x"
+    let x = loadfall - 2 * per - 45p - $flats[$index]
+    set lag = "$&x"
+    set cal_period = $periods[$index]
+    set cal_flat = $flats[$index]
+    destroy all
+  end
 
   * five pulses, each ending the set time before its injected edge
   let per = $periods[$index]
@@ -348,7 +350,8 @@ end
 * follows the rise half a period before, 7 periods after the tap's own edge
 * ahead of div_out. Seven halvings between 0 and 500 ps leave the decision
 * point within 4 ps. The counted tap at the start is tapn, so the tapp search
-* also changes tap.
+* also changes tap. The step is capped at 12.5 ps, a hundredth of the period,
+* which gave every decision of a 5 ps cap.
 alter @vr3[dc] = $vsup
 alter @vr4[dc] = 0
 let per = 1.25n
@@ -397,7 +400,7 @@ foreach tap 1 0
     let wave[8] = wave[6] + 30p
     alter @vld[pwl] = wave
     let tstop = tedgea + 9.5 * per
-    tran 25p $&tstop 0 5p
+    tran 25p $&tstop 0 12.5p
 
     let per = 1.25n
     let tedgea = $tap * $phasep + (1 - $tap) * $phasen + 4 * per
