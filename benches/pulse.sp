@@ -69,8 +69,10 @@ Xdiv_in    div_out  0  0  vkit  vkit  div_in   sky130_fd_sc_hd__buf_1
 * Analysis
 * ----------------------------------------------------------------------------
 .options method=trap
-* the second reference edge is timed, clear of the start-up
-.tran 2p 24n
+* The second reference edge is timed, clear of the start-up. The step is
+* capped at 5 ps, since a 2 ps cap moved no measured edge by more than 0.3 ps
+* and took twice as long.
+.tran 2p 24n 0 5p
 
 * ----------------------------------------------------------------------------
 * Measures
