@@ -119,19 +119,32 @@ while searching > 0
   alter vcl dc = $&vsup
   alter vch dc = 0
 
-* 50 steps a cycle at the guess, with room for a ring at half of it
-  let tstep = 1 / (guess * 50)
-  let tstop = 1e-9 + (settle + cycles + 2) / (guess * 0.5)
-  tran $&tstep $&tstop 0 $&tstep
+* 50 steps a cycle at the guess, and room for a ring at 0.8 of it. A slower
+* ring is run again with room for half the guess, on the same steps, so the
+* longer run repeats the shorter one and goes on.
+  set reach = 0.8
+  set short = 1
+  while $short gt 0
+    let tstep = 1 / (guess * 50)
+    let tstop = 1e-9 + (settle + cycles + 1) / (guess * $reach)
+    tran $&tstep $&tstop 0 $&tstep
 
 * count the rising edges first, so that no measure can fail
-  let above = v(tapp) gt vmid
-  let last = length(above) - 1
-  let rises = above[1,last] gt above[0,last - 1]
-  let count = mean(rises) * last
-  if count < settle + cycles
-    echo "error: trim $&trim gives $&count edges, fewer than $&settle + $&cycles"
-    quit 1
+    let above = v(tapp) gt vmid
+    let last = length(above) - 1
+    let rises = above[1,last] gt above[0,last - 1]
+    let count = mean(rises) * last
+    set short = 0
+    if count < settle + cycles
+      if $reach gt 0.5
+        set reach = 0.5
+        set short = 1
+        destroy all
+      else
+        echo "error: trim $&trim gives $&count edges, fewer than $&settle + $&cycles"
+        quit 1
+      end
+    end
   end
   meas tran tfirst when v(tapp)=$&vmid rise=$&settle
   let k = settle + cycles
@@ -222,18 +235,30 @@ while pass < 2
     set point = "band_7_code_511"
   end
 
-* 200 steps a cycle, since a 1 % duty error is 12 ps at 800 MHz
-  let tstep = 1 / (guess * 200)
-  let tstop = 1e-9 + (settle + cycles + 2) / (guess * 0.5)
-  tran $&tstep $&tstop 0 $&tstep
+* 200 steps a cycle, since a 1 % duty error is 12 ps at 800 MHz, and the
+* same room as in the trim search
+  set reach = 0.8
+  set short = 1
+  while $short gt 0
+    let tstep = 1 / (guess * 200)
+    let tstop = 1e-9 + (settle + cycles + 2) / (guess * $reach)
+    tran $&tstep $&tstop 0 $&tstep
 
-  let above = v(clk_out) gt vmid
-  let last = length(above) - 1
-  let rises = above[1,last] gt above[0,last - 1]
-  let count = mean(rises) * last
-  if count < settle + cycles + 1
-    echo "error: band $&band code $&code gives $&count output edges"
-    quit 1
+    let above = v(clk_out) gt vmid
+    let last = length(above) - 1
+    let rises = above[1,last] gt above[0,last - 1]
+    let count = mean(rises) * last
+    set short = 0
+    if count < settle + cycles + 1
+      if $reach gt 0.5
+        set reach = 0.5
+        set short = 1
+        destroy all
+      else
+        echo "error: band $&band code $&code gives $&count output edges"
+        quit 1
+      end
+    end
   end
 
 * high time of each cycle, from a rise to the fall that follows it
