@@ -87,7 +87,7 @@ xpulse_o  vdd 0 low pulse_off low low low  inj_o injb_o det_clk_o  weldclk_pulse
 * Analysis
 * ----------------------------------------------------------------------------
 * gear, because trap rang at two time steps in the ammeter currents at ff, -40 C
-.options method=gear
+.options method=gear klu
 
 .control
 * operating point, copy a at trim 4

@@ -78,7 +78,7 @@ xlpulse   pulse     pulse     0  0  sky130_fd_pr__nfet_01v8  w=2  l=1     ad=0.5
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.options method=trap
+.options method=trap klu
 .control
 * made before the first analysis, so it lives in the const plot and
 * survives the second transient
