@@ -23,11 +23,12 @@ MEASURE_CYCLES = 8
 STEPS_PER_CYCLE = 50
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# A run is sized for a frequency anywhere from guess / spread to guess x spread:
-# its step gives 50 steps a cycle at the top, and its stop time holds the last
-# measured edge at the bottom, since the ring's first edge comes within a cycle. The first run has only a wide guess; later ones
-# scale the nearest result by ratios measured between earlier runs, or by the
-# plan's steps where no run gives the ratio.
+# A run is sized for a ring anywhere from guess / spread to guess x spread. Its
+# step gives 50 steps a cycle at the top. The ring starts from .ic and its first
+# edge comes within a cycle, so 1 ns and 14 cycles at the bottom still hold the
+# last measured edge. The first run has only a wide guess. Later ones scale the
+# nearest result by ratios measured between earlier runs, or by the plan's steps
+# where no pair of runs gives the ratio.
 FIRST_GUESS_MHZ = 680.0
 FIRST_SPREAD = 1.3
 PLAN_SPREAD = 1.18
@@ -35,6 +36,7 @@ MEASURED_SPREAD = 1.05
 TRIM_STEP = 1.17
 BAND_STEP = 1.12
 FINE_RANGE = 1.25
+PLAN_STEPS = (TRIM_STEP, BAND_STEP, FINE_RANGE ** (1 / CODE_MAX))
 
 # supply sweep of the ring alone
 PUSH_TARGET_MHZ = 800.0
@@ -221,9 +223,6 @@ def current_ratio(current, reference):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise ValueError(f"not a valid header current: {value!r}")
     return current / reference
-
-
-PLAN_STEPS = (TRIM_STEP, BAND_STEP, FINE_RANGE ** (1 / CODE_MAX))
 
 
 def estimate_frequency(measured, setting):
