@@ -148,3 +148,130 @@ def test_correction_curve_reads_a_dead_side():
     assert np.any(early) and moved[early] == pytest.approx(0.0, abs=1e-15)
     late = measured > 20e-12
     assert moved[late] == pytest.approx(-0.4 * measured[late], abs=1e-15)
+
+
+# ----------------------------------------------------------------------------
+# Strengths of several pulse widths from one run
+# ----------------------------------------------------------------------------
+
+def switched_waves(widths, betas, nulls, drift=4e-12, n=16, slip_at=None, start_error=30e-12):
+    """Waves of a linear injected ring run through the strength schedule, beta and null set by each pulse's pw.
+
+    Every pulse pulls the natural edge beta of the way to its pw's null. slip_at adds one
+    ring edge to that period.
+    """
+    starts, steps, last = phasestep.strength_schedule(len(widths))
+    centres = phasestep.schedule_edges(2e-9, steps, last)
+    owner = np.searchsorted(starts, np.arange(last + 1), side="right") - 1
+    period = (T_OUT * n + drift) / n
+    injected = centres[0] + nulls[widths[0]] + start_error
+    edges = []
+    for k in range(last + 1):
+        if k:
+            natural = injected + n * period
+            pw = widths[owner[k]]
+            injected = natural - betas[pw] * (natural - centres[k] - nulls[pw])
+        count = n + 1 if k == slip_at else n
+        edges += list(injected + np.arange(count) * period * n / count)
+    waves = object.__new__(decks.Waves)
+    waves.ratio, waves.t_out = n, T_OUT
+    waves.tapp, waves.centre = np.array(edges), centres
+    waves.ref = centres - 100e-12
+    return waves, starts, steps
+
+
+def test_strength_schedule_of_one_width_is_the_step_run():
+    starts, steps, last = phasestep.strength_schedule(1)
+    assert (starts, steps, last) == ([0], [phasestep.STEP_AFTER], phasestep.STEP_CYCLES)
+
+
+def test_strength_schedule_keeps_each_recovery_at_its_own_width():
+    starts, steps, last = phasestep.strength_schedule(4, settle=5)
+    assert starts == [0, 15, 25, 35] and steps == [10, 20, 30, 40] and last == 44
+    for step, following in zip(steps, starts[1:]):
+        assert following == step + phasestep.RECOVERY
+
+
+def test_schedule_edges_add_every_step():
+    edges = phasestep.schedule_edges(2e-9, [2, 4], 5, step=10e-12)
+    assert (edges - 2e-9 - decks.T_REF * np.arange(6)) * 1e12 == pytest.approx([0, 0, 10, 10, 20, 20])
+
+
+@pytest.mark.parametrize("betas", [{3: 0.45, 2: 0.3, 1: 0.6, 0: 0.25}, {3: 0.25, 2: 0.6, 1: 0.3, 0: 0.45}])
+def test_window_strengths_read_each_width_in_either_order(betas):
+    widths = [3, 2, 1, 0]
+    nulls = {3: 150e-12, 2: 125e-12, 1: 100e-12, 0: 75e-12}
+    waves, starts, steps = switched_waves(widths, betas, nulls)
+    found, failed = phasestep.window_strengths(waves, widths, starts, steps)
+    assert failed == {}
+    for pw in widths:
+        beta, null = found[pw]
+        assert beta == pytest.approx(betas[pw], abs=1e-6)
+        assert null == pytest.approx(nulls[pw], abs=0.05e-12)
+
+
+def test_window_strengths_fail_from_a_slip_on():
+    widths = [3, 2, 1, 0]
+    betas = {pw: 0.4 for pw in widths}
+    nulls = {pw: 100e-12 for pw in widths}
+    waves, starts, steps = switched_waves(widths, betas, nulls, slip_at=27)
+    found, failed = phasestep.window_strengths(waves, widths, starts, steps)
+    assert sorted(found) == [2, 3] and sorted(failed) == [0, 1]
+    assert "ring edges a period" in failed[1]
+
+
+def test_window_strengths_refuse_a_run_cut_short():
+    widths = [3, 2]
+    waves, starts, steps = switched_waves(widths, {3: 0.4, 2: 0.4}, {3: 100e-12, 2: 100e-12})
+    cut = waves.centre[steps[1] + 2]
+    waves.tapp = waves.tapp[waves.tapp < cut]
+    waves.centre = waves.centre[:steps[1] + 3]
+    waves.ref = waves.ref[:steps[1] + 3]
+    found, failed = phasestep.window_strengths(waves, widths, starts, steps)
+    assert sorted(found) == [3] and sorted(failed) == [2]
+
+
+def test_window_strengths_refuse_a_recovery_of_the_wrong_sign():
+    widths = [1]
+    waves, starts, steps = switched_waves(widths, {1: 0.4}, {1: 100e-12})
+    waves.centre = waves.centre.copy()
+    waves.centre[steps[0]:] -= 2 * phasestep.PHASE_STEP
+    found, failed = phasestep.window_strengths(waves, widths, starts, steps)
+    assert found == {} and "moved the error" in failed[1]
+
+
+def test_strengths_run_switches_pw_between_windows(tmp_path, monkeypatch):
+    env = environment(tmp_path)
+    seen = {}
+
+    def run_deck(env, name, lines, minutes):
+        seen.update(name=name, lines=lines)
+        raise Stop
+
+    monkeypatch.setattr(phasestep, "run_deck", run_deck)
+    monkeypatch.setattr(phasestep, "core", lambda env: [])
+    with pytest.raises(Stop):
+        phasestep.strengths_run(env, Codes(7, 4, 130, 16, 1), ring_edges(800e6), [3, 2, 1, 0])
+    assert seen["name"] == "strengths_pw3210"
+    sources = {line.split()[0]: line for line in seen["lines"] if line.startswith("Vc_")}
+    starts, steps, _ = phasestep.strength_schedule(4)
+    delay = decks.aimed_delay(env, Codes(7, 4, 130, 16, 3), ring_edges(800e6), "run")
+    edges = phasestep.schedule_edges(delay, steps, 44)
+    # pw 3, 2, 1, 0: bit 0 falls at the first and third switch, bit 1 at the second
+    levels = [float(value) for value in sources["Vc_pw0"].split("PWL(")[1].rstrip(")").split()[1::2]]
+    times = [float(value) for value in sources["Vc_pw0"].split("PWL(")[1].rstrip(")").split()[0::2]]
+    assert levels == [0, 0, 1.8, 1.8, 0, 0, 1.8]
+    assert times[1] == pytest.approx(edges[starts[1] - 1] + decks.T_REF / 4, abs=1e-15)
+    assert "PWL(" not in sources["Vc_t0"]
+    with pytest.raises(BenchError, match="distinct"):
+        phasestep.strengths_run(env, Codes(7, 4, 130, 16, 1), ring_edges(800e6), [1, 1])
+
+
+def test_scheduled_controls_refuse_settle_and_unordered_times():
+    values = Codes(7, 4, 130).bits()
+    with pytest.raises(BenchError, match="settle"):
+        decks.scheduled_controls(values, [(1e-9, {"settle": 0})], 1.8)
+    with pytest.raises(BenchError, match="rising order"):
+        decks.scheduled_controls(values, [(2e-9, {"pw0": 1}), (1e-9, {"pw0": 0})], 1.8)
+    with pytest.raises(BenchError, match="pwx"):
+        decks.scheduled_controls(values, [(1e-9, {"pwx": 1})], 1.8)

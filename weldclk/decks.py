@@ -385,6 +385,36 @@ def stepped_controls(before, after, at, vdd):
     return lines
 
 
+def scheduled_controls(values, changes, vdd):
+    """Control bits through kit inverters, with bits set anew at each (time, {name: value}) of changes.
+
+    The times must rise. settle keeps its release at SETTLE_RELEASE and cannot be scheduled.
+    """
+    times = [time for time, _ in changes]
+    if any(later <= earlier + REF_EDGE for earlier, later in zip(times, times[1:])):
+        raise BenchError("control changes must lie more than one edge apart, in rising order")
+    unknown = {name for _, setting in changes for name in setting} - set(CONTROL_BITS)
+    if unknown or any("settle" in setting for _, setting in changes):
+        raise BenchError(f"control bits that cannot be scheduled: {', '.join(sorted(unknown)) or 'settle'}")
+    lines = []
+    for name in CONTROL_BITS:
+        level = 0 if values[name] else vdd
+        points = [f"0 {level}"]
+        for time, setting in changes:
+            if name in setting:
+                new = 0 if setting[name] else vdd
+                points += [f"{time:.7e} {level}", f"{time + REF_EDGE:.7e} {new}"]
+                level = new
+        if name == "settle" and values[name]:
+            lines.append(f"Vc_{name}  c_{name}  0  {SETTLE_LEVEL}")
+        elif len(points) > 1:
+            lines.append(f"Vc_{name}  c_{name}  0  PWL(" + " ".join(points) + ")")
+        else:
+            lines.append(f"Vc_{name}  c_{name}  0  {level}")
+        lines.append(f"Xc_{name}  c_{name}  0  0  vdrv  vdrv  {name}  sky130_fd_sc_hd__inv_1")
+    return lines
+
+
 def free_deck(env, name, controls):
     """The ring free-running in the loop's blocks and loads, its starving currents through meters."""
     lines = deck_head(env, f"weldclk loop {name} free-running ring")

@@ -17,7 +17,7 @@ import numpy as np
 from weldclk import measure, model, ringbench
 from weldclk.decks import FREE_SKIP, ROOT, BenchError, Codes, Environment, code_step_run, preset_codes
 from weldclk.model import CODE_MAX, F_REF, RATIOS, T_REF, Loop, ModelError, Parameters
-from weldclk.phasestep import centred_run, phase_step
+from weldclk.phasestep import centred_aim, strengths_run
 
 try:
     from weldclk import noise
@@ -33,6 +33,9 @@ TEMPERATURES      = (-40.0, 27.0, 125.0)
 TEMPERATURE_BANDS = (0, 4, 7)
 SUPPLY_STEP       = 0.05
 PULSE_WIDTHS      = range(4)
+# pw 0 goes last: at ff its beta is near 0.05, and its start-up would still be moving
+# when the next pw took over.
+STRENGTH_ORDER    = (3, 2, 1, 0)
 ENABLE_AT         = 100e-9
 START_RUN         = 12e-6
 START_SETTLED     = 0.02
@@ -560,27 +563,31 @@ def measure_parameters(env, figures):
         figures.show("phase_step_ring_mhz", measured[aimed.code] / 1e6, 2, f"loop deck's free-running ring, "
                      f"trim {aimed.trim} band {aimed.band} code {aimed.code}")
     try:
-        centred, centred_edges = centred_run(env, aimed)
+        centred, aim = centred_aim(env, aimed)
         aimed = Codes(centred.trim, centred.band, centred.code, 16)
-        widths = PULSE_WIDTHS
     except BenchError as error:
-        widths = ()
+        centred = None
         figures.problems.append(f"injection strength not measured: {error}")
         print(figures.problems[-1])
-    unfitted = []
-    for pw in widths:
-        codes = dataclasses.replace(centred, pw=pw)
+    if centred is not None:
         try:
-            beta, *_ = phase_step(env, codes, centred_edges)
+            found, unfitted, _ = strengths_run(env, centred, aim, STRENGTH_ORDER)
         except BenchError as error:
-            unfitted.append(pw)
-            print(f"injection strength at pw {pw} not measured: {error}")
-            continue
-        figures[f"injection_beta_pw{pw}"] = float(beta)
-        figures.show("injection_beta", beta, 3, f"phase-step block bench, pw {pw}, N = 16")
-    if widths:
+            found, unfitted = {}, {pw: str(error) for pw in STRENGTH_ORDER}
+        order = " ".join(map(str, STRENGTH_ORDER))
+        for pw in PULSE_WIDTHS:
+            if pw not in found:
+                print(f"injection strength at pw {pw} not measured: {unfitted[pw]}")
+                continue
+            beta, null = found[pw]
+            figures[f"injection_beta_pw{pw}"] = float(beta)
+            figures.show("injection_beta", beta, 3, f"phase-step block bench, pw {pw}, N = 16, one settled run "
+                         f"with pw switched in the order {order}")
+            figures.show(f"injection_null_pw{pw}_ps", null * 1e12, 1, "phase-step block bench, null after the "
+                         "pulse centre")
         figures.show("injection_fits_failed", len(unfitted), 0, "phase-step block bench, pulse widths whose "
-                     "recovery could not be fitted" + (": pw " + " ".join(map(str, unfitted)) if unfitted else ""))
+                     "recovery could not be fitted" + (": pw " + " ".join(map(str, sorted(unfitted)))
+                                                        if unfitted else ""))
 
     # code to frequency
     figures.show("code_lag_ns", code_lag(env, aimed) * 1e9, 2, f"free run stepped by {LAG_CODES} codes at "

@@ -202,3 +202,121 @@ def correction_run(env, codes, centred, steps=PROBE_STEPS, settle=PROBE_SETTLE, 
         raise BenchError(f"run {name}: ring edges a period {counts.tolist()}, not {codes.ratio}")
     errors, moves = correction_curve(waves.tapp, waves.centre[SKIP_CYCLES:], codes.ratio)
     return errors, moves, waves
+
+
+# ----------------------------------------------------------------------------
+# Strengths of several pulse widths from one run
+# ----------------------------------------------------------------------------
+
+import dataclasses
+
+from weldclk.decks import core, deck_head, loads, reference_source, scheduled_controls
+
+# Pulses from a pw switch to that pw's step. A pw moves the null by about 25 ps, and five
+# pulses at beta 0.28 leave under a fifth of that when the step comes.
+SWITCH_SETTLE = 5
+
+# pw bits change a quarter period after the reference edge, clear of the pulse and det_clk
+SWITCH_AT     = T_REF / 4
+
+
+def centred_aim(env, codes):
+    """Codes centred as centred_codes gives them, and the rising tapp edges of their centring run.
+
+    The centring runs are the step run's own deck and time step up to its first reference
+    edge, so the chosen code's run also aims the step run.
+    """
+    runs = {}
+
+    def natural(env, codes):
+        name = f"centre_{codes.code}"
+        lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree=False)
+        folder = run_deck(env, name, lines + transient(PHASE_RUN, codes.t_out / STEPS, ["v(xcore.tapp)"]),
+                          minutes=FREE_MINUTES)
+        time, wave = measure.read_wrdata(folder / "wave.txt", ["v(xcore.tapp)"])
+        edges = measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
+        late = edges[edges > FREE_SKIP]
+        if late.size < 4:
+            raise BenchError(f"run {name}: the ring gave {late.size} edges after {FREE_SKIP * 1e9:.0f} ns")
+        runs[codes.code] = edges
+        return measure.frequency(late) / 1e6
+
+    codes, _ = centred_codes(env, codes, natural)
+    return codes, runs[codes.code]
+
+
+def strength_schedule(count, first=STEP_AFTER, settle=SWITCH_SETTLE, recovery=RECOVERY):
+    """First pulse of each pw, the first pulse that its step moves, and the run's last pulse.
+
+    A pw keeps its last recovery pulse, because the error is taken against the centre of
+    the pulse that meets it, and that centre moves with the width.
+    """
+    if count < 1 or first <= SKIP_CYCLES or settle < 2:
+        raise BenchError(f"no schedule for {count} pulse widths, first step {first}, settle {settle}")
+    starts, steps = [0], [first]
+    for _ in range(count - 1):
+        starts.append(steps[-1] + recovery)
+        steps.append(starts[-1] + settle)
+    return starts, steps, steps[-1] + recovery - 1
+
+
+def schedule_edges(delay, steps, last, step=PHASE_STEP):
+    """Reference edges 0 to last, each step moving every edge from its pulse on by step."""
+    edges = delay + T_REF * np.arange(last + 1)
+    for first in steps:
+        edges[first:] += step
+    return edges
+
+
+def window_strengths(waves, widths, starts, steps):
+    """Strength and null of each pw from its own window, and the reason for each that failed.
+
+    A slip fails its own window and every later one, and never an earlier one.
+    """
+    found, failed = {}, {}
+    counts = waves.edges_per_period()
+    for pw, start, step in zip(widths, starts, steps):
+        try:
+            held = counts[SKIP_CYCLES:step + RECOVERY - 1]
+            if held.size < step + RECOVERY - 1 - SKIP_CYCLES or np.any(held != waves.ratio):
+                raise BenchError(f"ring edges a period {held.tolist()}, not {waves.ratio}")
+            frequency = waves.natural_frequency(max(start, SKIP_CYCLES), step - 1)
+            try:
+                natural = measure.natural_edge_error(waves.tapp, waves.centre[SKIP_CYCLES:step + RECOVERY],
+                                                     waves.ratio)
+            except ValueError as error:
+                raise BenchError(str(error)) from None
+            found[pw] = step_strength(natural, step - SKIP_CYCLES - 1, waves.ratio / frequency - T_REF)
+        except BenchError as error:
+            failed[pw] = str(error)
+    return found, failed
+
+
+def strengths_run(env, codes, aim, widths, settle=SWITCH_SETTLE):
+    """Strength and null of every pw in widths from one run at fixed codes, pw switched in that order.
+
+    aim holds the rising tapp edges of the centring run at these codes. Each pw settles,
+    takes a reference step of PHASE_STEP and recovers before the next pw takes over.
+    Returns the (beta, null) pairs and the failed fits by pw, and the run's waves.
+    """
+    widths = list(widths)
+    if not widths or len(set(widths)) != len(widths) or not set(widths) <= {0, 1, 2, 3}:
+        raise BenchError(f"pulse widths {widths} are not distinct settings 0 to 3")
+    starts, steps, last = strength_schedule(len(widths), settle=settle)
+    first = dataclasses.replace(codes, pw=widths[0])
+    delay = aimed_delay(env, first, aim, f"run centre_{codes.code}")
+    edges = schedule_edges(delay, steps, last)
+    changes = [(edges[start - 1] + SWITCH_AT, {"pw0": pw & 1, "pw1": pw >> 1})
+               for pw, start in zip(widths[1:], starts[1:])]
+
+    name = "strengths_pw" + "".join(map(str, widths))
+    lines = deck_head(env, f"weldclk loop {name} on transistors")
+    lines += reference_source(env, edges)
+    lines += scheduled_controls(first.bits(), changes, env.vdd)
+    lines += core(env)
+    lines += loads(False)[:2] + loads(False)[3:]
+    folder = run_deck(env, name, lines + transient(edges[-1] + T_REF / 4, codes.t_out / STEPS, CORE_WAVES),
+                      minutes=RUN_MINUTES)
+    waves = Waves(folder / "wave.txt", env.vdd, names=CORE_WAVES, ratio=codes.ratio)
+    found, failed = window_strengths(waves, widths, starts, steps)
+    return found, failed, waves
