@@ -11,11 +11,11 @@ import numpy as np
 
 from weldclk import measure, model, ringbench
 from weldclk.decks import (
-    F_REF, FREE_MINUTES, FREE_SKIP, PHASE_RUN, RUN_MINUTES, T_REF, WAVES, BenchError, Environment, Waves,
-    aimed_delay, core_blocks, deck_head, loads, pair_pulses, preset_codes, ref_edges, reference_source, ring_start,
-    run_deck, static_controls, transient)
+    F_REF, FREE_MINUTES, FREE_SKIP, PHASE_RUN, RUN_MINUTES, T_REF, BenchError, Environment, aimed_delay,
+    core_blocks, deck_head, loads, pair_pulses, preset_codes, ref_edges, reference_source, ring_start, run_deck,
+    static_controls, transient)
 from weldclk.phasestep import STEPS as STEP_RUN_STEPS
-from weldclk.phasestep import centred_codes, schedule_edges, strength_schedule, window_strengths
+from weldclk.phasestep import centred_aim, centred_codes, strengths_run
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -161,10 +161,11 @@ def free_edges(env, name, codes, offset=0.0, inj_en=1, length=PHASE_RUN, steps=N
 
 
 def centre(env, codes):
-    """Codes centred on the injection's null in the ripple deck at its own time step, and their run's edges.
+    """Codes centred on the injection's null in the ripple deck at its own time step, and the aimed first edge.
 
-    The centring runs are the ripple and phase-step runs up to their first reference
-    edge, so the chosen code's run also aims them.
+    The ring runs about 0.3 % slower at STEPS than at the phase-step run's step, so the
+    fine code is centred again here. The centring runs are the ripple run up to its first
+    reference edge, so the last one also shows where the ring's rising edges fall.
     """
     runs = {}
 
@@ -173,25 +174,7 @@ def centre(env, codes):
         return measure.frequency(runs[codes.code][runs[codes.code] > FREE_SKIP]) / 1e6
 
     codes, frequency = centred_codes(env, codes, natural)
-    return codes, frequency * 1e6, runs[codes.code]
-
-
-def phase_step(env, codes, aim):
-    """Injection strength and null after the pulse centre from a reference step in the ripple deck, s.
-
-    The step run takes the ripple run's deck, codes and time step, so the one centring
-    serves both. Its edges come at the phase-step block bench's times.
-    """
-    _, steps, last = strength_schedule(1)
-    edges = schedule_edges(aimed_delay(env, codes, aim, f"run centre_ripple_{codes.code}"), steps, last)
-    lines = ripple_deck(env, "phase_step", codes, edges, "0")
-    folder = run_deck(env, "phase_step", lines + transient(edges[-1] + T_REF / 4, codes.t_out / STEPS, WAVES),
-                      minutes=RUN_MINUTES)
-    waves = Waves(folder / "wave.txt", env.vdd, ratio=codes.ratio)
-    found, failed = window_strengths(waves, [codes.pw], [0], steps)
-    if failed:
-        raise BenchError(f"phase-step run: {failed[codes.pw]}")
-    return found[codes.pw]
+    return codes, frequency * 1e6, aimed_delay(env, codes, runs[codes.code], f"run centre_ripple_{codes.code}")
 
 
 def push(env, codes):
@@ -255,21 +238,21 @@ def main():
     # codes for 800 MHz, centred on the injection's null
     codes, _ = preset_codes(env, F_OUT, RATIO)
     show("preset_code", codes.code, 0, f"search on the transistor ring, trim {codes.trim} band {codes.band}")
-    codes, frequency, aim = centre(env, codes)
+    codes, aim = centred_aim(env, codes)
+    found, failed, _ = strengths_run(env, codes, aim, [codes.pw])
+    if failed:
+        raise BenchError(f"phase-step run: {failed[codes.pw]}")
+    beta, null = found[codes.pw]
+    env.null = null
+    show("phase_step_code", codes.code, 0, "phase-step run, fine code centred in its own deck")
+    show("injection_beta", beta, 3, f"phase-step run, pw {codes.pw}")
+    show("null_after_pulse_centre_ps", null * 1e12, 1, "phase-step run")
+    codes, frequency, first = centre(env, codes)
     setting = f"trim {codes.trim} band {codes.band} code {codes.code}"
     free = f"free runs of the ripple deck, {STEPS} steps a cycle"
     show("ripple_code", codes.code, 0, free + ", fine code centred")
     show("free_mhz", frequency / 1e6, 3, free + ", " + setting)
     show("free_drift_ps", RATIO * (1 / frequency - 1 / F_OUT) * 1e12, 1, free + ", a reference period")
-
-    # strength and null at the same codes and time step
-    beta, null = phase_step(env, codes, aim)
-    env.null = null
-    step_run = f"phase-step run in the ripple deck, {STEPS} steps a cycle, pw {codes.pw}, {setting}"
-    show("phase_step_code", codes.code, 0, step_run)
-    show("injection_beta", beta, 3, step_run)
-    show("null_after_pulse_centre_ps", null * 1e12, 1, step_run)
-    first = aimed_delay(env, codes, aim, f"run centre_ripple_{codes.code}")
 
     # supply pushing at the same codes
     kpush = push(env, codes)
