@@ -275,3 +275,53 @@ def test_scheduled_controls_refuse_settle_and_unordered_times():
         decks.scheduled_controls(values, [(2e-9, {"pw0": 1}), (1e-9, {"pw0": 0})], 1.8)
     with pytest.raises(BenchError, match="pwx"):
         decks.scheduled_controls(values, [(1e-9, {"pwx": 1})], 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Centring from a measured slope
+# ----------------------------------------------------------------------------
+
+def test_code_slope_takes_the_two_codes_nearest():
+    points = [(126, 815.0), (87, 800.8), (85, 800.0), (10, 700.0)]
+    assert phasestep.code_slope(points, 84) == pytest.approx(0.4)
+    assert phasestep.code_slope(list(reversed(points)), 84) == pytest.approx(0.4)
+    assert phasestep.code_slope(points, 130) == pytest.approx(14.2 / 39)
+
+
+def test_code_slope_refuses_one_point_and_a_falling_curve():
+    assert phasestep.code_slope([(85, 800.0)], 85) is None
+    assert phasestep.code_slope([(85, 800.0), (87, 799.0)], 85) is None
+    assert phasestep.code_slope([(85, 800.0), (85, 801.0)], 85) is None
+
+
+def uneven_ring(step_mhz=0.4, offset=-1.6):
+    """Stand-in natural run of a ring at step_mhz a code, offset MHz from 800 at code 85."""
+    seen = []
+
+    def natural(env, codes):
+        seen.append(codes.code)
+        return 800.0 + offset + step_mhz * (codes.code - 85)
+
+    return natural, seen
+
+
+def test_centring_from_a_measured_slope_lands_in_one_step(tmp_path):
+    natural, seen = uneven_ring()
+    codes, value = phasestep.centred_codes_near(environment(tmp_path), Codes(6, 4, 85), natural, slope=0.4)
+    assert seen == [85, 89] and codes.code == 89 and value == pytest.approx(800.0)
+
+
+def test_centring_without_a_slope_steps_as_centred_codes(tmp_path):
+    env = environment(tmp_path)
+    natural, seen = uneven_ring()
+    codes, _ = phasestep.centred_codes_near(env, Codes(6, 4, 85), natural)
+    plain, plain_seen = uneven_ring()
+    expected, _ = phasestep.centred_codes(env, Codes(6, 4, 85), plain)
+    assert seen == plain_seen and codes.code == expected.code == 89
+    assert len(seen) == 3
+
+
+def test_centring_refuses_a_ring_out_of_reach(tmp_path):
+    natural, _ = uneven_ring(step_mhz=0.001, offset=-20.0)
+    with pytest.raises(BenchError, match="no fine code"):
+        phasestep.centred_codes_near(environment(tmp_path), Codes(6, 4, 85), natural, slope=0.4)

@@ -17,7 +17,7 @@ import numpy as np
 from weldclk import measure, model, ringbench
 from weldclk.decks import FREE_SKIP, ROOT, BenchError, Codes, Environment, code_step_run, preset_codes
 from weldclk.model import CODE_MAX, F_REF, RATIOS, T_REF, Loop, ModelError, Parameters
-from weldclk.phasestep import centred_aim, strengths_run
+from weldclk.phasestep import centred_aim, code_slope, strengths_run
 
 try:
     from weldclk import noise
@@ -563,7 +563,8 @@ def measure_parameters(env, figures):
         figures.show("phase_step_ring_mhz", measured[aimed.code] / 1e6, 2, f"loop deck's free-running ring, "
                      f"trim {aimed.trim} band {aimed.band} code {aimed.code}")
     try:
-        centred, aim = centred_aim(env, aimed)
+        slope = code_slope([(code, value / 1e6) for code, value in measured.items()], aimed.code)
+        centred, aim = centred_aim(env, aimed, slope)
         aimed = Codes(centred.trim, centred.band, centred.code, 16)
     except BenchError as error:
         centred = None

@@ -220,8 +220,49 @@ SWITCH_SETTLE = 5
 SWITCH_AT     = T_REF / 4
 
 
-def centred_aim(env, codes):
-    """Codes centred as centred_codes gives them, and the rising tapp edges of their centring run.
+def code_slope(points, code):
+    """MHz a code from the two measured codes nearest code, or None; points holds (code, MHz) pairs.
+
+    The fine DAC's steps are uneven, so a slope read near the code beats the plan's mean
+    step, and it carries from one deck or time step to another.
+    """
+    near = sorted(dict(points).items(), key=lambda point: abs(point[0] - code))[:2]
+    if len(near) < 2:
+        return None
+    (code_a, mhz_a), (code_b, mhz_b) = near
+    slope = (mhz_a - mhz_b) / (code_a - code_b)
+    return slope if math.isfinite(slope) and slope > 0 else None
+
+
+def centred_codes_near(env, codes, natural, slope=None):
+    """centred_codes with the first secant step taken on slope (MHz a code) when it is given.
+
+    Later steps take the two runs nearest the target, as centred_codes does.
+    """
+    target = codes.ratio * 1e-6 / T_REF
+    points = {}
+    for _ in range(CENTRE_RUNS):
+        points[codes.code] = natural(env, codes)
+        near = sorted(points, key=lambda code: abs(points[code] - target))
+        if abs(drift(points[near[0]], target, codes.ratio)) <= CENTRE_DRIFT:
+            break
+        if len(near) > 1 and points[near[0]] != points[near[1]]:
+            step = (points[near[0]] - points[near[1]]) / (near[0] - near[1])
+        else:
+            step = slope or points[near[0]] * math.log(FINE_RANGE) / CODE_MAX
+        code = int(min(CODE_MAX, max(0, round(near[0] + (target - points[near[0]]) / step))))
+        if code in points:
+            break
+        codes = codes.with_code(code)
+    best = min(points, key=lambda code: abs(points[code] - target))
+    if abs(drift(points[best], target, codes.ratio)) > 2 * CENTRE_DRIFT:
+        raise BenchError(f"no fine code puts the ring within {2 * CENTRE_DRIFT * 1e12:.0f} ps a period of "
+                         f"{target:.1f} MHz: {', '.join(f'{code} at {value:.2f} MHz' for code, value in points.items())}")
+    return codes.with_code(best), points[best]
+
+
+def centred_aim(env, codes, slope=None):
+    """Codes centred as centred_codes_near gives them, and the rising tapp edges of their centring run.
 
     The centring runs are the step run's own deck and time step up to its first reference
     edge, so the chosen code's run also aims the step run.
@@ -241,7 +282,7 @@ def centred_aim(env, codes):
         runs[codes.code] = edges
         return measure.frequency(late) / 1e6
 
-    codes, _ = centred_codes(env, codes, natural)
+    codes, _ = centred_codes_near(env, codes, natural, slope)
     return codes, runs[codes.code]
 
 
