@@ -212,8 +212,8 @@ import dataclasses
 
 from weldclk.decks import core, deck_head, loads, reference_source, scheduled_controls
 
-# Pulses from a pw switch to that pw's step. A pw moves the null by about 25 ps, and five
-# pulses at beta 0.28 leave under a fifth of that when the step comes.
+# Pulses from a pw switch to that pw's step. One pw step moves the pulse centre by about
+# 22 ps, and five pulses at beta 0.31 leave about 2.5 ps of that when the step comes.
 SWITCH_SETTLE = 5
 
 # pw bits change a quarter period after the reference edge, clear of the pulse and det_clk
