@@ -64,6 +64,9 @@ module weldclk_ctrl_tb;
     localparam logic [2:0] OFFSET = 3'd6;
     localparam logic [2:0] FAIL   = 3'd7;
 
+    localparam logic [7:0]  SLOPE_RESET   = 8'd70;
+    localparam logic [31:0] LOCKCFG_RESET = {4'd0, SLOPE_RESET, 20'h0_3A20};
+
     // ------------------------------------------------------------------------
     // Ring model
     // ------------------------------------------------------------------------
@@ -292,7 +295,7 @@ module weldclk_ctrl_tb;
         apb_read(5'h08, data, error);
         check(data == codes_word(3'd4, 3'd4, 9'd126), "CODES reset value");
         apb_read(5'h0C, data, error);
-        check(data == 32'h0000_3A20, "LOCKCFG reset value");
+        check(data == LOCKCFG_RESET, $sformatf("LOCKCFG reset value %h", data));
         check(!settle && !boost, "settle and boost low after reset");
         apb_read(5'h14, data, error);
         check(error, "pslverr beyond ID");
@@ -309,7 +312,7 @@ module weldclk_ctrl_tb;
         check(pw == 2'd3 && ratio == 5'd11, "pw and ratio outputs");
         apb_write(5'h0C, 32'hFFFF_A5A5);
         apb_read(5'h0C, data, error);
-        check(data == 32'h0001_A5A5, $sformatf("LOCKCFG %h", data));
+        check(data == 32'h0FF1_A5A5, $sformatf("LOCKCFG %h", data));
         apb_write(5'h0C, 32'h0000_C000);
         apb_read(5'h0C, data, error);
         check(data == 32'h0000_C000, $sformatf("LOCKCFG %h, reach 12", data));
