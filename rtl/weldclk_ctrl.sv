@@ -72,7 +72,7 @@ module weldclk_ctrl #(
     localparam logic [3:0]  CLIMB_BIT          = 4'd4;
     localparam logic [8:0]  CLIMB_LAST         = 9'd496;
     localparam logic [12:0] MISS_STEP          = 13'd128;    // 8 codes in 9.4
-    localparam logic [7:0]  SLOPE_RESET        = 8'd70;      // 70/1024 code a code of travel
+    localparam logic [7:0]  SLOPE_RESET        = 8'd26;      // 26/1024 code a code of travel
     localparam logic [6:0]  HOP_BLANK          = 7'd64;
 
     localparam logic [8:0]  LOCK_RUN           = 9'd16;
@@ -1048,6 +1048,13 @@ module weldclk_ctrl #(
                                 if (lock || window_still) begin
                                     lock <= 1'b1;
                                     if (!lock) run_moved <= 10'd0;
+                                    // The divider count restarts at lock's rise, so a
+                                    // window judged in lock never holds the slips of the
+                                    // acquisition before it.
+                                    if (!lock) begin
+                                        track_cycle <= 7'd0;
+                                        track_edges <= 8'd0;
+                                    end
                                     if (!lock && swing_near) begin
                                         accumulator <= swing_mid;
                                         code        <= round_code(swing_mid[12:3]);

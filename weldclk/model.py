@@ -424,6 +424,29 @@ def period_jitter(dbc_per_hz, offset_hz, f_out, period):
     return math.sqrt(c * period)
 
 
+def landing_code(params, trim, band, up, temp):
+    """Code of the neighbouring band at the frequency of this band's rail, by interpolation."""
+    rail = CODE_MAX if up else 0
+    other = band + 1 if up else band - 1
+    target = params.mhz(trim, band, rail, temp)
+    codes = np.array([params.mhz(trim, other, code, temp) for code in range(CODE_MAX + 1)])
+    return float(np.interp(target, codes, np.arange(CODE_MAX + 1)))
+
+
+def landing_slope(params, trim, band, up, cold=-40.0, hot=125.0, code=256):
+    """Slope for LOCKCFG.slope of the hop up from band (or down from it), 1/1024 code a code.
+
+    The landing's move from cold to hot over the code's travel over the same span, the
+    ring held at the frequency of this band at `code`; the travel follows from the band's
+    own move and its code step there. A landing that moves against the travel, as the
+    logic applies it, gives a positive slope.
+    """
+    moved = landing_code(params, trim, band, up, hot) - landing_code(params, trim, band, up, cold)
+    step = math.log(params.mhz(trim, band, code + 1, (cold + hot) / 2) / params.mhz(trim, band, code, (cold + hot) / 2))
+    travel = -math.log(params.mhz(trim, band, code, hot) / params.mhz(trim, band, code, cold)) / step
+    return 1024 * (-moved if up else moved) / travel
+
+
 # ----------------------------------------------------------------------------
 # Injection
 # ----------------------------------------------------------------------------
@@ -668,7 +691,7 @@ COUNT_CYCLES       = 128
 COUNT_LOW          = 127
 COUNT_HIGH         = 129
 ACCUMULATOR_MAX    = 0x1FFF
-SLOPE_RESET        = 70
+SLOPE_RESET        = 26
 SLOPE_SHIFT        = 10
 
 
@@ -1091,6 +1114,8 @@ class Logic:
                 if self.lock or abs(code - self.lock_base) <= self.reach:
                     if not self.lock:
                         self.moved = 0
+                        # the divider count restarts, so no window judged in lock holds the acquisition's slips
+                        self.track_cycle, self.track_edges = 0, 0
                         if swing_near:
                             self.accumulator = swing_mid
                             self.code = round_code(swing_mid)

@@ -64,7 +64,7 @@ module weldclk_ctrl_tb;
     localparam logic [2:0] OFFSET = 3'd6;
     localparam logic [2:0] FAIL   = 3'd7;
 
-    localparam logic [7:0]  SLOPE_RESET   = 8'd70;
+    localparam logic [7:0]  SLOPE_RESET   = 8'd26;
     localparam logic [31:0] LOCKCFG_RESET = {4'd0, SLOPE_RESET, 20'h0_3A20};
 
     // ------------------------------------------------------------------------
