@@ -1167,3 +1167,87 @@ def test_landing_slope_is_a_signed_byte():
         with pytest.raises(ModelError, match="landing_slope"):
             nominal(landing_slope=value)
     assert nominal(landing_slope=-128).landing_slope == -128
+
+
+def ramp_first_hop(start, end, slope=None, ratio=16, seed=3, cycles=60000):
+    """Cold start at one end, then a ramp to the other until the first hop: (landed, ring's landing, lock kept)."""
+    base = nominal(bias_wait_cycles=10)
+    params = nominal(bias_wait_cycles=10, tables=model.plan_tables(base.table))
+    loop = Loop(params, seed, ratio)
+    loop.plant.temperature = start
+    assert loop.run_until_lock(1_000_000) is not None
+    logic = loop.logic
+    up = end < start
+    logic.landing_slope = round(model.landing_slope(params, logic.trim, logic.band, up)) if slope is None else slope
+    band, kept = logic.band, True
+    for cycle in range(cycles):
+        temp = start + (end - start) * (cycle + 1) / cycles
+        loop.step(temperature=temp)
+        kept = kept and bool(logic.lock)
+        if logic.band != band or logic.state != model.TRACK:
+            break
+    assert logic.band == band + (1 if up else -1)
+    ring = model.landing_code(params, logic.trim, band, up, temp)
+    for _ in range(2000):
+        loop.step(temperature=temp)
+        kept = kept and bool(logic.lock) and not logic.lol
+    return logic.code, ring, kept
+
+
+@pytest.mark.parametrize("start, end", [(-40.0, 125.0), (125.0, -40.0)])
+def test_first_hop_after_a_165_c_ramp_lands_inside_the_reach(start, end):
+    landed, ring, kept = ramp_first_hop(start, end)
+    assert abs(landed - ring) <= 3 and kept
+    # without the slope the same hop lands past the reach
+    landed, ring, _ = ramp_first_hop(start, end, slope=0)
+    assert abs(landed - ring) > 3
+
+
+def test_plan_ring_moves_as_the_plan_says():
+    base = nominal().table
+    tables = model.plan_tables(base)
+    hot, cold = tables[125.0], tables[-40.0]
+    assert hot.mhz(4, 4, 126) / cold.mhz(4, 4, 126) == pytest.approx(model.PLAN_SPEEDUP_HOT, rel=1e-3)
+    ratio = hot.mhz(4, 7, 511) / hot.mhz(4, 4, 511) / (cold.mhz(4, 7, 511) / cold.mhz(4, 4, 511))
+    assert ratio == pytest.approx(1.307 / 1.396, rel=1e-3)
+    params = nominal(tables=tables)
+    # landings that move against the travel give a positive slope, a still ring none
+    assert 40 < model.landing_slope(params, 4, 3, True) < 80
+    assert 40 < model.landing_slope(params, 4, 4, False) < 80
+    assert model.landing_slope(nominal(), 4, 3, True) == pytest.approx(0, abs=0.5)
+
+
+def test_divider_count_starts_again_at_locks_rise():
+    # Two extra edges before lock would fail the first window once lock is high.
+    logic = preset_logic()
+    for cycle in range(40):
+        logic.clock(cycle % 2, 2 if cycle in (3, 5) else 1)
+        if logic.lock:
+            break
+    assert logic.lock and logic.track_cycle == 0 and logic.track_edges == 0
+    for cycle in range(300):
+        logic.clock(cycle % 2, 1)
+    assert logic.lock and not logic.lol and logic.state == model.TRACK
+    # in lock the window still catches two extra edges
+    for cycle in range(200):
+        logic.clock(cycle % 2, 2 if cycle in (10, 12) else 1)
+        if logic.lol:
+            break
+    assert logic.lol and logic.state == model.TRIM
+
+
+def test_a_wide_swing_after_a_hop_starts_the_fine_gear_from_its_middle():
+    logic = tracking_logic(code=509, band=3, landing_slope=0)
+    climb_to_hop(logic)
+    # runs of four half-code decisions, a swing of 2 codes, through the blanking
+    cycle = 0
+    while logic.blank or cycle % 4:
+        logic.clock(int((cycle // 4) % 2 == 0), 1)
+        cycle += 1
+    early = int((cycle // 4) % 2 == 0)
+    assert early != logic.last_early
+    low, high = sorted((logic.swing_end, logic.accumulator))
+    assert high - low == 32
+    logic.clock(early, 1)
+    assert not logic.coarse and logic.accumulator == (low + high) >> 1
+    assert logic.land_up[3] == model.round_code((low + high) >> 1)
