@@ -191,7 +191,10 @@ def reload_time(env, period):
     An edge soon after the pulse is the injected edge and div_out follows it by the full
     ratio; an edge after the decision is the reload edge and div_out follows it by one less.
     """
-    low, high = 0.0, 0.96 * period
+    # The clock source's edge takes a fifth of a period, so at N = 8 an offset of zero
+    # already puts the crossing about 310 ps after the pulse, past the decision. The
+    # search therefore starts half an edge earlier.
+    low, high = -period / 10, 0.96 * period
     early_side, late_side = None, None
     for halving in range(RELOAD_HALVINGS):
         offset = (low + high) / 2
