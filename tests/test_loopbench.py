@@ -76,7 +76,7 @@ def test_locked_ring_reads_locked():
     assert np.all(result.counts == N)
     assert np.mean(result.errors) == pytest.approx(NULL, abs=0.1 * PS)
     assert result.response_share == pytest.approx(1.0, abs=0.02)
-    assert result.turn == 2 and result.alternations == WINDOW - 1 and result.undoing == AFTER
+    assert result.turn == 2 and result.alternations == STEP_AFTER - 2 and result.undoing == AFTER
     assert result.locked(N), result.failures(N)
 
 
@@ -103,19 +103,16 @@ def test_wrong_decision_reads_unlocked():
 
 
 def test_two_alternations_needed():
-    # one change inside the window: all late, then early from pulse STEP_AFTER - 3 on
-    early = np.array([0] * (STEP_AFTER - 3) + [1] * 3 + [1] * AFTER)
-    early[1] = 1
-    moves = np.where(early == 1, -1, 1)
+    # the run from the loaded start turns at pulse 4 and never again before the step
+    early = np.array([0] * 4 + [1] * (STEP_AFTER - 4) + [1] * AFTER)
     ref = reference()
     tapp, centres = injected_ring(ref)
-    one = verdict(tapp, ref, centres, loopbench.Decisions(early, moves, np.ones(early.size)))
-    assert one.alternations == 1
+    one = verdict(tapp, ref, centres, loopbench.Decisions(early, np.where(early == 1, -1, 1), np.ones(early.size)))
+    assert one.turn == 4 and one.alternations == 1
     assert not one.locked(N)
 
-    early[STEP_AFTER - 6] = 1
-    moves = np.where(early == 1, -1, 1)
-    two = verdict(tapp, ref, centres, loopbench.Decisions(early, moves, np.ones(early.size)))
+    early[10] = 0
+    two = verdict(tapp, ref, centres, loopbench.Decisions(early, np.where(early == 1, -1, 1), np.ones(early.size)))
     assert two.alternations == 3
     assert two.locked(N), two.failures(N)
 

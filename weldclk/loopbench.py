@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from weldclk import measure
-from weldclk.phasestep import phase_step
+from weldclk.phasestep import STEP_AFTER as STEP_BEFORE, phase_step
 from weldclk.decks import (
     COSIM_REVERSAL, CORE_WAVES, F_REF, FREE_MINUTES, FREE_SKIP, REF_DELAY, ROOT, RUN_MINUTES, SETTLE_RELEASE,
     SKIP_CYCLES, T_REF, WAVES, AIM_AFTER, BenchError, Codes, Environment, Waves, bridges, core, core_blocks,
@@ -30,11 +30,13 @@ TRACK_SHIFT     = 1
 # Run lengths, all counts
 # ----------------------------------------------------------------------------
 
-# Lock rises after 32 good decisions, and the settling run must end with the logic
-# in the fine gear and its last SETTLE_WINDOW cycles settled.
-SETTLE_CYCLES   = 80
+# Lock rises after 32 good decisions (cycle 48 to 49 at tt), and the settling run must
+# end with the logic in the fine gear and its last SETTLE_WINDOW cycles settled. The
+# window is one period of the fine gear's sigma-delta.
+SETTLE_CYCLES   = 68
 FULL_CYCLES     = 120
-SETTLE_WINDOW   = 32
+FULL_WINDOW     = 32
+SETTLE_WINDOW   = 16
 SETTLE_STEP     = 20e-12
 SETTLE_SPAN     = 4
 START_ERROR     = 200e-12
@@ -43,14 +45,15 @@ GAIN_STEP       = 32
 
 # The tracking run starts in lock from the settling run's state. Its decisions must
 # first alternate by pulse FIRST_TURN, and the window of WINDOW pulses from there
-# ends at the reference step.
+# ends at the reference step. In the fine gear the settling runs at tt made runs of
+# 8 to 11 equal decisions, so the window is long enough for the turn after the first.
 BOOT_PERIOD     = 100e-12
 TRACK_WAIT      = 2
 TRACK_STEPS     = 100
 AIM_PROBE       = 2e-9
 PHASE_STEP      = 100e-12
-FIRST_TURN      = 5
-WINDOW          = 10
+FIRST_TURN      = 6
+WINDOW          = 12
 AFTER_STEP      = 5
 STEP_AFTER      = FIRST_TURN + WINDOW
 
@@ -290,11 +293,11 @@ def read_state(path, before=None):
     return states[-1]
 
 
-def settling(trace):
-    """Settled flag, settled code and dither from the logic's trace of the last cycles."""
-    last = trace[-SETTLE_WINDOW:]
+def settling(trace, window=SETTLE_WINDOW):
+    """Settled flag, settled code and dither from the logic's trace of the last window cycles."""
+    last = trace[-window:]
     span = int(last[:, 1].max() - last[:, 1].min())
-    misses = int(trace[-1, 5] - trace[-SETTLE_WINDOW - 1, 5])
+    misses = int(trace[-1, 5] - trace[-window - 1, 5])
     held = bool(np.all(last[-8:, 4] == 1)) and bool(np.all(last[:, 2] == last[0, 2]))
     settled = held and span <= SETTLE_SPAN and misses == 0
     return settled, int(round(float(np.mean(last[:, 1])))), float(np.std(last[:, 1])), span, misses
@@ -430,9 +433,9 @@ def tracking_deck(env, codes, edges):
     return lines
 
 
-def aim(env, codes, state, null):
-    """First reference edge that puts the first pulse's null on a rising tapp edge, and the
-    ring's frequency before it.
+def aim(env, codes, state, after_centre):
+    """First reference edge that puts a rising tapp edge after_centre after the first pulse's
+    centre, and the ring's frequency before it.
 
     The same deck with one late reference edge shows where the ring's rising edges fall
     once it has started, and where that edge's pulse lands; the logic holds the preset
@@ -462,7 +465,7 @@ def aim(env, codes, state, null):
     running = edges[(edges > FREE_SKIP) & (edges < probe)]
     if running.size < 8:
         raise BenchError(f"run aim: {running.size} ring edges between {FREE_SKIP * 1e9:.0f} ns and the probe")
-    return float(usable[0] - null - offset), measure.frequency(running)
+    return float(usable[0] - after_centre - offset), measure.frequency(running)
 
 
 def tracking_run(env, codes, state, cycles, step_after, delay):
@@ -566,7 +569,7 @@ class Verdict:
         if not self.stationary:
             reasons.append(f"natural-edge error moves {self.drift * 1e12:.1f} ps over the window")
         if self.alternations < ALTERNATIONS:
-            reasons.append(f"{self.alternations} alternations in the window, fewer than {ALTERNATIONS}")
+            reasons.append(f"{self.alternations} alternations from the first to the step, fewer than {ALTERNATIONS}")
         if not self.response_right:
             reasons.append(f"first response {self.response_share:.3f} of beta x step")
         if not self.decision_right:
@@ -617,14 +620,16 @@ def judge(tapp, ref, centres, ratio, step_after, step, window, beta, record, set
         response = np.array([math.nan])
     share = float(response[0] / (beta * step)) if response.size else math.nan
 
+    # The turn that ends the run of decisions from the loaded start counts as the first.
     early = np.asarray(record.early)
     after = slice(step_after, step_after + AFTER_STEP)
     if early.size < step_after + AFTER_STEP:
         raise BenchError(f"the logic's record holds {early.size} decisions, fewer than {step_after + AFTER_STEP}")
     right = int(early[step_after]) == (1 if step > 0 else 0)
-    return Verdict(counts, errors, drift, response, share, right, first_turn(early),
-                   alternations(early[first:step_after]), undoing_moves(record.moves[after], step),
-                   bool(np.all(np.asarray(record.lock) == 1)), settled)
+    turn = first_turn(early[:step_after])
+    turns = alternations(early[turn - 1:step_after]) if turn > 0 else 0
+    return Verdict(counts, errors, drift, response, share, right, turn, turns,
+                   undoing_moves(record.moves[after], step), bool(np.all(np.asarray(record.lock) == 1)), settled)
 
 
 def detector_skew(waves, null, delay, first, last):
@@ -692,12 +697,20 @@ def blocks_and_fit(env, ratio):
     fit, centre_offset = fitted_ring(env, codes, points, beta, null, step_waves, f0, i0)
     reload = reload_time(env, codes.t_out)
     show("divider_reload_ps", reload * 1e12, 1, "transistor divider alone, reload decision after the load pulse")
-    return codes, points, beta, null, fit, centre_offset, reload
+
+    # The tracking loop holds the corrected edge where div_out meets det_clk, so the
+    # natural edge settles at skew / (1 - beta) after the null and the ring runs slow by
+    # beta times that a period.
+    skew = detector_skew(step_waves, null, divider_delay(step_waves), SKIP_CYCLES, STEP_BEFORE)
+    balance = skew / (1 - beta)
+    show("phase_step_skew_ps", skew * 1e12, 1, "phase-step run, det_clk against the null plus tapp to div_out")
+    show("balance_error_ps", balance * 1e12, 1, "phase-step run, skew over 1 - beta")
+    return codes, points, beta, null, fit, centre_offset, reload, balance
 
 
 def main(ratio):
     env = Environment.from_signoff()
-    codes, points, beta, null, fit, centre_offset, reload = blocks_and_fit(env, ratio)
+    codes, points, beta, null, fit, centre_offset, reload, balance = blocks_and_fit(env, ratio)
 
     # Settling run
     folder = settle_run(env, "settle", codes, fit, centre_offset, reload)
@@ -725,15 +738,20 @@ def main(ratio):
              window + ", second half less first half")
 
     # Aim and loaded code
+    # The behavioural ring's null sits a fit's error from the transistor ring's, so its
+    # settled frequency is not the transistor loop's. The ring is aimed at the balance
+    # error and loaded with the drift that holds it there, both from transistor runs.
     aim_code = int(min(511, max(0, round(state["accumulator"] / FRACTION))))
     start = Codes(codes.trim, state["band"], aim_code, ratio, codes.pw)
-    delay, aim_frequency = aim(env, start, state, null)
+    delay, aim_frequency = aim(env, start, state, null + balance)
     gain = code_gain(points, aim_code)
-    loaded = loaded_state(state, aim_code, settled_frequency, aim_frequency, gain)
+    target = ratio / (T_REF + beta * balance)
+    loaded = loaded_state(state, aim_code, target, aim_frequency, gain)
     show("aim_code", aim_code, 0, "settling run's accumulator, rounded")
     show("aim_ring_mhz", aim_frequency * 1e-6, 4, "aim run on transistors at the aim code")
+    show("target_ring_mhz", target * 1e-6, 4, "N fref with the drift that holds the balance error")
     show("ring_gain_khz_per_code", gain * 1e-3, 1, "free runs of the preset search")
-    show("loaded_code", loaded["accumulator"] / FRACTION, 4, "aim code moved by the settled less the aim run's frequency")
+    show("loaded_code", loaded["accumulator"] / FRACTION, 4, "aim code moved by the target less the aim run's frequency")
 
     # Tracking run
     cycles = STEP_AFTER + AFTER_STEP
@@ -791,7 +809,7 @@ def main(ratio):
 def main_half(ratio):
     """make loop-half: the settling run started with the ring's falling crossing at the null."""
     env = Environment.from_signoff()
-    codes, _, _, null, fit, centre_offset, reload = blocks_and_fit(env, ratio)
+    codes, _, _, null, fit, centre_offset, reload, _ = blocks_and_fit(env, ratio)
     folder = settle_run(env, "settle_half", codes, fit, centre_offset, reload, turn=0.5)
     trace = read_trace(folder / "ctrl_trace.txt")
     counts, errors, _ = settle_phase(folder, env, ratio, null)
@@ -835,15 +853,15 @@ def main_full():
 
     folder = full_run(env, codes, FULL_CYCLES)
     trace = read_trace(folder / "ctrl_trace.txt")
-    settled, settled_code, dither, span, misses = settling(trace)
+    settled, settled_code, dither, span, misses = settling(trace, FULL_WINDOW)
     lock_cycles = np.flatnonzero(trace[:, 4] == 1)
     waves = Waves(folder / "wave.txt", env.vdd, names=CORE_WAVES)
-    counts = waves.edges_per_period()[-SETTLE_WINDOW - 1:-1]
+    counts = waves.edges_per_period()[-FULL_WINDOW - 1:-1]
     show("settled", settled, 0, "whole loop on transistors")
     show("settled_code", settled_code, 0, "whole loop on transistors")
-    show("code_dither_rms", dither, 2, f"whole loop, codes over the last {SETTLE_WINDOW} cycles")
-    show("code_span", span, 0, f"whole loop, codes over the last {SETTLE_WINDOW} cycles")
-    show("missed_edges", misses, 0, f"whole loop, last {SETTLE_WINDOW} cycles")
+    show("code_dither_rms", dither, 2, f"whole loop, codes over the last {FULL_WINDOW} cycles")
+    show("code_span", span, 0, f"whole loop, codes over the last {FULL_WINDOW} cycles")
+    show("missed_edges", misses, 0, f"whole loop, last {FULL_WINDOW} cycles")
     show("lock_cycle", lock_cycles[0] if lock_cycles.size else -1, 0, "whole loop, reference cycles from the first")
     show("edges_per_period_min", counts.min(), 0, "whole loop, last cycles")
     show("edges_per_period_max", counts.max(), 0, "whole loop, last cycles")
