@@ -270,6 +270,14 @@ def test_loaded_state_moves_the_code_towards_the_target():
     assert state["accumulator"] == 3205
 
 
+def test_balance_point_of_a_late_det_clk():
+    error, frequency = loopbench.balance_point(10 * PS, 0.5, N)
+    assert error == pytest.approx(20 * PS)
+    assert frequency == pytest.approx(N / (T_REF + 10 * PS))
+    early, fast = loopbench.balance_point(-10 * PS, 0.5, N)
+    assert early == pytest.approx(-20 * PS) and fast > 800e6 > frequency
+
+
 def test_code_gain_from_the_nearest_points_in_either_order():
     points = [(100, 790e6, 1.0e-3), (120, 798e6, 1.1e-3), (140, 806e6, 1.2e-3), (400, 900e6, 2.0e-3)]
     assert loopbench.code_gain(points, 125) == pytest.approx(0.4e6)

@@ -408,6 +408,18 @@ def code_gain(points, code):
     return slope
 
 
+def balance_point(skew, beta, ratio):
+    """Natural-edge error after the null (s) and ring frequency (Hz) at which the tracking
+    loop balances a det_clk that comes skew late.
+
+    The loop holds the corrected edge where div_out meets det_clk, so the natural edge
+    settles at skew / (1 - beta) after the null and the ring runs slow by beta times that
+    a period.
+    """
+    error = skew / (1 - beta)
+    return error, ratio / (T_REF + beta * error)
+
+
 def loaded_state(state, code, target, measured, gain):
     """The settled state with the DAC at code and the accumulator moved to the code that puts
     a ring running at measured (Hz) on code onto target (Hz), gain Hz a code."""
@@ -698,19 +710,14 @@ def blocks_and_fit(env, ratio):
     reload = reload_time(env, codes.t_out)
     show("divider_reload_ps", reload * 1e12, 1, "transistor divider alone, reload decision after the load pulse")
 
-    # The tracking loop holds the corrected edge where div_out meets det_clk, so the
-    # natural edge settles at skew / (1 - beta) after the null and the ring runs slow by
-    # beta times that a period.
     skew = detector_skew(step_waves, null, divider_delay(step_waves), SKIP_CYCLES, STEP_BEFORE)
-    balance = skew / (1 - beta)
     show("phase_step_skew_ps", skew * 1e12, 1, "phase-step run, det_clk against the null plus tapp to div_out")
-    show("balance_error_ps", balance * 1e12, 1, "phase-step run, skew over 1 - beta")
-    return codes, points, beta, null, fit, centre_offset, reload, balance
+    return codes, points, beta, null, fit, centre_offset, reload, skew
 
 
 def main(ratio):
     env = Environment.from_signoff()
-    codes, points, beta, null, fit, centre_offset, reload, balance = blocks_and_fit(env, ratio)
+    codes, points, beta, null, fit, centre_offset, reload, skew = blocks_and_fit(env, ratio)
 
     # Settling run
     folder = settle_run(env, "settle", codes, fit, centre_offset, reload)
@@ -743,10 +750,11 @@ def main(ratio):
     # error and loaded with the drift that holds it there, both from transistor runs.
     aim_code = int(min(511, max(0, round(state["accumulator"] / FRACTION))))
     start = Codes(codes.trim, state["band"], aim_code, ratio, codes.pw)
+    balance, target = balance_point(skew, beta, ratio)
     delay, aim_frequency = aim(env, start, state, null + balance)
     gain = code_gain(points, aim_code)
-    target = ratio / (T_REF + beta * balance)
     loaded = loaded_state(state, aim_code, target, aim_frequency, gain)
+    show("balance_error_ps", balance * 1e12, 1, "phase-step run's skew over 1 - beta")
     show("aim_code", aim_code, 0, "settling run's accumulator, rounded")
     show("aim_ring_mhz", aim_frequency * 1e-6, 4, "aim run on transistors at the aim code")
     show("target_ring_mhz", target * 1e-6, 4, "N fref with the drift that holds the balance error")
@@ -764,7 +772,7 @@ def main(ratio):
     show("edges_per_period_min", verdict.counts.min(), 0, run)
     show("edges_per_period_max", verdict.counts.max(), 0, run)
     show("first_turn_pulse", verdict.turn, 0, f"{run}, first pulse whose decision differs from the last")
-    show("alternations", verdict.alternations, 0, before)
+    show("alternations", verdict.alternations, 0, f"{run}, from the first turn to the step")
     if np.isfinite(verdict.drift):
         show("natural_error_drift_ps", verdict.drift * 1e12, 2, before + ", second half less first half")
     codes_before = trace[STEP_AFTER - WINDOW + 1:STEP_AFTER + 1, 6] / FRACTION
