@@ -47,12 +47,15 @@ GAIN_STEP       = 32
 # first alternate by pulse FIRST_TURN, and the window of WINDOW pulses from there
 # ends at the reference step. In the fine gear the settling runs at tt made runs of
 # 8 to 11 equal decisions, so the window is long enough for the turn after the first.
+# The detector's balance on transistors lay 13 ps (N = 16) and 37 ps (N = 8) from the
+# phase-step run's estimate at tt, up to 0.6 code, which the fine gear takes about
+# 10 decisions to walk, so the first turn may come that late.
 BOOT_PERIOD     = 100e-12
 TRACK_WAIT      = 2
 TRACK_STEPS     = 100
 AIM_PROBE       = 2e-9
 PHASE_STEP      = 100e-12
-FIRST_TURN      = 6
+FIRST_TURN      = 16
 WINDOW          = 12
 AFTER_STEP      = 5
 STEP_AFTER      = FIRST_TURN + WINDOW
@@ -445,7 +448,7 @@ def tracking_deck(env, codes, edges):
     return lines
 
 
-def aim(env, codes, state, after_centre):
+def aim(env, name, codes, state, after_centre):
     """First reference edge that puts a rising tapp edge after_centre after the first pulse's
     centre, and the ring's frequency before it.
 
@@ -454,13 +457,13 @@ def aim(env, codes, state, after_centre):
     word until the first edge, so the decks agree up to it. The run takes the tracking
     run's time step, because a coarser step moves the ring's period by a code or more.
     """
-    folder = env.folder / "aim"
+    folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, codes, "weldclk_cosim", state=state)
     probe = AIM_AFTER + AIM_PROBE + codes.t_out
     lines = tracking_deck(env, codes, [probe])
     vectors = ["v(xcore.tapp)", "v(xcore.inj)"]
-    run_deck(env, "aim", lines + transient(probe + AIM_PROBE, codes.t_out / TRACK_STEPS, vectors),
+    run_deck(env, name, lines + transient(probe + AIM_PROBE, codes.t_out / TRACK_STEPS, vectors),
              minutes=FREE_MINUTES, tolerated=(COSIM_REVERSAL,))
     times, wave = measure.read_wrdata(folder / "wave.txt", vectors)
     half = env.vdd / 2
@@ -469,14 +472,14 @@ def aim(env, codes, state, after_centre):
     fall = measure.crossings(times, wave["v(xcore.inj)"], half, "fall")
     rise = rise[rise > probe]
     if not (rise.size and np.any(fall > rise[0])):
-        raise BenchError("run aim: no injection pulse after the probe edge")
+        raise BenchError(f"run {name}: no injection pulse after the probe edge")
     offset = (rise[0] + fall[fall > rise[0]][0]) / 2 - probe
     usable = edges[(edges > AIM_AFTER) & (edges < probe)]
     if not usable.size:
-        raise BenchError(f"run aim: the ring gave no edge after {AIM_AFTER * 1e9:.0f} ns to aim at")
+        raise BenchError(f"run {name}: the ring gave no edge after {AIM_AFTER * 1e9:.0f} ns to aim at")
     running = edges[(edges > FREE_SKIP) & (edges < probe)]
     if running.size < 8:
-        raise BenchError(f"run aim: {running.size} ring edges between {FREE_SKIP * 1e9:.0f} ns and the probe")
+        raise BenchError(f"run {name}: {running.size} ring edges between {FREE_SKIP * 1e9:.0f} ns and the probe")
     return float(usable[0] - after_centre - offset), measure.frequency(running)
 
 
@@ -751,12 +754,20 @@ def main(ratio):
     aim_code = int(min(511, max(0, round(state["accumulator"] / FRACTION))))
     start = Codes(codes.trim, state["band"], aim_code, ratio, codes.pw)
     balance, target = balance_point(skew, beta, ratio)
-    delay, aim_frequency = aim(env, start, state, null + balance)
+    delay, aim_frequency = aim(env, "aim", start, state, null + balance)
     gain = code_gain(points, aim_code)
     loaded = loaded_state(state, aim_code, target, aim_frequency, gain)
+
+    # The DAC's mirror follows a code change over about ten reference cycles, so the
+    # held code is moved to the loaded one and the ring aimed again there.
+    if loaded["code"] != aim_code:
+        aim_code = loaded["code"]
+        start = start.with_code(aim_code)
+        delay, aim_frequency = aim(env, "aim_again", start, state, null + balance)
+        loaded = loaded_state(state, aim_code, target, aim_frequency, gain)
     show("balance_error_ps", balance * 1e12, 1, "phase-step run's skew over 1 - beta")
-    show("aim_code", aim_code, 0, "settling run's accumulator, rounded")
-    show("aim_ring_mhz", aim_frequency * 1e-6, 4, "aim run on transistors at the aim code")
+    show("aim_code", aim_code, 0, "DAC code held until the first reference edge")
+    show("aim_ring_mhz", aim_frequency * 1e-6, 4, "last aim run on transistors, at the aim code")
     show("target_ring_mhz", target * 1e-6, 4, "N fref with the drift that holds the balance error")
     show("ring_gain_khz_per_code", gain * 1e-3, 1, "free runs of the preset search")
     show("loaded_code", loaded["accumulator"] / FRACTION, 4, "aim code moved by the target less the aim run's frequency")
