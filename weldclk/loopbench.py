@@ -47,9 +47,9 @@ GAIN_STEP       = 32
 # first alternate by pulse FIRST_TURN, and the window of WINDOW pulses from there
 # ends at the reference step. In the fine gear the settling runs at tt made runs of
 # 8 to 11 equal decisions, so the window is long enough for the turn after the first.
-# The detector's balance on transistors lay 13 ps (N = 16) and 37 ps (N = 8) from the
-# phase-step run's estimate at tt, up to 0.6 code, which the fine gear takes about
-# 10 decisions to walk, so the first turn may come that late.
+# On transistors the detector balanced at least 9 ps (N = 16) and about 37 ps (N = 8)
+# away from the phase-step run's estimate at tt, half a code or more, which the fine
+# gear takes ten decisions or more to walk, so the first turn may come that late.
 BOOT_PERIOD     = 100e-12
 TRACK_WAIT      = 2
 TRACK_STEPS     = 100
