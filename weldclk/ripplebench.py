@@ -15,7 +15,7 @@ from weldclk.decks import (
     core_blocks, deck_head, loads, pair_pulses, preset_codes, ref_edges, reference_source, ring_start, run_deck,
     static_controls, transient)
 from weldclk.phasestep import STEPS as STEP_RUN_STEPS
-from weldclk.phasestep import centred_aim, centred_codes_near, code_slope, strengths_run
+from weldclk.phasestep import centred_codes, centred_run, phase_step
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -160,7 +160,7 @@ def free_edges(env, name, codes, offset=0.0, inj_en=1, length=PHASE_RUN, steps=N
     return edges
 
 
-def centre(env, codes, slope=None):
+def centre(env, codes):
     """Codes centred on the injection's null in the ripple deck at its own time step, and the aimed first edge.
 
     The ring runs about 0.3 % slower at STEPS than at the phase-step run's step, so the
@@ -173,7 +173,7 @@ def centre(env, codes, slope=None):
         runs[codes.code] = free_edges(env, f"centre_ripple_{codes.code}", codes)
         return measure.frequency(runs[codes.code][runs[codes.code] > FREE_SKIP]) / 1e6
 
-    codes, frequency = centred_codes_near(env, codes, natural, slope)
+    codes, frequency = centred_codes(env, codes, natural)
     return codes, frequency * 1e6, aimed_delay(env, codes, runs[codes.code], f"run centre_ripple_{codes.code}")
 
 
@@ -236,19 +236,15 @@ def main():
     started = time.time()
 
     # codes for 800 MHz, centred on the injection's null
-    codes, points = preset_codes(env, F_OUT, RATIO)
+    codes, _ = preset_codes(env, F_OUT, RATIO)
     show("preset_code", codes.code, 0, f"search on the transistor ring, trim {codes.trim} band {codes.band}")
-    slope = code_slope([(code, value / 1e6) for code, value, _ in points], codes.code)
-    codes, aim = centred_aim(env, codes, slope)
-    found, failed, _ = strengths_run(env, codes, aim, [codes.pw])
-    if failed:
-        raise BenchError(f"phase-step run: {failed[codes.pw]}")
-    beta, null = found[codes.pw]
+    codes, centred = centred_run(env, codes)
+    beta, null, _, _, _, codes = phase_step(env, codes, centred)
     env.null = null
     show("phase_step_code", codes.code, 0, "phase-step run, fine code centred in its own deck")
     show("injection_beta", beta, 3, f"phase-step run, pw {codes.pw}")
     show("null_after_pulse_centre_ps", null * 1e12, 1, "phase-step run")
-    codes, frequency, first = centre(env, codes, slope)
+    codes, frequency, first = centre(env, codes)
     setting = f"trim {codes.trim} band {codes.band} code {codes.code}"
     free = f"free runs of the ripple deck, {STEPS} steps a cycle"
     show("ripple_code", codes.code, 0, free + ", fine code centred")
