@@ -67,10 +67,6 @@ xlpulse   pulse     pulse     0  0  sky130_fd_pr__nfet_01v8  w=2  l=1     ad=0.5
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* KLU is named because this deck would otherwise get Sparse 1.3, which gives
-* the same operating points more slowly.
-.options klu
-
 .control
 * vectors made before the first analysis live in the const plot, so they
 * survive the destroy that follows each operating point
