@@ -47,15 +47,15 @@ GAIN_STEP       = 32
 # first alternate by pulse FIRST_TURN, and the window of WINDOW pulses from there
 # ends at the reference step. In the fine gear the settling runs at tt made runs of
 # 8 to 11 equal decisions, so the window is long enough for the turn after the first.
-# On transistors the detector balanced at least 9 ps (N = 16) and about 37 ps (N = 8)
-# away from the phase-step run's estimate at tt, half a code or more, which the fine
-# gear takes ten decisions or more to walk, so the first turn may come that late.
+# On transistors the detector balanced about 0.6 code (N = 16) and 37 ps (N = 8) away
+# from the phase-step run's estimate at tt, and the ring follows the code about ten
+# cycles late, so at N = 16 the first turn came at pulse 19.
 BOOT_PERIOD     = 100e-12
 TRACK_WAIT      = 2
 TRACK_STEPS     = 100
 AIM_PROBE       = 2e-9
 PHASE_STEP      = 100e-12
-FIRST_TURN      = 16
+FIRST_TURN      = 22
 WINDOW          = 12
 AFTER_STEP      = 5
 STEP_AFTER      = FIRST_TURN + WINDOW
