@@ -64,6 +64,7 @@ module weldclk_ctrl #(
 
     localparam logic [4:0]  RATIO_MIN          = 5'd8;
     localparam logic [4:0]  RATIO_MAX          = 5'd16;
+    localparam logic [4:0]  RATIO_LONG_OFFSET  = 5'd12;
 
     localparam logic [8:0]  CODE_MAX           = 9'd511;
     localparam logic [8:0]  LAND_UP_NOMINAL    = 9'd251;
@@ -72,7 +73,6 @@ module weldclk_ctrl #(
     localparam logic [3:0]  CLIMB_BIT          = 4'd4;
     localparam logic [8:0]  CLIMB_LAST         = 9'd496;
     localparam logic [12:0] MISS_STEP          = 13'd128;    // 8 codes in 9.4
-    localparam logic [7:0]  SLOPE_RESET        = 8'd26;      // 26/1024 code a code of travel
     localparam logic [6:0]  HOP_BLANK          = 7'd64;
 
     localparam logic [8:0]  LOCK_RUN           = 9'd16;
@@ -81,9 +81,10 @@ module weldclk_ctrl #(
 
     localparam logic [2:0]  TRIM_SEARCH_BAND   = 3'd4;
     localparam logic [8:0]  TRIM_SEARCH_CODE   = 9'd126;
-    localparam logic [13:0] WINDOW_COARSE      = 14'd128;
-    localparam logic [13:0] WINDOW_FINE        = 14'd256;
-    localparam logic [13:0] WINDOW_OFFSET      = 14'd2048;
+    localparam logic [12:0] WINDOW_COARSE      = 13'd128;
+    localparam logic [12:0] WINDOW_FINE        = 13'd256;
+    localparam logic [12:0] WINDOW_OFFSET      = 13'd2048;
+    localparam logic [12:0] WINDOW_OFFSET_LONG = 13'd4096;
     localparam logic [3:0]  WINDOW_SETTLE      = 4'd8;
     localparam logic [13:0] BAND_LIMIT         = 14'd135;    // 128 x sqrt(1.12)
     localparam logic [13:0] VERIFY_LOW         = 14'd250;
@@ -131,7 +132,6 @@ module weldclk_ctrl #(
     logic [7:0]  lock_cycles;
     logic [3:0]  recheck;
     logic [4:0]  reach;
-    logic [7:0]  slope;
 
     logic [2:0]  band;
     logic [8:0]  code;
@@ -164,7 +164,7 @@ module weldclk_ctrl #(
                                     ctrl_en};
             ADDR_STATUS:  prdata = {25'd0, state, 1'b0, cal_fail, lol, lock};
             ADDR_CODES:   prdata = {13'd0, trim, 1'b0, band, 3'd0, code};
-            ADDR_LOCKCFG: prdata = {4'd0, slope, 3'd0, reach, recheck, lock_cycles};
+            ADDR_LOCKCFG: prdata = {15'd0, reach, recheck, lock_cycles};
             ADDR_ID:      prdata = ID_VALUE;
             default:      prdata = 32'd0;
         endcase
@@ -208,7 +208,6 @@ module weldclk_ctrl #(
             lock_cycles      <= 8'd32;
             recheck          <= 4'd10;
             reach            <= 5'd3;
-            slope            <= SLOPE_RESET;
         end else begin
             if (write_ctrl) begin
                 ctrl_en          <= pwdata[0];
@@ -230,7 +229,6 @@ module weldclk_ctrl #(
                 lock_cycles <= pwdata[7:0];
                 recheck     <= pwdata[11:8];
                 reach       <= pwdata[16:12];
-                slope       <= pwdata[27:20];
             end
         end
     end
@@ -299,8 +297,8 @@ module weldclk_ctrl #(
     // Every search trial counts div_out edges over window_length reference
     // cycles after WINDOW_SETTLE cycles for the new setting to take.
     logic        window_request;
-    logic [13:0] window_length;
-    logic [13:0] window_left;
+    logic [12:0] window_length;
+    logic [12:0] window_left;
     logic [3:0]  window_settle;
     logic [13:0] window_edges;
     logic [14:0] window_sum;
@@ -311,13 +309,13 @@ module weldclk_ctrl #(
     assign window_sum   = {1'b0, window_edges} + {11'd0, edges};
     assign window_total = window_sum[14] ? 14'h3FFF : window_sum[13:0];
     assign window_done  = window_busy && !window_request && (window_settle == 4'd0) &&
-                          (window_left == 14'd1);
+                          (window_left == 13'd1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_busy   <= 1'b0;
             window_settle <= 4'd0;
-            window_left   <= 14'd0;
+            window_left   <= 13'd0;
             window_edges  <= 14'd0;
         end else if (window_request) begin
             window_busy   <= 1'b1;
@@ -329,8 +327,8 @@ module weldclk_ctrl #(
                 window_settle <= window_settle - 4'd1;
             end else begin
                 window_edges <= window_total;
-                window_left  <= window_left - 14'd1;
-                if (window_left == 14'd1) window_busy <= 1'b0;
+                window_left  <= window_left - 13'd1;
+                if (window_left == 13'd1) window_busy <= 1'b0;
             end
         end
     end
@@ -339,24 +337,17 @@ module weldclk_ctrl #(
     // Binary code search
     // ------------------------------------------------------------------------
     // The code search and the landing searches of the band-offset calibration
-    // keep a trial bit when the count is at or below search_limit. A landing
-    // trial counted over WINDOW_OFFSET cycles, shorter than its reference's
-    // window of 512 N, is compared as count x N against 4 x search_limit.
+    // keep a trial bit when the count is at or below search_limit.
     logic [3:0]  search_bit;
     logic [8:0]  search_base;
     logic [13:0] search_limit;
-    logic        count_short;
-    logic [4:0]  search_scale;
-    logic [18:0] search_count;
     logic        search_keep;
     logic [8:0]  search_result;
     logic [3:0]  search_bit_next;
     logic [8:0]  search_trial_next;
     logic        search_last;
 
-    assign search_scale      = count_short ? ctrl_ratio : 5'd4;
-    assign search_count      = {5'd0, window_total} * {14'd0, search_scale};
-    assign search_keep       = (search_count <= {3'd0, search_limit, 2'd0});
+    assign search_keep       = (window_total <= search_limit);
     assign search_result     = search_keep ? code : search_base;
     assign search_last       = (search_bit == 4'd0);
     assign search_bit_next   = search_bit - 4'd1;
@@ -376,36 +367,6 @@ module weldclk_ctrl #(
     assign land_down_now = land_down[(band == 3'd0) ? 3'd0 : band - 3'd1];
 
     // ------------------------------------------------------------------------
-    // Landing drift
-    // ------------------------------------------------------------------------
-    // The code step and the band ratio move with temperature, and so do the
-    // landing codes. The tracking code's own travel since tracking began follows
-    // the temperature, so every landing moves by slope/1024 code for each code of
-    // travel, down for a hop up and up for a hop down. The tables hold landings
-    // at zero travel. travel_base takes in each hop's reload, so that travel
-    // counts the tracking steps alone.
-    logic signed [17:0] travel_base;
-    logic signed [17:0] travel;
-    logic signed [25:0] travel_product;
-    logic signed [15:0] landing_shift;
-    logic signed [15:0] learn_up_sum;
-    logic signed [15:0] learn_down_sum;
-    logic        [8:0]  learn_up_code;
-    logic        [8:0]  learn_down_code;
-
-    assign travel         = $signed({5'd0, accumulator}) - travel_base;
-    assign travel_product = travel * $signed(slope);
-    assign landing_shift  = 16'(travel_product >>> 10);
-
-    // Floor of a value in sixteenths, saturated to a code
-    function automatic logic [8:0] code_of(input logic signed [15:0] sixteenths);
-        if (sixteenths < 0)              return 9'd0;
-        else if (sixteenths > 16'sd8191) return CODE_MAX;
-        else                             return sixteenths[12:4];
-    endfunction
-
-
-    // ------------------------------------------------------------------------
     // Accumulator step and rails
     // ------------------------------------------------------------------------
     logic        parked;
@@ -416,8 +377,8 @@ module weldclk_ctrl #(
     logic [12:0] step;
     logic [13:0] sum_up;
     logic [13:0] sum_down;
-    logic signed [18:0] sum_hop_up;
-    logic signed [18:0] sum_hop_down;
+    logic [13:0] sum_hop_up;
+    logic [13:0] sum_hop_down;
     logic [12:0] up_saturated;
     logic [12:0] down_saturated;
     logic [12:0] stepped;
@@ -442,10 +403,8 @@ module weldclk_ctrl #(
     assign step         = 13'd16 >> (coarse ? {1'b0, ctrl_track_shift} : fine_shift);
     assign sum_up       = {1'b0, accumulator} + {1'b0, (miss ? MISS_STEP : step)};
     assign sum_down     = {1'b0, accumulator} - {1'b0, step};
-    assign sum_hop_up   = $signed({6'd0, accumulator}) - $signed({6'd0, CODE_MAX, 4'd0}) +
-                          $signed({6'd0, land_up_now, 4'd0}) - 19'(landing_shift);
-    assign sum_hop_down = $signed({6'd0, accumulator}) + $signed({6'd0, land_down_now, 4'd0}) +
-                          19'(landing_shift);
+    assign sum_hop_up   = {1'b0, accumulator} - {1'b0, CODE_MAX - land_up_now, 4'd0};
+    assign sum_hop_down = {1'b0, accumulator} + {1'b0, land_down_now, 4'd0};
 
     assign up_saturated   = sum_up[13] ? 13'h1FFF : sum_up[12:0];
     assign down_saturated = sum_down[13] ? 13'd0 : sum_down[12:0];
@@ -459,15 +418,8 @@ module weldclk_ctrl #(
     assign hop       = hop_up || hop_down;
     assign rail_lost = (at_top && (band == 3'd7)) || (at_bottom && (band == 3'd0));
 
-    // A reload saturates at 0 and at 511 + 15/16.
-    function automatic logic [12:0] saturated(input logic signed [18:0] value);
-        if (value < 0)               return 13'd0;
-        else if (value > 19'sd8191)  return 13'h1FFF;
-        else                         return value[12:0];
-    endfunction
-
-    assign hop_up_value   = saturated(sum_hop_up);
-    assign hop_down_value = saturated(sum_hop_down);
+    assign hop_up_value   = sum_hop_up[13] ? 13'd0 : sum_hop_up[12:0];
+    assign hop_down_value = sum_hop_down[13] ? 13'h1FFF : sum_hop_down[12:0];
 
     assign accumulator_next = hop_up ? hop_up_value : hop_down ? hop_down_value : stepped;
     assign band_next        = hop_up ? band + 3'd1 : hop_down ? band - 3'd1 : band;
@@ -589,8 +541,7 @@ module weldclk_ctrl #(
     logic                  pair_down;
     logic                  pair_reference;
     logic [2:0]            pair_band;
-    logic [13:0]           offset_fine;
-    logic                  trial_fine;
+    logic [12:0]           offset_window;
     logic [2:0]            up_last;
     logic [2:0]            down_last;
     logic [2:0]            pair_target;
@@ -615,10 +566,7 @@ module weldclk_ctrl #(
     assign band_accept = (window_total <= BAND_LIMIT);
     assign band_choice = (band_accept || band == 3'd0) ? band : band - 3'd1;
 
-    // The reference and the last two steps of a landing search count over
-    // 512 N cycles, as finely as a ring-edge count over 512 cycles.
-    assign offset_fine   = {ctrl_ratio, 9'd0};
-    assign trial_fine    = (search_bit_next <= 4'd1);
+    assign offset_window = (ctrl_ratio < RATIO_LONG_OFFSET) ? WINDOW_OFFSET_LONG : WINDOW_OFFSET;
 
     // The first decision after the hop blanking that differs from the one
     // before it marks where the code settled in the new band.
@@ -645,19 +593,6 @@ module weldclk_ctrl #(
     assign swing_span = (swing_end >= accumulator) ? swing_end - accumulator : accumulator - swing_end;
     // A coarse run is held to twice the reach, so a wider swing is no limit cycle.
     assign swing_near = swing_seen && (swing_span <= {3'd0, reach, 5'd0});
-
-    // A swing wider than a code leaves the turn that ends a hop's coarse gear
-    // well off the ring's setting, so the fine gear starts from the middle of
-    // the swing, and that is the landing learned.
-    logic       relearn_centre;
-    logic [8:0] settled_code;
-
-    assign relearn_centre  = learn && swing_near && (swing_span > 13'd16);
-    assign settled_code    = relearn_centre ? round_code(swing_mid[12:3]) : code;
-    assign learn_up_sum    = $signed({3'd0, settled_code, 4'd8}) + landing_shift;
-    assign learn_down_sum  = $signed({3'd0, settled_code, 4'd8}) - landing_shift;
-    assign learn_up_code   = code_of(learn_up_sum);
-    assign learn_down_code = code_of(learn_down_sum);
 
     always_ff @(posedge clk or negedge rst_n) begin
         logic enter_trim;
@@ -686,7 +621,6 @@ module weldclk_ctrl #(
             run_moved      <= 10'd0;
             relearn        <= 1'b0;
             relearn_down   <= 1'b0;
-            travel_base    <= 18'sd0;
             lock_count     <= 8'd0;
             lock_base      <= 9'd0;
             swing_end      <= 13'd0;
@@ -699,7 +633,6 @@ module weldclk_ctrl #(
             search_bit     <= 4'd0;
             search_base    <= 9'd0;
             search_limit   <= 14'd0;
-            count_short    <= 1'b0;
             search_band    <= 3'd0;
             search_code    <= 9'd0;
             pair_down      <= 1'b0;
@@ -860,8 +793,7 @@ module weldclk_ctrl #(
                                     band           <= 3'd0;
                                     band_sel       <= thermometer(3'd0);
                                     code           <= CODE_MAX;
-                                    window_length  <= offset_fine;
-                                    count_short    <= 1'b0;
+                                    window_length  <= offset_window;
                                     window_request <= 1'b1;
                                     for (int i = 0; i < 7; i++) begin
                                         land_up[i]   <= LAND_UP_NOMINAL;
@@ -903,8 +835,6 @@ module weldclk_ctrl #(
                                 band           <= pair_target;
                                 band_sel       <= thermometer(pair_target);
                                 code           <= 9'd256;
-                                window_length  <= WINDOW_OFFSET;
-                                count_short    <= 1'b1;
                                 window_request <= 1'b1;
                             end else if (climb_next) begin
                                 climb          <= 1'b1;
@@ -917,8 +847,6 @@ module weldclk_ctrl #(
                                 search_base    <= search_result;
                                 search_bit     <= search_bit_next;
                                 code           <= search_trial_next;
-                                window_length  <= trial_fine ? offset_fine : WINDOW_OFFSET;
-                                count_short    <= !trial_fine;
                                 window_request <= 1'b1;
                             end else begin
                                 // Pairs above the last one measured copy its
@@ -944,8 +872,6 @@ module weldclk_ctrl #(
                                     band           <= pair_next_band;
                                     band_sel       <= thermometer(pair_next_band);
                                     code           <= pair_next_down ? 9'd0 : CODE_MAX;
-                                    window_length  <= offset_fine;
-                                    count_short    <= 1'b0;
                                     window_request <= 1'b1;
                                 end
                             end
@@ -968,12 +894,9 @@ module weldclk_ctrl #(
                             relearn_down <= hop_down;
                         end else if (learn) begin
                             relearn <= 1'b0;
-                            if (relearn_down) land_down[band]      <= learn_down_code;
-                            else              land_up[band - 3'd1] <= learn_up_code;
+                            if (relearn_down) land_down[band]      <= code;
+                            else              land_up[band - 3'd1] <= code;
                         end
-                        if (hop)
-                            travel_base <= travel_base + $signed({5'd0, accumulator_next}) -
-                                           $signed({5'd0, accumulator});
 
                         // code: parked, parking at the mean, or stepping
                         if (parked && !miss) begin
@@ -990,8 +913,8 @@ module weldclk_ctrl #(
                             code          <= round_code(hold_total[14:5]);
                         end else begin
                             parked      <= 1'b0;
-                            accumulator <= relearn_centre ? swing_mid : accumulator_next;
-                            code        <= relearn_centre ? settled_code : code_next;
+                            accumulator <= accumulator_next;
+                            code        <= code_next;
                             // A hop starts the mean again, so a park never
                             // mixes the codes of two bands. So does a run of
                             // equal decisions, so a ring pushed out of the
@@ -1048,13 +971,6 @@ module weldclk_ctrl #(
                                 if (lock || window_still) begin
                                     lock <= 1'b1;
                                     if (!lock) run_moved <= 10'd0;
-                                    // The divider count restarts at lock's rise, so a
-                                    // window judged in lock never holds the slips of the
-                                    // acquisition before it.
-                                    if (!lock) begin
-                                        track_cycle <= 7'd0;
-                                        track_edges <= 8'd0;
-                                    end
                                     if (!lock && swing_near) begin
                                         accumulator <= swing_mid;
                                         code        <= round_code(swing_mid[12:3]);
@@ -1084,8 +1000,6 @@ module weldclk_ctrl #(
             // tracking from the preset or the searched codes
             if (enter_track) begin
                 state        <= STATE_TRACK;
-                travel_base  <= (state == STATE_OFFSET) ? $signed({5'd0, search_code, 4'd0})
-                                                        : $signed({5'd0, accumulator});
                 inj_en       <= ctrl_inj_en;
                 blank        <= 7'd0;
                 equal_run    <= 9'd0;
@@ -1118,7 +1032,6 @@ module weldclk_ctrl #(
                 code           <= TRIM_SEARCH_CODE;
                 accumulator    <= {TRIM_SEARCH_CODE, 4'd0};
                 window_length  <= WINDOW_COARSE;
-                count_short    <= 1'b0;
                 window_request <= 1'b1;
             end
         end

@@ -381,7 +381,7 @@ def test_cold_start_locks_at_every_ratio():
     params = nominal(bias_wait_cycles=10)
     failures, longest, highest = modelbench.cold_starts(params, model.RATIOS, 2)
     assert failures == []
-    # the band-offset calibration takes about three windows of 512 N and seven of 2048 cycles a band pair
+    # the band-offset calibration takes 20 windows of 2048 or 4096 cycles a band pair
     assert 1e-3 < longest < 10e-3
     assert highest < 1.25
 
@@ -832,8 +832,7 @@ def alternate_through_blanking(logic):
 
 
 def test_hop_tracks_in_the_coarse_gear_until_the_landing_is_learned():
-    # slope 0 keeps the landing on the table's code
-    logic = tracking_logic(code=509, band=3, landing_slope=0)
+    logic = tracking_logic(code=509, band=3)
     landed = climb_to_hop(logic)
     assert logic.band == 4 and logic.lock and logic.coarse and logic.moved == 0
     assert landed == model.LAND_UP_NOMINAL
@@ -876,7 +875,7 @@ def test_coarse_runs_after_a_hop_are_held_to_twice_the_reach():
 
 
 def test_learned_offset_reloads_the_next_hop_of_that_pair():
-    logic = tracking_logic(code=509, band=3, landing_slope=0)
+    logic = tracking_logic(code=509, band=3)
     climb_to_hop(logic)
     start = logic.accumulator
 
@@ -1035,219 +1034,3 @@ def test_start_up_instances_follow_the_ports():
         modelbench.instance(netlist.replace("settle", "trimx"), "weldclk_bias", "Xbias")
     with pytest.raises(decks.BenchError):
         modelbench.instance(netlist, "weldclk_dac", "Xdac")
-
-
-# ----------------------------------------------------------------------------
-# Landing searches and the landing's drift
-# ----------------------------------------------------------------------------
-
-def offset_windows(ratio, seed=3):
-    """(state, band, code, window) of every count of a cold start with the plan's ring, up to tracking."""
-    loop = Loop(nominal(bias_wait_cycles=10), seed, ratio)
-    windows = []
-    while loop.logic.state != model.TRACK:
-        logic = loop.logic
-        if logic.state == model.OFFSET and not logic.filter_wait:
-            windows.append((logic.pair_reference, logic.bit, logic.window))
-        loop.step()
-        assert loop.cycles < 2_000_000
-    return loop, windows
-
-
-@pytest.mark.parametrize("ratio", [8, 12, 16])
-def test_landing_search_counts_its_reference_and_last_two_steps_over_512_n(ratio):
-    loop, windows = offset_windows(ratio)
-    fine = 512 * ratio
-    references = [window for reference, _, window in windows if reference]
-    assert references and set(references) == {fine}
-    trials = [(bit, window) for reference, bit, window in windows if not reference]
-    assert {window for bit, window in trials if bit <= 1} == {fine}
-    assert {window for bit, window in trials if bit >= 2} == {2048}
-    # two fine trials a pair, one at bit 1 and one at bit 0
-    assert sum(1 for bit, _ in trials if bit <= 1) == 2 * len(references)
-
-
-def test_short_counts_are_compared_with_the_reference_scaled_to_their_window():
-    # At N = 12 the reference counts 6144 cycles; a trial over 2048 cycles is kept when
-    # count x 12 <= 4 x reference, so 2048 against 6144 is kept and 2049 is not.
-    for count, kept in ((2048, True), (2049, False)):
-        logic = model.Logic(nominal(), 12)
-        logic.state, logic.search_band, logic.search_code = model.OFFSET, 4, 256
-        logic.pair_down, logic.pair_reference, logic.pair_band = True, True, 1
-        logic.window = model.OFFSET_FINE * 12
-        logic.window_result(6144)
-        assert logic.limit == 6144 and logic.window == model.WINDOW_OFFSET and logic.code == 256
-        logic.window_result(count)
-        assert logic.code == (384 if kept else 128)
-    # a fine trial is held to the reference itself
-    logic.bit, logic.base, logic.code, logic.window = 1, 128, 130, model.OFFSET_FINE * 12
-    logic.window_result(6145)
-    assert logic.code == 129 and logic.window == model.OFFSET_FINE * 12
-
-
-@pytest.mark.parametrize("ratio", [8, 16])
-def test_calibrated_landings_lie_within_two_edges_of_the_ring(ratio):
-    # The search keeps the highest code whose count does not pass the reference's, and
-    # each of the two counts may be one edge off: 1 / (512 N) of frequency.
-    loop, _ = offset_windows(ratio, seed=5)
-    logic, params = loop.logic, loop.plant.params
-    trim = logic.trim
-    edge = 1 / (512 * ratio) / params.table.code_step(trim, logic.search_band, 256)
-    assert edge < 0.6
-    for band in range(logic.search_band + 1 if logic.search_band < 7 else 7):
-        target = params.table.mhz(trim, band, model.CODE_MAX)
-        codes = [params.table.mhz(trim, band + 1, code) for code in range(model.CODE_MAX + 1)]
-        ring = float(np.interp(target, codes, range(model.CODE_MAX + 1)))
-        assert ring - 1 - 2 * edge <= logic.land_up[band] <= ring + 2 * edge
-        target = params.table.mhz(trim, band + 1, 0)
-        codes = [params.table.mhz(trim, band, code) for code in range(model.CODE_MAX + 1)]
-        ring = float(np.interp(target, codes, range(model.CODE_MAX + 1)))
-        assert ring - 1 - 2 * edge <= logic.land_down[band] <= ring + 2 * edge
-
-
-def at_rail(logic, code, travel):
-    """The logic moved to a rail with `travel` sixteenths of travel behind it."""
-    logic.code, logic.accumulator = code, code * 16
-    logic.travel_base = logic.accumulator - travel
-
-
-def test_hop_landing_moves_by_the_slope_times_the_travel():
-    # 200 codes of travel at 100/1024 code a code move the landing by 19.5 codes (312 sixteenths)
-    up = tracking_logic(code=300, band=3, landing_slope=100)
-    at_rail(up, model.CODE_MAX, 200 * 16)
-    up.clock(0, 1)
-    assert up.band == 4 and up.accumulator == model.LAND_UP_NOMINAL * 16 - 312
-    assert up.code == model.LAND_UP_NOMINAL - 19
-    assert up.accumulator - up.travel_base == 200 * 16
-
-    # a hop up after travel down, and a hop down after either, move the other way
-    up = tracking_logic(code=300, band=3, landing_slope=100)
-    at_rail(up, model.CODE_MAX, -200 * 16)
-    up.clock(0, 1)
-    assert up.accumulator == model.LAND_UP_NOMINAL * 16 + 313 and up.code == model.LAND_UP_NOMINAL + 20
-    down = tracking_logic(code=300, band=3, landing_slope=100)
-    at_rail(down, 0, -200 * 16)
-    down.clock(1, 1)
-    assert down.band == 2 and down.accumulator == model.LAND_DOWN_NOMINAL * 16 - 313
-    assert down.code == model.LAND_DOWN_NOMINAL - 20
-    down = tracking_logic(code=300, band=3, landing_slope=100)
-    at_rail(down, 0, 200 * 16)
-    down.clock(1, 1)
-    assert down.accumulator == model.LAND_DOWN_NOMINAL * 16 + 312 and down.code == model.LAND_DOWN_NOMINAL + 20
-
-    # slope 0 reloads the table's code whatever the travel
-    flat = tracking_logic(code=300, band=3, landing_slope=0)
-    at_rail(flat, model.CODE_MAX, 400 * 16)
-    flat.clock(0, 1)
-    assert flat.code == model.LAND_UP_NOMINAL
-
-
-def test_landing_learned_at_some_travel_is_stored_at_zero_travel():
-    logic = tracking_logic(code=509, band=3, landing_slope=100)
-    logic.travel_base -= 150 * 16
-    landed = climb_to_hop(logic)
-    alternate_through_blanking(logic)
-    reached = logic.code
-    travel = logic.accumulator - logic.travel_base
-    assert 150 * 16 < travel < 155 * 16 and landed < model.LAND_UP_NOMINAL - 13
-    logic.clock(int(not logic.last_early), 1)
-    shift = (100 * travel) >> 10
-    assert logic.land_up[3] == (reached * 16 + shift + 8) >> 4 and logic.land_up[3] > reached + 13
-
-    # at the same travel the pair's next hop reloads the learned code
-    at_rail(logic, model.CODE_MAX, travel)
-    logic.band, logic.blank, logic.parked = 3, 0, 0
-    logic.clock(0, 1)
-    assert logic.band == 4 and abs(logic.code - reached) <= 1
-
-
-def test_landing_slope_is_a_signed_byte():
-    assert nominal().landing_slope == model.SLOPE_RESET
-    for value in (-129, 128, 1.5, True):
-        with pytest.raises(ModelError, match="landing_slope"):
-            nominal(landing_slope=value)
-    assert nominal(landing_slope=-128).landing_slope == -128
-
-
-def ramp_first_hop(start, end, slope=None, ratio=16, seed=3, cycles=60000):
-    """Cold start at one end, then a ramp to the other until the first hop: (landed, ring's landing, lock kept)."""
-    base = nominal(bias_wait_cycles=10)
-    params = nominal(bias_wait_cycles=10, tables=model.plan_tables(base.table))
-    loop = Loop(params, seed, ratio)
-    loop.plant.temperature = start
-    assert loop.run_until_lock(1_000_000) is not None
-    logic = loop.logic
-    up = end < start
-    logic.landing_slope = round(model.landing_slope(params, logic.trim, logic.band, up)) if slope is None else slope
-    band, kept = logic.band, True
-    for cycle in range(cycles):
-        temp = start + (end - start) * (cycle + 1) / cycles
-        loop.step(temperature=temp)
-        kept = kept and bool(logic.lock)
-        if logic.band != band or logic.state != model.TRACK:
-            break
-    assert logic.band == band + (1 if up else -1)
-    ring = model.landing_code(params, logic.trim, band, up, temp)
-    for _ in range(2000):
-        loop.step(temperature=temp)
-        kept = kept and bool(logic.lock) and not logic.lol
-    return logic.code, ring, kept
-
-
-@pytest.mark.parametrize("start, end", [(-40.0, 125.0), (125.0, -40.0)])
-def test_first_hop_after_a_165_c_ramp_lands_inside_the_reach(start, end):
-    landed, ring, kept = ramp_first_hop(start, end)
-    assert abs(landed - ring) <= 3 and kept
-    # without the slope the same hop lands past the reach
-    landed, ring, _ = ramp_first_hop(start, end, slope=0)
-    assert abs(landed - ring) > 3
-
-
-def test_plan_ring_moves_as_the_plan_says():
-    base = nominal().table
-    tables = model.plan_tables(base)
-    hot, cold = tables[125.0], tables[-40.0]
-    assert hot.mhz(4, 4, 126) / cold.mhz(4, 4, 126) == pytest.approx(model.PLAN_SPEEDUP_HOT, rel=1e-3)
-    ratio = hot.mhz(4, 7, 511) / hot.mhz(4, 4, 511) / (cold.mhz(4, 7, 511) / cold.mhz(4, 4, 511))
-    assert ratio == pytest.approx(1.307 / 1.396, rel=1e-3)
-    params = nominal(tables=tables)
-    # landings that move against the travel give a positive slope, a still ring none
-    assert 40 < model.landing_slope(params, 4, 3, True) < 80
-    assert 40 < model.landing_slope(params, 4, 4, False) < 80
-    assert model.landing_slope(nominal(), 4, 3, True) == pytest.approx(0, abs=0.5)
-
-
-def test_divider_count_starts_again_at_locks_rise():
-    # Two extra edges before lock would fail the first window once lock is high.
-    logic = preset_logic()
-    for cycle in range(40):
-        logic.clock(cycle % 2, 2 if cycle in (3, 5) else 1)
-        if logic.lock:
-            break
-    assert logic.lock and logic.track_cycle == 0 and logic.track_edges == 0
-    for cycle in range(300):
-        logic.clock(cycle % 2, 1)
-    assert logic.lock and not logic.lol and logic.state == model.TRACK
-    # in lock the window still catches two extra edges
-    for cycle in range(200):
-        logic.clock(cycle % 2, 2 if cycle in (10, 12) else 1)
-        if logic.lol:
-            break
-    assert logic.lol and logic.state == model.TRIM
-
-
-def test_a_wide_swing_after_a_hop_starts_the_fine_gear_from_its_middle():
-    logic = tracking_logic(code=509, band=3, landing_slope=0)
-    climb_to_hop(logic)
-    # runs of four half-code decisions, a swing of 2 codes, through the blanking
-    cycle = 0
-    while logic.blank or cycle % 4:
-        logic.clock(int((cycle // 4) % 2 == 0), 1)
-        cycle += 1
-    early = int((cycle // 4) % 2 == 0)
-    assert early != logic.last_early
-    low, high = sorted((logic.swing_end, logic.accumulator))
-    assert high - low == 32
-    logic.clock(early, 1)
-    assert not logic.coarse and logic.accumulator == (low + high) >> 1
-    assert logic.land_up[3] == model.round_code((low + high) >> 1)

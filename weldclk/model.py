@@ -32,11 +32,6 @@ PLAN_RING_DBC_1MHZ = -95.0
 # 0.1 %/K is the value assumed here for tests only.
 NOMINAL_SLOPE_PER_K = -1e-3
 
-# The plan's ring over temperature at trim 2, band 4 (tt), for tests of band hops
-PLAN_SPEEDUP_HOT   = 1.18                                  # 125 C over -40 C at fixed codes
-PLAN_STEP_PCT      = {-40.0: 0.0489, 27.0: 0.0464, 125.0: 0.0442}
-PLAN_BAND_4_TO_7   = {-40.0: 1.396, 27.0: 1.352, 125.0: 1.307}
-
 
 class ModelError(ValueError):
     """A parameter that is missing, garbled or out of any plausible range."""
@@ -191,29 +186,6 @@ def table_at(base, points):
                      {code: value * moved(CENTRE_BAND, code) for code, value in base.fine_mhz.items()})
 
 
-def plan_tables(base):
-    """The base table, taken as 27 C, with copies at -40 and 125 C that move as the plan's ring.
-
-    At fixed codes the ring runs PLAN_SPEEDUP_HOT faster at 125 C than at -40 C, and its
-    code step and band ratio move in proportion to PLAN_STEP_PCT and PLAN_BAND_4_TO_7.
-    """
-    trim = base.reference_trim
-    fine_log = math.log(base.mhz(trim, CENTRE_BAND, CODE_MAX) / base.mhz(trim, CENTRE_BAND, 0))
-    tables = {27.0: base}
-    for temp in (-40.0, 125.0):
-        overall = math.log(PLAN_SPEEDUP_HOT) * (temp - 27.0) / 165.0
-        per_band = math.log(PLAN_BAND_4_TO_7[temp] / PLAN_BAND_4_TO_7[27.0]) / 3
-        fine = fine_log * (PLAN_STEP_PCT[temp] / PLAN_STEP_PCT[27.0] - 1)
-        points = {}
-        for band in (0, CENTRE_BAND, 7):
-            for code in (0, CODE_MAX):
-                share = code / CODE_MAX - CENTRE_CODE / CODE_MAX
-                factor = math.exp(overall + per_band * (band - CENTRE_BAND) + fine * share)
-                points[band, code] = base.mhz(trim, band, code) * factor
-        tables[temp] = table_at(base, points)
-    return tables
-
-
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
@@ -234,7 +206,6 @@ class Parameters:
     track_shift: int = 1
     lock_shift: int = 4
     reach: int = 3                            # codes
-    landing_slope: int = None                 # LOCKCFG.slope, 1/1024 code per code of travel
     hold: bool = False
     recheck: int = 10
     tables: dict = None                       # C -> RingTable, in place of temperature_points
@@ -268,10 +239,6 @@ class Parameters:
             raise ModelError(f"lock_shift {self.lock_shift} is not 0 to 7")
         if self.reach not in range(32):
             raise ModelError(f"reach {self.reach} is not 0 to 31 codes")
-        if self.landing_slope is None:
-            self.landing_slope = SLOPE_RESET
-        if isinstance(self.landing_slope, bool) or self.landing_slope not in range(-128, 128):
-            raise ModelError(f"landing_slope {self.landing_slope!r} is not -128 to 127")
         if self.tables is not None:
             if not self.tables:
                 raise ModelError("no ring table in tables")
@@ -422,29 +389,6 @@ def period_jitter(dbc_per_hz, offset_hz, f_out, period):
     """Jitter of a free-running oscillator accumulated over one period, from white-FM phase noise."""
     c = 10 ** (dbc_per_hz / 10) * offset_hz ** 2 / f_out ** 2
     return math.sqrt(c * period)
-
-
-def landing_code(params, trim, band, up, temp):
-    """Code of the neighbouring band at the frequency of this band's rail, by interpolation."""
-    rail = CODE_MAX if up else 0
-    other = band + 1 if up else band - 1
-    target = params.mhz(trim, band, rail, temp)
-    codes = np.array([params.mhz(trim, other, code, temp) for code in range(CODE_MAX + 1)])
-    return float(np.interp(target, codes, np.arange(CODE_MAX + 1)))
-
-
-def landing_slope(params, trim, band, up, cold=-40.0, hot=125.0, code=256):
-    """Slope for LOCKCFG.slope of the hop up from band (or down from it), 1/1024 code a code.
-
-    The landing's move from cold to hot over the code's travel over the same span, the
-    ring held at the frequency of this band at `code`; the travel follows from the band's
-    own move and its code step there. A landing that moves against the travel, as the
-    logic applies it, gives a positive slope.
-    """
-    moved = landing_code(params, trim, band, up, hot) - landing_code(params, trim, band, up, cold)
-    step = math.log(params.mhz(trim, band, code + 1, (cold + hot) / 2) / params.mhz(trim, band, code, (cold + hot) / 2))
-    travel = -math.log(params.mhz(trim, band, code, hot) / params.mhz(trim, band, code, cold)) / step
-    return 1024 * (-moved if up else moved) / travel
 
 
 # ----------------------------------------------------------------------------
@@ -669,9 +613,10 @@ SEARCHES = (TRIM, BAND, CODE, OFFSET)
 
 WINDOW_COARSE      = 128
 WINDOW_FINE        = 256
-WINDOW_SETTLE      = 8
 WINDOW_OFFSET      = 2048
-OFFSET_FINE        = 512          # x N, reference and last two steps of a landing search
+WINDOW_OFFSET_LONG = 4096
+WINDOW_SETTLE      = 8
+RATIO_LONG_OFFSET  = 12
 BAND_LIMIT         = 135          # 128 x sqrt(1.12)
 VERIFY_LOW         = 250
 VERIFY_HIGH        = 262
@@ -691,8 +636,6 @@ COUNT_CYCLES       = 128
 COUNT_LOW          = 127
 COUNT_HIGH         = 129
 ACCUMULATOR_MAX    = 0x1FFF
-SLOPE_RESET        = 26
-SLOPE_SHIFT        = 10
 
 
 def round_code(accumulator):
@@ -713,7 +656,6 @@ class Logic:
         self.track_shift = params.track_shift
         self.lock_shift = params.lock_shift
         self.reach = params.reach
-        self.landing_slope = params.landing_slope
         self.lock_cycles = params.lock_cycles
         self.hold = params.hold
         self.recheck = params.recheck
@@ -734,7 +676,6 @@ class Logic:
         self._tracking_reset()
 
     def _tracking_reset(self):
-        self.travel_base = self.accumulator
         self.blank = 0
         self.run = 0
         self.moved = 0
@@ -823,9 +764,9 @@ class Logic:
         """Cycles that one count window takes, its request and settling included."""
         return 1 + WINDOW_SETTLE + self.window
 
-    def _search(self, keep):
-        """One bit of a binary search: the trial, or the base when the trial is not kept."""
-        result = self.code if keep else self.base
+    def _search(self, count):
+        """One bit of a binary search: the trial is kept when its count is at or below the limit."""
+        result = self.code if count <= self.limit else self.base
         return result, self.bit == 0
 
     def _next_trial(self, result):
@@ -859,7 +800,7 @@ class Logic:
                     self.state = OFFSET
                     self.pair_down, self.pair_reference, self.pair_band = False, True, 0
                     self.band, self.code = 0, CODE_MAX
-                    self.window = OFFSET_FINE * self.ratio
+                    self.window = WINDOW_OFFSET_LONG if self.ratio < RATIO_LONG_OFFSET else WINDOW_OFFSET
                     self.land_up = [LAND_UP_NOMINAL] * 7
                     self.land_down = [LAND_DOWN_NOMINAL] * 7
                 else:
@@ -868,7 +809,7 @@ class Logic:
                     self.inj_en = 0
                     self.settle = 0
                 return
-            result, last = self._search(count <= self.limit)
+            result, last = self._search(count)
             if last:
                 self.search_code = self.code = result
                 self.bit = 9
@@ -883,7 +824,6 @@ class Logic:
     def _offset_result(self, count):
         up_last = 6 if self.search_band == 7 else self.search_band
         down_last = 7 if self.search_band == 7 else self.search_band + 1
-        fine = OFFSET_FINE * self.ratio
         if self.pair_reference:
             self.pair_reference = False
             self.limit = count
@@ -891,24 +831,20 @@ class Logic:
             self.climb = False
             self.band = self.pair_band - 1 if self.pair_down else self.pair_band + 1
             self.code = 256
-            self.window = WINDOW_OFFSET
             return
-
-        # A count over a shorter window than the reference's is scaled to it.
-        keep = count * fine <= self.limit * self.window
 
         # An up search climbs from a kept code 256 in steps of 16 codes, so
         # no trial runs far above the reference, which may lie near 1.25 N fref.
+        keep = count <= self.limit
         if not self.pair_down and keep and (self.climb or self.bit == 8) and self.code < CLIMB_LAST:
             self.climb = True
             self.base, self.bit = self.code, CLIMB_BIT
             self.code += 1 << CLIMB_BIT
             return
         self.climb = False
-        result, last = self._search(keep)
+        result, last = self._search(count)
         if not last:
             self._next_trial(result)
-            self.window = fine if self.bit <= 1 else WINDOW_OFFSET
             return
 
         # Pairs above the last one measured copy its landing code.
@@ -928,7 +864,6 @@ class Logic:
         self.pair_reference = True
         self.band = self.pair_band
         self.code = 0 if next_down else CODE_MAX
-        self.window = fine
 
     # ---- tracking and hold ------------------------------------------------
 
@@ -966,16 +901,11 @@ class Logic:
             stepped = max(accumulator - step, 0)
         else:
             stepped = min(accumulator + step, ACCUMULATOR_MAX)
-        # Landings move with the code's travel since tracking began, by the slope, in sixteenths
-        travel = accumulator - self.travel_base
-        shift = (self.landing_slope * travel) >> SLOPE_SHIFT
         if hop_up:
-            landing = self.land_up[band] * 16 - shift
-            accumulator_next = min(max(accumulator - CODE_MAX * 16 + landing, 0), ACCUMULATOR_MAX)
+            accumulator_next = max(accumulator - (CODE_MAX - self.land_up[band]) * 16, 0)
             band_next = band + 1
         elif hop_down:
-            landing = self.land_down[band - 1] * 16 + shift
-            accumulator_next = min(max(accumulator + landing, 0), ACCUMULATOR_MAX)
+            accumulator_next = min(accumulator + self.land_down[band - 1] * 16, ACCUMULATOR_MAX)
             band_next = band - 1
         else:
             accumulator_next, band_next = stepped, band
@@ -1017,10 +947,6 @@ class Logic:
         # first alternation after the blanking.
         alternated = not miss and not hop and early != self.last_early
         learned = self.learn is not None and self.blank == 0 and alternated
-        # A swing wider than a code leaves this turn well off the ring's setting, so the
-        # fine gear starts from the swing's middle, which is also the landing learned.
-        centre = learned and swing_near and abs(self.swing_end - accumulator) > 16
-        settled_code = round_code(swing_mid) if centre else code
 
         # hold
         hold_gather = self.hold and self.lock and not parked
@@ -1042,16 +968,14 @@ class Logic:
         if hop:
             self.coarse = 1
             self.learn = (1 if hop_up else -1, band)
-            self.travel_base += accumulator_next - accumulator
         else:
             if learned:
-                # stored as the landing at zero travel
                 self.coarse = 0
                 direction, start = self.learn
                 if direction > 0:
-                    self.land_up[start] = min(max((settled_code * 16 + shift + 8) >> 4, 0), CODE_MAX)
+                    self.land_up[start] = code
                 else:
-                    self.land_down[start - 1] = min(max((settled_code * 16 - shift + 8) >> 4, 0), CODE_MAX)
+                    self.land_down[start - 1] = code
                 self.learn = None
         if parked and not miss:
             if recheck_due or hold_resume or not self.hold:
@@ -1066,8 +990,8 @@ class Logic:
             self.code = min(CODE_MAX, (hold_total >> 6) + ((hold_total >> 5) & 1))
         else:
             self.parked = 0
-            self.accumulator = swing_mid if centre else accumulator_next
-            self.code = round_code(self.accumulator)
+            self.accumulator = accumulator_next
+            self.code = round_code(accumulator_next)
             # A hop or a run of equal decisions starts the mean again, so a park never mixes
             # the codes of two bands and a ring out of the injection range runs on to the limit.
             if hold_gather and settled and not hop:
@@ -1114,8 +1038,6 @@ class Logic:
                 if self.lock or abs(code - self.lock_base) <= self.reach:
                     if not self.lock:
                         self.moved = 0
-                        # the divider count restarts, so no window judged in lock holds the acquisition's slips
-                        self.track_cycle, self.track_edges = 0, 0
                         if swing_near:
                             self.accumulator = swing_mid
                             self.code = round_code(swing_mid)

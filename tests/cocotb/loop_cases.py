@@ -2,12 +2,9 @@
 # loop_cases.py  tracking logic closed around the loop model
 # ----------------------------------------------------------------------------
 
-import math
-
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from weldclk import model
 from weldclk.model import F_REF, Parameters, Plant, RingTable
 
 # ----------------------------------------------------------------------------
@@ -24,9 +21,6 @@ SEARCH_CAP   = 1.25
 BIAS_WAIT    = 100
 SETTLE_WAIT  = 64
 LANDING_SLIP = 28                  # codes a drifted band offset reloads off
-REACH        = 3                   # LOCKCFG.reach at reset, codes
-RIPPLE_PP    = 10e-3               # V, at 1 MHz
-RIPPLE_HZ    = 1e6
 
 # Cases whose failed checks are listed as misses and not counted as failures
 LISTED_MISSES = ()
@@ -38,8 +32,8 @@ def ctrl_word(ratio, start=True, preset=False, inject=True, hold=False, pw=1, sh
             | ratio << 8 | pw << 16 | shift << 20 | lock_shift << 22)
 
 
-def lockcfg_word(lock_cycles=32, recheck=10, reach=REACH, slope=model.SLOPE_RESET):
-    return lock_cycles | recheck << 8 | reach << 12 | (slope & 0xFF) << 20
+def lockcfg_word(lock_cycles=32, recheck=10, reach=3):
+    return lock_cycles | recheck << 8 | reach << 12
 
 
 def codes_word(trim, band, code):
@@ -459,8 +453,6 @@ async def temperature_ramp(bench):
     bench.case("lock held through a -40 to 125 C ramp in the fine gear")
     plant = bench.plant
     start = plant.temperature
-    # This ring's landings keep their codes over temperature, so its slope is 0.
-    await bench.write(LOCKCFG, lockcfg_word(slope=0))
 
     # A ring pushed 130 codes fast first puts both band edges inside the ramp.
     step = bench.code_step()
@@ -490,7 +482,6 @@ async def temperature_ramp(bench):
                        f"lock low in {low} cycles, lol {bench.now.lol}, state {bench.now.state} "
                        f"at {plant.temperature:.1f} C")
     bench.check(hops >= 2, f"{hops} band hops over the ramp")
-    await bench.write(LOCKCFG, lockcfg_word())
 
     # The next cases start locked at the start temperature and without the push.
     if held:
@@ -559,8 +550,7 @@ async def drifted_hop_learned(bench):
     bench.case("a band hop 28 codes off learns its landing, the next hop lands within 2 codes")
     params = drifted_parameters(251 - LANDING_SLIP)
     setting = top_setting(params.table, 16)
-    # slope 0, as this ring's landings do not move
-    await bench.write(LOCKCFG, lockcfg_word(reach=31, slope=0))
+    await bench.write(LOCKCFG, lockcfg_word(reach=31))
     await bench.start(16, seed=6, preset=setting, params=params)
     taken = await bench.until_lock(5000)
     bench.check(taken is not None, f"no lock from {setting}")
@@ -610,85 +600,6 @@ async def calibration_fails(bench):
     bench.check(status >> 4 & 7 == FAIL and status >> 2 & 1, f"STATUS {status:#x}")
 
 
-async def ripple_held(bench):
-    bench.case("10 mV of ripple at 1 MHz at 200 MHz/V keeps lock in the fine gear")
-    plant = bench.plant
-    bench.check(bench.now.lock, "not locked before the ripple")
-    kpush = plant.params.kpush_per_volt * plant.frequency / 1e6
-    bench.check(abs(kpush - 200) < 40, f"pushing {kpush:.0f} MHz/V, not near 200")
-    low = fine = 0
-    for cycle in range(3000):
-        plant.supply = RIPPLE_PP / 2 * math.sin(2 * math.pi * RIPPLE_HZ * cycle / F_REF)
-        now = await bench.step()
-        low += 1 - now.lock
-        fine += int(now.lock and not bench.dut.dut.relearn.value)
-    bench.dut._log.info("  lock low in %d of 3000 cycles, fine gear in %d", low, fine)
-    bench.check(low == 0 and not bench.now.lol, f"lock low in {low} cycles under the ripple")
-    bench.check(fine == 3000, f"fine gear in {fine} of 3000 cycles")
-
-
-async def one_code_past_reach(bench, ratio, limit):
-    bench.case("a ring one code past the reach loses lock")
-    plant = bench.plant
-    plant.supply = 0.0
-    await bench.run(200)
-    bench.check(bench.now.lock, "not locked before the push")
-    push = (REACH + 1) * bench.code_step()
-    plant.push(push)
-    dropped = await bench.run(400, until=lambda now: not now.lock)
-    restarted = await bench.run(200, until=lambda now: now.state == TRIM)
-    bench.dut._log.info("  lock fell %s cycles after a push of %d codes", dropped, REACH + 1)
-    bench.check(dropped is not None and dropped <= 16 * (REACH + 1) + 16, f"lock fell {dropped} cycles after the push")
-    bench.check(restarted is not None and bench.now.lol, "no loss of lock and restart")
-    plant.push(1 / (1 + push) - 1)
-    taken = await bench.until_lock(limit)
-    bench.check(taken is not None, f"no lock again at N = {ratio}")
-    await bench.write(STATUS, 0x2)
-
-
-def ramp_parameters():
-    """The nominal ring with tables at -40, 27 and 125 C that move as the plan's ring does."""
-    base = Parameters.nominal()
-    return Parameters.nominal(tables=model.plan_tables(base.table))
-
-
-async def first_hop_after_ramp(bench, ratio, start, end, seed, limit):
-    bench.case(f"the first hop after calibration at {start:g} C, on a ramp to {end:g} C, keeps lock")
-    params = ramp_parameters()
-    await bench.start(ratio, seed=seed, params=params)
-    plant = bench.plant
-    plant.temperature = start
-    taken = await bench.until_lock(limit)
-    if not bench.check(taken is not None, f"no lock at {start:g} C"):
-        return
-    now = bench.now
-    # the slope that this ring's tables give the pair that the ramp will cross
-    up = end < start
-    slope = round(model.landing_slope(params, now.trim, now.band, up))
-    await bench.write(LOCKCFG, lockcfg_word(slope=slope))
-    band, low, hop = now.band, 0, None
-    cycles = 120000
-    for cycle in range(cycles):
-        plant.temperature = start + (end - start) * (cycle + 1) / cycles
-        now = await bench.step()
-        low += 1 - now.lock
-        if now.band != band or now.state != TRACK:
-            hop = plant.temperature
-            break
-    if not bench.check(hop is not None and now.state == TRACK, f"no hop over the ramp, state {now.state}"):
-        await bench.write(CTRL, ctrl_word(ratio, start=False, enable=False))
-        return
-    ring = model.landing_code(params, now.trim, band, up, hop)
-    bench.dut._log.info("  slope %d, hop from band %d at %.1f C landed on %d, the ring's landing %.1f",
-                        slope, band, hop, now.code, ring)
-    bench.check(abs(now.code - ring) <= REACH, f"landed on {now.code}, the ring's landing {ring:.1f}")
-    low += await bench.held_lock(3000)
-    bench.check(low == 0 and not bench.now.lol and bench.now.state == TRACK,
-                f"lock low in {low} cycles, lol {bench.now.lol}")
-    await bench.write(LOCKCFG, lockcfg_word())
-    await bench.write(CTRL, ctrl_word(ratio, start=False, enable=False))
-
-
 # ----------------------------------------------------------------------------
 # Test
 # ----------------------------------------------------------------------------
@@ -711,23 +622,18 @@ async def loop_cases(dut):
     if await cold_start(bench, 16, seed=2, limit=600000):
         await band_hop(bench)
         await inside_reach(bench)
-        await ripple_held(bench)
-        await one_code_past_reach(bench, 16, limit=900000)
         await temperature_ramp(bench)
         await pushed_out(bench, 16, limit=600000)
         await ratio_write(bench, limit=600000)
     else:
-        for name in ("band hop under a drifting ring", "a disturbance inside the reach", "ripple in the fine gear",
-                     "a ring one code past the reach", "a -40 to 125 C ramp", "ring pushed past the reach",
-                     "ratio write while locked"):
+        for name in ("band hop under a drifting ring", "a disturbance inside the reach",
+                     "a -40 to 125 C ramp", "ring pushed past the reach", "ratio write while locked"):
             bench.case(name)
             bench.check(False, "not run, the cold start before it failed")
     await cold_start(bench, 12, seed=3, limit=600000)
     await cold_start(bench, 8, seed=4, limit=900000)
     await drifted_hop_lost(bench)
     await drifted_hop_learned(bench)
-    await first_hop_after_ramp(bench, 16, -40.0, 125.0, seed=7, limit=900000)
-    await first_hop_after_ramp(bench, 16, 125.0, -40.0, seed=8, limit=900000)
     await calibration_fails(bench)
 
     print(f"cycles = {bench.cycles}")

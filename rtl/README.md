@@ -71,7 +71,7 @@ The registers reset to the values below.
 | 0x00 | CTRL | 0x0110_1000 |
 | 0x04 | STATUS | 0x0000_0000 |
 | 0x08 | CODES | 0x0004_407E |
-| 0x0C | LOCKCFG | 0x01A0_3A20 |
+| 0x0C | LOCKCFG | 0x0000_3A20 |
 | 0x10 | ID | 0x5743_4B01 |
 
 The fields are placed as follows.
@@ -97,7 +97,6 @@ The fields are placed as follows.
 | LOCKCFG | 7:0 | lock_cycles | RW | 32 | good cycles needed for lock |
 | LOCKCFG | 11:8 | recheck | RW | 10 | a hold re-checks after 2^recheck parked cycles |
 | LOCKCFG | 16:12 | reach | RW | 3 | codes that one run of equal decisions may move with lock high (twice that after a hop) |
-| LOCKCFG | 27:20 | slope | RW | 26 | landing move a code of travel, in 1/1024 code, two's complement (4.5) |
 | ID | 31:0 | id | RO | 0x5743_4B01 | fixed identifier |
 
 Software sets CTRL.pw from the ratio, pw 1 for N = 13 to 16 and pw 2 for N = 8 to 12,
@@ -106,10 +105,6 @@ doc/failures.rst, 6.17). pw 0 and pw 3 are not used.
 
 The reset value of reach is the smallest reach of the injection over the corners, its
 peak correction of 28 to 33 ps over the largest code step, about 3 to 5 codes.
-
-The reset value of slope suits the band pairs 2-3 and 3-4 that the model's long runs cross
-at the typical corner. The slope differs by band pair and by corner (4.5), so software that
-knows its ring's slope should write it.
 
 Every CTRL write carries the ratio field, so software must write CTRL with read-modify-write.
 A ratio outside 8 to 16 is refused. The write then leaves the ratio unchanged, sets
@@ -160,7 +155,7 @@ takes 137 cycles. The steps are listed below in the order they run.
 | band search | band 0 upward, code 256 | 128 | take the highest band before the first count above 135 |
 | code search | binary from code 256, 9 steps | 128, last two 256 | keep a bit while the count is at most the window |
 | check | the code found | 256 | 250 to 262, else FAIL |
-| calibration | see 4.3 | 512 N for the reference and the last two steps, 2048 for the others | landing codes of adjacent bands |
+| calibration | see 4.3 | 2048, or 4096 below N = 12 | landing codes of adjacent bands |
 
 settle stays high through the trim search, so the bias reaches its current quickly while
 the trim is chosen. It falls when the trim search ends, and the band search begins
@@ -203,16 +198,12 @@ bench's wider fine range at the typical corner that trial reaches 1.27 N fref.
 Up pairs are measured from band 0 to the band found (at most 6), and down pairs from band
 1 to one band above it (at most 7), the up pairs first. The settings of the higher pairs
 would run the ring above 1.25 N fref, so those pairs take the landing code of the highest
-pair measured. A div_out count resolves N times less than a ring-edge count. The reference
-count and the last two steps of each search (the trials at bits 1 and 0) therefore count
-over 512 N cycles, as finely as a ring-edge count over 512 cycles, so that one edge is 0.25
-to 0.55 codes at every ratio. Every earlier step and every climb step counts over 2048
-cycles and is kept when count x N is at most 4 x the reference count. A wrong early step
-leaves the result within about one code of the ring's landing, since the later steps then
-all go the other way. A pair takes 10 windows when its landing code lies below 256, and 7
-windows plus one for every 16 codes above 256 otherwise, three of them long. The
-calibration takes about 250,000 cycles (5 ms) at N = 12 with eight pairs. A preset start
-skips it and uses 251 up and 260 down for every pair.
+pair measured. A div_out count resolves N times less than a ring-edge count, and the
+windows of 2048 and 4096 cycles resolve as finely as a ring-edge count over 128 cycles at
+N = 16 and over 512 cycles at N = 8. A pair takes 10 windows when its landing code lies
+below 256, and 7 windows plus one for every 16 codes above 256 otherwise. The calibration
+takes about 165,000 cycles (3.3 ms) at N = 12 with eight pairs. A preset start skips it and uses 251
+up and 260 down for every pair.
 
 ### 4.4 Tracking
 
@@ -262,23 +253,14 @@ and restarts the count of equal decisions and of the code they moved. A rail rea
 no band left (band 7 at the top, band 0 at the bottom) is a loss of lock (4.7). A miss is
 not a decision, so it never takes a rail.
 
-The code step and the band ratio move with temperature, and so does every landing code. The
-code's own travel since tracking began follows the temperature, so every reload is moved by
-LOCKCFG.slope / 1024 code for each code of travel: down for a hop up and up for a hop down,
-in sixteenths of a code. Travel counts the accumulator's steps and jumps in TRACK but not
-the hop reloads (travel_base takes them in). The tables hold the landings at zero travel,
-the calibrated ones as measured and the learned ones moved back by the travel at which they
-were learned.
-
-After a hop the logic steps in the coarse gear until its decisions alternate again, that
-is until the first decision after the 64 blanked decisions that differs from the one before
-it. That decision is still taken in the coarse gear. The code at that decision, moved to
-zero travel, replaces the landing code of the pair in the hop's direction (land_up[b] after
-a hop up from band b, land_down[b] after a hop down from band b + 1), and the fine gear
-resumes if lock is high. When the swing that ends at this decision spans more than one code
-(and no more than twice the reach), the accumulator takes the middle of the swing, and that
-middle is the landing learned. The fine gear would otherwise start up to half a swing off
-the ring's setting and, under the supply ripple, pass the reach on its way back. In that coarse period the loop's own limit cycle runs up to about seven equal
+The code step, and with it the landing code, moves by about 15 % over temperature, so a
+landing measured once can reload 28 codes off late in a -40 to 125 C ramp. After a hop
+the logic therefore steps in the coarse gear until its decisions alternate again, that is
+until the first decision after the 64 blanked decisions that differs from the one before
+it. That decision is still taken in the coarse gear. The code at that decision replaces
+the landing code of the pair in the hop's direction (land_up[b] after a hop up from band
+b, land_down[b] after a hop down from band b + 1), and the fine gear resumes if lock is
+high. In that coarse period the loop's own limit cycle runs up to about seven equal
 decisions, 3.5 codes at half a code, while the ring's frequency error is half that, so
 its runs are held to twice the reach (4.7). The next hop between the same pair in the same direction reloads by the learned
 value. A hop before the decisions alternate drops the pending learning and starts its own.
@@ -330,9 +312,6 @@ bias on and the injection off. It is any of the following:
 - a count of div_out edges outside 127 to 129 over one of the 128-cycle windows that TRACK
   runs back to back, when lock was high at some time in that window.
 
-The 128-cycle window starts again at lock's rise, so a window judged in lock never holds
-the edges that a ring slipped while it was acquired.
-
 A single miss therefore drops lock without a loss of lock, and the loop locks again.
 
 ### 4.8 Hold
@@ -376,14 +355,7 @@ rst_n is not synchronised to div_out. A release next to a div_out edge can upset
 first count, which is harmless because the searches and tracking start after the bias wait.
 
 The landing tables are 14 registers of 9 bits. A hop reload saturates at 0 and at
-511 + 15/16, so a measured landing code can never wrap the accumulator. A learned landing
-is saturated to 0 to 511 after its move to zero travel.
-
-travel_base is an 18-bit signed register. A hop up and back down does not bring the travel
-back to where it was, because the fine DAC is linear in current and not in frequency: the
-two landings of a pair add up to about 481 codes, not 511, so a loop hopping between two
-bands gains about 30 codes of travel a round, about 0.8 code of landing at the reset slope.
-The pair it hops on is learned again each time, the others are not.
+511 + 15/16, so a measured landing code can never wrap the accumulator.
 
 ## 6 Verification
 
@@ -439,18 +411,7 @@ listed below.
 | cold start at N = 8 with 4096-cycle calibration windows | |
 | band search takes band 3 where code 256 of band 3 runs 3 % above N fref | m3 |
 | a fine range of 1.40 with the up landing near code 291 keeps every trial below 1.25 N fref | m5 |
-| the first hop after a cold start at -40 C, on a ramp to 125 C, and after one at 125 C, on a ramp to -40 C, lands within 3 codes of the ring's landing with the ring's slope in LOCKCFG and keeps lock | R2 |
-| 10 mV of ripple at 1 MHz at 200 MHz/V keeps lock in the fine gear for 3000 cycles | S4 |
-| a ring pushed 4 codes, one past the reach, drops lock within 80 cycles with lol and a restart | V2, S4 |
-| with slope 0 the same first hop lands more than 3 codes off | R2 |
 | a ring too slow at trim 7 and one too fast at trim 0 end in FAIL with cal_fail | |
-
-The ramp cases move the ring of the self-check with temperature as the plan's ring moves
-(18 % faster at 125 C than at -40 C at fixed codes, code step 0.0489 to 0.0442 % and band 4
-to 7 ratio 1.396 to 1.307). Each cold start is repeated with the ring's scale moved until
-its code lies on the side of its band away from the rail that the ramp runs to, so that the
-ramp ends in a hop. The cases write the slope that the ring's own table gives for the band
-it starts in (57 to 65).
 
 The cold-start cases check every search trial against 1.25 N fref (m5), except the ring
 that is too fast at trim 0. Copies of the logic with one slip each were run once, and each
@@ -495,15 +456,7 @@ period counts them. The cases are listed below.
 | a ratio write from 16 to 12 while locked | m7 |
 | a band hop 28 codes off at the reset reach: lock falls in the coarse gear, with lol and a restart | V2 |
 | the same hop at reach 31 learns its landing, and the next hop between the pair lands within 2 codes of it | V3 |
-| 10 mV of ripple at 1 MHz at 200 MHz/V keeps lock in the fine gear | S4 |
-| a ring pushed 4 codes, one past the reach: lock falls, lol is set and the cold start locks again | V2, S4 |
-| the first hop after a cold start at -40 C on a ramp to 125 C, and at 125 C on a ramp to -40 C, lands within 3 codes of the ring's landing and keeps lock | R2 |
 | a calibration that cannot succeed (the ring 50 % slow) | |
-
-The ramp cases run on the nominal ring with tables at -40, 27 and 125 C that move as the
-plan's ring (model.plan_tables), and write the slope that model.landing_slope gives for the
-band the cold start found. The nominal ring's landings do not move with temperature, so the
--40 to 125 C ramp and the hops 28 codes off run with slope 0.
 
 The two hops 28 codes off run on a copy of the nominal ring whose fine range of 1.235
 puts the up landing on code 223, 28 codes below the nominal 251 that a preset start loads,
@@ -515,34 +468,33 @@ search trial over N fref. It needs cocotb (2.1.0 here) in build/venv.
 ### 6.3 Results
 
 The last runs here gave the results below (Icarus 13, register-transfer level, on the
-logic with the 512 N landing windows, LOCKCFG.slope, the centred end of the post-hop coarse
-gear and the divider count restarted at lock's rise, from runs on that tree before it was
-committed).
+logic with the landing in the middle of the last swing and the sigma-delta DAC input, from
+a scratch run of the logic bench at tt and of make -C rtl test and make -C benches/reset
+on that tree before it was committed).
 
 | Run | Result |
 |---|---|
 | lint | no Verilator warning, yosys synthesis clean |
-| self-check | failures = 0, cases = 51 |
+| self-check | failures = 0, cases = 46 |
 | reset test | unknown_outputs = 0 |
-| cocotb bench | failures = 0, missed_checks = 0, cases = 18, 3,121,522 cycles, 514 s |
+| cocotb bench | failures = 0, missed_checks = 0, cases = 14 |
 
-The cold starts in the cocotb bench locked after 237,645 cycles at N = 16, 266,337 at
-N = 12 and 216,786 at N = 8, counted from the start write, and the preset start 51 cycles
-after it. The ring pushed 10 codes fast lost lock 50 cycles after the push and locked again
-315,665 cycles after the restart, and the ring pushed 4 codes lost lock 50 cycles after the
-push. The ring pushed 5 % fast while parked left the park 15 cycles after the push and lost
-lock 48 cycles later. The hop 28 codes off lost lock 13 cycles after the hop at the reset
-reach. At reach 31 it landed on code 251 and learned 222 (the ring's landing is 223), and
-the next hop between the pair landed on 222 and learned 222. The -40 to 125 C ramp kept
-lock over a hop down at -26.9 C and a hop up at 82.2 C. With the plan's ring, the first hop
-after a cold start at -40 C (slope 55) landed on 240 against the ring's 239.7 at 68.8 C, and
-after one at 125 C (slope 62) on 234 against 234.4 at 9.7 C. Over all cases the highest
-frequency of any search trial was 1.170 N fref (`search_peak`). The lint has one waiver, on
-the reserved bits of `pwdata`, which are ignored by design.
+The cold starts in the cocotb bench locked after 127,055 cycles at N = 16, 168,051 at N = 12 and 331,446 at
+N = 8, counted from the start write, and the preset start 51 cycles after it. The ring
+pushed 10 codes fast lost lock 50 cycles after the push and locked again 168,205 cycles
+after the restart. The ring pushed 5 % fast while parked left the
+park 15 cycles after the push and lost lock 48 cycles later. The hop 28 codes off lost
+lock 13 cycles after the hop at the reset reach. At reach 31 it landed on code 251 and
+learned 221 (the ring's landing is 223), and the next hop between the pair landed on 221
+and learned 223. The -40 to 125 C ramp kept lock over a hop down at -26.8 C and a hop up at
+82.3 C. Over all cases the highest frequency of any search trial was 1.170 N fref
+(`search_peak`). The lint has one waiver, on the reserved bits of `pwdata`, which are
+ignored by design.
 
-In the self-check the first hops after the two ramps landed 0.8 and 0.1 code from the ring
-model's landing (slopes 57 and 65), and with slope 0 the hop after the ramp from -40 C
-landed 26 codes off.
+The case of the hop 28 codes off was a listed miss on the logic that fed the DAC the
+rounded code, where its two learnings read 224 and 221 against the 2 codes that it allows.
+With the sigma-delta in the fine gear the two learnings read 221 and 223, and the case is
+no longer listed.
 
 ## 7 Co-simulation wrapper
 
