@@ -224,3 +224,48 @@ the run of 7207dde, because their window now starts at cycle 64.
 These benches alone printed 437.6 CPU minutes, against the 200 that a 2-core machine
 allows in 120 minutes. The loop bench is now the largest, at 52 to 62 CPU minutes a corner
 against the 25 planned for it.
+
+6 Scratch runs of the shortened benches
+=======================================
+
+The ring and deck benches and the model bench were shortened, and each was run alone at
+one corner on this 8-core machine while other benches ran beside it, so their CPU minutes
+are inflated against a quiet machine by about 1.2 to 2.4 times and are comparable only
+with each other. The table below gives the CPU minutes (user and system of
+`signoff sim`, or the bench's printed cpu_minutes) before, on c10e26b, and after. Every
+row that these benches feed passed at every corner in both, and their figures moved by
+less than 0.1 % (ring frequencies) or not at all (divider, buffer).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt before
+     - tt after
+     - ff before
+     - ff after
+     - ss after
+   * - ring (three temperatures)
+     - 22.9
+     - 13.4
+     - 23.7
+     - 14.4
+     - 8.0
+   * - divider, pulse, buffer, dac_glitch, bias, header
+     - 34.0
+     - 22.7
+     - 35.6
+     - 21.0
+     - 15.9
+   * - model
+     - 51.6
+     - 41.6
+     -
+     - 46.9
+     - 27.3
+
+The model bench now takes the strength of every pw from one settled run, 837 s against
+1391 s for the four decks in the same hour at tt. The ripple bench keeps its own
+phase-step deck (doc/failures.rst 10.5). No clean .ci/run of this tree has been timed yet,
+so ci_time and loop_bench_time stay listed, and the loop benches are still the ones of
+c10e26b, at 52 to 62 CPU minutes a corner.

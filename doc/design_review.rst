@@ -607,3 +607,88 @@ parameters of the named run; transistor figures from the named bench, on schemat
        in the fine gear"; model tests of both; loop bench, rows lock_typical and lock (CI
        run of d66cb59: locked = 1 at tt and ff with drifts of -3.9 and -8.0 ps; ss slips
        on det_clk, C4).
+
+6 Review of the current source's landing
+========================================
+
+The review of the landed current source found the faults below, each with its failing
+case. The tree holds the fixes of the ring, deck and model benches' run cost and the
+configuration's order. The loop benches' run started in lock (31d0a5b) and the band-hop
+slope (39c2569) were built and run only in scratch runs, are kept in the history of merge
+ea7ec29, and are not in the tree, so their findings stay open in signoff/pending. Figures
+marked scratch come from single bench runs on this machine while other runs shared it,
+and are schematic unless they say model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - CI took 101 minutes on 8 cores and 632 CPU minutes, the loop bench alone 52 to 62
+       CPU minutes a corner, because its transistor run waited 101 cycles for lock and
+       the fine gear.
+     - serious
+     - The transistor run starts in lock from the settling run's logic state (about 23
+       cycles), the half-cycle start is the make target ``loop-half``, the model bench
+       takes every pw's strength from one settled run, and the ring and deck benches
+       bracket their searches with fewer and shorter runs. The loop benches are listed
+       first in the configuration.
+     - Open. Scratch runs (CPU minutes on a shared machine, before and after): ring bench
+       22.9 to 13.4 at tt and 23.7 to 14.4 at ff, the six deck benches 34.0 to 22.7 at tt,
+       model bench 51.6 to 41.6 at tt. Loop runs started in lock at tt took 21.5 to 32.4
+       CPU minutes a corner, and N = 16 did not lock (doc/failures.rst 10.4). ``ci_time``
+       and ``loop_bench_time`` stay listed.
+   * - R2
+     - The first hop after calibration reloads about 11 codes off after a 165 C ramp,
+       past a reach of 3 to 5 codes, so cold_start and long_run were missed again.
+     - serious
+     - Every reload moves by LOCKCFG.slope times the code's travel since tracking began;
+       the fine gear starts from the middle of a wide post-hop swing; the divider count
+       restarts at lock's rise (doc/failures.rst 10.6, 10.7).
+     - Open. In 39c2569 the logic self-check (51 cases) and cocotb bench (18 cases) pass
+       with cases of a first hop after a 165 C ramp from either end, and the model bench
+       (scratch, model) gave cold_start 0 at ss and ff and long_run 0 at ff but 3 at ss,
+       because one slope cannot serve every band pair (doc/failures.rst 10.7).
+   * - R5
+     - A figure from a tracking run that slipped was printed, and met the spur row at ss.
+     - serious
+     - The loop benches print a figure of the tracking window only when the run is
+       locked, and otherwise a line saying why it was not printed.
+     - Open. Built in 31d0a5b with pytest cases of the withheld figures; not run at ss.
+   * - S1
+     - A short run started in lock passes with the code frozen.
+     - serious
+     - locked also needs two alternations of the decisions in the window and the code
+       moving the undoing way on three of the five decisions after the step; the loaded
+       fraction comes from the transistor ring's period in the aim run.
+     - Open. In fab3b4a a scratch copy with the code held still (a deliberate test-bug
+       patch) read locked = 0 at tt, with 0 of 5 undoing moves and no alternation, while
+       the injection alone held 16 edges every period.
+   * - S2
+     - The allowance of 298 CPU minutes rested on cuts that the measured runs did not
+       give.
+     - serious
+     - Allowances from the measured runs, 336 CPU minutes in all, the longest benches
+       first.
+     - doc/ci_time.rst, once a clean run is recorded.
+   * - S3
+     - A 128-cycle band-offset count resolves 1.0 to 1.5 codes, so an offset can be 2.9
+       codes off.
+     - serious
+     - The reference count and the last two steps of each band-offset search count over
+       512 N cycles at every ratio.
+     - Open. In 39c2569 the logic self-check shows calibrated landings within 0.6 code
+       of the ring model.
+   * - S4
+     - At 1/8 code the fine gear's runs under 10 mV of ripple at 200 MHz/V move 3.1 codes,
+       past the reach.
+     - serious
+     - The fine gear steps 1/16 code.
+     - The fine gear of the tree steps 1/16 code. The logic cases of 10 mV of ripple at
+       1 MHz at 200 MHz/V and of a ring one code past the reach pass in 39c2569 and are
+       not in the tree.

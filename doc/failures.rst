@@ -1386,3 +1386,85 @@ the model. Cubic in place of linear edge interpolation moved none of these by mo
 40- and 100-step runs agreed within 1.3 % (9.1). The bench keeps 40 steps to stay near its
 time aim, so its ff figure is not yet a converged one. A run at 100 steps takes about
 22 minutes for the ripple run alone at ff, about 40 minutes for the bench.
+
+10 Two-run form of the loop benches and the band-hop slope
+=========================================================
+
+The loop benches' transistor run started in lock (last commit 31d0a5b) and the band-hop
+slope of the logic and model (last commit 39c2569) were built and run in scratch runs,
+and both are kept in the history of merge ea7ec29. The tree itself still holds the loop
+bench and logic of c10e26b, because the N = 16 run started in lock read locked = 0 at tt
+on fab3b4a (its first turn came at pulse 19 against a bound of 16), 31d0a5b, which raises
+the bound, has not been run, and the slope left long_run missed at ss. The notes below
+record those tries.
+
+10.1 Divider reload search found no early side at N = 8
+-------------------------------------------------------
+
+At N = 8 every trial of the reload search read 7 periods (loop8 bench, tt, scratch run).
+The clock source's edge is a fifth of a period, 500 ps at N = 8, so a zero offset already
+put the clock's crossing about 310 ps after the load pulse, past the decision. The search
+starts a tenth of a period before the pulse ends in b69ef28.
+
+10.2 Loaded tracking run walked the code
+----------------------------------------
+
+The first transistor runs started in lock walked the code for the whole run, every
+decision early at N = 16 and late at N = 8, with no alternation (scratch runs at tt). The
+loaded fraction targeted the behavioural ring's settled frequency and the ring was aimed
+at the null, but the loop balances at skew / (1 - beta) from the null, 16.8 ps at N = 16
+and -154.6 ps at N = 8 with the phase-step run's skew. In 399ad26 the ring is aimed at that
+balance error and the fraction loaded for the drift that holds it there, both from the
+phase-step run of the same bench.
+
+10.3 Fine-gear runs longer than a 10-cycle window
+-------------------------------------------------
+
+In the settling runs the fine gear ran 8 to 16 decisions between turns, so a window of 10
+cycles that opens after the first turn cannot show two alternations on a healthy loop.
+The first turn counts as the first alternation, and the window from it to the step is 12
+cycles.
+
+10.4 Loaded code followed by the ring over ten cycles
+-----------------------------------------------------
+
+With the balance aim the N = 16 run at tt still read early on every pulse while the code
+fell 1.3 codes, and the natural-edge drift a period moved only 4.5 ps (scratch run). The
+current mirror follows a code change over about ten reference cycles, so the aim run
+taken at the preset code did not show the ring at the loaded code. In fab3b4a the tracking run is
+aimed again at the loaded code whenever the load moves the DAC, and the first turn gets
+sixteen pulses.
+
+10.5 Strengths from one run scatter at ff
+-----------------------------------------
+
+The injection strengths of every pw from one settled run (model bench) agree with the
+four separate decks within the scatter of the three-ratio fit, but at ff the ripple
+bench's beta read 0.357 against 0.345 and its model error -21.9 % against -18.9 %
+(scratch run). The ripple bench therefore keeps its own phase-step deck. A steadier fit
+over the whole recovery is the remedy, and it belongs to the phase-step code shared by
+the loop benches.
+
+10.6 Cold starts lost lock on acquisition slips
+-----------------------------------------------
+
+Model cold starts at ss, N = 16, lost lock within 12 cycles of its rise (5 of 576 in the
+CI run of d66cb59). The 128-cycle divider count that was running when lock rose still
+held the edges that the ring slipped during acquisition, and a window is judged when lock
+was high at any time in it. In 39c2569 the window restarts at lock's rise, in the logic and the
+model. Replays of all 576 starts at tt and ss on the measured parameters gave 0 failures,
+and the model bench at ss and ff on the new logic gave 0 (scratch runs).
+
+10.7 First hop after calibration landed off
+-------------------------------------------
+
+In 39c2569 every reload moves by LOCKCFG.slope times the code's travel since tracking began, and
+after a hop the fine gear starts from the middle of a swing wider than one code. The
+slopes that the model's three-temperature tables give differ by band pair and corner
+(19 to 30 below band 4 and 75 to 106 above it at tt, 14 to 154 at ff, in 1/1024 code a
+code), and a slope error of 8/1024 over 250 codes of travel is already 2 codes. The reset
+value of 26 suits tt's lower pairs. The model bench then met long_run at ff but still lost
+lock 3 times at ss, and a tt replay lost it once with a landing 0.05 code off, where the
+post-hop coarse gear's own limit cycle under the ripple ran 13 half-code decisions, past
+twice the reach. A slope a band pair, a finer post-hop gear, or a bias whose temperature
+slope cancels the ring's is still needed.
