@@ -233,7 +233,7 @@ one corner on this 8-core machine while other benches ran beside it, so their CP
 are inflated against a quiet machine by about 1.2 to 2.4 times and are comparable only
 with each other. The table below gives the CPU minutes (user and system of
 `signoff sim`, or the bench's printed cpu_minutes) before, on c10e26b, and after. Every
-row that these benches feed passed at every corner in both, and their figures moved by
+row that the ring and deck benches feed passed at every corner in both, and their figures moved by
 less than 0.1 % (ring frequencies) or not at all (divider, buffer).
 
 .. list-table::
