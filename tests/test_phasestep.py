@@ -307,14 +307,14 @@ def uneven_ring(step_mhz=0.4, offset=-1.6):
 
 def test_centring_from_a_measured_slope_lands_in_one_step(tmp_path):
     natural, seen = uneven_ring()
-    codes, value = phasestep.centred_codes_near(environment(tmp_path), Codes(6, 4, 85), natural, slope=0.4)
+    codes, value = phasestep.centred_codes(environment(tmp_path), Codes(6, 4, 85), natural, slope=0.4)
     assert seen == [85, 89] and codes.code == 89 and value == pytest.approx(800.0)
 
 
 def test_centring_without_a_slope_steps_as_centred_codes(tmp_path):
     env = environment(tmp_path)
     natural, seen = uneven_ring()
-    codes, _ = phasestep.centred_codes_near(env, Codes(6, 4, 85), natural)
+    codes, _ = phasestep.centred_codes(env, Codes(6, 4, 85), natural)
     plain, plain_seen = uneven_ring()
     expected, _ = phasestep.centred_codes(env, Codes(6, 4, 85), plain)
     assert seen == plain_seen and codes.code == expected.code == 89
@@ -324,4 +324,4 @@ def test_centring_without_a_slope_steps_as_centred_codes(tmp_path):
 def test_centring_refuses_a_ring_out_of_reach(tmp_path):
     natural, _ = uneven_ring(step_mhz=0.001, offset=-20.0)
     with pytest.raises(BenchError, match="no fine code"):
-        phasestep.centred_codes_near(environment(tmp_path), Codes(6, 4, 85), natural, slope=0.4)
+        phasestep.centred_codes(environment(tmp_path), Codes(6, 4, 85), natural, slope=0.4)

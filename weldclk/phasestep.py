@@ -32,8 +32,8 @@ CENTRE_RUNS  = 5
 CENTRE_DRIFT = 6e-12
 
 
-def natural_mhz(env, codes):
-    """Frequency of the ring in the step run's own deck and time step, with no reference edge."""
+def natural_edges(env, codes):
+    """Rising tapp edges of the ring in the step run's own deck and time step, with no reference edge."""
     name = f"centre_{codes.code}"
     lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree=False)
     folder = run_deck(env, name, lines + transient(PHASE_RUN, codes.t_out / STEPS, ["v(xcore.tapp)"]),
@@ -43,10 +43,16 @@ def natural_mhz(env, codes):
     late = edges[edges > FREE_SKIP]
     if late.size < 4:
         raise BenchError(f"run {name}: the ring gave {late.size} edges after {FREE_SKIP * 1e9:.0f} ns")
-    return measure.frequency(late) / 1e6
+    return edges
 
 
-def centred_codes(env, codes, natural=natural_mhz):
+def natural_mhz(env, codes):
+    """Frequency of the ring in the step run's own deck and time step, with no reference edge."""
+    edges = natural_edges(env, codes)
+    return measure.frequency(edges[edges > FREE_SKIP]) / 1e6
+
+
+def centred_codes(env, codes, natural=natural_mhz, slope=None):
     """The codes with the fine code moved until the ring's drift is under CENTRE_DRIFT a reference period.
 
     The preset search's free runs take 50 steps a cycle, which put the ring about 0.2 %
@@ -64,10 +70,10 @@ def centred_codes(env, codes, natural=natural_mhz):
         if abs(drift(points[near[0]], target, codes.ratio)) <= CENTRE_DRIFT:
             break
         if len(near) > 1 and points[near[0]] != points[near[1]]:
-            slope = (points[near[0]] - points[near[1]]) / (near[0] - near[1])
+            step = (points[near[0]] - points[near[1]]) / (near[0] - near[1])
         else:
-            slope = points[near[0]] * math.log(FINE_RANGE) / CODE_MAX
-        code = int(min(CODE_MAX, max(0, round(near[0] + (target - points[near[0]]) / slope))))
+            step = slope or points[near[0]] * math.log(FINE_RANGE) / CODE_MAX
+        code = int(min(CODE_MAX, max(0, round(near[0] + (target - points[near[0]]) / step))))
         if code in points:
             break
         codes = codes.with_code(code)
@@ -234,35 +240,8 @@ def code_slope(points, code):
     return slope if math.isfinite(slope) and slope > 0 else None
 
 
-def centred_codes_near(env, codes, natural, slope=None):
-    """centred_codes with the first secant step taken on slope (MHz a code) when it is given.
-
-    Later steps take the two runs nearest the target, as centred_codes does.
-    """
-    target = codes.ratio * 1e-6 / T_REF
-    points = {}
-    for _ in range(CENTRE_RUNS):
-        points[codes.code] = natural(env, codes)
-        near = sorted(points, key=lambda code: abs(points[code] - target))
-        if abs(drift(points[near[0]], target, codes.ratio)) <= CENTRE_DRIFT:
-            break
-        if len(near) > 1 and points[near[0]] != points[near[1]]:
-            step = (points[near[0]] - points[near[1]]) / (near[0] - near[1])
-        else:
-            step = slope or points[near[0]] * math.log(FINE_RANGE) / CODE_MAX
-        code = int(min(CODE_MAX, max(0, round(near[0] + (target - points[near[0]]) / step))))
-        if code in points:
-            break
-        codes = codes.with_code(code)
-    best = min(points, key=lambda code: abs(points[code] - target))
-    if abs(drift(points[best], target, codes.ratio)) > 2 * CENTRE_DRIFT:
-        raise BenchError(f"no fine code puts the ring within {2 * CENTRE_DRIFT * 1e12:.0f} ps a period of "
-                         f"{target:.1f} MHz: {', '.join(f'{code} at {value:.2f} MHz' for code, value in points.items())}")
-    return codes.with_code(best), points[best]
-
-
 def centred_aim(env, codes, slope=None):
-    """Codes centred as centred_codes_near gives them, and the rising tapp edges of their centring run.
+    """Codes centred as centred_codes gives them with slope, and the rising tapp edges of their centring run.
 
     The centring runs are the step run's own deck and time step up to its first reference
     edge, so the chosen code's run also aims the step run.
@@ -270,19 +249,11 @@ def centred_aim(env, codes, slope=None):
     runs = {}
 
     def natural(env, codes):
-        name = f"centre_{codes.code}"
-        lines = transistor_deck(env, name, codes, ref_edges(0, delay=PHASE_RUN), tree=False)
-        folder = run_deck(env, name, lines + transient(PHASE_RUN, codes.t_out / STEPS, ["v(xcore.tapp)"]),
-                          minutes=FREE_MINUTES)
-        time, wave = measure.read_wrdata(folder / "wave.txt", ["v(xcore.tapp)"])
-        edges = measure.crossings(time, wave["v(xcore.tapp)"], env.vdd / 2, "rise")
-        late = edges[edges > FREE_SKIP]
-        if late.size < 4:
-            raise BenchError(f"run {name}: the ring gave {late.size} edges after {FREE_SKIP * 1e9:.0f} ns")
+        edges = natural_edges(env, codes)
         runs[codes.code] = edges
-        return measure.frequency(late) / 1e6
+        return measure.frequency(edges[edges > FREE_SKIP]) / 1e6
 
-    codes, _ = centred_codes_near(env, codes, natural, slope)
+    codes, _ = centred_codes(env, codes, natural, slope)
     return codes, runs[codes.code]
 
 
