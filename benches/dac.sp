@@ -57,10 +57,15 @@ xdac     vdd_dac   0  ib_dac  d0 d1 d2 d3 d4 d5  s0 s1 s2  idac        weldclk_d
 * The ring's current source takes idac and ib_ring with settle low, as in
 * tracking. Its rail is held at the running level of 0.9 V in place of the
 * ring, and an NMOS diode stands in for the replica stage on rail_det.
+* rail_det is held at the rail's level too, because the replica amplifier's
+* loop made most operating points fall back to gmin stepping and doubled the
+* run. No gate on rail_det reaches idac, so the steps are unchanged. The
+* diode stays, so that every sample draws the same mismatch.
 vidac     idac_d    idac      0
 vring     ring_d    ring      0
 xheader   vdd  0  ring_d  idac_d  low  rail  rail_det               weldclk_header
 vrail     rail      0         dc 0.9
+vdet      rail_det  0         dc 0.9
 xlrail    rail_det  rail_det  0  0  sky130_fd_pr__nfet_01v8  w=5  l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58
 xlpulse   pulse     pulse     0  0  sky130_fd_pr__nfet_01v8  w=2  l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
 

@@ -42,7 +42,9 @@ Xflop  vdd  early  0  0  vdd  vdd  flop_q  sky130_fd_sc_hd__dfxtp_1
 * ----------------------------------------------------------------------------
 .options method=trap
 
-.tran 1p 7.2n
+* Steps of up to 5 ps move each sample's offset by at most one bisection step
+* against 1 ps steps, at a quarter of the run time.
+.tran 1p 7.2n 0 5p
 
 * ----------------------------------------------------------------------------
 * Measures
