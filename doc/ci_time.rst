@@ -269,3 +269,177 @@ The model bench now takes the strength of every pw from one settled run, 837 s a
 phase-step deck (doc/failures.rst 10.5). No clean .ci/run of this tree has been timed yet,
 so ci_time and loop_bench_time stay listed, and the loop benches are still the ones of
 c10e26b, at 52 to 62 CPU minutes a corner.
+
+7 Scratch runs of the mismatch benches
+======================================
+
+The dac bench (20 samples) and the detector bench (30 samples) run at tt only and share an
+allowance of 30 CPU minutes. Each was run whole with `signoff sim` at tt, one ngspice
+process a run, on 31c67dc (before) and on a2e6f03 (after). The before and after runs of
+one bench ran side by side on this 8-core machine, with other benches keeping the load
+average at 11 to 14, so both see the same load. The table gives the user and system CPU
+minutes of `signoff sim` with its children.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+   * - dac (20 samples)
+     - 35.3
+     - 19.0
+   * - detector (30 samples)
+     - 10.2
+     - 2.8
+   * - Both
+     - 45.5
+     - 21.9
+
+The dac bench solves 1,025 operating points a sample. With rail_det loaded only by the
+diode, the replica amplifier's loop kept Newton from converging directly, and 510 of
+sample 14's points fell back to gmin stepping. The deck now holds rail_det at the rail's
+0.9 V, which no gate on the idac path sees, and the same sample needs gmin stepping at 52
+points. Every figure that the bench prints agreed in every sample with the run before:
+the step figures of the rows dac_monotonic, dac_gap and dac_monotonic9 within 2e-5 LSB or
+codes, and the full-scale current, LSB, power and the codes of the largest and least steps
+exactly.
+
+The detector deck's transient was limited to 1 ps steps. With steps of up to 5 ps, each
+sample's offset moved by at most 0.157 ps, against the 0.146 ps of one bisection step, and
+clk_to_q_ps by at most 0.17 ps. The sigma read by detector_sigma stayed at 0.767 ps
+(0.7672 before, 0.7669 after). The 1 ps run is no finer reference at that level, since
+reltol = 1e-4 at 1 ps steps moved sample 1's offset by 0.147 ps as well. The model bench
+runs the same deck without mismatch at every corner. In scratch ngspice runs of both
+decks with mismatch off, that offset moved from 3.337 to 3.466 ps at tt, from 3.235 to
+3.109 ps at ss and from 5.480 to 5.416 ps at ff. Reading the latch at 6 ns in place of
+7 ns moved offsets by up to 0.45 ps, because a decision near the boundary takes that long
+to settle, so the runs keep their length. Steps under 1 ps stopped with a time step too
+small at the clock buffer.
+
+7.1 Solver of the DAC deck
+--------------------------
+
+KLU was taken out of the dac deck because one sample read dac_monotonic9 under 0.01 codes
+with it. The 20 samples were run with KLU (the deck of 303ea80 on the circuits of 31c67dc)
+and with the default Sparse 1.3 solver (31c67dc). The table below gives the least step
+between adjacent 9-bit codes, in mean steps, of each sample at both trims.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Trim 0, Sparse
+     - Trim 0, KLU
+     - Trim 7, Sparse
+     - Trim 7, KLU
+   * - 1
+     - 0.7456
+     - 0.7456
+     - 0.7814
+     - 0.7814
+   * - 2
+     - 0.6576
+     - 0.6576
+     - 0.7109
+     - 0.7109
+   * - 3
+     - 0.8083
+     - 0.8083
+     - 0.8210
+     - 0.8210
+   * - 4
+     - 0.8210
+     - 0.8210
+     - 0.8684
+     - 0.8684
+   * - 5
+     - 0.9251
+     - 0.9251
+     - 0.9387
+     - 0.9387
+   * - 6
+     - 0.9608
+     - 0.9608
+     - 0.9651
+     - 0.9651
+   * - 7
+     - 0.6613
+     - 0.6613
+     - 0.7430
+     - 0.7430
+   * - 8
+     - 0.4491
+     - 0.4491
+     - 0.6427
+     - 0.6427
+   * - 9
+     - 0.7586
+     - 0.7586
+     - 0.8537
+     - 0.8537
+   * - 10
+     - 0.7166
+     - 0.7166
+     - 0.8228
+     - 0.8228
+   * - 11
+     - 0.7930
+     - 0.7930
+     - 0.8061
+     - 0.8061
+   * - 12
+     - 0.7861
+     - 0.7861
+     - 0.8144
+     - 0.8144
+   * - 13
+     - 0.8344
+     - 0.8344
+     - 0.8908
+     - 0.8908
+   * - 14
+     - 0.5743
+     - 0.0050
+     - 0.6495
+     - 0.6495
+   * - 15
+     - 0.4690
+     - 0.4690
+     - 0.6453
+     - 0.6453
+   * - 16
+     - 0.5083
+     - 0.5083
+     - 0.7613
+     - 0.7613
+   * - 17
+     - 0.5813
+     - 0.5813
+     - 0.7048
+     - 0.7048
+   * - 18
+     - 0.4965
+     - 0.4965
+     - 0.6850
+     - 0.6850
+   * - 19
+     - 0.7508
+     - 0.7508
+     - 0.8546
+     - 0.8546
+   * - 20
+     - 0.8552
+     - 0.8552
+     - 0.9070
+     - 0.9070
+
+The solvers agree within 2e-5 codes on the least step and 0.004 codes on the largest
+everywhere but at trim 0 of sample 14, where KLU reads 0.0050 and Sparse 0.5743. KLU put code 268 at 3.98392 uA, next to code 269 at
+3.98397 uA, so its largest step rose from 1.228 to 1.909 codes. With reltol = 1e-6,
+abstol = 1e-15 and vntol = 1e-9 both solvers give 3.97491 uA for code 268, the value that
+Sparse gives at the default tolerances, so the KLU point was accepted 9.0 nA (0.74 mean
+steps) from the converged one and Sparse's figure is the right one. KLU also saved no time
+here (34.9 against 34.7 CPU minutes in runs an hour apart), so the deck keeps the
+default solver. Note that the default reltol of 1e-3 admits such an error at any point,
+while the dac_monotonic9 row resolves 2e-5 of full scale.
