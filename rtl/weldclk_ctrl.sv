@@ -64,7 +64,6 @@ module weldclk_ctrl #(
 
     localparam logic [4:0]  RATIO_MIN          = 5'd8;
     localparam logic [4:0]  RATIO_MAX          = 5'd16;
-    localparam logic [4:0]  RATIO_LONG_OFFSET  = 5'd12;
 
     localparam logic [8:0]  CODE_MAX           = 9'd511;
     localparam logic [8:0]  LAND_UP_NOMINAL    = 9'd251;
@@ -81,10 +80,9 @@ module weldclk_ctrl #(
 
     localparam logic [2:0]  TRIM_SEARCH_BAND   = 3'd4;
     localparam logic [8:0]  TRIM_SEARCH_CODE   = 9'd126;
-    localparam logic [12:0] WINDOW_COARSE      = 13'd128;
-    localparam logic [12:0] WINDOW_FINE        = 13'd256;
-    localparam logic [12:0] WINDOW_OFFSET      = 13'd2048;
-    localparam logic [12:0] WINDOW_OFFSET_LONG = 13'd4096;
+    localparam logic [13:0] WINDOW_COARSE      = 14'd128;
+    localparam logic [13:0] WINDOW_FINE        = 14'd256;
+    localparam logic [13:0] WINDOW_OFFSET      = 14'd2048;
     localparam logic [3:0]  WINDOW_SETTLE      = 4'd8;
     localparam logic [13:0] BAND_LIMIT         = 14'd135;    // 128 x sqrt(1.12)
     localparam logic [13:0] VERIFY_LOW         = 14'd250;
@@ -297,8 +295,8 @@ module weldclk_ctrl #(
     // Every search trial counts div_out edges over window_length reference
     // cycles after WINDOW_SETTLE cycles for the new setting to take.
     logic        window_request;
-    logic [12:0] window_length;
-    logic [12:0] window_left;
+    logic [13:0] window_length;
+    logic [13:0] window_left;
     logic [3:0]  window_settle;
     logic [13:0] window_edges;
     logic [14:0] window_sum;
@@ -309,13 +307,13 @@ module weldclk_ctrl #(
     assign window_sum   = {1'b0, window_edges} + {11'd0, edges};
     assign window_total = window_sum[14] ? 14'h3FFF : window_sum[13:0];
     assign window_done  = window_busy && !window_request && (window_settle == 4'd0) &&
-                          (window_left == 13'd1);
+                          (window_left == 14'd1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_busy   <= 1'b0;
             window_settle <= 4'd0;
-            window_left   <= 13'd0;
+            window_left   <= 14'd0;
             window_edges  <= 14'd0;
         end else if (window_request) begin
             window_busy   <= 1'b1;
@@ -327,8 +325,8 @@ module weldclk_ctrl #(
                 window_settle <= window_settle - 4'd1;
             end else begin
                 window_edges <= window_total;
-                window_left  <= window_left - 13'd1;
-                if (window_left == 13'd1) window_busy <= 1'b0;
+                window_left  <= window_left - 14'd1;
+                if (window_left == 14'd1) window_busy <= 1'b0;
             end
         end
     end
@@ -337,17 +335,24 @@ module weldclk_ctrl #(
     // Binary code search
     // ------------------------------------------------------------------------
     // The code search and the landing searches of the band-offset calibration
-    // keep a trial bit when the count is at or below search_limit.
+    // keep a trial bit when the count is at or below search_limit. A landing
+    // trial counted over WINDOW_OFFSET cycles, a quarter of its reference's
+    // 512 N at N = 16, is compared as count x N against 4 x search_limit.
     logic [3:0]  search_bit;
     logic [8:0]  search_base;
     logic [13:0] search_limit;
+    logic        trial_short;
+    logic [4:0]  search_scale;
+    logic [18:0] search_count;
     logic        search_keep;
     logic [8:0]  search_result;
     logic [3:0]  search_bit_next;
     logic [8:0]  search_trial_next;
     logic        search_last;
 
-    assign search_keep       = (window_total <= search_limit);
+    assign search_scale      = trial_short ? ctrl_ratio : 5'd4;
+    assign search_count      = {5'd0, window_total} * {14'd0, search_scale};
+    assign search_keep       = (search_count <= {3'd0, search_limit, 2'd0});
     assign search_result     = search_keep ? code : search_base;
     assign search_last       = (search_bit == 4'd0);
     assign search_bit_next   = search_bit - 4'd1;
@@ -541,7 +546,8 @@ module weldclk_ctrl #(
     logic                  pair_down;
     logic                  pair_reference;
     logic [2:0]            pair_band;
-    logic [12:0]           offset_window;
+    logic [13:0]           offset_fine;
+    logic                  trial_fine;
     logic [2:0]            up_last;
     logic [2:0]            down_last;
     logic [2:0]            pair_target;
@@ -566,7 +572,10 @@ module weldclk_ctrl #(
     assign band_accept = (window_total <= BAND_LIMIT);
     assign band_choice = (band_accept || band == 3'd0) ? band : band - 3'd1;
 
-    assign offset_window = (ctrl_ratio < RATIO_LONG_OFFSET) ? WINDOW_OFFSET_LONG : WINDOW_OFFSET;
+    // The reference and the last two trials of a landing search count over
+    // 512 N cycles, as finely as a ring-edge count over 512 cycles.
+    assign offset_fine = {ctrl_ratio, 9'd0};
+    assign trial_fine  = (search_bit_next <= 4'd1);
 
     // The first decision after the hop blanking that differs from the one
     // before it marks where the code settled in the new band.
@@ -633,6 +642,7 @@ module weldclk_ctrl #(
             search_bit     <= 4'd0;
             search_base    <= 9'd0;
             search_limit   <= 14'd0;
+            trial_short    <= 1'b0;
             search_band    <= 3'd0;
             search_code    <= 9'd0;
             pair_down      <= 1'b0;
@@ -793,7 +803,8 @@ module weldclk_ctrl #(
                                     band           <= 3'd0;
                                     band_sel       <= thermometer(3'd0);
                                     code           <= CODE_MAX;
-                                    window_length  <= offset_window;
+                                    window_length  <= offset_fine;
+                                    trial_short    <= 1'b0;
                                     window_request <= 1'b1;
                                     for (int i = 0; i < 7; i++) begin
                                         land_up[i]   <= LAND_UP_NOMINAL;
@@ -835,6 +846,8 @@ module weldclk_ctrl #(
                                 band           <= pair_target;
                                 band_sel       <= thermometer(pair_target);
                                 code           <= 9'd256;
+                                window_length  <= WINDOW_OFFSET;
+                                trial_short    <= 1'b1;
                                 window_request <= 1'b1;
                             end else if (climb_next) begin
                                 climb          <= 1'b1;
@@ -847,6 +860,8 @@ module weldclk_ctrl #(
                                 search_base    <= search_result;
                                 search_bit     <= search_bit_next;
                                 code           <= search_trial_next;
+                                window_length  <= trial_fine ? offset_fine : WINDOW_OFFSET;
+                                trial_short    <= !trial_fine;
                                 window_request <= 1'b1;
                             end else begin
                                 // Pairs above the last one measured copy its
@@ -872,6 +887,8 @@ module weldclk_ctrl #(
                                     band           <= pair_next_band;
                                     band_sel       <= thermometer(pair_next_band);
                                     code           <= pair_next_down ? 9'd0 : CODE_MAX;
+                                    window_length  <= offset_fine;
+                                    trial_short    <= 1'b0;
                                     window_request <= 1'b1;
                                 end
                             end
@@ -970,7 +987,14 @@ module weldclk_ctrl #(
                             if (lock_count_next >= lock_cycles && (lock || turned)) begin
                                 if (lock || window_still) begin
                                     lock <= 1'b1;
-                                    if (!lock) run_moved <= 10'd0;
+                                    // The divider count restarts at lock's rise, so no
+                                    // window judged in lock holds a slip of the
+                                    // acquisition before it.
+                                    if (!lock) begin
+                                        run_moved   <= 10'd0;
+                                        track_cycle <= 7'd0;
+                                        track_edges <= 8'd0;
+                                    end
                                     if (!lock && swing_near) begin
                                         accumulator <= swing_mid;
                                         code        <= round_code(swing_mid[12:3]);
@@ -1032,6 +1056,7 @@ module weldclk_ctrl #(
                 code           <= TRIM_SEARCH_CODE;
                 accumulator    <= {TRIM_SEARCH_CODE, 4'd0};
                 window_length  <= WINDOW_COARSE;
+                trial_short    <= 1'b0;
                 window_request <= 1'b1;
             end
         end

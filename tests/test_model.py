@@ -381,7 +381,7 @@ def test_cold_start_locks_at_every_ratio():
     params = nominal(bias_wait_cycles=10)
     failures, longest, highest = modelbench.cold_starts(params, model.RATIOS, 2)
     assert failures == []
-    # the band-offset calibration takes 20 windows of 2048 or 4096 cycles a band pair
+    # the band-offset calibration takes about three windows of 512 N and seven of 2048 cycles a band pair
     assert 1e-3 < longest < 10e-3
     assert highest < 1.25
 
@@ -1034,3 +1034,87 @@ def test_start_up_instances_follow_the_ports():
         modelbench.instance(netlist.replace("settle", "trimx"), "weldclk_bias", "Xbias")
     with pytest.raises(decks.BenchError):
         modelbench.instance(netlist, "weldclk_dac", "Xdac")
+
+
+# ----------------------------------------------------------------------------
+# Landing counts and the divider count at lock
+# ----------------------------------------------------------------------------
+
+def offset_windows(ratio, seed=3):
+    """A cold start with the plan's ring run to tracking, and (reference, bit, window) of its landing counts."""
+    loop = Loop(nominal(bias_wait_cycles=10), seed, ratio)
+    windows = []
+    while loop.logic.state != model.TRACK:
+        logic = loop.logic
+        if logic.state == model.OFFSET and not logic.filter_wait:
+            windows.append((logic.pair_reference, logic.bit, logic.window))
+        loop.step()
+        assert loop.cycles < 2_000_000
+    return loop, windows
+
+
+@pytest.mark.parametrize("ratio", [8, 12, 16])
+def test_landing_search_counts_its_reference_and_last_two_trials_over_512_n(ratio):
+    _, windows = offset_windows(ratio)
+    fine = model.OFFSET_FINE * ratio
+    references = [window for reference, _, window in windows if reference]
+    assert references and set(references) == {fine}
+    trials = [(bit, window) for reference, bit, window in windows if not reference]
+    assert {window for bit, window in trials if bit <= 1} == {fine}
+    assert {window for bit, window in trials if bit >= 2} == {model.WINDOW_OFFSET}
+    assert sum(1 for bit, _ in trials if bit <= 1) == 2 * len(references)
+
+
+def test_short_counts_are_compared_with_the_reference_scaled_to_their_window():
+    # At N = 12 the reference counts over 6144 cycles, and a trial over 2048 cycles is
+    # kept when count x 12 <= 4 x reference: 2048 against 6144 is kept, 2049 is not.
+    for count, kept in ((2048, True), (2049, False)):
+        logic = model.Logic(nominal(), 12)
+        logic.state, logic.search_band, logic.search_code = model.OFFSET, 4, 256
+        logic.pair_down, logic.pair_reference, logic.pair_band = True, True, 1
+        logic.window = model.OFFSET_FINE * 12
+        logic.window_result(6144)
+        assert logic.limit == 6144 and logic.window == model.WINDOW_OFFSET and logic.code == 256
+        logic.window_result(count)
+        assert logic.code == (384 if kept else 128)
+    # a last trial is held to the reference itself
+    logic.bit, logic.base, logic.code, logic.window = 1, 128, 130, model.OFFSET_FINE * 12
+    logic.window_result(6145)
+    assert logic.code == 129 and logic.window == model.OFFSET_FINE * 12
+
+
+@pytest.mark.parametrize("ratio", [8, 16])
+def test_calibrated_landings_lie_within_two_edges_of_the_ring(ratio):
+    # The search keeps the highest code whose count does not pass the reference's, and
+    # either count may be one edge off, 1 / (512 N) of the frequency.
+    loop, _ = offset_windows(ratio, seed=5)
+    logic, table = loop.logic, loop.plant.params.table
+    trim = logic.trim
+    edge = 1 / (model.OFFSET_FINE * ratio) / table.code_step(trim, logic.search_band, 256)
+    assert edge < 0.6
+    codes = range(model.CODE_MAX + 1)
+    for band in range(min(logic.search_band + 1, 7)):
+        ring = float(np.interp(table.mhz(trim, band, model.CODE_MAX), [table.mhz(trim, band + 1, code) for code in codes],
+                               codes))
+        assert ring - 1 - 2 * edge <= logic.land_up[band] <= ring + 2 * edge
+        ring = float(np.interp(table.mhz(trim, band + 1, 0), [table.mhz(trim, band, code) for code in codes], codes))
+        assert ring - 1 - 2 * edge <= logic.land_down[band] <= ring + 2 * edge
+
+
+def test_divider_count_starts_again_at_locks_rise():
+    # Two extra edges in the acquisition would fail the first window once lock is high.
+    logic = preset_logic()
+    for cycle in range(40):
+        logic.clock(cycle % 2, 2 if cycle in (3, 5) else 1)
+        if logic.lock:
+            break
+    assert logic.lock and logic.track_cycle == 0 and logic.track_edges == 0
+    for cycle in range(300):
+        logic.clock(cycle % 2, 1)
+    assert logic.lock and not logic.lol and logic.state == model.TRACK
+    # in lock the count still catches two extra edges
+    for cycle in range(200):
+        logic.clock(cycle % 2, 2 if cycle in (10, 12) else 1)
+        if logic.lol:
+            break
+    assert logic.lol and logic.state == model.TRIM

@@ -614,9 +614,8 @@ SEARCHES = (TRIM, BAND, CODE, OFFSET)
 WINDOW_COARSE      = 128
 WINDOW_FINE        = 256
 WINDOW_OFFSET      = 2048
-WINDOW_OFFSET_LONG = 4096
 WINDOW_SETTLE      = 8
-RATIO_LONG_OFFSET  = 12
+OFFSET_FINE        = 512          # x N, reference and last two trials of a landing search
 BAND_LIMIT         = 135          # 128 x sqrt(1.12)
 VERIFY_LOW         = 250
 VERIFY_HIGH        = 262
@@ -764,9 +763,9 @@ class Logic:
         """Cycles that one count window takes, its request and settling included."""
         return 1 + WINDOW_SETTLE + self.window
 
-    def _search(self, count):
-        """One bit of a binary search: the trial is kept when its count is at or below the limit."""
-        result = self.code if count <= self.limit else self.base
+    def _search(self, keep):
+        """One bit of a binary search: the trial if it is kept, else the base."""
+        result = self.code if keep else self.base
         return result, self.bit == 0
 
     def _next_trial(self, result):
@@ -800,7 +799,7 @@ class Logic:
                     self.state = OFFSET
                     self.pair_down, self.pair_reference, self.pair_band = False, True, 0
                     self.band, self.code = 0, CODE_MAX
-                    self.window = WINDOW_OFFSET_LONG if self.ratio < RATIO_LONG_OFFSET else WINDOW_OFFSET
+                    self.window = OFFSET_FINE * self.ratio
                     self.land_up = [LAND_UP_NOMINAL] * 7
                     self.land_down = [LAND_DOWN_NOMINAL] * 7
                 else:
@@ -809,7 +808,7 @@ class Logic:
                     self.inj_en = 0
                     self.settle = 0
                 return
-            result, last = self._search(count)
+            result, last = self._search(count <= self.limit)
             if last:
                 self.search_code = self.code = result
                 self.bit = 9
@@ -824,6 +823,7 @@ class Logic:
     def _offset_result(self, count):
         up_last = 6 if self.search_band == 7 else self.search_band
         down_last = 7 if self.search_band == 7 else self.search_band + 1
+        fine = OFFSET_FINE * self.ratio
         if self.pair_reference:
             self.pair_reference = False
             self.limit = count
@@ -831,20 +831,24 @@ class Logic:
             self.climb = False
             self.band = self.pair_band - 1 if self.pair_down else self.pair_band + 1
             self.code = 256
+            self.window = WINDOW_OFFSET
             return
+
+        # A count over a shorter window than the reference's is scaled to it.
+        keep = count * fine <= self.limit * self.window
 
         # An up search climbs from a kept code 256 in steps of 16 codes, so
         # no trial runs far above the reference, which may lie near 1.25 N fref.
-        keep = count <= self.limit
         if not self.pair_down and keep and (self.climb or self.bit == 8) and self.code < CLIMB_LAST:
             self.climb = True
             self.base, self.bit = self.code, CLIMB_BIT
             self.code += 1 << CLIMB_BIT
             return
         self.climb = False
-        result, last = self._search(count)
+        result, last = self._search(keep)
         if not last:
             self._next_trial(result)
+            self.window = fine if self.bit <= 1 else WINDOW_OFFSET
             return
 
         # Pairs above the last one measured copy its landing code.
@@ -864,6 +868,7 @@ class Logic:
         self.pair_reference = True
         self.band = self.pair_band
         self.code = 0 if next_down else CODE_MAX
+        self.window = fine
 
     # ---- tracking and hold ------------------------------------------------
 
@@ -1038,6 +1043,9 @@ class Logic:
                 if self.lock or abs(code - self.lock_base) <= self.reach:
                     if not self.lock:
                         self.moved = 0
+                        # The divider count restarts, so no window judged in lock
+                        # holds a slip of the acquisition before it.
+                        self.track_cycle, self.track_edges = 0, 0
                         if swing_near:
                             self.accumulator = swing_mid
                             self.code = round_code(swing_mid)

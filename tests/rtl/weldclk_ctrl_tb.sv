@@ -692,6 +692,36 @@ module weldclk_ctrl_tb;
         check(lol && state == TRIM && !inj_en, $sformatf("lol after %0d cycles", waited));
         clear_status;
 
+        begin_case("the divider count restarts at lock's rise, and still catches two extra edges in lock");
+        apb_write(5'h0C, 32'h0000_3A10);
+        preset_start(3'd3, 3'd5, 9'd300, 2'd1);
+        // Two extra edges in the acquisition share a 128-cycle window with lock's rise.
+        lock_cycle = -1;
+        for (int i = 0; i < 40 && lock_cycle < 0; i++) begin
+            early = i[0];
+            if (i == 2 || i == 5) begin
+                @(negedge clk);
+                extra_edges = 1;
+            end
+            @(posedge clk) #1;
+            if (lock) lock_cycle = i;
+        end
+        check(lock && dut.track_cycle == 7'd0 && dut.track_edges == 8'd0,
+              $sformatf("lock %0d, count at cycle %0d with %0d edges", lock, dut.track_cycle, dut.track_edges));
+        dither(300);
+        check(lock && !lol && state == TRACK, $sformatf("lock %0d, lol %0d after the acquisition's edges", lock, lol));
+        @(negedge clk);
+        extra_edges = 1;
+        dither(3);
+        extra_edges = 1;
+        waited = 0;
+        while (!lol && waited < 200) begin
+            dither(1);
+            waited++;
+        end
+        check(lol && state == TRIM, $sformatf("lol after %0d cycles in lock", waited));
+        clear_status;
+
         begin_case("one missed edge in 128 cycles is no loss of lock");
         locked_start(3'd5, 9'd300, 2'd1);
         @(negedge clk);
@@ -931,22 +961,44 @@ module weldclk_ctrl_tb;
         check(ratio_end > 0.985 && ratio_end < 1.015,
               $sformatf("code %0d gives %f of N fref", dut.search_code, ratio_end));
 
-        begin_case("band-offset calibration measures every reachable pair");
+        begin_case("band-offset calibration counts its references and last two trials over 512 N cycles (S3)");
         first = $time / 20;
+        steps = 0;
+        last  = 0;
+        while (state == OFFSET && steps < 600000) begin
+            if (dut.window_request) begin
+                if (dut.pair_reference || dut.search_bit <= 4'd1) begin
+                    last++;
+                    check(dut.window_length == 14'd6144,
+                          $sformatf("window of %0d cycles for a reference or last trial", dut.window_length));
+                end else begin
+                    check(dut.window_length == 14'd2048 && dut.trial_short,
+                          $sformatf("window of %0d cycles for bit %0d", dut.window_length, dut.search_bit));
+                end
+            end
+            @(posedge clk) #1;
+            steps++;
+        end
+        // up pairs from band 0 and down pairs from band 1, each to one past the band found
+        check(last == 3 * (dut.search_band == 3'd7 ? 14 : 2 * dut.search_band + 2),
+              $sformatf("%0d windows of 512 N cycles for band %0d", last, dut.search_band));
+
+        begin_case("band-offset calibration measures every reachable pair");
         wait_state(TRACK, 400000, waited);
         check(state == TRACK && inj_en, "tracking with the injection on");
         check(band == dut.search_band && code == dut.search_code, "tracking starts at the search result");
         for (int b = 0; b < 7; b++) begin
             landing_up   = landing(b, b + 1, 511);
             landing_down = landing(b + 1, b, 0);
+            // The search keeps the highest code whose count does not pass the
+            // reference's, and at N = 12 an edge of either count is 0.36 codes.
             if (b <= dut.search_band)
-                check(dut.land_up[b] >= $rtoi(landing_up) - 2 && dut.land_up[b] <= $rtoi(landing_up) + 3,
+                check(dut.land_up[b] >= landing_up - 1.8 && dut.land_up[b] <= landing_up + 0.8,
                       $sformatf("up %0d to %0d lands on %0d, ring %f", b, b + 1, dut.land_up[b], landing_up));
             else
                 check(dut.land_up[b] == dut.land_up[dut.search_band], "up pair beyond reach copies");
             if (b <= dut.search_band)
-                check(dut.land_down[b] >= $rtoi(landing_down) - 2 &&
-                      dut.land_down[b] <= $rtoi(landing_down) + 3,
+                check(dut.land_down[b] >= landing_down - 1.8 && dut.land_down[b] <= landing_down + 0.8,
                       $sformatf("down %0d to %0d lands on %0d, ring %f", b + 1, b, dut.land_down[b],
                                 landing_down));
         end
@@ -1018,7 +1070,7 @@ module weldclk_ctrl_tb;
         end
         check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles, lol %0d", dropped, lol));
 
-        begin_case("cold start at N = 8 uses 4096-cycle offset windows");
+        begin_case("cold start at N = 8 counts the landing references over 4096 cycles");
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd8, 2'd1, 2'd1));
         ring_scale  = 1.0 / ((1.17 ** 2.3) * band_gain[4] * 1.0616);
         ring_push   = 1.0;
