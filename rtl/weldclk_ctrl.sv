@@ -59,6 +59,7 @@ module weldclk_ctrl #(
     localparam logic [4:0]  ADDR_CODES         = 5'h08;
     localparam logic [4:0]  ADDR_LOCKCFG       = 5'h0C;
     localparam logic [4:0]  ADDR_ID            = 5'h10;
+    localparam logic [4:0]  ADDR_SLOPE         = 5'h14;
 
     localparam logic [31:0] ID_VALUE           = 32'h5743_4B01;
 
@@ -73,6 +74,12 @@ module weldclk_ctrl #(
     localparam logic [8:0]  CLIMB_LAST         = 9'd496;
     localparam logic [12:0] MISS_STEP          = 13'd128;    // 8 codes in 9.4
     localparam logic [6:0]  HOP_BLANK          = 7'd64;
+    localparam int          SLOPE_SHIFT        = 10;         // slopes in 1/1024 code a code
+
+    // Landing slopes at reset, pair 0 in the low byte. Each is the middle of the
+    // tt, ss and ff ring tables' slopes of that pair from -40 to 125 C.
+    localparam logic [55:0] SLOPE_UP_RESET     = {8'd110, 8'd95, 8'd84, 8'd29, 8'd27, 8'd24, 8'd22};
+    localparam logic [55:0] SLOPE_DOWN_RESET   = {8'd108, 8'd91, 8'd77, 8'd31, 8'd27, 8'd26, 8'd24};
 
     localparam logic [8:0]  LOCK_RUN           = 9'd16;
     localparam logic [8:0]  HOLD_RUN           = 9'd16;
@@ -131,6 +138,13 @@ module weldclk_ctrl #(
     logic [3:0]  recheck;
     logic [4:0]  reach;
 
+    // Landing slopes, one a band pair and direction, and the pair that SLOPE reads
+    logic signed [7:0] slope_up   [7];
+    logic signed [7:0] slope_down [7];
+    logic [2:0]  slope_pair;
+    logic        slope_down_sel;
+    logic [7:0]  slope_read;
+
     logic [2:0]  band;
     logic [8:0]  code;
     logic [12:0] accumulator;
@@ -143,6 +157,7 @@ module weldclk_ctrl #(
     logic write_status;
     logic write_codes;
     logic write_lockcfg;
+    logic write_slope;
     logic address_valid;
 
     assign access        = psel & penable;
@@ -150,7 +165,8 @@ module weldclk_ctrl #(
     assign write_status  = access & pwrite & (paddr == ADDR_STATUS);
     assign write_codes   = access & pwrite & (paddr == ADDR_CODES);
     assign write_lockcfg = access & pwrite & (paddr == ADDR_LOCKCFG);
-    assign address_valid = (paddr[1:0] == 2'b00) && (paddr <= ADDR_ID);
+    assign write_slope   = access & pwrite & (paddr == ADDR_SLOPE);
+    assign address_valid = (paddr[1:0] == 2'b00) && (paddr <= ADDR_SLOPE);
 
     assign pready  = 1'b1;
     assign pslverr = access & ~address_valid;
@@ -164,6 +180,7 @@ module weldclk_ctrl #(
             ADDR_CODES:   prdata = {13'd0, trim, 1'b0, band, 3'd0, code};
             ADDR_LOCKCFG: prdata = {15'd0, reach, recheck, lock_cycles};
             ADDR_ID:      prdata = ID_VALUE;
+            ADDR_SLOPE:   prdata = {20'd0, slope_down_sel, slope_pair, slope_read};
             default:      prdata = 32'd0;
         endcase
     end
@@ -206,6 +223,12 @@ module weldclk_ctrl #(
             lock_cycles      <= 8'd32;
             recheck          <= 4'd10;
             reach            <= 5'd3;
+            slope_pair       <= 3'd0;
+            slope_down_sel   <= 1'b0;
+            for (int i = 0; i < 7; i++) begin
+                slope_up[i]   <= SLOPE_UP_RESET[8 * i +: 8];
+                slope_down[i] <= SLOPE_DOWN_RESET[8 * i +: 8];
+            end
         end else begin
             if (write_ctrl) begin
                 ctrl_en          <= pwdata[0];
@@ -228,8 +251,21 @@ module weldclk_ctrl #(
                 recheck     <= pwdata[11:8];
                 reach       <= pwdata[16:12];
             end
+            // Every SLOPE write selects the pair that SLOPE reads, and a write
+            // with load set also stores the slope. Pair 7 has no slope.
+            if (write_slope) begin
+                slope_pair     <= pwdata[10:8];
+                slope_down_sel <= pwdata[11];
+                if (pwdata[15] && pwdata[10:8] != 3'd7) begin
+                    if (pwdata[11]) slope_down[pwdata[10:8]] <= pwdata[7:0];
+                    else            slope_up[pwdata[10:8]]   <= pwdata[7:0];
+                end
+            end
         end
     end
+
+    assign slope_read = (slope_pair == 3'd7) ? 8'd0 :
+                        slope_down_sel ? slope_down[slope_pair] : slope_up[slope_pair];
 
     assign pw    = ctrl_pw;
     assign ratio = ctrl_ratio;
@@ -372,6 +408,32 @@ module weldclk_ctrl #(
     assign land_down_now = land_down[(band == 3'd0) ? 3'd0 : band - 3'd1];
 
     // ------------------------------------------------------------------------
+    // Landing drift
+    // ------------------------------------------------------------------------
+    // The code step and the band ratio move with temperature, and so do the
+    // landing codes. The code's own travel since tracking began follows the
+    // temperature, so each landing moves by its pair's slope times that travel,
+    // down for a hop up and up for a hop down. The tables hold landings at zero
+    // travel. travel_base takes in every hop's reload, so that travel counts
+    // the tracking steps alone.
+    logic signed [17:0] travel_base;
+    logic signed [17:0] travel;
+    logic signed [7:0]  slope_up_now;
+    logic signed [7:0]  slope_down_now;
+    logic signed [26:0] shift_up_product;
+    logic signed [26:0] shift_down_product;
+    logic signed [15:0] shift_up;
+    logic signed [15:0] shift_down;
+
+    assign travel             = $signed({5'd0, accumulator}) - travel_base;
+    assign slope_up_now       = slope_up[(band == 3'd7) ? 3'd6 : band];
+    assign slope_down_now     = slope_down[(band == 3'd0) ? 3'd0 : band - 3'd1];
+    assign shift_up_product   = travel * slope_up_now;
+    assign shift_down_product = travel * slope_down_now;
+    assign shift_up           = 16'(shift_up_product >>> SLOPE_SHIFT);
+    assign shift_down         = 16'(shift_down_product >>> SLOPE_SHIFT);
+
+    // ------------------------------------------------------------------------
     // Accumulator step and rails
     // ------------------------------------------------------------------------
     logic        parked;
@@ -379,11 +441,13 @@ module weldclk_ctrl #(
     logic        relearn_down;
     logic        coarse;
     logic [2:0]  fine_shift;
+    logic [2:0]  hop_shift;
+    logic [2:0]  step_shift;
     logic [12:0] step;
     logic [13:0] sum_up;
     logic [13:0] sum_down;
-    logic [13:0] sum_hop_up;
-    logic [13:0] sum_hop_down;
+    logic signed [18:0] sum_hop_up;
+    logic signed [18:0] sum_hop_down;
     logic [12:0] up_saturated;
     logic [12:0] down_saturated;
     logic [12:0] stepped;
@@ -400,16 +464,23 @@ module weldclk_ctrl #(
     logic        hop;
     logic        rail_lost;
 
-    // The coarse gear serves acquisition and the cycles after a band hop, until
-    // the landing code is learned.
+    // The coarse gear serves acquisition. After a band hop with lock high the
+    // hop gear, twice the fine step, runs until the landing code is learned.
+    // The coarse gear would follow the supply ripple with runs past twice the
+    // reach, and the hop gear lags it as the fine gear does.
     assign coarse       = !lock || relearn;
     // lock_shift above 4 would step nothing, so it acts as 4 (1/16 code)
     assign fine_shift   = (ctrl_lock_shift > 3'd4) ? 3'd4 : ctrl_lock_shift;
-    assign step         = 13'd16 >> (coarse ? {1'b0, ctrl_track_shift} : fine_shift);
+    assign hop_shift    = (fine_shift > {1'b0, ctrl_track_shift}) ? fine_shift - 3'd1
+                                                                   : {1'b0, ctrl_track_shift};
+    assign step_shift   = !lock ? {1'b0, ctrl_track_shift} : relearn ? hop_shift : fine_shift;
+    assign step         = 13'd16 >> step_shift;
     assign sum_up       = {1'b0, accumulator} + {1'b0, (miss ? MISS_STEP : step)};
     assign sum_down     = {1'b0, accumulator} - {1'b0, step};
-    assign sum_hop_up   = {1'b0, accumulator} - {1'b0, CODE_MAX - land_up_now, 4'd0};
-    assign sum_hop_down = {1'b0, accumulator} + {1'b0, land_down_now, 4'd0};
+    assign sum_hop_up   = $signed({6'd0, accumulator}) - $signed({6'd0, CODE_MAX, 4'd0}) +
+                          $signed({6'd0, land_up_now, 4'd0}) - 19'(shift_up);
+    assign sum_hop_down = $signed({6'd0, accumulator}) + $signed({6'd0, land_down_now, 4'd0}) +
+                          19'(shift_down);
 
     assign up_saturated   = sum_up[13] ? 13'h1FFF : sum_up[12:0];
     assign down_saturated = sum_down[13] ? 13'd0 : sum_down[12:0];
@@ -423,8 +494,22 @@ module weldclk_ctrl #(
     assign hop       = hop_up || hop_down;
     assign rail_lost = (at_top && (band == 3'd7)) || (at_bottom && (band == 3'd0));
 
-    assign hop_up_value   = sum_hop_up[13] ? 13'd0 : sum_hop_up[12:0];
-    assign hop_down_value = sum_hop_down[13] ? 13'h1FFF : sum_hop_down[12:0];
+    // A reload saturates at 0 and at 511 + 15/16.
+    function automatic logic [12:0] saturated(input logic signed [18:0] value);
+        if (value < 0)              return 13'd0;
+        else if (value > 19'sd8191) return 13'h1FFF;
+        else                        return value[12:0];
+    endfunction
+
+    // A value in sixteenths rounded half up and saturated to a code
+    function automatic logic [8:0] code_of(input logic signed [18:0] sixteenths);
+        if (sixteenths < -19'sd8)        return 9'd0;
+        else if (sixteenths > 19'sd8183) return CODE_MAX;
+        else                             return 9'((sixteenths + 19'sd8) >>> 4);
+    endfunction
+
+    assign hop_up_value   = saturated(sum_hop_up);
+    assign hop_down_value = saturated(sum_hop_down);
 
     assign accumulator_next = hop_up ? hop_up_value : hop_down ? hop_down_value : stepped;
     assign band_next        = hop_up ? band + 3'd1 : hop_down ? band - 3'd1 : band;
@@ -603,6 +688,25 @@ module weldclk_ctrl #(
     // A coarse run is held to twice the reach, so a wider swing is no limit cycle.
     assign swing_near = swing_seen && (swing_span <= {3'd0, reach, 5'd0});
 
+    // The landing learned after a hop is the middle of the last swing, where
+    // the fine gear then starts, stored as the landing at zero travel.
+    logic        [12:0] learn_middle;
+    logic signed [17:0] learn_travel;
+    logic signed [7:0]  learn_slope;
+    logic signed [26:0] learn_product;
+    logic signed [15:0] learn_shift;
+    logic signed [18:0] learn_sum;
+    logic        [8:0]  learn_code;
+
+    assign learn_middle  = swing_near ? swing_mid : accumulator;
+    assign learn_travel  = $signed({5'd0, learn_middle}) - travel_base;
+    assign learn_slope   = relearn_down ? slope_down[band] : slope_up[band - 3'd1];
+    assign learn_product = learn_travel * learn_slope;
+    assign learn_shift   = 16'(learn_product >>> SLOPE_SHIFT);
+    assign learn_sum     = relearn_down ? $signed({6'd0, learn_middle}) - 19'(learn_shift)
+                                        : $signed({6'd0, learn_middle}) + 19'(learn_shift);
+    assign learn_code    = code_of(learn_sum);
+
     always_ff @(posedge clk or negedge rst_n) begin
         logic enter_trim;
         logic enter_track;
@@ -630,6 +734,7 @@ module weldclk_ctrl #(
             run_moved      <= 10'd0;
             relearn        <= 1'b0;
             relearn_down   <= 1'b0;
+            travel_base    <= 18'sd0;
             lock_count     <= 8'd0;
             lock_base      <= 9'd0;
             swing_end      <= 13'd0;
@@ -911,9 +1016,12 @@ module weldclk_ctrl #(
                             relearn_down <= hop_down;
                         end else if (learn) begin
                             relearn <= 1'b0;
-                            if (relearn_down) land_down[band]      <= code;
-                            else              land_up[band - 3'd1] <= code;
+                            if (relearn_down) land_down[band]      <= learn_code;
+                            else              land_up[band - 3'd1] <= learn_code;
                         end
+                        if (hop)
+                            travel_base <= travel_base + $signed({5'd0, accumulator_next}) -
+                                           $signed({5'd0, accumulator});
 
                         // code: parked, parking at the mean, or stepping
                         if (parked && !miss) begin
@@ -930,8 +1038,8 @@ module weldclk_ctrl #(
                             code          <= round_code(hold_total[14:5]);
                         end else begin
                             parked      <= 1'b0;
-                            accumulator <= accumulator_next;
-                            code        <= code_next;
+                            accumulator <= learn ? learn_middle : accumulator_next;
+                            code        <= learn ? round_code(learn_middle[12:3]) : code_next;
                             // A hop starts the mean again, so a park never
                             // mixes the codes of two bands. So does a run of
                             // equal decisions, so a ring pushed out of the
@@ -1024,6 +1132,8 @@ module weldclk_ctrl #(
             // tracking from the preset or the searched codes
             if (enter_track) begin
                 state        <= STATE_TRACK;
+                travel_base  <= (state == STATE_OFFSET) ? $signed({5'd0, search_code, 4'd0})
+                                                        : $signed({5'd0, accumulator});
                 inj_en       <= ctrl_inj_en;
                 blank        <= 7'd0;
                 equal_run    <= 9'd0;

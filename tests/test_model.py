@@ -831,43 +831,60 @@ def alternate_through_blanking(logic):
         logic.clock(int(not logic.last_early), 1)
 
 
-def test_hop_tracks_in_the_coarse_gear_until_the_landing_is_learned():
-    logic = tracking_logic(code=509, band=3)
+FLAT = dict(slopes_up=(0,) * 7, slopes_down=(0,) * 7)
+
+
+def test_hop_tracks_in_the_hop_gear_until_the_landing_is_learned():
+    logic = tracking_logic(code=509, band=3, **FLAT)
     landed = climb_to_hop(logic)
     assert logic.band == 4 and logic.lock and logic.coarse and logic.moved == 0
     assert landed == model.LAND_UP_NOMINAL
 
-    # equal decisions keep the coarse gear
+    # equal decisions step twice the fine step
     for _ in range(2):
         before = logic.accumulator
         logic.clock(0, 1)
-        assert logic.accumulator - before == 8 and logic.coarse
+        assert logic.accumulator - before == 2 and logic.coarse
 
-    # an alternation inside the blanking steps in the coarse gear and learns nothing
+    # an alternation inside the blanking steps in the hop gear and learns nothing
     before = logic.accumulator
     logic.clock(1, 1)
-    assert before - logic.accumulator == 8 and logic.coarse
+    assert before - logic.accumulator == 2 and logic.coarse
     assert logic.blank == model.HOP_BLANK - 3 and logic.land_up[3] == model.LAND_UP_NOMINAL
 
-    # after the blanking, an equal decision learns nothing and the next alternation learns
-    # the landing, still in the coarse gear, and ends the gear
+    # after the blanking, an equal decision learns nothing, and the next alternation
+    # learns the middle of the last swing, moves there and ends the gear
     alternate_through_blanking(logic)
     logic.clock(logic.last_early, 1)
     assert logic.land_up[3] == model.LAND_UP_NOMINAL and logic.coarse
-    reached = logic.code
-    before = logic.accumulator
+    middle = (logic.swing_end + logic.accumulator) >> 1
     logic.clock(int(not logic.last_early), 1)
-    assert logic.land_up[3] == reached and logic.learn is None and logic.lock and not logic.coarse
-    assert abs(logic.accumulator - before) == 8
+    assert logic.accumulator == middle and logic.land_up[3] == model.round_code(middle)
+    assert logic.learn is None and logic.lock and not logic.coarse
     before = logic.accumulator
     logic.clock(int(not logic.last_early), 1)
     assert abs(logic.accumulator - before) == 1
 
 
-def test_coarse_runs_after_a_hop_are_held_to_twice_the_reach():
-    logic = tracking_logic(code=509, band=3)
+def test_the_hop_gear_is_twice_the_fine_step_and_never_above_the_coarse_one():
+    logic = tracking_logic(code=300, band=3)
+    logic.coarse = 1
+    assert logic.step_units() == 2
+    logic.lock_shift = 2
+    assert logic.step_units() == 8
+    logic.lock_shift = 1
+    assert logic.step_units() == 8
+    logic.coarse = 0
+    assert logic.step_units() == 8
+    logic.lock = 0
+    assert logic.step_units() == 8
+
+
+def test_runs_after_a_hop_are_held_to_twice_the_reach():
+    logic = tracking_logic(code=509, band=3, **FLAT)
     climb_to_hop(logic)
-    for decision in range(1, 13):
+    # 48 decisions of 1/8 code move twice the reset reach of 3 codes
+    for decision in range(1, 49):
         logic.clock(0, 1)
         assert logic.lock and not logic.lol
     logic.clock(0, 1)
@@ -875,32 +892,32 @@ def test_coarse_runs_after_a_hop_are_held_to_twice_the_reach():
 
 
 def test_learned_offset_reloads_the_next_hop_of_that_pair():
-    logic = tracking_logic(code=509, band=3)
+    logic = tracking_logic(code=509, band=3, **FLAT)
     climb_to_hop(logic)
     start = logic.accumulator
 
-    # Five late decisions climb 2.5 codes in the coarse gear, and the early one after them
-    # takes half a code back, still in the coarse gear until the landing is learned.
-    for _ in range(5):
-        logic.clock(0, 1)
-    logic.clock(1, 1)
-    assert logic.accumulator - start == 32 and logic.coarse
+    # runs of 24 late and 8 early decisions climb 2 codes a swing of one code
+    for _ in range(2):
+        for _ in range(24):
+            logic.clock(0, 1)
+        for _ in range(8):
+            logic.clock(1, 1)
+    assert logic.accumulator - start == 64 and logic.coarse
     alternate_through_blanking(logic)
-    reached = logic.code
     logic.clock(int(not logic.last_early), 1)
     learned = logic.land_up[3]
-    assert learned == reached and model.LAND_UP_NOMINAL + 2 <= learned <= model.LAND_UP_NOMINAL + 3
-    assert logic.lock
+    assert model.LAND_UP_NOMINAL + 3 <= learned <= model.LAND_UP_NOMINAL + 5 and logic.lock
 
     # back at the top of band 3, the next up hop lands on the learned code
     logic.band, logic.code, logic.accumulator = 3, model.CODE_MAX, model.CODE_MAX * 16
+    logic.travel_base = logic.accumulator
     logic.clock(0, 1)
     assert logic.band == 4 and logic.code == learned
     assert logic.land_down == [model.LAND_DOWN_NOMINAL] * 7
 
 
 def test_down_hop_learns_the_down_offset():
-    logic = tracking_logic(code=2, band=4)
+    logic = tracking_logic(code=2, band=4, **FLAT)
     band = logic.band
     for _ in range(200):
         logic.clock(1, 1)
@@ -909,17 +926,137 @@ def test_down_hop_learns_the_down_offset():
     assert logic.band == 3 and logic.code == model.LAND_DOWN_NOMINAL and logic.coarse
     start = logic.accumulator
 
-    # five early decisions fall 2.5 codes in the coarse gear and the late one takes half back
-    for _ in range(5):
-        logic.clock(1, 1)
-    logic.clock(0, 1)
-    assert start - logic.accumulator == 32 and logic.coarse
+    # runs of 24 early and 8 late decisions fall 2 codes a swing of one code
+    for _ in range(2):
+        for _ in range(24):
+            logic.clock(1, 1)
+        for _ in range(8):
+            logic.clock(0, 1)
+    assert start - logic.accumulator == 64 and logic.coarse
     alternate_through_blanking(logic)
-    reached = logic.code
     logic.clock(int(not logic.last_early), 1)
-    assert logic.land_down[3] == reached and logic.lock
-    assert model.LAND_DOWN_NOMINAL - 3 <= reached <= model.LAND_DOWN_NOMINAL - 2
+    assert model.LAND_DOWN_NOMINAL - 5 <= logic.land_down[3] <= model.LAND_DOWN_NOMINAL - 3 and logic.lock
     assert logic.land_up == [model.LAND_UP_NOMINAL] * 7
+
+
+# ----------------------------------------------------------------------------
+# Landing slopes
+# ----------------------------------------------------------------------------
+
+def at_rail(logic, code, travel):
+    """The logic moved to a rail with `travel` sixteenths of travel behind it."""
+    logic.code, logic.accumulator = code, code * 16
+    logic.travel_base = logic.accumulator - travel
+
+
+def test_hop_landing_moves_by_the_slope_times_the_travel():
+    # 200 codes of travel at 100/1024 code a code move the landing by 312.5 sixteenths
+    slopes = dict(slopes_up=(100,) * 7, slopes_down=(100,) * 7)
+    up = tracking_logic(code=300, band=3, **slopes)
+    at_rail(up, model.CODE_MAX, 200 * 16)
+    up.clock(0, 1)
+    assert up.band == 4 and up.accumulator == model.LAND_UP_NOMINAL * 16 - 312
+    assert up.accumulator - up.travel_base == 200 * 16
+
+    # a hop up after travel down, and a hop down after either, move the other way
+    up = tracking_logic(code=300, band=3, **slopes)
+    at_rail(up, model.CODE_MAX, -200 * 16)
+    up.clock(0, 1)
+    assert up.accumulator == model.LAND_UP_NOMINAL * 16 + 313
+    down = tracking_logic(code=300, band=3, **slopes)
+    at_rail(down, 0, -200 * 16)
+    down.clock(1, 1)
+    assert down.band == 2 and down.accumulator == model.LAND_DOWN_NOMINAL * 16 - 313
+    down = tracking_logic(code=300, band=3, **slopes)
+    at_rail(down, 0, 200 * 16)
+    down.clock(1, 1)
+    assert down.accumulator == model.LAND_DOWN_NOMINAL * 16 + 312
+
+    # each pair and direction takes its own slope, and 0 reloads the table's code
+    own = tracking_logic(code=300, band=3, slopes_up=(0, 0, 0, 50, 0, 0, 0), slopes_down=(100,) * 7)
+    at_rail(own, model.CODE_MAX, 400 * 16)
+    own.clock(0, 1)
+    assert own.accumulator == model.LAND_UP_NOMINAL * 16 - 312
+    flat = tracking_logic(code=300, band=3, **FLAT)
+    at_rail(flat, model.CODE_MAX, 400 * 16)
+    flat.clock(0, 1)
+    assert flat.code == model.LAND_UP_NOMINAL
+
+
+def test_landing_learned_at_some_travel_is_stored_at_zero_travel():
+    logic = tracking_logic(code=509, band=3, slopes_up=(100,) * 7)
+    logic.travel_base -= 150 * 16
+    climb_to_hop(logic)
+    alternate_through_blanking(logic)
+    middle = (logic.swing_end + logic.accumulator) >> 1
+    logic.clock(int(not logic.last_early), 1)
+    travel = middle - logic.travel_base
+    assert 150 * 16 < travel < 155 * 16
+    assert logic.land_up[3] == model.code_of(middle + ((100 * travel) >> 10))
+
+    # at the same travel the pair's next hop reloads the middle it learned
+    at_rail(logic, model.CODE_MAX, travel)
+    logic.band, logic.blank, logic.parked = 3, 0, 0
+    logic.clock(0, 1)
+    assert logic.band == 4 and abs(logic.accumulator - middle) <= 8
+
+
+def test_slopes_are_seven_signed_bytes_a_direction():
+    params = nominal()
+    assert params.slopes_up == model.SLOPE_UP_RESET and params.slopes_down == model.SLOPE_DOWN_RESET
+    for value in ((0,) * 6, (128,) + (0,) * 6, (-129,) + (0,) * 6, (1.5,) + (0,) * 6, (True,) + (0,) * 6):
+        with pytest.raises(ModelError, match="slopes_up"):
+            nominal(slopes_up=value)
+    assert nominal(slopes_down=(-128,) * 7).slopes_down == (-128,) * 7
+
+
+def test_plan_ring_moves_as_the_plan_says():
+    base = nominal().table
+    tables = model.plan_tables(base)
+    hot, cold = tables[125.0], tables[-40.0]
+    assert hot.mhz(4, 4, 126) / cold.mhz(4, 4, 126) == pytest.approx(model.PLAN_SPEEDUP_HOT, rel=1e-3)
+    ratio = hot.mhz(4, 7, 511) / hot.mhz(4, 4, 511) / (cold.mhz(4, 7, 511) / cold.mhz(4, 4, 511))
+    assert ratio == pytest.approx(1.307 / 1.396, rel=1e-3)
+    # landings that move as the logic applies the slope give positive slopes, a still ring none
+    up, down = model.ring_slopes(nominal(tables=tables), 4)
+    assert all(40 < value < 110 for value in up + down)
+    up, down = model.ring_slopes(nominal(), 4)
+    assert all(abs(value) < 0.5 for value in up + down)
+
+
+def ramp_first_hop(start, end, slopes, ratio=16, seed=3, cycles=60000):
+    """Cold start at one end of a ramp, then the ramp until the first hop: (landed, ring's landing, lock kept)."""
+    base = nominal(bias_wait_cycles=10)
+    params = nominal(bias_wait_cycles=10, tables=model.plan_tables(base.table), **slopes)
+    loop = Loop(params, seed, ratio)
+    loop.plant.temperature = start
+    assert loop.run_until_lock(1_000_000) is not None
+    logic = loop.logic
+    up = end < start
+    band, kept = logic.band, True
+    for cycle in range(cycles):
+        temp = start + (end - start) * (cycle + 1) / cycles
+        loop.step(temperature=temp)
+        kept = kept and bool(logic.lock)
+        if logic.band != band or logic.state != model.TRACK:
+            break
+    assert logic.band == band + (1 if up else -1)
+    ring = model.ring_landing(params, logic.trim, band, up, temp)
+    for _ in range(2000):
+        loop.step(temperature=temp)
+        kept = kept and bool(logic.lock) and not logic.lol
+    return logic.code, ring, kept
+
+
+@pytest.mark.parametrize("start, end", [(-40.0, 125.0), (125.0, -40.0)])
+def test_first_hop_after_a_165_c_ramp_lands_inside_the_reach(start, end):
+    up, down = model.ring_slopes(nominal(tables=model.plan_tables(nominal().table)), 4)
+    own = dict(slopes_up=tuple(round(value) for value in up), slopes_down=tuple(round(value) for value in down))
+    landed, ring, kept = ramp_first_hop(start, end, own)
+    assert abs(landed - ring) <= 3 and kept
+    # with every slope at 0 the same hop lands past the reach
+    landed, ring, _ = ramp_first_hop(start, end, FLAT)
+    assert abs(landed - ring) > 3
 
 
 # ----------------------------------------------------------------------------

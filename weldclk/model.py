@@ -33,6 +33,12 @@ PLAN_RING_DBC_1MHZ = -95.0
 NOMINAL_SLOPE_PER_K = -1e-3
 
 
+# The plan's ring over temperature at trim 2, band 4 (tt), for tests of band hops
+PLAN_SPEEDUP_HOT   = 1.18                                  # 125 C over -40 C at fixed codes
+PLAN_STEP_PCT      = {-40.0: 0.0489, 27.0: 0.0464, 125.0: 0.0442}
+PLAN_BAND_4_TO_7   = {-40.0: 1.396, 27.0: 1.352, 125.0: 1.307}
+
+
 class ModelError(ValueError):
     """A parameter that is missing, garbled or out of any plausible range."""
 
@@ -186,6 +192,29 @@ def table_at(base, points):
                      {code: value * moved(CENTRE_BAND, code) for code, value in base.fine_mhz.items()})
 
 
+def plan_tables(base):
+    """The base table, taken as 27 C, with copies at -40 and 125 C that move as the plan's ring.
+
+    At fixed codes the ring runs PLAN_SPEEDUP_HOT faster at 125 C than at -40 C, and its
+    code step and band ratio move in proportion to PLAN_STEP_PCT and PLAN_BAND_4_TO_7.
+    """
+    trim = base.reference_trim
+    fine_log = math.log(base.mhz(trim, CENTRE_BAND, CODE_MAX) / base.mhz(trim, CENTRE_BAND, 0))
+    tables = {27.0: base}
+    for temp in (-40.0, 125.0):
+        overall = math.log(PLAN_SPEEDUP_HOT) * (temp - 27.0) / 165.0
+        per_band = math.log(PLAN_BAND_4_TO_7[temp] / PLAN_BAND_4_TO_7[27.0]) / 3
+        fine = fine_log * (PLAN_STEP_PCT[temp] / PLAN_STEP_PCT[27.0] - 1)
+        points = {}
+        for band in (0, CENTRE_BAND, 7):
+            for code in (0, CODE_MAX):
+                share = code / CODE_MAX - CENTRE_CODE / CODE_MAX
+                factor = math.exp(overall + per_band * (band - CENTRE_BAND) + fine * share)
+                points[band, code] = base.mhz(trim, band, code) * factor
+        tables[temp] = table_at(base, points)
+    return tables
+
+
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
@@ -206,6 +235,8 @@ class Parameters:
     track_shift: int = 1
     lock_shift: int = 4
     reach: int = 3                            # codes
+    slopes_up: tuple = None                   # landing move in 1/1024 code a code of travel, against it
+    slopes_down: tuple = None                 # the same, with it
     hold: bool = False
     recheck: int = 10
     tables: dict = None                       # C -> RingTable, in place of temperature_points
@@ -239,6 +270,11 @@ class Parameters:
             raise ModelError(f"lock_shift {self.lock_shift} is not 0 to 7")
         if self.reach not in range(32):
             raise ModelError(f"reach {self.reach} is not 0 to 31 codes")
+        for name, reset in (("slopes_up", SLOPE_UP_RESET), ("slopes_down", SLOPE_DOWN_RESET)):
+            values = tuple(reset if getattr(self, name) is None else getattr(self, name))
+            if len(values) != 7 or any(isinstance(value, bool) or value not in range(-128, 128) for value in values):
+                raise ModelError(f"{name} must be seven whole numbers from -128 to 127: {values!r}")
+            setattr(self, name, values)
         if self.tables is not None:
             if not self.tables:
                 raise ModelError("no ring table in tables")
@@ -389,6 +425,34 @@ def period_jitter(dbc_per_hz, offset_hz, f_out, period):
     """Jitter of a free-running oscillator accumulated over one period, from white-FM phase noise."""
     c = 10 ** (dbc_per_hz / 10) * offset_hz ** 2 / f_out ** 2
     return math.sqrt(c * period)
+
+
+def ring_landing(params, trim, band, up, temp):
+    """Code of the band above (up) or below whose frequency matches this band's rail, by interpolation."""
+    rail = CODE_MAX if up else 0
+    other = band + 1 if up else band - 1
+    target = params.mhz(trim, band, rail, temp)
+    codes = np.array([params.mhz(trim, other, code, temp) for code in range(CODE_MAX + 1)])
+    return float(np.interp(target, codes, np.arange(CODE_MAX + 1)))
+
+
+def ring_slopes(params, trim, cold=-40.0, hot=125.0):
+    """Each pair's landing move over the code's travel from cold to hot, for the slope registers.
+
+    The travel is the code's move in the hop's own band that holds the frequency of its
+    rail at cold when the ring is at hot. Returns (up, down), seven slopes each in 1/1024
+    code a code, positive when the landing moves as the logic applies it.
+    """
+    slopes = ([], [])
+    for pair in range(7):
+        for up, values in ((True, slopes[0]), (False, slopes[1])):
+            band = pair if up else pair + 1
+            rail = CODE_MAX if up else 0
+            moved = ring_landing(params, trim, band, up, hot) - ring_landing(params, trim, band, up, cold)
+            step = params.mhz(trim, band, 256, hot) / params.mhz(trim, band, 255, hot) - 1
+            travel = math.log(params.mhz(trim, band, rail, cold) / params.mhz(trim, band, rail, hot)) / step
+            values.append(1024 * (-moved if up else moved) / travel)
+    return slopes
 
 
 # ----------------------------------------------------------------------------
@@ -635,11 +699,21 @@ COUNT_CYCLES       = 128
 COUNT_LOW          = 127
 COUNT_HIGH         = 129
 ACCUMULATOR_MAX    = 0x1FFF
+SLOPE_SHIFT        = 10
+HOP_GEAR_OFFSET    = 1
+# the middle of ring_slopes over the tt, ss and ff ring tables, pairs 0 to 6
+SLOPE_UP_RESET     = (22, 24, 27, 29, 84, 95, 110)
+SLOPE_DOWN_RESET   = (24, 26, 27, 31, 77, 91, 108)
 
 
 def round_code(accumulator):
     """The 9.4 accumulator rounded half up, 512 held at the top code."""
     return min(CODE_MAX, (accumulator + 8) >> 4)
+
+
+def code_of(sixteenths):
+    """A landing in sixteenths, rounded half up and saturated to a code."""
+    return min(CODE_MAX, max(sixteenths + 8, 0) >> 4)
 
 
 class Logic:
@@ -655,6 +729,8 @@ class Logic:
         self.track_shift = params.track_shift
         self.lock_shift = params.lock_shift
         self.reach = params.reach
+        self.slopes_up = list(params.slopes_up)
+        self.slopes_down = list(params.slopes_down)
         self.lock_cycles = params.lock_cycles
         self.hold = params.hold
         self.recheck = params.recheck
@@ -675,6 +751,7 @@ class Logic:
         self._tracking_reset()
 
     def _tracking_reset(self):
+        self.travel_base = self.accumulator
         self.blank = 0
         self.run = 0
         self.moved = 0
@@ -883,7 +960,12 @@ class Logic:
 
     def step_units(self):
         """This decision's step in sixteenths of a code, by gear."""
-        return 16 >> (min(self.lock_shift, FINE_SHIFT_MAX) if self.fine_gear() else self.track_shift)
+        fine_shift = min(self.lock_shift, FINE_SHIFT_MAX)
+        if not self.lock:
+            return 16 >> self.track_shift
+        if self.coarse:
+            return 16 >> max(fine_shift - HOP_GEAR_OFFSET, self.track_shift)
+        return 16 >> fine_shift
 
     def clock(self, early, edges):
         """One decision: early and the div_out edges sampled on the falling reference edge."""
@@ -906,11 +988,16 @@ class Logic:
             stepped = max(accumulator - step, 0)
         else:
             stepped = min(accumulator + step, ACCUMULATOR_MAX)
+        # Every landing moves with the code's travel since tracking began, by its pair's
+        # slope, down for a hop up and up for a hop down.
+        travel = accumulator - self.travel_base
         if hop_up:
-            accumulator_next = max(accumulator - (CODE_MAX - self.land_up[band]) * 16, 0)
+            landing = self.land_up[band] * 16 - ((self.slopes_up[band] * travel) >> SLOPE_SHIFT)
+            accumulator_next = min(max(accumulator - CODE_MAX * 16 + landing, 0), ACCUMULATOR_MAX)
             band_next = band + 1
         elif hop_down:
-            accumulator_next = min(accumulator + self.land_down[band - 1] * 16, ACCUMULATOR_MAX)
+            landing = self.land_down[band - 1] * 16 + ((self.slopes_down[band - 1] * travel) >> SLOPE_SHIFT)
+            accumulator_next = min(max(accumulator + landing, 0), ACCUMULATOR_MAX)
             band_next = band - 1
         else:
             accumulator_next, band_next = stepped, band
@@ -952,6 +1039,8 @@ class Logic:
         # first alternation after the blanking.
         alternated = not miss and not hop and early != self.last_early
         learned = self.learn is not None and self.blank == 0 and alternated
+        # The landing learned is the middle of the last swing, where the fine gear starts.
+        middle = swing_mid if swing_near else accumulator
 
         # hold
         hold_gather = self.hold and self.lock and not parked
@@ -973,14 +1062,18 @@ class Logic:
         if hop:
             self.coarse = 1
             self.learn = (1 if hop_up else -1, band)
+            self.travel_base += accumulator_next - accumulator
         else:
             if learned:
+                # stored as the landing at zero travel
                 self.coarse = 0
                 direction, start = self.learn
+                moved = middle - self.travel_base
                 if direction > 0:
-                    self.land_up[start] = code
+                    self.land_up[start] = code_of(middle + ((self.slopes_up[start] * moved) >> SLOPE_SHIFT))
                 else:
-                    self.land_down[start - 1] = code
+                    self.land_down[start - 1] = code_of(
+                        middle - ((self.slopes_down[start - 1] * moved) >> SLOPE_SHIFT))
                 self.learn = None
         if parked and not miss:
             if recheck_due or hold_resume or not self.hold:
@@ -995,8 +1088,8 @@ class Logic:
             self.code = min(CODE_MAX, (hold_total >> 6) + ((hold_total >> 5) & 1))
         else:
             self.parked = 0
-            self.accumulator = accumulator_next
-            self.code = round_code(accumulator_next)
+            self.accumulator = middle if learned else accumulator_next
+            self.code = round_code(self.accumulator)
             # A hop or a run of equal decisions starts the mean again, so a park never mixes
             # the codes of two bands and a ring out of the injection range runs on to the limit.
             if hold_gather and settled and not hop:

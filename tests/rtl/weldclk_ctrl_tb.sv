@@ -64,6 +64,9 @@ module weldclk_ctrl_tb;
     localparam logic [2:0] OFFSET = 3'd6;
     localparam logic [2:0] FAIL   = 3'd7;
 
+    int SLOPE_UP_RESET   [7] = '{22, 24, 27, 29, 84, 95, 110};
+    int SLOPE_DOWN_RESET [7] = '{24, 26, 27, 31, 77, 91, 108};
+
     // ------------------------------------------------------------------------
     // Ring model
     // ------------------------------------------------------------------------
@@ -234,6 +237,25 @@ module weldclk_ctrl_tb;
         apb_write(5'h04, 32'h6);
     endtask
 
+    // SLOPE: slope [7:0], pair [10:8], down [11], load [15]
+    task automatic load_slope(input int pair, input bit down, input int value);
+        apb_write(5'h14, {16'd0, 1'b1, 3'd0, down, 3'(pair), 8'(value)});
+    endtask
+
+    task automatic load_slopes(input int up_value, input int down_value);
+        for (int pair = 0; pair < 7; pair++) begin
+            load_slope(pair, 1'b0, up_value);
+            load_slope(pair, 1'b1, down_value);
+        end
+    endtask
+
+    task automatic reset_slopes;
+        for (int pair = 0; pair < 7; pair++) begin
+            load_slope(pair, 1'b0, SLOPE_UP_RESET[pair]);
+            load_slope(pair, 1'b1, SLOPE_DOWN_RESET[pair]);
+        end
+    endtask
+
     task automatic wait_state(input logic [2:0] target, input int limit, output int waited);
         waited = 0;
         while (state != target && waited < limit) begin
@@ -294,8 +316,17 @@ module weldclk_ctrl_tb;
         apb_read(5'h0C, data, error);
         check(data == 32'h0000_3A20, "LOCKCFG reset value");
         check(!settle && !boost, "settle and boost low after reset");
-        apb_read(5'h14, data, error);
-        check(error, "pslverr beyond ID");
+        for (int pair = 0; pair < 7; pair++) begin
+            for (int down = 0; down < 2; down++) begin
+                apb_write(5'h14, {20'd0, 1'(down), 3'(pair), 8'd0});
+                apb_read(5'h14, data, error);
+                check(!error && data == {20'd0, 1'(down), 3'(pair),
+                                         8'(down ? SLOPE_DOWN_RESET[pair] : SLOPE_UP_RESET[pair])},
+                      $sformatf("SLOPE reset value %h, pair %0d, down %0d", data, pair, down));
+            end
+        end
+        apb_read(5'h18, data, error);
+        check(error, "pslverr beyond SLOPE");
         apb_read(5'h02, data, error);
         check(error, "pslverr on an unaligned offset");
         check(pready, "no wait states");
@@ -318,6 +349,21 @@ module weldclk_ctrl_tb;
         check(data == 32'h5743_4B01, "ID ignores writes");
         apb_write(5'h0C, 32'h0000_3A20);
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd0, 2'd1));
+
+        begin_case("SLOPE loads a pair only with load set, and pair 7 holds nothing");
+        apb_write(5'h14, 32'h0000_0B5A);
+        apb_read(5'h14, data, error);
+        check(data == {20'd0, 4'hB, 8'(SLOPE_DOWN_RESET[3])}, $sformatf("SLOPE %h after a write without load", data));
+        apb_write(5'h14, 32'hFFFF_8B9C);
+        apb_read(5'h14, data, error);
+        check(data == 32'h0000_0B9C && dut.slope_down[3] == -8'sd100,
+              $sformatf("SLOPE %h, down slope of pair 3 %0d", data, dut.slope_down[3]));
+        apb_write(5'h14, 32'h0000_8542);
+        check(dut.slope_up[5] == 8'sd66 && dut.slope_down[3] == -8'sd100, "up slope of pair 5 loaded alone");
+        apb_write(5'h14, 32'h0000_8F11);
+        apb_read(5'h14, data, error);
+        check(data == 32'h0000_0F00, $sformatf("SLOPE %h at pair 7", data));
+        reset_slopes;
 
         begin_case("ratio outside 8 to 16 refused");
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd20, 2'd0, 2'd1));
@@ -413,6 +459,10 @@ module weldclk_ctrl_tb;
         // --------------------------------------------------------------------
         // Band hops
         // --------------------------------------------------------------------
+        // The ring model keeps its landings wherever the code travels, so the
+        // cases up to the temperature ramps run with every slope at 0.
+        load_slopes(0, 0);
+
         begin_case("band hop up reloads by the nominal 260 codes");
         preset_start(3'd3, 3'd2, 9'd508, 2'd0);
         early = 1'b0;
@@ -433,12 +483,21 @@ module weldclk_ctrl_tb;
         wait (band_sel == thermometer(3));
         #1;
         check(dut.relearn && dut.land_up[2] == 9'd251, "learning pending after the hop");
-        dither(64);
+        // runs of two whole-code decisions, a swing of one code
+        for (int i = 0; i < 64; i++) begin
+            early = i[1];
+            @(posedge clk) #1;
+        end
         check(dut.relearn && dut.land_up[2] == 9'd251, "nothing learned in the blanked decisions");
-        code_before = code;
-        dither(1);
-        check(!dut.relearn && dut.land_up[2] == code_before,
-              $sformatf("learned %0d at the first alternation, code %0d", dut.land_up[2], code_before));
+        early = ~early;
+        accumulator_before = dut.accumulator;
+        swing_low = dut.swing_end;
+        @(posedge clk) #1;
+        check(dut.accumulator == (accumulator_before + swing_low) / 2 && swing_low != accumulator_before,
+              $sformatf("accumulator %0d at the learning, swing %0d to %0d", dut.accumulator, swing_low,
+                        accumulator_before));
+        check(!dut.relearn && dut.land_up[2] == code && code == (accumulator_before + swing_low + 16) / 32,
+              $sformatf("learned %0d at the first alternation, code %0d", dut.land_up[2], code));
 
         begin_case("band hop down reloads by the nominal 260 codes");
         early = 1'b1;
@@ -577,7 +636,7 @@ module weldclk_ctrl_tb;
         apb_write(5'h0C, 32'h0000_3A10);
         clear_status;
 
-        begin_case("band hop while locked keeps lock, steps in the coarse gear and restarts the run (P1)");
+        begin_case("band hop while locked keeps lock, steps in the hop gear and restarts the run (P1)");
         locked_start(3'd3, 9'd500, 2'd1, 5'd15);
         check(lock, "locked before the hop");
         early = 1'b0;
@@ -591,32 +650,33 @@ module weldclk_ctrl_tb;
         check(band == 4 && waited > 80, $sformatf("hopped to band %0d after %0d late decisions",
                                                   band, waited));
         check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles up to the hop", dropped));
-        // At half a code a decision, 60 more late decisions stay inside twice a
-        // reach of 15 codes only if the hop restarted the run.
-        code_before = code;
+        // At 1/8 code a decision, twice the fine step, 240 more late decisions stay
+        // inside twice a reach of 15 codes only if the hop restarted the run.
+        accumulator_before = dut.accumulator;
         first = -1;
-        for (int i = 1; i <= 100; i++) begin
+        for (int i = 1; i <= 300; i++) begin
             @(posedge clk) #1;
-            if (i == 30) check(code == code_before + 15, $sformatf("code %0d, 30 coarse steps from %0d",
-                                                                   code, code_before));
+            if (i == 32) check(dut.accumulator == accumulator_before + 13'd64 && dut.relearn,
+                               $sformatf("accumulator %0d, 32 hop-gear steps from %0d",
+                                         dut.accumulator, accumulator_before));
             if (!lock && first < 0) first = i;
         end
-        check(first == 61, $sformatf("lock fell %0d decisions after the hop, expected 61", first));
+        check(first == 241, $sformatf("lock fell %0d decisions after the hop, expected 241", first));
         clear_status;
 
-        begin_case("a run past the reach in the coarse gear after a hop drops lock (V2)");
+        begin_case("a run past the reach in the hop gear drops lock (V2)");
         locked_start(3'd3, 9'd508, 2'd1);
         early = 1'b0;
         wait (band == 4);
         #1;
         check(lock, "lock kept over the hop");
         first = -1;
-        for (int i = 1; i <= 40; i++) begin
+        for (int i = 1; i <= 80; i++) begin
             @(posedge clk) #1;
             if (!lock && first < 0) first = i;
         end
-        // twice the reach of 3 codes in the coarse gear after a hop
-        check(first == 13, $sformatf("lock fell %0d decisions after the hop, expected 13", first));
+        // twice the reach of 3 codes in the hop gear
+        check(first == 49, $sformatf("lock fell %0d decisions after the hop, expected 49", first));
         check(lol && state == TRIM, "lol and a restart");
         clear_status;
 
