@@ -72,12 +72,15 @@ module weldclk_ctrl_tb;
     // ------------------------------------------------------------------------
     // With ring_scale above 0 the ring's frequency over N fref is
     // ring_scale x 1.17^trim x band_gain[band] x (1 + fine_span code / 511)
-    // x ring_push, with band steps of 1.10 to 1.14. The divider runs free
+    // x ring_push, with band steps of 1.10 to 1.14, moved by ring_temp as the
+    // plan's ring (18 % faster at 125 C than at -40 C, code step and band ratio
+    // 10 % and 2 % a band smaller). The divider runs free
     // while the injection is off. With the injection on it gives one edge a
     // period, and the phase error follows e' = 0.4 e + f / (N fref) - 1,
     // whose sign is early when model_early is set.
     real ring_scale    = 0.0;
     real fine_span     = 0.25;
+    real ring_temp     = 27.0;
     real ring_push     = 1.0;
     real band_gain [8] = '{1.0, 1.1, 1.243, 1.3922, 1.5871, 1.7616, 1.973, 2.2295};
     real ring_phase    = 0.0;
@@ -85,14 +88,42 @@ module weldclk_ctrl_tb;
     real search_peak   = 0.0;
     bit  model_early   = 1'b0;
 
-    function automatic real ring_ratio(input int t, input int b, input int c);
-        return ring_scale * (1.17 ** t) * band_gain[b] * (1.0 + fine_span * c / 511.0) * ring_push;
+    localparam real RING_TC = 1.0031e-3;     // ln 1.18 over 165 K
+    localparam real BAND_TC = -1.329e-4;     // ln(1.307 / 1.396) / 3 over 165 K, a band
+    localparam real SPAN_TC = -5.83e-4;      // (0.0442 / 0.0489 - 1) over 165 K
+
+    function automatic real band_at(input int b, input real temp);
+        return band_gain[b] * $exp(BAND_TC * (temp - 27.0) * (b - 4));
     endfunction
 
-    function automatic real landing(input int from_band, input int to_band, input int from_code);
+    function automatic real span_at(input real temp);
+        return fine_span * (1.0 + SPAN_TC * (temp - 27.0));
+    endfunction
+
+    function automatic real ring_ratio(input int t, input int b, input int c);
+        return ring_scale * (1.17 ** t) * band_at(b, ring_temp) * (1.0 + span_at(ring_temp) * c / 511.0) *
+               $exp(RING_TC * (ring_temp - 27.0)) * ring_push;
+    endfunction
+
+    function automatic real landing(input int from_band, input int to_band, input int from_code,
+                                    input real temp = 27.0);
         real ratio_now;
-        ratio_now = band_gain[from_band] * (1.0 + fine_span * from_code / 511.0) / band_gain[to_band];
-        return (ratio_now - 1.0) * 511.0 / fine_span;
+        ratio_now = band_at(from_band, temp) * (1.0 + span_at(temp) * from_code / 511.0) / band_at(to_band, temp);
+        return (ratio_now - 1.0) * 511.0 / span_at(temp);
+    endfunction
+
+    // LOCKCFG.slope of this ring for a hop from band b: the landing's move from
+    // -40 to 125 C over the code's travel at code 256, in 1/1024 code a code
+    function automatic int ring_slope(input int b, input bit up);
+        real moved;
+        real step;
+        real travel;
+        if (up) moved = -(landing(b, b + 1, 511, 125.0) - landing(b, b + 1, 511, -40.0));
+        else    moved = landing(b, b - 1, 0, 125.0) - landing(b, b - 1, 0, -40.0);
+        step   = $ln((1.0 + span_at(42.5) * 257 / 511.0) / (1.0 + span_at(42.5) * 256 / 511.0));
+        travel = -($ln(band_at(b, 125.0) * (1.0 + span_at(125.0) * 256 / 511.0) / band_at(b, -40.0) /
+                       (1.0 + span_at(-40.0) * 256 / 511.0)) + RING_TC * 165.0) / step;
+        return $rtoi(1024.0 * moved / travel + 0.5);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -269,6 +300,61 @@ module weldclk_ctrl_tb;
             thermometer[i] = (i >= level);
     endfunction
 
+    // Cold start at N = 12 at one end of the range, then a ramp to the other end
+    // until the first hop. error is the landing's distance from the ring's, in codes.
+    task automatic ramp_first_hop(input real start, input real finish, input bit use_slope,
+                                  output real error, output int dropped);
+        int   from_band;
+        int   slope_value;
+        int   waited;
+        real  hop_temp;
+        bit   up;
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd12, 2'd1, 2'd1));
+        apb_write(5'h04, 32'h6);
+        apb_write(5'h0C, 32'h0000_3A20);
+        load_slopes(0, 0);
+        ring_scale  = 1.0 / ((1.17 ** 3.6) * band_gain[4] * 1.0616);
+        ring_push   = 1.0;
+        ring_temp   = start;
+        model_early = 1'b1;
+        up          = finish < start;
+        // The ramp moves the code about 360 codes, so the start is moved to the
+        // side of its band away from the rail that the ramp runs to.
+        for (int attempt = 0; attempt < 4; attempt++) begin
+            apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd12, 2'd1, 2'd1));
+            apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd12, 2'd1, 2'd1));
+            wait_state(TRACK, 900000, waited);
+            waited = 0;
+            while (!lock && waited < 2000) begin
+                cycles(1);
+                waited++;
+            end
+            if ((up ? code >= 80 && code <= 130 : code >= 380 && code <= 430) || attempt == 3) break;
+            ring_scale = ring_scale * (1.0 + span_at(start) * (int'(code) - (up ? 100 : 410)) / 511.0);
+        end
+        check(lock, $sformatf("no lock after the cold start at %.0f C", start));
+        $display("  cold start at %.0f C: band %0d, code %0d, lock %0d, state %0d", start, band, code, lock, state);
+        from_band   = band;
+        slope_value = use_slope ? ring_slope(from_band, up) : 0;
+        load_slope(up ? from_band : from_band - 1, !up, slope_value);
+        dropped  = 0;
+        hop_temp = start;
+        for (int i = 0; i < 60000 && band == from_band; i++) begin
+            ring_temp = start + (finish - start) * (i + 1) / 60000.0;
+            @(posedge clk) #1;
+            if (!lock) dropped++;
+            hop_temp = ring_temp;
+        end
+        check(band == from_band + (up ? 1 : -1), $sformatf("band %0d after the ramp, from %0d", band, from_band));
+        error = code - landing(from_band, band, up ? 511 : 0, hop_temp);
+        $display("  slope %0d, hop from band %0d at %.1f C landed on %0d, the ring's landing %.1f",
+                 slope_value, from_band, hop_temp, code, landing(from_band, band, up ? 511 : 0, hop_temp));
+        for (int i = 0; i < 2000; i++) begin
+            @(posedge clk) #1;
+            if (!lock) dropped++;
+        end
+    endtask
+
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
@@ -294,6 +380,9 @@ module weldclk_ctrl_tb;
     real         landing_down;
     int          trial_times [$];
     logic [8:0]  code_before;
+    real         hop_error;
+    real         code_step_now;
+    real         push_past;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -1182,6 +1271,60 @@ module weldclk_ctrl_tb;
               $sformatf("up 3 to 4 lands on %0d, ring %f", dut.land_up[3], landing_up));
         check(search_peak <= 1.25, $sformatf("peak %f of N fref", search_peak));
         fine_span = 0.25;
+
+        // --------------------------------------------------------------------
+        // First hops after a ramp, ripple and the reach (R2, S4)
+        // --------------------------------------------------------------------
+        begin_case("first hop after calibration at -40 C, on a ramp to 125 C, lands inside the reach (R2)");
+        ramp_first_hop(-40.0, 125.0, 1'b1, hop_error, dropped);
+        check(hop_error >= -3.0 && hop_error <= 3.0, $sformatf("landed %.1f codes off", hop_error));
+        check(dropped == 0 && !lol && state == TRACK, $sformatf("lock low in %0d cycles, lol %0d", dropped, lol));
+
+        begin_case("first hop after calibration at 125 C, on a ramp to -40 C, lands inside the reach (R2)");
+        ramp_first_hop(125.0, -40.0, 1'b1, hop_error, dropped);
+        check(hop_error >= -3.0 && hop_error <= 3.0, $sformatf("landed %.1f codes off", hop_error));
+        check(dropped == 0 && !lol && state == TRACK, $sformatf("lock low in %0d cycles, lol %0d", dropped, lol));
+
+        begin_case("10 mV of ripple at 1 MHz at 200 MHz/V keeps lock in the fine gear (S4)");
+        // 200 MHz/V x 5 mV is 0.125 % of 800 MHz, about 2.8 codes
+        dropped = 0;
+        first = 0;
+        for (int i = 0; i < 3000; i++) begin
+            ring_push = 1.0 + 0.00125 * $sin(2.0 * 3.14159265 * i / 50.0);
+            @(posedge clk) #1;
+            if (!lock) dropped++;
+            if (lock && !dut.relearn) first++;
+        end
+        check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles under the ripple", dropped));
+        check(first == 3000, $sformatf("fine gear in %0d of 3000 cycles", first));
+
+        begin_case("a ring one code past the reach loses lock (V2, S4)");
+        ring_push = 1.0;
+        dither(100);
+        code_step_now = span_at(ring_temp) / 511.0 / (1.0 + span_at(ring_temp) * code / 511.0);
+        push_past     = 1.0 + 4.0 * code_step_now;
+        first = -1;
+        for (int i = 0; i < 400 && first < 0; i++) begin
+            ring_push = push_past;
+            @(posedge clk) #1;
+            if (!lock) first = i;
+        end
+        check(first >= 0 && first <= 80, $sformatf("lock fell %0d cycles after a push of 4 codes", first));
+        cycles(2);
+        check(lol && state == TRIM, $sformatf("lol %0d, state %0d", lol, state));
+        ring_push = 1.0;
+        ring_temp = 27.0;
+        clear_status;
+
+        begin_case("with slope 0 the first hop after a ramp from -40 C lands past the reach (R2)");
+        ramp_first_hop(-40.0, 125.0, 1'b0, hop_error, dropped);
+        check(hop_error < -3.0 || hop_error > 3.0, $sformatf("landed %.1f codes off", hop_error));
+        ring_temp = 27.0;
+        ring_push = 1.0;
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd1, 2'd1));
+        clear_status;
+        apb_write(5'h0C, 32'h0000_3A20);
+        reset_slopes;
 
         begin_case("unreachable frequency ends in FAIL");
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd1, 2'd1));
