@@ -5,13 +5,15 @@
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from weldclk.model import F_REF, Parameters, Plant, RingTable
+import math
+
+from weldclk.model import F_REF, Parameters, Plant, RingTable, plan_tables, ring_landing, ring_slopes
 
 # ----------------------------------------------------------------------------
 # Register map and fields
 # ----------------------------------------------------------------------------
 
-CTRL, STATUS, CODES, LOCKCFG, ID = 0x00, 0x04, 0x08, 0x0C, 0x10
+CTRL, STATUS, CODES, LOCKCFG, ID, SLOPE = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
 
 IDLE, SETTLE, TRACK, TRIM, BAND, CODE, OFFSET, FAIL = range(8)
 SEARCHES = (TRIM, BAND, CODE, OFFSET)
@@ -21,6 +23,9 @@ SEARCH_CAP   = 1.25
 BIAS_WAIT    = 100
 SETTLE_WAIT  = 64
 LANDING_SLIP = 28                  # codes a drifted band offset reloads off
+RIPPLE_PP    = 10e-3               # V
+RIPPLE_HZ    = 1e6
+RAMP_CYCLES  = 60000
 
 # Cases whose failed checks are listed as misses and not counted as failures
 LISTED_MISSES = ()
@@ -38,6 +43,10 @@ def lockcfg_word(lock_cycles=32, recheck=10, reach=3):
 
 def codes_word(trim, band, code):
     return code | band << 12 | trim << 16
+
+
+def slope_word(pair, down, slope):
+    return (slope & 0xFF) | pair << 8 | int(down) << 11 | 1 << 15
 
 
 class Sample:
@@ -173,6 +182,11 @@ class Bench:
         if preset is not None:
             await self.write(CODES, codes_word(*preset))
         await self.write(CTRL, ctrl_word(ratio, preset=preset is not None))
+
+    async def load_slopes(self, up, down):
+        for pair in range(7):
+            await self.write(SLOPE, slope_word(pair, False, round(up[pair])))
+            await self.write(SLOPE, slope_word(pair, True, round(down[pair])))
 
     async def until_lock(self, limit):
         return await self.run(limit, until=lambda now: now.lock)
@@ -529,7 +543,7 @@ async def landing_learned(bench):
 
 
 async def drifted_hop_lost(bench):
-    bench.case("a band hop 28 codes off, past the reach in the coarse gear, drops lock")
+    bench.case("a band hop 28 codes off, past the reach in the hop gear, drops lock")
     params = drifted_parameters(251 - LANDING_SLIP)
     setting = top_setting(params.table, 16)
     await bench.start(16, seed=5, preset=setting, params=params)
@@ -541,7 +555,8 @@ async def drifted_hop_lost(bench):
     dropped = await bench.run(200, until=lambda now: not now.lock)
     restarted = await bench.run(200, until=lambda now: now.state == TRIM)
     bench.dut._log.info("  lock fell %s cycles after the hop", dropped)
-    bench.check(dropped is not None and dropped <= 20, f"lock fell {dropped} cycles after the hop")
+    # twice the reach in the hop gear's 1/8-code steps, and 16 cycles for the slip to show
+    bench.check(dropped is not None and dropped <= 2 * 3 * 8 + 16, f"lock fell {dropped} cycles after the hop")
     bench.check(restarted is not None and bench.now.lol, "no loss of lock and restart")
     await bench.write(CTRL, ctrl_word(16, start=False, enable=False))
 
@@ -574,6 +589,72 @@ async def drifted_hop_learned(bench):
                     f"second landing {second} against {learned}, learned again {relearned}")
     await bench.write(LOCKCFG, lockcfg_word())
     await bench.write(CTRL, ctrl_word(16, start=False, enable=False))
+
+
+def plan_parameters():
+    """The nominal ring moved over temperature as the plan's ring, and its own slopes."""
+    params = Parameters.nominal(tables=plan_tables(Parameters.nominal().table))
+    return params, ring_slopes(params, params.table.reference_trim)
+
+
+async def first_hop_after_ramp(bench, start, end, seed, limit):
+    bench.case(f"first hop after a cold start at {start:g} C and a ramp to {end:g} C keeps lock")
+    params, (up, down) = plan_parameters()
+    await bench.load_slopes(up, down)
+    await bench.start(16, seed=seed, params=params)
+    bench.plant.temperature = start
+    taken = await bench.until_lock(limit)
+    if not bench.check(taken is not None, f"no lock at {start:g} C"):
+        return
+    band, low, temp = bench.now.band, 0, start
+    for cycle in range(RAMP_CYCLES):
+        temp = start + (end - start) * (cycle + 1) / RAMP_CYCLES
+        bench.plant.temperature = temp
+        now = await bench.step()
+        low += 1 - now.lock
+        if now.band != band or now.state != TRACK:
+            break
+    hopped = bench.check(bench.now.band == band + (1 if end < start else -1) and bench.now.state == TRACK,
+                         f"band {bench.now.band} from {band}, state {bench.now.state} at {temp:.1f} C")
+    if hopped:
+        ring = ring_landing(params, bench.now.trim, band, end < start, temp)
+        bench.dut._log.info("  hop from band %d at %.1f C landed on %d, the ring's landing %.1f",
+                            band, temp, bench.now.code, ring)
+        bench.check(abs(bench.now.code - ring) <= 3, f"landed {bench.now.code - ring:+.1f} codes off")
+    low += await bench.held_lock(2000)
+    bench.check(low == 0 and not bench.now.lol, f"lock low in {low} cycles, lol {bench.now.lol}")
+    await bench.write(CTRL, ctrl_word(16, start=False, enable=False))
+    await bench.load_slopes([0] * 7, [0] * 7)
+
+
+async def ripple_fine_gear(bench):
+    bench.case("10 mV of ripple at 1 MHz at 200 MHz/V keeps lock in the fine gear")
+    bench.check(bench.now.lock, "not locked before the ripple")
+    plant, low, fine = bench.plant, 0, 0
+    for cycle in range(3000):
+        plant.supply = RIPPLE_PP / 2 * math.sin(2 * math.pi * RIPPLE_HZ * cycle / F_REF)
+        now = await bench.step()
+        low += 1 - now.lock
+        fine += int(now.lock and not bench.dut.dut.relearn.value)
+    plant.supply = 0.0
+    bench.dut._log.info("  pushing %.0f MHz/V, lock low in %d of 3000 cycles", plant.params.kpush_per_volt * 800, low)
+    bench.check(low == 0 and not bench.now.lol, f"lock low in {low} cycles under the ripple")
+    bench.check(fine == 3000, f"fine gear in {fine} of 3000 cycles")
+
+
+async def one_code_past_reach(bench, ratio, limit):
+    bench.case("a ring one code past the reach loses lock")
+    bench.check(bench.now.lock, "not locked before the push")
+    bench.plant.push(4 * bench.code_step())
+    dropped = await bench.run(400, until=lambda now: not now.lock)
+    bench.check(dropped is not None and dropped <= 3 * 16 + 32, f"lock fell {dropped} cycles after a 4-code push")
+    restarted = await bench.run(200, until=lambda now: now.state == TRIM)
+    bench.check(restarted is not None and bench.now.lol, "no loss of lock and restart")
+    bench.dut._log.info("  lock lost %s cycles after a push of 4 codes", dropped)
+    bench.plant.push(1 / (1 + 4 * bench.code_step()) - 1)
+    taken = await bench.until_lock(limit)
+    bench.check(taken is not None, "no lock again after the push")
+    await bench.write(STATUS, 0x2)
 
 
 async def ratio_write(bench, limit):
@@ -616,6 +697,8 @@ async def loop_cases(dut):
     await RisingEdge(dut.clk)
     await Timer(1, unit="ns")
 
+    # The nominal ring keeps its landings over temperature, so its slopes are 0.
+    await bench.load_slopes([0] * 7, [0] * 7)
     await preset_start(bench)
     await hold_mode(bench)
     await hold_fast_ring(bench, 16, limit=600000)
@@ -623,17 +706,22 @@ async def loop_cases(dut):
         await band_hop(bench)
         await inside_reach(bench)
         await temperature_ramp(bench)
+        await ripple_fine_gear(bench)
+        await one_code_past_reach(bench, 16, limit=600000)
         await pushed_out(bench, 16, limit=600000)
         await ratio_write(bench, limit=600000)
     else:
         for name in ("band hop under a drifting ring", "a disturbance inside the reach",
-                     "a -40 to 125 C ramp", "ring pushed past the reach", "ratio write while locked"):
+                     "a -40 to 125 C ramp", "ripple in the fine gear", "a ring one code past the reach",
+                     "ring pushed past the reach", "ratio write while locked"):
             bench.case(name)
             bench.check(False, "not run, the cold start before it failed")
     await cold_start(bench, 12, seed=3, limit=600000)
     await cold_start(bench, 8, seed=4, limit=900000)
     await drifted_hop_lost(bench)
     await drifted_hop_learned(bench)
+    await first_hop_after_ramp(bench, -40.0, 125.0, seed=7, limit=600000)
+    await first_hop_after_ramp(bench, 125.0, -40.0, seed=8, limit=600000)
     await calibration_fails(bench)
 
     print(f"cycles = {bench.cycles}")

@@ -308,6 +308,7 @@ module weldclk_ctrl_tb;
         int   slope_value;
         int   waited;
         real  hop_temp;
+        logic signed [17:0] travel_before;
         bit   up;
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd12, 2'd1, 2'd1));
         apb_write(5'h04, 32'h6);
@@ -341,11 +342,15 @@ module weldclk_ctrl_tb;
         hop_temp = start;
         for (int i = 0; i < 60000 && band == from_band; i++) begin
             ring_temp = start + (finish - start) * (i + 1) / 60000.0;
+            travel_before = dut.travel;
             @(posedge clk) #1;
             if (!lock) dropped++;
             hop_temp = ring_temp;
         end
         check(band == from_band + (up ? 1 : -1), $sformatf("band %0d after the ramp, from %0d", band, from_band));
+        // The reload is no travel, so the hop moves travel by one step at most.
+        check(dut.travel - travel_before >= -18'sd2 && dut.travel - travel_before <= 18'sd2,
+              $sformatf("travel %0d after the hop, %0d before it", dut.travel, travel_before));
         error = code - landing(from_band, band, up ? 511 : 0, hop_temp);
         $display("  slope %0d, hop from band %0d at %.1f C landed on %0d, the ring's landing %.1f",
                  slope_value, from_band, hop_temp, code, landing(from_band, band, up ? 511 : 0, hop_temp));

@@ -63,7 +63,7 @@ Two parameters set the waits of the start-up, in reference cycles.
 
 Registers are 32 bits wide at word-aligned byte offsets. Reserved bits read 0 and are
 ignored on write. Writes to STATUS other than the clear bits, and every write to ID, are
-ignored. An access to an unaligned offset or an offset above 0x10 asserts `pslverr`.
+ignored. An access to an unaligned offset or an offset above 0x14 asserts `pslverr`.
 The registers reset to the values below.
 
 | Offset | Register | Reset value |
@@ -73,6 +73,7 @@ The registers reset to the values below.
 | 0x08 | CODES | 0x0004_407E |
 | 0x0C | LOCKCFG | 0x0000_3A20 |
 | 0x10 | ID | 0x5743_4B01 |
+| 0x14 | SLOPE | 0x0000_0016 |
 
 The fields are placed as follows.
 
@@ -98,6 +99,21 @@ The fields are placed as follows.
 | LOCKCFG | 11:8 | recheck | RW | 10 | a hold re-checks after 2^recheck parked cycles |
 | LOCKCFG | 16:12 | reach | RW | 3 | codes that one run of equal decisions may move with lock high (twice that after a hop) |
 | ID | 31:0 | id | RO | 0x5743_4B01 | fixed identifier |
+| SLOPE | 7:0 | slope | RW | see below | landing slope of the selected pair, signed, in 1/1024 code a code of travel |
+| SLOPE | 10:8 | pair | RW | 0 | band pair b (bands b and b + 1) that the register selects, 7 selects none and reads slope 0 |
+| SLOPE | 11 | down | RW | 0 | 0 selects the hop up from band b, 1 the hop down from band b + 1 |
+| SLOPE | 15 | load | W, reads 0 | 0 | store the slope field in the selected pair |
+
+Every SLOPE write selects a pair and a direction, and a write with load set also stores
+the slope. A read returns the selected pair's slope. The slopes reset to the values
+below, each the middle of the slopes that the ring tables of the model bench at tt, ss and
+ff give for that pair from -40 to 125 C (model.ring_slopes on the tables of the model
+bench runs of 8f30803).
+
+| Pair | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| up | 22 | 24 | 27 | 29 | 84 | 95 | 110 |
+| down | 24 | 26 | 27 | 31 | 77 | 91 | 108 |
 
 Software sets CTRL.pw from the ratio, pw 1 for N = 13 to 16 and pw 2 for N = 8 to 12,
 which keeps the injection strength near 0.5 to 0.65 (phase-step runs in
@@ -155,7 +171,7 @@ takes 137 cycles. The steps are listed below in the order they run.
 | band search | band 0 upward, code 256 | 128 | take the highest band before the first count above 135 |
 | code search | binary from code 256, 9 steps | 128, last two 256 | keep a bit while the count is at most the window |
 | check | the code found | 256 | 250 to 262, else FAIL |
-| calibration | see 4.3 | 2048, or 4096 below N = 12 | landing codes of adjacent bands |
+| calibration | see 4.3 | 512 N for references and last two trials, 2048 otherwise | landing codes of adjacent bands |
 
 settle stays high through the trim search, so the bias reaches its current quickly while
 the trim is chosen. It falls when the trim search ends, and the band search begins
@@ -198,20 +214,25 @@ bench's wider fine range at the typical corner that trial reaches 1.27 N fref.
 Up pairs are measured from band 0 to the band found (at most 6), and down pairs from band
 1 to one band above it (at most 7), the up pairs first. The settings of the higher pairs
 would run the ring above 1.25 N fref, so those pairs take the landing code of the highest
-pair measured. A div_out count resolves N times less than a ring-edge count, and the
-windows of 2048 and 4096 cycles resolve as finely as a ring-edge count over 128 cycles at
-N = 16 and over 512 cycles at N = 8. A pair takes 10 windows when its landing code lies
-below 256, and 7 windows plus one for every 16 codes above 256 otherwise. The calibration
-takes about 165,000 cycles (3.3 ms) at N = 12 with eight pairs. A preset start skips it and uses 251
-up and 260 down for every pair.
+pair measured. A div_out count resolves N times less than a ring-edge count. The
+reference and the last two trials of every search count over 512 N cycles, as finely as a
+ring-edge count over 512 cycles, so one edge is 0.25 to 0.55 codes at every ratio. Over
+128 ring-edge cycles an edge was 1.0 to 1.5 codes at N = 12 to 16, and a landing from two
+such counts could lie 2.9 codes off. The earlier trials count over 2048 cycles, and a
+trial's count is compared with the reference scaled to its window (count x N against
+4 x reference). A pair takes 10 windows when its landing code lies below 256, and 7
+windows plus one for every 16 codes above 256 otherwise, three of them of 512 N cycles.
+The calibration takes about 259,000 cycles (5.2 ms) at N = 12 with eight pairs in the
+self-check. A preset start skips it and uses 251 up and 260 down for every pair.
 
 ### 4.4 Tracking
 
 Each reference cycle in TRACK makes one decision. `early` = 1 (ring fast) steps the
 accumulator down and `early` = 0 steps it up. The step is 2^-track_shift codes (the coarse
 gear) while lock is low and 2^-lock_shift codes (the fine gear) while lock is high, as
-below. After a band hop the coarse gear is used, with lock high as well, until the
-landing code is learned (4.5).
+below. After a band hop with lock high the hop gear, twice the fine step but never more
+than the coarse one, is used until the landing code is learned (4.5). At the reset values
+it steps 1/8 code.
 
 | track_shift or lock_shift | Step (codes) |
 |---|---|
@@ -253,17 +274,34 @@ and restarts the count of equal decisions and of the code they moved. A rail rea
 no band left (band 7 at the top, band 0 at the bottom) is a loss of lock (4.7). A miss is
 not a decision, so it never takes a rail.
 
-The code step, and with it the landing code, moves by about 15 % over temperature, so a
-landing measured once can reload 28 codes off late in a -40 to 125 C ramp. After a hop
-the logic therefore steps in the coarse gear until its decisions alternate again, that is
-until the first decision after the 64 blanked decisions that differs from the one before
-it. That decision is still taken in the coarse gear. The code at that decision replaces
-the landing code of the pair in the hop's direction (land_up[b] after a hop up from band
-b, land_down[b] after a hop down from band b + 1), and the fine gear resumes if lock is
-high. In that coarse period the loop's own limit cycle runs up to about seven equal
-decisions, 3.5 codes at half a code, while the ring's frequency error is half that, so
-its runs are held to twice the reach (4.7). The next hop between the same pair in the same direction reloads by the learned
-value. A hop before the decisions alternate drops the pending learning and starts its own.
+The code step and the band ratio move with temperature, and with them the landing codes.
+The model bench's ring tables move a landing by 7 to 37 codes from -40 to 125 C, most for
+the pairs above band 4, while the code travels 300 to 420 codes, so a landing
+measured at calibration reloads past the reach at the first hop of a ramp. The code's own
+travel since tracking began follows the temperature, so each reload moves by the pair's
+slope (SLOPE, 3) times that travel: down for a hop up and up for a hop down. travel
+counts the tracking steps alone, because every hop's reload is taken into its base. The
+tables hold landings at zero travel. The slopes differ by pair and corner, and they are
+not constant over temperature, because the ring tables bend at 27 C, so a slope is the
+chord from -40 to 125 C, and the reset value is the middle of the three corners' chords.
+
+After a hop with lock high the logic steps in the hop gear until its decisions alternate
+again, that is until the first decision after the 64 blanked decisions that differs from
+the one before it. At that decision the accumulator takes the middle of this turn and the
+one before it, when the two lie within twice the reach, as at lock's rise, and the fine
+gear resumes. That middle, with the slope times its travel taken off, replaces the
+landing code of the pair in the hop's direction (land_up[b] after a hop up from band b,
+land_down[b] after a hop down from band b + 1). The next hop between the same pair in the
+same direction reloads by the learned value moved by the travel since. A hop before the
+decisions alternate drops the pending learning and starts its own.
+
+The hop gear's runs are held to twice the reach (4.7), because a landing up to a few
+codes off is walked in while the ring settles. The coarse gear served after a hop before
+and followed the supply ripple itself, with runs of up to 13 half-code decisions, past
+twice the reach even after a landing 0.05 codes off. At 1/8 code the gear lags the ripple
+as the fine gear does, and a half period of the 1 MHz ripple moves it about 3.1 codes.
+In the hop gear the DAC takes the rounded code, because the sigma-delta runs one cycle
+behind the accumulator and would give the DAC the old band's top code for a cycle.
 
 ### 4.6 Divider edges and misses
 
@@ -312,6 +350,10 @@ bias on and the injection off. It is any of the following:
 - a count of div_out edges outside 127 to 129 over one of the 128-cycle windows that TRACK
   runs back to back, when lock was high at some time in that window.
 
+The count's window restarts at lock's rise, so a window judged in lock never holds the
+edges that the ring slipped during acquisition. Model cold starts at ss had lost lock
+within 12 cycles of its rise on such a window (doc/failures.rst 10.6).
+
 A single miss therefore drops lock without a loss of lock, and the loop locks again.
 
 ### 4.8 Hold
@@ -354,8 +396,14 @@ div_out period rather than a false path, to keep the skew between the Gray bits 
 rst_n is not synchronised to div_out. A release next to a div_out edge can upset the
 first count, which is harmless because the searches and tracking start after the bias wait.
 
-The landing tables are 14 registers of 9 bits. A hop reload saturates at 0 and at
-511 + 15/16, so a measured landing code can never wrap the accumulator.
+The landing tables are 14 registers of 9 bits and the slopes 14 of 8 bits. travel_base is
+an 18-bit signed register, and the two slope products are 18 by 8 bits. A hop reload
+saturates at 0 and at 511 + 15/16, so a measured landing code can never wrap the
+accumulator.
+
+A run that starts the logic in lock by loading its state, as the loop bench's run started
+in lock does, must also set travel_base to the loaded accumulator, or every hop in that
+run moves its landing by the slope times a travel that never took place.
 
 ## 6 Verification
 
@@ -378,13 +426,14 @@ listed below.
 
 | Case | Shows |
 |---|---|
-| reset values, ID, address errors; CTRL (lock_shift too), LOCKCFG (reach too) and ID read back | register block |
+| reset values, ID, SLOPE of every pair and direction, address errors; CTRL (lock_shift too), LOCKCFG (reach too) and ID read back | register block |
+| SLOPE stores a slope only with load set, reads back the selected pair, holds nothing at pair 7 | register block |
 | ratio outside 8 to 16 refused, start with a refused ratio ignored | m7 |
 | preset start: settle and boost high for the 100-cycle bias wait, boost low after it, settle low for 64 cycles, then the injection; step size and rounding | C2, C5 |
 | missed edge steps up 8 codes; double edge restarts the lock count | |
 | no lock without a change of `early` in 16 decisions, no loss of lock either | L1 |
 | hop up and down by the nominal offsets, rails blanked for 64 decisions | R7 |
-| the landing is learned at the first alternation after the 64 blanked decisions, never in them | V3 |
+| the landing is learned at the first alternation after the 64 blanked decisions, never in them, and is the middle of the last swing, where the accumulator moves | V3 |
 | lock after lock_cycles, dropped by a miss without lol | L1 |
 | clearing inj_en drops lock, which returns with the injection | L1 |
 | fine gear once locked: 48 equal decisions move 3 codes and keep lock | C3, V2 |
@@ -392,25 +441,31 @@ listed below.
 | the DAC takes the code before lock, and in the fine gear only the two codes either side of the accumulator, with their mean within 1/16 code of it over 32 cycles | C3 |
 | the 49th equal decision in the fine gear drops lock, sets lol and restarts with settle high | L1, V2 |
 | at lock_shift 1 and reach 7 the 15th half-code decision drops lock | V2 |
-| hop while locked keeps lock, steps in the coarse gear and restarts the run (lock falls exactly 61 decisions after the hop at reach 15, twice the reach in the coarse gear) | P1, V3 |
-| the 13th coarse decision after a hop with lock high drops lock at the reset reach (twice the reach) | V2 |
+| hop while locked keeps lock, steps 1/8 code in the hop gear and restarts the run (lock falls exactly 241 decisions after the hop at reach 15, twice the reach) | P1, V3 |
+| the 49th hop-gear decision after a hop with lock high drops lock at the reset reach (twice the reach) | V2 |
 | an equal run before lock is no loss of lock, and no lock while it moves the code past the reach | |
 | a slipping ring's sawtooth (five equal decisions, then one opposite) never raises lock in 240 decisions; alternating decisions then do | |
 | rail of band 7 and of band 0 drops lock, sets lol, restarts at trim 0, band 4, code 126 | L1, P1 |
 | a miss at code 0 (band 4 and band 0) and at code 511 of band 7 takes no rail | l1 |
 | two extra edges in 128 cycles while locked set lol; one miss does not | loss of lock |
+| two extra edges in the acquisition before lock's rise: the count restarts at the rise and no lol follows; two extra edges in lock still set lol | R2 |
 | hold parks at the mean of 64 climbing codes, stays for 1024 cycles, parks again | P2 |
 | 16 equal decisions in hold resume tracking with lock held, 6 half-code decisions after them stay inside the reach; recheck = 4 re-checks after 16 | P2 |
 | a hop up while the mean is taken starts it again, the park lies within 20 codes above the landing code | P2 |
 | `early` held at 1 from a park: tracking resumes after 16 decisions, lock falls 49 decisions later with lol and a restart | S2 |
 | ratio write while locked restarts the searches; during the bias wait, and during the filter's wait, it restarts the bias wait with settle high | m7 |
 | cold start at N = 12: settle high to the end of the trim search, band search 64 cycles after it falls; trim, band, code, window lengths (137 and 265 cycles), result within 1.5 % | C2, m3, m4, m5 |
-| calibration: every reachable landing code within 3 codes of the ring model, the rest copied | S3 |
+| calibration: every reference and last trial counts over 6144 cycles at N = 12, the other trials over 2048 | S3 |
+| calibration: every reachable landing code within 1.8 codes below and 0.8 above the ring model, the rest copied | S3 |
 | lock after the cold start; a slow drift hops up onto the calibrated landing code with lock kept | P1, S3 |
 | a down landing set 28 codes off: the hop learns the ring's landing within 2 codes, and the second hop down lands within 2 codes of it, lock kept at reach 31 | V3 |
-| cold start at N = 8 with 4096-cycle calibration windows | |
+| cold start at N = 8 with 4096-cycle landing references | S3 |
 | band search takes band 3 where code 256 of band 3 runs 3 % above N fref | m3 |
 | a fine range of 1.40 with the up landing near code 291 keeps every trial below 1.25 N fref | m5 |
+| cold starts at -40 C and at 125 C on a ring that moves as the plan's (18 % faster hot, code step and band ratio smaller hot), the pair's own slope loaded, then a ramp to the other end: the first hop lands within 3 codes of the ring and keeps lock | R2 |
+| 10 mV of ripple at 1 MHz at 200 MHz/V (2.8 codes) keeps lock in the fine gear for 3000 cycles | S4 |
+| a ring pushed one code past the reach (4 codes) loses lock within 80 cycles, with lol and a restart | V2, S4 |
+| with slope 0 the first hop after the ramp from -40 C lands more than 3 codes off | R2 |
 | a ring too slow at trim 7 and one too fast at trim 0 end in FAIL with cal_fail | |
 
 The cold-start cases check every search trial against 1.25 N fref (m5), except the ring
@@ -439,7 +494,10 @@ failed (a park at code 392 after a landing on 251, and a trial at 1.297 N fref).
 ### 6.2 Cocotb bench
 
 tests/cocotb closes the logic around the `Plant` of the loop model (Parameters.nominal()),
-which gives `early` and the div_out edge times once a reference period. A Verilog wrapper
+which gives `early` and the div_out edge times once a reference period. The nominal ring
+moves by one factor over temperature, so its landings stay put and the bench loads every
+slope at 0, except in the two first-hop cases, whose ring moves as the plan's
+(model.plan_tables) and which load that ring's own slopes (model.ring_slopes). A Verilog wrapper
 places the edges at their times, so the logic's own falling-edge sampling decides which
 period counts them. The cases are listed below.
 
@@ -452,10 +510,13 @@ period counts them. The cases are listed below.
 | a band hop under a drifting ring | P1 |
 | a 2-code push, inside the reach, keeps lock in the fine gear | V2 |
 | lock held through a -40 to 125 C ramp with band hops, the ring first pushed 130 codes fast so that the ramp crosses band edges | C3, V3 |
+| 10 mV of ripple at 1 MHz at the nominal ring's 200 MHz/V keeps lock in the fine gear for 3000 cycles | S4 |
+| a ring pushed 4 codes, one past the reach: lock falls, lol is set and the cold start locks again | V2, S4 |
 | a ring pushed 10 codes, past the reach in the fine gear: lock falls, lol is set and the cold start, with settle high, locks again | V2 |
 | a ratio write from 16 to 12 while locked | m7 |
-| a band hop 28 codes off at the reset reach: lock falls in the coarse gear, with lol and a restart | V2 |
+| a band hop 28 codes off at the reset reach: lock falls in the hop gear, with lol and a restart | V2 |
 | the same hop at reach 31 learns its landing, and the next hop between the pair lands within 2 codes of it | V3 |
+| cold starts at -40 C and at 125 C on the nominal ring moved as the plan's, its own slopes loaded, then a ramp to the other end: the first hop lands within 3 codes of the ring's landing and lock holds | R2 |
 | a calibration that cannot succeed (the ring 50 % slow) | |
 
 The two hops 28 codes off run on a copy of the nominal ring whose fine range of 1.235
