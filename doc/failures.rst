@@ -1468,3 +1468,76 @@ lock 3 times at ss, and a tt replay lost it once with a landing 0.05 code off, w
 post-hop coarse gear's own limit cycle under the ripple ran 13 half-code decisions, past
 twice the reach. A slope a band pair, a finer post-hop gear, or a bias whose temperature
 slope cancels the ring's is still needed.
+
+11 Band-hop landing and cold-start count
+========================================
+
+The figures below are from the model, on parameters that the model bench measured on the
+schematic. Whole runs are ``signoff sim`` runs of the model bench at one corner. Replays
+run the model's long runs again on the parameters that such a whole run measured.
+
+11.1 Cold starts lost on slips counted before lock
+--------------------------------------------------
+
+The divider count restarted at lock's rise (10.6) is back in the logic and the model,
+with the landing searches' reference and last two trials counted over 512 N cycles (S3),
+but without the landing slope of 10.7. Whole runs of 8f30803 gave cold_start_failures = 0
+of 576 at tt, ss and ff, and long_run_unlocks = 3, 3 and 1, each loss at a band hop.
+
+11.2 One slope for every band pair
+----------------------------------
+
+The landing's move over the code's travel from -40 to 125 C (model.ring_slopes, in 1/1024
+code a code) differs by pair, direction and corner. The ring tables of the whole runs of
+8f30803 give the slopes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Up, pairs 0 to 6
+     - Down, pairs 0 to 6
+   * - tt
+     - 18 20 23 25 76 88 101
+     - 21 23 25 27 71 79 89
+   * - ss
+     - 28 29 31 33 93 102 113
+     - 27 29 30 31 82 84 86
+   * - ff
+     - 16 19 24 29 74 94 120
+     - 21 25 30 35 82 103 131
+
+The pairs above band 4 move three to four times as far as those below it, because the
+model bench measures its tables at bands 0, 4 and 7 and the model interpolates between
+them. One pair's slope differs by up to 45 between corners (down, pair 6). The logic now
+holds a slope for each pair and direction in the SLOPE register, reset to the middle of
+the three corners' slopes (22 to 110 up, 24 to 108 down).
+
+11.3 Slopes that bend at 27 C
+-----------------------------
+
+The tables also bend at 27 C, where the model joins its three temperatures. At ss the up
+slope of pair 6 is 59 from -40 to 27 C and 220 from 27 to 125 C, and at ff the down slope
+of pair 6 is 57 and 475. A slope over the whole range leaves the rest of the move. Replays
+of the three long runs with the reset slopes, on the parameters of the whole runs of
+8f30803, lost no lock, and the hops landed -1.6 and -1.8 codes off the ring's landing at
+tt, -0.4, +3.0 and +4.1 at ss and -2.8 at ff, after 160 to 440 codes of travel. The ss hop
+4.1 codes off is the second hop of the N = 8 ramp, on pair 3, which the calibration at
+125 C could not measure because its settings run above 1.25 N fref. It took pair 2's
+landing, 4.4 codes off at that temperature. Landings 3 to 4 codes off lie past the reset
+reach of 3 codes. The model keeps lock there because its injection is linear and the hop
+gear's runs are held to twice the reach, but a ring whose reach is 3 codes would slip, so
+such a landing is still an open fault. The reset slopes also suit only rings like the
+model bench's. The plan's ring moves its low pairs' landings at 46 to 64, and the
+self-check and cocotb cases of a first hop after a 165 C ramp load that ring's own slopes.
+
+11.4 Coarse gear after a hop followed the ripple
+------------------------------------------------
+
+In 10.7 a tt replay lost lock after a landing 0.05 codes off, because the coarse gear
+after the hop followed the 1 MHz ripple with a run of 13 half-code decisions. After a hop
+with lock high the logic now steps twice the fine step, 1/8 code, which lags the ripple as
+the fine gear does (a half period moves it about 3.1 codes). At the first alternation
+after the blanking the accumulator takes the middle of the last swing, which is also the
+landing learned. Replays at ss with each pair's own ss slope and seeds 1 to 7 lost no lock,
+with landings up to 4.1 codes off.
