@@ -1520,8 +1520,8 @@ The tables also bend at 27 C, where the model joins its three temperatures. At s
 slope of pair 6 is 59 from -40 to 27 C and 220 from 27 to 125 C, and at ff the down slope
 of pair 6 is 57 and 475. A slope over the whole range leaves the rest of the move. Replays
 of the three long runs with the reset slopes, on the parameters of the whole runs of
-8f30803, lost no lock, and the hops landed -1.6 and -1.8 codes off the ring's landing at
-tt, -0.4, +3.0 and +4.1 at ss and -2.8 at ff, after 160 to 440 codes of travel. The ss hop
+8f30803, lost no lock, and the hops landed -2.6 and -0.8 codes off the ring's landing at
+tt, -0.4, +2.9 and +4.1 at ss and -2.8 at ff, after 155 to 440 codes of travel. The ss hop
 4.1 codes off is the second hop of the N = 8 ramp, on pair 3, which the calibration at
 125 C could not measure because its settings run above 1.25 N fref. It took pair 2's
 landing, 4.4 codes off at that temperature. Landings 3 to 4 codes off lie past the reset
@@ -1539,5 +1539,5 @@ after the hop followed the 1 MHz ripple with a run of 13 half-code decisions. Af
 with lock high the logic now steps twice the fine step, 1/8 code, which lags the ripple as
 the fine gear does (a half period moves it about 3.1 codes). At the first alternation
 after the blanking the accumulator takes the middle of the last swing, which is also the
-landing learned. Replays at ss with each pair's own ss slope and seeds 1 to 7 lost no lock,
-with landings up to 4.1 codes off.
+landing learned. Replays at ss with the ss slopes themselves and seeds 1 to 7 lost no
+lock, with landings up to 4.1 codes off.
