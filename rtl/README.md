@@ -487,7 +487,19 @@ qualification took in the reach. These slips were not run again on the present r
 | steps taken with lock low counted toward the reach | 4 |
 | a run that reaches the reach, rather than passes it, drops lock | 14 |
 | settle left low on a restart after loss of lock | 2 |
-| no filter's wait | 7 | The hop in hold and the fine range of 1.40 were also
+| no filter's wait | 7 |
+
+The rules of the landing slopes and the hop gear were checked the same way on the
+present logic.
+
+| Slip | Failed checks |
+|---|---|
+| no slope applied to the reload | 4 |
+| landing learned at the turn rather than the swing's middle | 1 |
+| coarse gear after a hop rather than the hop gear | 3 |
+| hop reload counted as travel | 3 |
+
+The hop in hold and the fine range of 1.40 were also
 run against the logic without the restart of the sum and without the climb, and each case
 failed (a park at code 392 after a landing on 251, and a trial at 1.297 N fref).
 
@@ -528,34 +540,32 @@ search trial over N fref. It needs cocotb (2.1.0 here) in build/venv.
 
 ### 6.3 Results
 
-The last runs here gave the results below (Icarus 13, register-transfer level, on the
-logic with the landing in the middle of the last swing and the sigma-delta DAC input, from
-a scratch run of the logic bench at tt and of make -C rtl test and make -C benches/reset
-on that tree before it was committed).
+The runs below were made on the logic of e56075f with the cases of ac1a31f (Icarus 13,
+register-transfer level, make -C rtl test, make -C tests/cocotb and make -C benches/reset,
+scratch runs).
 
 | Run | Result |
 |---|---|
 | lint | no Verilator warning, yosys synthesis clean |
-| self-check | failures = 0, cases = 46 |
+| self-check | failures = 0, cases = 54 |
 | reset test | unknown_outputs = 0 |
-| cocotb bench | failures = 0, missed_checks = 0, cases = 14 |
+| cocotb bench | failures = 0, missed_checks = 0, cases = 18, search_peak = 1.1698 |
 
-The cold starts in the cocotb bench locked after 127,055 cycles at N = 16, 168,051 at N = 12 and 331,446 at
-N = 8, counted from the start write, and the preset start 51 cycles after it. The ring
-pushed 10 codes fast lost lock 50 cycles after the push and locked again 168,205 cycles
-after the restart. The ring pushed 5 % fast while parked left the
-park 15 cycles after the push and lost lock 48 cycles later. The hop 28 codes off lost
-lock 13 cycles after the hop at the reset reach. At reach 31 it landed on code 251 and
-learned 221 (the ring's landing is 223), and the next hop between the pair landed on 221
-and learned 223. The -40 to 125 C ramp kept lock over a hop down at -26.8 C and a hop up at
-82.3 C. Over all cases the highest frequency of any search trial was 1.170 N fref
-(`search_peak`). The lint has one waiver, on the reserved bits of `pwdata`, which are
-ignored by design.
+The cold starts in the cocotb bench locked after 237,645 cycles at N = 16, 266,337 at
+N = 12 and 216,786 at N = 8, counted from the start write. The ring pushed 10 codes fast
+lost lock 50 cycles after the push and locked again 315,664 cycles after the restart, and
+the ring pushed 4 codes lost lock 49 cycles after the push. Under the ripple lock stayed
+high for all 3000 cycles. The hop 28 codes off lost lock 49 cycles after the hop at the
+reset reach. At reach 31 it landed on code 251 and learned 222, and the next hop between
+the pair landed on 222 and learned 222. The -40 to 125 C ramp kept lock over a hop down at
+-26.9 C and a hop up at 82.2 C. On the plan's ring the first hop after a cold start at
+-40 C came at 68.9 C and landed on 241 against the ring's 239.7, and after a cold start at
+125 C it came at 9.7 C and landed on 233 against 234.4, both with lock kept. The lint has
+one waiver, on the reserved bits of `pwdata`, which are ignored by design.
 
-The case of the hop 28 codes off was a listed miss on the logic that fed the DAC the
-rounded code, where its two learnings read 224 and 221 against the 2 codes that it allows.
-With the sigma-delta in the fine gear the two learnings read 221 and 223, and the case is
-no longer listed.
+The self-check's first hops on its own plan-like ring landed on 253 against 253.8 (from
+-40 C, hop at 102.7 C) and on 244 against 244.1 (from 125 C, hop at 65.5 C). With slope 0
+the hop from -40 C landed on 255 against 228.9.
 
 ## 7 Co-simulation wrapper
 
