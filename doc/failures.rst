@@ -1541,3 +1541,32 @@ the fine gear does (a half period moves it about 3.1 codes). At the first altern
 after the blanking the accumulator takes the middle of the last swing, which is also the
 landing learned. Replays at ss with the ss slopes themselves and seeds 1 to 7 lost no
 lock, with landings up to 4.1 codes off.
+
+11.5 Landings past the reach at ss
+----------------------------------
+
+Whole runs of e56075f, with the slopes, the hop gear and the landing at the swing's
+middle, gave long_run_unlocks = 0 at tt and 1 at ss, and cold_start_failures = 0 at both.
+The ss loss is in the N = 8 ramp from 125 C, which hops up twice. Replays of that ramp on
+the parameters of the ss run of 8f30803 with seeds 1 to 12 landed the first hop (pair 2)
+2.9 to 5.0 codes high and the second (pair 3, the copied landing) 4.1 to 5.1 codes high,
+and lost lock at seeds 3 and 8, where both landings lay 4.9 codes or more off. The ramp
+from 125 C cools the ring within the upper half of the tables, where the ss slope of pair
+2 is 54 against the reset value of 27. In the two lost seeds the code search also ended
+12 codes from where the ring locked, because the ring's current was still settling, and
+that start-up counts as travel.
+
+11.6 Limit of one slope a pair
+------------------------------
+
+For every pair, direction and corner, the landing's move and the code's travel were taken
+between every two temperatures 5 C apart from -40 to 125 C that a hop in that direction
+can join within 511 codes of travel (model tables of the whole runs of 8f30803). The slope
+that gives the smallest largest error over the three corners leaves 4.7 to 5.2 codes up
+and 4.1 to 5.2 codes down for pairs 0 to 3, and 8.7 to 13.4 codes for pairs 4 to 6. Its
+values lie within 4 of the reset values for pairs 0 to 2 up and within 12 elsewhere. No
+slope a pair therefore lands every first hop inside the reach of 3 codes at every corner
+and temperature, because the ring's travel over temperature bends while the landing's
+move does not, and the bend differs by corner. A landing that follows the temperature more
+closely needs a second measure of temperature, or the bias whose temperature slope cancels
+the ring's, so that a calibrated loop never hops.
