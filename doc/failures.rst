@@ -1564,7 +1564,7 @@ between every two temperatures 5 C apart from -40 to 125 C that a hop in that di
 can join within 511 codes of travel (model tables of the whole runs of 8f30803). The slope
 that gives the smallest largest error over the three corners leaves 4.7 to 5.2 codes up
 and 4.1 to 5.2 codes down for pairs 0 to 3, and 8.7 to 13.4 codes for pairs 4 to 6. Its
-values lie within 4 of the reset values for pairs 0 to 2 up and within 12 elsewhere. No
+values lie within 5 of the reset values up and 2 to 13 above them down. No
 slope a pair therefore lands every first hop inside the reach of 3 codes at every corner
 and temperature, because the ring's travel over temperature bends while the landing's
 move does not, and the bend differs by corner. A landing that follows the temperature more
