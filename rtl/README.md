@@ -284,6 +284,9 @@ counts the tracking steps alone, because every hop's reload is taken into its ba
 tables hold landings at zero travel. The slopes differ by pair and corner, and they are
 not constant over temperature, because the ring tables bend at 27 C, so a slope is the
 chord from -40 to 125 C, and the reset value is the middle of the three corners' chords.
+Even the best slope a pair leaves some first hops about 5 codes off for the pairs below
+band 4 and up to 13 codes off above it, at some corner and temperature, past the reach
+(doc/failures.rst 11.6).
 
 After a hop with lock high the logic steps in the hop gear until its decisions alternate
 again, that is until the first decision after the 64 blanked decisions that differs from
