@@ -1546,7 +1546,8 @@ lock, with landings up to 4.1 codes off.
 ----------------------------------
 
 Whole runs of e56075f, with the slopes, the hop gear and the landing at the swing's
-middle, gave long_run_unlocks = 0 at tt and 1 at ss, and cold_start_failures = 0 at both.
+middle, gave long_run_unlocks = 0 at tt and ff and 1 at ss, and cold_start_failures = 0
+at all three. The hops of the tt and ff ramps were the first after calibration.
 The ss loss is in the N = 8 ramp from 125 C, which hops up twice. Replays of that ramp on
 the parameters of the ss run of 8f30803 with seeds 1 to 12 landed the first hop (pair 2)
 2.9 to 5.0 codes high and the second (pair 3, the copied landing) 4.1 to 5.1 codes high,
