@@ -64,17 +64,23 @@ module weldclk_ctrl_tb;
     localparam logic [2:0] OFFSET = 3'd6;
     localparam logic [2:0] FAIL   = 3'd7;
 
+    int SLOPE_UP_RESET   [7] = '{22, 24, 27, 29, 84, 95, 110};
+    int SLOPE_DOWN_RESET [7] = '{24, 26, 27, 31, 77, 91, 108};
+
     // ------------------------------------------------------------------------
     // Ring model
     // ------------------------------------------------------------------------
     // With ring_scale above 0 the ring's frequency over N fref is
     // ring_scale x 1.17^trim x band_gain[band] x (1 + fine_span code / 511)
-    // x ring_push, with band steps of 1.10 to 1.14. The divider runs free
+    // x ring_push, with band steps of 1.10 to 1.14, moved by ring_temp as the
+    // plan's ring (18 % faster at 125 C than at -40 C, code step and band ratio
+    // 10 % and 2 % a band smaller). The divider runs free
     // while the injection is off. With the injection on it gives one edge a
     // period, and the phase error follows e' = 0.4 e + f / (N fref) - 1,
     // whose sign is early when model_early is set.
     real ring_scale    = 0.0;
     real fine_span     = 0.25;
+    real ring_temp     = 27.0;
     real ring_push     = 1.0;
     real band_gain [8] = '{1.0, 1.1, 1.243, 1.3922, 1.5871, 1.7616, 1.973, 2.2295};
     real ring_phase    = 0.0;
@@ -82,14 +88,42 @@ module weldclk_ctrl_tb;
     real search_peak   = 0.0;
     bit  model_early   = 1'b0;
 
-    function automatic real ring_ratio(input int t, input int b, input int c);
-        return ring_scale * (1.17 ** t) * band_gain[b] * (1.0 + fine_span * c / 511.0) * ring_push;
+    localparam real RING_TC = 1.0031e-3;     // ln 1.18 over 165 K
+    localparam real BAND_TC = -1.329e-4;     // ln(1.307 / 1.396) / 3 over 165 K, a band
+    localparam real SPAN_TC = -5.83e-4;      // (0.0442 / 0.0489 - 1) over 165 K
+
+    function automatic real band_at(input int b, input real temp);
+        return band_gain[b] * $exp(BAND_TC * (temp - 27.0) * (b - 4));
     endfunction
 
-    function automatic real landing(input int from_band, input int to_band, input int from_code);
+    function automatic real span_at(input real temp);
+        return fine_span * (1.0 + SPAN_TC * (temp - 27.0));
+    endfunction
+
+    function automatic real ring_ratio(input int t, input int b, input int c);
+        return ring_scale * (1.17 ** t) * band_at(b, ring_temp) * (1.0 + span_at(ring_temp) * c / 511.0) *
+               $exp(RING_TC * (ring_temp - 27.0)) * ring_push;
+    endfunction
+
+    function automatic real landing(input int from_band, input int to_band, input int from_code,
+                                    input real temp = 27.0);
         real ratio_now;
-        ratio_now = band_gain[from_band] * (1.0 + fine_span * from_code / 511.0) / band_gain[to_band];
-        return (ratio_now - 1.0) * 511.0 / fine_span;
+        ratio_now = band_at(from_band, temp) * (1.0 + span_at(temp) * from_code / 511.0) / band_at(to_band, temp);
+        return (ratio_now - 1.0) * 511.0 / span_at(temp);
+    endfunction
+
+    // LOCKCFG.slope of this ring for a hop from band b: the landing's move from
+    // -40 to 125 C over the code's travel at code 256, in 1/1024 code a code
+    function automatic int ring_slope(input int b, input bit up);
+        real moved;
+        real step;
+        real travel;
+        if (up) moved = -(landing(b, b + 1, 511, 125.0) - landing(b, b + 1, 511, -40.0));
+        else    moved = landing(b, b - 1, 0, 125.0) - landing(b, b - 1, 0, -40.0);
+        step   = $ln((1.0 + span_at(42.5) * 257 / 511.0) / (1.0 + span_at(42.5) * 256 / 511.0));
+        travel = -($ln(band_at(b, 125.0) * (1.0 + span_at(125.0) * 256 / 511.0) / band_at(b, -40.0) /
+                       (1.0 + span_at(-40.0) * 256 / 511.0)) + RING_TC * 165.0) / step;
+        return $rtoi(1024.0 * moved / travel + 0.5);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -234,6 +268,25 @@ module weldclk_ctrl_tb;
         apb_write(5'h04, 32'h6);
     endtask
 
+    // SLOPE: slope [7:0], pair [10:8], down [11], load [15]
+    task automatic load_slope(input int pair, input bit down, input int value);
+        apb_write(5'h14, {16'd0, 1'b1, 3'd0, down, 3'(pair), 8'(value)});
+    endtask
+
+    task automatic load_slopes(input int up_value, input int down_value);
+        for (int pair = 0; pair < 7; pair++) begin
+            load_slope(pair, 1'b0, up_value);
+            load_slope(pair, 1'b1, down_value);
+        end
+    endtask
+
+    task automatic reset_slopes;
+        for (int pair = 0; pair < 7; pair++) begin
+            load_slope(pair, 1'b0, SLOPE_UP_RESET[pair]);
+            load_slope(pair, 1'b1, SLOPE_DOWN_RESET[pair]);
+        end
+    endtask
+
     task automatic wait_state(input logic [2:0] target, input int limit, output int waited);
         waited = 0;
         while (state != target && waited < limit) begin
@@ -246,6 +299,66 @@ module weldclk_ctrl_tb;
         for (int i = 0; i < 7; i++)
             thermometer[i] = (i >= level);
     endfunction
+
+    // Cold start at N = 12 at one end of the range, then a ramp to the other end
+    // until the first hop. error is the landing's distance from the ring's, in codes.
+    task automatic ramp_first_hop(input real start, input real finish, input bit use_slope,
+                                  output real error, output int dropped);
+        int   from_band;
+        int   slope_value;
+        int   waited;
+        real  hop_temp;
+        logic signed [17:0] travel_before;
+        bit   up;
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd12, 2'd1, 2'd1));
+        apb_write(5'h04, 32'h6);
+        apb_write(5'h0C, 32'h0000_3A20);
+        load_slopes(0, 0);
+        ring_scale  = 1.0 / ((1.17 ** 3.6) * band_gain[4] * 1.0616);
+        ring_push   = 1.0;
+        ring_temp   = start;
+        model_early = 1'b1;
+        up          = finish < start;
+        // The ramp moves the code about 360 codes, so the start is moved to the
+        // side of its band away from the rail that the ramp runs to.
+        for (int attempt = 0; attempt < 4; attempt++) begin
+            apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd12, 2'd1, 2'd1));
+            apb_write(5'h00, ctrl_word(1, 1, 0, 1, 5'd12, 2'd1, 2'd1));
+            wait_state(TRACK, 900000, waited);
+            waited = 0;
+            while (!lock && waited < 2000) begin
+                cycles(1);
+                waited++;
+            end
+            if ((up ? code >= 80 && code <= 130 : code >= 380 && code <= 430) || attempt == 3) break;
+            ring_scale = ring_scale * (1.0 + span_at(start) * (int'(code) - (up ? 100 : 410)) / 511.0);
+        end
+        check(lock, $sformatf("no lock after the cold start at %.0f C", start));
+        $display("  cold start at %.0f C: band %0d, code %0d, lock %0d, state %0d", start, band, code, lock, state);
+        from_band   = band;
+        slope_value = use_slope ? ring_slope(from_band, up) : 0;
+        load_slope(up ? from_band : from_band - 1, !up, slope_value);
+        dropped  = 0;
+        hop_temp = start;
+        for (int i = 0; i < 60000 && band == from_band; i++) begin
+            ring_temp = start + (finish - start) * (i + 1) / 60000.0;
+            travel_before = dut.travel;
+            @(posedge clk) #1;
+            if (!lock) dropped++;
+            hop_temp = ring_temp;
+        end
+        check(band == from_band + (up ? 1 : -1), $sformatf("band %0d after the ramp, from %0d", band, from_band));
+        // The reload is no travel, so the hop moves travel by one step at most.
+        check(dut.travel - travel_before >= -18'sd2 && dut.travel - travel_before <= 18'sd2,
+              $sformatf("travel %0d after the hop, %0d before it", dut.travel, travel_before));
+        error = code - landing(from_band, band, up ? 511 : 0, hop_temp);
+        $display("  slope %0d, hop from band %0d at %.1f C landed on %0d, the ring's landing %.1f",
+                 slope_value, from_band, hop_temp, code, landing(from_band, band, up ? 511 : 0, hop_temp));
+        for (int i = 0; i < 2000; i++) begin
+            @(posedge clk) #1;
+            if (!lock) dropped++;
+        end
+    endtask
 
     // ------------------------------------------------------------------------
     // Cases
@@ -272,6 +385,9 @@ module weldclk_ctrl_tb;
     real         landing_down;
     int          trial_times [$];
     logic [8:0]  code_before;
+    real         hop_error;
+    real         code_step_now;
+    real         push_past;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -294,8 +410,17 @@ module weldclk_ctrl_tb;
         apb_read(5'h0C, data, error);
         check(data == 32'h0000_3A20, "LOCKCFG reset value");
         check(!settle && !boost, "settle and boost low after reset");
-        apb_read(5'h14, data, error);
-        check(error, "pslverr beyond ID");
+        for (int pair = 0; pair < 7; pair++) begin
+            for (int down = 0; down < 2; down++) begin
+                apb_write(5'h14, {20'd0, 1'(down), 3'(pair), 8'd0});
+                apb_read(5'h14, data, error);
+                check(!error && data == {20'd0, 1'(down), 3'(pair),
+                                         8'(down ? SLOPE_DOWN_RESET[pair] : SLOPE_UP_RESET[pair])},
+                      $sformatf("SLOPE reset value %h, pair %0d, down %0d", data, pair, down));
+            end
+        end
+        apb_read(5'h18, data, error);
+        check(error, "pslverr beyond SLOPE");
         apb_read(5'h02, data, error);
         check(error, "pslverr on an unaligned offset");
         check(pready, "no wait states");
@@ -318,6 +443,21 @@ module weldclk_ctrl_tb;
         check(data == 32'h5743_4B01, "ID ignores writes");
         apb_write(5'h0C, 32'h0000_3A20);
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd0, 2'd1));
+
+        begin_case("SLOPE loads a pair only with load set, and pair 7 holds nothing");
+        apb_write(5'h14, 32'h0000_0B5A);
+        apb_read(5'h14, data, error);
+        check(data == {20'd0, 4'hB, 8'(SLOPE_DOWN_RESET[3])}, $sformatf("SLOPE %h after a write without load", data));
+        apb_write(5'h14, 32'hFFFF_8B9C);
+        apb_read(5'h14, data, error);
+        check(data == 32'h0000_0B9C && dut.slope_down[3] == -8'sd100,
+              $sformatf("SLOPE %h, down slope of pair 3 %0d", data, dut.slope_down[3]));
+        apb_write(5'h14, 32'h0000_8542);
+        check(dut.slope_up[5] == 8'sd66 && dut.slope_down[3] == -8'sd100, "up slope of pair 5 loaded alone");
+        apb_write(5'h14, 32'h0000_8F11);
+        apb_read(5'h14, data, error);
+        check(data == 32'h0000_0F00, $sformatf("SLOPE %h at pair 7", data));
+        reset_slopes;
 
         begin_case("ratio outside 8 to 16 refused");
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd20, 2'd0, 2'd1));
@@ -413,6 +553,10 @@ module weldclk_ctrl_tb;
         // --------------------------------------------------------------------
         // Band hops
         // --------------------------------------------------------------------
+        // The ring model keeps its landings wherever the code travels, so the
+        // cases up to the temperature ramps run with every slope at 0.
+        load_slopes(0, 0);
+
         begin_case("band hop up reloads by the nominal 260 codes");
         preset_start(3'd3, 3'd2, 9'd508, 2'd0);
         early = 1'b0;
@@ -433,12 +577,21 @@ module weldclk_ctrl_tb;
         wait (band_sel == thermometer(3));
         #1;
         check(dut.relearn && dut.land_up[2] == 9'd251, "learning pending after the hop");
-        dither(64);
+        // runs of two whole-code decisions, a swing of one code
+        for (int i = 0; i < 64; i++) begin
+            early = i[1];
+            @(posedge clk) #1;
+        end
         check(dut.relearn && dut.land_up[2] == 9'd251, "nothing learned in the blanked decisions");
-        code_before = code;
-        dither(1);
-        check(!dut.relearn && dut.land_up[2] == code_before,
-              $sformatf("learned %0d at the first alternation, code %0d", dut.land_up[2], code_before));
+        early = ~early;
+        accumulator_before = dut.accumulator;
+        swing_low = dut.swing_end;
+        @(posedge clk) #1;
+        check(dut.accumulator == (accumulator_before + swing_low) / 2 && swing_low != accumulator_before,
+              $sformatf("accumulator %0d at the learning, swing %0d to %0d", dut.accumulator, swing_low,
+                        accumulator_before));
+        check(!dut.relearn && dut.land_up[2] == code && code == (accumulator_before + swing_low + 16) / 32,
+              $sformatf("learned %0d at the first alternation, code %0d", dut.land_up[2], code));
 
         begin_case("band hop down reloads by the nominal 260 codes");
         early = 1'b1;
@@ -577,7 +730,7 @@ module weldclk_ctrl_tb;
         apb_write(5'h0C, 32'h0000_3A10);
         clear_status;
 
-        begin_case("band hop while locked keeps lock, steps in the coarse gear and restarts the run (P1)");
+        begin_case("band hop while locked keeps lock, steps in the hop gear and restarts the run (P1)");
         locked_start(3'd3, 9'd500, 2'd1, 5'd15);
         check(lock, "locked before the hop");
         early = 1'b0;
@@ -591,32 +744,33 @@ module weldclk_ctrl_tb;
         check(band == 4 && waited > 80, $sformatf("hopped to band %0d after %0d late decisions",
                                                   band, waited));
         check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles up to the hop", dropped));
-        // At half a code a decision, 60 more late decisions stay inside twice a
-        // reach of 15 codes only if the hop restarted the run.
-        code_before = code;
+        // At 1/8 code a decision, twice the fine step, 240 more late decisions stay
+        // inside twice a reach of 15 codes only if the hop restarted the run.
+        accumulator_before = dut.accumulator;
         first = -1;
-        for (int i = 1; i <= 100; i++) begin
+        for (int i = 1; i <= 300; i++) begin
             @(posedge clk) #1;
-            if (i == 30) check(code == code_before + 15, $sformatf("code %0d, 30 coarse steps from %0d",
-                                                                   code, code_before));
+            if (i == 32) check(dut.accumulator == accumulator_before + 13'd64 && dut.relearn,
+                               $sformatf("accumulator %0d, 32 hop-gear steps from %0d",
+                                         dut.accumulator, accumulator_before));
             if (!lock && first < 0) first = i;
         end
-        check(first == 61, $sformatf("lock fell %0d decisions after the hop, expected 61", first));
+        check(first == 241, $sformatf("lock fell %0d decisions after the hop, expected 241", first));
         clear_status;
 
-        begin_case("a run past the reach in the coarse gear after a hop drops lock (V2)");
+        begin_case("a run past the reach in the hop gear drops lock (V2)");
         locked_start(3'd3, 9'd508, 2'd1);
         early = 1'b0;
         wait (band == 4);
         #1;
         check(lock, "lock kept over the hop");
         first = -1;
-        for (int i = 1; i <= 40; i++) begin
+        for (int i = 1; i <= 80; i++) begin
             @(posedge clk) #1;
             if (!lock && first < 0) first = i;
         end
-        // twice the reach of 3 codes in the coarse gear after a hop
-        check(first == 13, $sformatf("lock fell %0d decisions after the hop, expected 13", first));
+        // twice the reach of 3 codes in the hop gear
+        check(first == 49, $sformatf("lock fell %0d decisions after the hop, expected 49", first));
         check(lol && state == TRIM, "lol and a restart");
         clear_status;
 
@@ -690,6 +844,36 @@ module weldclk_ctrl_tb;
             waited++;
         end
         check(lol && state == TRIM && !inj_en, $sformatf("lol after %0d cycles", waited));
+        clear_status;
+
+        begin_case("the divider count restarts at lock's rise, and still catches two extra edges in lock");
+        apb_write(5'h0C, 32'h0000_3A10);
+        preset_start(3'd3, 3'd5, 9'd300, 2'd1);
+        // Two extra edges in the acquisition share a 128-cycle window with lock's rise.
+        lock_cycle = -1;
+        for (int i = 0; i < 40 && lock_cycle < 0; i++) begin
+            early = i[0];
+            if (i == 2 || i == 5) begin
+                @(negedge clk);
+                extra_edges = 1;
+            end
+            @(posedge clk) #1;
+            if (lock) lock_cycle = i;
+        end
+        check(lock && dut.track_cycle == 7'd0 && dut.track_edges == 8'd0,
+              $sformatf("lock %0d, count at cycle %0d with %0d edges", lock, dut.track_cycle, dut.track_edges));
+        dither(300);
+        check(lock && !lol && state == TRACK, $sformatf("lock %0d, lol %0d after the acquisition's edges", lock, lol));
+        @(negedge clk);
+        extra_edges = 1;
+        dither(3);
+        extra_edges = 1;
+        waited = 0;
+        while (!lol && waited < 200) begin
+            dither(1);
+            waited++;
+        end
+        check(lol && state == TRIM, $sformatf("lol after %0d cycles in lock", waited));
         clear_status;
 
         begin_case("one missed edge in 128 cycles is no loss of lock");
@@ -931,22 +1115,44 @@ module weldclk_ctrl_tb;
         check(ratio_end > 0.985 && ratio_end < 1.015,
               $sformatf("code %0d gives %f of N fref", dut.search_code, ratio_end));
 
-        begin_case("band-offset calibration measures every reachable pair");
+        begin_case("band-offset calibration counts its references and last two trials over 512 N cycles (S3)");
         first = $time / 20;
+        steps = 0;
+        last  = 0;
+        while (state == OFFSET && steps < 600000) begin
+            if (dut.window_request) begin
+                if (dut.pair_reference || dut.search_bit <= 4'd1) begin
+                    last++;
+                    check(dut.window_length == 14'd6144,
+                          $sformatf("window of %0d cycles for a reference or last trial", dut.window_length));
+                end else begin
+                    check(dut.window_length == 14'd2048 && dut.trial_short,
+                          $sformatf("window of %0d cycles for bit %0d", dut.window_length, dut.search_bit));
+                end
+            end
+            @(posedge clk) #1;
+            steps++;
+        end
+        // up pairs from band 0 and down pairs from band 1, each to one past the band found
+        check(last == 3 * (dut.search_band == 3'd7 ? 14 : 2 * dut.search_band + 2),
+              $sformatf("%0d windows of 512 N cycles for band %0d", last, dut.search_band));
+
+        begin_case("band-offset calibration measures every reachable pair");
         wait_state(TRACK, 400000, waited);
         check(state == TRACK && inj_en, "tracking with the injection on");
         check(band == dut.search_band && code == dut.search_code, "tracking starts at the search result");
         for (int b = 0; b < 7; b++) begin
             landing_up   = landing(b, b + 1, 511);
             landing_down = landing(b + 1, b, 0);
+            // The search keeps the highest code whose count does not pass the
+            // reference's, and at N = 12 an edge of either count is 0.36 codes.
             if (b <= dut.search_band)
-                check(dut.land_up[b] >= $rtoi(landing_up) - 2 && dut.land_up[b] <= $rtoi(landing_up) + 3,
+                check(dut.land_up[b] >= landing_up - 1.8 && dut.land_up[b] <= landing_up + 0.8,
                       $sformatf("up %0d to %0d lands on %0d, ring %f", b, b + 1, dut.land_up[b], landing_up));
             else
                 check(dut.land_up[b] == dut.land_up[dut.search_band], "up pair beyond reach copies");
             if (b <= dut.search_band)
-                check(dut.land_down[b] >= $rtoi(landing_down) - 2 &&
-                      dut.land_down[b] <= $rtoi(landing_down) + 3,
+                check(dut.land_down[b] >= landing_down - 1.8 && dut.land_down[b] <= landing_down + 0.8,
                       $sformatf("down %0d to %0d lands on %0d, ring %f", b + 1, b, dut.land_down[b],
                                 landing_down));
         end
@@ -1018,7 +1224,7 @@ module weldclk_ctrl_tb;
         end
         check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles, lol %0d", dropped, lol));
 
-        begin_case("cold start at N = 8 uses 4096-cycle offset windows");
+        begin_case("cold start at N = 8 counts the landing references over 4096 cycles");
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd8, 2'd1, 2'd1));
         ring_scale  = 1.0 / ((1.17 ** 2.3) * band_gain[4] * 1.0616);
         ring_push   = 1.0;
@@ -1070,6 +1276,60 @@ module weldclk_ctrl_tb;
               $sformatf("up 3 to 4 lands on %0d, ring %f", dut.land_up[3], landing_up));
         check(search_peak <= 1.25, $sformatf("peak %f of N fref", search_peak));
         fine_span = 0.25;
+
+        // --------------------------------------------------------------------
+        // First hops after a ramp, ripple and the reach (R2, S4)
+        // --------------------------------------------------------------------
+        begin_case("first hop after calibration at -40 C, on a ramp to 125 C, lands inside the reach (R2)");
+        ramp_first_hop(-40.0, 125.0, 1'b1, hop_error, dropped);
+        check(hop_error >= -3.0 && hop_error <= 3.0, $sformatf("landed %.1f codes off", hop_error));
+        check(dropped == 0 && !lol && state == TRACK, $sformatf("lock low in %0d cycles, lol %0d", dropped, lol));
+
+        begin_case("first hop after calibration at 125 C, on a ramp to -40 C, lands inside the reach (R2)");
+        ramp_first_hop(125.0, -40.0, 1'b1, hop_error, dropped);
+        check(hop_error >= -3.0 && hop_error <= 3.0, $sformatf("landed %.1f codes off", hop_error));
+        check(dropped == 0 && !lol && state == TRACK, $sformatf("lock low in %0d cycles, lol %0d", dropped, lol));
+
+        begin_case("10 mV of ripple at 1 MHz at 200 MHz/V keeps lock in the fine gear (S4)");
+        // 200 MHz/V x 5 mV is 0.125 % of 800 MHz, about 2.8 codes
+        dropped = 0;
+        first = 0;
+        for (int i = 0; i < 3000; i++) begin
+            ring_push = 1.0 + 0.00125 * $sin(2.0 * 3.14159265 * i / 50.0);
+            @(posedge clk) #1;
+            if (!lock) dropped++;
+            if (lock && !dut.relearn) first++;
+        end
+        check(dropped == 0 && !lol, $sformatf("lock low in %0d cycles under the ripple", dropped));
+        check(first == 3000, $sformatf("fine gear in %0d of 3000 cycles", first));
+
+        begin_case("a ring one code past the reach loses lock (V2, S4)");
+        ring_push = 1.0;
+        dither(100);
+        code_step_now = span_at(ring_temp) / 511.0 / (1.0 + span_at(ring_temp) * code / 511.0);
+        push_past     = 1.0 + 4.0 * code_step_now;
+        first = -1;
+        for (int i = 0; i < 400 && first < 0; i++) begin
+            ring_push = push_past;
+            @(posedge clk) #1;
+            if (!lock) first = i;
+        end
+        check(first >= 0 && first <= 80, $sformatf("lock fell %0d cycles after a push of 4 codes", first));
+        cycles(2);
+        check(lol && state == TRIM, $sformatf("lol %0d, state %0d", lol, state));
+        ring_push = 1.0;
+        ring_temp = 27.0;
+        clear_status;
+
+        begin_case("with slope 0 the first hop after a ramp from -40 C lands past the reach (R2)");
+        ramp_first_hop(-40.0, 125.0, 1'b0, hop_error, dropped);
+        check(hop_error < -3.0 || hop_error > 3.0, $sformatf("landed %.1f codes off", hop_error));
+        ring_temp = 27.0;
+        ring_push = 1.0;
+        apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd1, 2'd1));
+        clear_status;
+        apb_write(5'h0C, 32'h0000_3A20);
+        reset_slopes;
 
         begin_case("unreachable frequency ends in FAIL");
         apb_write(5'h00, ctrl_word(0, 0, 0, 0, 5'd16, 2'd1, 2'd1));
