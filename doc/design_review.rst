@@ -612,12 +612,13 @@ parameters of the named run; transistor figures from the named bench, on schemat
 ========================================
 
 The review of the landed current source found the faults below, each with its failing
-case. The tree holds the fixes of the ring, deck and model benches' run cost and the
-configuration's order. The loop benches' run started in lock (31d0a5b) and the band-hop
-slope (39c2569) were built and run only in scratch runs, are kept in the history of merge
-ea7ec29, and are not in the tree, so their findings stay open in signoff/pending. Figures
-marked scratch come from single bench runs on this machine while other runs shared it,
-and are schematic unless they say model.
+case. The tree holds the fixes of the ring, deck, mismatch and model benches' run cost, the
+configuration's order, and the logic's 512-cycle landing counts, count restart at lock's
+rise and landing slopes a band pair. The loop benches' run started in lock was built and
+run only in scratch runs (doc/failures.rst 10.8 to 10.10) and is kept in the history of the
+tree, not in it, so its findings stay open in signoff/pending. Figures marked scratch come
+from single bench runs on this machine while other runs shared it, and are schematic
+unless they say model.
 
 .. list-table::
    :header-rows: 1
@@ -640,9 +641,10 @@ and are schematic unless they say model.
        first in the configuration.
      - Open. Scratch runs (CPU minutes on a shared machine, before and after): ring bench
        22.9 to 13.4 at tt and 23.7 to 14.4 at ff, the six deck benches 34.0 to 22.7 at tt,
-       model bench 51.6 to 41.6 at tt. Loop runs started in lock at tt took 21.5 to 32.4
-       CPU minutes a corner, and N = 16 did not lock (doc/failures.rst 10.4). ``ci_time``
-       and ``loop_bench_time`` stay listed.
+       model bench 51.6 to 41.6 at tt, dac and detector samples 45.5 to 21.9 at tt
+       (doc/ci_time.rst section 7). Loop runs started in lock took 25.7 to 44.8 CPU
+       minutes a corner and locked at ss and at N = 8 and tt but not at N = 16 and tt
+       (doc/failures.rst 10.8, 10.10). ``ci_time`` and ``loop_bench_time`` stay listed.
    * - R2
      - The first hop after calibration reloads about 11 codes off after a 165 C ramp,
        past a reach of 3 to 5 codes, so cold_start and long_run were missed again.
@@ -650,16 +652,20 @@ and are schematic unless they say model.
      - Every reload moves by LOCKCFG.slope times the code's travel since tracking began;
        the fine gear starts from the middle of a wide post-hop swing; the divider count
        restarts at lock's rise (doc/failures.rst 10.6, 10.7).
-     - Open. In 39c2569 the logic self-check (51 cases) and cocotb bench (18 cases) pass
-       with cases of a first hop after a 165 C ramp from either end, and the model bench
-       (scratch, model) gave cold_start 0 at ss and ff and long_run 0 at ff but 3 at ss,
-       because one slope cannot serve every band pair (doc/failures.rst 10.7).
+     - Partly closed. The divider count restarts at lock's rise and the landing counts run
+       512 N cycles, and each band pair and direction has its own landing slope
+       (doc/failures.rst 11.1 to 11.5). Model bench runs of e56075f (scratch, model) gave
+       cold_start 0 at tt, ss and ff, so cold_start left signoff/pending, and long_run 0 at
+       tt and ff and 1 at ss, where no fixed slope lands every first hop inside the reach
+       (11.6). long_run stays listed.
    * - R5
      - A figure from a tracking run that slipped was printed, and met the spur row at ss.
      - serious
      - The loop benches print a figure of the tracking window only when the run is
        locked, and otherwise a line saying why it was not printed.
-     - Open. Built in 31d0a5b with pytest cases of the withheld figures; not run at ss.
+     - Open. Built in 31d0a5b with pytest cases of the withheld figures and run at every
+       corner in scratch runs (doc/failures.rst 10.8, 10.10); not in the tree, because the
+       spur and power rows would then fail at each corner where the run does not lock.
    * - S1
      - A short run started in lock passes with the code frozen.
      - serious
@@ -682,13 +688,14 @@ and are schematic unless they say model.
      - serious
      - The reference count and the last two steps of each band-offset search count over
        512 N cycles at every ratio.
-     - Open. In 39c2569 the logic self-check shows calibrated landings within 0.6 code
-       of the ring model.
+     - Closed in the logic. The logic self-check (54 cases) shows calibrated landings
+       within 0.6 code of the ring model, and the model bench's cold starts met cold_start at
+       every corner (scratch runs of 8f30803 and e56075f, model).
    * - S4
      - At 1/8 code the fine gear's runs under 10 mV of ripple at 200 MHz/V move 3.1 codes,
        past the reach.
      - serious
      - The fine gear steps 1/16 code.
-     - The fine gear of the tree steps 1/16 code. The logic cases of 10 mV of ripple at
-       1 MHz at 200 MHz/V and of a ring one code past the reach pass in 39c2569 and are
-       not in the tree.
+     - The fine gear of the tree steps 1/16 code. Self-check cases of 10 mV of ripple at
+       1 MHz at 200 MHz/V (lock kept in the fine gear) and of a ring one code past the reach
+       (lock lost) pass in the tree (54 cases, 0 failures).

@@ -1390,13 +1390,11 @@ time aim, so its ff figure is not yet a converged one. A run at 100 steps takes 
 10 Two-run form of the loop benches and the band-hop slope
 =========================================================
 
-The loop benches' transistor run started in lock (last commit 31d0a5b) and the band-hop
-slope of the logic and model (last commit 39c2569) were built and run in scratch runs,
-and both are kept in the history of merge ea7ec29. The tree itself still holds the loop
-bench and logic of c10e26b, because the N = 16 run started in lock read locked = 0 at tt
-on fab3b4a (its first turn came at pulse 19 against a bound of 16), 31d0a5b, which raises
-the bound, has not been run, and the slope left long_run missed at ss. The notes below
-record those tries.
+The loop benches' transistor run started in lock (31d0a5b, then 90a4da1 to 373016e) and
+the band-hop slope of the logic and model (39c2569) were built and run in scratch runs.
+The tree holds the loop bench of c10e26b, because the run started in lock has not yet
+locked at every corner (10.8, 10.10), and the logic of section 11, which took the
+band-hop work further. The notes below record the tries.
 
 10.1 Divider reload search found no early side at N = 8
 -------------------------------------------------------
@@ -1468,6 +1466,53 @@ lock 3 times at ss, and a tt replay lost it once with a landing 0.05 code off, w
 post-hop coarse gear's own limit cycle under the ripple ran 13 half-code decisions, past
 twice the reach. A slope a band pair, a finer post-hop gear, or a bias whose temperature
 slope cancels the ring's is still needed.
+
+10.8 Run started in lock, run again on this tree
+------------------------------------------------
+
+The loop bench of 31d0a5b was brought back on top of this tree (acfecd5) and run at every
+corner at N = 16 and 8 (scratch runs on a loaded machine, schematic). It locked at ss
+(N = 16: static error 82.8 ps, first turn at pulse 2, first response 0.788 of beta x step,
+step mismatch 16.7 %, skew 46.4 ps, spur -34.51 dBc, 40.3 CPU minutes) and at N = 8 and tt
+(static error -138.4 ps, skew -99.5 ps, 29.9 CPU minutes). At N = 16 and tt it read early on
+its first 19 pulses while the code fell 1.25 codes, and its window then held the first
+swing of the fine gear's hunt, so it read locked = 0 with a natural-edge drift of -11.2 ps
+and a first response of 0.495 (44.8 CPU minutes). Its decisions turned where the
+natural-edge error crossed 30 to 37 ps, not at the 16.8 ps that skew / (1 - beta) gave.
+The settling runs read not settled at ff (N = 16) and at ss (N = 8), and N = 8 at ff stopped
+in its phase-step fit (ratios 0.495, 1.163, 0.322), as in the CI run of d66cb59.
+
+10.9 Settling window shorter than the fine gear's hunt
+------------------------------------------------------
+
+In the fine gear the code hunts about a code over 20 to 22 cycles. A 16-cycle settling
+window read that hunt as a drift of 11.2 ps at ff (N = 16) and 10.7 ps at ss (N = 8),
+against 10 ps, with the code span at 1 to 2 codes. With a 32-cycle window (two periods of
+the sigma-delta) in an 84-cycle run (90a4da1) every settling run read settled, with drifts
+of 8.5, -5.2 and 4.9 ps at tt, ss and ff (N = 16) and -9.9 and 3.4 ps at tt and ss (N = 8).
+
+10.10 Balance run read the balance late
+---------------------------------------
+
+A balance run on transistors (90a4da1 to 373016e) held the aim code and swept the
+reference period by beta x 40 ps either way over 12 cycles, and the first turn of the
+decisions from early to late gave the balance. Started from the settled code, it never
+crossed the balance at N = 8, because the behavioural ring settled three codes from the
+transistor ring's (233 against 230.3 to 230.5 at tt), so it was started from the
+phase-step run's centred code moved by the estimate's drift. Swept upwards, it read 33.0,
+96.9 and -3.3 ps at tt, ss and ff (N = 16) and -102.2 ps at ss (N = 8), against estimates of
+16.8, 82.3, -7.3 and -133.3 ps. Against the static errors of the locked runs of 10.8 it read
+14 ps late at ss (N = 16) and 38 ps late at ss (N = 8), because the natural-edge error moves
+6 to 20 ps a cycle through the turn. The tracking runs then missed: at ss (N = 16) the
+loaded code lay two codes under where the loop had settled before and the ring slipped
+(15 to 17 edges a period), at ss (N = 8) the first 22 decisions were late, and at tt
+(N = 16) the first turn came at pulse 10 with one alternation in the window (42.2 CPU
+minutes). The fine gear's hunt of 20 to 22 cycles is longer than the 12-cycle window, so a
+run started a code off needs about one hunt before its window. The balance run, its
+settling window and the loaded travel_base stay in the history of this tree (373016e and
+e115eac); the landed loop bench is the one of c10e26b. A balance read at the decisions'
+turn with the error held still, or the window moved one hunt later, is what the next try
+needs.
 
 11 Band-hop landing and cold-start count
 ========================================
