@@ -331,3 +331,13 @@ def test_gain_points_step_down_from_the_top(monkeypatch):
                         lambda env, name, codes: (seen.append(codes.code), (810e6, 1.2e-3, None))[1])
     loopbench.gain_points(None, Codes(7, 4, 500, 16, 1), [(500, 800e6, 1.1e-3)])
     assert seen == [500 - loopbench.GAIN_STEP]
+
+
+def test_probe_edges_sweep_the_period_down():
+    edges = loopbench.probe_edges(1e-9, 5, 4e-12)
+    periods = np.diff(edges)
+    assert edges[0] == 1e-9
+    assert periods.size == 5
+    assert np.isclose(periods[0], loopbench.T_REF + 4e-12)
+    assert np.isclose(periods[-1], loopbench.T_REF - 4e-12)
+    assert np.all(np.diff(periods) < 0)

@@ -18,7 +18,8 @@ from weldclk.phasestep import STEP_AFTER as STEP_BEFORE, phase_step
 from weldclk.decks import (
     COSIM_REVERSAL, CORE_WAVES, F_REF, FREE_MINUTES, FREE_SKIP, REF_DELAY, ROOT, RUN_MINUTES, SETTLE_RELEASE,
     SKIP_CYCLES, T_REF, WAVES, AIM_AFTER, BenchError, Codes, Environment, Waves, bridges, core, core_blocks,
-    deck_head, free_run, loads, preset_codes, ref_edges, reference_source, run_deck, transient)
+    aligned_delay, deck_head, free_run, loads, preset_codes, ref_edges, reference_source, run_deck, transient,
+    transistor_deck)
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -30,13 +31,14 @@ TRACK_SHIFT     = 1
 # Run lengths, all counts
 # ----------------------------------------------------------------------------
 
-# Lock rises after 32 good decisions (cycle 48 to 49 at tt), and the settling run must
-# end with the logic in the fine gear and its last SETTLE_WINDOW cycles settled. The
-# window is one period of the fine gear's sigma-delta.
-SETTLE_CYCLES   = 68
+# Lock rises after 32 good decisions (cycle 38 to 50), and the settling run must end
+# with the logic in the fine gear and its last SETTLE_WINDOW cycles settled. The window
+# is two periods of the fine gear's sigma-delta, because the fine gear hunts about a code
+# over 20 to 22 cycles and a 16-cycle window read that hunt as a drift of 11 ps.
+SETTLE_CYCLES   = 84
 FULL_CYCLES     = 120
 FULL_WINDOW     = 32
-SETTLE_WINDOW   = 16
+SETTLE_WINDOW   = 32
 SETTLE_STEP     = 20e-12
 SETTLE_SPAN     = 4
 START_ERROR     = 200e-12
@@ -47,18 +49,24 @@ GAIN_STEP       = 32
 # first alternate by pulse FIRST_TURN, and the window of WINDOW pulses from there
 # ends at the reference step. In the fine gear the settling runs at tt made runs of
 # 8 to 11 equal decisions, so the window is long enough for the turn after the first.
-# On transistors the detector balanced about 0.6 code (N = 16) and 37 ps (N = 8) away
-# from the phase-step run's estimate at tt, and the ring follows the code about ten
-# cycles late, so at N = 16 the first turn came at pulse 19.
+# The phase-step run's skew put the balance 13 ps (N = 16) and 26 ps (N = 8) off at tt,
+# and the ring follows the code about ten cycles late, so a ring aimed there first
+# turned at pulse 19. The balance run measures it in place of that estimate.
 BOOT_PERIOD     = 100e-12
 TRACK_WAIT      = 2
 TRACK_STEPS     = 100
 AIM_PROBE       = 2e-9
 PHASE_STEP      = 100e-12
-FIRST_TURN      = 22
+FIRST_TURN      = 10
 WINDOW          = 12
 AFTER_STEP      = 5
 STEP_AFTER      = FIRST_TURN + WINDOW
+
+# The balance run holds the aim code and sweeps the reference period by beta times
+# PROBE_REACH either way, so the natural-edge error walks about PROBE_REACH either side
+# of the ring's own balance and the detector's decisions turn where the loop balances.
+PROBE_REACH     = 40e-12
+PROBE_CYCLES    = 12
 
 # limits of the lock verdict
 STATIONARY      = 10e-12
@@ -423,6 +431,49 @@ def balance_point(skew, beta, ratio):
     return error, ratio / (T_REF + beta * error)
 
 
+def probe_edges(delay, cycles, swing):
+    """Reference edges whose period steps from T_REF + swing to T_REF - swing, one step a cycle."""
+    periods = T_REF + np.linspace(swing, -swing, cycles)
+    return delay + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def errors_before_slip(waves, null):
+    """Natural-edge errors after the null and the decisions, up to the first period that slips."""
+    centres = waves.centre[SKIP_CYCLES:]
+    for end in range(centres.size, 2, -1):
+        try:
+            errors = measure.natural_edge_error(waves.tapp, centres[:end], waves.ratio) - null
+        except ValueError:
+            continue
+        early = waves.decisions()[:errors.size]
+        return errors[:early.size], early
+    raise BenchError("run balance: the ring slipped in its first periods")
+
+
+def balance_probe(env, codes, beta, null, estimate):
+    """Natural-edge error after the null (s) at which the detector's decision turns, with
+    the code held, and the number of turns seen.
+
+    The run starts with the pulse PROBE_REACH under the estimate, and the reference period
+    then shortens a step a cycle, so the error climbs through the ring's balance. A ring
+    that slips past the correction's peak late in the sweep still leaves the turn before it.
+    Each turn is read half-way between the errors of the two pulses around it.
+    """
+    delay = aligned_delay(env, codes, tree=True) - estimate + PROBE_REACH
+    edges = probe_edges(delay, PROBE_CYCLES + SKIP_CYCLES, beta * PROBE_REACH)
+    lines = transistor_deck(env, "balance", codes, edges, tree=True)
+    stop = edges[-1] + T_REF / 4
+    folder = run_deck(env, "balance", lines + transient(stop, codes.t_out / TRACK_STEPS, CORE_WAVES),
+                      minutes=RUN_MINUTES)
+    waves = Waves(folder / "wave.txt", env.vdd, None, 0.0, CORE_WAVES, codes.ratio)
+    errors, early = errors_before_slip(waves, null)
+    turns = np.flatnonzero(early[1:] != early[:-1])
+    if not turns.size:
+        raise BenchError(f"run balance: no turn of the decisions over natural-edge errors "
+                         f"{np.round(errors * 1e12, 1).tolist()} ps")
+    return float(np.mean((errors[turns] + errors[turns + 1]) / 2)), int(turns.size)
+
+
 def loaded_state(state, code, target, measured, gain):
     """The settled state with the DAC at code and the accumulator moved to the code that puts
     a ring running at measured (Hz) on code onto target (Hz), gain Hz a code."""
@@ -753,7 +804,9 @@ def main(ratio):
     # error and loaded with the drift that holds it there, both from transistor runs.
     aim_code = int(min(511, max(0, round(state["accumulator"] / FRACTION))))
     start = Codes(codes.trim, state["band"], aim_code, ratio, codes.pw)
-    balance, target = balance_point(skew, beta, ratio)
+    estimate, _ = balance_point(skew, beta, ratio)
+    balance, turns = balance_probe(env, start, beta, null, estimate)
+    target = ratio / (T_REF + beta * balance)
     delay, aim_frequency = aim(env, "aim", start, state, null + balance)
     gain = code_gain(points, aim_code)
     loaded = loaded_state(state, aim_code, target, aim_frequency, gain)
@@ -765,7 +818,9 @@ def main(ratio):
         start = start.with_code(aim_code)
         delay, aim_frequency = aim(env, "aim_again", start, state, null + balance)
         loaded = loaded_state(state, aim_code, target, aim_frequency, gain)
-    show("balance_error_ps", balance * 1e12, 1, "phase-step run's skew over 1 - beta")
+    show("balance_estimate_ps", estimate * 1e12, 1, "phase-step run's skew over 1 - beta")
+    show("balance_error_ps", balance * 1e12, 1, "balance run on transistors, natural-edge error at the decisions' turns")
+    show("balance_turns", turns, 0, "balance run on transistors")
     show("aim_code", aim_code, 0, "DAC code held until the first reference edge")
     show("aim_ring_mhz", aim_frequency * 1e-6, 4, "last aim run on transistors, at the aim code")
     show("target_ring_mhz", target * 1e-6, 4, "N fref with the drift that holds the balance error")
