@@ -451,13 +451,14 @@ def errors_before_slip(waves, null):
 
 
 def balance_probe(env, codes, beta, null, estimate):
-    """Natural-edge error after the null (s) at which the detector's decision turns, with
-    the code held, and the number of turns seen.
+    """Natural-edge error after the null (s) at which the detector's decision first turns
+    from early to late with the code held, and the number of such turns.
 
     The run starts with the pulse PROBE_REACH under the estimate, and the reference period
     then shortens a step a cycle, so the error climbs through the ring's balance. A ring
-    that slips past the correction's peak late in the sweep still leaves the turn before it.
-    Each turn is read half-way between the errors of the two pulses around it.
+    that slides past the correction's peak late in the sweep still leaves the turn before it,
+    so the first turn from early to late is read, half-way between the errors of the two
+    pulses around it.
     """
     delay = aligned_delay(env, codes, tree=True) - estimate + PROBE_REACH
     edges = probe_edges(delay, PROBE_CYCLES + SKIP_CYCLES, beta * PROBE_REACH)
@@ -467,11 +468,12 @@ def balance_probe(env, codes, beta, null, estimate):
                       minutes=RUN_MINUTES)
     waves = Waves(folder / "wave.txt", env.vdd, None, 0.0, CORE_WAVES, codes.ratio)
     errors, early = errors_before_slip(waves, null)
-    turns = np.flatnonzero(early[1:] != early[:-1])
+    turns = np.flatnonzero(early[:-1] & ~early[1:])
     if not turns.size:
-        raise BenchError(f"run balance: no turn of the decisions over natural-edge errors "
+        raise BenchError(f"run balance: no turn from early to late over natural-edge errors "
                          f"{np.round(errors * 1e12, 1).tolist()} ps")
-    return float(np.mean((errors[turns] + errors[turns + 1]) / 2)), int(turns.size)
+    first = turns[0]
+    return float((errors[first] + errors[first + 1]) / 2), int(turns.size)
 
 
 def loaded_state(state, code, target, measured, gain):
@@ -820,7 +822,7 @@ def main(ratio):
         loaded = loaded_state(state, aim_code, target, aim_frequency, gain)
     show("balance_estimate_ps", estimate * 1e12, 1, "phase-step run's skew over 1 - beta")
     show("balance_error_ps", balance * 1e12, 1, "balance run on transistors, natural-edge error at the decisions' turns")
-    show("balance_turns", turns, 0, "balance run on transistors")
+    show("balance_turns", turns, 0, "balance run on transistors, turns from early to late")
     show("aim_code", aim_code, 0, "DAC code held until the first reference edge")
     show("aim_ring_mhz", aim_frequency * 1e-6, 4, "last aim run on transistors, at the aim code")
     show("target_ring_mhz", target * 1e-6, 4, "N fref with the drift that holds the balance error")
