@@ -768,12 +768,12 @@ def blocks_and_fit(env, ratio):
 
     skew = detector_skew(step_waves, null, divider_delay(step_waves), SKIP_CYCLES, STEP_BEFORE)
     show("phase_step_skew_ps", skew * 1e12, 1, "phase-step run, det_clk against the null plus tapp to div_out")
-    return codes, points, beta, null, fit, centre_offset, reload, skew
+    return codes, points, beta, null, fit, centre_offset, reload, skew, (centred.code, f0)
 
 
 def main(ratio):
     env = Environment.from_signoff()
-    codes, points, beta, null, fit, centre_offset, reload, skew = blocks_and_fit(env, ratio)
+    codes, points, beta, null, fit, centre_offset, reload, skew, centred = blocks_and_fit(env, ratio)
 
     # Settling run
     folder = settle_run(env, "settle", codes, fit, centre_offset, reload)
@@ -801,12 +801,17 @@ def main(ratio):
              window + ", second half less first half")
 
     # Aim and loaded code
-    # The behavioural ring's null sits a fit's error from the transistor ring's, so its
-    # settled frequency is not the transistor loop's. The ring is aimed at the balance
-    # error and loaded with the drift that holds it there, both from transistor runs.
-    aim_code = int(min(511, max(0, round(state["accumulator"] / FRACTION))))
-    start = Codes(codes.trim, state["band"], aim_code, ratio, codes.pw)
-    estimate, _ = balance_point(skew, beta, ratio)
+    # The behavioural ring settles up to three codes from the transistor ring's balance
+    # (N = 8, tt), so the balance run starts from the phase-step run's centred code moved
+    # by the estimate's drift. The ring is aimed at the measured balance and loaded with
+    # the drift that holds it there, both from transistor runs.
+    if state["band"] != codes.band:
+        raise BenchError(f"the settling run left band {codes.band} for band {state['band']}")
+    estimate, estimated_ring = balance_point(skew, beta, ratio)
+    centred_code, centred_frequency = centred
+    shift = (estimated_ring - centred_frequency) / code_gain(points, centred_code)
+    aim_code = int(min(511, max(0, round(centred_code + shift))))
+    start = Codes(codes.trim, codes.band, aim_code, ratio, codes.pw)
     balance, turns = balance_probe(env, start, beta, null, estimate)
     target = ratio / (T_REF + beta * balance)
     delay, aim_frequency = aim(env, "aim", start, state, null + balance)
@@ -885,7 +890,7 @@ def main(ratio):
 def main_half(ratio):
     """make loop-half: the settling run started with the ring's falling crossing at the null."""
     env = Environment.from_signoff()
-    codes, _, _, null, fit, centre_offset, reload, _ = blocks_and_fit(env, ratio)
+    codes, _, _, null, fit, centre_offset, reload, _, _ = blocks_and_fit(env, ratio)
     folder = settle_run(env, "settle_half", codes, fit, centre_offset, reload, turn=0.5)
     trace = read_trace(folder / "ctrl_trace.txt")
     counts, errors, _ = settle_phase(folder, env, ratio, null)
