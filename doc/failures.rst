@@ -1468,3 +1468,35 @@ lock 3 times at ss, and a tt replay lost it once with a landing 0.05 code off, w
 post-hop coarse gear's own limit cycle under the ripple ran 13 half-code decisions, past
 twice the reach. A slope a band pair, a finer post-hop gear, or a bias whose temperature
 slope cancels the ring's is still needed.
+
+10.8 Balance estimated from the phase-step skew lay off at tt
+-------------------------------------------------------------
+
+The run started in lock of 31d0a5b, run again at N = 16 and tt on this tree (scratch), read
+early on its first 19 pulses while the code fell 1.25 codes, and its window then held the
+first swing of the fine gear's hunt, so it read locked = 0 with a natural-edge drift of
+-11.2 ps and a first response of 0.495 of beta x step. The decisions turned where the
+natural-edge error crossed 30 to 37 ps, not at the 16.8 ps that skew / (1 - beta) gave. At
+ss the same bench locked (static error 82.8 ps, first turn at pulse 2). The balance run
+(90a4da1) now holds the aim code on transistors and sweeps the reference period by beta x
+40 ps either way over 12 cycles, and the first turn of the decisions from early to late
+gives the balance. Scratch runs of it read 30.1 ps at tt, 89.4 ps at ss and -9.1 ps at ff
+(N = 16), and -135.8 ps at N = 8 and tt, against estimates of 16.8, 82.4, -7.3 and
+-154.4 ps. The first turn is bounded at pulse 10.
+
+10.9 Balance run started from the settled code
+----------------------------------------------
+
+The behavioural ring of the settling run settled three codes from the transistor ring's
+balance at N = 8 (233 against 230.3 to 230.5 at tt), so a balance run held at the settled
+code swept -325 to -215 ps at tt and -252 to -121 ps at ss and never crossed the balance.
+The run now starts from the phase-step run's centred code, moved by the drift that the
+estimate needs, on the preset search's gain.
+
+10.10 Settling window shorter than the fine gear's hunt
+-------------------------------------------------------
+
+In the fine gear the code hunts about a code over 20 to 22 cycles. A 16-cycle settling
+window read that hunt as a drift of 11.2 ps at ff (N = 16) and 10.7 ps at ss (N = 8),
+against 10 ps, with the code span at 1 to 2 codes, so the settling runs read not settled.
+The window is now 32 cycles, two periods of the sigma-delta, in an 84-cycle run.
