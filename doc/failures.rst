@@ -1500,3 +1500,106 @@ In the fine gear the code hunts about a code over 20 to 22 cycles. A 16-cycle se
 window read that hunt as a drift of 11.2 ps at ff (N = 16) and 10.7 ps at ss (N = 8),
 against 10 ps, with the code span at 1 to 2 codes, so the settling runs read not settled.
 The window is now 32 cycles, two periods of the sigma-delta, in an 84-cycle run.
+
+11 Band-hop landing and cold-start count
+========================================
+
+The figures below are from the model, on parameters that the model bench measured on the
+schematic. Whole runs are ``signoff sim`` runs of the model bench at one corner. Replays
+run the model's long runs again on the parameters that such a whole run measured.
+
+11.1 Cold starts lost on slips counted before lock
+--------------------------------------------------
+
+The divider count restarted at lock's rise (10.6) is back in the logic and the model,
+with the landing searches' reference and last two trials counted over 512 N cycles (S3),
+but without the landing slope of 10.7. Whole runs of 8f30803 gave cold_start_failures = 0
+of 576 at tt, ss and ff, and long_run_unlocks = 3, 3 and 1, each loss at a band hop.
+
+11.2 One slope for every band pair
+----------------------------------
+
+The landing's move over the code's travel from -40 to 125 C (model.ring_slopes, in 1/1024
+code a code) differs by pair, direction and corner. The ring tables of the whole runs of
+8f30803 give the slopes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Up, pairs 0 to 6
+     - Down, pairs 0 to 6
+   * - tt
+     - 18 20 23 25 76 88 101
+     - 21 23 25 27 71 79 89
+   * - ss
+     - 28 29 31 33 93 102 113
+     - 27 29 30 31 82 84 86
+   * - ff
+     - 16 19 24 29 74 94 120
+     - 21 25 30 35 82 103 131
+
+The pairs above band 4 move three to four times as far as those below it, because the
+model bench measures its tables at bands 0, 4 and 7 and the model interpolates between
+them. One pair's slope differs by up to 45 between corners (down, pair 6). The logic now
+holds a slope for each pair and direction in the SLOPE register, reset to the middle of
+the three corners' slopes (22 to 110 up, 24 to 108 down).
+
+11.3 Slopes that bend at 27 C
+-----------------------------
+
+The tables also bend at 27 C, where the model joins its three temperatures. At ss the up
+slope of pair 6 is 59 from -40 to 27 C and 220 from 27 to 125 C, and at ff the down slope
+of pair 6 is 57 and 475. A slope over the whole range leaves the rest of the move. Replays
+of the three long runs with the reset slopes, on the parameters of the whole runs of
+8f30803, lost no lock, and the hops landed -2.6 and -0.8 codes off the ring's landing at
+tt, -0.4, +2.9 and +4.1 at ss and -2.8 at ff, after 155 to 440 codes of travel. The ss hop
+4.1 codes off is the second hop of the N = 8 ramp, on pair 3, which the calibration at
+125 C could not measure because its settings run above 1.25 N fref. It took pair 2's
+landing, 4.4 codes off at that temperature. Landings 3 to 4 codes off lie past the reset
+reach of 3 codes. The model keeps lock there because its injection is linear and the hop
+gear's runs are held to twice the reach, but a ring whose reach is 3 codes would slip, so
+such a landing is still an open fault. The reset slopes also suit only rings like the
+model bench's. The plan's ring moves its low pairs' landings at 46 to 64, and the
+self-check and cocotb cases of a first hop after a 165 C ramp load that ring's own slopes.
+
+11.4 Coarse gear after a hop followed the ripple
+------------------------------------------------
+
+In 10.7 a tt replay lost lock after a landing 0.05 codes off, because the coarse gear
+after the hop followed the 1 MHz ripple with a run of 13 half-code decisions. After a hop
+with lock high the logic now steps twice the fine step, 1/8 code, which lags the ripple as
+the fine gear does (a half period moves it about 3.1 codes). At the first alternation
+after the blanking the accumulator takes the middle of the last swing, which is also the
+landing learned. Replays at ss with the ss slopes themselves and seeds 1 to 7 lost no
+lock, with landings up to 4.1 codes off.
+
+11.5 Landings past the reach at ss
+----------------------------------
+
+Whole runs of e56075f, with the slopes, the hop gear and the landing at the swing's
+middle, gave long_run_unlocks = 0 at tt and ff and 1 at ss, and cold_start_failures = 0
+at all three. The hops of the tt and ff ramps were the first after calibration.
+The ss loss is in the N = 8 ramp from 125 C, which hops up twice. Replays of that ramp on
+the parameters of the ss run of 8f30803 with seeds 1 to 12 landed the first hop (pair 2)
+2.9 to 5.0 codes high and the second (pair 3, the copied landing) 4.1 to 5.1 codes high,
+and lost lock at seeds 3 and 8, where both landings lay 4.9 codes or more off. The ramp
+from 125 C cools the ring within the upper half of the tables, where the ss slope of pair
+2 is 54 against the reset value of 27. In the two lost seeds the code search also ended
+12 codes from where the ring locked, because the ring's current was still settling, and
+that start-up counts as travel.
+
+11.6 Limit of one slope a pair
+------------------------------
+
+For every pair, direction and corner, the landing's move and the code's travel were taken
+between every two temperatures 5 C apart from -40 to 125 C that a hop in that direction
+can join within 511 codes of travel (model tables of the whole runs of 8f30803). The slope
+that gives the smallest largest error over the three corners leaves 4.7 to 5.2 codes up
+and 4.1 to 5.2 codes down for pairs 0 to 3, and 8.7 to 13.4 codes for pairs 4 to 6. Its
+values lie within 5 of the reset values up and 2 to 13 above them down. No
+slope a pair therefore lands every first hop inside the reach of 3 codes at every corner
+and temperature, because the ring's travel over temperature bends while the landing's
+move does not, and the bend differs by corner. A landing that follows the temperature more
+closely needs a second measure of temperature, or the bias whose temperature slope cancels
+the ring's, so that a calibrated loop never hops.

@@ -85,7 +85,7 @@ STATE_FIELDS = ("state", "bias_en", "settle", "boost", "inj_en", "lock", "lol", 
                 "code", "accumulator", "residue", "dither_code", "early_sample", "early_last", "equal_run",
                 "run_moved", "relearn", "relearn_down", "blank", "lock_count", "lock_base", "swing_end",
                 "swing_seen", "track_cycle", "track_edges", "lock_seen", "parked", "hold_samples", "hold_sum",
-                "recheck_count")
+                "recheck_count", "travel_base")
 STATE_TRACK     = 2
 FRACTION        = 16
 
@@ -276,7 +276,7 @@ def parse_state(line):
     state = {}
     for item in line.split():
         name, _, value = item.partition("=")
-        if not value.isdigit():
+        if not value.removeprefix("-").isdigit():
             raise BenchError(f"state dump: {item!r} is not name=number")
         state[name] = int(value)
     missing = [name for name in ("time",) + STATE_FIELDS if name not in state]

@@ -242,6 +242,7 @@ module weldclk_cosim (
         `DEPOSIT(hold_samples,  6'(`LOAD_HOLD_SAMPLES))
         `DEPOSIT(hold_sum,      15'(`LOAD_HOLD_SUM))
         `DEPOSIT(recheck_count, 16'(`LOAD_RECHECK_COUNT))
+        `DEPOSIT(travel_base,   18'(`LOAD_TRAVEL_BASE))
 
         // The divider's count restarts here, so the two edge counts before the first one
         // taken from this run are set to read one edge each. div_out is counted from
@@ -288,14 +289,14 @@ module weldclk_cosim (
                                   "equal_run=%0d run_moved=%0d relearn=%0d relearn_down=%0d blank=%0d ",
                                   "lock_count=%0d lock_base=%0d swing_end=%0d swing_seen=%0d ",
                                   "track_cycle=%0d track_edges=%0d lock_seen=%0d parked=%0d ",
-                                  "hold_samples=%0d hold_sum=%0d recheck_count=%0d"},
+                                  "hold_samples=%0d hold_sum=%0d recheck_count=%0d travel_base=%0d"},
                      $time, dut.state, dut.bias_en, dut.settle, dut.boost, dut.inj_en, dut.lock,
                      dut.lol, dut.trim, dut.band, dut.band_sel, dut.code, dut.accumulator,
                      dut.residue, dut.dither_code, dut.early_sample, dut.early_last,
                      dut.equal_run, dut.run_moved, dut.relearn, dut.relearn_down, dut.blank,
                      dut.lock_count, dut.lock_base, dut.swing_end, dut.swing_seen,
                      dut.track_cycle, dut.track_edges, dut.lock_seen, dut.parked,
-                     dut.hold_samples, dut.hold_sum, dut.recheck_count);
+                     dut.hold_samples, dut.hold_sum, dut.recheck_count, dut.travel_base);
     end
 
     // Flush every cycle because ngspice can end the run without closing Icarus.
