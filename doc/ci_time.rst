@@ -443,3 +443,41 @@ steps) from the converged one and Sparse's figure is the right one. KLU also sav
 here (34.9 against 34.7 CPU minutes in runs an hour apart), so the deck keeps the
 default solver. Note that the default reltol of 1e-3 admits such an error at any point,
 while the dac_monotonic9 row resolves 2e-5 of full scale.
+
+8 Scratch runs of the loop bench started in lock
+================================================
+
+The loop bench's run started in lock (doc/failures.rst 10.8 to 10.10) was run whole with
+`signoff sim` at each corner, five or six benches at a time beside other scratch runs, so
+the load average stayed at 8 to 12 on this 8-core machine. The table below gives the CPU
+minutes that each bench printed (cpu_minutes). The first form aims at skew / (1 - beta);
+the second adds the balance run and an 84-cycle settling run and bounds the first turn at
+pulse 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - First form (acfecd5)
+     - Second form (373016e)
+   * - loop, tt
+     - 44.8
+     - 42.2
+   * - loop, ss
+     - 40.3
+     - 40.7
+   * - loop, ff
+     - not printed (settling run not settled)
+     - 44.2
+   * - loop8, tt
+     - 29.9
+     - stopped in its balance run
+   * - loop8, ss
+     - 27.2
+     - 25.7
+
+Against the 52 to 62 CPU minutes of the landed loop bench (section 5), the run started in
+lock saves about a third on a loaded machine, short of the 23 and 11 minutes allowed. Its
+per-run wall times at ss (N = 16, first form) were 595 s for the phase-step run, 423 s for
+the settling run, 1230 s for the 39-cycle tracking run, 197 s for the two aim runs and 220 s
+for the preset search and centring.

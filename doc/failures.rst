@@ -1503,7 +1503,9 @@ phase-step run's centred code moved by the estimate's drift. Swept upwards, it r
 96.9 and -3.3 ps at tt, ss and ff (N = 16) and -102.2 ps at ss (N = 8), against estimates of
 16.8, 82.3, -7.3 and -133.3 ps. Against the static errors of the locked runs of 10.8 it read
 14 ps late at ss (N = 16) and 38 ps late at ss (N = 8), because the natural-edge error moves
-6 to 20 ps a cycle through the turn. The tracking runs then missed: at ss (N = 16) the
+6 to 20 ps a cycle through the turn. At ff (N = 16) the tracking run locked (first turn at pulse 1, three alternations, static
+error -10.3 ps, first response 0.944 of beta x step, step mismatch 3.2 %, skew -6.8 ps,
+spur -50.28 dBc, 44.2 CPU minutes). The other tracking runs missed: at ss (N = 16) the
 loaded code lay two codes under where the loop had settled before and the ring slipped
 (15 to 17 edges a period), at ss (N = 8) the first 22 decisions were late, and at tt
 (N = 16) the first turn came at pulse 10 with one alternation in the window (42.2 CPU

@@ -132,9 +132,11 @@ Software sets CTRL.pw from the ratio, pw 1 for N = 13 to 16 and pw 2 for N = 8 t
 
 The whole loop on transistors at tt is recorded in doc/loop_full.rst. Open items, with
 their reasons and measured figures, are listed in signoff/pending, which CI prints.
-The loop's transistor run started in lock and a band-hop reload that moves with the
-code's travel were built and run in scratch runs only, did not yet meet their rows, and are
-recorded in doc/failures.rst section 10 and doc/design_review.rst section 6.
+The loop's transistor run started in lock was built and run in scratch runs only and did
+not yet lock at every corner (doc/failures.rst section 10). The logic's band-hop landing
+moves with the code's travel by a slope for each band pair (rtl/README.md), which met
+cold_start at every corner and long_run at tt and ff in scratch model bench runs
+(doc/failures.rst section 11, doc/design_review.rst section 6).
 
 ## 3 Running
 
