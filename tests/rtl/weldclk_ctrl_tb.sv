@@ -268,6 +268,19 @@ module weldclk_ctrl_tb;
         apb_write(5'h04, 32'h6);
     endtask
 
+    // Two extra div_out edges three cycles apart, then dithering until lol or 200 cycles
+    task automatic two_extra_edges(output int waited);
+        @(negedge clk);
+        extra_edges = 1;
+        dither(3);
+        extra_edges = 1;
+        waited = 0;
+        while (!lol && waited < 200) begin
+            dither(1);
+            waited++;
+        end
+    endtask
+
     // SLOPE: slope [7:0], pair [10:8], down [11], load [15]
     task automatic load_slope(input int pair, input bit down, input int value);
         apb_write(5'h14, {16'd0, 1'b1, 3'd0, down, 3'(pair), 8'(value)});
@@ -834,15 +847,7 @@ module weldclk_ctrl_tb;
         // --------------------------------------------------------------------
         begin_case("divider count off by 2 in 128 cycles while locked sets lol");
         locked_start(3'd5, 9'd300, 2'd1);
-        @(negedge clk);
-        extra_edges = 1;
-        dither(3);
-        extra_edges = 1;
-        waited = 0;
-        while (!lol && waited < 200) begin
-            dither(1);
-            waited++;
-        end
+        two_extra_edges(waited);
         check(lol && state == TRIM && !inj_en, $sformatf("lol after %0d cycles", waited));
         clear_status;
 
@@ -864,15 +869,7 @@ module weldclk_ctrl_tb;
               $sformatf("lock %0d, count at cycle %0d with %0d edges", lock, dut.track_cycle, dut.track_edges));
         dither(300);
         check(lock && !lol && state == TRACK, $sformatf("lock %0d, lol %0d after the acquisition's edges", lock, lol));
-        @(negedge clk);
-        extra_edges = 1;
-        dither(3);
-        extra_edges = 1;
-        waited = 0;
-        while (!lol && waited < 200) begin
-            dither(1);
-            waited++;
-        end
+        two_extra_edges(waited);
         check(lol && state == TRIM, $sformatf("lol after %0d cycles in lock", waited));
         clear_status;
 
