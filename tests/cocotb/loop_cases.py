@@ -418,14 +418,21 @@ async def band_hop(bench):
     bench.check(low == 0 and not bench.now.lol, f"lock low in {low} of 2000 cycles after the hop")
 
 
+async def push_to_restart(bench, codes, bound, wait, restart_wait=None):
+    """Push a locked ring by codes; lock must fall within bound cycles. Returns the
+    cycles to the fall and to the restart of the trim search."""
+    bench.check(bench.now.lock, "not locked before the push")
+    bench.plant.push(codes * bench.code_step())
+    dropped = await bench.run(wait, until=lambda now: not now.lock)
+    bench.check(dropped is not None and dropped <= bound, f"lock fell {dropped} cycles after a {codes}-code push")
+    restarted = await bench.run(restart_wait or wait, until=lambda now: now.state == TRIM)
+    return dropped, restarted
+
+
 async def pushed_out(bench, ratio, limit):
     bench.case("ring pushed 10 codes, past the reach in the fine gear, and recovery")
-    bench.check(bench.now.lock, "not locked before the push")
-    bench.plant.push(10 * bench.code_step())
-    dropped = await bench.run(2000, until=lambda now: not now.lock)
     # the reach's 48 fine steps of 1/16 code, and 16 cycles for the slip to show
-    bench.check(dropped is not None and dropped <= 3 * 16 + 16, f"lock fell {dropped} cycles after a 10-code push")
-    restarted = await bench.run(2000, until=lambda now: now.state == TRIM)
+    dropped, restarted = await push_to_restart(bench, 10, 3 * 16 + 16, 2000)
     bench.check(restarted is not None and bench.now.lol and bench.now.settle,
                 "no loss of lock and restart with settle on")
     status = await bench.read(STATUS)
@@ -644,11 +651,7 @@ async def ripple_fine_gear(bench):
 
 async def one_code_past_reach(bench, ratio, limit):
     bench.case("a ring one code past the reach loses lock")
-    bench.check(bench.now.lock, "not locked before the push")
-    bench.plant.push(4 * bench.code_step())
-    dropped = await bench.run(400, until=lambda now: not now.lock)
-    bench.check(dropped is not None and dropped <= 3 * 16 + 32, f"lock fell {dropped} cycles after a 4-code push")
-    restarted = await bench.run(200, until=lambda now: now.state == TRIM)
+    dropped, restarted = await push_to_restart(bench, 4, 3 * 16 + 32, 400, 200)
     bench.check(restarted is not None and bench.now.lol, "no loss of lock and restart")
     bench.dut._log.info("  lock lost %s cycles after a push of 4 codes", dropped)
     bench.plant.push(1 / (1 + 4 * bench.code_step()) - 1)
