@@ -57,12 +57,26 @@ def test_centred_run_aims_from_the_chosen_code(tmp_path, monkeypatch):
         seen.append((codes.code, tree))
         return ring_edges(800e6)
 
-    monkeypatch.setattr(phasestep, "centred_codes", lambda env, codes: (codes.with_code(130), 800.0))
+    monkeypatch.setattr(phasestep, "centred_codes", lambda env, codes, slope=None: (codes.with_code(130), 800.0))
     monkeypatch.setattr(phasestep, "aim_edges", aim_edges)
     codes, edges = phasestep.centred_run(environment(tmp_path), Codes(7, 4, 124, 16, 0))
     assert codes.code == 130 and codes.pw == 0
     assert seen == [(130, False)]
     assert edges == pytest.approx(ring_edges(800e6))
+
+
+def test_centred_run_takes_its_first_step_on_the_given_slope(tmp_path, monkeypatch):
+    slopes = []
+
+    def centred_codes(env, codes, slope=None):
+        slopes.append(slope)
+        return codes, 800.0
+
+    monkeypatch.setattr(phasestep, "centred_codes", centred_codes)
+    monkeypatch.setattr(phasestep, "aim_edges", lambda env, codes, tree: ring_edges(800e6))
+    phasestep.centred_run(environment(tmp_path), Codes(7, 4, 124, 16, 0), 0.4)
+    phasestep.centred_run(environment(tmp_path), Codes(7, 4, 124, 16, 0))
+    assert slopes == [0.4, None]
 
 
 def test_centred_step_run_skips_the_centring_and_the_free_run(tmp_path, monkeypatch):
@@ -98,7 +112,7 @@ def test_step_run_centres_and_aims_itself_without_edges(tmp_path, monkeypatch):
         seen["free"] = name
         return 800e6, 1e-3, None
 
-    monkeypatch.setattr(phasestep, "centred_codes", lambda env, codes: (codes.with_code(130), 800.0))
+    monkeypatch.setattr(phasestep, "centred_codes", lambda env, codes, slope=None: (codes.with_code(130), 800.0))
     monkeypatch.setattr(phasestep, "free_run", free_run)
     monkeypatch.setattr(phasestep, "transistor_run", step_run)
     with pytest.raises(Stop):

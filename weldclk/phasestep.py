@@ -84,14 +84,14 @@ def centred_codes(env, codes, natural=natural_mhz, slope=None):
     return codes.with_code(best), points[best]
 
 
-def centred_run(env, codes):
-    """Codes centred as centred_codes gives them, and the rising tapp edges that aim the step run.
+def centred_run(env, codes, slope=None):
+    """Codes centred as centred_codes gives them with slope, and the rising tapp edges that aim the step run.
 
     The pw bits only select the pulse width, and no pulse fires in the centring or aiming
     runs, so one of each serves every pw of the same trim, band and code (a centring run's
     edges agreed within 1e-7 ps at pw 0, 1 and 3).
     """
-    codes, _ = centred_codes(env, codes)
+    codes, _ = centred_codes(env, codes, slope=slope)
     return codes, aim_edges(env, codes, tree=False)
 
 

@@ -15,7 +15,7 @@ from weldclk.decks import (
     core_blocks, deck_head, loads, pair_pulses, preset_codes, ref_edges, reference_source, ring_start, run_deck,
     static_controls, transient)
 from weldclk.phasestep import STEPS as STEP_RUN_STEPS
-from weldclk.phasestep import centred_codes, centred_run, phase_step
+from weldclk.phasestep import centred_codes, centred_run, code_slope, phase_step
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -160,12 +160,13 @@ def free_edges(env, name, codes, offset=0.0, inj_en=1, length=PHASE_RUN, steps=N
     return edges
 
 
-def centre(env, codes):
+def centre(env, codes, slope=None):
     """Codes centred on the injection's null in the ripple deck at its own time step, and the aimed first edge.
 
     The ring runs about 0.3 % slower at STEPS than at the phase-step run's step, so the
-    fine code is centred again here. The centring runs are the ripple run up to its first
-    reference edge, so the last one also shows where the ring's rising edges fall.
+    fine code is centred again here, its first step taken on slope (MHz a code). The
+    centring runs are the ripple run up to its first reference edge, so the last one also
+    shows where the ring's rising edges fall.
     """
     runs = {}
 
@@ -173,7 +174,7 @@ def centre(env, codes):
         runs[codes.code] = free_edges(env, f"centre_ripple_{codes.code}", codes)
         return measure.frequency(runs[codes.code][runs[codes.code] > FREE_SKIP]) / 1e6
 
-    codes, frequency = centred_codes(env, codes, natural)
+    codes, frequency = centred_codes(env, codes, natural, slope)
     return codes, frequency * 1e6, aimed_delay(env, codes, runs[codes.code], f"run centre_ripple_{codes.code}")
 
 
@@ -192,10 +193,11 @@ def ripple_run(env, codes, first):
 
     Up to that edge the run is the last centring run, so its aim holds. It gives the
     ripple's line in clk_out against the 800 MHz grid (output) and in the ring's tapp edges
-    against the pulse nulls, s.
+    against the pulse nulls, s. The run stops a quarter period after the last pulse that
+    the window reads.
     """
     length = round(RIPPLE_PERIODS / (RIPPLE_HZ * T_REF))
-    edges = ref_edges(SETTLE_CYCLES + length + 1, delay=first)
+    edges = ref_edges(SETTLE_CYCLES + length, delay=first)
     supply = f"SIN(0 {RIPPLE_PP / 2:.4e} {RIPPLE_HZ:.4e} {first:.7e} 0 0)"
     lines = ripple_deck(env, "ripple", codes, edges, supply)
     stop = edges[-1] + T_REF / 4
@@ -236,15 +238,18 @@ def main():
     started = time.time()
 
     # codes for 800 MHz, centred on the injection's null
-    codes, _ = preset_codes(env, F_OUT, RATIO)
+    # Both centrings take their first step on the slope that the preset search measured
+    # near its code, which lands within a code or two of the centre in one run.
+    codes, points = preset_codes(env, F_OUT, RATIO)
     show("preset_code", codes.code, 0, f"search on the transistor ring, trim {codes.trim} band {codes.band}")
-    codes, centred = centred_run(env, codes)
+    slope = code_slope([(code, value / 1e6) for code, value, _ in points], codes.code)
+    codes, centred = centred_run(env, codes, slope)
     beta, null, _, _, _, codes = phase_step(env, codes, centred)
     env.null = null
     show("phase_step_code", codes.code, 0, "phase-step run, fine code centred in its own deck")
     show("injection_beta", beta, 3, f"phase-step run, pw {codes.pw}")
     show("null_after_pulse_centre_ps", null * 1e12, 1, "phase-step run")
-    codes, frequency, first = centre(env, codes)
+    codes, frequency, first = centre(env, codes, slope)
     setting = f"trim {codes.trim} band {codes.band} code {codes.code}"
     free = f"free runs of the ripple deck, {STEPS} steps a cycle"
     show("ripple_code", codes.code, 0, free + ", fine code centred")
