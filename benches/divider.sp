@@ -213,7 +213,10 @@ echo "fmax_mhz = $&x"
 * and 118 (tapp), so the reload must win over the old terminal count on the
 * same tap, drop the old tap's terminal count half a period after the new
 * injected edge, and change tap both ways. Every pulse must be followed by
-* exactly one div_out edge, 16 periods after its own injected edge.
+* exactly one div_out edge, 16 periods after its own injected edge. The step
+* is capped at a 25th of the period, as in the speed search. Against a 50th
+* every decision held, the edges moved by at most 3 ps and clk_to_out_ps by
+* 6.7 ps, in 0.6 of the time steps.
 alter @vr0[dc] = 0
 alter @vr1[dc] = 0
 alter @vr2[dc] = 0
@@ -287,9 +290,8 @@ while $index le 6
   end
   let tstop = $phasep + 144 * per
   let tstep = per / 25
-  let tmax = per / 50
   alter @vld[pwl] = wave
-  tran $&tstep $&tstop 0 $&tmax
+  tran $&tstep $&tstop 0 $&tstep
 
   let per = $periods[$index]
   let vout = v(div_out)
@@ -350,8 +352,10 @@ end
 * follows the rise half a period before, 7 periods after the tap's own edge
 * ahead of div_out. Seven halvings between 0 and 500 ps leave the decision
 * point within 4 ps. The counted tap at the start is tapn, so the tapp search
-* also changes tap. The step is capped at 12.5 ps, a hundredth of the period,
-* which gave every decision of a 5 ps cap.
+* also changes tap. The tapn search halves only the eighth of that range which
+* holds the tapp point, and so reaches the point of a whole search in four
+* runs, unless one end of the eighth never moves. The step is capped at
+* 12.5 ps, a hundredth of the period, which gave every decision of a 5 ps cap.
 alter @vr3[dc] = $vsup
 alter @vr4[dc] = 0
 let per = 1.25n
@@ -382,66 +386,102 @@ set lag = "$&x"
 destroy all
 
 set latest = 0
+set lowest = 0
+set highest = 500e-12
+set halvings = 7
 foreach tap 1 0
-  set early = 0
-  set late = 500e-12
-  set halving = 1
-  while $halving le 7
-    let per = 1.25n
-    let crossing = ($early + $late) / 2
-    let tedgea = $tap * $phasep + (1 - $tap) * $phasen + 4 * per
-    let tend = tedgea - crossing
-    let wave = 0 * vector(10)
-    let wave[2] = tend - $lag - 215p
-    let wave[4] = wave[2] + 30p
-    let wave[5] = $vsup
-    let wave[6] = wave[4] + 170p
-    let wave[7] = $vsup
-    let wave[8] = wave[6] + 30p
-    alter @vld[pwl] = wave
-    let tstop = tedgea + 9.5 * per
-    tran 25p $&tstop 0 12.5p
+  set searching = 1
+  while $searching gt 0
+    set early = $lowest
+    set late = $highest
+    set raised = 0
+    set lowered = 0
+    set halving = 1
+    while $halving le $halvings
+      let per = 1.25n
+      let crossing = ($early + $late) / 2
+      let tedgea = $tap * $phasep + (1 - $tap) * $phasen + 4 * per
+      let tend = tedgea - crossing
+      let wave = 0 * vector(10)
+      let wave[2] = tend - $lag - 215p
+      let wave[4] = wave[2] + 30p
+      let wave[5] = $vsup
+      let wave[6] = wave[4] + 170p
+      let wave[7] = $vsup
+      let wave[8] = wave[6] + 30p
+      alter @vld[pwl] = wave
+      let tstop = tedgea + 9.5 * per
+      tran 25p $&tstop 0 12.5p
 
-    let per = 1.25n
-    let tedgea = $tap * $phasep + (1 - $tap) * $phasen + 4 * per
-    let tfrom = tedgea + per / 2
-    let vout = v(div_out)
-    let last = length(vout) - 1
-    let prev = last - 1
-    let ups = (vout[1,$&last] gt $vmid) * (vout[0,$&prev] le $vmid) * (time[1,$&last] gt tfrom)
-    let count = mean(ups) * length(ups)
-    let cycles = 0
-    if count ge 0.5
-      meas tran nextrise when v(div_out)=$vmid rise=1 td=$&tfrom
-      let tfrom = nextrise - per
-      if $tap gt 0
-        meas tran tapbefore when v(clk)=$vmid rise=1 td=$&tfrom
-      else
-        meas tran tapbefore when v(clkb)=$vmid rise=1 td=$&tfrom
+      let per = 1.25n
+      let tedgea = $tap * $phasep + (1 - $tap) * $phasen + 4 * per
+      let tfrom = tedgea + per / 2
+      let vout = v(div_out)
+      let last = length(vout) - 1
+      let prev = last - 1
+      let ups = (vout[1,$&last] gt $vmid) * (vout[0,$&prev] le $vmid) * (time[1,$&last] gt tfrom)
+      let count = mean(ups) * length(ups)
+      let cycles = 0
+      if count ge 0.5
+        meas tran nextrise when v(div_out)=$vmid rise=1 td=$&tfrom
+        let tfrom = nextrise - per
+        if $tap gt 0
+          meas tran tapbefore when v(clk)=$vmid rise=1 td=$&tfrom
+        else
+          meas tran tapbefore when v(clkb)=$vmid rise=1 td=$&tfrom
+        end
+        let cycles = (tapbefore - tedgea) / per
       end
-      let cycles = (tapbefore - tedgea) / per
-    end
-    let crossing = ($early + $late) / 2
-    if abs(cycles - 8) lt 0.25
-      set early = "$&crossing"
-    else
-      if abs(cycles - 7) lt 0.25
-        set late = "$&crossing"
+      let crossing = ($early + $late) / 2
+      if abs(cycles - 8) lt 0.25
+        set early = "$&crossing"
+        set raised = 1
       else
-        let x = crossing * 1e12
-        echo "tap rising $&x ps after the pulse end: div_out follows it by $&cycles periods"
-        set reload = 0
+        if abs(cycles - 7) lt 0.25
+          set late = "$&crossing"
+          set lowered = 1
+        else
+          let x = crossing * 1e12
+          echo "tap rising $&x ps after the pulse end: div_out follows it by $&cycles periods"
+          set reload = 0
+        end
       end
-    end
-    destroy all
+      destroy all
 
-    let x = $halving + 1
-    set halving = "$&x"
+      let x = $halving + 1
+      set halving = "$&x"
+    end
+
+    * A narrowed bracket whose end never moved may not hold the point.
+    set searching = 0
+    if $raised eq 0
+      if $lowest gt 0
+        set searching = 1
+      end
+    end
+    if $lowered eq 0
+      if $highest lt 500e-12
+        set searching = 1
+      end
+    end
+    if $searching gt 0
+      set lowest = 0
+      set highest = 500e-12
+      set halvings = 7
+    end
   end
+
   let x = ($early + $late) / 2
   if x gt $latest
     set latest = "$&x"
   end
+
+  * The other tap starts from the eighth of the range that holds this one's point.
+  let low = 62.5e-12 * floor(x / 62.5e-12)
+  set lowest = "$&low"
+  let high = low + 62.5e-12
+  set highest = "$&high"
+  set halvings = 4
   if $early eq 0
     set reload = 0
   end
