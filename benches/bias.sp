@@ -48,7 +48,7 @@ xoff     vdd_off 0 en_off t0 t1 t2  ring_off dac_off pulse_off  high  weldclk_bi
 * ----------------------------------------------------------------------------
 * Ring current source
 * ----------------------------------------------------------------------------
-* The whole ring would oscillate through the 20 us run, so an NMOS diode holds
+* The whole ring would oscillate through the 10 us run, so an NMOS diode holds
 * each rail near its running level in place of the stages, and a smaller one
 * stands in for the replica stage on rail_det. settle is high, as the logic
 * holds it through the bias wait.
@@ -120,24 +120,26 @@ alter vt1 dc = 0
 alter vt2 dc = $vsup
 
 * supply ramp
-tran 5n 20u 0 10n
-meas tran ring_end    avg i(vring_a)    from=18u  to=20u
-meas tran dac_end     avg i(vdac_a)     from=18u  to=20u
-meas tran idac_end    avg i(vidac_a)    from=18u  to=20u
-meas tran pulse_end   avg i(vpulse_a)   from=18u  to=20u
-meas tran ring_b_end  avg i(vring_b)    from=18u  to=20u
-meas tran dac_b_end   avg i(vdac_b)     from=18u  to=20u
-meas tran idac_b_end  avg i(vidac_b)    from=18u  to=20u
-meas tran pulse_b_end avg i(vpulse_b)   from=18u  to=20u
-meas tran off_sup     avg i(voff)       from=18u  to=20u
-meas tran off_ring    avg i(vring_off)  from=18u  to=20u
+* The outputs settle within 1.4 us. A 20 us run gave the same figures but for
+* the off copy's leakage, which still creeps.
+tran 5n 10u 0 10n
+meas tran ring_end    avg i(vring_a)    from=8u  to=10u
+meas tran dac_end     avg i(vdac_a)     from=8u  to=10u
+meas tran idac_end    avg i(vidac_a)    from=8u  to=10u
+meas tran pulse_end   avg i(vpulse_a)   from=8u  to=10u
+meas tran ring_b_end  avg i(vring_b)    from=8u  to=10u
+meas tran dac_b_end   avg i(vdac_b)     from=8u  to=10u
+meas tran idac_b_end  avg i(vidac_b)    from=8u  to=10u
+meas tran pulse_b_end avg i(vpulse_b)   from=8u  to=10u
+meas tran off_sup     avg i(voff)       from=8u  to=10u
+meas tran off_ring    avg i(vring_off)  from=8u  to=10u
 
 * ----------------------------------------------------------------------------
 * Start time
 * ----------------------------------------------------------------------------
 * the last sample outside 5 % of the final value, before the window that
 * gives the final value
-let early = time lt 18e-6
+let early = time lt 8e-6
 let late_ring  = (abs(i(vring_a) / ring_end - 1) gt 0.05) * time * early
 let late_dac   = (abs(i(vdac_a) / dac_end - 1) gt 0.05) * time * early
 let late_idac  = (abs(i(vidac_a) / idac_end - 1) gt 0.05) * time * early
