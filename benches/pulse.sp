@@ -70,9 +70,9 @@ Xdiv_in    div_out  0  0  vkit  vkit  div_in   sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 .options method=trap
 * The second reference edge is timed, clear of the start-up. The step is
-* capped at 5 ps, since a 2 ps cap moved no measured edge by more than 0.3 ps
-* and took twice as long.
-.tran 2p 24n 0 5p
+* capped at 10 ps. Against a 5 ps cap, which took twice as long, no width or
+* det_clk delay moved by more than 0.7 ps.
+.tran 2p 24n 0 10p
 
 * ----------------------------------------------------------------------------
 * Measures
