@@ -149,6 +149,29 @@ def test_free_deck_holds_the_injection_off(tmp_path):
     assert "Vring  vring  vdd  1.0000e-02" in lines
 
 
+class Stop(Exception):
+    pass
+
+
+def test_ripple_run_ends_a_quarter_period_after_the_last_window_pulse(tmp_path, monkeypatch):
+    seen = {}
+
+    def run_deck(env, name, lines, minutes):
+        seen["lines"] = lines
+        raise Stop
+
+    monkeypatch.setattr(ripplebench, "run_deck", run_deck)
+    first = 61e-9
+    with pytest.raises(Stop):
+        ripplebench.ripple_run(environment(tmp_path), Codes(7, 4, 208), first)
+    last = first + (ripplebench.SETTLE_CYCLES + round(1 / (ripplebench.RIPPLE_HZ * T_REF))) * T_REF
+    tran = next(line for line in seen["lines"] if line.startswith(".tran")).split()
+    assert float(tran[2]) == pytest.approx(last + T_REF / 4, abs=1e-15)
+    reference = next(line for line in seen["lines"] if line.startswith("Vref_src"))
+    assert f"{last:.7e} 0" in reference
+    assert f"{last + T_REF:.7e} 0" not in reference
+
+
 # ----------------------------------------------------------------------------
 # Slips
 # ----------------------------------------------------------------------------
