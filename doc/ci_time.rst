@@ -269,3 +269,176 @@ The model bench now takes the strength of every pw from one settled run, 837 s a
 phase-step deck (doc/failures.rst 10.5). No clean .ci/run of this tree has been timed yet,
 so ci_time and loop_bench_time stay listed, and the loop benches are still the ones of
 c10e26b, at 52 to 62 CPU minutes a corner.
+
+7 Scratch runs of the shortened ripple and deck benches
+=======================================================
+
+The ripple bench and the divider, pulse and bias decks were shortened once more, and
+each bench was run at one corner at a time through `signoff sim` on this 8-core machine,
+at a load average of 9 to 14. The runs before are of 31c67dc and those after of 117e886 (the
+ripple bench at ff of 7700882, whose ripple bench is the same). At ss and ff both trees
+ran side by side, so they met the same load, while the tt runs before were made about
+three hours ahead of those after. At this load the same deck scattered by up to 30 % in
+CPU time from run to run, so the tables also give the time points of the changed runs,
+which the load does not move.
+
+The changes are these:
+
+- The ripple bench takes the first step of both centrings (the phase-step deck's and its
+  own) on the code slope that its preset search measured, as the model bench does. At tt
+  each centring then needs two runs in place of three and lands on the same code (81 in
+  the phase-step deck, 88 in the ripple deck). At ss and ff the centrings already took
+  two runs, and the primed step chose the same codes.
+- The ripple run stops a quarter period after the last pulse of its window, one
+  reference period earlier than before. Nothing before the stop changes.
+- The divider's reload runs cap the step at a 25th of the period, as its speed search
+  does, in place of a 50th.
+- The divider's tapn polarity search halves only the eighth of the 0 to 500 ps range that
+  holds the tapp point, four runs in place of seven, and falls back to the whole range
+  when an end of that eighth never moves. At every corner it gave the point of the whole
+  search.
+- The pulse bench caps the step at 10 ps in place of 5 ps.
+- The bias bench ends its supply-ramp run at 10 us, with the final window at 8 to 10 us.
+
+The table below gives the CPU minutes that the ripple bench printed (cpu_minutes) and the
+time points of all its ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU minutes before
+     - CPU minutes after
+     - Time points before
+     - Time points after
+   * - tt
+     - 24.3
+     - 20.0
+     - 115391
+     - 107288
+   * - ss
+     - 19.8
+     - 19.8
+     - 107912
+     - 107260
+   * - ff
+     - 31.6
+     - 32.1
+     - 111266
+     - 110574
+
+Every figure of the ripple bench was the same before and after at every corner, among them
+model_error_pct (-2.4 % at tt, -8.8 % at ss, -18.9 % at ff). At ss and ff the bench is
+shorter by 652 and 692 time points of its ripple run, about 1 % of its time, which the
+load's scatter hides. At ff it stays at about 32 CPU minutes at this load, against 31.6
+before.
+
+The next table gives the CPU minutes (user and system of `signoff sim`) of the six deck
+benches, the bias bench over both of its temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - divider
+     - 7.1
+     - 5.5
+     - 6.5
+     - 5.7
+     - 7.3
+     - 6.5
+   * - pulse
+     - 3.0
+     - 1.6
+     - 3.8
+     - 1.9
+     - 3.6
+     - 2.2
+   * - buffer
+     - 2.4
+     - 2.2
+     - 2.4
+     - 2.2
+     - 3.1
+     - 3.3
+   * - dac_glitch
+     - 2.5
+     - 2.4
+     - 2.3
+     - 2.4
+     - 2.3
+     - 2.3
+   * - bias (-40 and 125 C)
+     - 1.1
+     - 0.6
+     - 1.2
+     - 0.8
+     - 1.2
+     - 0.9
+   * - header
+     - 5.0
+     - 4.5
+     - 4.8
+     - 4.9
+     - 7.4
+     - 7.4
+   * - all six
+     - 21.2
+     - 16.9
+     - 20.9
+     - 18.1
+     - 24.9
+     - 22.6
+
+The divider's runs took 121551, 129745 and 128170 time points at tt, ss and ff before,
+and 96807, 103242 and 103712 after, the pulse bench's 24135 before and 12140 after at
+every corner. The buffer, dac_glitch and header benches are unchanged, and their figures
+were the same.
+
+The rows' figures moved as follows. Every row that these benches feed was met before and
+after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - divider fmax_mhz, reload_ok, polarity_margin_ps
+     - no change
+     - no change
+     - no change
+   * - pulse disabled_inj_max_v (uV)
+     - 58.7 to 58.0
+     - 180.9 to 181.3
+     - 42.0 to 42.4
+   * - bias start_ok, start_us
+     - no change
+     - no change
+     - no change
+
+Of the figures that no row reads, the divider's clk_to_out_ps moved by +6.7, +4.3 and
+-0.3 ps at tt, ss and ff, and its reload edges by at most 3 ps. The pulse widths and
+det_clk delays moved by at most 1.5 ps, and the bias bench's ib_off_ua of the copy held
+off rose by up to 24 %, because that leakage is still creeping at 10 us.
+
+Three more savings were measured in scratch runs at tt and not taken. A header run with
+settle falling at 200 ns in place of 400 ns, all windows moved with it, took 12 % fewer
+time points but moved settle_step_pct from -0.028 to -0.035 and settle_late_pct from
+0.0096 to 0.0180, because the state before the edge had not settled. A 50 ps step cap in
+the header bench slowed its ring from 901.4 to 894.3 MHz. A 400 ps step cap in the
+dac_glitch bench halved its time points and lowered glitch_max_fc from 1.534 to 1.469 fC,
+but single carries moved by up to 0.30 fC, so its figure was not converged. Naming KLU in
+the pulse bench gave the same figures and no gain in time (179 against 182 s).
+
+The deck benches therefore stay above their allowance of 11 CPU minutes a corner, at
+16.9 to 22.7 minutes at this load against 20.9 to 24.9 before, and the ripple bench at ff
+stays above its 17. Its ff time lies in the ripple run (48 %) and the phase-step run
+(23 %), whose step counts set model_error_pct, which has 1.1 points to spare at ff.
