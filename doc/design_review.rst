@@ -641,8 +641,9 @@ unless they say model.
        first in the configuration.
      - Open. Scratch runs (CPU minutes on a shared machine, before and after): ring bench
        22.9 to 13.4 at tt and 23.7 to 14.4 at ff, the six deck benches 34.0 to 22.7 at tt,
-       model bench 51.6 to 41.6 at tt, dac and detector samples 45.5 to 21.9 at tt
-       (doc/ci_time.rst section 7). Loop runs started in lock took 25.7 to 44.8 CPU
+       model bench 51.6 to 41.6 at tt, dac and detector samples 45.5 to 21.9 at tt, and
+       in a second pass the six deck benches 21.3 to 16.9 at tt and the ripple bench 24.3
+       to 20.0 at tt but not at ff (doc/ci_time.rst sections 7 and 9). Loop runs started in lock took 25.7 to 44.8 CPU
        minutes a corner and locked at ss and at N = 8 and tt but not at N = 16 and tt
        (doc/failures.rst 10.8, 10.10). ``ci_time`` and ``loop_bench_time`` stay listed.
    * - R2
