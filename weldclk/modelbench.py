@@ -490,16 +490,29 @@ def settle_time(times, values, start, final, tolerance=START_SETTLED):
 # Bench
 # ----------------------------------------------------------------------------
 
+def cpu_seconds():
+    """User and system CPU of this process and of every ngspice run it has waited for, s."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
 class Figures(dict):
     """Printed figures by name, and the runs that could not give theirs."""
 
     def __init__(self):
         super().__init__()
         self.problems = []
+        self.clock = cpu_seconds()
 
     def show(self, name, value, digits, about=""):
         self[name] = float(value)
         print(f"{name} = {value:.{digits}f}" + (f"   {about}" if about else ""), flush=True)
+
+    def lap(self, step):
+        """Print the CPU seconds spent since the last lap as the figure step_cpu_s."""
+        now = cpu_seconds()
+        self.show(f"{step}_cpu_s", now - self.clock, 1, "ngspice and the model, CPU of this step")
+        self.clock = now
 
 
 def measure_parameters(env, figures):
@@ -519,6 +532,7 @@ def measure_parameters(env, figures):
         figures.show(f"band_4_code_{code}_mhz", bench.frequency_mhz(reference, 4, code), 2, "ring bench")
     alpha = current_exponent(bench, reference)
     figures.show("ring_current_exponent", alpha, 3, "ring bench, f = k I^alpha from band 4, codes 0 and 511")
+    figures.lap("ring_table")
 
     # supply pushing at 800 MHz
     fast = setting_for(bench, table, 800.0)
@@ -533,6 +547,7 @@ def measure_parameters(env, figures):
     figures.show("kpush_mhz_per_v", kpush, 1, f"ring bench at {nominal:.0f} MHz, supply {100 * SUPPLY_STEP:.0f} % "
                  "either way")
     figures.show("kpush_per_volt", kpush / nominal, 5, "relative, 1/V")
+    figures.lap("supply")
 
     # ring table at the other temperatures
     here = float(os.environ["SIGNOFF_TEMP"])
@@ -551,6 +566,7 @@ def measure_parameters(env, figures):
         moved = model.table_at(table, points)
         figures.show(f"band_4_step_pct_at_{label}c", lsb_pct(moved), 4,
                      f"ring bench at {temp:g} C, mean step of one code at band 4")
+    figures.lap("temperatures")
 
     # injection strength at every pulse width
     # The loop deck's ring runs some percent apart from the ring bench's, which at ss
@@ -559,6 +575,7 @@ def measure_parameters(env, figures):
     # injection_fits_failed, whose row fails, so the rows never pass on the rest.
     aimed, points = preset_codes(env, 800e6, 16)
     measured = {code: value for code, value, _ in points}
+    figures.lap("preset")
     if aimed.code in measured:
         figures.show("phase_step_ring_mhz", measured[aimed.code] / 1e6, 2, f"loop deck's free-running ring, "
                      f"trim {aimed.trim} band {aimed.band} code {aimed.code}")
@@ -570,6 +587,7 @@ def measure_parameters(env, figures):
         centred = None
         figures.problems.append(f"injection strength not measured: {error}")
         print(figures.problems[-1])
+    figures.lap("centring")
     if centred is not None:
         try:
             found, unfitted, _ = strengths_run(env, centred, aim, STRENGTH_ORDER)
@@ -589,10 +607,12 @@ def measure_parameters(env, figures):
         figures.show("injection_fits_failed", len(unfitted), 0, "phase-step block bench, pulse widths whose "
                      "recovery could not be fitted" + (": pw " + " ".join(map(str, sorted(unfitted)))
                                                         if unfitted else ""))
+    figures.lap("strengths")
 
     # code to frequency
     figures.show("code_lag_ns", code_lag(env, aimed) * 1e9, 2, f"free run stepped by {LAG_CODES} codes at "
                  f"trim {aimed.trim} band {aimed.band} code {aimed.code}")
+    figures.lap("code_lag")
 
     # detector offset
     kit_cells = folder / "model_kit_cells.spice"
@@ -602,6 +622,7 @@ def measure_parameters(env, figures):
                                                   "sky130_fd_sc_hd__buf_2"], library))
     figures.show("detector_offset_ps", detector_offset(env, kit_cells) * 1e12, 2,
                  "transistor detector, nominal devices, bisection of the detector bench")
+    figures.lap("detector")
 
     # ring noise, its white part as the model's jitter a period
     figures.ring_noise = None
@@ -624,6 +645,7 @@ def measure_parameters(env, figures):
         # The noise rows then go unmeasured, and the long runs take the plan's budget.
         print(f"ring noise not measured: {error}; the model's ring jitter is the plan's -95 dBc/Hz budget")
         figures["ring_jitter_ps"] = model.period_jitter(model.PLAN_RING_DBC_1MHZ, 1e6, 800e6, T_REF) * 1e12
+    figures.lap("noise")
 
     # ring current after enable, on the rail voltage of the noise run's cycle
     figures.startup = None
@@ -637,6 +659,7 @@ def measure_parameters(env, figures):
                      f"header current into the rail from enable to {100 * START_SETTLED:g} % of its final value, "
                      f"trim {aimed.trim} code {aimed.code}")
         figures.startup = start_factors(times, current, final, alpha)
+    figures.lap("ring_start")
     return aimed
 
 
@@ -654,6 +677,7 @@ def run_model(params, figures, sections):
         except ModelError as error:
             figures.problems.append(f"{section.__name__} not measured: {error}")
             print(figures.problems[-1], flush=True)
+        figures.lap(section.__name__.removesuffix("_figures"))
 
 
 def gear_note(params):
@@ -795,11 +819,10 @@ def main():
     except (BenchError, ValueError) as error:
         figures.problems.append(f"noise shares not measured: {error}")
         print(figures.problems[-1], flush=True)
+    figures.lap("noise_budget")
     run_model(params, figures, (cold_start_figures,))
     figures.show("model_cpu_s", time.process_time() - started, 1)
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figures.show("cpu_minutes", sum(usage.ru_utime + usage.ru_stime for usage in used) / 60, 1,
-                 "ngspice and the model, all runs of this bench")
+    figures.show("cpu_minutes", cpu_seconds() / 60, 1, "ngspice and the model, all runs of this bench")
     if figures.problems:
         raise BenchError("; ".join(figures.problems))
 
