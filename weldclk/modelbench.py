@@ -15,9 +15,10 @@ from pathlib import Path
 import numpy as np
 
 from weldclk import measure, model, ringbench
-from weldclk.decks import FREE_SKIP, ROOT, BenchError, Codes, Environment, code_step_run, preset_codes
+from weldclk.decks import (
+    BAND_STEP, FREE_SKIP, ROOT, BenchError, Codes, Environment, code_step_run, free_run, pulse_select)
 from weldclk.model import CODE_MAX, F_REF, RATIOS, T_REF, Loop, ModelError, Parameters
-from weldclk.phasestep import centred_aim, code_slope, strengths_run
+from weldclk.phasestep import centred_aim, strengths_run
 
 try:
     from weldclk import noise
@@ -36,11 +37,20 @@ PULSE_WIDTHS      = range(4)
 # pw 0 goes last: at ff its beta is near 0.05, and its start-up would still be moving
 # when the next pw took over.
 STRENGTH_ORDER    = (3, 2, 1, 0)
+# Three pulses after a pw switch leave about 7 ps of its 22 ps, which decays at the same
+# rate as the step's recovery, so the fit reads the same ratio as after five.
+STRENGTH_FIRST    = 7
+STRENGTH_SETTLE   = 3
 ENABLE_AT         = 100e-9
 START_RUN         = 12e-6
 START_SETTLED     = 0.02
 START_NETS        = ("vdd", "vss", "en", "settle", "boost", "t0", "t1", "t2", "ib_ring", "ib_dac", "ib_pulse", "d0", "d1",
                      "d2", "d3", "d4", "d5", "s0", "s1", "s2", "idac", "rail", "rail_det")
+
+# first runs of the other ring benches, sized about the base table's frequency
+# The table's own corner can be 125 C, and -40 C then runs about 20 % slower.
+TEMPERATURE_SPREAD = 1.3
+SUPPLY_SPREAD      = 1.1
 
 RIPPLE_PP         = 10e-3
 RIPPLE_HZ         = 1e6
@@ -329,6 +339,29 @@ def write_header(folder, name, text):
 # Block runs
 # ----------------------------------------------------------------------------
 
+class ScaledBench(ringbench.Bench):
+    """A ring bench at another temperature or supply, its runs sized from the base bench.
+
+    Each guess is the base bench's own for the setting, times the ratio of the two benches
+    at the measured setting nearest it in band and code. Only the first run takes the
+    wider spread, which the run's length and step grow with.
+    """
+
+    def __init__(self, folder, header, netlist, base, first_spread):
+        super().__init__(folder, header, netlist)
+        self.base, self.first_spread = base, first_spread
+
+    def guess(self, trim, band, code, vdd=None):
+        if vdd is not None:
+            return super().guess(trim, band, code, vdd)
+        estimate, spread = self.base.guess(trim, band, code)
+        shared = [key for key in self.results if key in self.base.results]
+        if not shared:
+            return estimate, max(spread, self.first_spread)
+        nearest = min(shared, key=lambda key: (abs(key[0] - trim), abs(key[1] - band), abs(key[2] - code), key))
+        return estimate * self.results[nearest][0] / self.base.results[nearest][0], spread
+
+
 def ring_table(bench):
     """Trim centres around 566 MHz and at both ends, band ends at the trim nearest it, two codes in between."""
     centres = {}
@@ -371,6 +404,70 @@ def setting_for(bench, table, target_mhz):
     if better != code:
         bench.frequency_mhz(trim, band, better)
     return trim, band, better
+
+
+def table_preset(table, target_mhz, scale, ratio=16):
+    """The trim and band that preset_codes picks for a ring running scale times the table, and the table's code.
+
+    The trim and band follow preset_codes' own rule on the scaled table, so that the
+    strengths are measured at the setting that the loop bench presets.
+    """
+    def centre(trim):
+        return scale * table.mhz(trim, model.CENTRE_BAND, model.CENTRE_CODE)
+
+    # trim from the centres of trims 4 and 7, then down while a lower trim still reaches it
+    step = (centre(7) / centre(4)) ** (1 / 3)
+    trim = next((trim for trim in model.TRIMS if centre(4) * step ** (trim - 4) >= target_mhz), 7)
+    known = {4, 7, trim}
+    while trim > 0 and centre(trim) > target_mhz * BAND_STEP and trim - 1 not in known:
+        known.add(trim - 1)
+        if centre(trim - 1) < target_mhz:
+            break
+        trim -= 1
+
+    # band by the plan's step, moved once each way where the band's codes cannot reach
+    band = int(min(7, max(0, 4 + round(math.log(target_mhz / centre(trim)) / math.log(BAND_STEP)))))
+    tried = set()
+    while True:
+        tried.add(band)
+        if target_mhz <= scale * table.mhz(trim, band, 0) and band > 0 and band - 1 not in tried:
+            band -= 1
+        elif target_mhz >= scale * table.mhz(trim, band, CODE_MAX) and band < 7 and band + 1 not in tried:
+            band += 1
+        else:
+            break
+    code = min(range(CODE_MAX + 1), key=lambda code: abs(scale * table.mhz(trim, band, code) - target_mhz))
+    return Codes(trim, band, code, ratio, pulse_select(ratio))
+
+
+def table_centring(env, table, target_mhz):
+    """Codes centred in the step run's deck from the ring table's preset, and the rising tapp edges of their run.
+
+    A free run in the preset search's deck at the table's setting scales the table to
+    that deck's ring, from which the trim and band are taken as preset_codes takes them.
+    A second free run at the new trim and band scales the table there, since trims other
+    than the measured ones are interpolated. The centring's secant starts from the
+    table's slope at that scale.
+    """
+    runs = {}
+
+    def scale_at(codes):
+        value, _, _ = free_run(env, f"preset_{len(runs)}", codes)
+        runs[codes.trim, codes.band, codes.code] = value / 1e6
+        return value / 1e6 / table.mhz(codes.trim, codes.band, codes.code)
+
+    guess = table_preset(table, target_mhz, 1.0)
+    scale = scale_at(guess)
+    codes = table_preset(table, target_mhz, scale)
+    if (codes.trim, codes.band) != (guess.trim, guess.band):
+        local = scale_at(codes)
+        code = min(range(CODE_MAX + 1),
+                   key=lambda code: abs(local * table.mhz(codes.trim, codes.band, code) - target_mhz))
+        codes, scale = codes.with_code(code), local
+    slope = scale * (table.mhz(codes.trim, codes.band, min(codes.code + 8, CODE_MAX))
+                     - table.mhz(codes.trim, codes.band, max(codes.code - 8, 0)))
+    slope /= min(codes.code + 8, CODE_MAX) - max(codes.code - 8, 0)
+    return centred_aim(env, codes, slope)
 
 
 def code_lag(env, codes):
@@ -541,7 +638,8 @@ def measure_parameters(env, figures):
     for sign in (-1, 1):
         vdd = env.vdd * (1 + sign * SUPPLY_STEP)
         header = write_header(folder, f"vdd_{vdd:.3f}", header_variant(header_text, vdd=vdd))
-        swing[sign] = ringbench.Bench(folder / f"ring_vdd_{vdd:.3f}", header, env.netlist).frequency_mhz(*fast)
+        other = ScaledBench(folder / f"ring_vdd_{vdd:.3f}", header, env.netlist, bench, SUPPLY_SPREAD)
+        swing[sign] = other.frequency_mhz(*fast)
     kpush = (swing[1] - swing[-1]) / (2 * SUPPLY_STEP * env.vdd)
     figures.show("kpush_setting_mhz", nominal, 2, f"ring bench, trim {fast[0]} band {fast[1]} code {fast[2]}")
     figures.show("kpush_mhz_per_v", kpush, 1, f"ring bench at {nominal:.0f} MHz, supply {100 * SUPPLY_STEP:.0f} % "
@@ -558,7 +656,7 @@ def measure_parameters(env, figures):
         if abs(temp - here) < 1:
             continue
         header = write_header(folder, f"temp_{temp:g}", header_variant(header_text, temp=temp))
-        other = ringbench.Bench(folder / f"ring_temp_{temp:g}", header, env.netlist)
+        other = ScaledBench(folder / f"ring_temp_{temp:g}", header, env.netlist, bench, TEMPERATURE_SPREAD)
         points = temperature_points(other, reference)
         label = f"{temp:g}".replace("-", "m")
         for (band, code), value in sorted(points.items()):
@@ -570,27 +668,25 @@ def measure_parameters(env, figures):
 
     # injection strength at every pulse width
     # The loop deck's ring runs some percent apart from the ring bench's, which at ss
-    # puts 800 MHz in another band, so its codes come from its own free runs. A pw
-    # whose recovery cannot be fitted is left out of the model and counted in
-    # injection_fits_failed, whose row fails, so the rows never pass on the rest.
-    aimed, points = preset_codes(env, 800e6, 16)
-    measured = {code: value for code, value, _ in points}
-    figures.lap("preset")
-    if aimed.code in measured:
-        figures.show("phase_step_ring_mhz", measured[aimed.code] / 1e6, 2, f"loop deck's free-running ring, "
-                     f"trim {aimed.trim} band {aimed.band} code {aimed.code}")
+    # puts 800 MHz in another band, so the table only starts the centring, whose first
+    # run scales it to the deck's own ring. A pw whose recovery cannot be fitted is left
+    # out of the model and counted in injection_fits_failed, whose row fails, so the
+    # rows never pass on the rest.
     try:
-        slope = code_slope([(code, value / 1e6) for code, value in measured.items()], aimed.code)
-        centred, aim = centred_aim(env, aimed, slope)
+        centred, aim = table_centring(env, table, 800.0)
         aimed = Codes(centred.trim, centred.band, centred.code, 16)
+        figures.show("phase_step_ring_mhz", measure.frequency(aim[aim > FREE_SKIP]) / 1e6, 2,
+                     f"step run's deck before its first reference edge, trim {aimed.trim} band {aimed.band} "
+                     f"code {aimed.code}")
     except BenchError as error:
         centred = None
+        aimed = table_preset(table, 800.0, 1.0)
         figures.problems.append(f"injection strength not measured: {error}")
         print(figures.problems[-1])
     figures.lap("centring")
     if centred is not None:
         try:
-            found, unfitted, _ = strengths_run(env, centred, aim, STRENGTH_ORDER)
+            found, unfitted, _ = strengths_run(env, centred, aim, STRENGTH_ORDER, STRENGTH_SETTLE, STRENGTH_FIRST)
         except BenchError as error:
             found, unfitted = {}, {pw: str(error) for pw in STRENGTH_ORDER}
         order = " ".join(map(str, STRENGTH_ORDER))

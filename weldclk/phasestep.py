@@ -304,17 +304,17 @@ def window_strengths(waves, widths, starts, steps):
     return found, failed
 
 
-def strengths_run(env, codes, aim, widths, settle=SWITCH_SETTLE):
+def strengths_run(env, codes, aim, widths, settle=SWITCH_SETTLE, first=STEP_AFTER):
     """Strength and null of every pw in widths from one run at fixed codes, pw switched in that order.
 
     aim holds the rising tapp edges of the centring run at these codes. Each pw settles,
-    takes a reference step of PHASE_STEP and recovers before the next pw takes over.
-    Returns the (beta, null) pairs and the failed fits by pw, and the run's waves.
+    takes a reference step of PHASE_STEP and recovers before the next pw takes over; the
+    first step comes at pulse first. Returns the (beta, null) pairs and the failed fits by pw, and the run's waves.
     """
     widths = list(widths)
     if not widths or len(set(widths)) != len(widths) or not set(widths) <= {0, 1, 2, 3}:
         raise BenchError(f"pulse widths {widths} are not distinct settings 0 to 3")
-    starts, steps, last = strength_schedule(len(widths), settle=settle)
+    starts, steps, last = strength_schedule(len(widths), first, settle)
     first = dataclasses.replace(codes, pw=widths[0])
     delay = aimed_delay(env, first, aim, f"run centre_{codes.code}")
     edges = schedule_edges(delay, steps, last)
