@@ -668,8 +668,8 @@ def measure_parameters(env, figures):
 
     # injection strength at every pulse width
     # The loop deck's ring runs some percent apart from the ring bench's, which at ss
-    # puts 800 MHz in another band, so the table only starts the centring, whose first
-    # run scales it to the deck's own ring. A pw whose recovery cannot be fitted is left
+    # puts 800 MHz in another band, so the table is scaled by free runs of that deck
+    # before the trim and band are chosen. A pw whose recovery cannot be fitted is left
     # out of the model and counted in injection_fits_failed, whose row fails, so the
     # rows never pass on the rest.
     try:

@@ -304,17 +304,18 @@ def window_strengths(waves, widths, starts, steps):
     return found, failed
 
 
-def strengths_run(env, codes, aim, widths, settle=SWITCH_SETTLE, first=STEP_AFTER):
+def strengths_run(env, codes, aim, widths, settle=SWITCH_SETTLE, first_step=STEP_AFTER):
     """Strength and null of every pw in widths from one run at fixed codes, pw switched in that order.
 
-    aim holds the rising tapp edges of the centring run at these codes. Each pw settles,
-    takes a reference step of PHASE_STEP and recovers before the next pw takes over; the
-    first step comes at pulse first. Returns the (beta, null) pairs and the failed fits by pw, and the run's waves.
+    aim holds the rising tapp edges of the centring run at these codes. The first pw takes
+    its step at pulse first_step, and each later pw settles for settle pulses after its
+    switch. Every step is PHASE_STEP, and its pw recovers before the next pw takes over.
+    Returns the (beta, null) pairs and the failed fits by pw, and the run's waves.
     """
     widths = list(widths)
     if not widths or len(set(widths)) != len(widths) or not set(widths) <= {0, 1, 2, 3}:
         raise BenchError(f"pulse widths {widths} are not distinct settings 0 to 3")
-    starts, steps, last = strength_schedule(len(widths), first, settle)
+    starts, steps, last = strength_schedule(len(widths), first_step, settle)
     first = dataclasses.replace(codes, pw=widths[0])
     delay = aimed_delay(env, first, aim, f"run centre_{codes.code}")
     edges = schedule_edges(delay, steps, last)
