@@ -112,5 +112,5 @@ def test_scaled_bench_sizes_its_first_run_wide_and_the_rest_from_the_measured_ra
 def test_strengths_schedule_of_the_model_bench():
     starts, steps, last = phasestep.strength_schedule(len(modelbench.STRENGTH_ORDER), modelbench.STRENGTH_FIRST,
                                                       modelbench.STRENGTH_SETTLE)
-    assert (starts, steps, last) == ([0, 12, 20, 28], [7, 15, 23, 31], 35)
+    assert (starts, steps, last) == ([0, 12, 20, 28], [7, 15, 23, 33], 37)
     assert modelbench.STRENGTH_FIRST > phasestep.SKIP_CYCLES + 1

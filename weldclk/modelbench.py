@@ -38,9 +38,11 @@ PULSE_WIDTHS      = range(4)
 # when the next pw took over.
 STRENGTH_ORDER    = (3, 2, 1, 0)
 # Three pulses after a pw switch leave about 7 ps of its 22 ps, which decays at the same
-# rate as the step's recovery, so the fit reads the same ratio as after five.
+# rate as the step's recovery, so pw 2 and 1 read the same strength as after five. pw 0
+# keeps five, because at ff its recovery lies at the edge of the injection's reach and
+# three pulses moved it to another operating point.
 STRENGTH_FIRST    = 7
-STRENGTH_SETTLE   = 3
+STRENGTH_SETTLE   = (3, 3, 5)
 ENABLE_AT         = 100e-9
 START_RUN         = 12e-6
 START_SETTLED     = 0.02

@@ -260,15 +260,18 @@ def centred_aim(env, codes, slope=None):
 def strength_schedule(count, first=STEP_AFTER, settle=SWITCH_SETTLE, recovery=RECOVERY):
     """First pulse of each pw, the first pulse that its step moves, and the run's last pulse.
 
-    A pw keeps its last recovery pulse, because the error is taken against the centre of
-    the pulse that meets it, and that centre moves with the width.
+    settle is the pulses from each switch to its step, one number for every pw after the
+    first or a sequence of one each. A pw keeps its last recovery pulse, because the error
+    is taken against the centre of the pulse that meets it, and that centre moves with
+    the width.
     """
-    if count < 1 or first <= SKIP_CYCLES or settle < 2:
+    settles = [settle] * max(count - 1, 0) if isinstance(settle, int) else list(settle)
+    if count < 1 or first <= SKIP_CYCLES or len(settles) != count - 1 or any(pulses < 2 for pulses in settles):
         raise BenchError(f"no schedule for {count} pulse widths, first step {first}, settle {settle}")
     starts, steps = [0], [first]
-    for _ in range(count - 1):
+    for pulses in settles:
         starts.append(steps[-1] + recovery)
-        steps.append(starts[-1] + settle)
+        steps.append(starts[-1] + pulses)
     return starts, steps, steps[-1] + recovery - 1
 
 
@@ -309,7 +312,7 @@ def strengths_run(env, codes, aim, widths, settle=SWITCH_SETTLE, first_step=STEP
 
     aim holds the rising tapp edges of the centring run at these codes. The first pw takes
     its step at pulse first_step, and each later pw settles for settle pulses after its
-    switch. Every step is PHASE_STEP, and its pw recovers before the next pw takes over.
+    switch (one number, or one for each later pw). Every step is PHASE_STEP, and its pw recovers before the next pw takes over.
     Returns the (beta, null) pairs and the failed fits by pw, and the run's waves.
     """
     widths = list(widths)
