@@ -108,9 +108,3 @@ def test_scaled_bench_sizes_its_first_run_wide_and_the_rest_from_the_measured_ra
     assert estimate == pytest.approx(450.15 * 302.31 / 345.81) and spread == modelbench.ringbench.MEASURED_SPREAD
     assert other.guess(2, 7, 0)[0] == pytest.approx(751.48 * 484.56 / 538.17)
 
-
-def test_strengths_schedule_of_the_model_bench():
-    starts, steps, last = phasestep.strength_schedule(len(modelbench.STRENGTH_ORDER), modelbench.STRENGTH_FIRST,
-                                                      modelbench.STRENGTH_SETTLE)
-    assert (starts, steps, last) == ([0, 12, 20, 28], [7, 15, 23, 33], 37)
-    assert modelbench.STRENGTH_FIRST > phasestep.SKIP_CYCLES + 1

@@ -192,14 +192,6 @@ def test_strength_schedule_keeps_each_recovery_at_its_own_width():
         assert following == step + phasestep.RECOVERY
 
 
-def test_strength_schedule_takes_a_settle_for_each_later_width():
-    assert phasestep.strength_schedule(3, 6, (2, 4)) == ([0, 11, 18], [6, 13, 22], 26)
-    assert phasestep.strength_schedule(3, 6, 3) == phasestep.strength_schedule(3, 6, (3, 3))
-    for settle in ((3,), (3, 1)):
-        with pytest.raises(BenchError):
-            phasestep.strength_schedule(3, 6, settle)
-
-
 def test_schedule_edges_add_every_step():
     edges = phasestep.schedule_edges(2e-9, [2, 4], 5, step=10e-12)
     assert (edges - 2e-9 - decks.T_REF * np.arange(6)) * 1e12 == pytest.approx([0, 0, 10, 10, 20, 20])

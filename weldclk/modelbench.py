@@ -37,12 +37,6 @@ PULSE_WIDTHS      = range(4)
 # pw 0 goes last: at ff its beta is near 0.05, and its start-up would still be moving
 # when the next pw took over.
 STRENGTH_ORDER    = (3, 2, 1, 0)
-# Three pulses after a pw switch leave about 7 ps of its 22 ps, which decays at the same
-# rate as the step's recovery, so pw 2 and 1 read the same strength as after five. pw 0
-# keeps five, because at ff its recovery lies at the edge of the injection's reach and
-# three pulses moved it to another operating point.
-STRENGTH_FIRST    = 7
-STRENGTH_SETTLE   = (3, 3, 5)
 ENABLE_AT         = 100e-9
 START_RUN         = 12e-6
 START_SETTLED     = 0.02
@@ -688,7 +682,7 @@ def measure_parameters(env, figures):
     figures.lap("centring")
     if centred is not None:
         try:
-            found, unfitted, _ = strengths_run(env, centred, aim, STRENGTH_ORDER, STRENGTH_SETTLE, STRENGTH_FIRST)
+            found, unfitted, _ = strengths_run(env, centred, aim, STRENGTH_ORDER)
         except BenchError as error:
             found, unfitted = {}, {pw: str(error) for pw in STRENGTH_ORDER}
         order = " ".join(map(str, STRENGTH_ORDER))

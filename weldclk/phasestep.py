@@ -260,18 +260,15 @@ def centred_aim(env, codes, slope=None):
 def strength_schedule(count, first=STEP_AFTER, settle=SWITCH_SETTLE, recovery=RECOVERY):
     """First pulse of each pw, the first pulse that its step moves, and the run's last pulse.
 
-    settle is the pulses from each switch to its step, one number for every pw after the
-    first or a sequence of one each. A pw keeps its last recovery pulse, because the error
-    is taken against the centre of the pulse that meets it, and that centre moves with
-    the width.
+    A pw keeps its last recovery pulse, because the error is taken against the centre of
+    the pulse that meets it, and that centre moves with the width.
     """
-    settles = [settle] * max(count - 1, 0) if isinstance(settle, int) else list(settle)
-    if count < 1 or first <= SKIP_CYCLES or len(settles) != count - 1 or any(pulses < 2 for pulses in settles):
+    if count < 1 or first <= SKIP_CYCLES or settle < 2:
         raise BenchError(f"no schedule for {count} pulse widths, first step {first}, settle {settle}")
     starts, steps = [0], [first]
-    for pulses in settles:
+    for _ in range(count - 1):
         starts.append(steps[-1] + recovery)
-        steps.append(starts[-1] + pulses)
+        steps.append(starts[-1] + settle)
     return starts, steps, steps[-1] + recovery - 1
 
 
@@ -307,18 +304,17 @@ def window_strengths(waves, widths, starts, steps):
     return found, failed
 
 
-def strengths_run(env, codes, aim, widths, settle=SWITCH_SETTLE, first_step=STEP_AFTER):
+def strengths_run(env, codes, aim, widths, settle=SWITCH_SETTLE):
     """Strength and null of every pw in widths from one run at fixed codes, pw switched in that order.
 
-    aim holds the rising tapp edges of the centring run at these codes. The first pw takes
-    its step at pulse first_step, and each later pw settles for settle pulses after its
-    switch (one number, or one for each later pw). Every step is PHASE_STEP, and its pw recovers before the next pw takes over.
+    aim holds the rising tapp edges of the centring run at these codes. Each pw settles,
+    takes a reference step of PHASE_STEP and recovers before the next pw takes over.
     Returns the (beta, null) pairs and the failed fits by pw, and the run's waves.
     """
     widths = list(widths)
     if not widths or len(set(widths)) != len(widths) or not set(widths) <= {0, 1, 2, 3}:
         raise BenchError(f"pulse widths {widths} are not distinct settings 0 to 3")
-    starts, steps, last = strength_schedule(len(widths), first_step, settle)
+    starts, steps, last = strength_schedule(len(widths), settle=settle)
     first = dataclasses.replace(codes, pw=widths[0])
     delay = aimed_delay(env, first, aim, f"run centre_{codes.code}")
     edges = schedule_edges(delay, steps, last)
