@@ -654,3 +654,19 @@ The deck benches therefore stay above their allowance of 11 CPU minutes a corner
 16.9 to 22.7 minutes at this load against 20.9 to 24.9 before, and the ripple bench at ff
 stays above its 17. Its ff time lies in the ripple run (48 %) and the phase-step run
 (23 %), whose step counts set model_error_pct, which has 1.1 points to spare at ff.
+
+10 Model bench tries
+====================
+
+The model bench was shortened in scratch runs on a busy machine (commits up to 7bb625a,
+kept in the history of e39d621, not in the tree). Its preset search was replaced by the
+ring table scaled to the loop deck, and the other-temperature and supply ring runs were
+sized from the base table. This removed 5.4 % of the time steps at tt and ss and 4.4 % at
+ff (178.8k to 169.1k at tt), with the same codes at every corner and every row figure
+within the scatter of its fit. The strengths run holds about 43 % of the bench's time
+steps and the noise runs about 20 %. At 50 steps a cycle three of the four strength fits
+failed at tt, and a shorter strengths schedule left pw 2 and 3 unfitted at ss, so neither
+was kept. The printed CPU minutes of one run scattered by up to 30 % with the load, so
+these tries are compared by time steps. The cut is too small to bring the bench near its
+25 minutes, and ff had not run on the last commit, so the tree keeps the model bench as it
+was.
