@@ -482,6 +482,11 @@ per-run wall times at ss (N = 16, first form) were 595 s for the phase-step run,
 the settling run, 1230 s for the 39-cycle tracking run, 197 s for the two aim runs and 220 s
 for the preset search and centring.
 
+The landed loop bench, run at tt on the tree with the logic's landing slopes (a17a515,
+scratch), read the same figures as in the CI run of d66cb59 (locked = 1, static error
+29.70 ps, step mismatch 4.6 %, skew 9.9 ps, spur -39.87 dBc) and printed 62.6 CPU minutes
+on the loaded machine.
+
 9 Scratch runs of the shortened ripple and deck benches
 =======================================================
 
@@ -670,8 +675,3 @@ was kept. The printed CPU minutes of one run scattered by up to 30 % with the lo
 these tries are compared by time steps. The cut is too small to bring the bench near its
 25 minutes, and ff had not run on the last commit, so the tree keeps the model bench as it
 was.
-
-The landed loop bench, run at tt on the tree with the logic's landing slopes (a17a515,
-scratch), read the same figures as in the CI run of d66cb59 (locked = 1, static error
-29.70 ps, step mismatch 4.6 %, skew 9.9 ps, spur -39.87 dBc) and printed 62.6 CPU minutes
-on the loaded machine.
