@@ -27,6 +27,14 @@
 `define BOOT_PERIOD_PS 100
 `endif
 
+`ifndef SETTLE_RELEASE_PS
+`define SETTLE_RELEASE_PS 20000
+`endif
+
+`ifndef COUNT_GATE_PS
+`define COUNT_GATE_PS 15000
+`endif
+
 // Output bits, LSB first
 //   out[0]       bias_en
 //   out[3:1]     trim     t0..t2
@@ -85,6 +93,7 @@ module weldclk_cosim (
     logic [2:0]  state;
     logic        settle;
     logic        boost;
+    logic        counting = 1'b1;
 
     weldclk_ctrl #(
         .BIAS_WAIT_CYCLES   (`BIAS_WAIT_CYCLES),
@@ -101,7 +110,7 @@ module weldclk_cosim (
         .pready   (pready),
         .pslverr  (pslverr),
         .early    (early),
-        .div_out  (div_out),
+        .div_out  (div_out & counting),
         .bias_en  (bias_en),
         .settle   (settle),
         .boost    (boost),
@@ -133,16 +142,29 @@ module weldclk_cosim (
                                           3'(`PRESET_CODE % 8), 6'(`PRESET_CODE / 8),
                                           PRESET_THERMOMETER, 3'(`PRESET_TRIM), 1'b1};
 
-    logic boot_clk = 1'b0;
-    logic booting  = 1'b1;
-    logic tracking = 1'b0;
+    logic boot_clk    = 1'b0;
+    logic booting     = 1'b1;
+    logic tracking    = 1'b0;
+    logic held_settle = 1'b1;
+
+    logic [31:0] held_word;
 
     always #(`BOOT_PERIOD_PS / 2) if (booting) boot_clk = ~boot_clk;
-    always @(posedge inj_en) tracking = 1'b1;
 
-    assign clk = booting ? boot_clk : ref_clk;
-    assign out = (tracking ? {boost, settle, lol, lock, ratio, pw, inj_en, sub, fine, band_sel, trim, bias_en} : PRESET_OUT)
-                 ^ PRESET_OUT;
+`ifdef LOADED
+    // A loaded start tracks from the first reference edge. The held word lets settle
+    // fall at the time the fixed-code decks release it, so that the aim run sees the
+    // ring at the same current source setting as the tracking run.
+    always @(posedge ref_clk) tracking = 1'b1;
+    initial #(`SETTLE_RELEASE_PS) held_settle = 1'b0;
+`else
+    always @(posedge inj_en) tracking = 1'b1;
+`endif
+
+    assign held_word = {PRESET_OUT[31], held_settle, PRESET_OUT[29:0]};
+    assign clk       = booting ? boot_clk : ref_clk;
+    assign out       = (tracking ? {boost, settle, lol, lock, ratio, pw, inj_en, sub, fine, band_sel, trim, bias_en}
+                                 : held_word) ^ PRESET_OUT;
 
     // ------------------------------------------------------------------------
     // Start-up writes
@@ -174,30 +196,111 @@ module weldclk_cosim (
         apb_write(5'h08, CODES_WORD);
         apb_write(5'h00, CTRL_WORD);
         booting = 1'b0;
+`ifdef LOADED
+        #1 load_state();
+`endif
     end
+
+    // ------------------------------------------------------------------------
+    // Loaded start
+    // ------------------------------------------------------------------------
+`ifdef LOADED
+    // Each register takes the settling run's value by force and release, which leaves
+    // it holding that value until the logic next assigns it.
+    `define DEPOSIT(name, value) begin force dut.name = value; release dut.name; end
+
+    task automatic load_state;
+        `DEPOSIT(state,         3'(`LOAD_STATE))
+        `DEPOSIT(bias_en,       1'(`LOAD_BIAS_EN))
+        `DEPOSIT(settle,        1'(`LOAD_SETTLE))
+        `DEPOSIT(boost,         1'(`LOAD_BOOST))
+        `DEPOSIT(inj_en,        1'(`LOAD_INJ_EN))
+        `DEPOSIT(lock,          1'(`LOAD_LOCK))
+        `DEPOSIT(lol,           1'(`LOAD_LOL))
+        `DEPOSIT(trim,          3'(`LOAD_TRIM))
+        `DEPOSIT(band,          3'(`LOAD_BAND))
+        `DEPOSIT(band_sel,      7'(`LOAD_BAND_SEL))
+        `DEPOSIT(code,          9'(`LOAD_CODE))
+        `DEPOSIT(accumulator,   13'(`LOAD_ACCUMULATOR))
+        `DEPOSIT(residue,       4'(`LOAD_RESIDUE))
+        `DEPOSIT(dither_code,   9'(`LOAD_DITHER_CODE))
+        `DEPOSIT(early_sample,  1'(`LOAD_EARLY_SAMPLE))
+        `DEPOSIT(early_last,    1'(`LOAD_EARLY_LAST))
+        `DEPOSIT(equal_run,     9'(`LOAD_EQUAL_RUN))
+        `DEPOSIT(run_moved,     10'(`LOAD_RUN_MOVED))
+        `DEPOSIT(relearn,       1'(`LOAD_RELEARN))
+        `DEPOSIT(relearn_down,  1'(`LOAD_RELEARN_DOWN))
+        `DEPOSIT(blank,         7'(`LOAD_BLANK))
+        `DEPOSIT(lock_count,    8'(`LOAD_LOCK_COUNT))
+        `DEPOSIT(lock_base,     9'(`LOAD_LOCK_BASE))
+        `DEPOSIT(swing_end,     13'(`LOAD_SWING_END))
+        `DEPOSIT(swing_seen,    1'(`LOAD_SWING_SEEN))
+        `DEPOSIT(track_cycle,   7'(`LOAD_TRACK_CYCLE))
+        `DEPOSIT(track_edges,   8'(`LOAD_TRACK_EDGES))
+        `DEPOSIT(lock_seen,     1'(`LOAD_LOCK_SEEN))
+        `DEPOSIT(parked,        1'(`LOAD_PARKED))
+        `DEPOSIT(hold_samples,  6'(`LOAD_HOLD_SAMPLES))
+        `DEPOSIT(hold_sum,      15'(`LOAD_HOLD_SUM))
+        `DEPOSIT(recheck_count, 16'(`LOAD_RECHECK_COUNT))
+        `DEPOSIT(travel_base,   18'(`LOAD_TRAVEL_BASE))
+
+        // The divider's count restarts here, so the two edge counts before the first one
+        // taken from this run are set to read one edge each. div_out is counted from
+        // COUNT_GATE_PS after the first reference edge, when it is low, because the
+        // divider's free-running phase before the first pulse is arbitrary.
+        `DEPOSIT(gray_sample,   4'b1000)
+        `DEPOSIT(count_last,    4'd14)
+        counting = 1'b0;
+        @(posedge ref_clk) #(`COUNT_GATE_PS) counting = 1'b1;
+    endtask
+`endif
 
     // ------------------------------------------------------------------------
     // Trace
     // ------------------------------------------------------------------------
-    // Columns: time in ps, code, band, early decision taken at this edge,
-    // lock, and the running count of missed div_out edges.
+    // Columns: time in ps, DAC code, band, early decision taken at this edge,
+    // lock, the running count of missed div_out edges, and the accumulator.
     integer     trace;
+    integer     state_file;
     integer     misses = 0;
     logic [8:0] code;
 
     assign code = {fine, sub};
 
-    initial trace = $fopen("ctrl_trace.txt", "w");
+    initial trace      = $fopen("ctrl_trace.txt", "w");
+    initial state_file = $fopen("ctrl_state.txt", "w");
 
     always @(posedge ref_clk) begin
         if (reset_applied) begin
             if (dut.miss) misses <= misses + 1;
-            $fstrobe(trace, "%0t %0d %0d %0d %0d %0d", $time, code, dut.band,
-                     dut.early_sample, lock, misses);
+            $fstrobe(trace, "%0t %0d %0d %0d %0d %0d %0d", $time, code, dut.band,
+                     dut.early_sample, lock, misses, dut.accumulator);
         end
+    end
+
+    // State dump
+    // One line a cycle, taken after the falling edge's samples, holds what a loaded
+    // start deposits. A line is complete once the next rising edge has flushed it.
+    always @(negedge ref_clk) begin
+        if (reset_applied)
+            $fstrobe(state_file, {"time=%0t state=%0d bias_en=%0d settle=%0d boost=%0d inj_en=%0d lock=%0d ",
+                                  "lol=%0d trim=%0d band=%0d band_sel=%0d code=%0d accumulator=%0d ",
+                                  "residue=%0d dither_code=%0d early_sample=%0d early_last=%0d ",
+                                  "equal_run=%0d run_moved=%0d relearn=%0d relearn_down=%0d blank=%0d ",
+                                  "lock_count=%0d lock_base=%0d swing_end=%0d swing_seen=%0d ",
+                                  "track_cycle=%0d track_edges=%0d lock_seen=%0d parked=%0d ",
+                                  "hold_samples=%0d hold_sum=%0d recheck_count=%0d travel_base=%0d"},
+                     $time, dut.state, dut.bias_en, dut.settle, dut.boost, dut.inj_en, dut.lock,
+                     dut.lol, dut.trim, dut.band, dut.band_sel, dut.code, dut.accumulator,
+                     dut.residue, dut.dither_code, dut.early_sample, dut.early_last,
+                     dut.equal_run, dut.run_moved, dut.relearn, dut.relearn_down, dut.blank,
+                     dut.lock_count, dut.lock_base, dut.swing_end, dut.swing_seen,
+                     dut.track_cycle, dut.track_edges, dut.lock_seen, dut.parked,
+                     dut.hold_samples, dut.hold_sum, dut.recheck_count, dut.travel_base);
     end
 
     // Flush every cycle because ngspice can end the run without closing Icarus.
     always @(negedge ref_clk) $fflush(trace);
+    always @(posedge ref_clk) $fflush(state_file);
 
 endmodule
