@@ -11,7 +11,7 @@ CORNER   ?= tt
 # Bench scripts run as python3 under signoff, so the environment leads the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build lint reset pytest signoff test loop loop-full ring bench crossings plots clean
+.PHONY: all build lint reset pytest signoff test loop loop-full loop-half ring bench crossings plots clean
 
 all: build
 
@@ -60,6 +60,9 @@ loop: $(VENV)/.installed
 
 loop-full: $(VENV)/.installed
 	$(SIGNOFF) sim $(CONFIG) loopfull --corner tt
+
+loop-half: $(VENV)/.installed
+	$(SIGNOFF) sim $(CONFIG) loophalf --corner $(CORNER)
 
 ring: $(VENV)/.installed
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)

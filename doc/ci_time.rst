@@ -447,12 +447,13 @@ while the dac_monotonic9 row resolves 2e-5 of full scale.
 8 Scratch runs of the loop bench started in lock
 ================================================
 
-The loop bench's run started in lock (doc/failures.rst 10.8 to 10.10) was run whole with
-`signoff sim` at each corner, five or six benches at a time beside other scratch runs, so
+The loop bench's run started in lock (doc/failures.rst 10.8 to 10.11) was run whole with
+`signoff sim` at each corner, five to seven benches at a time beside other scratch runs, so
 the load average stayed at 8 to 12 on this 8-core machine. The table below gives the CPU
 minutes that each bench printed (cpu_minutes). The first form aims at skew / (1 - beta);
 the second adds the balance run and an 84-cycle settling run and bounds the first turn at
-pulse 10.
+pulse 10. The third drops the balance run, takes the gain a code from three aim runs and
+runs 57 tracking cycles, with the first turn by pulse 20 and a 32-cycle window.
 
 .. list-table::
    :header-rows: 1
@@ -460,27 +461,40 @@ pulse 10.
    * - Run
      - First form (acfecd5)
      - Second form (373016e)
+     - Third form (b550d77)
    * - loop, tt
      - 44.8
      - 42.2
+     - 41.8
    * - loop, ss
      - 40.3
      - 40.7
+     - 36.7
    * - loop, ff
      - not printed (settling run not settled)
      - 44.2
+     - 44.6
    * - loop8, tt
      - 29.9
      - stopped in its balance run
+     - 27.6
    * - loop8, ss
      - 27.2
      - 25.7
+     - 24.5
+   * - loop8, ff
+     - stopped in its phase-step fit
+     - no figure recorded
+     - stopped in its phase-step fit
 
 Against the 52 to 62 CPU minutes of the landed loop bench (section 5), the run started in
 lock saves about a third on a loaded machine, short of the 23 and 11 minutes allowed. Its
 per-run wall times at ss (N = 16, first form) were 595 s for the phase-step run, 423 s for
 the settling run, 1230 s for the 39-cycle tracking run, 197 s for the two aim runs and 220 s
-for the preset search and centring.
+for the preset search and centring. At tt (N = 16, third form) they were 115 s for the
+preset search, 166 s for the centring, 360 s for the phase-step runs, 263 s for the settling
+run, 271 s for the three aim runs and 1560 s for the 57-cycle tracking run, so the tracking
+run is now more than half of the bench.
 
 The landed loop bench, run at tt on the tree with the logic's landing slopes (a17a515,
 scratch), read the same figures as in the CI run of d66cb59 (locked = 1, static error

@@ -350,3 +350,12 @@ def test_local_gain_between_two_aim_runs():
         loopbench.local_gain((200, 800e6), (200, 801e6))
     with pytest.raises(BenchError):
         loopbench.local_gain((198, 801e6), (202, 800e6))
+
+
+def test_pulses_that_stop_before_the_step_read_unlocked():
+    ref = reference()
+    tapp, centres = injected_ring(ref)
+    result = verdict(tapp, ref, centres[:STEP_AFTER - 4])
+    assert result.response.size == 1 and np.isnan(result.response_share)
+    assert any("first response" in reason for reason in result.failures(N))
+    assert not result.locked(N)

@@ -644,8 +644,12 @@ def judge(tapp, ref, centres, ratio, step_after, step, window, beta, record, set
         moved, _ = measure.free_line(tapp, grid[first:], ratio)
         response = moved[step_after - first:] - float(np.mean(moved[:step_after - first]))
     except ValueError:
+        response = np.array([])
+
+    # A run whose pulses stop before the step has no response to read.
+    if not response.size:
         response = np.array([math.nan])
-    share = float(response[0] / (beta * step)) if response.size else math.nan
+    share = float(response[0] / (beta * step))
 
     early = np.asarray(record.early)
     after = slice(step_after, step_after + AFTER_STEP)
