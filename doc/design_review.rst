@@ -664,9 +664,11 @@ unless they say model.
      - serious
      - The loop benches print a figure of the tracking window only when the run is
        locked, and otherwise a line saying why it was not printed.
-     - Open. Built in 31d0a5b with pytest cases of the withheld figures and run at every
-       corner in scratch runs (doc/failures.rst 10.8, 10.10); not in the tree, because the
-       spur and power rows would then fail at each corner where the run does not lock.
+     - Closed in the loop benches. The run started in lock is in the tree in its third
+       form (doc/failures.rst 10.11). In its scratch run of b550d77 at ss (N = 16) one
+       period held 15 edges, and static_error_ps, power_mw, spur_dbc, spur_half_dbc,
+       step_mismatch_pct and detector_skew_ps were withheld with the reasons, so the spur
+       row is listed again for ss. At tt and ff the run locked and printed them.
    * - S1
      - A short run started in lock passes with the code frozen.
      - serious

@@ -57,14 +57,21 @@ the row says otherwise. The loop rows come from the clean CI run of commit d66cb
 (`signoff run`, started by `.ci/run` on 2026-12-24, verdict SIGNOFF OPEN, exit 0), and the
 block rows from the clean CI run of 6097c96, whose circuits are the same; the Run column
 names the bench. Each corner is at its own temperature (tt 27 C, ss 125 C, ff -40 C)
-unless the row names more. The loop bench's lock check follows the review of the first
-loop: N ring edges every period, a stationary natural-edge error over 32 cycles before a
-100 ps reference step, a first response within 0.5 to 1.5 of beta x step with beta from
-the phase-step run, a first decision that undoes the step, and the logic's lock flag high
-over the window. The window starts at cycle 64 of the tracking run, after lock and after
-the fine gear has come from its landing (doc/failures.rst 6.22). The loop locks at tt and
-ff. At ss the tracking run slips, because det_clk, a full-swing delay fitted at tt, lies
-577 ps off the injection null there.
+unless the row names more. That loop bench's transistor run started in the coarse gear
+and was judged over 32 cycles from cycle 64, after lock and after the fine gear had come
+from its landing (doc/failures.rst 6.22). At ss that run slips, and its spur there was
+printed from the slipping run.
+
+The tree's loop bench now runs the specification's two runs, a settling run with a
+behavioural ring and divider and then 57 cycles on transistors started in lock. It reads
+locked when every period holds N ring edges, the decisions first turn by pulse 20, the
+natural-edge error is stationary over the 32 cycles before a 100 ps reference step and
+the decisions alternate at least twice in them, the first response lies within 0.5 to 1.5
+of beta x step, the first decision after the step undoes it, the code moves the undoing
+way on three of the five decisions after it, and the logic's lock flag stays high. A
+figure of the window is printed only from a locked run. Its scratch runs locked at tt and
+ff and slipped at ss, and doc/failures.rst 10.11 gives their figures. The table below
+gives the loop rows of d66cb59 and the blocks' rows.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
