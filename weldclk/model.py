@@ -2,6 +2,7 @@
 # model.py  behavioural loop model, one step a reference period
 # ----------------------------------------------------------------------------
 
+import bisect
 import math
 import re
 from dataclasses import dataclass, field
@@ -294,6 +295,7 @@ class Parameters:
             if np.any(np.diff(times) <= 0) or np.any(factors <= 0):
                 raise ModelError("the start-up trajectory needs rising times and positive factors")
             self.startup = (times, factors)
+            self._startup_end, self._startup_last = float(times[-1]), float(factors[-1])
 
     @classmethod
     def nominal(cls, **changes):
@@ -371,7 +373,7 @@ class Parameters:
         temps = self._table_temps
         if len(temps) == 1:
             return self.tables[temps[0]].mhz(trim, band, code)
-        index = min(max(int(np.searchsorted(temps, temp)), 1), len(temps) - 1)
+        index = min(max(bisect.bisect_left(temps, temp), 1), len(temps) - 1)
         low, high = temps[index - 1], temps[index]
         share = (temp - low) / (high - low)
         below = self.tables[low].mhz(trim, band, code)
@@ -382,6 +384,9 @@ class Parameters:
         """The ring's frequency at a time after enable over its final value."""
         if self.startup is None:
             return 1.0
+        # Past the trajectory np.interp holds its last value, so skip it there.
+        if time >= self._startup_end:
+            return self._startup_last
         times, factors = self.startup
         return float(np.interp(time, times, factors))
 

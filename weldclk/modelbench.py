@@ -42,6 +42,11 @@ START_SETTLED     = 0.02
 START_NETS        = ("vdd", "vss", "en", "settle", "boost", "t0", "t1", "t2", "ib_ring", "ib_dac", "ib_pulse", "d0", "d1",
                      "d2", "d3", "d4", "d5", "s0", "s1", "s2", "idac", "rail", "rail_det")
 
+# first runs of the other ring benches, sized about the base table's frequency
+# The table's own corner can be 125 C, and -40 C then runs about 20 % slower.
+TEMPERATURE_SPREAD = 1.3
+SUPPLY_SPREAD      = 1.1
+
 RIPPLE_PP         = 10e-3
 RIPPLE_HZ         = 1e6
 RIPPLE_CODES      = 2.55
@@ -329,6 +334,29 @@ def write_header(folder, name, text):
 # Block runs
 # ----------------------------------------------------------------------------
 
+class ScaledBench(ringbench.Bench):
+    """A ring bench at another temperature or supply, its runs sized from the base bench.
+
+    Each guess is the base bench's own for the setting, times the ratio of the two benches
+    at the measured setting nearest it in band and code. Only the first run takes the
+    wider spread, which the run's length and step grow with.
+    """
+
+    def __init__(self, folder, header, netlist, base, first_spread):
+        super().__init__(folder, header, netlist)
+        self.base, self.first_spread = base, first_spread
+
+    def guess(self, trim, band, code, vdd=None):
+        if vdd is not None:
+            return super().guess(trim, band, code, vdd)
+        estimate, spread = self.base.guess(trim, band, code)
+        shared = [key for key in self.results if key in self.base.results]
+        if not shared:
+            return estimate, max(spread, self.first_spread)
+        nearest = min(shared, key=lambda key: (abs(key[0] - trim), abs(key[1] - band), abs(key[2] - code), key))
+        return estimate * self.results[nearest][0] / self.base.results[nearest][0], spread
+
+
 def ring_table(bench):
     """Trim centres around 566 MHz and at both ends, band ends at the trim nearest it, two codes in between."""
     centres = {}
@@ -527,7 +555,8 @@ def measure_parameters(env, figures):
     for sign in (-1, 1):
         vdd = env.vdd * (1 + sign * SUPPLY_STEP)
         header = write_header(folder, f"vdd_{vdd:.3f}", header_variant(header_text, vdd=vdd))
-        swing[sign] = ringbench.Bench(folder / f"ring_vdd_{vdd:.3f}", header, env.netlist).frequency_mhz(*fast)
+        other = ScaledBench(folder / f"ring_vdd_{vdd:.3f}", header, env.netlist, bench, SUPPLY_SPREAD)
+        swing[sign] = other.frequency_mhz(*fast)
     kpush = (swing[1] - swing[-1]) / (2 * SUPPLY_STEP * env.vdd)
     figures.show("kpush_setting_mhz", nominal, 2, f"ring bench, trim {fast[0]} band {fast[1]} code {fast[2]}")
     figures.show("kpush_mhz_per_v", kpush, 1, f"ring bench at {nominal:.0f} MHz, supply {100 * SUPPLY_STEP:.0f} % "
@@ -543,7 +572,7 @@ def measure_parameters(env, figures):
         if abs(temp - here) < 1:
             continue
         header = write_header(folder, f"temp_{temp:g}", header_variant(header_text, temp=temp))
-        other = ringbench.Bench(folder / f"ring_temp_{temp:g}", header, env.netlist)
+        other = ScaledBench(folder / f"ring_temp_{temp:g}", header, env.netlist, bench, TEMPERATURE_SPREAD)
         points = temperature_points(other, reference)
         label = f"{temp:g}".replace("-", "m")
         for (band, code), value in sorted(points.items()):
