@@ -1255,3 +1255,42 @@ def test_divider_count_starts_again_at_locks_rise():
         if logic.lol:
             break
     assert logic.lol and logic.state == model.TRIM
+
+
+# ----------------------------------------------------------------------------
+# Fixed-seed answers of the model's runs
+# ----------------------------------------------------------------------------
+
+def ramped_tables_params():
+    times = np.linspace(0, 12e-6, 601)
+    return Parameters.nominal(pw=1, tables=model.plan_tables(Parameters.nominal().table),
+                              startup=(times, 1 - 0.2 * np.exp(-times / 1.5e-6)), code_lag=5e-9)
+
+
+def test_model_runs_give_their_recorded_answers():
+    # Recorded before the table lookup and the start-up factor were made faster; they must not move.
+    params = ramped_tables_params()
+    assert modelbench.cold_starts(params, (8, 16), 3) == ([], 0.00475284, 1.1330651721952196)
+    assert modelbench.lock_time(params, 16, range(2)) == 7.28e-06
+    loop = Loop(params, 7, 16, preset=modelbench.preset(params, 16), record=True)
+    for k in range(3000):
+        loop.step(temperature=-40 + 165 * k / 3000)
+    assert (loop.cycles, loop.plant.phase, sum(loop.trace.error), sum(loop.trace.code)) == (
+        2607993, 37824272.720667794, 1.0143661285965795e-07, 586887)
+
+
+def test_startup_factor_past_the_trajectory_is_its_last_value():
+    params = ramped_tables_params()
+    times, factors = params.startup
+    for time in (0.0, 3.3e-6, times[-2], times[-1], times[-1] + 1e-12, 1.0):
+        assert params.startup_factor(time) == float(np.interp(time, times, factors))
+
+
+def test_table_temperatures_between_and_beyond_the_tables():
+    params = ramped_tables_params()
+    temps = params._table_temps
+    for temp in (-60.0, temps[0], -3.5, temps[1], 99.0, temps[-1], 160.0):
+        index = min(max(int(np.searchsorted(temps, temp)), 1), len(temps) - 1)
+        low, high = temps[index - 1], temps[index]
+        below, above = params.tables[low].mhz(3, 5, 200), params.tables[high].mhz(3, 5, 200)
+        assert params.mhz(3, 5, 200, temp) == below * (above / below) ** ((temp - low) / (high - low))
