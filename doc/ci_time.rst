@@ -675,3 +675,390 @@ was kept. The printed CPU minutes of one run scattered by up to 30 % with the lo
 these tries are compared by time steps. The cut is too small to bring the bench near its
 25 minutes, and ff had not run on the last commit, so the tree keeps the model bench as it
 was.
+
+11 Model bench profile
+======================
+
+The model bench was profiled at every corner on cc36d28 (before) and run again on
+18c2540 (after), each run through `signoff sim` at one corner, in a scratch copy of the
+tree whose bench also logged the wall and CPU seconds and the time points of every
+ngspice run and the CPU seconds of every Python step. Two of these runs went on at a time,
+beside other benches, at a load average of 7 to 9 on this 8-core machine. The time
+points do not move with the load, so the runs are compared by them.
+
+11.1 Where the time goes
+------------------------
+
+The table below gives every ngspice run of the tt run of cc36d28, the ring runs grouped
+by what they measure. Its 58 runs took 1547 CPU seconds, and the Python model 23.7
+seconds more, of the 26.2 CPU minutes that the bench printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Runs
+     - Time points
+     - Wall s
+     - CPU s
+     - Share of CPU
+   * - ring table
+     - 23
+     - 19981
+     - 147.5
+     - 145.8
+     - 9.3 %
+   * - 800 MHz setting
+     - 2
+     - 1647
+     - 12.8
+     - 12.8
+     - 0.8 %
+   * - supply 5 % either way
+     - 2
+     - 2474
+     - 17.2
+     - 17.1
+     - 1.1 %
+   * - ring at -40 and 125 C
+     - 15
+     - 15194
+     - 116.4
+     - 115.4
+     - 7.3 %
+   * - preset_0
+     - 1
+     - 2031
+     - 27.7
+     - 26.9
+     - 1.7 %
+   * - preset_1
+     - 1
+     - 2029
+     - 27.1
+     - 27.0
+     - 1.7 %
+   * - preset_2
+     - 1
+     - 2030
+     - 16.2
+     - 16.1
+     - 1.0 %
+   * - preset_3
+     - 1
+     - 2030
+     - 23.8
+     - 23.6
+     - 1.5 %
+   * - preset_4
+     - 1
+     - 2028
+     - 27.9
+     - 27.7
+     - 1.8 %
+   * - centre_85
+     - 1
+     - 5306
+     - 43.9
+     - 43.5
+     - 2.8 %
+   * - centre_81
+     - 1
+     - 5306
+     - 41.3
+     - 41.0
+     - 2.6 %
+   * - pulse_pw3
+     - 1
+     - 1764
+     - 13.4
+     - 13.3
+     - 0.8 %
+   * - strengths_pw3210
+     - 1
+     - 76277
+     - 643.3
+     - 637.7
+     - 40.6 %
+   * - code_lag
+     - 1
+     - 7239
+     - 53.8
+     - 53.3
+     - 3.4 %
+   * - detector
+     - 1
+     - 14734
+     - 4.2
+     - 4.2
+     - 0.3 %
+   * - noise_cycle
+     - 1
+     - 7566
+     - 57.6
+     - 57.4
+     - 3.7 %
+   * - noise_isf
+     - 1
+     - 28758
+     - 240.3
+     - 239.0
+     - 15.2 %
+   * - noise_sources
+     - 1
+     - 448
+     - 43.7
+     - 42.4
+     - 2.7 %
+   * - noise_filter
+     - 1
+     - 4
+     - 0.1
+     - 0.1
+     - 0.0 %
+   * - ring_start
+     - 1
+     - 1273
+     - 2.6
+     - 2.6
+     - 0.2 %
+   * - Python model
+     - 
+     - 
+     - 23.7
+     - 23.7
+     - 1.5 %
+   * - all
+     - 58
+     - 198119
+     - 1584.6
+     - 1570.7
+     - 100 %
+
+The strengths run and the ring noise runs alone take 63 % of the bench, the ring
+benches (table, supply and temperatures) 19 % and the preset search 8 %. The same split held at ss and ff, as
+the next table shows with the CPU seconds of each step at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss
+     - ff
+   * - ring table
+     - 145.8
+     - 132.8
+     - 252.2
+   * - 800 MHz setting and supply runs
+     - 29.9
+     - 26.9
+     - 47.7
+   * - ring at -40 and 125 C
+     - 115.4
+     - 109.9
+     - 130.2
+   * - preset search
+     - 121.3
+     - 102.0
+     - 164.5
+   * - centring
+     - 84.6
+     - 98.7
+     - 95.3
+   * - pulse timing and strengths run
+     - 651.0
+     - 644.5
+     - 747.5
+   * - code lag
+     - 53.3
+     - 56.7
+     - 82.3
+   * - detector
+     - 4.2
+     - 3.8
+     - 3.7
+   * - ring noise (four runs)
+     - 339.0
+     - 300.0
+     - 468.8
+   * - ring start
+     - 2.6
+     - 2.3
+     - 3.2
+   * - Python model
+     - 23.7
+     - 23.4
+     - 23.3
+   * - sum, in CPU minutes
+     - 26.2
+     - 25.0
+     - 33.6
+
+11.2 Python model
+-----------------
+
+The Python model takes about 24 CPU seconds a corner, of which the three long runs take
+14 to 16 and the 576 cold starts 6 to 8. Every step of the model was run again on the
+parameters that the bench measured at tt and at ss, before and after the changes below.
+Each printed figure was the same to the last digit, and the table gives the CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model step
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - lock time
+     - 0.49
+     - 0.40
+     - 0.47
+     - 0.55
+   * - bandwidths
+     - 1.17
+     - 0.88
+     - 1.14
+     - 1.06
+   * - supply ripple
+     - 0.01
+     - 0.00
+     - 0.01
+     - 0.01
+   * - wander
+     - 0.50
+     - 0.33
+     - 0.59
+     - 0.47
+   * - long runs
+     - 13.53
+     - 9.04
+     - 15.56
+     - 10.48
+   * - noise budget
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - cold starts
+     - 6.66
+     - 3.84
+     - 7.87
+     - 4.03
+   * - all
+     - 22.36
+     - 14.49
+     - 25.64
+     - 16.60
+
+The model's tables at three temperatures were interpolated through numpy.searchsorted
+on every cycle, and the ring's start-up factor through numpy.interp, also after the
+start-up had ended. The lookup now uses the bisect module, and the start-up factor
+returns the trajectory's last value once past it, which numpy.interp gives there as
+well. The model's fixed-seed answers are recorded in tests/test_model.py.
+
+11.3 Other-temperature and supply ring runs
+-------------------------------------------
+
+The ring benches at -40 and 125 C and at the supply 5 % either way started from the
+ring bench's first guess of 680 MHz with a spread of 1.3, so their first runs were long
+and the run at band 0, code 0 was run three times at -40 C at tt. Each of these benches
+now takes its guesses from the base table of the same bench run, scaled by the ratio
+measured at its nearest setting, with a spread of 1.3 on the first temperature run and
+1.1 on the supply runs. This is the sizing tried in section 10, without its
+table-driven preset.
+
+The table below gives the time points of these runs and of the whole bench, and the CPU
+minutes that the bench printed (cpu_minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring runs before
+     - Ring runs after
+     - Bench before
+     - Bench after
+     - cpu_minutes before
+     - cpu_minutes after
+   * - tt
+     - 17668
+     - 12473
+     - 198119
+     - 192924
+     - 26.2
+     - 26.0
+   * - ss
+     - 17574
+     - 13996
+     - 197072
+     - 193494
+     - 25.1
+     - 24.3
+   * - ff
+     - 16470
+     - 12499
+     - 198661
+     - 194690
+     - 33.7
+     - 29.1
+
+The ring runs lost 29 %, 20 % and 24 % of their time points at tt, ss and ff, and the bench
+2.6 %, 1.8 % and 2.0 %. The CPU minutes moved more than that at ff because the load
+changed during the runs. For the same time points the ff run after took 333 CPU seconds
+in its ring table against 252 before, and 295 in its noise runs against 469.
+
+Only figures of the other ring benches moved. Every other figure that the bench printed,
+among them the strengths, the codes, the noise and every count of the model, was the same
+before and after at every corner. The table below gives the figures that moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ring frequencies at the other temperatures (12 a corner)
+     - -0.053 to +0.040 %
+     - -0.067 to +0.003 %
+     - -0.050 to +0.015 %
+   * - band_4_step_pct at the other temperatures
+     - 0.0488 to 0.0489, 0.0441 to 0.0442
+     - 0.0462 to 0.0463
+     - 0.0424 to 0.0425, 0.0405 to 0.0406
+   * - kpush_mhz_per_v
+     - -125.0 to -125.4
+     - -72.5 to -72.8
+     - -40.9 to -40.7
+   * - supply_jitter_pp_ps
+     - 116.4 to 116.7
+     - 77.5 to 77.8
+     - 43.1 to 43.0
+
+The ring frequencies moved by as much as the ring bench's own change of run sizing moved
+its figures (section 6, under 0.1 %), because a run's time step follows its guess. The
+other-temperature runs are now sized as the base table's runs are. kpush_mhz_per_v
+takes the difference of the two supply runs over 0.18 V, where 0.05 % of 800 MHz in
+either run is 2.2 MHz/V, so its moves of 0.2 to 0.4 MHz/V lie inside that scatter.
+supply_jitter_pp_ps follows kpush in proportion. Every row that these figures feed read
+the same verdict before and after.
+
+11.4 What is left
+-----------------
+
+At the load of these runs the bench printed 26.2, 25.1 and 33.7 CPU minutes at tt, ss and
+ff before, against 41.6, 27.3 and 46.9 in the busier hour of section 6, so the load alone
+moves the printed figure by up to 60 %. The changes above remove about 2.6 % of the time
+points and 7 to 11 CPU seconds of the model, which keeps tt and ss near the 25 minutes allowed
+and leaves ff above it.
+
+Most of what is left lies in two runs whose step sets a figure. The strengths run holds
+78k of the 198k time points at every corner, and at 50 steps a cycle or with a shorter
+schedule its fits failed (section 10). The ring noise's kick run holds 29k, with its 40
+kicks five cycles apart after some 60 cycles of settling. Its first part repeats the
+free-running cycle run, whose period places the kicks, so the two could share one run
+only if the kicks were placed without that period. Neither was tried here. The ring
+benches are already sized as the ring bench sizes its own runs, at 810 to 1020 points a
+run after the first. No clean .ci/run of this tree has been timed.
