@@ -836,8 +836,9 @@ seconds more, of the 26.2 CPU minutes that the bench printed.
      - 100 %
 
 The strengths run and the ring noise runs alone take 63 % of the bench, the ring
-benches (table, supply and temperatures) 19 % and the preset search 8 %. The same split held at ss and ff, as
-the next table shows with the CPU seconds of each step at every corner.
+benches (table, supply and temperatures) 19 % and the preset search 8 %. The split is
+much the same at ss and ff, as the next table shows with the CPU seconds of each step at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -901,7 +902,8 @@ the next table shows with the CPU seconds of each step at every corner.
 The Python model takes about 24 CPU seconds a corner, of which the three long runs take
 14 to 16 and the 576 cold starts 6 to 8. Every step of the model was run again on the
 parameters that the bench measured at tt and at ss, before and after the changes below.
-Each printed figure was the same to the last digit, and the table gives the CPU seconds.
+Each printed figure was the same to the last digit, and the table gives the CPU seconds
+of these replays.
 
 .. list-table::
    :header-rows: 1
@@ -956,7 +958,7 @@ The model's tables at three temperatures were interpolated through numpy.searchs
 on every cycle, and the ring's start-up factor through numpy.interp, also after the
 start-up had ended. The lookup now uses the bisect module, and the start-up factor
 returns the trajectory's last value once past it, which numpy.interp gives there as
-well. The model's fixed-seed answers are recorded in tests/test_model.py.
+well. A test holds the model's answers on fixed seeds, recorded before the change.
 
 11.3 Other-temperature and supply ring runs
 -------------------------------------------
