@@ -26,7 +26,9 @@ F_OUT          = RATIO * F_REF
 RIPPLE_PP      = 10e-3
 RIPPLE_HZ      = 1e6
 RIPPLE_PERIODS = 1
-SETTLE_CYCLES  = 6
+
+# Four cycles of settling read the sideband within 0.2 % of six, at tt and ff.
+SETTLE_CYCLES  = 4
 
 # The ripple run takes fewer steps a ring cycle than the phase-step run, with interpolated
 # edges, to hold down the bench's CPU time. At tt its sideband came within 1.3 % of a run
@@ -37,9 +39,9 @@ STEPS          = 40
 
 # Static supply sweep of the free-running ring, at the phase-step run's step. At 40 steps a
 # ring off 800 MHz walks across the time steps and its period wanders by 0.3 %, which read
-# Kpush 10 % low at tt.
+# Kpush 10 % low at tt. Edges from 35 to 60 ns read Kpush within 0.25 % of those to 70 ns.
 PUSH_STEP      = 10e-3
-PUSH_RUN       = 70e-9
+PUSH_RUN       = 60e-9
 
 RIPPLE_WAVES   = ("v(tapp)", "v(inj)", "v(clk_out)")
 
