@@ -99,6 +99,17 @@ def test_one_ripple_period_of_measured_nulls_is_read():
         assert lines[name] == pytest.approx(value, rel=1e-3), name
 
 
+def test_edges_a_few_ps_off_the_window_ends_are_read():
+    # early at the first pulse and late at the last, as the ss ripple run met them
+    edges, nulls = held_ring()
+    window = nulls[20:71]
+    for end, shift in ((window[0], -3 * PS), (window[-1], 7 * PS)):
+        edges[np.argmin(np.abs(edges - end))] = end + shift
+    output = ripplebench.line_amplitude(edges, T_OUT, window[0], window[-1], 1e6)
+    single = model.ripple_lines(0.5, 120e6, N, 10e-3, 1e6, periods=1)
+    assert output == pytest.approx(single["every"], rel=1e-2)
+
+
 def test_under_one_ripple_period_is_refused():
     edges, nulls = held_ring()
     with pytest.raises(BenchError):

@@ -55,9 +55,13 @@ def line_amplitude(edges, period, start, stop, frequency):
 
     The edges must cover the window to within one and a half periods at both ends. Each
     error is placed at its edge's point of the grid, as the model places it.
+
+    The window is read from half a period before start to half a period before stop. A
+    locked ring's edges fall within a few ps of the pulse centres that bound it, so an edge
+    3 ps early at start left one period out and the series short of a ripple period.
     """
     times = np.asarray(edges, dtype=float)
-    inside = times[(times >= start) & (times < stop)]
+    inside = times[(times >= start - period / 2) & (times < stop - period / 2)]
     if inside.size < 2 or inside[0] - start > 1.5 * period or stop - inside[-1] > 1.5 * period:
         raise BenchError(f"the edges do not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
     try:
