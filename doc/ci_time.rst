@@ -675,3 +675,212 @@ was kept. The printed CPU minutes of one run scattered by up to 30 % with the lo
 these tries are compared by time steps. The cut is too small to bring the bench near its
 25 minutes, and ff had not run on the last commit, so the tree keeps the model bench as it
 was.
+
+11 Ripple bench time at ff
+==========================
+
+The ripple bench of cc36d28 was run whole through `signoff sim` at tt and at ff, one run at
+a time on this 8-core machine. The first six ngspice runs at tt met a load average under 1,
+and every later run met a load of 4 to 9 from other benches, so the seconds of one run
+can differ by a factor of two between the quiet and the loaded machine. The ff bench ran in
+a copy of the tree that has ngspice print its own statistics (`rusage all`) after each
+transient, which changes no figure, so its Newton iterations are known run by run. The
+iterations at tt come from the run after (11.2), whose decks are the same except the
+shortened pushing and ripple runs, and the ripple run's were not read. Seconds are the CPU
+time of each ngspice process where it was read from the process table while it ran, and
+otherwise the time between the run's deck and log files, which matched its CPU time within
+5 % at ff.
+
+The table below gives every ngspice run of both benches, in the order they ran. The
+preset search takes 50 steps a ring cycle, the phase-step deck's centring, phase-step and
+pushing runs take 100, the aim run takes 50, and the ripple deck's centring and ripple runs
+take 40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt time points
+     - tt seconds
+     - tt iterations a point
+     - ff time points
+     - ff seconds
+     - ff iterations a point
+     - ff rejected points
+   * - preset search, 5 runs
+     - 10148
+     - 54.1
+     - 4.77
+     - 10606
+     - 140.5
+     - 7.22
+     - 232
+   * - phase-step deck centring, 2 runs
+     - 10612
+     - 74.5
+     - 4.01
+     - 10612
+     - 103.2
+     - 4.17
+     - 0
+   * - aim run
+     - 2669
+     - 25.0
+     - 4.80
+     - 2781
+     - 36.7
+     - 7.07
+     - 55
+   * - pulse timing
+     - 1764
+     - 13.1
+     - 2.58
+     - 1764
+     - 11.1
+     - 2.53
+     - 0
+   * - phase step
+     - 27807
+     - 219.9
+     - 4.03
+     - 27861
+     - 259.5
+     - 4.19
+     - 0
+   * - ripple deck centring, 2 runs
+     - 4285
+     - 54.4
+     - 5.09
+     - 4568
+     - 81.6
+     - 8.38
+     - 157
+   * - pushing, 2 runs
+     - 11252
+     - 122.2
+     - 4.03
+     - 11254
+     - 111.0
+     - 4.18
+     - 0
+   * - ripple run
+     - 38751
+     - 419.8
+     - not read
+     - 41128
+     - 682.7
+     - 8.29
+     - 1405
+   * - all runs
+     - 107288
+     - 983.0
+     -
+     - 110574
+     - 1426.3
+     -
+     - 1849
+
+The bench printed 16.4 CPU minutes at tt and 23.8 at ff. Both corners take nearly the same
+time points, and at 100 steps a cycle they also need the same 4.0 to 4.2 Newton iterations
+a point. At 40 and 50 steps a cycle ff needs 7.1 to 8.4 iterations a point against 4.8 to
+5.1 at tt, and rejects 2 to 3 % of its points, which tt does not. The ring's edges at ff
+(-40 C, 1.89 V) are fast against a 25 or 31 ps step, so Newton's method takes more
+iterations to each point, and every rejection cuts the step and adds the points that grow
+it back. The runs at 40 and 50 steps hold 69 % of ff's
+688105 iterations and 66 % of its seconds, and the ripple run alone 50 % of the
+iterations. The ff figure is not converged at 40 steps (weldclk design failures, section 9.4), so
+any change of the ripple run's step moves it, and the step stays.
+
+11.1 Cuts
+---------
+
+The run with fewer settling cycles is the run before cut short, since nothing before its
+window changes, and the same holds for shorter pushing runs. Both cuts were therefore read
+from the waves of the runs before, at tt and ff, before they were made. The table below
+gives the ripple run's clk_out sideband (ripple_bench_amplitude_ps) for each count of
+settling cycles before the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling cycles
+     - tt (ps)
+     - ff (ps)
+   * - 6
+     - 14.730
+     - 23.652
+   * - 5
+     - 14.743
+     - 23.626
+   * - 4
+     - 14.757
+     - 23.597
+   * - 3
+     - 14.775
+     - 23.571
+   * - 2
+     - 14.799
+     - 23.555
+
+The sideband moves by at most 0.5 % from six cycles down to two, upward at tt and downward
+at ff. At four cycles it moved by 0.18 % at tt and -0.23 % at ff, and the ripple run now
+settles for four cycles, 40 ns shorter. Kpush from the pushing runs' edges
+after 35 ns moved by -0.23 % at tt and -0.07 % at ff when they end at 60 ns in place of
+70 ns, and by up to 0.8 % at 55 ns, so the pushing runs end at 60 ns.
+
+Two further cuts were left out. The aim run could be dropped by aiming the phase-step run
+with the last centring run, as the model bench does, but the centring run's edges lie 116
+to 140 ps earlier than the aim run's by the end of the run, so the phase-step run would
+start at another error and beta could move, which was not run. The ripple deck's
+centring needs two runs at every corner, because the ring runs about 0.3 % slower at 40
+steps than in the phase-step deck and nothing in the bench measures that offset before the
+first of them.
+
+11.2 Runs after the cuts
+------------------------
+
+The bench was run again at every corner, one corner at a time, in the same copy that
+prints ngspice's statistics, at a load average of 4 to 9. The tt and ff runs are of
+0eca215. The ss run of 0eca215 stopped in its ripple run's clk_out window after all its
+ngspice runs (weldclk design failures, section 9.5), and the bench was run again at ss on 6864d4f,
+which reads that window from half a ring cycle before its ends. The tt run's folder was
+overwritten by the next corner's before it was read, so its ripple run's time points are
+counted in the run before up to the new stop, which gives the pushing runs' count within
+one point. The ss figures before are those of section 9, whose tt and ff runs took the
+same time points as the runs before here.
+
+The table below gives the CPU minutes that the bench printed (cpu_minutes), the time points
+of all its ngspice runs and model_error_pct.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU minutes before
+     - CPU minutes after
+     - Time points before
+     - Time points after
+     - model_error_pct before
+     - model_error_pct after
+   * - tt
+     - 16.4
+     - 17.7
+     - 107288
+     - 104380
+     - -2.4
+     - -2.8
+   * - ss
+     - 19.8
+     - SS_CPU
+     - 107260
+     - 104356
+     - -8.8
+     - SS_ERR
+   * - ff
+     - 23.8
+     - FF_CPU
+     - 110574
+     - FF_POINTS
+     - -18.9
+     - FF_ERR
+

@@ -1387,6 +1387,19 @@ the model. Cubic in place of linear edge interpolation moved none of these by mo
 time aim, so its ff figure is not yet a converged one. A run at 100 steps takes about
 22 minutes for the ripple run alone at ff, about 40 minutes for the bench.
 
+9.5 Ripple run's clk_out window one edge short at ss
+-----------------------------------------------------
+
+With four settling cycles in place of six, the ripple bench at ss (scratch run of 0eca215)
+stopped after its ripple run with "the series spans 1.00 periods of 1e+06 Hz, fewer than
+one", although the ring held 16 edges in every period. The clk_out window ran from the
+first to the last pulse centre of the window, and at ss clk_out's rising edges fall within
+a few ps of those centres, 3 ps before the first and 7.3 ps after the last, so the window
+held 799 edges and spanned one ring cycle less than the ripple period. At tt and ff the
+edges fall 25 to 95 ps before the centres, which hid the fault. The window is now read from
+half a ring cycle before each centre. On the waves of the tt and ff runs it takes 800 edges as
+before, one ring cycle earlier, and the sideband moved by 0.008 % at tt and -0.014 % at ff.
+
 10 Two-run form of the loop benches and the band-hop slope
 =========================================================
 
