@@ -840,7 +840,8 @@ first of them.
 ------------------------
 
 The bench was run again at every corner, one corner at a time, in the same copy that
-prints ngspice's statistics, at a load average of 4 to 9. The tt and ff runs are of
+prints ngspice's statistics. The tt run met a load average of 4 to 9 throughout, the ff
+run 1 to 5 and the ss run about 1. The tt and ff runs are of
 0eca215. The ss run of 0eca215 stopped in its ripple run's clk_out window after all its
 ngspice runs (weldclk design failures, section 9.5), and the bench was run again at ss on 6864d4f,
 which reads that window from half a ring cycle before its ends. The tt run's folder was
@@ -871,16 +872,26 @@ of all its ngspice runs and model_error_pct.
      - -2.8
    * - ss
      - 19.8
-     - SS_CPU
+     - 8.9
      - 107260
      - 104356
      - -8.8
-     - SS_ERR
+     - -9.2
    * - ff
      - 23.8
-     - FF_CPU
+     - 15.5
      - 110574
-     - FF_POINTS
+     - 107588
      - -18.9
-     - FF_ERR
+     - -18.7
 
+The cuts remove 2.7 % of the time points at every corner, and at ff 2.6 % of the Newton
+iterations (688105 before, 669882 after). The printed CPU minutes moved far more than that
+and both ways, because the load changed between the runs. At tt the sideband rose by
+0.2 % with the shorter settling and the model fell by 0.2 % with Kpush (62.0 to
+61.8 MHz/V), so model_error_pct moved by -0.4 points, and it moved by -0.4 at ss and +0.2
+at ff. The ff run after used the window of 0eca215, and on its waves the window of 6864d4f
+moves the sideband by -0.014 %, which leaves -18.7 %. About 3 % off the bench leaves ff
+near 31 CPU minutes at the load of section 9, against its allowance of 17. Reaching it
+needs fewer iterations in the ripple run at ff, which means another step or solver
+setting there, and that moves the ff figure, which is not converged at 40 steps.
