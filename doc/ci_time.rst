@@ -841,14 +841,14 @@ first of them.
 
 The bench was run again at every corner, one corner at a time, in the same copy that
 prints ngspice's statistics. The tt run met a load average of 4 to 9 throughout, the ff
-run 1 to 5 and the ss run about 1. The tt and ff runs are of
-0eca215. The ss run of 0eca215 stopped in its ripple run's clk_out window after all its
-ngspice runs (weldclk design failures, section 9.5), and the bench was run again at ss on 6864d4f,
-which reads that window from half a ring cycle before its ends. The tt run's folder was
-overwritten by the next corner's before it was read, so its ripple run's time points are
-counted in the run before up to the new stop, which gives the pushing runs' count within
-one point. The ss figures before are those of section 9, whose tt and ff runs took the
-same time points as the runs before here.
+run 1 to 5 and the ss run about 1. The tt and ff runs are of 0eca215. The ss run of
+0eca215 stopped in its ripple run's clk_out window after all its ngspice runs (weldclk
+design failures, section 9.5), and the bench was run again at ss on 6864d4f, which reads
+that window from half a ring cycle before its ends. The tt run's folder was overwritten by
+the next corner's before it was read, so its ripple run's time points are counted in the
+run before up to the new stop, which gives the pushing runs' count within one point. The
+ss figures before are those of section 9, whose tt and ff runs took the same time points
+as the runs before here.
 
 The table below gives the CPU minutes that the bench printed (cpu_minutes), the time points
 of all its ngspice runs and model_error_pct.
