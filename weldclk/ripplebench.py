@@ -26,7 +26,9 @@ F_OUT          = RATIO * F_REF
 RIPPLE_PP      = 10e-3
 RIPPLE_HZ      = 1e6
 RIPPLE_PERIODS = 1
-SETTLE_CYCLES  = 6
+
+# Four cycles of settling read the sideband within 0.2 % of six, at tt and ff.
+SETTLE_CYCLES  = 4
 
 # The ripple run takes fewer steps a ring cycle than the phase-step run, with interpolated
 # edges, to hold down the bench's CPU time. At tt its sideband came within 1.3 % of a run
@@ -37,9 +39,9 @@ STEPS          = 40
 
 # Static supply sweep of the free-running ring, at the phase-step run's step. At 40 steps a
 # ring off 800 MHz walks across the time steps and its period wanders by 0.3 %, which read
-# Kpush 10 % low at tt.
+# Kpush 10 % low at tt. Edges from 35 to 60 ns read Kpush within 0.25 % of those to 70 ns.
 PUSH_STEP      = 10e-3
-PUSH_RUN       = 70e-9
+PUSH_RUN       = 60e-9
 
 RIPPLE_WAVES   = ("v(tapp)", "v(inj)", "v(clk_out)")
 
@@ -53,9 +55,13 @@ def line_amplitude(edges, period, start, stop, frequency):
 
     The edges must cover the window to within one and a half periods at both ends. Each
     error is placed at its edge's point of the grid, as the model places it.
+
+    The window is read from half a period before start to half a period before stop. A
+    locked ring's edges fall within a few ps of the pulse centres that bound it, so an edge
+    3 ps early at start left one period out and the series short of a ripple period.
     """
     times = np.asarray(edges, dtype=float)
-    inside = times[(times >= start) & (times < stop)]
+    inside = times[(times >= start - period / 2) & (times < stop - period / 2)]
     if inside.size < 2 or inside[0] - start > 1.5 * period or stop - inside[-1] > 1.5 * period:
         raise BenchError(f"the edges do not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
     try:
