@@ -494,7 +494,8 @@ the settling run, 1230 s for the 39-cycle tracking run, 197 s for the two aim ru
 for the preset search and centring. At tt (N = 16, third form) they were 115 s for the
 preset search, 166 s for the centring, 360 s for the phase-step runs, 263 s for the settling
 run, 271 s for the three aim runs and 1560 s for the 57-cycle tracking run, so the tracking
-run is now more than half of the bench.
+run is now more than half of the bench. The unpatched b7f7265 printed 40.0 and 40.6 CPU
+minutes at tt and ff (N = 16), and its frozen-code copy 40.3 at tt, three benches at a time.
 
 The landed loop bench, run at tt on the tree with the logic's landing slopes (a17a515,
 scratch), read the same figures as in the CI run of d66cb59 (locked = 1, static error

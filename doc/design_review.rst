@@ -675,9 +675,12 @@ unless they say model.
      - locked also needs two alternations of the decisions in the window and the code
        moving the undoing way on three of the five decisions after the step; the loaded
        fraction comes from the transistor ring's period in the aim run.
-     - Open. In fab3b4a a scratch copy with the code held still (a deliberate test-bug
-       patch) read locked = 0 at tt, with 0 of 5 undoing moves and no alternation, while
-       the injection alone held 16 edges every period.
+     - Closed at tt. The third form (b7f7265) also needs the first turn by pulse 20 and
+       two alternations in the 32 cycles before the step, and loads the fraction with the
+       gain a code from two aim runs on transistors. It locked at tt and ff (N = 16) in
+       scratch runs, and the copy with the code held still read locked = 0 at tt, with no
+       alternation, 0 of 5 undoing moves and lock dropped after 48 equal decisions
+       (doc/failures.rst 10.11, 10.12).
    * - S2
      - The allowance of 298 CPU minutes rested on cuts that the measured runs did not
        give.

@@ -1660,6 +1660,20 @@ same rows there (lock_typical, lock, power, spur, loop_static_error, model_agree
 detector_skew) in 41.8 and 44.6 CPU minutes, against 56.4 and 61.6 in the CI run of
 d66cb59 on a less loaded machine. It is the tree's loop bench from this note on.
 
+10.12 Frozen-code copy stopped the bench
+---------------------------------------
+
+With tests/cases/loop_frozen_code.patch applied to b550d77 the loop bench at tt stopped
+with an IndexError after its tracking run, so it printed no verdict. The code held still,
+every decision read early, and after 48 equal decisions, the reach of 3 codes, the logic
+dropped lock and the pulses stopped four cycles before the step, which left no step
+response to read. In b7f7265 a missing response reads as a failed first response. The
+patched copy of b7f7265 then read locked = 0 (scratch run, schematic, 40.3 CPU minutes)
+with these reasons: ring edges a period 10 to 16, no first turn, 0 alternations in the
+window, no first response, 0 of 5 undoing moves and the lock flag fallen. The unpatched
+b7f7265 at tt and ff printed the same figures as b550d77 (10.11) in 40.0 and 40.6 CPU
+minutes.
+
 11 Band-hop landing and cold-start count
 ========================================
 
