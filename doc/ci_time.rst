@@ -1299,3 +1299,103 @@ moves the sideband by -0.014 %, which leaves -18.7 %. About 3 % off the bench le
 near 31 CPU minutes at the load of section 9, against its allowance of 17. Reaching it
 needs fewer iterations in the ripple run at ff, which means another step or solver
 setting there, and that moves the ff figure, which is not converged at 40 steps.
+
+13 Run of 2f08093
+=================
+
+The clean .ci/run of 2f08093 (empty HOME, ../shared beside the clone, 2026-12-25) ended
+with SIGNOFF OPEN and exit 0 after 3915 s (65.2 minutes) on this 8-core machine, with
+nothing else running beside it. Measured around the whole .ci/run with /usr/bin/time, it
+took 24243 s of user and 337 s of system time, 409.7 CPU minutes. Its spec section took
+3825 s. The loop benches run the two runs started in lock (doc/failures.rst 10.11), the
+model bench sizes its other-temperature runs from its own table (section 11) and the
+ripple bench settles four cycles before its window (section 12). The table gives the CPU
+minutes that each bench printed, against its allowance a corner in the weldclk
+architecture, section 8 (Benches and sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Allowance a corner
+   * - loop
+     - 42.1
+     - 35.9
+     - 44.0
+     - 23
+   * - loop8
+     - 25.2
+     - 23.0
+     - stopped in its phase-step fit
+     - 11
+   * - model
+     - 27.8
+     - 26.6
+     - 33.0
+     - 25
+   * - ripple
+     - 18.2
+     - 17.3
+     - 22.9
+     - 17
+   * - ring (-40, 27 and 125 C)
+     - 8.5
+     - 8.4
+     - 11.2
+     - 12.5
+
+These benches printed 344.1 CPU minutes. The remaining 65.6 CPU minutes of the run went
+to the deck benches (divider, pulse, buffer, header, dac_glitch, bias, and the dac and
+detector samples at tt), the loop8 bench at ff up to its stop, the build, the self-check,
+pytest, the logic and reset benches. Against the clean run of c10e26b (100 minutes, 632
+CPU minutes) the run is 35 % shorter and takes 35 % less CPU, and against d66cb59 the loop
+bench is 22 to 31 % cheaper a corner. It is still over the 50 minutes and 340 CPU minutes
+that the budget sets, and well over the 200 CPU minutes that a 2-core machine needs. The
+ring bench is the only one inside its allowance at every corner. The loop bench's
+57-cycle tracking run alone is about 26 of its CPU minutes at tt, because the window must
+hold a whole hunt of the fine gear (20 to 22 cycles) for two alternations and the first
+turn comes as late as pulse 19.
+
+The projected landing adds the parts not built yet. The figures below are estimates from
+this run, not measurements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU minutes, estimate
+     - Basis
+   * - This run
+     - 410
+     - measured above
+   * - Circuit fault that moves a model row
+     - 88
+     - the model bench again at three corners
+   * - Second circuit fault, on a deck bench
+     - 5 to 20
+     - one deck bench at three corners
+   * - Logic fault
+     - 2
+     - the logic bench once
+   * - Layout fault
+     - 2 to 10
+     - DRC and LVS of the drawn ring, or its ring_drawn bench
+   * - Drawn ring's configuration
+     - 10 to 15
+     - DRC, LVS, capacitance extraction, ring_drawn at three corners and two temperatures
+   * - Extracted ring in every bench
+     - 35 to 70
+     - 10 to 20 % more per step in the benches that hold the ring (344 CPU minutes today)
+   * - Flow
+     - 5 to 10
+     - the stock ORFS flow on the logic, slow and fast corners
+   * - Total
+     - 560 to 610
+     -
+
+At this run's parallelism (409.7 CPU minutes in 65.2 minutes, 6.3 cores busy on average)
+the projected landing would take 89 to 97 minutes, at or over the 90 that the budget
+allows.

@@ -614,9 +614,9 @@ parameters of the named run; transistor figures from the named bench, on schemat
 The review of the landed current source found the faults below, each with its failing
 case. The tree holds the fixes of the ring, deck, mismatch and model benches' run cost, the
 configuration's order, and the logic's 512-cycle landing counts, count restart at lock's
-rise and landing slopes a band pair. The loop benches' run started in lock was built and
-run only in scratch runs (doc/failures.rst 10.8 to 10.10) and is kept in the history of the
-tree, not in it, so its findings stay open in signoff/pending. Figures marked scratch come
+rise and landing slopes a band pair. The loop benches run the specification's two runs,
+the transistor run started in lock (doc/failures.rst 10.11, 10.12). Their CPU time is still
+over the allowance, so ``loop_bench_time`` and ``ci_time`` stay open. Figures marked scratch come
 from single bench runs on this machine while other runs shared it, and are schematic
 unless they say model.
 
@@ -634,18 +634,19 @@ unless they say model.
        CPU minutes a corner, because its transistor run waited 101 cycles for lock and
        the fine gear.
      - serious
-     - The transistor run starts in lock from the settling run's logic state (about 23
-       cycles), the half-cycle start is the make target ``loop-half``, the model bench
+     - The transistor run starts in lock from the settling run's logic state (57
+       cycles, with a 32-cycle window), the half-cycle start is the make target ``loop-half``, the model bench
        takes every pw's strength from one settled run, and the ring and deck benches
        bracket their searches with fewer and shorter runs. The loop benches are listed
        first in the configuration.
-     - Open. Scratch runs (CPU minutes on a shared machine, before and after): ring bench
-       22.9 to 13.4 at tt and 23.7 to 14.4 at ff, the six deck benches 34.0 to 22.7 at tt,
-       model bench 51.6 to 41.6 at tt, dac and detector samples 45.5 to 21.9 at tt, and
-       in a second pass the six deck benches 21.3 to 16.9 at tt and the ripple bench 24.3
-       to 20.0 at tt but not at ff (doc/ci_time.rst sections 7 and 9). Loop runs started in lock took 25.7 to 44.8 CPU
-       minutes a corner and locked at ss and at N = 8 and tt but not at N = 16 and tt
-       (doc/failures.rst 10.8, 10.10). ``ci_time`` and ``loop_bench_time`` stay listed.
+     - Open. The clean .ci/run of 2f08093 took 65.2 minutes and 409.7 CPU minutes, against
+       100 minutes and 632 CPU minutes for c10e26b, with the loop bench at 42.1, 35.9 and
+       44.0 CPU minutes at tt, ss and ff, loop8 at 25.2 and 23.0, the model bench at 27.8
+       to 33.0, the ripple bench at 17.3 to 22.9 and the ring bench at 8.4 to 11.2
+       (doc/ci_time.rst section 13). The loop run started in lock locked at tt and ff
+       (doc/failures.rst 10.11). Every bench but the ring is still over its allowance,
+       and the projected landing is 560 to 610 CPU minutes, so ``ci_time`` and
+       ``loop_bench_time`` stay listed.
    * - R2
      - The first hop after calibration reloads about 11 codes off after a 165 C ramp,
        past a reach of 3 to 5 codes, so cold_start and long_run were missed again.
