@@ -1687,6 +1687,36 @@ window, no first response, 0 of 5 undoing moves and the lock flag fallen. The un
 b7f7265 at tt and ff printed the same figures as b550d77 (10.11) in 40.0 and 40.6 CPU
 minutes.
 
+10.13 Settling run started half a cycle off
+-------------------------------------------
+
+``make loop-half`` (the loophalf bench) was run once at each corner on the tree of
+2f08093 (scratch runs, behavioural ring and divider with the other blocks on
+transistors), with the ring's falling crossing at the null. Each settled, at the same lock
+cycle, code and natural-edge error as the settling run of the CI run of 2f08093 (tt cycle
+48, code 81, 11.1 ps; ss cycle 50, code 162, 74.0 ps; ff cycle 38, code 175, -19.9 ps),
+in 12.3, 11.5 and 12.9 CPU minutes. At tt the logic's trace of both runs is the same line
+for line. The ring is pseudo-differential, so a start half a cycle off is the same state
+with tapp and tapn swapped, which is the likely reason. The half-cycle start is therefore
+no harder than the start at the null, and the model's cold starts from random divider
+phases keep covering it at every corner.
+
+10.14 Window of 24 cycles
+-------------------------
+
+A window of 24 cycles in place of 32 (first turn still bounded at pulse 20) would shorten
+the tracking run from 57 to 49 cycles. It was run once on a scratch copy of 2f08093 at tt
+and ff (N = 16) and at ss (N = 8), three benches at a time on an otherwise idle machine.
+At tt the decisions first turned at pulse 19 as before, and the window then held the
+first swing of the fine gear's hunt, so the natural-edge error moved -22.3 ps over it and
+the run read locked = 0 (30.8 CPU minutes). At ff the run locked (static error -5.66 ps,
+skew -6.9 ps, spur -56.38 dBc), but its first response of 0.515 of beta x step gave a
+step mismatch of 22.4 %, over the 20 % of model_agreement, which the 32-cycle window
+meets there (33.0 CPU minutes). At ss (N = 8) it locked with a static error of
+-111.26 ps (18.9 CPU minutes). The window stays at 32 cycles. A shorter tracking run
+needs the first turn earlier, which needs the balance on the transistor ring and divider
+(10.11), not a shorter window.
+
 11 Band-hop landing and cold-start count
 ========================================
 
