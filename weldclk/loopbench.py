@@ -18,8 +18,7 @@ from weldclk.phasestep import STEP_AFTER as STEP_BEFORE, phase_step
 from weldclk.decks import (
     COSIM_REVERSAL, CORE_WAVES, F_REF, FREE_MINUTES, FREE_SKIP, REF_DELAY, ROOT, RUN_MINUTES, SETTLE_RELEASE,
     SKIP_CYCLES, T_REF, WAVES, AIM_AFTER, BenchError, Codes, Environment, Waves, bridges, core, core_blocks,
-    aligned_delay, deck_head, free_run, loads, preset_codes, ref_edges, reference_source, run_deck, transient,
-    transistor_deck)
+    deck_head, free_run, loads, preset_codes, ref_edges, reference_source, run_deck, transient)
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -771,7 +770,8 @@ def main(ratio):
         raise BenchError(f"the settling run left band {codes.band} for band {state['band']}")
     estimate, target = balance_point(skew, beta, ratio)
     centred_code, centred_frequency = centred
-    shift = (target - centred_frequency) / code_gain(points, centred_code)
+    preset_gain = code_gain(points, centred_code)
+    shift = (target - centred_frequency) / preset_gain
     aim_code = int(min(511 - AIM_SPAN, max(AIM_SPAN, round(centred_code + shift))))
     start = Codes(codes.trim, codes.band, aim_code, ratio, codes.pw)
     aims = {}
@@ -795,7 +795,7 @@ def main(ratio):
         show(f"aim_ring_mhz_{code}", aims[code][1] * 1e-6, 4, f"aim run on transistors at code {code}")
     show("target_ring_mhz", target * 1e-6, 4, "N fref with the drift that holds the balance estimate")
     show("ring_gain_khz_per_code", gain * 1e-3, 1, f"aim runs on transistors at codes {low} and {high}")
-    show("preset_gain_khz_per_code", code_gain(points, centred_code) * 1e-3, 1, "free runs of the preset search")
+    show("preset_gain_khz_per_code", preset_gain * 1e-3, 1, "free runs of the preset search")
     show("loaded_code", loaded["accumulator"] / FRACTION, 4, "held code moved by the target less its aim run")
 
     # Tracking run
