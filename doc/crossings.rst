@@ -238,8 +238,10 @@ signoff judged the rows below from these twelve runs.
      - ss_cold, -40 C
      - measured
 
-The ring covers 400 to 800 MHz at every crossed corner. The least band overlap, 5.48 % at
-ss_cold and 125 C, is 0.48 points above its limit.
+The table predates the present current source. On the present design the ring's lowest
+setting (trim 0, band 0, code 0) at ss_fastrc and 125 C runs above 400 MHz, so range_low
+fails there and N = 8 does not lock at that crossing. In the runs above, the least band
+overlap, 5.48 % at ss_cold and 125 C, is 0.48 points above its limit.
 
 2.3 DAC
 -------
@@ -516,8 +518,9 @@ stays within 5 mV of the rail, and the copy carries at least one replica stage's
 2.8 Rows missed
 ---------------
 
-Every row that signoff judged at the crossed corners is met. The project's own rows were
-compared with the same figures by hand, and those below are missed.
+Every row that signoff judged in the runs of this section is met, though range_low fails
+at ss_fastrc on the present design (section 2.2). The project's own rows were compared with
+the same figures by hand, and those below are missed.
 
 .. list-table::
    :header-rows: 1

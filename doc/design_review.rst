@@ -706,3 +706,9 @@ unless they say model.
      - The fine gear of the tree steps 1/16 code. Self-check cases of 10 mV of ripple at
        1 MHz at 200 MHz/V (lock kept in the fine gear) and of a ring one code past the reach
        (lock lost) pass in the tree (54 cases, 0 failures).
+   * - R6
+     - The documents claimed the range at every crossed corner, and the bandwidth limit at
+       every amplitude the injection holds.
+     - moderate
+     - Narrowed to what the present design holds.
+     - Open. range_low at ss_fastrc stays in the crossings row of signoff/pending.

@@ -110,15 +110,17 @@ samples it.
 The model bench measures its parameters at each corner from its own block runs and then
 runs the model, so its figures are model estimates. The table below gives them from the
 model bench in the CI run of 2f08093. The model steps the fine gear with the DAC's
-sigma-delta, as the logic does.
+sigma-delta, as the logic does. Both bandwidth rows are read with LOCKCFG.reach at 31,
+which leaves the loss-of-lock rule idle. At the reset reach of 3 codes, a disturbance of
+2.55 or 3 codes peak at a few hundred kHz drops lock with lol set.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lock time from the start request, preset codes | 4.56 us | 4.60 us | 5.30 us | at most 10 us |
 | Cold-start failures, 64 starts at every N | 0 | 0 | 0 | 0 |
 | Losses of lock over the temperature ramps with ripple | 0 | 1 | 0 | 0 (open) |
-| Tracking bandwidth, 3 codes, fine gear | 296.6 kHz | 296.4 kHz | 298.3 kHz | at most 500 kHz |
-| Tracking bandwidth at the ripple's 2.55 codes, fine gear | 350.0 kHz | 349.5 kHz | 349.6 kHz | at most 500 kHz |
+| Tracking bandwidth at 3 codes, fine gear | 296.6 kHz | 296.4 kHz | 298.3 kHz | at most 500 kHz |
+| Tracking bandwidth at 2.55 codes (10 mV ripple at 200 MHz/V), fine gear | 350.0 kHz | 349.5 kHz | 349.6 kHz | at most 500 kHz |
 | Supply-induced jitter, 10 mV at 1 MHz, fine gear | 116.7 ps | 77.8 ps | 43.0 ps | at most 150 ps |
 | FTL wander, noiseless, fine gear | 4.2 ps | 4.3 ps | 2.7 ps | |
 | Integrated jitter, 10 kHz to 25 MHz | 18.3 ps | 16.9 ps | 18.1 ps | at most 12 ps (open) |
@@ -133,8 +135,11 @@ bench in the run above is recorded in doc/ci_time.rst, section 13.
 Software sets CTRL.pw from the ratio, pw 1 for N = 13 to 16 and pw 2 for N = 8 to 12
 (rtl/README.md, section 3).
 
-The whole loop on transistors at tt is recorded in doc/loop_full.rst. Open items, with
-their reasons and measured figures, are listed in signoff/pending, which CI prints.
+The whole loop on transistors at tt is recorded in doc/loop_full.rst. At the crossed
+corner ss_fastrc (ss devices, 1.71 V, resistors and capacitors low) and 125 C the ring's
+lowest setting runs above 400 MHz on the present design, so range_low fails there and
+N = 8 does not lock (doc/crossings.rst section 2.2). Open items, with their reasons and
+measured figures, are listed in signoff/pending, which CI prints.
 The loop's transistor run started in lock locks at tt and ff and slips at ss
 (doc/failures.rst 10.11). The logic's band-hop landing moves with the code's travel by a
 slope for each band pair (rtl/README.md), which met cold_start at every corner and

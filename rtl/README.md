@@ -145,7 +145,7 @@ The state field takes the values below.
 | 4 | BAND | 1 | 0 | 0 | 0 | band search |
 | 5 | CODE | 1 | 0 | 0 | 0 | code search and its check |
 | 6 | OFFSET | 1 | 0 | 0 | 0 | band-offset calibration |
-| 7 | FAIL | 0 | 0 | 0 | 0 | no setting reaches N fref |
+| 7 | FAIL | 0 | 0 | 0 | 0 | check count outside 250 to 262 |
 
 boost falls at the end of the bias wait, a trim search ahead of settle, so the DAC line's
 own recovery from the start driver is over before the filter's wait begins.
@@ -186,10 +186,12 @@ slowest band, so no trial runs the ring more than one trim or band step above N 
 the plan's steps that is at most 1.19 N fref, as long as trim 0 at band 4, code 126 runs
 below 1.25 N fref, which the plan's trim span gives at N = 8. The searches leave the code
 more than 2.3 % off N fref only where the ring's range ends, at the top of trim 7 or the
-bottom of trim 0, so a check count outside 250 to 262 ends the cold start in FAIL. The
-sequencer then sets cal_fail and turns the bias and the injection off. After the
-calibration the band and code found are restored and tracking begins with inj_en set
-from CTRL.inj_en.
+bottom of trim 0. FAIL is entered only when the check count lies outside 250 to 262, and
+the sequencer then sets cal_fail and turns the bias and the injection off. Otherwise the
+calibration runs, the band and code found are restored and tracking begins with inj_en
+set from CTRL.inj_en. A ring whose range ends short of N fref by less than 2.3 % passes
+the check and begins tracking at the rail of the last band. That rail is a loss of lock
+with lol set (4.7), so the cold start repeats with cal_fail low.
 
 ### 4.3 Band-offset calibration
 
@@ -242,12 +244,15 @@ it steps 1/8 code.
 | 3 | 1/8 |
 | 4 | 1/16 (lock_shift only) |
 
-The coarse gear serves acquisition. The fine gear keeps the tracking bandwidth at or below
-500 kHz at the amplitudes that the injection holds and the limit cycle's wander small once
-locked. A bang-bang loop's bandwidth grows as its amplitude falls, about
-2 s fref / (pi^2 0.707 A) for a step of s codes at an amplitude of A codes, so at the
-supply ripple's 2.55 codes a step of 1/8 code gives about 700 kHz and 1/16 code about
-350 kHz. The fine gear's reset value is therefore 1/16 code, the accumulator's LSB. The accumulator saturates at 0 and at 511 + 15/16.
+The coarse gear serves acquisition. The fine gear keeps the limit cycle's wander small
+once locked. A bang-bang loop's bandwidth grows as its amplitude falls, about
+2 s fref / (pi^2 0.707 A) for a step of s codes at an amplitude of A codes. At 1/16 code
+the fine gear therefore keeps the tracking bandwidth at or below 500 kHz for disturbances
+of about 1.8 codes peak or more, the reset reach of 3 codes among them, and a smaller
+disturbance sees a faster loop. 2.55 codes is the 10 mV ripple at 200 MHz/V of pushing,
+about twice the ripple at this ring's pushing. There a step of 1/8 code gives about
+700 kHz and 1/16 code about 350 kHz, so the fine gear's reset value is 1/16 code, the
+accumulator's LSB. The accumulator saturates at 0 and at 511 + 15/16.
 
 Lock rises only where the decisions turn, which is an end of the coarse gear's limit
 cycle, up to two codes from where the ring settles. At lock's rise the accumulator
