@@ -238,10 +238,11 @@ signoff judged the rows below from these twelve runs.
      - ss_cold, -40 C
      - measured
 
-The table predates the present current source. On the present design the ring's lowest
-setting (trim 0, band 0, code 0) at ss_fastrc and 125 C runs above 400 MHz, so range_low
-fails there and N = 8 does not lock at that crossing. In the runs above, the least band
-overlap, 5.48 % at ss_cold and 125 C, is 0.48 points above its limit.
+The table predates the present current source. On the present schematics the whole core,
+free-running at its lowest setting (trim 0, band 0, code 0) at ss_fastrc and 125 C, runs
+above 400 MHz, so range_low fails there and N = 8 does not lock at that crossing. No bench
+of this section has been run on the present design (doc/failures.rst 2.20). In the runs
+above, the least band overlap, 5.48 % at ss_cold and 125 C, is 0.48 points above its limit.
 
 2.3 DAC
 -------

@@ -253,6 +253,18 @@ two set inverters in front of the replica latch are gone, the latch's input load
 they did, which moves det_clk 55 ps earlier (pulse bench at tt, det_delay_pw1_ps 458.0 to
 402.6). The replica is still a fitted full-swing delay.
 
+2.20 Lowest setting above 400 MHz at ss_fastrc
+----------------------------------------------
+
+At the crossed corner ss_fastrc (ss devices, 1.71 V, 125 C, low resistors and capacitors)
+the whole core on the present schematics, free-running with inj_en low at trim 0, band 0,
+code 0, runs above 400 MHz, so N = 8 cannot be reached there. It was seen in a free-running
+run of the core, not in a recorded bench run. The bias's beta multiplier gives more current
+with slow devices, heat and low resistance, and trim 0 is the least current the trim
+gives. The ring bench at a930a8f, before the present current source, still reached
+360.53 MHz there (schematic, doc/crossings.rst). No fix is built, and the case is listed
+in signoff/pending under crossings.
+
 3 Bias and DAC
 ==============
 

@@ -112,7 +112,8 @@ runs the model, so its figures are model estimates. The table below gives them f
 model bench in the CI run of 2f08093. The model steps the fine gear with the DAC's
 sigma-delta, as the logic does. Both bandwidth rows are read with LOCKCFG.reach at 31,
 which leaves the loss-of-lock rule idle. At the reset reach of 3 codes, a disturbance of
-2.55 or 3 codes peak at a few hundred kHz drops lock with lol set.
+2.55 or 3 codes peak at a few hundred kHz drops lock with lol set, because near the -3 dB
+point a run of equal decisions moves the code about 1.75 times the amplitude.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -137,9 +138,9 @@ Software sets CTRL.pw from the ratio, pw 1 for N = 13 to 16 and pw 2 for N = 8 t
 
 The whole loop on transistors at tt is recorded in doc/loop_full.rst. At the crossed
 corner ss_fastrc (ss devices, 1.71 V, resistors and capacitors low) and 125 C the ring's
-lowest setting runs above 400 MHz on the present design, so range_low fails there and
-N = 8 does not lock (doc/crossings.rst section 2.2). Open items, with their reasons and
-measured figures, are listed in signoff/pending, which CI prints.
+lowest setting runs above 400 MHz on the present schematics, so range_low fails there and
+N = 8 does not lock (doc/crossings.rst section 2.2, doc/failures.rst 2.20). Open items,
+with their reasons and measured figures, are listed in signoff/pending, which CI prints.
 The loop's transistor run started in lock locks at tt and ff and slips at ss
 (doc/failures.rst 10.11). The logic's band-hop landing moves with the code's travel by a
 slope for each band pair (rtl/README.md), which met cold_start at every corner and

@@ -250,9 +250,10 @@ once locked. A bang-bang loop's bandwidth grows as its amplitude falls, about
 the fine gear therefore keeps the tracking bandwidth at or below 500 kHz for disturbances
 of about 1.8 codes peak or more, the reset reach of 3 codes among them, and a smaller
 disturbance sees a faster loop. 2.55 codes is the 10 mV ripple at 200 MHz/V of pushing,
-about twice the ripple at this ring's pushing. There a step of 1/8 code gives about
-700 kHz and 1/16 code about 350 kHz, so the fine gear's reset value is 1/16 code, the
-accumulator's LSB. The accumulator saturates at 0 and at 511 + 15/16.
+about twice the ripple at the ring bench's pushing near 800 MHz (52 to 95 MHz/V, CI run
+of 6097c96, schematic). There a step of 1/8 code gives about 700 kHz and 1/16 code about
+350 kHz, so the fine gear's reset value is 1/16 code, the accumulator's LSB. The
+accumulator saturates at 0 and at 511 + 15/16.
 
 Lock rises only where the decisions turn, which is an end of the coarse gear's limit
 cycle, up to two codes from where the ring settles. At lock's rise the accumulator
