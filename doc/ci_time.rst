@@ -1399,3 +1399,60 @@ this run, not measurements.
 At this run's parallelism (409.7 CPU minutes in 65.2 minutes, 6.3 cores busy on average)
 the projected landing would take 89 to 97 minutes, at or over the 90 that the budget
 allows.
+
+14 Run of 8b8fcfd
+=================
+
+The clean .ci/run of 8b8fcfd (empty HOME, ../shared beside the clone, 2026-12-25) ended
+with SIGNOFF OPEN and exit 0 after 5091 s (84.9 minutes) on this 8-core machine, with
+nothing else running beside it. Measured around the whole .ci/run with /usr/bin/time, it
+took 32258 s of user and 412 s of system time, 544.5 CPU minutes. Its spec section took
+4939 s. Since 2f08093 only documents and the loop bench's imports and preset gain fit
+changed, and the failing rows are the same. The table gives the CPU minutes that each
+bench printed, against its allowance a corner in the weldclk architecture, section 8
+(Benches and sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Allowance a corner
+   * - loop
+     - 52.6
+     - 49.0
+     - 57.6
+     - 23
+   * - loop8
+     - 29.5
+     - 26.3
+     - stopped in its phase-step fit
+     - 11
+   * - model
+     - 37.3
+     - 37.3
+     - 45.1
+     - 25
+   * - ripple
+     - 24.3
+     - 23.0
+     - 27.2
+     - 17
+   * - ring (-40, 27 and 125 C)
+     - 13.2
+     - 12.3
+     - 19.2
+     - 12.5
+
+These benches printed 453.9 CPU minutes, and the other 90.6 went to the deck benches, the
+loop8 bench at ff up to its stop, the build, the self-check, pytest, the logic and reset
+benches. Every bench took 14 to 71 % more CPU time than in the run of 2f08093, the ring
+bench most, although the model, ripple and ring benches have not changed. An earlier clean
+run of 7dd9311, whose circuits and benches are the same as those of 8b8fcfd, took 78.7
+minutes and 471.8 CPU minutes (bash's time around the whole .ci/run). Its clone was
+removed before its bench times were read, so they are not given. The unchanged benches
+slowed as much as the loop bench, so the spread comes from the machine's speed. The run is
+over the 50 minutes and 340 CPU minutes of the budget and the 200 CPU minutes of a 2-core
+machine, and no bench is inside its allowance at every corner.
